@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* aggressor_rx.sp   neighbour bit far end, pad and 60 ohm to VDDQ
+* ------------------------------------------------------------------------------
+
+.subckt aggressor_rx pad vddq vss
+Rterm pad  vddq {bench_term_r}
+Cpad  pad  vss  {bench_pad_c}
+.ends aggressor_rx
