@@ -1,0 +1,219 @@
+# ------------------------------------------------------------------------------
+# test_mixer_measure.py   known answers for the mixer bench measurements
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import mixer_bench as mb  # noqa: E402
+
+T = mb.PERIOD
+STEP = mb.STEP
+
+
+def square(time, rise, period=T, width=None, edge=5e-12, vdd=0.7):
+    """Trapezoid clock rising through vdd/2 at rise + n period."""
+    width = period / 2 if width is None else width
+    phase = np.mod(time - rise + edge / 2, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - width) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+def ideal_table(offset=20e-12):
+    return offset + np.arange(mb.CODES) * STEP
+
+
+# ------------------------------------------------------------------------------
+# Code pins
+# ------------------------------------------------------------------------------
+
+def test_pins_even_quadrant_carry_weight():
+    assert mb.mixer_pins(0) == {"quad1": 0, "quad0": 0, "w5": 0, "w4": 0, "w3": 0, "w2": 0, "w1": 0, "w0": 0}
+    pins = mb.mixer_pins(128 + 5)
+    assert (pins["quad1"], pins["quad0"]) == (1, 0)
+    assert [pins[f"w{k}"] for k in range(5, -1, -1)] == [0, 0, 0, 1, 0, 1]
+
+
+def test_pins_odd_quadrant_reflects_weight():
+    pins = mb.mixer_pins(64 + 5)
+    assert (pins["quad1"], pins["quad0"]) == (0, 1)
+    assert [pins[f"w{k}"] for k in range(5, -1, -1)] == [1, 1, 1, 0, 1, 0]
+
+
+def test_pins_boundary_moves_only_quadrant():
+    for low, high in ((63, 64), (127, 128), (191, 192), (255, 0)):
+        a, b = mb.mixer_pins(low), mb.mixer_pins(high)
+        assert all(a[f"w{k}"] == b[f"w{k}"] for k in range(6))
+        assert (a["quad1"], a["quad0"]) != (b["quad1"], b["quad0"])
+
+
+@pytest.mark.parametrize("code", [-1, 256, 3.0, "7", None, True])
+def test_pins_refuse_bad_code(code):
+    with pytest.raises(ValueError):
+        mb.mixer_pins(code)
+
+
+# ------------------------------------------------------------------------------
+# Code schedule
+# ------------------------------------------------------------------------------
+
+def test_schedule_follows_the_code_phase():
+    delay = 100e-12
+    codes = [0, 0, 1, 1, 200, 200, 3]
+    for settle in (1.5e-9, 4e-9):
+        expected = mb._schedule(codes, delay, settle)
+        phase = np.mod(expected - mb.I_EDGE, T)
+        want = np.mod(delay + np.array(codes) * STEP, T)
+        assert np.allclose(phase, want, atol=1e-15)
+        assert np.all(np.diff(expected) > T / 2)
+
+
+# ------------------------------------------------------------------------------
+# Edges and phase
+# ------------------------------------------------------------------------------
+
+def test_rising_edges_known_times():
+    time = np.arange(0, 3 * T, 0.25e-12)
+    edges = mb.rising_edges(time, square(time, 30e-12), 0.35)
+    assert np.allclose(edges, 30e-12 + np.arange(3) * T, atol=0.05e-12)
+
+
+def test_rising_edges_ignore_falling():
+    time = np.arange(0, T, 0.25e-12)
+    edges = mb.rising_edges(time, square(time, 100e-12, width=20e-12), 0.35)
+    assert np.allclose(edges, [100e-12], atol=0.05e-12)
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.arange(10.0), np.arange(9.0)),
+    (np.array([0.0, 2.0, 1.0]), np.zeros(3)),
+    (np.arange(3.0), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0]), np.array([0.0])),
+])
+def test_rising_edges_refuse_garbled(time, value):
+    with pytest.raises(mb.MeasureError):
+        mb.rising_edges(time, value, 0.35)
+
+
+def test_edges_in_slots_one_each():
+    edges = np.array([10e-12, 160e-12, 300e-12])
+    chosen = mb.edges_in_slots(edges, [0.0, T, 2 * T])
+    assert np.allclose(chosen, edges)
+
+
+def test_edges_in_slots_refuse_missing_or_double():
+    with pytest.raises(mb.MeasureError):
+        mb.edges_in_slots(np.array([10e-12]), [0.0, T])
+    with pytest.raises(mb.MeasureError):
+        mb.edges_in_slots(np.array([10e-12, 20e-12]), [0.0])
+
+
+def test_phase_of_counts_from_i_edge():
+    phase = mb.phase_of(np.array([mb.I_EDGE + 3 * T + 12e-12, mb.I_EDGE - 5e-12]))
+    assert np.allclose(phase, [12e-12, T - 5e-12])
+
+
+def test_unwrap_crosses_the_period():
+    table = ideal_table(offset=130e-12)
+    unwrapped = mb.unwrap(np.mod(table, T))
+    assert np.allclose(unwrapped, table)
+
+
+# ------------------------------------------------------------------------------
+# Monotonic, step and INL
+# ------------------------------------------------------------------------------
+
+def test_ideal_table():
+    table = ideal_table()
+    assert mb.monotonic(table) == 1
+    assert mb.largest_step(table) == pytest.approx(STEP, rel=1e-9)
+    assert mb.inl_degrees(table) == pytest.approx(0, abs=1e-9)
+
+
+def test_reversal_found_inside_and_at_wrap():
+    table = ideal_table()
+    table[100] -= 2 * STEP
+    assert mb.monotonic(table) == 0
+
+    table = ideal_table()
+    table[-1] += 1.5 * STEP
+    assert mb.monotonic(table) == 0
+    assert mb.largest_step(table) == pytest.approx(2.5 * STEP, rel=1e-6)
+
+
+def test_largest_step_takes_the_wrap():
+    table = ideal_table()
+    table[0] -= 3 * STEP
+    assert mb.largest_step(table) == pytest.approx(4 * STEP, rel=1e-6)
+
+    table = ideal_table()
+    table[:128] -= 2 * STEP
+    assert mb.largest_step(table) == pytest.approx(3 * STEP, rel=1e-6)
+
+
+def test_largest_step_sees_both_orders():
+    small_first = ideal_table()
+    small_first[50:] += 1 * STEP
+    small_first[200:] += 2 * STEP
+    large_first = ideal_table()
+    large_first[50:] += 2 * STEP
+    large_first[200:] += 1 * STEP
+    assert mb.largest_step(small_first) == pytest.approx(3 * STEP, rel=1e-6)
+    assert mb.largest_step(large_first) == pytest.approx(3 * STEP, rel=1e-6)
+
+
+def test_inl_of_a_sine_bow():
+    codes = np.arange(mb.CODES)
+    bow = 2e-12 * np.sin(2 * np.pi * codes / 64)
+    table = ideal_table() + bow
+    assert mb.inl_degrees(table) == pytest.approx(2e-12 / T * 360, rel=1e-3)
+
+
+def test_inl_ignores_offset_and_sign():
+    table = ideal_table(offset=77e-12)
+    table[10] += 1e-12
+    table[20] -= 3e-12
+    expected = (3e-12 - 2e-12 / mb.CODES) / T * 360
+    assert mb.inl_degrees(table) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("table", [np.zeros(255), np.zeros((256, 2))])
+def test_table_refuses_wrong_length(table):
+    with pytest.raises(mb.MeasureError):
+        mb.largest_step(table)
+    with pytest.raises(mb.MeasureError):
+        mb.inl_degrees(table)
+
+
+# ------------------------------------------------------------------------------
+# Duty
+# ------------------------------------------------------------------------------
+
+def test_duty_known_spacing():
+    time = np.arange(0, 20 * T, 0.25e-12)
+    ck = square(time, 20e-12)
+    ckb = square(time, 20e-12 + 0.52 * T)
+    assert mb.even_odd_duty(time, ck, ckb, 0.35) == pytest.approx(52, abs=0.05)
+    ckb = square(time, 20e-12 + 0.47 * T)
+    assert mb.even_odd_duty(time, ck, ckb, 0.35) == pytest.approx(47, abs=0.05)
+
+
+def test_duty_refuses_short_or_missing():
+    time = np.arange(0, 3 * T, 0.25e-12)
+    with pytest.raises(mb.MeasureError):
+        mb.even_odd_duty(time, square(time, 20e-12), square(time, 90e-12), 0.35)
+    time = np.arange(0, 20 * T, 0.25e-12)
+    with pytest.raises(mb.MeasureError):
+        mb.even_odd_duty(time, square(time, 20e-12), np.zeros_like(time), 0.35)
+
+
+def test_worst_from_half_both_orders():
+    assert mb.worst_from_half([49.0, 51.5, 50.2]) == 51.5
+    assert mb.worst_from_half([51.5, 47.9, 50.2]) == 47.9
+    with pytest.raises(mb.MeasureError):
+        mb.worst_from_half([])
