@@ -55,12 +55,13 @@ def sample(time, value, at):
 # Bit compare
 # ------------------------------------------------------------------------------
 
-def compare_bits(sent, received, max_latency, min_bits):
-    """Errors of received against sent at the latency that fits best.
+def compare_bits(sent, received, max_shift, min_bits):
+    """Errors of received against sent at the shift that fits best.
 
-    received[k] is taken as sent[k - latency]. Every latency from 0 to
-    max_latency is tried and the one with the fewest errors is kept; the
-    compared run is the overlap, which must hold min_bits or more.
+    received[k] is taken as sent[k + shift], since a receiver starts reading
+    some bits into the stream. Every shift from 0 to max_shift is tried and
+    the one with the fewest errors is kept; the compared run is the overlap,
+    which must hold min_bits or more. Returns (errors, bits, shift).
     """
     sent = np.asarray(sent, dtype=int)
     received = np.asarray(received, dtype=int)
@@ -68,15 +69,15 @@ def compare_bits(sent, received, max_latency, min_bits):
         if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
             raise MeasureError("bits must be a 1-D array of 0 and 1")
     best = None
-    for latency in range(max_latency + 1):
-        n = min(len(received) - latency, len(sent))
+    for shift in range(max_shift + 1):
+        n = min(len(received), len(sent) - shift)
         if n < min_bits:
             continue
-        errors = int(np.count_nonzero(received[latency:latency + n] != sent[:n]))
+        errors = int(np.count_nonzero(received[:n] != sent[shift:shift + n]))
         if best is None or errors < best[0]:
-            best = (errors, n, latency)
+            best = (errors, n, shift)
     if best is None:
-        raise MeasureError(f"fewer than {min_bits} bits overlap at every latency")
+        raise MeasureError(f"fewer than {min_bits} bits overlap at every shift")
     return best
 
 

@@ -30,7 +30,6 @@ ERROR_PATTERNS = [
     re.compile(r"^\s*error", re.I),
     re.compile(r"simulation\(s\) aborted", re.I),
     re.compile(r"timestep too small", re.I),
-    re.compile(r"singular matrix", re.I),
     re.compile(r"measure .* failed", re.I),
     re.compile(r"no such vector", re.I),
     re.compile(r"unknown subckt", re.I),

@@ -55,14 +55,23 @@ def test_garbled_waveform_raises(bad):
 # Bit compare
 # ------------------------------------------------------------------------------
 
-def test_compare_finds_latency_and_counts_errors():
+def test_compare_finds_shift_and_counts_errors():
     rng = np.random.default_rng(7)
-    sent = rng.integers(0, 2, 300)
-    received = np.concatenate([[1, 0, 1], sent])
+    sent = rng.integers(0, 2, 330)
+    received = sent[3:303].copy()
     received[100] ^= 1
     received[200] ^= 1
-    errors, bits, latency = compare_bits(sent, received, 8, 254)
-    assert (errors, bits, latency) == (2, 300, 3)
+    errors, bits, shift = compare_bits(sent, received, 8, 254)
+    assert (errors, bits, shift) == (2, 300, 3)
+
+
+def test_compare_shift_direction():
+    # a stream read early must not be matched by a shift the other way
+    sent = np.tile([1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1], 40)
+    errors, _, shift = compare_bits(sent, sent[5:], 10, 254)
+    assert (errors, shift) == (0, 5)
+    errors, _, _ = compare_bits(sent[5:], sent, 4, 254)
+    assert errors > 50
 
 
 def test_compare_clean_stream():

@@ -1,0 +1,52 @@
+Lane
+====
+
+1 Operating point of the whole receive slice
+--------------------------------------------
+
+The first lane decks asked ngspice for the operating point of the slice with
+its channel, and it failed: the latches in dfe_mux, deser and the slicers left
+devices singular, and both gmin and source stepping gave up ("Transient op
+failed, timestep too small"). Starting with ``uic`` instead left the phase
+mixer dead for the whole of a short run, because its AC-coupled converter
+starts from zero, and would have left the long channel charging for about 4 ns.
+The decks now keep the operating point, go straight to gmin stepping
+(``.options noopiter``) and carry a 1 Tohm shunt on every node
+(``rshunt=1e12``), which let every lane deck converge at tt.
+
+2 Pulse cursors through a clipping preamp
+-----------------------------------------
+
+The first DFE tap was read from the one-bit pulse at the slicer input. With
+idle data at VDDQ the preamp output is clipped at about 213 mV, so the pulse
+against that baseline gave a post-cursor of 34 mV and a tap of 17 mV. The tap is
+now taken from the pulse at the pad, where the channel is linear, times the
+preamp's DC gain from a sweep across VREF with the lane's own mismatch. At tt
+that gives 64 mV of first post-cursor at the pad, a gain of 1.62 and a tap of
+52 mV (code 42). The peak time still comes from the slicer input, so that the
+preamp's delay is part of the sampling phase.
+
+3 Trim search time
+------------------
+
+A successive-approximation trim of eight steps, one deck a step, took about
+90 s a step at tt and would have cost 12 minutes a corner. The trims are now
+two staircases of 16 codes each, coarse (16 codes apart) and then fine, with
+every slicer stepping its own DAC code once a clock cycle.
+
+4 Staircase judged too soon after a code change
+-----------------------------------------------
+
+The first staircase placed its code changes from a guessed ck delay of 103 ps
+at code 0, while the mixer put ck 65 ps after I. The edges then fell 28 ps
+after each change, before the DAC had settled, and every threshold read 16
+codes high. The schedule now assumes 70 ps, and a step is judged only at an
+edge a quarter period or more after its code was set and before the next.
+
+5 Simulation time
+-----------------
+
+A lane read costs about 60 to 70 CPU seconds a simulated nanosecond with a
+0.5 ps step while other runs share the machine, so a 300-bit read did not end
+within an hour. The reads now use a 1 ps step, which moved the slicer input by
+less than 2 mV over a 3 ns comparison and saved about a third of the time.

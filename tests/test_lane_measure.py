@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# test_lane_measure.py   known answers for the lane bench's own steps
+# ------------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import lane_bench as lane  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+UI = lane.UI
+
+
+# ------------------------------------------------------------------------------
+# Codes
+# ------------------------------------------------------------------------------
+
+def test_dac_bits_twos_complement():
+    assert lane.dac_bits(0) == [0] * 8
+    assert lane.dac_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert lane.dac_bits(-1) == [1] * 8
+    assert lane.dac_bits(-128) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert lane.dac_bits(127) == [0, 1, 1, 1, 1, 1, 1, 1]
+    with pytest.raises(ValueError):
+        lane.dac_bits(128)
+
+
+def test_saturate_both_ends():
+    assert lane.saturate(200) == 127
+    assert lane.saturate(-200) == -128
+    assert lane.saturate(-5) == -5
+
+
+def test_read_codes_tap_sign():
+    trims = {"eh": 3, "el": -2, "oh": 1, "ol": 0}
+    on = lane.read_codes(trims, 40, True)
+    assert on == {"eh": 43, "el": -42, "oh": 41, "ol": -40}
+    assert lane.read_codes(trims, 40, False) == trims
+    assert lane.read_codes({"eh": 100, "el": -100, "oh": 0, "ol": 0}, 40, True)["eh"] == 127
+
+
+def test_pick_code_nearest_modulo_period():
+    period = lane.PERIOD
+    table = {c: (90e-12 + c * period / 256) for c in range(256)}
+    assert lane.pick_code(table, 90e-12) == 0
+    assert lane.pick_code(table, 90e-12 + 100 * period / 256) == 100
+    # wrapped: a target just before the zero-code edge picks the last code
+    assert lane.pick_code(table, 90e-12 - 0.6e-12) == 255
+
+
+# ------------------------------------------------------------------------------
+# Pulse
+# ------------------------------------------------------------------------------
+
+def _pulse(sign, main, post, delay):
+    t = np.arange(0, 3e-9, 0.2e-12)
+    v = np.full_like(t, 0.5)
+    bit_at = 0.5e-9
+    shape = np.exp(-((t - bit_at - delay) / 15e-12) ** 2) * main
+    shape += np.exp(-((t - bit_at - delay - UI) / 15e-12) ** 2) * post
+    return t, v + sign * shape, bit_at
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pulse_cursors_known_answer(sign):
+    t, v, bit_at = _pulse(sign, 0.2, 0.05, 600e-12)
+    delay, main, post = lane.pulse_cursors(t, v, bit_at, bit_at + 1.5e-9, bit_at)
+    assert delay == pytest.approx(600e-12, abs=0.2e-12)
+    assert main == pytest.approx(0.2, rel=1e-3)
+    assert post == pytest.approx(0.05, rel=1e-2)
+
+
+def test_pulse_cursors_opposite_post_cursor():
+    t, v, bit_at = _pulse(-1, 0.2, -0.03, 300e-12)
+    _, _, post = lane.pulse_cursors(t, v, bit_at, bit_at + 1.5e-9, bit_at)
+    assert post == pytest.approx(-0.03, rel=2e-2)
+
+
+# ------------------------------------------------------------------------------
+# Trim staircase
+# ------------------------------------------------------------------------------
+
+def test_threshold_code_first_zero():
+    pairs = [(-40, 1), (-24, 1), (-8, 0), (8, 0)]
+    assert lane.threshold_code(pairs) == (-8, -24)
+    assert lane.threshold_code(list(reversed(pairs))) == (-8, -24)
+
+
+def test_threshold_code_all_ones_and_all_zeros():
+    assert lane.threshold_code([(1, 1), (2, 1)]) == (None, 2)
+    assert lane.threshold_code([(1, 0), (2, 0)]) == (1, None)
+
+
+@pytest.mark.parametrize("pairs", [[(1, 0), (2, 1)], [(1, 1), (1, 0)], []])
+def test_threshold_code_garbled_raises(pairs):
+    with pytest.raises(MeasureError):
+        lane.threshold_code(pairs)
+
+
+def test_preamp_gain_slope():
+    x = np.linspace(0.44, 0.54, 101)
+    table = {"v-sweep": x, "v(outp)-v(outn)": np.clip(1.6 * (x - 0.49), -0.2, 0.2),
+             "v(vref)": np.full_like(x, 0.49)}
+    assert lane.preamp_gain(table) == pytest.approx(1.6, rel=1e-3)
+    table["v(vref)"] = np.full_like(x, 0.60)
+    with pytest.raises(MeasureError):
+        lane.preamp_gain(table)
+
+
+# ------------------------------------------------------------------------------
+# Deser words
+# ------------------------------------------------------------------------------
+
+def test_received_bits_order_and_first_word():
+    vdd = 0.7
+    period = 4 * lane.PERIOD
+    t = np.arange(0, lane.SYNC_FALL + 6 * period, 0.5e-12)
+    ck_div = np.where(((t - 0.1e-9) % period) < period / 2, vdd, 0.0)
+    words = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 0, 0, 0, 0, 1], [1, 1, 0, 0, 1, 0, 1, 0]]
+    table = {"time": t, "v(ck_div)": ck_div}
+    # each word is held round one falling edge of ck_div
+    falls = np.array([0.1e-9 + period / 2 + k * period for k in range(12)])
+    falls = falls[falls > lane.SYNC_FALL]
+    for b in range(8):
+        q = np.zeros_like(t)
+        for k, fall in enumerate(falls[:3]):
+            q[(t > fall - period / 2) & (t <= fall + period / 2)] = words[k][b] * vdd
+        table[f"v(q{b})"] = q
+    bits, edges = lane.received_bits(table, vdd)
+    assert list(bits[:16]) == words[1] + words[2]
+    assert edges[0] == pytest.approx(falls[1], abs=1e-12)
+
+
+def test_received_bits_dead_clock_raises():
+    t = np.linspace(0, 10e-9, 1001)
+    table = {"time": t, "v(ck_div)": np.zeros_like(t)}
+    table.update({f"v(q{b})": np.zeros_like(t) for b in range(8)})
+    with pytest.raises(MeasureError):
+        lane.received_bits(table, 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Staircase decisions
+# ------------------------------------------------------------------------------
+
+def _stair_table(offsets, vdd=0.7):
+    """Clocks and slicer outputs for a staircase; each slicer decides code < offset."""
+    period = lane.PERIOD
+    t = np.arange(0, 24 * period, 0.5e-12)
+    ck = np.where((t - 0.1e-9) % period < period / 2, vdd, 0.0)
+    ckb = np.where((t - 0.1e-9 - lane.UI) % period < period / 2, vdd, 0.0)
+    stairs, changes, table = {}, {}, {"time": t, "v(xrx.ck)": ck, "v(xrx.ckb)": ckb}
+    for name, node in lane.SLICER_NODES.items():
+        first = 0.1e-9 + (lane.UI if name[0] == "o" else 0.0)
+        stairs[name] = [-120 + 16 * j for j in range(16)]
+        changes[name] = [0.0] + [first + (2 + j - 0.5) * period for j in range(1, 16)]
+        q = np.zeros_like(t)
+        edges = first + period * np.arange(24)
+        for edge in edges:
+            j = int(np.searchsorted(changes[name], edge)) - 1
+            decision = stairs[name][j] < offsets[name]
+            q[(t >= edge + 30e-12) & (t < edge + period + 30e-12)] = decision * vdd
+        table[f"v({node})"] = q
+    return table, stairs, changes
+
+
+def test_stair_decisions_find_each_offset():
+    offsets = {"eh": -30, "el": 50, "oh": 0.5, "ol": -121}
+    table, stairs, changes = _stair_table(offsets)
+    found = lane.stair_decisions(table, 0.7, stairs, changes)
+    result = {name: lane.threshold_code(pairs) for name, pairs in found.items()}
+    assert result["eh"] == (-24, -40)
+    assert result["el"] == (56, 40)
+    assert result["oh"] == (8, -8)
+    assert result["ol"] == (-120, None)
+    assert lane.trim_codes(result) == {"eh": -24, "el": 56, "oh": 8, "ol": -120}
+
+
+def test_stair_decisions_dead_clock_raises():
+    table, stairs, changes = _stair_table({"eh": 0, "el": 0, "oh": 0, "ol": 0})
+    table["v(xrx.ckb)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        lane.stair_decisions(table, 0.7, stairs, changes)
