@@ -150,6 +150,29 @@ def rx_instance():
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_rx vddq_term vddq_ref 0 rx_slice")
 
 
+def transient(stop, probes):
+    """Options and control block shared by the lane's transient decks."""
+    return f"""* latches leave devices singular at first, so the operating point goes
+* straight to gmin stepping, with a 1 Tohm shunt on every node
+.options klu noopiter rshunt=1e12
+.control
+set noaskquit
+tran {STEP} {stop:.6e}
+linearize
+wrdata waves.txt {' '.join(probes)}
+echo end_of_run
+.endc
+.end
+"""
+
+
+def initial(ic, rename=None):
+    if not ic:
+        return ""
+    nodes = {(node.replace(*rename) if rename else node): value for node, value in ic.items()}
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+
+
 def deck(corner, title, channel, data, stop, pins, probes, ic=None, aggressors=None):
     """A read deck: DRAM driver, channel, receive slice and clocks."""
     mismatch = draw_mismatch()
@@ -160,9 +183,7 @@ def deck(corner, title, channel, data, stop, pins, probes, ic=None, aggressors=N
         channel_line = "Rch       dram ctrl 1\nRa1ch agg1_dram agg1_ctrl 1\nRa2ch agg2_dram agg2_ctrl 1"
     params = "\n".join(f".param {k} = {v:.6e}" for k, v in mismatch.items())
     aggressors = aggressors or ("dc 0", "dc 0")
-    ics = ""
-    if ic:
-        ics = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in ic.items())
+    ics = initial(ic)
     return f"""* lane {title} {corner.name}
 {corner.includes('mixer.sp', 'rx_slice.sp')}
 .include {ROOT / 'channel/channel.inc'}
@@ -196,18 +217,7 @@ Xa2rx     agg2_ctrl vddq 0 aggressor_rx
 {pins}
 {ics}
 
-* latches leave devices singular at first, so the operating point goes
-* straight to gmin stepping, with a 1 Tohm shunt on every node
-.options klu noopiter rshunt=1e12
-.control
-set noaskquit
-tran {STEP} {stop:.6e}
-linearize
-wrdata waves.txt {' '.join(probes)}
-echo end_of_run
-.endc
-.end
-"""
+{transient(stop, probes)}"""
 
 
 def data_pwl(corner, bits, start=DATA_START):
@@ -240,9 +250,7 @@ def write_deck(corner, title, zq_code, words_text, stop, probes, ic, channel="lo
     legs = pin_sources("z", [f"leg{b}" for b in range(5, -1, -1)],
                        [(zq_code >> b) & 1 for b in range(5, -1, -1)])
     mixer = pin_sources("t", ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)], mixer_pins(0))
-    ics = ""
-    if ic:
-        ics = ".ic " + " ".join(f"v({node.replace('xrx.', 'xtx.')})={value:.6g}" for node, value in ic.items())
+    ics = initial(ic, ("xrx.", "xtx."))
     if channel:
         channel_line = f"Xch       dram ctrl agg1_dram agg1_ctrl agg2_dram agg2_ctrl 0 {channel}"
     else:
@@ -286,18 +294,7 @@ Xtx ctrl i ib q qb tq1 tq0 tw5 tw4 tw3 tw2 tw1 tw0 d7 d6 d5 d4 d3 d2 d1 d0 sync
 {words_text}
 {ics}
 
-* latches leave devices singular at first, so the operating point goes
-* straight to gmin stepping, with a 1 Tohm shunt on every node
-.options klu noopiter rshunt=1e12
-.control
-set noaskquit
-tran {STEP} {stop:.6e}
-linearize
-wrdata waves.txt {' '.join(probes)}
-echo end_of_run
-.endc
-.end
-"""
+{transient(stop, probes)}"""
 
 
 def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_COMPARED):

@@ -306,14 +306,20 @@ def ck_edges(table, vdd, count):
     return np.array(edges)
 
 
-def decisions(table, vdd, count):
+def decisions(table, vdd, count, strict=True):
+    """Decision at each ck edge, read SAMPLE_AFTER later.
+
+    A search step can sit within microvolts of the offset, where the slicer is
+    still resolving when read; with strict False such a read takes the sign of
+    q - qb and is left to the bracket's ambiguous zone.
+    """
     edges = ck_edges(table, vdd, count)
     q = np.interp(edges + SAMPLE_AFTER, table["time"], table["v(q_eh)"]) / vdd
     qb = np.interp(edges + SAMPLE_AFTER, table["time"], table["v(qb_eh)"]) / vdd
     settled = (np.abs(q - 0.5) > 0.3) & (np.abs(qb - 0.5) > 0.3) & ((q > 0.5) != (qb > 0.5))
-    if not np.all(settled):
+    if strict and not np.all(settled):
         raise MeasureError("q and qb not at opposite rails when read")
-    return (q > 0.5).astype(int)
+    return (q > qb).astype(int)
 
 
 def resolve_case(table, vdd, edge, positive):
@@ -371,7 +377,7 @@ def search(corner, folder, kind, ranges):
     found = {}
     for seed, work in zip(ranges, run_decks(corner, folder, decks)):
         table = spice.read_table(work / "tran.txt")
-        read = decisions(table, corner.vdd, len(ranges[seed]) + WARMUP)[WARMUP:]
+        read = decisions(table, corner.vdd, len(ranges[seed]) + WARMUP, strict=False)[WARMUP:]
         if np.all(read == 1) or np.all(read == 0):
             found[seed] = int(np.all(read == 0)) * 2 - 1
         else:

@@ -114,7 +114,10 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - Runs of about 400 bits, with the duty filter started from the value of
        the same bench's settling run.
      - ``lane`` bench prints bits simulated and each duty filter node's
-       distance from its settled value at the first compared bit.
+       distance from its end value at the first compared bit. The filter
+       starts from the mixer sweep's settled value but was still 48 to 61 mV
+       from its end value at the first compared bit in the sign-off run of
+       commit 221c75b, so the start is not yet as settled as planned.
    * - R14
      - 1M is milli to ngspice and mega to a naive reader, and a failed measure
        keeps an old value.

@@ -50,3 +50,17 @@ A lane read costs about 60 to 70 CPU seconds a simulated nanosecond with a
 0.5 ps step while other runs share the machine, so a 300-bit read did not end
 within an hour. The reads now use a 1 ps step, which moved the slicer input by
 less than 2 mV over a 3 ns comparison and saved about a third of the time.
+
+6 Long read at ss
+-----------------
+
+In the sign-off run of commit 221c75b the long-channel read at ss made 36
+errors in 368 compared bits, while tt and ff made none and the conditioned eye
+at ss measured 0.60 UI. The errors fall on both phases (22 even, 14 odd) and
+come in clusters through the whole run (bits 9 to 16, 141 to 147, 265 to 274
+of the compared stream), not only at its start, so an unsettled duty loop alone
+does not explain them. The duty loop's filter was still 61 mV from its final
+value at the first compared bit at ss. The likely causes are the DFE loop's
+timing (slicer, mux and holding latch within one UI at ss) and the sampling
+phase, which is placed at the pulse peak with no allowance for the slicer's
+aperture. Neither is confirmed, so prbs_long stands in the pending list at ss.

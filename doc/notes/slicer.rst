@@ -27,3 +27,16 @@ ff       24.7 ps      9.9 ps         6.5 ps         8.3 ps
 
 The latch still takes about 2 ps more than its 12 ps share at ss. The total
 leaves 9 ps of the 50 ps limit.
+
+Offset search at ss with the final blocks
+-----------------------------------------
+
+With the final clock buffer, mixer and dfe_mux in place, the slicer bench at ss
+stopped in its fine offset search: for one seed a step read "q and qb not at
+opposite rails" 100 ps after the clock, because the step sat within a fraction
+of a millivolt of the offset and was still resolving. The search now takes such
+a read by the sign of q - qb and leaves it to the bracket's ambiguous zone,
+while the resolve runs still demand full rails. The next run at ss then stopped
+with a staircase whose highest level read 0 after lower levels had read 1,
+which points at a decision that depends on the one before it near the offset.
+The cause is not found yet, so slicer_resolve stands in the pending list.

@@ -40,7 +40,7 @@ def main(argv=None):
                                     crossings(t, waves["v(xrx.ckb)"], args.vdd / 2, "rise")]))
     edges = edges[(edges > 2.5e-9) & (edges < t[-1] - UI)]
 
-    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.0, 3.3), dpi=80)
     span = np.linspace(-UI, UI, 281)
     for edge in edges:
         ax.plot(span * 1e12, np.interp(edge + span, t, diff), color="tab:blue", alpha=0.08, lw=0.8)
