@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
-# measure.py   lane measurements: bits, eye, energy
+# measure.py   bench measurements: edges, bits, eye, energy
 # ------------------------------------------------------------------------------
 import numpy as np
 
+from spice import SimulationError
 
-class MeasureError(ValueError):
+
+class MeasureError(SimulationError, ValueError):
     pass
 
 
@@ -49,6 +51,36 @@ def sample(time, value, at):
     if at.size and (at.min() < time[0] or at.max() > time[-1]):
         raise MeasureError("sampling instant outside the waveform")
     return np.interp(at, time, value)
+
+
+# ------------------------------------------------------------------------------
+# Staircase
+# ------------------------------------------------------------------------------
+
+def bracket(levels, decisions, zone=2):
+    """(last level below every 1, first level above every 0) of a rising staircase.
+
+    Near the threshold a decision can follow the one before it, so up to `zone`
+    levels may read either way. A wider mix, or a staircase that does not start
+    at 0 and end at 1, raises.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 2:
+        raise MeasureError("levels and decisions do not match")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels do not rise")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    if decisions[0] == 1:
+        raise MeasureError("the lowest level already reads 1: threshold below the range")
+    if decisions[-1] == 0:
+        raise MeasureError("the highest level still reads 0: threshold above the range")
+    first_one = int(np.argmax(decisions == 1))
+    last_zero = len(decisions) - 1 - int(np.argmax(decisions[::-1] == 0))
+    if last_zero - first_one + 1 > zone:
+        raise MeasureError(f"decisions mixed over {last_zero - first_one + 1} levels")
+    return levels[first_one - 1], levels[last_zero + 1]
 
 
 # ------------------------------------------------------------------------------

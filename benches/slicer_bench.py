@@ -13,6 +13,7 @@ import re
 import numpy as np
 
 import spice
+from measure import MeasureError, bracket
 from spice import SimulationError, emit
 
 # ------------------------------------------------------------------------------
@@ -36,7 +37,6 @@ COARSE_SPAN      = 16e-3           # either side of the preamp's own offset
 SEARCH_LEVELS    = 6
 SEARCH_SHIFTS    = 2               # coarse retries when the offset is out of range
 FINE_MARGIN      = 0.2             # of a coarse step, either side of the bracket
-AMBIGUOUS_LEVELS = 2
 WARMUP           = 1               # cycles before the first judged one
 GAIN_SPAN        = 80e-3
 GAIN_STEP        = 2e-3
@@ -54,10 +54,6 @@ CELLS = ("preamp", "thresh_dac", "slicer", "dfe_mux", "clk_buf")
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-
-class MeasureError(SimulationError):
-    pass
-
 
 def _waveform(time, value):
     time = np.asarray(time, dtype=float)
@@ -98,32 +94,6 @@ def later_of(first, second):
         if t is None or not np.isfinite(t):
             raise MeasureError("an output never crossed")
     return max(first, second)
-
-
-def bracket(levels, decisions, zone=AMBIGUOUS_LEVELS):
-    """(last level below every 1, first level above every 0) of a rising staircase.
-
-    Near the threshold a decision can follow the one before it, so up to `zone`
-    levels may read either way. A wider mix, or a staircase that does not start
-    at 0 and end at 1, raises.
-    """
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 2:
-        raise MeasureError("levels and decisions do not match")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("levels do not rise")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise MeasureError("decisions must be 0 or 1")
-    if decisions[0] == 1:
-        raise MeasureError("the lowest level already reads 1: offset below the range")
-    if decisions[-1] == 0:
-        raise MeasureError("the highest level still reads 0: offset above the range")
-    first_one = int(np.argmax(decisions == 1))
-    last_zero = len(decisions) - 1 - int(np.argmax(decisions[::-1] == 0))
-    if last_zero - first_one + 1 > zone:
-        raise MeasureError(f"decisions mixed over {last_zero - first_one + 1} levels")
-    return levels[first_one - 1], levels[last_zero + 1]
 
 
 def worst(cases):

@@ -20,6 +20,7 @@ import re
 import numpy as np
 
 import spice
+from measure import MeasureError, bracket
 from spice import SimulationError, emit
 
 # ------------------------------------------------------------------------------
@@ -45,7 +46,6 @@ STEP             = "1p"
 STAIR_SPAN       = 24e-3           # either side of the expected threshold
 STAIR_STEP       = 1.5e-3
 WARMUP           = 2
-AMBIGUOUS_LEVELS = 2
 
 CELLS = ("tx_driver", "zq_replica", "zq_comp")
 
@@ -53,10 +53,6 @@ CELLS = ("tx_driver", "zq_replica", "zq_comp")
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-
-class MeasureError(SimulationError):
-    pass
-
 
 def leg_bits(code):
     """Leg enables of a code, leg5 first."""
@@ -85,31 +81,6 @@ def driver_resistance(pad_voltage, pad_current):
     if np.any(sink <= 0):
         raise MeasureError("driver does not sink current at every code")
     return float(pad_voltage) / sink
-
-
-def bracket(levels, decisions, zone=AMBIGUOUS_LEVELS):
-    """(last level below every 1, first level above every 0) of a rising staircase.
-
-    Up to `zone` levels next to the threshold may read either way, because a
-    decision there can follow the one before it.
-    """
-    levels = np.asarray(levels, dtype=float)
-    decisions = np.asarray(decisions)
-    if levels.ndim != 1 or levels.shape != decisions.shape or len(levels) < 2:
-        raise MeasureError("levels and decisions do not match")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("levels do not rise")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise MeasureError("decisions must be 0 or 1")
-    if decisions[0] == 1:
-        raise MeasureError("the lowest level already reads 1: threshold below the range")
-    if decisions[-1] == 0:
-        raise MeasureError("the highest level still reads 0: threshold above the range")
-    first_one = int(np.argmax(decisions == 1))
-    last_zero = len(decisions) - 1 - int(np.argmax(decisions[::-1] == 0))
-    if last_zero - first_one + 1 > zone:
-        raise MeasureError(f"decisions mixed over {last_zero - first_one + 1} levels")
-    return levels[first_one - 1], levels[last_zero + 1]
 
 
 def threshold(levels, decisions):
