@@ -24,8 +24,8 @@ import spice
 import zq_bench
 from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_width, sample
 from spice import ROOT, SimulationError, emit
-from stimulus import pwl
-from mixer_bench import mixer_pins
+from stimulus import AGGRESSOR_ORDER, pwl
+from mixer_bench import PIN_NAMES, mixer_pins
 from model.prbs import named_prbs
 
 # ------------------------------------------------------------------------------
@@ -129,13 +129,33 @@ def pulse_cursors(time, value, start, stop, bit_start):
 # ------------------------------------------------------------------------------
 
 def pin_sources(prefix, nodes, levels):
+    """One DC source a pin, vdd for a 1 and 0 for a 0, in the order of nodes.
+
+    levels must be a sequence of 0 and 1 as long as nodes. A dict is refused,
+    because zipping one yields its keys and ties every pin high.
+    """
+    if isinstance(levels, dict) or not isinstance(levels, (list, tuple)):
+        raise ValueError(f"pin levels must be a list or tuple, not {type(levels).__name__}")
+    if len(levels) != len(nodes):
+        raise ValueError(f"{len(levels)} levels for {len(nodes)} pins")
+    if any(v not in (0, 1) or isinstance(v, bool) for v in levels):
+        raise ValueError("pin levels must be 0 or 1")
     return "\n".join(f"V{prefix}{n} {n} 0 {{{'vdd' if v else '0'}}}" for n, v in zip(nodes, levels))
+
+
+RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
+TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
+
+
+def mixer_levels(code):
+    """Quadrant and weight levels of a phase code, quad1 first and w0 last."""
+    pins = mixer_pins(code)
+    return [pins[name] for name in PIN_NAMES]
 
 
 def rx_pins(mixer_code, codes, cal, dfe_en):
     """Register pins of the receive slice as DC sources."""
-    lines = [pin_sources("m", ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)],
-                         mixer_pins(mixer_code))]
+    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(mixer_code))]
     for name in ("eh", "el", "oh", "ol"):
         lines.append(pin_sources("d", [f"{name}{b}" for b in range(7, -1, -1)], dac_bits(codes[name])))
     lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
@@ -220,6 +240,11 @@ Xa2rx     agg2_ctrl vddq 0 aggressor_rx
 {transient(stop, probes)}"""
 
 
+def aggressor_bits(seed, count=BITS):
+    """PRBS15 from the aggressor's own seed, out of step with the PRBS7 victim."""
+    return named_prbs(seed, count, AGGRESSOR_ORDER)
+
+
 def data_pwl(corner, bits, start=DATA_START):
     return pwl(bits, UI, 0.0, corner.vddq, start, EDGE)
 
@@ -242,14 +267,14 @@ def word_sources(words, loads, vdd):
     return "\n".join(lines)
 
 
-def write_deck(corner, title, zq_code, words_text, stop, probes, ic, channel="long", aggressors=None):
+def write_deck(corner, title, zq_code, words_text, stop, probes, ic, channel="long", aggressors=None, tx_code=0):
     """Transmit slice into the channel and the DRAM receiver."""
     mismatch = draw_mismatch(f"{SEED}-tx", "mt")
     params = "\n".join(f".param {k} = {v:.6e}" for k, v in mismatch.items())
     aggressors = aggressors or (f"dc {corner.vddq:.6g}", f"dc {corner.vddq:.6g}")
     legs = pin_sources("z", [f"leg{b}" for b in range(5, -1, -1)],
                        [(zq_code >> b) & 1 for b in range(5, -1, -1)])
-    mixer = pin_sources("t", ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)], mixer_pins(0))
+    mixer = pin_sources("t", TX_MIXER_PINS, mixer_levels(tx_code))
     ics = initial(ic, ("xrx.", "xtx."))
     if channel:
         channel_line = f"Xch       dram ctrl agg1_dram agg1_ctrl agg2_dram agg2_ctrl 0 {channel}"
@@ -395,8 +420,7 @@ def stair_sources(name, codes, changes, vdd):
 
 def stair_deck(corner, mixer_code, stairs, changes, ic, stop):
     """Preamp in cal, every slicer stepping its DAC through its own codes."""
-    lines = [pin_sources("m", ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)],
-                         mixer_pins(mixer_code))]
+    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(mixer_code))]
     for name in SLICER_NODES:
         lines.append(stair_sources(name, stairs[name], changes[name], corner.vdd))
     lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
@@ -637,7 +661,7 @@ def main(corner):
 
     # reads side by side
     sent = named_prbs(VICTIM_SEED, BITS)
-    aggressors = tuple(data_pwl(corner, named_prbs(s, BITS)) for s in AGGRESSOR_SEEDS)
+    aggressors = tuple(data_pwl(corner, aggressor_bits(s)) for s in AGGRESSOR_SEEDS)
     stop = DATA_START + (BITS + 4) * UI
     probes = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck_div)", "i(vrx)", "i(vref)"]
               + [f"v(q{b})" for b in range(8)] + [f"v({DCC_PATH}{n})" for n in DCC_NODES])
@@ -650,7 +674,7 @@ def main(corner):
     words = [written[8 * m:8 * m + 8] for m in range(BITS // 8)]
     word_times = [loads[0] + m * 4 * PERIOD for m in range(len(words))]
     write_stop = word_times[-1] + WRITE_TAIL
-    tx_aggressors = tuple(data_pwl(corner, named_prbs(s, BITS), start=word_times[0]) for s in AGGRESSOR_SEEDS)
+    tx_aggressors = tuple(data_pwl(corner, aggressor_bits(s), start=word_times[0]) for s in AGGRESSOR_SEEDS)
     write = write_deck(corner, "write long", zq_code, word_sources(words, word_times, corner.vdd), write_stop,
                        ["v(dram)"], ic, "long", tx_aggressors)
     results = run_decks(corner, work, [(f"read_{c}", d) for c, d in runs.items()] + [("write_long", write)])

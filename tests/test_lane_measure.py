@@ -187,3 +187,83 @@ def test_stair_decisions_dead_clock_raises():
     table["v(xrx.ckb)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         lane.stair_decisions(table, 0.7, stairs, changes)
+
+
+# ------------------------------------------------------------------------------
+# Deck read-back
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    name = "tt"
+    vdd = 0.7
+    vddq = 0.7
+    header = Path("/nonexistent/header.spice")
+    netlist = Path("/nonexistent/cells.spice")
+
+    def includes(self, *tops):
+        return "* includes " + " ".join(tops)
+
+
+def pin_levels(deck, pins):
+    """Level of each named pin from the deck's DC sources, 1 for vdd and 0 for 0."""
+    found = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].upper().startswith("V") and fields[1] in pins and fields[2] == "0":
+            assert fields[1] not in found, f"pin {fields[1]} driven twice"
+            found[fields[1]] = {"{vdd}": 1, "{0}": 0}[fields[3]]
+    assert set(found) == set(pins), f"pins without a source: {set(pins) - set(found)}"
+    return [found[p] for p in pins]
+
+
+# code 181 = 0b10_110101: quadrant 2 (even, no reflection), weight 53 = 110101
+CODE_181 = [1, 0, 1, 1, 0, 1, 0, 1]
+# code 75 = 0b01_001011: quadrant 1 (odd), weight 11 reflected to 52 = 110100
+CODE_75 = [0, 1, 1, 1, 0, 1, 0, 0]
+
+
+def test_read_deck_carries_the_receive_code():
+    pins = lane.rx_pins(181, lane.zero_codes(), 0, 1)
+    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
+    assert pin_levels(deck, lane.RX_MIXER_PINS) == CODE_181
+    pins = lane.rx_pins(75, lane.zero_codes(), 0, 1)
+    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
+    assert pin_levels(deck, lane.RX_MIXER_PINS) == CODE_75
+
+
+def test_write_deck_carries_the_transmit_code():
+    deck = lane.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=75)
+    assert pin_levels(deck, lane.TX_MIXER_PINS) == CODE_75
+    deck = lane.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=181)
+    assert pin_levels(deck, lane.TX_MIXER_PINS) == CODE_181
+
+
+def test_dac_pins_read_back():
+    codes = {"eh": 37, "el": -37, "oh": 1, "ol": -128}
+    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, lane.rx_pins(0, codes, 0, 1), ["v(ck)"])
+    assert pin_levels(deck, [f"eh{b}" for b in range(7, -1, -1)]) == [0, 0, 1, 0, 0, 1, 0, 1]
+    assert pin_levels(deck, [f"el{b}" for b in range(7, -1, -1)]) == [1, 1, 0, 1, 1, 0, 1, 1]
+    assert pin_levels(deck, [f"ol{b}" for b in range(7, -1, -1)]) == [1, 0, 0, 0, 0, 0, 0, 0]
+
+
+def test_pin_sources_refuses_a_dict_and_a_wrong_length():
+    with pytest.raises(ValueError):
+        lane.pin_sources("m", lane.RX_MIXER_PINS, {"quad1": 1, "quad0": 0, "w5": 0, "w4": 0,
+                                                   "w3": 0, "w2": 0, "w1": 0, "w0": 0})
+    with pytest.raises(ValueError):
+        lane.pin_sources("m", lane.RX_MIXER_PINS, [0] * 7)
+    with pytest.raises(ValueError):
+        lane.pin_sources("m", lane.RX_MIXER_PINS, [0] * 9)
+    with pytest.raises(ValueError):
+        lane.pin_sources("m", ["a"], [2])
+
+
+def test_aggressors_are_prbs15_of_their_own_seeds():
+    from model.prbs import named_prbs
+    first, second = (lane.aggressor_bits(s) for s in lane.AGGRESSOR_SEEDS)
+    assert first == named_prbs(lane.AGGRESSOR_SEEDS[0], lane.BITS, 15)
+    assert first != second
+    victim = named_prbs(lane.VICTIM_SEED, lane.BITS)
+    # no shift of the PRBS7 victim reproduces an aggressor
+    for shift in range(127):
+        assert first[:200] != (victim * 3)[shift:shift + 200]
