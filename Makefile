@@ -5,6 +5,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/dq.toml
 CORNER  ?= tt
+SEED    ?= lane
 
 .PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
 
@@ -18,8 +19,11 @@ setup: $(PY)
 test: $(PY)
 	$(PY) -m pytest -q tests
 
-# one bench at one corner
-lane slicer mixer dfe zq:
+# one bench at one corner; SEED names the lane's mismatch and data seeds
+lane:
+	DQ_SEED=$(SEED) signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+slicer mixer dfe zq:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 channel: $(PY)

@@ -7,96 +7,45 @@ first post-cursor, and the slicer trims from a transistor search with the
 preamp in cal. The long read (DFE on), the short read (DFE off) and the long
 write then run side by side.
 
-Mismatch: every mm_* parameter is drawn with 10 mV sigma from numpy's
-default_rng, seeded by a SHA-256 hash of "lane/instance"; a positive value
-lowers the threshold of the device that carries it.
+Mismatch and data seeds are those of rx_deck.py.
 """
 
-import hashlib
 import math
-import os
-from pathlib import Path
 
 import numpy as np
 
-import mixer_bench
+import mixer_decks
 import spice
-import zq_bench
+import zq_decks
 from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_width, sample
-from spice import ROOT, SimulationError, emit
-from stimulus import AGGRESSOR_ORDER, pwl
-from mixer_bench import PIN_NAMES, mixer_pins
+from rx_deck import (AGGRESSOR_SEEDS, BITS, DATA_START, DCC_NODES, DCC_PATH, EDGE, I_RISE,
+                     MISMATCH, PERIOD, PIN_EDGE, RATE, SLICER_NODES, SYNC_FALL, SYNC_FALL_TX,
+                     UI, VICTIM_SEED, WRITE_SEED, RX_MIXER_PINS, aggressor_bits, cpu_seconds,
+                     dac_bits, data_pwl, deck, draw_mismatch, mixer_levels, pin_sources,
+                     run_decks, run_one, rx_pins, saturate, word_sources, write_deck, zero_codes)
+from spice import emit
 from model.prbs import named_prbs
 
 # ------------------------------------------------------------------------------
 # Lane settings
 # ------------------------------------------------------------------------------
-RATE         = 14e9
-UI           = 1 / RATE
-PERIOD       = 2 * UI
-I_RISE       = 50e-12           # I rises through mid-rail, then every PERIOD
-EDGE         = 20e-12
-BITS         = 400
 MIN_COMPARED = 254
-DATA_START   = 0.3e-9           # first bit of the DRAM driver
-SYNC_FALL    = 1.8e-9           # deser released once the long channel has delivered
-SYNC_FALL_TX = 0.4e-9           # serializer released
-WRITE_SEED   = "lane-write"
 WRITE_FLIGHT = 2.0e-9           # first written bit reaches the DRAM pad after this
 WRITE_TAIL   = 2.0e-9           # serializer and long channel delay after the last word
 PULSE_AT     = 0.3e-9           # the one low bit of the pulse run
 PULSE_STOP   = 2.0e-9           # past the long channel's first post-cursor
-STEP         = "1p"             # 0.5 ps moved the slicer input by under 2 mV
 MAX_SHIFT    = 96
-SIGMA        = 10e-3
-SEED         = "lane"
 DAC_LSB      = 1.25e-3          # at the slicer input, typical
 STAIR        = 16               # codes a trim staircase
 STAIR_WARMUP = 2                # clock cycles before the first code is judged
-PIN_EDGE     = 10e-12
 CK_DELAY_GUESS = 70e-12         # ck after I at code 0, before the sweep has measured it
 GAIN_SPAN    = 0.05             # preamp DC sweep either side of VREF
 GAIN_FIT     = 0.02             # fitted either side of VREF
-
-VICTIM_SEED  = "lane-victim"
-AGGRESSOR_SEEDS = ("lane-aggressor-1", "lane-aggressor-2")
-
-MISMATCH = {
-    "pre": ("in", "tail"),
-    **{s: ("in", "th", "latch", "latchp") for s in ("eh", "el", "oh", "ol")},
-    "mix": ("a", "b", "conv_p", "conv_n", "load_p", "load_n", "ota", "mirror"),
-}
-SLICER_NODES = {"eh": "xrx.even_hi", "el": "xrx.even_lo", "oh": "xrx.odd_hi", "ol": "xrx.odd_lo"}
-DCC_NODES = ("sense_p", "sense_n", "ctrl")
-DCC_PATH = "xrx.xmix.xdcc."
 
 
 # ------------------------------------------------------------------------------
 # Codes and pins
 # ------------------------------------------------------------------------------
-
-def draw_mismatch(seed=SEED, prefix="mm", sigma=SIGMA):
-    values = {}
-    for instance, params in MISMATCH.items():
-        if prefix == "mt" and instance != "mix":
-            continue
-        key = int.from_bytes(hashlib.sha256(f"{seed}/{instance}".encode()).digest()[:8], "little")
-        draws = np.random.default_rng(key).normal(0.0, sigma, len(params))
-        for param, value in zip(params, draws):
-            values[f"{prefix}_{instance}_{param}"] = float(value)
-    return values
-
-
-def dac_bits(code):
-    """Two's-complement pins of an 8-bit DAC code, most significant first."""
-    if not -128 <= code <= 127:
-        raise ValueError(f"DAC code {code} out of range")
-    word = code & 0xFF
-    return [(word >> bit) & 1 for bit in range(7, -1, -1)]
-
-
-def saturate(code):
-    return max(-128, min(127, int(code)))
 
 
 def pick_code(table, target):
@@ -127,199 +76,6 @@ def pulse_cursors(time, value, start, stop, bit_start):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-
-def pin_sources(prefix, nodes, levels):
-    """One DC source a pin, vdd for a 1 and 0 for a 0, in the order of nodes.
-
-    levels must be a sequence of 0 and 1 as long as nodes. A dict is refused,
-    because zipping one yields its keys and ties every pin high.
-    """
-    if isinstance(levels, dict) or not isinstance(levels, (list, tuple)):
-        raise ValueError(f"pin levels must be a list or tuple, not {type(levels).__name__}")
-    if len(levels) != len(nodes):
-        raise ValueError(f"{len(levels)} levels for {len(nodes)} pins")
-    if any(v not in (0, 1) or isinstance(v, bool) for v in levels):
-        raise ValueError("pin levels must be 0 or 1")
-    return "\n".join(f"V{prefix}{n} {n} 0 {{{'vdd' if v else '0'}}}" for n, v in zip(nodes, levels))
-
-
-RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
-TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
-
-
-def mixer_levels(code):
-    """Quadrant and weight levels of a phase code, quad1 first and w0 last."""
-    pins = mixer_pins(code)
-    return [pins[name] for name in PIN_NAMES]
-
-
-def rx_pins(mixer_code, codes, cal, dfe_en):
-    """Register pins of the receive slice as DC sources."""
-    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(mixer_code))]
-    for name in ("eh", "el", "oh", "ol"):
-        lines.append(pin_sources("d", [f"{name}{b}" for b in range(7, -1, -1)], dac_bits(codes[name])))
-    lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
-                             [cal, dfe_en, 0 if dfe_en else 1, 0, 0, 0, 1]))
-    return "\n".join(lines)
-
-
-def rx_instance():
-    dacs = " ".join(f"{n}{b}" for n in ("eh", "el", "oh", "ol") for b in range(7, -1, -1))
-    return (f"Xrx ctrl i ib q qb rq1 rq0 rw5 rw4 rw3 rw2 rw1 rw0 {dacs}\n"
-            "+ cal dfe_en pd_lo sel_force sel term_en_n vref_en sync\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_rx vddq_term vddq_ref 0 rx_slice")
-
-
-def transient(stop, probes):
-    """Options and control block shared by the lane's transient decks."""
-    return f"""* latches leave devices singular at first, so the operating point goes
-* straight to gmin stepping, with a 1 Tohm shunt on every node
-.options klu noopiter rshunt=1e12
-.control
-set noaskquit
-tran {STEP} {stop:.6e}
-linearize
-wrdata waves.txt {' '.join(probes)}
-echo end_of_run
-.endc
-.end
-"""
-
-
-def initial(ic, rename=None):
-    if not ic:
-        return ""
-    nodes = {(node.replace(*rename) if rename else node): value for node, value in ic.items()}
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
-
-
-def deck(corner, title, channel, data, stop, pins, probes, ic=None, aggressors=None):
-    """A read deck: DRAM driver, channel, receive slice and clocks."""
-    mismatch = draw_mismatch()
-    if channel:
-        channel_line = f"Xch       dram ctrl agg1_dram agg1_ctrl agg2_dram agg2_ctrl 0 {channel}"
-    else:
-        # cal runs: the preamp sees vref alone, so the channel is left out
-        channel_line = "Rch       dram ctrl 1\nRa1ch agg1_dram agg1_ctrl 1\nRa2ch agg2_dram agg2_ctrl 1"
-    params = "\n".join(f".param {k} = {v:.6e}" for k, v in mismatch.items())
-    aggressors = aggressors or ("dc 0", "dc 0")
-    ics = initial(ic)
-    return f"""* lane {title} {corner.name}
-{corner.includes('mixer.sp', 'rx_slice.sp')}
-.include {ROOT / 'channel/channel.inc'}
-{params}
-
-* supplies, receive path on its own source
-Vrx       vdd_rx    0 {{vdd}}
-Vterm     vddq_term 0 {{vddq}}
-Vref      vddq_ref  0 {{vddq}}
-Vq        vddq      0 {{vddq}}
-Vdd       vdd       0 {{vdd}}
-
-* clocks and sync
-Xclk      i q ib qb 0 quad_clock
-Vsync     sync_s 0 PWL(0 {{vdd}} {SYNC_FALL - EDGE / 2:.6e} {{vdd}} {SYNC_FALL + EDGE / 2:.6e} 0)
-Rsync     sync_s sync 100
-
-* DRAM driver, channel and neighbours
-Vdata     data 0 {data}
-Xdram     data dram 0 dram_driver
-{channel_line}
-Va1       a1 0 {aggressors[0]}
-Va2       a2 0 {aggressors[1]}
-Xa1       a1 agg1_dram 0 aggressor_driver
-Xa2       a2 agg2_dram 0 aggressor_driver
-Xa1rx     agg1_ctrl vddq 0 aggressor_rx
-Xa2rx     agg2_ctrl vddq 0 aggressor_rx
-
-* receive slice
-{rx_instance()}
-{pins}
-{ics}
-
-{transient(stop, probes)}"""
-
-
-def aggressor_bits(seed, count=BITS):
-    """PRBS15 from the aggressor's own seed, out of step with the PRBS7 victim."""
-    return named_prbs(seed, count, AGGRESSOR_ORDER)
-
-
-def data_pwl(corner, bits, start=DATA_START):
-    return pwl(bits, UI, 0.0, corner.vddq, start, EDGE)
-
-
-def word_sources(words, loads, vdd):
-    """PWL on d7..d0 holding words[m] round the m-th ck_div falling edge.
-
-    Each word changes at the rising edge between two loads, half a word clock
-    away from either sampling edge.
-    """
-    lines = []
-    for bit in range(8):
-        points = [(0.0, words[0][bit] * vdd)]
-        for m in range(1, len(words)):
-            change = (loads[m - 1] + loads[m]) / 2
-            points += [(change - PIN_EDGE / 2, words[m - 1][bit] * vdd),
-                       (change + PIN_EDGE / 2, words[m][bit] * vdd)]
-        body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-        lines.append(f"Vw{bit} d{bit} 0 PWL({body})")
-    return "\n".join(lines)
-
-
-def write_deck(corner, title, zq_code, words_text, stop, probes, ic, channel="long", aggressors=None, tx_code=0):
-    """Transmit slice into the channel and the DRAM receiver."""
-    mismatch = draw_mismatch(f"{SEED}-tx", "mt")
-    params = "\n".join(f".param {k} = {v:.6e}" for k, v in mismatch.items())
-    aggressors = aggressors or (f"dc {corner.vddq:.6g}", f"dc {corner.vddq:.6g}")
-    legs = pin_sources("z", [f"leg{b}" for b in range(5, -1, -1)],
-                       [(zq_code >> b) & 1 for b in range(5, -1, -1)])
-    mixer = pin_sources("t", TX_MIXER_PINS, mixer_levels(tx_code))
-    ics = initial(ic, ("xrx.", "xtx."))
-    if channel:
-        channel_line = f"Xch       dram ctrl agg1_dram agg1_ctrl agg2_dram agg2_ctrl 0 {channel}"
-    else:
-        channel_line = "Rch       ctrl dram 1\nRa1ch agg1_ctrl agg1_dram 1\nRa2ch agg2_ctrl agg2_dram 1"
-    return f"""* lane {title} {corner.name}
-{corner.includes('mixer.sp', 'tx_slice.sp')}
-.include {ROOT / 'channel/channel.inc'}
-{params}
-
-* supplies
-Vtx       vdd_tx    0 {{vdd}}
-Vdrv      vddq_drv  0 {{vddq}}
-Vq        vddq      0 {{vddq}}
-Vdd       vdd       0 {{vdd}}
-
-* clocks and sync
-Xclk      i q ib qb 0 quad_clock
-Vsync     sync_s 0 PWL(0 {{vdd}} {SYNC_FALL_TX - EDGE / 2:.6e} {{vdd}} {SYNC_FALL_TX + EDGE / 2:.6e} 0)
-Rsync     sync_s sync 100
-
-* controller pad, receive termination off
-Xpad      ctrl 0 pad_esd
-Xterm     ctrl vddq vddq rx_term
-Voe       oe 0 {{vddq}}
-
-* channel, DRAM receiver and neighbours driven from the controller side
-{channel_line}
-Xdrx      dram vddq 0 dram_rx
-Va1       a1 0 {aggressors[0]}
-Va2       a2 0 {aggressors[1]}
-Xa1       a1 agg1_ctrl 0 aggressor_driver
-Xa2       a2 agg2_ctrl 0 aggressor_driver
-Xa1rx     agg1_dram vddq 0 aggressor_rx
-Xa2rx     agg2_dram vddq 0 aggressor_rx
-
-* transmit slice
-Xtx ctrl i ib q qb tq1 tq0 tw5 tw4 tw3 tw2 tw1 tw0 d7 d6 d5 d4 d3 d2 d1 d0 sync
-+ leg5 leg4 leg3 leg2 leg1 leg0 oe ck_div vdd_tx vddq_drv 0 tx_slice
-{legs}
-{mixer}
-{words_text}
-{ics}
-
-{transient(stop, probes)}"""
 
 
 def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_COMPARED):
@@ -356,9 +112,6 @@ def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
-
-def zero_codes():
-    return {n: 0 for n in ("eh", "el", "oh", "ol")}
 
 
 def pulse_deck(corner, channel, mixer_code, ic):
@@ -536,9 +289,9 @@ def received_bits(table, vdd):
 
 def write_zq_code(corner, log):
     """ZQ code from the transistor leg sweep, searched as the logic does."""
-    zq, _, _ = zq_bench.sweep_tables(corner, log)
-    code = zq_bench.table_search(zq, corner.vddq / 2, 0.0)
-    loaded, flag = zq_bench.zq_result(code, code)
+    zq, _, _ = zq_decks.sweep_tables(corner, log)
+    code = zq_decks.table_search(zq, corner.vddq / 2, 0.0)
+    loaded, flag = zq_decks.zq_result(code, code)
     if flag:
         raise MeasureError("ZQ search ended on an end code")
     return loaded
@@ -555,45 +308,6 @@ def word_loads(table, vdd):
     return edges
 
 
-def op_variants(text):
-    """The deck, then with a smaller shunt, then without its .ic lines.
-
-    The operating point of the whole slice converges for most decks with a
-    1 Tohm shunt, but not for all; the later variants only change the start.
-    """
-    shunt = text.replace("rshunt=1e12", "rshunt=1e11")
-    bare = "\n".join(line for line in shunt.splitlines() if not line.startswith(".ic "))
-    return [text, shunt, bare]
-
-
-def run_one(work, name, text):
-    failures = []
-    for attempt, variant in enumerate(op_variants(text)):
-        try:
-            result = spice.run(name if attempt == 0 else f"{name}_retry{attempt}", variant, work)
-        except SimulationError as exc:
-            failures.append(str(exc))
-            continue
-        if attempt:
-            emit(f"{name}_op_retries", attempt)
-        return result
-    raise SimulationError("; ".join(failures))
-
-
-def run_decks(corner, work, decks):
-    """Runs (name, deck) pairs side by side and returns their results by name."""
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=max(1, corner.jobs)) as pool:
-        futures = {name: pool.submit(run_one, work, name, text) for name, text in decks}
-        return {name: future.result() for name, future in futures.items()}
-
-
-def cpu_seconds():
-    """CPU time of this bench and the ngspice runs it waited for."""
-    used = os.times()
-    return used.user + used.system + used.children_user + used.children_system
-
-
 def main(corner):
     start = cpu_seconds()
     work = corner.dir / "lane"
@@ -602,19 +316,19 @@ def main(corner):
     # serializer start and the coarse trim staircase
     lane_mismatch = draw_mismatch()
     mix = {f"dvt_{p}": lane_mismatch[f"mm_mix_{p}"] for p in MISMATCH["mix"]}
-    sweep_text, expected, changes = mixer_bench.mixer_deck(
-        corner, range(mixer_bench.CODES), mixer_bench.RX_LOAD_FINS, mix)
+    sweep_text, expected, changes = mixer_decks.mixer_deck(
+        corner, range(mixer_decks.CODES), mixer_decks.RX_LOAD_FINS, mix)
     coarse_name, coarse_deck, coarse = trim_stage(corner, None, CK_DELAY_GUESS)
     decks = [("rx_sweep", sweep_text)]
     decks += [(f"pulse_{c}", pulse_deck(corner, c, 0, None)) for c in ("long", "short")]
     decks.append(("gain", gain_deck(corner)))
-    decks.append(("zq", zq_bench.sweep_deck(corner)))
+    decks.append(("zq", zq_decks.sweep_deck(corner)))
     decks.append(("tx_start", write_deck(corner, "serializer start", 32, word_sources([[1] * 8], [0.0], corner.vdd),
                                          SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
     decks.append((coarse_name, coarse_deck))
     results = run_decks(corner, work, decks)
 
-    sweep = mixer_bench.Sweep(results["rx_sweep"][1], expected, changes, corner.vdd)
+    sweep = mixer_decks.Sweep(results["rx_sweep"][1], expected, changes, corner.vdd)
     table = {code: ps * 1e-12 for code, ps in sweep.table().items()}
     ic = {f"{DCC_PATH}{node}": value for node, value in sweep.settled.items()}
     emit("mixer_codes_measured", len(table))

@@ -4,336 +4,11 @@
 import numpy as np
 
 import spice
-
-PERIOD = 1e-9 / 7                  # 7 GHz quadrature clocks
-CODES = 256
-STEP = PERIOD / CODES              # 0.558 ps a code
-I_EDGE = 50e-12                    # I rises through mid-rail here, then every PERIOD
-PIN_EDGE = 10e-12                  # edges of the code pins
-SETTLE = 1.5e-9                    # shaper, tails and converter after the operating point
-DUTY_SETTLE = 8e-9                 # duty loop from its initial condition
-HOLD = 2                           # cycles a code, the last one measured
-PIN_LEAD = 60e-12                  # converter and buffer delay from the interpolator to ck
-PIN_GUARD = 35e-12                 # least time from a measured crossing to the next pin change
-DUTY_CYCLES = 12                   # cycles averaged for duty
-
-# ck delay after I at code 0, a first guess that places the code changes half a
-# cycle away from the edges; every run checks the real edges against it
-DELAY_GUESS = {"tt": 103e-12, "ss": 123e-12, "ff": 90e-12}
-
-# gate fins on each clock pin, estimated from the receive and transmit loads
-RX_LOAD_FINS = 88                  # 2 slicer clk pins (32), dfe_mux latches (6), deser flops (50)
-TX_LOAD_FINS = 60                  # tx_ser final 2:1, divider and retiming latches
-LOAD_WIRE = "2f"                   # clock route across the blocks it feeds
-
-SEEDS = ("alder", "birch", "cedar", "dogwood", "elm", "fir", "ginkgo", "hazel")
-MISMATCH_SIGMA = 0.010
-MISMATCH_PARAMS = ("dvt_a", "dvt_b", "dvt_conv_p", "dvt_conv_n", "dvt_load_p", "dvt_load_n",
-                   "dvt_ota", "dvt_mirror")
-BOUNDARIES = (64, 128, 192, 0)
-PAIR_OFFSET = 0.030
-
-
-class MeasureError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Code pins
-# ------------------------------------------------------------------------------
-
-def mixer_pins(code):
-    """Level (0 or 1) of each quadrant and weight pin for a phase code."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
-        raise ValueError(f"phase code must be an integer from 0 to 255, not {code!r}")
-    code = int(code)
-    quad1, quad0 = code >> 7 & 1, code >> 6 & 1
-    weight = (code & 63) ^ (63 if quad0 else 0)
-    pins = {"quad1": quad1, "quad0": quad0}
-    pins.update({f"w{k}": weight >> k & 1 for k in range(5, -1, -1)})
-    return pins
-
-
-PIN_NAMES = tuple(mixer_pins(0))
-
-
-# ------------------------------------------------------------------------------
-# Measurements
-# ------------------------------------------------------------------------------
-
-def _waveform(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds NaN or infinity")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not rise")
-    return time, value
-
-
-def rising_edges(time, value, level):
-    """Times where value rises through level, linearly interpolated."""
-    time, value = _waveform(time, value)
-    above = value > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
-
-
-def edges_in_slots(edges, expected, period=PERIOD):
-    """The one edge within half a period of each expected time."""
-    edges = np.asarray(edges, dtype=float)
-    chosen = []
-    for when in np.asarray(expected, dtype=float):
-        near = edges[np.abs(edges - when) < period / 2]
-        if near.size != 1:
-            raise MeasureError(f"{near.size} edges near {when * 1e12:.1f} ps, expected one")
-        chosen.append(near[0])
-    return np.array(chosen)
-
-
-def phase_of(edges, period=PERIOD, reference=I_EDGE):
-    """Edge times as phase after the last I edge, from 0 up to one period."""
-    return np.mod(np.asarray(edges, dtype=float) - reference, period)
-
-
-def unwrap(phase, period=PERIOD):
-    """Phase by code made continuous by adding whole periods."""
-    phase = np.asarray(phase, dtype=float)
-    if phase.ndim != 1 or phase.size < 2 or not np.all(np.isfinite(phase)):
-        raise MeasureError("phase table must hold two or more finite values")
-    steps = np.diff(phase)
-    steps -= period * np.round(steps / period)
-    return np.concatenate(([phase[0]], phase[0] + np.cumsum(steps)))
-
-
-def code_steps(phase, period=PERIOD):
-    """Steps between adjacent codes of an unwrapped full-circle table, 255 to 0 last."""
-    phase = np.asarray(phase, dtype=float)
-    if phase.shape != (CODES,):
-        raise MeasureError(f"a full table holds {CODES} codes, not {phase.shape}")
-    return np.append(np.diff(phase), phase[0] + period - phase[-1])
-
-
-def monotonic(phase, period=PERIOD):
-    """1 if the phase rises with every code, the wrap included, else 0."""
-    return int(np.all(code_steps(phase, period) > 0))
-
-
-def largest_step(phase, period=PERIOD):
-    """Largest step in size between adjacent codes, the wrap included."""
-    return float(np.max(np.abs(code_steps(phase, period))))
-
-
-def inl_degrees(phase, period=PERIOD):
-    """Largest distance from the 1.40625-degree line after the mean offset."""
-    phase = np.asarray(phase, dtype=float)
-    if phase.shape != (CODES,):
-        raise MeasureError(f"a full table holds {CODES} codes, not {phase.shape}")
-    error = phase - np.arange(CODES) * period / CODES
-    error -= error.mean()
-    return float(np.max(np.abs(error)) / period * 360)
-
-
-def even_odd_duty(time, ck, ckb, level, cycles=DUTY_CYCLES, period=PERIOD):
-    """Mean time from each ck rise to the next ckb rise over the last cycles, in %."""
-    rise_ck = rising_edges(time, ck, level)
-    rise_ckb = rising_edges(time, ckb, level)
-    if rise_ck.size < cycles + 1 or rise_ckb.size < cycles:
-        raise MeasureError("too few clock edges for a duty measurement")
-    spacing = []
-    for edge in rise_ck[-cycles - 1:-1]:
-        later = rise_ckb[rise_ckb > edge]
-        if later.size == 0:
-            raise MeasureError("ckb does not rise after ck")
-        spacing.append(later[0] - edge)
-    spacing = np.array(spacing)
-    if np.any(spacing > period):
-        raise MeasureError("ckb edge missing within one cycle of ck")
-    return float(spacing.mean() / period * 100)
-
-
-def worst_from_half(values):
-    """The value farthest from 50."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0 or not np.all(np.isfinite(values)):
-        raise MeasureError("no duty values")
-    return float(values[np.argmax(np.abs(values - 50))])
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def _quad_sources():
-    """The project's quadrature source, which starts each phase in its own state.
-
-    Clocks that start complementary leave the phase mux and interpolator near
-    their running point after the operating point.
-    """
-    return [f".include {spice.ROOT / 'channel/bench.param'}",
-            f".include {spice.ROOT / 'channel/quad_clock.sp'}",
-            "Xclk i q ib qb 0 quad_clock"]
-
-
-def _schedule(codes, delay, settle):
-    """Expected ck edge of each code slot, one cycle apart plus the phase move."""
-    start = np.ceil(settle / PERIOD - 1e-9) * PERIOD
-    expected, when = [], start + I_EDGE + delay + codes[0] * STEP
-    previous = codes[0]
-    for code in codes:
-        when += PERIOD + ((code - previous) % CODES) * STEP
-        expected.append(when)
-        previous = code
-    return np.array(expected)
-
-
-def _pin_sources(codes, changes, vdd):
-    lines = []
-    for pin in PIN_NAMES:
-        level = [mixer_pins(code)[pin] for code in codes]
-        points = [(0.0, level[0])]
-        for when, before, after in zip(changes[1:], level[:-1], level[1:]):
-            if before != after:
-                points += [(when - PIN_EDGE / 2, before), (when + PIN_EDGE / 2, after)]
-        text = " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points)
-        lines.append(f"V{pin:<6} {pin} 0 pwl({text})")
-    return lines
-
-
-def _load(node, fins):
-    half = fins // 2
-    geometry = f"asej={{{half}*fin_a}} adej={{{half}*fin_a}} psej={{{half}*fin_p}} pdej={{{half}*fin_p}}"
-    return [f"Nld_{node}_p ld_{node} {node} vload vload pmos_lvt l=20n nfin={half} {geometry}",
-            f"Nld_{node}_n ld_{node} {node} 0 0 nmos_lvt l=20n nfin={half} {geometry}",
-            f"Cld_{node} {node} 0 {{{LOAD_WIRE}*wire}}"]
-
-
-def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=SETTLE):
-    """A deck that holds each code for hold cycles after settling at the first.
-
-    The pins change half a cycle before the interpolator crossing that makes the
-    expected ck edge, and only the last cycle of each code is measured, because
-    a carry of all six weight bits moves the first edge by up to 1 ps. A code
-    that changes the quadrant gets one cycle more, because the re-selected pair
-    is still settling at its second edge at ss. Returns the deck, the expected
-    measured edges and the pin change that started each code.
-    """
-    mismatch = mismatch or {}
-    unknown = set(mismatch) - set(MISMATCH_PARAMS)
-    if unknown:
-        raise ValueError(f"unknown mismatch parameters {sorted(unknown)}")
-    delay = DELAY_GUESS.get(corner.name, DELAY_GUESS["tt"])
-    codes = [int(code) for code in codes]
-    holds = [hold + (index > 0 and code >> 6 != codes[index - 1] >> 6)
-             for index, code in enumerate(codes)]
-    slots = [code for code, count in zip(codes, holds) for _ in range(count)]
-    expected = _schedule(slots, delay, settle)
-    changes = expected - PERIOD / 2 - PIN_LEAD
-    changes[0] = 0.0
-    stop = expected[-1] + tail
-    vdd = corner.vdd
-    params = " ".join(f"{name}={value:.6g}" for name, value in sorted(mismatch.items()))
-    lines = [f"* mixer bench, corner {corner.name}",
-             corner.includes("mixer.sp"),
-             "* The duty loop closes through ck and ckb, which sit at mid-rail in the",
-             "* operating point. Holding its filter nodes and a small shunt on every node",
-             "* let Newton converge at every corner and seed.",
-             ".option rshunt=1e9",
-             f".ic v(xmix.xdcc.ctrl)={0.6 * vdd:.4f} v(xmix.xdcc.sense_p)={0.5 * vdd:.4f} "
-             f"v(xmix.xdcc.sense_n)={0.5 * vdd:.4f}",
-             f"Vdd    vdd   0 {vdd:g}",
-             f"Vload  vload 0 {vdd:g}",
-             *_quad_sources(),
-             *_pin_sources(slots, changes, vdd),
-             f"Xmix i ib q qb {' '.join(PIN_NAMES)} ck ckb vdd 0 mixer {params}",
-             *_load("ck", fins), *_load("ckb", fins),
-             f".tran 1p {stop:.6e} 0 1p",
-             ".control",
-             "run",
-             "wrdata wave.txt v(ck) v(ckb) v(xmix.outp) v(xmix.outn) v(xmix.xdcc.ctrl) "
-             "v(xmix.xdcc.sense_p) v(xmix.xdcc.sense_n) i(vdd)",
-             "echo end_of_run",
-             ".endc",
-             ".end", ""]
-    last = np.cumsum(holds) - 1
-    first = last - np.array(holds) + 1
-    return "\n".join(lines), expected[last], np.maximum(changes[first], 0.0)
-
-
-def _strictly_rising(table):
-    """Drops the repeated time points that ngspice writes at breakpoints."""
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    return {name: column[keep] for name, column in table.items()}
-
-
-def read_run(work, expected, changes, vdd):
-    """Edges of one run, checked against its pin changes.
-
-    The pins for the next code may change shortly after a measured ck edge, but
-    never before the interpolator crossing that made it, PIN_LEAD earlier.
-    """
-    table = _strictly_rising(spice.read_table(work / "wave.txt"))
-    time = table["time"]
-    edges = edges_in_slots(rising_edges(time, table["v(ck)"], vdd / 2), expected)
-    if len(edges) > 1:
-        slack = np.min(changes[1:] - edges[:-1] + PIN_LEAD)
-        if slack < PIN_GUARD:
-            raise MeasureError(f"a code change comes {slack * 1e12:.1f} ps after the crossing "
-                               f"of the edge before it, less than {PIN_GUARD * 1e12:.0f} ps")
-    return table, edges
-
-
-# ------------------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------------------
-
-class Sweep:
-    """Phase by code of one full-circle run, with its swing, filter nodes and supply."""
-
-    def __init__(self, work, expected, changes, vdd):
-        table, edges = read_run(work, expected, changes, vdd)
-        self.phase = unwrap(phase_of(edges))
-        time = table["time"]
-        swing = table["v(xmix.outp)"] - table["v(xmix.outn)"]
-        cycles = [(time > edge - PERIOD) & (time <= edge) for edge in edges]
-        self.swing_min = float(min(np.ptp(swing[cycle]) for cycle in cycles))
-        last = time > time[-1] - PERIOD
-        self.settled = {node: float(np.mean(table[f"v(xmix.xdcc.{node})"][last]))
-                        for node in ("ctrl", "sense_p", "sense_n")}
-        swept = time > expected[0] - HOLD * PERIOD
-        self.supply_ma = float(-np.mean(table["i(vdd)"][swept]) * 1e3)
-
-    def table(self):
-        return {code: float(self.phase[code] * 1e12) for code in range(CODES)}
-
-
-def _sweep_deck(corner, which):
-    fins = {"rx": RX_LOAD_FINS, "tx": TX_LOAD_FINS}[which]
-    return mixer_deck(corner, range(CODES), fins)
-
-
-def phase_table(corner, which="rx", folder=None):
-    """Measured code to phase table (ps after the I edge) of one mixer at a corner."""
-    folder = folder or corner.dir / "mixer"
-    deck, expected, changes = _sweep_deck(corner, which)
-    _, work = spice.run(f"{which}_sweep", deck, folder)
-    return Sweep(work, expected, changes, corner.vdd).table()
-
-
-def _boundary_codes():
-    codes = []
-    for boundary in BOUNDARIES:
-        codes += [(boundary + k) % CODES for k in (-2, -1, 0, 1)]
-    return codes
-
-
-def _seed_mismatch(seed):
-    """Threshold offsets of one named seed; a positive value lowers that threshold."""
-    rng = np.random.default_rng(SEEDS.index(seed) + 1)
-    return {name: float(rng.normal(0.0, MISMATCH_SIGMA)) for name in MISMATCH_PARAMS}
+from mixer_decks import (BOUNDARIES, DUTY_CYCLES, DUTY_SETTLE, PAIR_OFFSET, PERIOD,
+                         RX_LOAD_FINS, SEEDS, Sweep, boundary_codes, seed_mismatch,
+                         strictly_rising, sweep_deck, even_odd_duty, inl_degrees,
+                         largest_step, mixer_deck, monotonic, phase_of, read_run,
+                         worst_from_half)
 
 
 def main(corner):
@@ -343,7 +18,7 @@ def main(corner):
 
     # full-circle sweeps
     for which in ("rx", "tx"):
-        deck, expected, changes = _sweep_deck(corner, which)
+        deck, expected, changes = sweep_deck(corner, which)
         runs.append((f"{which}_sweep", deck))
         checks[f"{which}_sweep"] = (expected, changes)
 
@@ -351,14 +26,14 @@ def main(corner):
     for pair in ("a", "b"):
         for sign, label in ((1, "plus"), (-1, "minus")):
             name = f"offset_{pair}_{label}"
-            deck, expected, changes = mixer_deck(corner, _boundary_codes(), RX_LOAD_FINS,
+            deck, expected, changes = mixer_deck(corner, boundary_codes(), RX_LOAD_FINS,
                                                  {f"dvt_{pair}": sign * PAIR_OFFSET})
             runs.append((name, deck))
             checks[name] = (expected, changes)
 
     # duty over mismatch seeds
     for seed in SEEDS:
-        deck, _, _ = mixer_deck(corner, [0], RX_LOAD_FINS, _seed_mismatch(seed), hold=1,
+        deck, _, _ = mixer_deck(corner, [0], RX_LOAD_FINS, seed_mismatch(seed), hold=1,
                                 settle=DUTY_SETTLE, tail=(DUTY_CYCLES + 2) * PERIOD)
         runs.append((f"duty_{seed}", deck))
 
@@ -391,7 +66,7 @@ def main(corner):
 
     duties = []
     for seed in SEEDS:
-        table = _strictly_rising(spice.read_table(works[f"duty_{seed}"] / "wave.txt"))
+        table = strictly_rising(spice.read_table(works[f"duty_{seed}"] / "wave.txt"))
         duties.append(even_odd_duty(table["time"], table["v(ck)"], table["v(ckb)"], vdd / 2))
     spice.emit("duty_worst_pct", worst_from_half(duties))
     spice.emit("duty_spread_pct", max(duties) - min(duties))

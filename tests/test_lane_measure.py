@@ -12,9 +12,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import lane_bench as lane  # noqa: E402
+import rx_deck as rx  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-UI = lane.UI
+UI = rx.UI
 
 
 # ------------------------------------------------------------------------------
@@ -22,19 +23,19 @@ UI = lane.UI
 # ------------------------------------------------------------------------------
 
 def test_dac_bits_twos_complement():
-    assert lane.dac_bits(0) == [0] * 8
-    assert lane.dac_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
-    assert lane.dac_bits(-1) == [1] * 8
-    assert lane.dac_bits(-128) == [1, 0, 0, 0, 0, 0, 0, 0]
-    assert lane.dac_bits(127) == [0, 1, 1, 1, 1, 1, 1, 1]
+    assert rx.dac_bits(0) == [0] * 8
+    assert rx.dac_bits(1) == [0, 0, 0, 0, 0, 0, 0, 1]
+    assert rx.dac_bits(-1) == [1] * 8
+    assert rx.dac_bits(-128) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert rx.dac_bits(127) == [0, 1, 1, 1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
-        lane.dac_bits(128)
+        rx.dac_bits(128)
 
 
 def test_saturate_both_ends():
-    assert lane.saturate(200) == 127
-    assert lane.saturate(-200) == -128
-    assert lane.saturate(-5) == -5
+    assert rx.saturate(200) == 127
+    assert rx.saturate(-200) == -128
+    assert rx.saturate(-5) == -5
 
 
 def test_read_codes_tap_sign():
@@ -46,7 +47,7 @@ def test_read_codes_tap_sign():
 
 
 def test_pick_code_nearest_modulo_period():
-    period = lane.PERIOD
+    period = rx.PERIOD
     table = {c: (90e-12 + c * period / 256) for c in range(256)}
     assert lane.pick_code(table, 90e-12) == 0
     assert lane.pick_code(table, 90e-12 + 100 * period / 256) == 100
@@ -119,14 +120,14 @@ def test_preamp_gain_slope():
 
 def test_received_bits_order_and_first_word():
     vdd = 0.7
-    period = 4 * lane.PERIOD
-    t = np.arange(0, lane.SYNC_FALL + 6 * period, 0.5e-12)
+    period = 4 * rx.PERIOD
+    t = np.arange(0, rx.SYNC_FALL + 6 * period, 0.5e-12)
     ck_div = np.where(((t - 0.1e-9) % period) < period / 2, vdd, 0.0)
     words = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 1, 1, 0, 0, 0, 0, 1], [1, 1, 0, 0, 1, 0, 1, 0]]
     table = {"time": t, "v(ck_div)": ck_div}
     # each word is held round one falling edge of ck_div
     falls = np.array([0.1e-9 + period / 2 + k * period for k in range(12)])
-    falls = falls[falls > lane.SYNC_FALL]
+    falls = falls[falls > rx.SYNC_FALL]
     for b in range(8):
         q = np.zeros_like(t)
         for k, fall in enumerate(falls[:3]):
@@ -151,13 +152,13 @@ def test_received_bits_dead_clock_raises():
 
 def _stair_table(offsets, vdd=0.7):
     """Clocks and slicer outputs for a staircase; each slicer decides code < offset."""
-    period = lane.PERIOD
+    period = rx.PERIOD
     t = np.arange(0, 24 * period, 0.5e-12)
     ck = np.where((t - 0.1e-9) % period < period / 2, vdd, 0.0)
-    ckb = np.where((t - 0.1e-9 - lane.UI) % period < period / 2, vdd, 0.0)
+    ckb = np.where((t - 0.1e-9 - rx.UI) % period < period / 2, vdd, 0.0)
     stairs, changes, table = {}, {}, {"time": t, "v(xrx.ck)": ck, "v(xrx.ckb)": ckb}
-    for name, node in lane.SLICER_NODES.items():
-        first = 0.1e-9 + (lane.UI if name[0] == "o" else 0.0)
+    for name, node in rx.SLICER_NODES.items():
+        first = 0.1e-9 + (rx.UI if name[0] == "o" else 0.0)
         stairs[name] = [-120 + 16 * j for j in range(16)]
         changes[name] = [0.0] + [first + (2 + j - 0.5) * period for j in range(1, 16)]
         q = np.zeros_like(t)
@@ -223,24 +224,24 @@ CODE_75 = [0, 1, 1, 1, 0, 1, 0, 0]
 
 
 def test_read_deck_carries_the_receive_code():
-    pins = lane.rx_pins(181, lane.zero_codes(), 0, 1)
-    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
-    assert pin_levels(deck, lane.RX_MIXER_PINS) == CODE_181
-    pins = lane.rx_pins(75, lane.zero_codes(), 0, 1)
-    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
-    assert pin_levels(deck, lane.RX_MIXER_PINS) == CODE_75
+    pins = rx.rx_pins(181, rx.zero_codes(), 0, 1)
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
+    assert pin_levels(deck, rx.RX_MIXER_PINS) == CODE_181
+    pins = rx.rx_pins(75, rx.zero_codes(), 0, 1)
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
+    assert pin_levels(deck, rx.RX_MIXER_PINS) == CODE_75
 
 
 def test_write_deck_carries_the_transmit_code():
-    deck = lane.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=75)
-    assert pin_levels(deck, lane.TX_MIXER_PINS) == CODE_75
-    deck = lane.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=181)
-    assert pin_levels(deck, lane.TX_MIXER_PINS) == CODE_181
+    deck = rx.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=75)
+    assert pin_levels(deck, rx.TX_MIXER_PINS) == CODE_75
+    deck = rx.write_deck(FakeCorner(), "write", 32, "", 1e-9, ["v(dram)"], None, tx_code=181)
+    assert pin_levels(deck, rx.TX_MIXER_PINS) == CODE_181
 
 
 def test_dac_pins_read_back():
     codes = {"eh": 37, "el": -37, "oh": 1, "ol": -128}
-    deck = lane.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, lane.rx_pins(0, codes, 0, 1), ["v(ck)"])
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, rx.rx_pins(0, codes, 0, 1), ["v(ck)"])
     assert pin_levels(deck, [f"eh{b}" for b in range(7, -1, -1)]) == [0, 0, 1, 0, 0, 1, 0, 1]
     assert pin_levels(deck, [f"el{b}" for b in range(7, -1, -1)]) == [1, 1, 0, 1, 1, 0, 1, 1]
     assert pin_levels(deck, [f"ol{b}" for b in range(7, -1, -1)]) == [1, 0, 0, 0, 0, 0, 0, 0]
@@ -248,22 +249,22 @@ def test_dac_pins_read_back():
 
 def test_pin_sources_refuses_a_dict_and_a_wrong_length():
     with pytest.raises(ValueError):
-        lane.pin_sources("m", lane.RX_MIXER_PINS, {"quad1": 1, "quad0": 0, "w5": 0, "w4": 0,
+        rx.pin_sources("m", rx.RX_MIXER_PINS, {"quad1": 1, "quad0": 0, "w5": 0, "w4": 0,
                                                    "w3": 0, "w2": 0, "w1": 0, "w0": 0})
     with pytest.raises(ValueError):
-        lane.pin_sources("m", lane.RX_MIXER_PINS, [0] * 7)
+        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * 7)
     with pytest.raises(ValueError):
-        lane.pin_sources("m", lane.RX_MIXER_PINS, [0] * 9)
+        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * 9)
     with pytest.raises(ValueError):
-        lane.pin_sources("m", ["a"], [2])
+        rx.pin_sources("m", ["a"], [2])
 
 
 def test_aggressors_are_prbs15_of_their_own_seeds():
     from model.prbs import named_prbs
-    first, second = (lane.aggressor_bits(s) for s in lane.AGGRESSOR_SEEDS)
-    assert first == named_prbs(lane.AGGRESSOR_SEEDS[0], lane.BITS, 15)
+    first, second = (rx.aggressor_bits(s) for s in rx.AGGRESSOR_SEEDS)
+    assert first == named_prbs(rx.AGGRESSOR_SEEDS[0], rx.BITS, 15)
     assert first != second
-    victim = named_prbs(lane.VICTIM_SEED, lane.BITS)
+    victim = named_prbs(rx.VICTIM_SEED, rx.BITS)
     # no shift of the PRBS7 victim reproduces an aggressor
     for shift in range(127):
         assert first[:200] != (victim * 3)[shift:shift + 200]

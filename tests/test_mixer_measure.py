@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import mixer_bench as mb  # noqa: E402
+import mixer_decks as mb  # noqa: E402
 
 T = mb.PERIOD
 STEP = mb.STEP

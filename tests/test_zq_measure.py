@@ -9,8 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import zq_bench as zb  # noqa: E402
-from zq_bench import MeasureError  # noqa: E402
+import zq_decks as zb  # noqa: E402
+from zq_decks import MeasureError  # noqa: E402
 
 VDDQ = 0.7
 
