@@ -64,3 +64,26 @@ value at the first compared bit at ss. The likely causes are the DFE loop's
 timing (slicer, mux and holding latch within one UI at ss) and the sampling
 phase, which is placed at the pulse peak with no allowance for the slicer's
 aperture. Neither is confirmed, so prbs_long stands in the pending list at ss.
+
+7 Mixer pins tied high in every lane deck
+-----------------------------------------
+
+The deck writer zipped the mixer's pin names with the dict of pin levels that
+the code decoder returns. Zipping a dict yields its keys, which are all true
+strings, so every quadrant and weight pin of both mixers sat at vdd, and both
+mixers ran at code 192 whatever code the bench printed. The long read at ss
+failed at that accidental phase: its clock edges fell 11 ps past the eye's late
+wall. The coarse trim's 70 ps guess of the ck delay had been fitted to the same
+accident. The deck writer now takes a list of levels in pin order and refuses a
+dict, a list of the wrong length or a level other than 0 and 1, and a test
+reads a generated read deck and write deck back and finds exactly the pin
+levels of known codes of both mixers (``tests/test_lane_measure.py``). The
+cause of section 6 is this one.
+
+8 Aggressors correlated with the victim
+---------------------------------------
+
+The neighbours carried PRBS7 from other start states, which is the victim's own
+sequence shifted, so the crosstalk repeated at fixed lags of the victim's
+pattern. They now carry PRBS15 from their own named seeds, and a test checks
+that no shift of the victim's sequence reproduces them.
