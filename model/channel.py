@@ -116,7 +116,7 @@ class Channel:
     """
 
     def __init__(self, name="long", params=None, strip_scale=1.0, pkg_scale=1.0,
-                 drive_r=None, term_r=None, pad_c=None):
+                 drive_r=None, term_r=None, pad_c=None, victim_term_r=None, victim_pad_c=None):
         if name not in CHANNELS:
             raise ValueError(f"unknown channel {name!r}")
         self.name = name
@@ -128,6 +128,14 @@ class Channel:
         self.term_r = self.p["bench_term_r"] if term_r is None else term_r
         self.pad_c = self.p["bench_pad_c"] if pad_c is None else pad_c
 
+        # the victim's controller end is the IP's own rx_term and pad_esd
+        self.victim_term_r = self.term_r if victim_term_r is None else victim_term_r
+        self.victim_pad_c = self.pad_c if victim_pad_c is None else victim_pad_c
+        for name_, value in (("drive_r", self.drive_r), ("term_r", self.term_r),
+                             ("victim_term_r", self.victim_term_r)):
+            if not value > 0:
+                raise ValueError(f"{name_} must be positive, not {value!r}")
+
     def chain(self, f):
         """6 x 6 chain matrix from the DRAM end to the controller end."""
         strip = line_chain(*line_zy(f, self.p, "strip", self.strip_scale), self.strip_len)
@@ -135,22 +143,37 @@ class Channel:
         return package @ ball_chain(f, self.p) @ strip
 
     def voltages(self, f, source):
-        """Controller-end and DRAM-end voltages for DRAM source voltages 'source'."""
+        """Controller-end and DRAM-end voltages for DRAM source voltages 'source'.
+
+        source is one vector of three driver voltages, or an (m, 3) array of m
+        cases solved on one chain; the results then carry a case axis last.
+        """
         f = np.atleast_1d(np.asarray(f, dtype=float))
         omega = 2 * np.pi * f
         t = self.chain(f)
         t11, t12, t21, t22 = t[:, :3, :3], t[:, :3, 3:], t[:, 3:, :3], t[:, 3:, 3:]
         eye3 = np.eye(3)
         y_source = (1 / self.drive_r + 1j * omega * self.pad_c)[:, None, None] * eye3
-        y_load = (1 / self.term_r + 1j * omega * self.pad_c)[:, None, None] * eye3
-        current = np.asarray(source, dtype=complex) / self.drive_r
-        current = np.broadcast_to(current, (len(f), 3))[..., None]
+        load_g = np.array([1 / self.term_r, 1 / self.victim_term_r, 1 / self.term_r])
+        load_c = np.array([self.pad_c, self.victim_pad_c, self.pad_c])
+        y_load = np.zeros((len(f), 3, 3), dtype=complex)
+        y_load[:, range(3), range(3)] = load_g + 1j * omega[:, None] * load_c
+        source = np.asarray(source, dtype=complex)
+        cases = source.reshape(-1, 3).T / self.drive_r
+        current = np.broadcast_to(cases, (len(f),) + cases.shape)
 
         # near-end voltage from I(0) = Is - Ys V(0) and I(l) = YL V(l)
         system = y_load @ t11 - y_load @ t12 @ y_source - t21 + t22 @ y_source
         near = np.linalg.solve(system, (t22 - y_load @ t12) @ current)
         far = t11 @ near + t12 @ (current - y_source @ near)
-        return far[..., 0], near[..., 0]
+        if source.ndim == 1:
+            return far[..., 0], near[..., 0]
+        return far, near
+
+    def transfer(self, f):
+        """(through, fext) of the victim from one chain, as through() and fext() give."""
+        far, _ = self.voltages(f, [[0, 1, 0], [1, 0, 0]])
+        return far[:, VICTIM, 0], far[:, VICTIM, 1]
 
     def through(self, f):
         """V(ctrl)/V(data) of the victim."""

@@ -215,3 +215,32 @@ def test_netlists_use_every_channel_parameter_and_no_unknown_one(params):
     unknown = used - set(params) - local - functions - globals_
     assert not unknown, f"undefined in channel netlists: {sorted(unknown)}"
     assert set(params) - used == set(), f"unused: {sorted(set(params) - used)}"
+
+
+# ------------------------------------------------------------------------------
+# Victim load and one-pass transfer
+# ------------------------------------------------------------------------------
+
+def test_victim_load_sets_its_dc_gain_alone(params):
+    series = (params["strip_rdc"] * params["strip_long_len"]
+              + params["pkg_rdc"] * params["pkg_len"] + params["ball_r"])
+    channel = Channel("long", params, victim_term_r=50.0, victim_pad_c=400e-15)
+    assert abs(channel.through([0.0])[0]) == pytest.approx(50 / (40 + series + 50), rel=1e-9)
+    nominal = Channel("long", params)
+    assert abs(nominal.through([0.0])[0]) == pytest.approx(60 / (40 + series + 60), rel=1e-9)
+    # a larger pad capacitance costs more at 7 GHz
+    assert channel.loss_db() > nominal.loss_db() + 0.2
+
+
+def test_transfer_matches_through_and_fext(params):
+    channel = Channel("short", params, victim_term_r=55.0)
+    f = np.array([0.0, 1e9, 7e9, 21e9])
+    through, fext = channel.transfer(f)
+    assert np.allclose(through, channel.through(f), rtol=1e-12, atol=1e-15)
+    assert np.allclose(fext, channel.fext(f), rtol=1e-12, atol=1e-15)
+
+
+@pytest.mark.parametrize("option", ["drive_r", "term_r", "victim_term_r"])
+def test_non_positive_resistance_raises(params, option):
+    with pytest.raises(ValueError):
+        Channel("long", params, **{option: 0.0})
