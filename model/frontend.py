@@ -1,0 +1,492 @@
+# ------------------------------------------------------------------------------
+# frontend.py   the byte's analog front end for the logic bench
+# ------------------------------------------------------------------------------
+import math
+from collections import deque
+from dataclasses import dataclass
+from typing import NamedTuple
+
+import numpy as np
+
+from model.byte import BITS, JITTER_RMS, Byte, ROWS
+from model.params import PATHS, PERIOD, PHASE_CODES, UI
+from model.receiver import RESET_VREF, dac_code, vref_code
+from model.seeds import NormalStream
+from model.zq import Zq
+
+SMALL_MOVE   = 16               # phase codes that keep the divider's edge count
+FIRST_BLOCK  = 4                # words computed ahead after a change
+LAST_BLOCK   = 64
+HISTORY      = 4                # ck edges a word spans
+
+
+@dataclass(frozen=True)
+class Registers:
+    vref: int = RESET_VREF
+    dac: tuple = (0, 0, 0, 0)
+    dfe_en: int = 0
+    cal: int = 0
+    sel_force: int = 0
+    sel: int = 0
+
+
+class Snapshot(NamedTuple):
+    """Where a bit stands after the last word handed out.
+
+    The edge (edge_k, edge_t) is the ck edge that loaded that word. Its time is
+    fixed, but its decisions are not taken yet. recent holds the times and the
+    even and odd decisions of the HISTORY edges before it.
+    """
+    code: int
+    phi: float
+    edge_k: int
+    edge_t: float
+    edge_r: float
+    phase_next: int
+    sync_next: int
+    load_base: int
+    last_load: int
+    held: int
+    holds: tuple
+    recent: tuple
+
+
+class BitState:
+    def __init__(self, phi0):
+        self._lazy = None
+        self.phase_changes = []
+        self.reg_times = [-1.0]
+        self.regs = [Registers()]
+        self.vref_times = [-1.0]
+        self.vref_from = [None]
+        self.vref_to = [None]
+        self.syncs = []
+        self.reg_arrays = None
+        self.last_apply = 0.0
+        recent = (np.arange(-HISTORY, 0) * PERIOD + phi0, np.zeros(HISTORY, dtype=np.int8),
+                  np.zeros(HISTORY, dtype=np.int8))
+        self.committed = Snapshot(code=0, phi=phi0, edge_k=0, edge_t=phi0, edge_r=phi0, phase_next=0,
+                                  sync_next=0, load_base=HISTORY, last_load=0, held=0,
+                                  holds=(0, 0, 0, 0), recent=recent)
+        self.buffer = deque()
+        self.block = FIRST_BLOCK
+
+    # The snapshot after a word is built only when it is read, from the block
+    # that made the word, because most are passed over.
+    @property
+    def committed(self):
+        if self._lazy is not None:
+            block, i = self._lazy
+            (load, t_load, rise, code, phi, phase_next, sync_next, load_base) = block["loads"][i]
+            j = load - block["first"]
+            recent = tuple(a[j - HISTORY:j] for a in (block["times"], block["even"], block["odd"]))
+            self._committed = Snapshot(code, phi, load, float(t_load), float(rise), phase_next, sync_next,
+                                       load_base, load, block["held"][j - 1], block["holds"][j - 1], recent)
+            self._lazy = None
+        return self._committed
+
+    @committed.setter
+    def committed(self, snapshot):
+        self._committed = snapshot
+        self._lazy = None
+
+    def requested_code(self):
+        return self.phase_changes[-1][1] if self.phase_changes else self.committed.code
+
+    def discard(self):
+        self.buffer.clear()
+        self.block = FIRST_BLOCK
+
+
+class FrontEnd:
+    """The model as the analog front end of the byte, driven by the logic's bench.
+
+    Time is in seconds. I rises through mid-rail at every whole multiple of the
+    7 GHz period from t = 0, and the word clock with it every eighth. The DRAM
+    launches bit n of its pattern at n*UI, and each bit reaches its pad after
+    its own board skew and the channel.
+    """
+
+    BITS = BITS
+
+    def __init__(self, params, channel, *, board_seed="board", noise_seed="noise",
+                 jitter_rms=JITTER_RMS, faults=(), offset_seed="offsets"):
+        self.byte = Byte(params, channel, board_seed=board_seed, offset_seed=offset_seed,
+                         faults=faults, jitter_rms=jitter_rms)
+        self.receiver = self.byte.receiver
+        self.zq = Zq(params, self.byte.faults)
+        self.jitter_rms = float(jitter_rms)
+        self.noise = [NormalStream(f"{noise_seed}/noise/bit{b}") for b in range(BITS)]
+        self.jitter = [NormalStream(f"{noise_seed}/jitter/bit{b}") for b in range(BITS)]
+        phi0 = float(self.byte.rx_phase[0])
+        self.state = [BitState(phi0) for _ in range(BITS)]
+        reset_level = self.receiver.vref(RESET_VREF)
+        for state in self.state:
+            state.vref_from[0] = state.vref_to[0] = reset_level
+        self.now = 0.0
+        self.best_cache = None
+
+    # ------------------------------------------------------------------------------
+    # Inputs
+    # ------------------------------------------------------------------------------
+
+    def _bit(self, bit):
+        if isinstance(bit, bool) or not isinstance(bit, (int, np.integer)) or not 0 <= bit < BITS:
+            raise ValueError(f"bit must be an integer from 0 to {BITS - 1}, not {bit!r}")
+        return int(bit)
+
+    def _time(self, t):
+        if isinstance(t, bool) or not isinstance(t, (int, float, np.floating)) or not math.isfinite(t) or t < 0:
+            raise ValueError(f"time must be a finite number of seconds from 0, not {t!r}")
+        self.now = max(self.now, float(t))
+        return float(t)
+
+    def set_pattern(self, order):
+        """The DRAM restarts all eight bits on PRBS of this order from now on."""
+        if order not in (7, 15) or isinstance(order, bool):
+            raise ValueError(f"pattern order must be 7 or 15, not {order!r}")
+        self.byte.source.restart(math.ceil(self.now / UI), order)
+        self.best_cache = None
+        for state in self.state:
+            state.discard()
+
+    def apply(self, t, bit, *, phase, vref, dac, dfe_en, cal, sel_force, sel):
+        """Register values that reach a bit's analog pins from time t on."""
+        bit = self._bit(bit)
+        state = self.state[bit]
+        if isinstance(phase, bool) or not isinstance(phase, (int, np.integer)) or not 0 <= phase < PHASE_CODES:
+            raise ValueError(f"phase must be an integer from 0 to {PHASE_CODES - 1}, not {phase!r}")
+        vref = vref_code(vref)
+        if not isinstance(dac, dict) or set(dac) != set(PATHS):
+            raise ValueError(f"dac must hold exactly the codes {PATHS}, not {dac!r}")
+        codes = tuple(dac_code(dac[path]) for path in PATHS)
+        flags = []
+        for name, value in (("dfe_en", dfe_en), ("cal", cal), ("sel_force", sel_force), ("sel", sel)):
+            if value not in (0, 1) or isinstance(value, float):
+                raise ValueError(f"{name} must be 0 or 1, not {value!r}")
+            flags.append(int(value))
+        t = self._time(t)
+        if t < state.last_apply:
+            raise ValueError(f"bit {bit}: register values applied out of time order")
+        state.last_apply = t
+
+        changed = False
+        if int(phase) != state.requested_code():
+            state.phase_changes.append((t, int(phase)))
+            changed = True
+        registers = Registers(vref, codes, *flags)
+        if registers != state.regs[-1]:
+            if vref != state.regs[-1].vref:
+                level = self._vref_at(state, np.array([t]))[0]
+                state.vref_times.append(t)
+                state.vref_from.append(level)
+                state.vref_to.append(self.receiver.vref(vref))
+            if state.reg_times[-1] == t:
+                state.reg_times.pop()
+                state.regs.pop()
+            state.reg_times.append(t)
+            state.regs.append(registers)
+            state.reg_arrays = None
+            changed = True
+        if changed:
+            state.discard()
+
+    def sync(self, t, bit):
+        """Sync reaches the bit's deser at t; the divider restarts on the next ck edges."""
+        bit = self._bit(bit)
+        t = self._time(t)
+        state = self.state[bit]
+        state.discard()
+        snapshot = state.committed
+        if t >= snapshot.edge_t:
+            state.syncs.append(t)
+            return
+        # sync before edges already handed out: restart from the first of them after t
+        times = list(snapshot.recent[0]) + [snapshot.edge_t]
+        ks = range(snapshot.edge_k - HISTORY, snapshot.edge_k + 1)
+        first = next((k for k, time in zip(ks, times) if time > t), ks[0])
+        state.committed = snapshot._replace(load_base=first + 1)
+
+    # ------------------------------------------------------------------------------
+    # Words
+    # ------------------------------------------------------------------------------
+
+    def next_word(self, bit):
+        """(t_load, bits): the next ck_div edge of the bit and its word, bits[0] oldest."""
+        bit = self._bit(bit)
+        state = self.state[bit]
+        if not state.buffer:
+            self._fill(bit, state.block)
+            state.block = min(2 * state.block, LAST_BLOCK)
+        t_load, bits, made = state.buffer.popleft()
+        state._lazy = made
+        self.now = max(self.now, t_load)
+        return t_load, bits
+
+    def _fill(self, bit, words):
+        self._prune(bit)
+        state = self.state[bit]
+        snap = state.committed
+        code, phi = snap.code, snap.phi
+        k, edge_t, edge_r = snap.edge_k, snap.edge_t, snap.edge_r
+        phase_next, sync_next, load_base = snap.phase_next, snap.sync_next, snap.load_base
+        last_load = snap.last_load
+        changes, syncs = state.phase_changes, state.syncs
+        rx_phase = self.byte.rx_phase
+        spacing = self.byte.spacing
+
+        # ck edges, the first being the committed edge, up to the block's last load
+        ks, ts, rs = [np.array([k])], [np.array([edge_t])], [np.array([edge_r])]
+        loads = []
+        while len(loads) < words:
+            next_change = changes[phase_next][0] if phase_next < len(changes) else math.inf
+            next_sync = syncs[sync_next] if sync_next < len(syncs) else math.inf
+            m = math.floor((edge_t + PERIOD / 2 - phi) / PERIOD) + 1
+            after = max(last_load, k) + 1
+            first_load = load_base + max(0, -(-(after - load_base) // HISTORY)) * HISTORY
+            count = first_load + HISTORY * (words - len(loads) - 1) - k
+            times = (m + np.arange(count)) * PERIOD + phi
+            if times[-1] < next_change and times[-1] <= next_sync:
+                # no phase change or sync before the last load: edges on the clock's grid
+                new = k + 1 + np.arange(count)
+                ks.append(new)
+                ts.append(times)
+                rs.append(times)
+                for load in range(first_load, new[-1] + 1, HISTORY):
+                    j = load - k - 1
+                    loads.append((load, times[j], times[j], code, phi, phase_next, sync_next, load_base))
+                k, edge_t, edge_r = int(new[-1]), float(times[-1]), float(times[-1])
+                last_load = k
+                continue
+
+            # one edge at a time through a phase change or a sync
+            cand = rise = m * PERIOD + phi
+            while phase_next < len(changes) and changes[phase_next][0] <= cand:
+                t_change, new_code = changes[phase_next]
+                phase_next += 1
+                if new_code == code:
+                    continue
+                phi_new = float(rx_phase[new_code])
+                move = (new_code - code + PHASE_CODES // 2) % PHASE_CODES - PHASE_CODES // 2
+                if abs(move) <= SMALL_MOVE:
+                    phi = phi_new
+                    m = math.floor((edge_t + PERIOD / 2 - phi) / PERIOD) + 1
+                    cand = rise = m * PERIOD + phi
+                else:
+                    # the mixer output switches at once: a new clock high over an
+                    # old one low gives a rising edge right there
+                    at = max(t_change, edge_t + 1e-15)
+                    old_high = (at - phi) % PERIOD < spacing
+                    new_high = (at - phi_new) % PERIOD < spacing
+                    phi = phi_new
+                    if new_high and not old_high:
+                        cand = at
+                        rise = at - (at - phi) % PERIOD
+                    else:
+                        m = math.floor((at - phi) / PERIOD) + 1
+                        cand = rise = m * PERIOD + phi
+                code = new_code
+            k += 1
+            while sync_next < len(syncs) and syncs[sync_next] < cand:
+                load_base = k + 1
+                sync_next += 1
+            edge_t, edge_r = cand, rise
+            ks.append(np.array([k]))
+            ts.append(np.array([cand]))
+            rs.append(np.array([rise]))
+            if k >= load_base and (k - load_base) % HISTORY == 0 and k > last_load:
+                last_load = k
+                loads.append((k, cand, rise, code, phi, phase_next, sync_next, load_base))
+
+        ks, ts, rs = np.concatenate(ks), np.concatenate(ts), np.concatenate(rs)
+        even, odd, holds = self._decide(bit, ks[:-1], ts[:-1], rs[:-1], snap.held, snap.holds)
+
+        # words from the decisions of the four edges before each load
+        first = int(ks[0]) - HISTORY
+        times = np.concatenate([snap.recent[0], ts[:-1]])
+        even = np.concatenate([snap.recent[1], even])
+        odd = np.concatenate([snap.recent[2], odd])
+        holds = np.concatenate([np.tile(np.asarray(snap.holds, dtype=np.int8), (HISTORY, 1)), holds])
+        load_k = np.array([load[0] for load in loads])
+        span = (load_k - first)[:, None] - HISTORY + np.arange(HISTORY)[None, :]
+        bits = np.stack([even[span], odd[span]], axis=2).reshape(len(loads), 2 * HISTORY).tolist()
+        block = {"loads": loads, "first": first, "times": times, "even": even, "odd": odd,
+                 "held": odd.tolist(), "holds": [tuple(row) for row in holds.tolist()]}
+        state.buffer.extend(zip([float(load[1]) for load in loads], bits,
+                                [(block, i) for i in range(len(loads))]))
+
+    def _registers(self, state):
+        if state.reg_arrays is None:
+            state.reg_arrays = (np.array(state.reg_times),
+                                np.array([r.dac for r in state.regs], dtype=float),
+                                np.array([(r.dfe_en, r.cal, r.sel_force, r.sel) for r in state.regs], dtype=bool))
+        return state.reg_arrays
+
+    def _decide(self, bit, ks, edge_t, rise_t, held, holds):
+        """Even and odd decisions at each edge, and the four slicers' last outputs after it."""
+        state = self.state[bit]
+        receiver = self.receiver
+        aperture = self.byte.aperture
+        trims = self.byte.trims[bit]
+        lsb = receiver.dac_lsb
+        reg_times, dac, flags = self._registers(state)
+        out = {}
+        for parity, nominal, offset in (("even", edge_t + aperture, 0),
+                                        ("odd", rise_t + self.byte.spacing + aperture, 1)):
+            draw = 2 * ks + offset
+            jitter = self.jitter[bit].take(draw) * self.jitter_rms if self.jitter_rms else np.zeros(len(ks))
+            noise = self.noise[bit].take(draw) * receiver.noise_rms
+            when = nominal + jitter
+            index = np.searchsorted(reg_times, when, side="right") - 1
+            level = self._vref_at(state, when)
+
+            # slicer input; with cal the preamp sees VREF on both sides
+            x = self.byte.pad_side(bit, nominal, jitter)
+            v = np.where(flags[index, 1], 0.0, receiver.slicer_input(x, level)) + noise
+            hi_path, lo_path = ("eh", "el") if parity == "even" else ("oh", "ol")
+            column = 0 if parity == "even" else 2
+            hi = v > lsb * (dac[index, column] - trims[hi_path])
+            lo = v > lsb * (dac[index, column + 1] - trims[lo_path])
+            out[parity] = (hi, lo, index)
+
+        # interleave in time, even first
+        n = len(ks)
+        hi = np.empty(2 * n, dtype=bool)
+        lo = np.empty(2 * n, dtype=bool)
+        index = np.empty(2 * n, dtype=np.int64)
+        for offset, parity in enumerate(("even", "odd")):
+            hi[offset::2], lo[offset::2], index[offset::2] = out[parity]
+        if index[0] == index[-1]:
+            decisions, after = select_steady(hi, lo, *flags[index[0]][[0, 2, 3]], held, holds)
+        else:
+            decisions, after = select_loop(hi, lo, flags[index], held, holds)
+        return decisions[0::2], decisions[1::2], after[1::2]
+
+    def vref_level(self, t, bit):
+        """VREF of a bit at time t, settling with vref_tau after each code change."""
+        return float(self._vref_at(self.state[self._bit(bit)], np.array([float(t)]))[0])
+
+    def _vref_at(self, state, when):
+        times = np.array(state.vref_times)
+        index = np.searchsorted(times, when, side="right") - 1
+        start = np.array(state.vref_from)[index]
+        target = np.array(state.vref_to)[index]
+        age = np.maximum(when - times[index], 0.0)
+        return target + (start - target) * np.exp(-age / self.receiver.vref_tau)
+
+    def _prune(self, bit):
+        """Drops inputs and cached draws that no later word can reach; the buffer is empty."""
+        state = self.state[bit]
+        snap = state.committed
+        self.noise[bit].forget_before(2 * snap.edge_k - 64)
+        self.jitter[bit].forget_before(2 * snap.edge_k - 64)
+        horizon = snap.edge_t - 4 * PERIOD
+        keep = max(0, np.searchsorted(np.array(state.reg_times), horizon, side="right") - 1)
+        del state.reg_times[:keep], state.regs[:keep]
+        state.reg_arrays = None
+        keep = max(0, np.searchsorted(np.array(state.vref_times), horizon, side="right") - 1)
+        del state.vref_times[:keep], state.vref_from[:keep], state.vref_to[:keep]
+        if snap.phase_next > 0:
+            del state.phase_changes[:snap.phase_next]
+            state.committed = snap = snap._replace(phase_next=0)
+        if snap.sync_next > 0:
+            del state.syncs[:snap.sync_next]
+            state.committed = snap._replace(sync_next=0)
+
+    # ------------------------------------------------------------------------------
+    # ZQ, tap and best codes
+    # ------------------------------------------------------------------------------
+
+    def zq_decision(self, t, code, swap):
+        """Comparator output with the replica at leg code, 0 or 1."""
+        self._time(t)
+        return self.zq.decision(code, swap)
+
+    def tap_code(self):
+        return self.byte.tap_code()
+
+    def dfe_on(self):
+        return self.byte.dfe_on()
+
+    def best(self, bit):
+        """The model's own best codes of a bit.
+
+        phase is the full 14-bit delay of the eye centre at the best VREF, with
+        every bit's even slicer taking the same data bit at the smallest delays
+        that are all 0 or more; a dead bit has None. The logic may settle on all
+        delays a common whole number of UI later.
+        """
+        bit = self._bit(bit)
+        if self.best_cache is None:
+            rows = min(ROWS[self.byte.source.order], 1024)
+            self.best_cache = self.byte.best_all(count=rows)
+        best = self.best_cache[bit]
+        return {"phase": best["phase"], "vref": best["vref"], "trims": dict(best["trims"]),
+                "zq": best["zq"]}
+
+
+# ------------------------------------------------------------------------------
+# DFE selection
+# ------------------------------------------------------------------------------
+
+def select_steady(hi, lo, dfe_en, sel_force, sel, held, holds):
+    """Selected decisions in time order with the registers fixed over the block.
+
+    Returns the decisions and the four slicers' outputs after each. With DFE
+    on, a decision where hi and lo agree stands alone; elsewhere hi = 1, lo = 0
+    repeats the one before and hi = 0, lo = 1 inverts it.
+    """
+    n = len(hi)
+    hi = hi.astype(np.int8)
+    lo = lo.astype(np.int8)
+    parity = np.arange(n) % 2
+    holds = np.asarray(holds, dtype=np.int8)
+    lo_out = lo if dfe_en else np.where(parity == 0, holds[1], holds[3]).astype(np.int8)
+    if sel_force:
+        decisions = hi if sel else lo_out
+    elif dfe_en:
+        fixed = hi == lo
+        toggles = np.cumsum((~fixed) & (hi == 0)).astype(np.int64)
+        position = np.where(fixed, np.arange(n), -1)
+        anchor = np.maximum.accumulate(position)
+        anchor_value = np.where(anchor >= 0, hi[np.maximum(anchor, 0)], held)
+        anchor_toggles = np.where(anchor >= 0, toggles[np.maximum(anchor, 0)], 0)
+        decisions = (anchor_value ^ ((toggles - anchor_toggles) & 1)).astype(np.int8)
+    else:
+        decisions = hi
+    after = np.empty((n, 4), dtype=np.int8)
+    for column, path_parity in ((0, 0), (2, 1)):
+        mine = parity == path_parity
+        # last decision of this parity's hi and lo slicers at or before each instant
+        last = np.maximum.accumulate(np.where(mine, np.arange(n), -1))
+        seen = last >= 0
+        after[:, column] = np.where(seen, hi[np.maximum(last, 0)], holds[column])
+        after[:, column + 1] = np.where(seen, lo_out[np.maximum(last, 0)], holds[column + 1])
+    return decisions, after
+
+
+def select_loop(hi, lo, flags, held, holds):
+    """select_steady() for registers that change within the block, one decision at a time."""
+    holds = [int(h) for h in holds]
+    hi = hi.tolist()
+    lo = lo.tolist()
+    flags = flags.tolist()
+    decisions = []
+    after = []
+    for i in range(len(hi)):
+        dfe_en, _, sel_force, sel = flags[i]
+        base = 2 * (i & 1)
+        holds[base] = h = int(hi[i])
+        if dfe_en:
+            holds[base + 1] = int(lo[i])
+        low = holds[base + 1]
+        if sel_force:
+            decision = h if sel else low
+        elif dfe_en:
+            decision = h if held else low
+        else:
+            decision = h
+        held = decision
+        decisions.append(decision)
+        after.append(list(holds))
+    return np.array(decisions, dtype=np.int8), np.array(after, dtype=np.int8)
