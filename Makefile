@@ -6,7 +6,10 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
+# one BLAS thread: the model's matrix products are small
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: setup test lane slicer mixer dfe zq channel plots model bathtub signoff clean
 
 # python tools, pinned
 $(PY):
@@ -27,6 +30,15 @@ channel: $(PY)
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py
+
+# model figures and bathtubs from one corner's characterisation file
+model: $(PY)
+	@test -n "$(PARAMS)" || { echo "give PARAMS=file of the corner's characterisation"; exit 1; }
+	$(PY) model/report.py $(PARAMS) --corner $(CORNER)
+
+bathtub: $(PY)
+	@test -n "$(PARAMS)" || { echo "give PARAMS=file of the corner's characterisation"; exit 1; }
+	$(PY) doc/plots/bathtub.py $(PARAMS) --corner $(CORNER)
 
 signoff:
 	signoff run $(CONFIG)

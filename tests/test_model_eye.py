@@ -221,3 +221,27 @@ def test_walls_of_a_closed_bathtub_are_none():
 def test_garbled_codes_raise(isi_free_byte, codes):
     with pytest.raises(ValueError):
         isi_free_byte.eye(BIT, codes)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def test_report_gives_the_eye_of_the_best_codes(isi_free_byte):
+    from model.report import figures
+    found = figures(None, "short", byte=isi_free_byte, count=127)
+    best = isi_free_byte.best_all(count=127)[BIT]
+    assert found["phase"] == best["phase"] and found["vref"] == best["vref"]
+    assert found["margin_ui"] == found["eye"].margin_ui
+    # every VREF code passes the ISI-free eye, so the middle one (31) is 8 mV
+    # above mid-swing and each crossing moves 0.8 ps into the bit
+    assert found["vref"] == 31
+    assert found["eye_even_ui"] == pytest.approx(1 - 2 * 8e-3 / (SWING / EDGE) / UI, abs=2 / 1024)
+    assert found["tap_code"] == 0
+
+
+def test_report_refuses_another_corner(capsys):
+    from model import report
+    from model.spice_params import ParamError
+    with pytest.raises(ParamError):
+        report.main([str(Path(__file__).resolve().parent / "cases/model_params_tt.param"), "--corner", "ff"])
