@@ -18,6 +18,8 @@ SMALL_MOVE   = 16               # phase codes that keep the divider's edge count
 FIRST_BLOCK  = 4                # words computed ahead after a change
 LAST_BLOCK   = 64
 HISTORY      = 4                # ck edges a word spans
+SETTLED      = 40               # VREF time constants after which it is taken as settled
+PRUNE_AT     = 64               # entries a bit's inputs hold before they are pruned
 
 
 @dataclass(frozen=True)
@@ -70,6 +72,7 @@ class BitState:
                                   holds=(0, 0, 0, 0), recent=recent)
         self.buffer = deque()
         self.block = FIRST_BLOCK
+        self.run = 0
 
     # The snapshot after a word is built only when it is read, from the block
     # that made the word, because most are passed over.
@@ -81,7 +84,8 @@ class BitState:
             j = load - block["first"]
             recent = tuple(a[j - HISTORY:j] for a in (block["times"], block["even"], block["odd"]))
             self._committed = Snapshot(code, phi, load, float(t_load), float(rise), phase_next, sync_next,
-                                       load_base, load, block["held"][j - 1], block["holds"][j - 1], recent)
+                                       load_base, load, int(block["odd"][j - 1]),
+                                       tuple(int(h) for h in block["holds"][j - 1]), recent)
             self._lazy = None
         return self._committed
 
@@ -94,8 +98,10 @@ class BitState:
         return self.phase_changes[-1][1] if self.phase_changes else self.committed.code
 
     def discard(self):
+        """Drops the words computed ahead; the next block is as long as the last run."""
         self.buffer.clear()
-        self.block = FIRST_BLOCK
+        self.block = min(max(self.run, FIRST_BLOCK), LAST_BLOCK)
+        self.run = 0
 
 
 class FrontEnd:
@@ -220,11 +226,15 @@ class FrontEnd:
             state.block = min(2 * state.block, LAST_BLOCK)
         t_load, bits, made = state.buffer.popleft()
         state._lazy = made
+        state.run += 1
         self.now = max(self.now, t_load)
         return t_load, bits
 
     def _fill(self, bit, words):
-        self._prune(bit)
+        state = self.state[bit]
+        if max(len(state.reg_times), len(state.vref_times), len(state.phase_changes),
+               len(state.syncs), len(self.noise[bit].blocks)) > PRUNE_AT:
+            self._prune(bit)
         state = self.state[bit]
         snap = state.committed
         code, phi = snap.code, snap.phi
@@ -310,8 +320,7 @@ class FrontEnd:
         load_k = np.array([load[0] for load in loads])
         span = (load_k - first)[:, None] - HISTORY + np.arange(HISTORY)[None, :]
         bits = np.stack([even[span], odd[span]], axis=2).reshape(len(loads), 2 * HISTORY).tolist()
-        block = {"loads": loads, "first": first, "times": times, "even": even, "odd": odd,
-                 "held": odd.tolist(), "holds": [tuple(row) for row in holds.tolist()]}
+        block = {"loads": loads, "first": first, "times": times, "even": even, "odd": odd, "holds": holds}
         state.buffer.extend(zip([float(load[1]) for load in loads], bits,
                                 [(block, i) for i in range(len(loads))]))
 
@@ -326,41 +335,51 @@ class FrontEnd:
         """Even and odd decisions at each edge, and the four slicers' last outputs after it."""
         state = self.state[bit]
         receiver = self.receiver
-        aperture = self.byte.aperture
-        trims = self.byte.trims[bit]
-        lsb = receiver.dac_lsb
+        byte = self.byte
+        trims = byte.trims[bit]
         reg_times, dac, flags = self._registers(state)
-        out = {}
-        for parity, nominal, offset in (("even", edge_t + aperture, 0),
-                                        ("odd", rise_t + self.byte.spacing + aperture, 1)):
-            draw = 2 * ks + offset
-            jitter = self.jitter[bit].take(draw) * self.jitter_rms if self.jitter_rms else np.zeros(len(ks))
-            noise = self.noise[bit].take(draw) * receiver.noise_rms
-            when = nominal + jitter
-            index = np.searchsorted(reg_times, when, side="right") - 1
-            level = self._vref_at(state, when)
 
-            # slicer input; with cal the preamp sees VREF on both sides
-            x = self.byte.pad_side(bit, nominal, jitter)
-            v = np.where(flags[index, 1], 0.0, receiver.slicer_input(x, level)) + noise
-            hi_path, lo_path = ("eh", "el") if parity == "even" else ("oh", "ol")
-            column = 0 if parity == "even" else 2
-            hi = v > lsb * (dac[index, column] - trims[hi_path])
-            lo = v > lsb * (dac[index, column + 1] - trims[lo_path])
-            out[parity] = (hi, lo, index)
-
-        # interleave in time, even first
+        # instants in time order, even then odd at each edge
         n = len(ks)
-        hi = np.empty(2 * n, dtype=bool)
-        lo = np.empty(2 * n, dtype=bool)
-        index = np.empty(2 * n, dtype=np.int64)
-        for offset, parity in enumerate(("even", "odd")):
-            hi[offset::2], lo[offset::2], index[offset::2] = out[parity]
-        if index[0] == index[-1]:
+        nominal = np.empty(2 * n)
+        nominal[0::2] = edge_t + byte.aperture
+        nominal[1::2] = rise_t + byte.spacing + byte.aperture
+        draw = np.repeat(2 * ks, 2)
+        draw[1::2] += 1
+        jitter = self.jitter[bit].take(draw) * self.jitter_rms if self.jitter_rms else np.zeros(2 * n)
+        noise = self.noise[bit].take(draw) * receiver.noise_rms
+        when = nominal + jitter
+        index = np.searchsorted(reg_times, when, side="right") - 1
+        steady = index[0] == index[-1]
+        x = byte.pad_side(bit, nominal, jitter)
+
+        # slicer input; with cal the preamp sees VREF on both sides
+        if steady and when[0] - state.vref_times[-1] > SETTLED * receiver.vref_tau:
+            level = state.vref_to[-1]
+            v = receiver.slicer_input(x, level) if not flags[index[0], 1] else np.zeros(len(x))
+        else:
+            level = self._vref_at(state, when)
+            v = np.where(flags[index, 1], 0.0, receiver.slicer_input(x, level))
+        v += noise
+
+        lsb = receiver.dac_lsb
+        if steady:
+            codes = dac[index[0]]
+            hi_th = lsb * (np.array([codes[0], codes[2]]) - [trims["eh"], trims["oh"]])
+            lo_th = lsb * (np.array([codes[1], codes[3]]) - [trims["el"], trims["ol"]])
+            pairs = v.reshape(-1, 2)
+            hi = (pairs > hi_th).ravel()
+            lo = (pairs > lo_th).ravel()
+        else:
+            odd = np.tile([False, True], n)
+            hi_column = np.where(odd, 2, 0)
+            hi = v > lsb * (dac[index, hi_column] - np.where(odd, trims["oh"], trims["eh"]))
+            lo = v > lsb * (dac[index, hi_column + 1] - np.where(odd, trims["ol"], trims["el"]))
+        if steady:
             decisions, after = select_steady(hi, lo, *flags[index[0]][[0, 2, 3]], held, holds)
         else:
             decisions, after = select_loop(hi, lo, flags[index], held, holds)
-        return decisions[0::2], decisions[1::2], after[1::2]
+        return decisions[0::2], decisions[1::2], after
 
     def vref_level(self, t, bit):
         """VREF of a bit at time t, settling with vref_tau after each code change."""
@@ -430,43 +449,42 @@ class FrontEnd:
 # ------------------------------------------------------------------------------
 
 def select_steady(hi, lo, dfe_en, sel_force, sel, held, holds):
-    """Selected decisions in time order with the registers fixed over the block.
+    """Selected decisions in time order, even first, with the registers fixed over the block.
 
-    Returns the decisions and the four slicers' outputs after each. With DFE
-    on, a decision where hi and lo agree stands alone; elsewhere hi = 1, lo = 0
-    repeats the one before and hi = 0, lo = 1 inverts it.
+    Returns the decisions and the four slicers' outputs after each edge. With
+    DFE on, a decision where hi and lo agree stands alone; elsewhere hi = 1,
+    lo = 0 repeats the one before and hi = 0, lo = 1 inverts it.
     """
     n = len(hi)
     hi = hi.astype(np.int8)
     lo = lo.astype(np.int8)
-    parity = np.arange(n) % 2
-    holds = np.asarray(holds, dtype=np.int8)
-    lo_out = lo if dfe_en else np.where(parity == 0, holds[1], holds[3]).astype(np.int8)
+    if dfe_en:
+        lo_out = lo
+    else:
+        lo_out = np.empty(n, dtype=np.int8)
+        lo_out[0::2], lo_out[1::2] = holds[1], holds[3]
     if sel_force:
         decisions = hi if sel else lo_out
     elif dfe_en:
         fixed = hi == lo
         toggles = np.cumsum((~fixed) & (hi == 0)).astype(np.int64)
-        position = np.where(fixed, np.arange(n), -1)
-        anchor = np.maximum.accumulate(position)
-        anchor_value = np.where(anchor >= 0, hi[np.maximum(anchor, 0)], held)
-        anchor_toggles = np.where(anchor >= 0, toggles[np.maximum(anchor, 0)], 0)
+        anchor = np.maximum.accumulate(np.where(fixed, np.arange(n), -1))
+        found = anchor >= 0
+        start = np.maximum(anchor, 0)
+        anchor_value = np.where(found, hi[start], held)
+        anchor_toggles = np.where(found, toggles[start], 0)
         decisions = (anchor_value ^ ((toggles - anchor_toggles) & 1)).astype(np.int8)
     else:
         decisions = hi
-    after = np.empty((n, 4), dtype=np.int8)
-    for column, path_parity in ((0, 0), (2, 1)):
-        mine = parity == path_parity
-        # last decision of this parity's hi and lo slicers at or before each instant
-        last = np.maximum.accumulate(np.where(mine, np.arange(n), -1))
-        seen = last >= 0
-        after[:, column] = np.where(seen, hi[np.maximum(last, 0)], holds[column])
-        after[:, column + 1] = np.where(seen, lo_out[np.maximum(last, 0)], holds[column + 1])
+    after = np.stack([hi[0::2], lo_out[0::2], hi[1::2], lo_out[1::2]], axis=1)
     return decisions, after
 
 
 def select_loop(hi, lo, flags, held, holds):
-    """select_steady() for registers that change within the block, one decision at a time."""
+    """select_steady() for registers that change within the block, one decision at a time.
+
+    The instants come in pairs, even then odd, and the outputs are kept after each pair.
+    """
     holds = [int(h) for h in holds]
     hi = hi.tolist()
     lo = lo.tolist()
@@ -488,5 +506,6 @@ def select_loop(hi, lo, flags, held, holds):
             decision = h
         held = decision
         decisions.append(decision)
-        after.append(list(holds))
+        if i & 1:
+            after.append(list(holds))
     return np.array(decisions, dtype=np.int8), np.array(after, dtype=np.int8)

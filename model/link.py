@@ -20,6 +20,7 @@ TAIL_CHUNK   = 4096             # bits a cached tail sum
 F_MAX        = 100e9            # channel evaluated up to here
 GARBAGE_BITS = 1 << 16
 CACHE_ENTRIES = 48              # cached sums a lane keeps
+SHORT_PERIOD = 1024             # data repeating this often is tabulated at every place
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +64,8 @@ class PulseTable:
         self.head = np.arange(peak_bit + after - 1, max(0, peak_bit - before) - 1, -1)
         rows = self.head
         head_rows = np.concatenate([grid[rows], grid[rows + 1, :1]], axis=1)
-        self.head_cols = np.ascontiguousarray(head_rows.T)
+        self.head_cols = np.ascontiguousarray(head_rows.T[:-1])
+        self.head_steps = np.ascontiguousarray(np.diff(head_rows, axis=1).T)
 
         # p at whole UI for the tail kernels
         self.whole = grid[:, 0].copy()
@@ -247,30 +249,24 @@ class Lane:
             y1[mask] = tail1[local]
         return data, y0, y1
 
-    def periodic(self, pulse, u):
-        """Sums at offset u into a bit over one period of the steady data.
+    def table(self, pulse):
+        """(start, s) with s[r, k] the sum at k*dt into bit start + r, over one period.
 
-        Returns (start, s0, s1, s2): s0[r] is the contribution at bit
-        start + r (mod the period), s1 and s2 its first and second derivatives
-        in time. The whole window enters, so no tail approximation is made.
+        Made for short periods only: every place in the UI at once, so a
+        change of phase code costs nothing.
         """
         def make():
             start, sequence = self.steady()
             size = len(sequence)
-            step = pulse.dt
-            at = u + np.arange(pulse.nbits) * UI
-            spectrum = np.fft.rfft(sequence.astype(float))
-            sums = []
-            for weights in _derivatives(pulse, at, step):
-                folded = np.bincount(np.arange(pulse.nbits) % size, weights, minlength=size)[:size]
-                sums.append(np.fft.irfft(spectrum * np.fft.rfft(folded), size))
-            return (start, *sums)
-        return self._cached(("periodic", id(pulse), round(u / pulse.dt * 1e6)), make)
-
-
-def _derivatives(pulse, at, step):
-    below, centre, above = pulse.at(at - step), pulse.at(at), pulse.at(at + step)
-    return centre, (above - below) / (2 * step), (above - 2 * centre + below) / step ** 2
+            grid = pulse.fine.reshape(pulse.nbits, pulse.oversample)
+            ext = np.concatenate([grid, np.roll(grid[:, :1], -1, axis=0)], axis=1)
+            rows = -(-pulse.nbits // size) * size
+            padded = np.zeros((rows, pulse.oversample + 1))
+            padded[:pulse.nbits] = ext
+            folded = padded.reshape(-1, size, pulse.oversample + 1).sum(axis=0)
+            spectrum = np.fft.rfft(sequence.astype(float))[:, None]
+            return start, np.fft.irfft(spectrum * np.fft.rfft(folded, axis=0), size, axis=0)
+        return self._cached(("table", id(pulse)), make)
 
 
 def contribution(pulse, lane, t):
@@ -281,46 +277,36 @@ def contribution(pulse, lane, t):
     w = position - n
     point = w * pulse.oversample
     index = np.minimum(point.astype(np.int64), pulse.oversample - 1)
-    frac = (point - index)[:, None]
-    cols = pulse.head_cols
+    frac = point - index
     data, y0, y1 = lane.gather(pulse, n)
-    head = np.einsum("mj,mj->m", data, cols[index] * (1 - frac) + cols[index + 1] * frac)
+    head = (np.einsum("mj,mj->m", data, pulse.head_cols[index])
+            + frac * np.einsum("mj,mj->m", data, pulse.head_steps[index]))
     return head + (1 - w) * y0 + w * y1
 
 
 def contribution_near(pulse, lane, t, offsets):
-    """contribution() at t + offsets for small offsets (jitter), to second order.
+    """contribution() at t + offsets, the instants t before jitter and offsets the jitter.
 
-    Instants that share their place within a UI share one periodic sum over the
-    steady data, so each is a lookup. The offsets must stay within a few ps,
-    where the third-order term is far below a millivolt. An instant whose
-    window reaches back past the last restart of the pattern is summed exactly.
+    Data that repeats within SHORT_PERIOD bits is summed once for every place
+    in the UI and then looked up, so a phase code change costs nothing. Other
+    data, and any instant whose window reaches back past the last restart of
+    the pattern, is summed head and tail as contribution() does.
     """
-    t = np.asarray(t, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    position = (t - lane.boundary) / UI
-    n = np.floor(position).astype(np.int64)
-    w = position - n
-    out = np.empty(len(t))
+    exact = np.asarray(t, dtype=float) + np.asarray(offsets, dtype=float)
     start, sequence = lane.steady()
-    steady = n - (pulse.nbits - 1) >= start
-    if not steady.all():
-        rest = ~steady
-        out[rest] = contribution(pulse, lane, t[rest] + offsets[rest])
-    if steady.all() and np.ptp(w) < 1e-9:
-        first, s0, s1, s2 = lane.periodic(pulse, w[0] * UI)
-        r = (n - first) % len(s0)
-        return s0[r] + offsets * s1[r] + 0.5 * offsets * offsets * s2[r]
-    if steady.any():
-        places, group = np.unique(np.round(w[steady], 9), return_inverse=True)
-        index = np.nonzero(steady)[0]
-        for k in range(len(places)):
-            chosen = index[group == k]
-            first, s0, s1, s2 = lane.periodic(pulse, w[chosen[0]] * UI)
-            r = (n[chosen] - first) % len(s0)
-            e = offsets[chosen]
-            out[chosen] = s0[r] + e * s1[r] + 0.5 * e * e * s2[r]
-    return out
+    if len(sequence) <= SHORT_PERIOD:
+        position = (exact - lane.boundary) / UI
+        n = np.floor(position).astype(np.int64)
+        if n.min() - (pulse.nbits - 1) >= start:
+            first, table = lane.table(pulse)
+            point = (position - n) * pulse.oversample
+            index = np.minimum(point.astype(np.int64), pulse.oversample - 1)
+            frac = point - index
+            flat = ((n - first) % len(table)) * (pulse.oversample + 1) + index
+            values = table.ravel()
+            low = values[flat]
+            return low + (values[flat + 1] - low) * frac
+    return contribution(pulse, lane, exact)
 
 
 def contribution_grid(pulse, lane, t, shifts):
