@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.special import ndtr, ndtri
+from scipy.special import ndtr
 
 from model.link import Lane, PatternSource, Response, contribution, contribution_grid, contribution_near
 from model.params import PATHS, PERIOD, PHASE_CODES, UI, VREF_CODES, table
@@ -431,8 +431,3 @@ def walls(shifts, ber, target=BER_TARGET):
         return shifts[k] + direction * frac * (shifts[1] - shifts[0])
 
     return cross(-1), cross(+1)
-
-
-def q_inverse(rate):
-    """z with Q(z) = rate."""
-    return -float(ndtri(rate))

@@ -12,15 +12,15 @@ from model.params import UI
 from model.prbs import period, prbs
 from model.seeds import named_rng
 
-OVERSAMPLE   = 256              # table points a UI, 0.28 ps
-WINDOW_BITS  = 896              # 64 ns, long past the long channel's tail
-HEAD_BEFORE  = 8                # UI of the table before its peak taken point by point
-HEAD_AFTER   = 56               # and after it
-TAIL_CHUNK   = 4096             # bits a cached tail sum
-F_MAX        = 100e9            # channel evaluated up to here
-GARBAGE_BITS = 1 << 16
+OVERSAMPLE    = 256             # table points a UI, 0.28 ps
+WINDOW_BITS   = 896             # 64 ns, long past the long channel's tail
+HEAD_BEFORE   = 8               # UI of the table before its peak taken point by point
+HEAD_AFTER    = 56              # and after it
+TAIL_CHUNK    = 4096            # bits a cached tail sum
+F_MAX         = 100e9           # channel evaluated up to here
+GARBAGE_BITS  = 1 << 16
 CACHE_ENTRIES = 48              # cached sums a lane keeps
-SHORT_PERIOD = 1024             # data repeating this often is tabulated at every place
+SHORT_PERIOD  = 1024            # data repeating this often is tabulated at every place
 
 
 # ------------------------------------------------------------------------------
@@ -361,11 +361,10 @@ class Response:
     passes them. The DRAM side is nominal: 40 ohm, 20 ps edges, 0 to VDDQ.
     """
 
-    def __init__(self, victim, xtalk, base, oversample=OVERSAMPLE, delay=None):
+    def __init__(self, victim, xtalk, base, oversample=OVERSAMPLE):
         self.victim = PulseTable(victim, oversample)
         self.xtalk = PulseTable(xtalk, oversample)
         self.base = float(base)
-        self.delay = self.victim.peak_time if delay is None else delay
 
     @classmethod
     def from_channel(cls, name, receiver, aperture, nbits=WINDOW_BITS, oversample=OVERSAMPLE):

@@ -11,7 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model_helpers import EDGE, SWING, bit_centre_error, case_params, flat_params, isi_free  # noqa: E402
-from model.byte import BER_TARGET, HEIGHT, Byte, bathtub, longest_run, q_inverse, walls  # noqa: E402
+from scipy.special import ndtri  # noqa: E402
+
+from model.byte import BER_TARGET, HEIGHT, Byte, bathtub, longest_run, walls  # noqa: E402
 from model.link import Response  # noqa: E402
 from model.params import UI  # noqa: E402
 
@@ -30,7 +32,7 @@ def expected_walls(byte, code, parity, noise, jitter, transitions=64 / 127):
     t = byte.rx_phase[code] + byte.aperture + (byte.spacing if parity == "odd" else 0.0)
     e = bit_centre_error(byte, BIT, t)
     sigma = math.hypot(noise * EDGE / SWING, jitter)
-    reach = q_inverse(BER_TARGET / transitions) * sigma
+    reach = -ndtri(BER_TARGET / transitions) * sigma
     return -e - UI / 2 + reach, -e + UI / 2 - reach
 
 
