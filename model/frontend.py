@@ -198,7 +198,11 @@ class FrontEnd:
             state.discard()
 
     def sync(self, t, bit):
-        """Sync reaches the bit's deser at t; the divider restarts on the next ck edges."""
+        """Sync falls at the bit's deser at t; ck_div rises on the second ck edge after it.
+
+        The first ck edge after t samples sync low, and ck_div rises on the next
+        edge and every fourth after that, as in deser.
+        """
         bit = self._bit(bit)
         t = self._time(t)
         state = self.state[bit]

@@ -51,12 +51,11 @@ def isi_free(post=0.0, xtalk=None):
     """Responses of an ISI-free channel, optionally with one post-cursor of height post."""
     victim = trapezoid() + (trapezoid(post, DELAY + UI) if post else 0.0)
     xtalk = np.zeros_like(victim) if xtalk is None else xtalk
-    base = LOW if not post else LOW
-    response = Response(victim, xtalk, base)
+    response = Response(victim, xtalk, LOW)
     return response, response
 
 
 def bit_centre_error(byte, bit, instant):
     """Offset of an instant from the middle of the ISI-free bit it falls in."""
     boundary = byte.lanes[bit].boundary + DELAY
-    return (instant - boundary - UI / 2 + UI / 2) % UI - UI / 2
+    return (instant - boundary) % UI - UI / 2

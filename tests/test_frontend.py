@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model_helpers import case_params  # noqa: E402
 from model.frontend import FrontEnd, select_loop, select_steady  # noqa: E402
-from model.params import PERIOD, UI  # noqa: E402
+from model.params import PERIOD  # noqa: E402
 from model.prbs import prbs  # noqa: E402
 
 SEVEN = np.array(prbs(7, 127))

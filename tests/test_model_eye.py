@@ -247,3 +247,14 @@ def test_report_refuses_another_corner(capsys):
     from model.spice_params import ParamError
     with pytest.raises(ParamError):
         report.main([str(Path(__file__).resolve().parent / "cases/model_params_tt.param"), "--corner", "ff"])
+
+
+@pytest.mark.parametrize("long_margin, short_margin", [(0.31, 0.52), (0.52, 0.31)])
+def test_report_takes_the_worse_channel_in_either_order(monkeypatch, capsys, long_margin, short_margin):
+    from model import report
+    margins = {"long": long_margin, "short": short_margin}
+    monkeypatch.setattr(report, "figures", lambda params, channel, bit: {"margin_ui": margins[channel]})
+    report.main([str(Path(__file__).resolve().parent / "cases/model_params_tt.param"), "--corner", "tt"])
+    lines = capsys.readouterr().out.splitlines()
+    assert "margin_ui = 0.31" in lines
+    assert "long.margin_ui = %.4g" % long_margin in lines
