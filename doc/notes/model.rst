@@ -101,18 +101,22 @@ Words are computed ahead in blocks, and a change of registers or a sync drops
 the words not yet handed out. Every random draw is addressed by the ck edge
 it belongs to, so the words do not depend on the blocks. Data that repeats
 within 1024 bits (PRBS7, a stuck bit) is summed once for every place in the UI,
-so a phase code change costs no new sums. The cost of ``next_word`` on this
-machine (8 cores shared with other work, one BLAS thread, long channel, eight
-bits) is given in the table below.
+so a phase code change costs no new sums. The cost of ``next_word`` is given
+in the table below, measured over 20,000 word clocks of all eight bits on the
+long channel with one BLAS thread. The machine's 8 cores were shared with other
+work (load 5 to 10), and the range is that of several runs.
 
 ================================================= ==========
 Case                                              us a word
 ================================================= ==========
-PRBS7, codes held                                 24 to 30
-PRBS7, a new phase code every 20 words            57 to 60
-PRBS15, codes held                                43 to 50
-PRBS15, a new phase code every 20 words           86
+PRBS7, codes held                                 19 to 31
+PRBS7, a new phase code every 20 words            46 to 61
+PRBS15, codes held                                41 to 57
+PRBS15, a new phase code every 20 words           86 to 95
 ================================================= ==========
+
+PRBS15 is summed bit by bit over the head of the pulse, because a table of
+every place over its 32,767 bits would take about 70 MB a lane and response.
 
 4 Figures
 ---------
