@@ -15,7 +15,7 @@ from model.seeds import NormalStream
 from model.zq import Zq
 
 SMALL_MOVE   = 16               # phase codes that keep the divider's edge count
-FIRST_BLOCK  = 4                # words computed ahead after a change
+FIRST_BLOCK  = 4                # least words computed ahead
 LAST_BLOCK   = 64
 HISTORY      = 4                # ck edges a word spans
 SETTLED      = 40               # VREF time constants after which it is taken as settled
