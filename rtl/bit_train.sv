@@ -128,14 +128,8 @@ module bit_train (
     logic [10:0] half_count;
     logic [7:0]  keep_even, keep_odd;
 
-    always_comb begin
-        even_ones = '0;
-        odd_ones  = '0;
-        for (int i = 0; i < 8; i++) begin
-            even_ones = even_ones + 4'(raw[2 * i]);
-            odd_ones  = odd_ones  + 4'(raw[2 * i + 1]);
-        end
-    end
+    assign even_ones = 4'($countones(raw & 16'h5555));
+    assign odd_ones  = 4'($countones(raw & 16'haaaa));
 
     // ones above half of the decisions mean the threshold is still too low
     assign half_count = {1'b0, trim_words, 2'b00};
@@ -157,11 +151,7 @@ module bit_train (
 
     assign group_now = {recent_fails[4:0], !win_pass};
 
-    always_comb begin
-        group_fails = '0;
-        for (int i = 0; i < GROUP; i++)
-            group_fails = group_fails + 3'(group_now[i]);
-    end
+    assign group_fails = 3'($countones(group_now));
 
     assign passes_now    = passes + 8'(win_pass);
     assign passes_before = passes_now - (8'(GROUP) - 8'(group_fails));
@@ -500,6 +490,7 @@ module bit_train (
                                         wait_left  <= {vref_dwell[6:0], 1'b0} + vref_dwell + PIPE;
                                     end
                                 end else begin
+                                    vref_mode  <= VREF_DOWN;
                                     vref_we    <= 1'b1;
                                     vref_value <= vref_value - 6'd1;
                                 end

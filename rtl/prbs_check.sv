@@ -29,31 +29,19 @@ module prbs_check (
     logic        active, window_error;
     logic [7:0]  ones, transitions;
 
-    // prediction from the bits already received
-    always_comb begin
-        stream = {word, recent};
-        for (int i = 0; i < 16; i++) begin
-            if (pattern15)
-                errors[i] = stream[15 + i] ^ stream[i] ^ stream[i + 1];
-            else
-                errors[i] = stream[15 + i] ^ stream[i + 8] ^ stream[i + 9];
-            changes[i] = stream[15 + i] ^ stream[14 + i];
-        end
-    end
+    // prediction from the bits already received, stream[14] the newest before
+    // this word
+    assign stream  = {word, recent};
+    assign errors  = pattern15 ? word ^ stream[15:0] ^ stream[16:1]
+                               : word ^ stream[23:8] ^ stream[24:9];
+    assign changes = stream[30:15] ^ stream[29:14];
 
     // last word of a window drops its newest bit
     assign mask = (active && words_left == 4'd1) ? 16'h7fff : 16'hffff;
 
-    always_comb begin
-        error_bits  = '0;
-        one_bits    = '0;
-        change_bits = '0;
-        for (int i = 0; i < 16; i++) begin
-            error_bits  = error_bits  + 5'(errors[i]);
-            one_bits    = one_bits    + 5'(word[i] & mask[i]);
-            change_bits = change_bits + 5'(changes[i] & mask[i]);
-        end
-    end
+    assign error_bits  = 5'($countones(errors));
+    assign one_bits    = 5'($countones(word & mask));
+    assign change_bits = 5'($countones(changes & mask));
 
     // history and running error count
     always_ff @(posedge clk or negedge rst_n) begin

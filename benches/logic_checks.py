@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# logic_checks.py   checks and results of the logic bench cases
+# ------------------------------------------------------------------------------
+import json
+import os
+from pathlib import Path
+
+BITS = 8
+
+# ------------------------------------------------------------------------------
+# Tolerances against the front end's own best codes
+# ------------------------------------------------------------------------------
+# Phase, 4 codes (2.2 ps): with 0.5 ps rms jitter (0.9 code) a 127-bit window
+# passes or fails by chance over about 3 codes at each wall, and the wall rule
+# takes the first code of a group, so each wall lands within 3 codes of its
+# middle. Their mean is within 3 codes, and halving the width rounds by 1.
+PHASE_STEPS = 4
+# VREF, 2 codes: the input noise is 0.15 VREF code at the pad, so each wall is
+# within a code, and the middle of an integer range rounds by half a code.
+VREF_STEPS = 2
+# Trims, 2 DAC codes: the search ends on the last code below the 50% point,
+# and 64 decisions a step place that point within a quarter code at an input
+# noise of 0.8 code.
+TRIM_STEPS = 2
+# ZQ, 1 code: each search ends within a code of its crossing and the swap
+# cancels the offset, so the mean is within a code.
+ZQ_STEPS = 1
+# windows of 127 bits checked for errors after training
+ERROR_WINDOWS = 16
+
+# flag bits of a lane
+NO_PASS, NARROW, WIDE, NO_EDGE, VREF_FAIL, VREF_END, MOVE, ABORT = range(8)
+TRIM_FLAG, SATURATED, LEFT_OUT = 8, 9, 10
+LANE_FLAGS = 0x07FF
+# status bits
+BUSY, FINISHED = 0, 1
+TIMED_OUT_SHIFT = 8
+ZQ_END, ZQ_STUCK = 6, 7
+ZQ_RESET, VREF_RESET = 32, 27
+
+
+def phase_error(trained, best):
+    """Distance between two delays on the eye's 128-code period."""
+    difference = (int(trained) - int(best)) % 128
+    return min(difference, 128 - difference)
+
+
+def words_agree(words, bits):
+    """True when the given bits carry the same word on every sampled clock."""
+    bits = list(bits)
+    if not words or not bits:
+        return False
+    return all(len({row[b] for b in bits}) == 1 for row in words)
+
+
+def faulted_bits(faults):
+    """Bits whose data can never pass: stuck or carrying non-PRBS data."""
+    bad = set()
+    for fault in faults:
+        if fault[0] in ("dead_bit", "garbage_bit"):
+            bad.add(int(fault[1]))
+    return bad
+
+
+class CaseResults:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+
+    def check(self, label, ok, detail=""):
+        self.checks.append({"label": label, "ok": bool(ok), "detail": str(detail)})
+        return ok
+
+    @property
+    def failures(self):
+        return sum(not c["ok"] for c in self.checks)
+
+    # --------------------------------------------------------------------------
+    # Checks of a whole training
+    # --------------------------------------------------------------------------
+    def training(self, status, codes, zq, best, errors, words, dfe, faults=(),
+                 expected=None, left_out=()):
+        expected = expected or {}
+        bad = faulted_bits(faults)
+        left_out = set(left_out)
+        self.check("training finished", status is not None, f"status {status}")
+        if status is None:
+            return
+        timed_out = (status >> TIMED_OUT_SHIFT) & 0x1F
+        self.check("no step timed out", timed_out == 0, f"time-out bits {timed_out:05b}")
+        self.check("ZQ flags clear", not status >> ZQ_END & 3, f"status {status:#06x}")
+        self.check("ZQ code near best", abs(zq - best[0]["zq"]) <= ZQ_STEPS,
+                   f"zq {zq} best {best[0]['zq']}")
+
+        for bit, (code, ideal) in enumerate(zip(codes, best)):
+            tag = f"bit {bit}"
+            if bit in bad:
+                self.check(f"{tag} flagged no pass", code["flags"] >> NO_PASS & 1,
+                           f"flags {code['flags']:#06x}")
+                self.check(f"{tag} keeps its start phase", code["rx"] == code.get("start", 0),
+                           f"rx {code['rx']}")
+                self.check(f"{tag} keeps VREF reset", code["vref"] == VREF_RESET,
+                           f"vref {code['vref']}")
+                continue
+            if bit in left_out:
+                self.check(f"{tag} left out of alignment", code["flags"] >> LEFT_OUT & 1,
+                           f"flags {code['flags']:#06x}")
+                continue
+            self.check(f"{tag} flags clear", code["flags"] & LANE_FLAGS == 0,
+                       f"flags {code['flags']:#06x}")
+            if bit in expected:
+                self.check(f"{tag} phase at its expected delay",
+                           abs(code["rx"] - expected[bit]) <= PHASE_STEPS,
+                           f"rx {code['rx']} expected {expected[bit]}")
+            else:
+                self.check(f"{tag} phase near best",
+                           phase_error(code["rx"], ideal["phase"]) <= PHASE_STEPS,
+                           f"rx {code['rx']} best {ideal['phase']}")
+            self.check(f"{tag} VREF near best", abs(code["vref"] - ideal["vref"]) <= VREF_STEPS,
+                       f"vref {code['vref']} best {ideal['vref']}")
+            slicers = ("eh", "el", "oh", "ol") if dfe else ("eh", "oh")
+            for slicer in slicers:
+                self.check(f"{tag} trim {slicer} near best",
+                           abs(code["trims"][slicer] - ideal["trims"][slicer]) <= TRIM_STEPS,
+                           f"trim {code['trims'][slicer]} best {ideal['trims'][slicer]}")
+            self.check(f"{tag} error-free after training", errors[bit] == 0,
+                       f"{errors[bit]} errors in {ERROR_WINDOWS} windows")
+
+        good = [b for b in range(BITS) if b not in bad and b not in left_out]
+        self.check("trained bits carry the same word", words_agree(words, good),
+                   f"first clock {[hex(w) for w in words[0]] if words else []}")
+
+
+# ------------------------------------------------------------------------------
+# Results file
+# ------------------------------------------------------------------------------
+def results_path():
+    path = os.environ.get("LOGIC_RESULTS")
+    if not path:
+        raise RuntimeError("LOGIC_RESULTS is not set")
+    return Path(path)
+
+
+def record(results):
+    path = results_path()
+    entries = json.loads(path.read_text()) if path.is_file() else []
+    entries.append({"case": results.name, "checks": results.checks,
+                    "figures": results.figures})
+    path.write_text(json.dumps(entries, indent=1))
+
+
+def summarise(entries, expected_cases):
+    """Failed checks, with a missing case or a case without checks counted."""
+    failures = 0
+    lines = []
+    seen = {e["case"] for e in entries}
+    for name in expected_cases:
+        if name not in seen:
+            failures += 1
+            lines.append(f"MISSING  {name}")
+    for entry in entries:
+        if not entry["checks"]:
+            failures += 1
+            lines.append(f"EMPTY    {entry['case']}")
+        for item in entry["checks"]:
+            if not item["ok"]:
+                failures += 1
+                lines.append(f"FAIL     {entry['case']}: {item['label']} ({item['detail']})")
+    return failures, lines
