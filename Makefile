@@ -5,8 +5,10 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 CONFIG  := signoff/dq.toml
 CORNER  ?= tt
+RTL     := $(sort $(wildcard rtl/*.sv))
+TOP     := dq_byte
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
+.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean rtl logic logic_plot
 
 # python tools, pinned
 $(PY):
@@ -21,6 +23,19 @@ test: $(PY)
 # one bench at one corner
 lane slicer mixer dfe zq:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# lint and synthesis of the byte logic; any warning or error fails
+rtl:
+	verilator --lint-only -Wall --top-module $(TOP) $(RTL)
+	yosys -q -p "read_slang $(RTL) --top $(TOP); synth -top $(TOP)"
+
+# reset test and cocotb bench; FRONTEND=module:Class picks another front end
+logic: $(PY)
+	$(PY) benches/logic_bench.py $(if $(FRONTEND),--frontend $(FRONTEND))
+
+# training trace of the last logic bench run
+logic_plot: $(PY)
+	$(PY) doc/plots/logic_trace.py build/logic/trace_long.json --label "$(LABEL)"
 
 channel: $(PY)
 	$(PY) benches/channel_check.py

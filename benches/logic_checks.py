@@ -53,6 +53,34 @@ def words_agree(words, bits):
     return all(len({row[b] for b in bits}) == 1 for row in words)
 
 
+def window_passes(bits):
+    """The checker's rule on one window: 7 bits of history, then 127 bits that
+    must follow PRBS7 with at least 32 ones and 32 transitions."""
+    if len(bits) != 134:
+        raise ValueError(f"a window takes 134 bits, not {len(bits)}")
+    if any(b not in (0, 1) for b in bits):
+        raise ValueError("window bits must be 0 or 1")
+    window = range(7, 134)
+    errors = sum(bits[n] != bits[n - 7] ^ bits[n - 6] for n in window)
+    ones = sum(bits[n] for n in window)
+    transitions = sum(bits[n] != bits[n - 1] for n in window)
+    return errors == 0 and ones >= 32 and transitions >= 32
+
+
+def wall_misses(found, reference, limit):
+    """Walls found more than limit codes from the reference, and walls compared.
+    A missing wall (None) counts as missed."""
+    if len(found) != len(reference):
+        raise ValueError("found and reference walls differ in number")
+    misses = 0
+    for wall, ideal in zip(found, reference):
+        if ideal is None:
+            raise ValueError("a reference wall is missing")
+        if wall is None or abs(wall - ideal) > limit:
+            misses += 1
+    return misses, len(found)
+
+
 def faulted_bits(faults):
     """Bits whose data can never pass: stuck or carrying non-PRBS data."""
     bad = set()
@@ -80,7 +108,7 @@ class CaseResults:
     # Checks of a whole training
     # --------------------------------------------------------------------------
     def training(self, status, codes, zq, best, errors, words, dfe, faults=(),
-                 expected=None, left_out=()):
+                 expected=None, left_out=(), zq_fails=False):
         expected = expected or {}
         bad = faulted_bits(faults)
         left_out = set(left_out)
@@ -89,9 +117,10 @@ class CaseResults:
             return
         timed_out = (status >> TIMED_OUT_SHIFT) & 0x1F
         self.check("no step timed out", timed_out == 0, f"time-out bits {timed_out:05b}")
-        self.check("ZQ flags clear", not status >> ZQ_END & 3, f"status {status:#06x}")
-        self.check("ZQ code near best", abs(zq - best[0]["zq"]) <= ZQ_STEPS,
-                   f"zq {zq} best {best[0]['zq']}")
+        if not zq_fails:
+            self.check("ZQ flags clear", not status >> ZQ_END & 3, f"status {status:#06x}")
+            self.check("ZQ code near best", abs(zq - best[0]["zq"]) <= ZQ_STEPS,
+                       f"zq {zq} best {best[0]['zq']}")
 
         for bit, (code, ideal) in enumerate(zip(codes, best)):
             tag = f"bit {bit}"
@@ -110,9 +139,16 @@ class CaseResults:
             self.check(f"{tag} flags clear", code["flags"] & LANE_FLAGS == 0,
                        f"flags {code['flags']:#06x}")
             if bit in expected:
-                self.check(f"{tag} phase at its expected delay",
-                           abs(code["rx"] - expected[bit]) <= PHASE_STEPS,
-                           f"rx {code['rx']} expected {expected[bit]}")
+                # the read phase must land on the expected full delay, and
+                # alignment may only add whole UI after it
+                centre = code["ftp"] + (code["ptf"] - code["ftp"]) // 2
+                self.check(f"{tag} read phase at its expected delay",
+                           abs(centre - expected[bit]) <= PHASE_STEPS,
+                           f"walls {code['ftp']} to {code['ptf']}, expected {expected[bit]}")
+                moved = code["rx"] - centre
+                self.check(f"{tag} aligned by whole UI later",
+                           0 <= moved <= 8 * 128 and moved % 128 == 0,
+                           f"rx {code['rx']} from {centre}")
             else:
                 self.check(f"{tag} phase near best",
                            phase_error(code["rx"], ideal["phase"]) <= PHASE_STEPS,
@@ -130,6 +166,99 @@ class CaseResults:
         good = [b for b in range(BITS) if b not in bad and b not in left_out]
         self.check("trained bits carry the same word", words_agree(words, good),
                    f"first clock {[hex(w) for w in words[0]] if words else []}")
+
+
+    # --------------------------------------------------------------------------
+    # Cases where calibration can't succeed
+    # --------------------------------------------------------------------------
+    def finished(self, status):
+        self.check("training finished", status is not None, f"status {status}")
+        if status is None:
+            return False
+        timed_out = (status >> TIMED_OUT_SHIFT) & 0x1F
+        self.check("no step timed out", timed_out == 0, f"time-out bits {timed_out:05b}")
+        return True
+
+    def zq_failure(self, status, zq):
+        if not self.finished(status):
+            return
+        self.check("ZQ flag raised", status >> ZQ_END & 3, f"status {status:#06x}")
+        self.check("ZQ keeps its reset code", zq == ZQ_RESET, f"zq {zq}")
+
+    def saturation(self, status, codes, dac, tap):
+        if not self.finished(status):
+            return
+        clipped_bits = 0
+        for bit, (code, pins) in enumerate(zip(codes, dac)):
+            trims, residue = code["trims"], code["residue"]
+            sums = {"eh": trims["eh"] + tap + residue, "oh": trims["oh"] + tap + residue,
+                    "el": trims["el"] - tap + residue, "ol": trims["ol"] - tap + residue}
+            beyond = any(not -128 <= v <= 127 for v in sums.values())
+            clipped_bits += beyond
+            for name, value in sums.items():
+                self.check(f"bit {bit} {name} pin is the clipped sum",
+                           pins[name] == max(-128, min(127, value)),
+                           f"pin {pins[name]} sum {value}")
+            self.check(f"bit {bit} saturation flag", bool(code["flags"] >> SATURATED & 1) == beyond,
+                       f"flags {code['flags']:#06x}, sums {sums}")
+        self.check("the tap drives some sums beyond the range", clipped_bits > 0,
+                   f"{clipped_bits} bits clipped")
+
+    def resync(self, status, before, after, flags, errors, words, moved):
+        if not self.finished(status):
+            return
+        for bit in range(BITS):
+            self.check(f"bit {bit} flags clear", flags[bit] & LANE_FLAGS == 0,
+                       f"flags {flags[bit]:#06x}")
+            start = before[bit] + (128 if bit == moved else 0)
+            self.check(f"bit {bit} moved only later by whole UI",
+                       after[bit] >= start and (after[bit] - start) % 128 == 0,
+                       f"rx {after[bit]} from {start}")
+            self.check(f"bit {bit} error-free after realignment", errors[bit] == 0,
+                       f"{errors[bit]} errors in {ERROR_WINDOWS} windows")
+        self.check("every bit carries the same word", words_agree(words, range(BITS)),
+                   f"first clock {[hex(w) for w in words[0]] if words else []}")
+
+    def vref_end(self, status, codes, ranges, errors, limit):
+        if not self.finished(status):
+            return
+        for bit, (code, found) in enumerate(zip(codes, ranges)):
+            low, high = found & 0x3F, found >> 8 & 0x3F
+            self.check(f"bit {bit} range-end flag", code["flags"] >> VREF_END & 1,
+                       f"flags {code['flags']:#06x}")
+            self.check(f"bit {bit} range end taken as the wall", high == limit,
+                       f"high {high}")
+            self.check(f"bit {bit} loads the middle", code["vref"] == (low + high) // 2,
+                       f"vref {code['vref']} range {low} to {high}")
+            self.check(f"bit {bit} other flags clear",
+                       code["flags"] & LANE_FLAGS & ~(1 << VREF_END) == 0,
+                       f"flags {code['flags']:#06x}")
+            self.check(f"bit {bit} error-free", errors[bit] == 0, f"{errors[bit]} errors")
+
+
+    def transmit(self, sent, stream, skip=4, minimum=200):
+        for bit, stored in enumerate(sent):
+            bits = [byte >> i & 1 for byte in stored[skip:] for i in range(8)]
+            offset = stream_offset(bits, stream)
+            self.check(f"bit {bit} loads enough bytes", len(stored) >= minimum,
+                       f"{len(stored)} bytes")
+            self.check(f"bit {bit} stream found in the source", offset is not None, "")
+            if offset is None:
+                continue
+            slips = sum(b != stream[(offset + i) % len(stream)] for i, b in enumerate(bits))
+            self.check(f"bit {bit} stream continuous", slips == 0,
+                       f"{slips} bits differ in {len(bits)}")
+
+
+def stream_offset(bits, stream, probe=32):
+    """Place of the first probe bits in the source stream, or None."""
+    if len(bits) < probe:
+        return None
+    head = bits[:probe]
+    for offset in range(len(stream)):
+        if all(stream[(offset + i) % len(stream)] == head[i] for i in range(probe)):
+            return offset
+    return None
 
 
 # ------------------------------------------------------------------------------

@@ -97,6 +97,21 @@ class Harness:
         self.trace = None
         self.error = None
 
+    def adopt_queues(self):
+        """Takes over the players' queue counts left by the case before, since
+        the players run on across cases."""
+        dut = self.dut
+        try:
+            written = [int(dut.rx_written.value), int(dut.tx_written.value)]
+            counts = int(dut.tx_count.value)
+        except ValueError:
+            written, counts = [0, 0], 0
+            for name in ("rx_times", "rx_words", "rx_written", "tx_times", "tx_written"):
+                getattr(dut, name).value = 0
+        self.rx_written = [(written[0] >> 8 * bit) & 0xFF for bit in range(BITS)]
+        self.tx_written = [(written[1] >> 8 * bit) & 0xFF for bit in range(BITS)]
+        self.tx_seen = [(counts >> 16 * bit) & 0xFFFF for bit in range(BITS)]
+
     async def run(self):
         try:
             when = (get_sim_time("fs") // CLOCK_FS + 1) * CLOCK_FS + MONITOR_FS
@@ -147,11 +162,26 @@ class Harness:
         now = (when - MONITOR_FS) * 1e-15 * TO_FRONT
         self.cycle += 1
 
+        # bytes the serializer loaded since the last wake-up
+        if self.tx_source is not None:
+            counts = int(dut.tx_count.value)
+            log = int(dut.tx_log.value)
+            for bit in range(BITS):
+                count = (counts >> 16 * bit) & 0xFFFF
+                fresh = (count - self.tx_seen[bit]) % 65536
+                self.tx_seen[bit] = count
+                played = [e for e in self.tx_sent[bit] if e[2] is None][:fresh]
+                for age, entry in enumerate(reversed(played)):
+                    entry[2] = (log >> 512 * bit + 8 * age) & 0xFF
+
         # sync holds each divider; its fall restarts it
         sync = int(dut.sync.value)
         if sync != self.sync:
             for bit in range(BITS):
                 mask = 1 << bit
+                if sync & mask and not self.sync & mask:
+                    # loads still queued are dropped with the divider held
+                    self.tx_sent[bit] = [e for e in self.tx_sent[bit] if e[2] is not None]
                 if self.sync & mask and not sync & mask:
                     self.front.sync(now, bit)
                     self.rx_horizon[bit] = None
@@ -197,21 +227,13 @@ class Harness:
         dut.rx_words.value = self.rx_words
         dut.rx_written.value = sum(n << 8 * b for b, n in enumerate(self.rx_written))
 
-        # transmit side
+        # transmit phase, next loads and source words
         if self.tx_source is not None:
             tx_phase = int(dut.tx_phase.value)
-            counts = int(dut.tx_count.value)
-            log = int(dut.tx_log.value)
             for bit in range(BITS):
                 code = (tx_phase >> 8 * bit) & 0xFF
                 self.tx_unwrapped[bit] += (code - self.tx_phase[bit] + 128) % 256 - 128
                 self.tx_phase[bit] = code
-                count = (counts >> 16 * bit) & 0xFFFF
-                fresh = (count - self.tx_seen[bit]) % 65536
-                self.tx_seen[bit] = count
-                played = [e for e in self.tx_sent[bit] if e[2] is None][:fresh]
-                for age, entry in enumerate(reversed(played)):
-                    entry[2] = (log >> 512 * bit + 8 * age) & 0xFF
                 if not sync >> bit & 1 and self.tx_edge[bit] is not None:
                     self._queue_tx(bit, when)
             dut.tx_times.value = self.tx_times
@@ -277,11 +299,7 @@ class Case:
         dut.reg_wdata.value = 0
         dut.reg_write.value = 0
         dut.reg_read.value = 0
-        dut.rx_times.value = 0
-        dut.rx_words.value = 0
-        dut.rx_written.value = 0
-        dut.tx_times.value = 0
-        dut.tx_written.value = 0
+        self.harness.adopt_queues()
         dut.hold.value = (1 << BITS) - 1
         dut.tx_data.value = 0
         dut.zq_q.value = 0
@@ -356,7 +374,11 @@ class Case:
 
 
 async def start_clock(dut):
-    # every case starts its own clock, since cocotb ends a case's tasks with it
+    # Every case starts its own clock, since cocotb ends a case's tasks with it.
+    # It starts on the grid of whole periods, where the front end puts I.
+    now = get_sim_time("fs")
+    if now % CLOCK_FS:
+        await Timer(CLOCK_FS - now % CLOCK_FS, "fs")
     cocotb.start_soon(Clock(dut.clk, CLOCK_FS, unit="fs", period_high=CLOCK_FS // 2).start())
 
 
@@ -364,29 +386,84 @@ async def start_clock(dut):
 # Cases
 # ------------------------------------------------------------------------------
 async def trained_case(dut, name, channel, faults=(), starts=None, expected=None,
-                       steps=ALL_STEPS, tap=None):
+                       steps=ALL_STEPS, tap=None, left_out=(), before=None, keep=False,
+                       zq_fails=False):
+    """A whole training with the common checks; before() runs ahead of it."""
     await start_clock(dut)
     case = Case(dut, name, channel, faults)
     await case.start()
     tap, dfe = await case.configure(steps, tap)
-    if starts:
-        for bit, start in starts.items():
-            await case.host.write(lane_address(bit, "rx"), start)
+    starts = starts or {}
+    for bit, start in starts.items():
+        await case.host.write(lane_address(bit, "rx"), start)
+    if before is not None:
+        await before(case)
     status = await case.train()
     codes = await case.codes()
+    for bit, code in enumerate(codes):
+        code["start"] = starts.get(bit, 0)
     zq = await case.host.read(ZQ)
     errors = await case.errors_after(checks.ERROR_WINDOWS)
     words = await case.same_words()
     best = [case.front.best(bit) for bit in range(BITS)]
-    case.results.training(status, codes, zq, best, errors, words, dfe,
-                          faults=faults, expected=expected)
-    case.finish()
-    return case, codes
+    case.results.training(status, codes, zq, best, errors, words, dfe, faults=faults,
+                          expected=expected, left_out=left_out, zq_fails=zq_fails)
+    case.status, case.codes = status, codes
+    if not keep:
+        case.finish()
+    return case
 
 
+class TraceRecorder:
+    """Checker window results against receive delay, for the training plot."""
+
+    def __init__(self):
+        self.phase = [0] * BITS
+        self.delay = [0] * BITS
+        self.rows = []
+
+    def __call__(self, dut, phase):
+        for bit in range(BITS):
+            code = (phase >> 8 * bit) & 0xFF
+            self.delay[bit] += (code - self.phase[bit] + 128) % 256 - 128
+            self.phase[bit] = code
+        done = int(dut.window_done.value)
+        if done:
+            passed = int(dut.window_pass.value)
+            for bit in range(BITS):
+                if done >> bit & 1:
+                    self.rows.append([bit, self.delay[bit], passed >> bit & 1])
+
+    def save(self):
+        path = os.environ.get("LOGIC_TRACE")
+        if path:
+            Path(path).write_text(json.dumps({"case": "normal long channel, DFE on",
+                                              "columns": ["bit", "delay", "pass"],
+                                              "rows": self.rows}))
+
+
+def reference_centres(channel, params):
+    """Eye centres of a fault-free front end, to place shifted eyes."""
+    front = front_end_class()(params, channel, board_seed="board", noise_seed="noise")
+    return [front.best(bit)["phase"] for bit in range(BITS)]
+
+
+def late_for(centre, target):
+    """late_bit amount in UI that moves an eye centre to target, mod one UI."""
+    return ((target - centre) % 128) / 128
+
+
+# ------------------------------------------------------------------------------
+# Normal training
+# ------------------------------------------------------------------------------
 @cocotb.test()
 async def normal_long(dut):
-    await trained_case(dut, "normal long channel, DFE on", "long")
+    async def record(case):
+        case.harness.trace = TraceRecorder()
+    case = await trained_case(dut, "normal long channel, DFE on", "long", before=record,
+                              keep=True)
+    case.harness.trace.save()
+    case.finish()
 
 
 @cocotb.test()
@@ -394,86 +471,296 @@ async def normal_short(dut):
     await trained_case(dut, "normal short channel, DFE off", "short")
 
 
+# ------------------------------------------------------------------------------
+# Skews, eye windows across the 8-bit wrap, position-7 carry (R2)
+# ------------------------------------------------------------------------------
 @cocotb.test()
-async def debug_vref(dut):
+async def skews(dut):
+    ui = 1 / 14e9
+    lates = [0, 0, 1 + 20e-12 / ui, 1 + 20e-12 / ui, 2, 2, 150e-12 / ui, 150e-12 / ui]
+    faults = [("late_bit", bit, late) for bit, late in enumerate(lates)]
+    await trained_case(dut, "skews 0, 1 UI + 20 ps, 2 UI and 150 ps", "long", faults)
+
+
+@cocotb.test()
+async def wrapped_windows(dut):
+    # centres at phase codes 0, 2, 127, 128 and 254, each reached across the
+    # 8-bit wrap from a start half a UI below, so the loaded delay carries
+    params = load_params()
+    centres = reference_centres("long", params)
+    targets = {0: 256, 1: 258, 2: 383, 3: 384, 4: 510}
+    faults = [("late_bit", bit, late_for(centres[bit], target))
+              for bit, target in targets.items()]
+    starts = {bit: target - 64 for bit, target in targets.items()}
+    await trained_case(dut, "eye windows centred at codes 0, 2, 127, 128 and 254", "long",
+                       faults, starts=starts, expected=targets)
+
+
+@cocotb.test()
+async def position_carry(dut):
+    # every bit starts in position 7 or just past it, so the sweep carries
+    # into levelization
+    params = load_params()
+    centres = reference_centres("long", params)
+    expected = {}
+    for bit, centre in enumerate(centres):
+        target = 2048 + (centre - 2048) % 128
+        expected[bit] = target if target < 2048 + 64 else target - 128
+    starts = {bit: target - 64 for bit, target in expected.items()}
+    await trained_case(dut, "position-7 carry into levelization", "long",
+                       starts=starts, expected=expected)
+
+
+# ------------------------------------------------------------------------------
+# Bits that can never pass (R11)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def stuck_and_garbage(dut):
+    faults = [("dead_bit", 2, 0), ("dead_bit", 5, 1), ("garbage_bit", 6)]
+    await trained_case(dut, "bit stuck at 0, bit stuck at 1, bit with non-PRBS data",
+                       "long", faults)
+
+
+# ------------------------------------------------------------------------------
+# ZQ that can't calibrate (R18)
+# ------------------------------------------------------------------------------
+async def zq_case(dut, name, fault, whole=False):
     await start_clock(dut)
-    case = Case(dut, "debug", "long")
-    await case.start()
-    await case.configure(int(os.environ.get("DEBUG_STEPS", "12")))
-    lane = dut.dut.lane[0].bit_logic
-    log = []
-    last = [None]
-    def trace(dut, phase):
-        now = (int(lane.engine.state.value), int(lane.engine.vref_mode.value), int(lane.vref.value), int(lane.engine.flags.value), int(lane.cmd.value), int(lane.go.value))
-        if now != last[0] and case.harness.cycle > 4600:
-            print("S", case.harness.cycle, now)
-            last[0] = now
-        if int(lane.win_done.value):
-            log.append((case.harness.cycle, phase & 0xFF, int(lane.win_pass.value), int(lane.engine.state.value), int(lane.vref.value), int(lane.check_aligned.value), int(dut.sync.value), int(dut.dac_eh.value) & 255, int(dut.dac_el.value) & 255))
-    case.harness.trace = trace
-    await case.train()
-    for entry in log[:40]:
-        print(entry)
-    for bit in range(BITS):
-        print("FLAGS", bit, hex(await case.host.lane(bit, "flags")), await case.host.lane(bit, "rx"), await case.host.lane(bit, "ftp"), await case.host.lane(bit, "ptf"))
+    if whole:
+        case = await trained_case(dut, name, "long", (fault,), keep=True, zq_fails=True)
+        status, zq = case.status, await case.host.read(ZQ)
+    else:
+        case = Case(dut, name, "long", (fault,))
+        await case.start()
+        await case.configure(STEP_ZQ)
+        status = await case.train()
+        zq = await case.host.read(ZQ)
+    case.results.zq_failure(status, zq)
     case.finish()
 
 
 @cocotb.test()
-async def debug_raw(dut):
+async def zq_open(dut):
+    await zq_case(dut, "ZQ resistor open, whole training", ("zq_open",), whole=True)
+
+
+@cocotb.test()
+async def zq_short(dut):
+    await zq_case(dut, "ZQ pin shorted to VDDQ", ("zq_short",))
+
+
+@cocotb.test()
+async def zq_stuck_high(dut):
+    await zq_case(dut, "ZQ comparator stuck high", ("zq_stuck", 1))
+
+
+@cocotb.test()
+async def zq_stuck_low(dut):
+    await zq_case(dut, "ZQ comparator stuck low", ("zq_stuck", 0))
+
+
+# ------------------------------------------------------------------------------
+# Trim plus tap beyond the DAC's range (R3)
+# ------------------------------------------------------------------------------
+TAP_BEYOND = 125
+
+@cocotb.test()
+async def tap_saturation(dut):
     await start_clock(dut)
-    case = Case(dut, "debug", "short")
+    case = Case(dut, "trim plus tap beyond the DAC range", "long")
     await case.start()
-    await case.configure(4)
-    lane = dut.dut.lane[0].bit_logic
-    rows = []
-    def trace(dut, phase):
-        rows.append((case.harness.cycle, phase & 0xFF, int(lane.raw.value), int(lane.receive.pair.value), int(lane.receive.captured.value)))
-    case.harness.trace = trace
-    edges = []
-    async def watch():
-        while True:
-            await RisingEdge(dut.player[0].rx_player.ck_div)
-            edges.append((get_sim_time("fs"), int(dut.dut.rx_ck_div.value)))
-    cocotb.start_soon(watch())
-    queued = []
-    original = case.harness._queue_rx
-    stamps = []
-    front_next = case.front.next_word
-    def spy_word(bit):
-        result = front_next(bit)
-        if bit == 0:
-            stamps.append((round(result[0] / TO_FRONT / 1e-15), case.harness.cycle, case.front.bits[0].unwrapped, case.front.bits[0].extra_edges))
-        return result
-    case.front.next_word = spy_word
-    def spy(bit, horizon):
-        before = case.harness.rx_written[bit]
-        original(bit, horizon)
-        if bit == 0:
-            queued.append((horizon, before, case.harness.rx_written[bit], case.harness.rx_horizon[0]))
-    case.harness._queue_rx = spy
-    await Timer(300 * CLOCK_FS, "fs")
-    await case.host.write(CTRL, 4 << 8 | 1)
-    await Timer(2000 * CLOCK_FS, "fs")
-    for r in rows:
-        if 55 <= r[1] <= 62 and r[1] != rows[rows.index(r) - 1][1]:
-            print("X", r[0], r[1], hex(r[2]), hex(r[3]), hex(r[4]))
-    for q in queued[-5:]:
-        print("Q", q)
-    for a, b in zip(stamps, stamps[1:]):
-        if abs(b[0] - a[0] - 571428) > 20000:
-            print("D", a, b, b[0] - a[0])
-    for r in rows[-12:]:
-        print("W", r[0], r[1], hex(r[2]), hex(r[3]), hex(r[4]))
-    print("E", [(t, v & 1) for t, v in edges[-30:]])
-    return
-    bits = []
-    last = None
-    for cycle, phase, raw, pair, cap in rows:
-        stream = [(raw >> i) & 1 for i in range(16)]
-        bits += stream
-        errors = sum(bits[n] != (bits[n - 7] ^ bits[n - 6]) for n in range(len(bits) - 16, len(bits)) if n >= 7)
-        if phase != last or errors:
-            print("R", cycle, phase, hex(raw), errors)
-        last = phase
+    await case.configure(STEP_TRIM, tap=TAP_BEYOND, dfe=True)
+    status = await case.train()
+    codes = await case.codes()
+    await FallingEdge(dut.clk)
+    pins = {name: int(getattr(dut, f"dac_{name}").value) for name in SLICERS}
+    dac = [{name: signed8((pins[name] >> 8 * bit) & 0xFF) for name in SLICERS}
+           for bit in range(BITS)]
+    case.results.saturation(status, codes, dac, TAP_BEYOND)
+    case.finish()
+
+
+# ------------------------------------------------------------------------------
+# One bit a whole word late (R29)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def word_late(dut):
+    await trained_case(dut, "one bit 16 UI late", "long", [("late_bit", 3, 16)],
+                       left_out=(3,))
+
+
+# ------------------------------------------------------------------------------
+# Sync reissued after a phase change (R8 revised)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def resync(dut):
+    case = await trained_case(dut, "normal short channel before a resync", "short", keep=True)
+    host = case.host
+    before = [code["rx"] for code in case.codes]
+    await host.write(lane_address(4, "rx"), before[4] + 128)
+    await Timer(40 * CLOCK_FS, "fs")
+    await host.write(CTRL, (await host.read(CTRL)) | 2)
+    status = None
+    for _ in range(200):
+        await Timer(64 * CLOCK_FS, "fs")
+        case.raise_harness_error()
+        value = await host.read(STATUS)
+        if value & 2 and not value & 1:
+            status = value
+            break
+    after = [await host.lane(bit, "rx") for bit in range(BITS)]
+    flags = [await host.lane(bit, "flags") for bit in range(BITS)]
+    errors = await case.errors_after(checks.ERROR_WINDOWS)
+    words = await case.same_words()
+    results = checks.CaseResults("sync reissued after a phase change")
+    results.resync(status, before, after, flags, errors, words, moved=4)
+    checks.record(results)
+    case.finish()
+
+
+# ------------------------------------------------------------------------------
+# VREF sweep that reaches a range end still passing (R23)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def vref_range_end(dut):
+    limit = 30
+
+    async def narrow(case):
+        await case.host.write(VREF_LIMITS, limit << 8)
+
+    await start_clock(dut)
+    case = Case(dut, "VREF sweep ends at the range limit", "short")
+    await case.start()
+    await case.configure(ALL_STEPS & ~STEP_ZQ)
+    await narrow(case)
+    status = await case.train()
+    codes = await case.codes()
+    ranges = [await case.host.lane(bit, "vref_range") for bit in range(BITS)]
+    errors = await case.errors_after(checks.ERROR_WINDOWS)
+    case.results.vref_end(status, codes, ranges, errors, limit)
+    case.finish()
+
+
+# ------------------------------------------------------------------------------
+# Noisy walls over many seeds (R24), a listed rate that gates nothing
+# ------------------------------------------------------------------------------
+WALL_RUNS = 13
+WALL_LIMIT = 4
+REFERENCE_WINDOWS = 24
+
+
+class Scanner:
+    """Pass fraction of checker windows against phase code, straight from the
+    front end, stepping the phase a code at a time as the logic does."""
+
+    def __init__(self, front, bit, pins):
+        self.front, self.bit, self.pins = front, bit, pins
+        self.code = None
+        self.time = 0.0
+
+    def move(self, code):
+        while self.code != code:
+            step = code if self.code is None else self.code + max(-16, min(16, code - self.code))
+            self.code = step
+            self.front.apply(self.time, self.bit, phase=step % 256, **self.pins)
+            self.time, _ = self.front.next_word(self.bit)
+
+    def fraction(self, code, windows=REFERENCE_WINDOWS):
+        self.move(code)
+        passed = 0
+        for _ in range(windows):
+            bits = []
+            for _ in range(17):
+                self.time, word = self.front.next_word(self.bit)
+                bits += list(word)
+            passed += checks.window_passes(bits[-134:])
+        return passed / windows
+
+    def walls(self, centre):
+        code = centre
+        while self.fraction(code) >= 0.5 and code > centre - 128:
+            code -= 1
+        fail_to_pass = code + 1
+        code = centre
+        while self.fraction(code) >= 0.5 and code < centre + 128:
+            code += 1
+        return fail_to_pass, code
+
+
+@cocotb.test()
+async def noisy_walls(dut):
+    params = load_params()
+    reference = front_end_class()(params, "long", board_seed="board", noise_seed="reference")
+    tap = reference.tap_code()
+    best = [reference.best(bit) for bit in range(BITS)]
+    walls, pins = [], []
+    for bit in range(BITS):
+        trims = best[bit]["trims"]
+        pin = {"vref": best[bit]["vref"], "dfe_en": 1, "cal": 0, "sel_force": 0, "sel": 0,
+               "dac": {"eh": trims["eh"] + tap, "el": trims["el"] - tap,
+                       "oh": trims["oh"] + tap, "ol": trims["ol"] - tap}}
+        reference.sync(0.0, bit)
+        walls.append(Scanner(reference, bit, pin).walls(best[bit]["phase"] % 128 + 128))
+        pins.append(pin)
+
+    found, ideal = [], []
+    for run in range(WALL_RUNS):
+        await start_clock(dut)
+        case = Case(dut, f"noisy walls {run}", "long", noise_seed=f"walls {run}")
+        await case.start()
+        await case.configure(STEP_PHASE, tap=tap, dfe=True)
+        for bit in range(BITS):
+            for name in SLICERS:
+                await case.host.write(lane_address(bit, name), best[bit]["trims"][name] & 0xFF)
+            await case.host.write(lane_address(bit, "vref"), best[bit]["vref"])
+            await case.host.write(lane_address(bit, "rx"), walls[bit][0] - 20)
+        status = await case.train()
+        for bit in range(BITS):
+            flags = await case.host.lane(bit, "flags")
+            good = status is not None and flags & 0xFF == 0
+            found += [await case.host.lane(bit, "ftp") if good else None,
+                      await case.host.lane(bit, "ptf") if good else None]
+            ideal += list(walls[bit])
+        case.task.cancel()
+
+    misses, count = checks.wall_misses(found, ideal, WALL_LIMIT)
+    spread = [abs(f - i) for f, i in zip(found, ideal) if f is not None]
+    results = checks.CaseResults("noisy walls")
+    results.figures = {"wall_miss_rate": misses / count, "walls_checked": count,
+                       "wall_worst_codes": max(spread) if spread else -1}
+    results.check("noisy-wall runs completed", count == 2 * BITS * WALL_RUNS, f"{count} walls")
+    checks.record(results)
+
+
+# ------------------------------------------------------------------------------
+# Transmit 2:1 stage: a continuous stream while the delay sweeps
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def transmit_sweep(dut):
+    from model.prbs import prbs
+
+    await start_clock(dut)
+    case = Case(dut, "transmit stream continuous over a delay sweep", "long")
+    await case.start()
+    stream = prbs(15, 16 * 4000)
+
+    def source(cycle):
+        word = 0
+        for index in range(16):
+            word |= stream[(16 * cycle + index) % len(stream)] << index
+        return sum(word << 16 * bit for bit in range(BITS))
+
+    case.harness.tx_source = source
+    await case.host.write(TX_SOURCE, 0)
+    await case.host.write(CTRL, 0)
+    await case.host.write(CTRL, 2)
+    await Timer(200 * CLOCK_FS, "fs")
+    marks = [len(case.harness.tx_sent[bit]) for bit in range(BITS)]
+    for bit in range(BITS):
+        await case.host.write(lane_address(bit, "tx"), 400 + 300 * bit)
+    await Timer(900 * CLOCK_FS, "fs")
+    case.raise_harness_error()
+    sent = [[entry[2] for entry in case.harness.tx_sent[bit][marks[bit]:] if entry[2] is not None]
+            for bit in range(BITS)]
+    case.results.transmit(sent, stream)
     case.finish()

@@ -47,7 +47,11 @@ module logic_top #(
     input  logic [8*BITS-1:0]    tx_written,
     input  logic [BITS-1:0]      hold,
     output logic [512*BITS-1:0]  tx_log,
-    output logic [16*BITS-1:0]   tx_count
+    output logic [16*BITS-1:0]   tx_count,
+
+    // checker windows, for the training trace
+    output logic [BITS-1:0]      window_done,
+    output logic [BITS-1:0]      window_pass
 );
 
     logic [BITS-1:0]   rx_ck_div, tx_ck_div;
@@ -79,6 +83,8 @@ module logic_top #(
             .ck_div(tx_ck_div[b]), .q(), .d(tx_d[8*b +: 8]),
             .log(tx_log[512*b +: 512]), .count(tx_count[16*b +: 16])
         );
+        assign window_done[b] = dut.lane[b].bit_logic.win_done;
+        assign window_pass[b] = dut.lane[b].bit_logic.win_pass;
     end
 
 endmodule

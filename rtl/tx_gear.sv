@@ -27,7 +27,7 @@ module tx_gear #(
     logic [5:0]  sync_coarse;
     logic [3:0]  count;
     logic signed [15:0] offset, early_rise, early_fall, early;
-    logic        use_rise;
+    logic        use_rise, launch_rise;
     logic [3:0]  pairs_early;
 
     assign offset     = $signed({2'b00, delay}) - $signed({2'b00, sync_coarse, 8'd0})
@@ -55,13 +55,16 @@ module tx_gear #(
     assign older      = pair_index - {1'b0, level} - 4'(LATENCY) - {3'd0, position != 3'd0};
     assign two_words  = {ring[older + 4'd1], ring[older]};
     assign shift      = (position == 3'd0) ? 5'd0 : 5'd16 - {1'b0, position, 1'b0};
-    assign hold       = use_rise ? ahead : fall_held;
+    // ahead was set up under last cycle's edge choice, so the choice is held
+    // with it; otherwise a change of edge shows one pair a cycle early
+    assign hold       = launch_rise ? ahead : fall_held;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_coarse <= '0;
             count      <= '0;
             ahead      <= '0;
+            launch_rise <= 1'b0;
             for (int i = 0; i < 16; i++)
                 ring[i] <= '0;
         end else begin
@@ -73,6 +76,7 @@ module tx_gear #(
             end
             ring[count] <= source;
             ahead       <= 16'(two_words >> shift);
+            launch_rise <= use_rise;
         end
     end
 

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic_bench.py   reset test and cocotb bench of the byte logic
+# ------------------------------------------------------------------------------
+"""Prints reset_unknowns from the reset test and failures, the count of failed
+checks of the cocotb cases, with the listed noisy-wall rate. Exits non-zero
+only when something could not run: a tool, the front end, a case that raised,
+or a missing result.
+
+    python3 benches/logic_bench.py [--frontend module:Class] [--params FILE]
+                                   [--cases name,name] [--work DIR]
+"""
+import argparse
+import importlib
+import json
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VENV_PYTHON = ROOT / "build/venv/bin/python"
+DEFAULT_FRONTEND = "model.frontend:FrontEnd"
+CASES = ["normal_long", "normal_short", "skews", "wrapped_windows", "position_carry",
+         "stuck_and_garbage", "zq_open", "zq_short", "zq_stuck_high", "zq_stuck_low",
+         "tap_saturation", "word_late", "resync", "vref_range_end", "transmit_sweep",
+         "noisy_walls"]
+# result names each case records; resync records two
+RECORDS = {"resync": ["normal short channel before a resync",
+                      "sync reissued after a phase change"]}
+
+
+def fail(message):
+    print(f"logic bench could not run: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def ensure_cocotb():
+    """Runs again under the project's environment when cocotb is missing here."""
+    try:
+        import cocotb_tools.runner  # noqa: F401
+    except ImportError:
+        if VENV_PYTHON.is_file() and not os.environ.get("LOGIC_BENCH_VENV"):
+            os.environ["LOGIC_BENCH_VENV"] = "1"
+            os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
+        fail("cocotb is not installed (run make setup)")
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="reset test and cocotb bench of the byte logic")
+    parser.add_argument("--frontend", default=os.environ.get("LOGIC_FRONTEND", DEFAULT_FRONTEND),
+                        help="front end class as module:Class (default %(default)s)")
+    parser.add_argument("--params", default=str(ROOT / "tests/cases/nominal_tt.param"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cases", default=",".join(CASES))
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))
+    return parser.parse_args(argv)
+
+
+def check_frontend(name):
+    module_name, _, class_name = name.partition(":")
+    try:
+        module = importlib.import_module(module_name)
+        getattr(module, class_name or "FrontEnd")
+    except (ImportError, AttributeError) as exc:
+        fail(f"front end {name} cannot be imported: {exc}")
+
+
+def raised_cases(results_xml):
+    """Cases that raised or failed in cocotb, from its JUnit file."""
+    if not results_xml.is_file():
+        fail(f"cocotb wrote no {results_xml}")
+    tree = ElementTree.parse(results_xml)
+    raised = []
+    for case in tree.iter("testcase"):
+        if case.find("failure") is not None or case.find("error") is not None:
+            raised.append(case.get("name"))
+    return raised
+
+
+def main(argv):
+    options = arguments(argv[1:])
+    sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/cases"), str(ROOT)]
+    ensure_cocotb()
+    from cocotb_tools.runner import get_runner
+
+    import logic_checks
+    import reset_test
+
+    check_frontend(options.frontend)
+    cases = [c for c in options.cases.split(",") if c]
+    unknown = sorted(set(cases) - set(CASES))
+    if unknown:
+        fail(f"no case {' '.join(unknown)}")
+    work = Path(options.work)
+    work.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    # reset test
+    try:
+        unknowns, log = reset_test.run(ROOT / "rtl", work / "reset")
+    except (reset_test.ResetTestError, OSError, subprocess.SubprocessError) as exc:
+        fail(f"reset test: {exc}")
+    for line in log.splitlines():
+        if line.startswith("unknown output"):
+            print(line)
+
+    # cocotb cases
+    results = work / "results.json"
+    results.unlink(missing_ok=True)
+    env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": options.params,
+           "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
+           "LOGIC_TRACE": str(work / "trace_long.json")}
+    runner = get_runner("icarus")
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv"]
+    try:
+        runner.build(sources=sources, hdl_toplevel="logic_top", build_dir=work / "sim",
+                     timescale=("1ps", "1fs"), build_args=["-g2012"], always=True,
+                     log_file=work / "build.log")
+        xml = runner.test(test_module="logic_tb", hdl_toplevel="logic_top",
+                          build_dir=work / "sim", test_dir=work, testcase=cases,
+                          extra_env=env, log_file=work / "sim.log")
+    except Exception as exc:  # any build or simulator failure means no result
+        fail(f"cocotb run: {exc}")
+    raised = raised_cases(Path(xml))
+    if raised:
+        fail(f"cases raised: {' '.join(raised)} (see {work / 'sim.log'})")
+    if not results.is_file():
+        fail("no results were recorded")
+
+    entries = json.loads(results.read_text())
+    expected = []
+    for case in cases:
+        expected += RECORDS.get(case, [])
+    failures, lines = logic_checks.summarise(entries, expected)
+    if len(entries) < len(cases):
+        fail(f"{len(cases)} cases ran but {len(entries)} recorded results")
+
+    # report
+    for entry in entries:
+        bad = sum(not c["ok"] for c in entry["checks"])
+        print(f"{entry['case']:<58} {len(entry['checks']):>4} checks  {bad:>3} failed")
+    for line in lines:
+        print(line)
+    for entry in entries:
+        for name, value in entry["figures"].items():
+            print(f"{name} = {value:.4g}")
+    print(f"cases = {len(cases)}")
+    print(f"cpu_seconds = {time.process_time() + sum(os.times()[2:4]) - started:.0f}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
