@@ -1,0 +1,195 @@
+Byte logic
+==========
+
+1 Design
+--------
+
+The byte logic in ``rtl/`` serves eight data bits on the 875 MHz word clock,
+16 bits a word clock per bit and direction. Each bit (``dq_lane``) holds the
+last 2:1 stage of both directions, a PRBS7/PRBS15 generator and a
+self-synchronising checker, a receive and a transmit timing word with their
+slews, its threshold trims, VREF code and training engine. ``dq_regs`` holds
+the byte's registers, ``zq_search`` the ZQ search, ``train_seq`` the order of
+the training steps and ``align_ctrl`` the word alignment. Every output to the
+analog slice is registered and has a known value after reset.
+
+The timing word is levelization[13:11], position[10:8] and phase[7:0], one
+unsigned delay in steps of 1/256 of the 7 GHz period. Every change reaches the
+mixer through ``phase_slew`` in steps of at most 16 codes with a settling wait
+after each, whether the host or the sequencer writes it. Only phase[7:0] goes
+to the mixer. Position and levelization count whole fast cycles and word
+clocks, and the 2:1 stages realise them.
+
+2 Ports
+-------
+
+The table below lists the ports of ``dq_byte``. Vectors hold bit 0 of the byte
+in their low field.
+
+============== ========= =========================================================
+Port           Width     Use
+============== ========= =========================================================
+clk, rst_n     1, 1      word clock (rising edge aligned to I), asynchronous reset
+reg_addr       8         host register address
+reg_wdata      16        host write data, taken with reg_write
+reg_read       1         read strobe; reg_rdata holds the word one clock later
+rx_ck_div      8         each bit's 1.75 GHz deser clock
+rx_q           8 x 8     each bit's deser word, q0 the oldest
+tx_ck_div      8         each bit's transmit 1.75 GHz clock
+tx_d           8 x 8     serializer word, launched on the falling edge of tx_ck_div
+rx_data        8 x 16    received word, bit 0 the oldest
+tx_data        8 x 16    core transmit word, used when the generator is off
+rx_phase       8 x 8     receive mixer code
+tx_phase       8 x 8     transmit mixer code
+vref           8 x 6     VREF code (reset 27, 0.70 VDDQ)
+dac_eh .. ol   4 x 8 x 8 threshold DAC codes, two's complement
+sel_force, sel 8, 8      DFE select forcing for calibration
+cal            8         preamp input to VREF
+dfe_en         8         DFE enable; with it low the lo slicers are off
+term_en        8         receive termination enable
+sync           8         deser divider hold; the divider restarts when it falls
+zq_code        6         replica and driver leg code (reset 32)
+zq_swap        1         comparator input swap
+zq_strobe      1         comparator clock; zq_q is taken three clocks later
+zq_q           1         comparator output
+train_busy     1         training or realignment running
+train_done     1         last training finished
+pattern15      1         the pattern asked of the DRAM, PRBS15 when high
+============== ========= =========================================================
+
+3 Registers
+-----------
+
+The host port reaches every register. Global registers are listed first, then
+the registers of each bit, at 0x20 + 0x10 x bit. Writes other than CTRL are
+ignored while training runs.
+
+======= ============ ========= ==================================================
+Address Name         Reset     Fields
+======= ============ ========= ==================================================
+0x00    CTRL         0x1f00    [0] start training, [1] resync and realign,
+                               [2] clear error counts (pulses); [12:8] steps
+                               enabled: ZQ, trims, phase, VREF, alignment
+0x01    STATUS       (read)    [0] busy, [1] done, [2] PRBS15, [5:3] alignment
+                               target, [6] ZQ end code, [7] ZQ comparator
+                               stuck, [12:8] steps timed out
+0x02    DFE          0         [7:0] tap (two's complement), [8] DFE enable,
+                               [9] termination enable
+0x03    ZQ           32        [5:0] ZQ code
+0x04    ZQ_RESULT    (read)    [5:0] straight search, [13:8] swapped search
+0x05    SETTLE       0x0404    [7:0] words after each phase step, [15:8] words
+                               before each ZQ decision
+0x06    VREF_CTRL    0x0608    [7:0] dwell a VREF code in words (five VREF time
+                               constants), [15:8] DAC codes a VREF code
+0x07    VREF_LIMITS  0x3f00    [5:0] lowest, [13:8] highest VREF code swept
+0x08    TRIM_WORDS   8         words counted a trim step (8 decisions a word
+                               and slicer)
+0x09    RX_LOAD      1807      pair update after sync at code 0, in codes
+0x0a    TX_LOAD      783       pair load after sync at code 0, in codes
+0x0b-f  TIMEOUTS     4, 64,    time-out of ZQ, trims, phase, VREF and alignment,
+                     512, 256, in units of 64 word clocks
+                     256
+0x10    TX_SOURCE    1         [0] transmit from the generator
++0x0    RX_DELAY     0         receive timing word (target of the slew)
++0x1    TX_DELAY     0         transmit timing word
++0x2    VREF         27        VREF code
++0x3-6  TRIM         0         trims eh, el, oh, ol
++0x7    RESIDUE      0         DAC codes added to every slicer from VREF centring
++0x8    FLAGS        (read)    [0] no pass, [1] eye under 26 codes, [2] eye over
+                               128 codes, [3] no fail edge, [4] VREF fail,
+                               [5] VREF range end, [6] alignment move overflow,
+                               [7] step timed out, [8] trim at an end code,
+                               [9] DAC sum saturated, [10] left out of
+                               alignment, [11] transmit slew idle, [15:12]
+                               clipped eh, el, oh, ol
++0x9    ERRORS       (read)    checker bit errors since the last clear
++0xa-b  WALLS        (read)    fail-to-pass and pass-to-fail delays found
++0xc    VREF_RANGE   (read)    [5:0] lowest and [13:8] highest passing VREF
++0xd    RX_NOW       (read)    receive timing word at the mixer
++0xe    LAG          (read)    alignment lag behind the target, in UI
++0xf    TX_NOW       (read)    transmit timing word at the mixer
+======= ============ ========= ==================================================
+
+4 Crossings
+-----------
+
+The deser word is taken on the falling edge of ck_div, in the middle of its
+cycle, and two words make a pair. sync holds the pair count at zero, as it
+holds the deser divider, so pairs are numbered from the last sync. The word
+clock captures a pair on its rising or falling edge, whichever is at least a
+quarter word clock from the pair's update. The update time follows from
+RX_LOAD and the timing word's change since sync, and the deser's start spread
+of half a fast cycle stays inside that quarter.
+
+Pairs are kept in a ring of 16 by their number, so a word's content stays
+continuous while the phase moves, and the received word starts at label
+16 x (k - 17 + levelization) + 2 x position of the timing word held at sync.
+Moving a bit later after sync therefore moves its data later by the same
+delay. A bit moved earlier across a change of capture edge after sync loses
+one pair; the sequencer moves bits only later after sync. The transmit stage
+mirrors the receive stage, with its launch edge registered together with the
+pair it was set up for.
+
+5 Training
+----------
+
+The sequencer runs the enabled steps in order. Each step has its own time-out
+and flag, and a step that times out aborts the bit engines, which put back the
+code they started from.
+
+1. ZQ. Two six-step searches of the leg code, straight and swapped, each
+   keeping a trial bit when the replica reads above 240 ohm. The rounded mean
+   is loaded. An end code in either search, or a comparator that never moved,
+   keeps code 32 and sets its flag.
+2. Trims. With cal and sel_force high, the even and odd slicer of one select
+   are searched together by an offset-binary search for the code below which
+   more than half the decisions are 1. The hi pair comes first, the lo pair
+   only with the DFE on. An end code keeps 0 and sets the trim flag. The tap
+   the host wrote is then added with its sign (trim + tap on eh and oh, trim -
+   tap on el and ol), and a sum beyond -128 or 127 is clipped and flagged.
+3. Read phase, on PRBS7. From the start code each bit steps one code a window
+   until a window fails, then until one passes (fail-to-pass) and on. The
+   pass-to-fail wall is the first code of the first group of six codes with
+   four fails after at least 16 passing codes; a group that comes sooner
+   discards the first pass. The centre, fail-to-pass plus half the distance
+   with carry, is loaded. No pass, an eye under 26 or over 128 codes or no fail
+   edge sets a flag and puts back the start code, and that bit sits out the
+   later steps.
+4. Sync, held four word clocks, then 48 word clocks for the data to flow.
+5. VREF. Each bit sweeps down from its code and then up, dwelling the set
+   count on each code, until a window fails on each side. The middle of the
+   passing range is loaded, and an odd sum leaves half a VREF code to the
+   threshold DAC as the residue. A limit reached while passing counts as the
+   wall and sets the range-end flag.
+6. Alignment, on PRBS15. After one window on every bit, the last 32 checked
+   bits of all bits are held at one clock. For each candidate target, the lag
+   of every other bit behind it is found where 24 bits agree, up to 8 UI. The
+   target with the largest group wins, and every bit of the group is moved
+   later by its lag, 128 codes a UI, through the slew. This repeats until every
+   lag is zero, four rounds at most. A bit outside the group is flagged and
+   left where it is.
+
+6 Verification
+--------------
+
+``benches/logic_bench.py`` runs the reset test and the cocotb cases, and prints
+``reset_unknowns`` and ``failures``. The reset test holds reset for 8 word
+clocks and checks every output of ``dq_byte``, found by Yosys, for X or Z on
+400 word clocks after release. The cocotb cases run the byte on Icarus with a
+front end of the model's interface; the real model is the default, and the
+bench fails when it cannot import the class it is given. Each trained code is
+held to the front end's own best code within the steps below.
+
+=========== ======== ==============================================================
+Code        Steps    Reason
+=========== ======== ==============================================================
+Phase       4        a wall moves by about 3 codes with 0.5 ps rms jitter over a
+                     127-bit window, and halving the width rounds by one
+VREF        2        each wall within a code, the middle rounds by half a code
+Trims       2        the search ends below the 50% point, placed within a quarter
+                     code by 64 decisions a step
+ZQ          1        each search within a code, the swap cancels the offset
+=========== ======== ==============================================================
+
+After training, every bit must be error-free over 16 windows and carry the
+same word as every other trained bit on 32 word clocks.
