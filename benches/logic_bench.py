@@ -89,7 +89,6 @@ def main(argv):
     import logic_checks
     import reset_test
 
-    check_frontend(options.frontend)
     cases = [c for c in options.cases.split(",") if c]
     unknown = sorted(set(cases) - set(CASES))
     if unknown:
@@ -98,7 +97,7 @@ def main(argv):
     work.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
 
-    # reset test
+    # reset test, which needs no front end
     try:
         unknowns, log = reset_test.run(ROOT / "rtl", work / "reset")
     except (reset_test.ResetTestError, OSError, subprocess.SubprocessError) as exc:
@@ -106,6 +105,9 @@ def main(argv):
     for line in log.splitlines():
         if line.startswith("unknown output"):
             print(line)
+    print(f"reset_unknowns = {unknowns}", flush=True)
+
+    check_frontend(options.frontend)
 
     # cocotb cases
     results = work / "results.json"
@@ -114,7 +116,8 @@ def main(argv):
            "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
            "LOGIC_TRACE": str(work / "trace_long.json")}
     runner = get_runner("icarus")
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv"]
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv",
+                                                     ROOT / "benches/load_player.sv"]
     try:
         runner.build(sources=sources, hdl_toplevel="logic_top", build_dir=work / "sim",
                      timescale=("1ps", "1fs"), build_args=["-g2012"], always=True,
@@ -150,7 +153,6 @@ def main(argv):
     print(f"cases = {len(cases)}")
     print(f"cpu_seconds = {time.process_time() + sum(os.times()[2:4]) - started:.0f}")
     print(f"failures = {failures}")
-    print(f"reset_unknowns = {unknowns}")
     return 0
 
 

@@ -414,6 +414,9 @@ async def trained_case(dut, name, channel, faults=(), starts=None, expected=None
     return case
 
 
+READ_PHASE_STATE = 5
+
+
 class TraceRecorder:
     """Checker window results against receive delay, for the training plot."""
 
@@ -428,7 +431,8 @@ class TraceRecorder:
             self.delay[bit] += (code - self.phase[bit] + 128) % 256 - 128
             self.phase[bit] = code
         done = int(dut.window_done.value)
-        if done:
+        # read-phase windows only, while the sequencer is in that step
+        if done and int(dut.dut.sequencer.state.value) == READ_PHASE_STATE:
             passed = int(dut.window_pass.value)
             for bit in range(BITS):
                 if done >> bit & 1:

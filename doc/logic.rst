@@ -87,8 +87,8 @@ Address Name         Reset     Fields
 0x09    RX_LOAD      1807      pair update after sync at code 0, in codes
 0x0a    TX_LOAD      783       pair load after sync at code 0, in codes
 0x0b-f  TIMEOUTS     4, 64,    time-out of ZQ, trims, phase, VREF and alignment,
-                     512, 256, in units of 64 word clocks
-                     256
+                     256, 64,  in units of 64 word clocks (about twice the
+                     64        longest normal step)
 0x10    TX_SOURCE    1         [0] transmit from the generator
 +0x0    RX_DELAY     0         receive timing word (target of the slew)
 +0x1    TX_DELAY     0         transmit timing word

@@ -1,9 +1,8 @@
 // -----------------------------------------------------------------------------
 // bit_train.sv   training engine of one bit
 // -----------------------------------------------------------------------------
-// Runs one command of the sequencer at a time on its own bit: a slicer trim
-// search, the read-phase sweep, the VREF sweep, an alignment move or a single
-// checker window. A flagged search puts back the code it started from.
+// A flagged search puts back the code it started from, which is the reset
+// code unless the host loaded another before training.
 
 module bit_train (
     input  logic        clk,

@@ -55,7 +55,7 @@ module dq_regs (
     localparam logic [5:0]  ZQ_RESET      = 6'd32;
 
     // time-outs in units of 64 word clocks: ZQ, trims, phase, VREF, alignment
-    localparam logic [79:0] TIMEOUT_RESET = {16'd256, 16'd256, 16'd512, 16'd64, 16'd4};
+    localparam logic [79:0] TIMEOUT_RESET = {16'd64, 16'd64, 16'd256, 16'd64, 16'd4};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

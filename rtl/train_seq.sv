@@ -1,10 +1,8 @@
 // -----------------------------------------------------------------------------
 // train_seq.sv   training sequencer of the byte
 // -----------------------------------------------------------------------------
-// Steps in order: ZQ, slicer trims, read phase, sync, vertical centring and
-// word alignment. Each step has its own time-out, counted in units of 64 word
-// clocks, and its own flag. A step that times out aborts the bit engines,
-// which put back the codes they started from.
+// Time-outs count in units of 64 word clocks. A step that times out cancels
+// the bit engines, which put back the codes they started from.
 
 module train_seq #(
     parameter int BITS = 8

@@ -99,6 +99,7 @@ def test_bench_refuses_a_front_end_it_cannot_import():
     assert run.returncode != 0
     assert "cannot be imported" in run.stderr
     assert "failures =" not in run.stdout
+    assert "reset_unknowns = 0" in run.stdout
 
 
 def test_bench_refuses_an_unknown_case():
