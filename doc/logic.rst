@@ -193,3 +193,44 @@ ZQ          1        each search within a code, the swap cancels the offset
 
 After training, every bit must be error-free over 16 windows and carry the
 same word as every other trained bit on 32 word clocks.
+
+The cases and their checks are listed below, with the result of one run of
+``python3 benches/logic_bench.py --frontend frontend_standin:FrontEnd`` on the
+nominal parameters of ``tests/cases/nominal_tt.param``, which are typed from
+the plan and not simulated. The stand-in in ``tests/cases/frontend_standin.py``
+is an analytic eye for testing the logic, not the model, and the bench has not
+yet run on ``model.frontend``. The run took 208 CPU seconds.
+
+======================================================== ====== ======
+Case                                                     Checks Failed
+======================================================== ====== ======
+normal long channel, DFE on                              69     0
+normal short channel, DFE off                            53     0
+skews 0, 1 UI + 20 ps, 2 UI and 150 ps                   69     0
+eye windows centred at codes 0, 2, 127, 128 and 254      74     0
+position-7 carry into levelization                       77     0
+bit stuck at 0, bit stuck at 1, bit with non-PRBS data   54     0
+ZQ resistor open, whole training                         71     0
+ZQ pin shorted to VDDQ                                   4      0
+ZQ comparator stuck high                                 4      0
+ZQ comparator stuck low                                  4      0
+trim plus tap beyond the DAC range                       43     0
+one bit 16 UI late                                       62     0
+normal short channel, then sync reissued after a phase   80     0
+change
+VREF sweep ends at the range limit                       42     0
+transmit stream continuous over a delay sweep            24     0
+noisy walls, 13 seeds                                    1      0
+======================================================== ====== ======
+
+The noisy-wall case compares 208 walls found by the logic with walls placed
+by 24 windows a code on the same front end, and its rate of walls missed by
+more than four codes (0 in this run, worst 3 codes) is printed and gates
+nothing. The reset test gave ``reset_unknowns = 0``. The patch
+``tests/faults/logic_slew_carry.patch`` drops the carry from the slew's
+16-code steps; on a patched copy the same command gave 152 failed checks.
+
+The plot below shows each bit's read-phase windows in that run, from
+``doc/plots/logic_trace.py``.
+
+.. image:: logic_trace_long.png
