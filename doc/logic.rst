@@ -164,10 +164,10 @@ code they started from.
 6. Alignment, on PRBS15. After one window on every bit, the last 32 checked
    bits of all bits are held at one clock. For each candidate target, the lag
    of every other bit behind it is found where 24 bits agree, up to 8 UI. The
-   target with the largest group wins, and every bit of the group is moved
-   later by its lag, 128 codes a UI, through the slew. This repeats until every
-   lag is zero, four rounds at most. A bit outside the group is flagged and
-   left where it is.
+   target with the largest group wins, and every bit of the group that lags
+   is moved one UI (128 codes) later through the slew. Holding, lags and moves
+   repeat until every lag is zero, twelve rounds at most. A bit outside the
+   group is flagged and left where it is.
 
 6 Verification
 --------------

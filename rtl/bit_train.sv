@@ -274,12 +274,13 @@ module bit_train (
                         state      <= MEASURE;
                     end
                     CMD_MOVE: begin
+                        // one UI later a round, with carry
                         flags[F_MOVE] <= 1'b0;
-                        if ({1'b0, rx_delay} + {4'd0, lag, 7'd0} > 15'd16383) begin
+                        if (lag != 4'd0 && rx_delay > 14'd16383 - 14'd128) begin
                             flags[F_MOVE] <= 1'b1;
-                        end else begin
+                        end else if (lag != 4'd0) begin
                             rx_we    <= 1'b1;
-                            rx_value <= rx_delay + {3'd0, lag, 7'd0};
+                            rx_value <= rx_delay + 14'd128;
                         end
                         wait_left <= 8'd2;
                         state     <= SETTLE;

@@ -86,14 +86,15 @@ module train_seq #(
     // or a pattern change (ring latency, checker lock and margin)
     localparam logic [7:0] SYNC_WORDS  = 8'd4;
     localparam logic [7:0] FLUSH_WORDS = 8'd48;
-    localparam logic [2:0] ROUNDS      = 3'd4;
+    // one UI a round up to the 8 UI limit, and margin
+    localparam logic [3:0] ROUNDS      = 4'd12;
 
     logic [3:0]  state;
     logic        entered, waiting;
     logic [7:0]  wait_left;
     logic [21:0] timer;
     logic [2:0]  step;
-    logic [2:0]  round;
+    logic [3:0]  round;
     logic        only_align;
     logic [BITS-1:0] running, excluded;
     logic [15:0] limit;
@@ -378,7 +379,7 @@ module train_seq #(
                             waiting <= 1'b0;
                             state   <= FINISH;
                         end else begin
-                            round <= round + 3'd1;
+                            round <= round + 4'd1;
                             cmd   <= CMD_MOVE;
                             for (int b = 0; b < BITS; b++) begin
                                 go[b]      <= align_group[b] && align_lags[4*b +: 4] != 4'd0;
