@@ -199,7 +199,7 @@ The cases and their checks are listed below, with the result of one run of
 nominal parameters of ``tests/cases/nominal_tt.param``, which are typed from
 the plan and not simulated. The stand-in in ``tests/cases/frontend_standin.py``
 is an analytic eye for testing the logic, not the model, and the bench has not
-yet run on ``model.frontend``. The run took 208 CPU seconds.
+yet run on ``model.frontend``. The run took 155 CPU seconds.
 
 ======================================================== ====== ======
 Case                                                     Checks Failed
@@ -228,7 +228,7 @@ by 24 windows a code on the same front end, and its rate of walls missed by
 more than four codes (0 in this run, worst 3 codes) is printed and gates
 nothing. The reset test gave ``reset_unknowns = 0``. The patch
 ``tests/faults/logic_slew_carry.patch`` drops the carry from the slew's
-16-code steps; on a patched copy the same command gave 152 failed checks.
+16-code steps; on a patched copy the same command gave 120 failed checks.
 
 The plot below shows each bit's read-phase windows in that run, from
 ``doc/plots/logic_trace.py``.

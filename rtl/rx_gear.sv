@@ -29,7 +29,8 @@ module rx_gear #(
     // -------------------------------------------------------------------------
     // ck_div domain
     // -------------------------------------------------------------------------
-    // sync also holds the deser divider, so ck_div is still while it is high
+    // clear is a copy of sync, which also holds the deser divider, so ck_div
+    // is still while it is high and its release is safe
     logic        half;
     logic [7:0]  first;
     logic [15:0] pair;
