@@ -75,9 +75,10 @@ class Harness:
     the ZQ strobe, sync and the pattern, and queues each bit's next deser loads
     for the players of logic_top."""
 
-    def __init__(self, dut, front):
+    def __init__(self, dut, front, params):
         self.dut = dut
         self.front = front
+        self.mixer_delay = params["rx_phase_0"]
         self.sync = (1 << BITS) - 1
         self.pins = [None] * BITS
         self.pattern15 = 0
@@ -142,7 +143,7 @@ class Harness:
 
     # transmit ck_div by the deser's start rule, from the transmit phase
     def _tx_time(self, bit, edge):
-        seconds = (edge / 7e9 + self.front.params["rx_phase_0"]
+        seconds = (edge / 7e9 + self.mixer_delay
                    + self.tx_unwrapped[bit] / (7e9 * 256))
         return self._fs(seconds)
 
@@ -185,7 +186,7 @@ class Harness:
                 if self.sync & mask and not sync & mask:
                     self.front.sync(now, bit)
                     self.rx_horizon[bit] = None
-                    first = math.floor(now * 7e9 - self.front.params["rx_phase_0"] * 7e9
+                    first = math.floor(now * 7e9 - self.mixer_delay * 7e9
                                        - self.tx_unwrapped[bit] / 256) + 2
                     self.tx_edge[bit] = first
             dut.hold.value = sync
@@ -289,7 +290,7 @@ class Case:
                                        noise_seed=noise_seed, jitter_rms=jitter_rms,
                                        faults=tuple(faults))
         self.host = Host(dut)
-        self.harness = Harness(dut, self.front)
+        self.harness = Harness(dut, self.front, self.params)
         self.results = checks.CaseResults(name)
 
     async def start(self):

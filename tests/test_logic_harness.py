@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/cases"), str(ROOT)]
 import logic_tb as tb  # noqa: E402
 
 BITS = 8
+PARAMS = {"rx_phase_0": 80e-12}
 
 
 class Pin:
@@ -24,7 +25,6 @@ class FakeFront:
     """Records the calls the harness makes."""
 
     def __init__(self):
-        self.params = {"rx_phase_0": 80e-12}
         self.applied = []
         self.synced = []
         self.loads = {bit: 0 for bit in range(BITS)}
@@ -63,7 +63,7 @@ def test_known_pins_reach_the_front_end_as_exactly_their_levels():
     dut = fake_dut(rx_phase=0xA5 << 24, vref=41 << 18, dac_eh=0x80 << 24, dac_el=0x7F << 24,
                    dac_oh=0xFF << 24, dac_ol=0x02 << 24, dfe_en=1 << 3, sel_force=1 << 3)
     front = FakeFront()
-    harness = tb.Harness(dut, front)
+    harness = tb.Harness(dut, front, PARAMS)
     harness.sync = 0
     harness._monitor(tb.CLOCK_FS + tb.MONITOR_FS)
     calls = dict(front.applied)
@@ -78,7 +78,7 @@ def test_known_pins_reach_the_front_end_as_exactly_their_levels():
 def test_unchanged_pins_are_not_applied_again():
     dut = fake_dut(rx_phase=7)
     front = FakeFront()
-    harness = tb.Harness(dut, front)
+    harness = tb.Harness(dut, front, PARAMS)
     harness.sync = 0
     harness._monitor(tb.CLOCK_FS + tb.MONITOR_FS)
     harness._monitor(2 * tb.CLOCK_FS + tb.MONITOR_FS)
@@ -91,7 +91,7 @@ def test_unchanged_pins_are_not_applied_again():
 def test_queued_loads_land_in_their_own_slots():
     dut = fake_dut()
     front = FakeFront()
-    harness = tb.Harness(dut, front)
+    harness = tb.Harness(dut, front, PARAMS)
     harness.rx_written = [0] * BITS
     harness._queue_rx(5, 1_200_000)
     written = harness.rx_written[5]
@@ -108,7 +108,7 @@ def test_queued_loads_land_in_their_own_slots():
 def test_sync_fall_restarts_the_divider_and_rise_drops_the_queue():
     dut = fake_dut(sync=0xFF)
     front = FakeFront()
-    harness = tb.Harness(dut, front)
+    harness = tb.Harness(dut, front, PARAMS)
     harness._monitor(tb.CLOCK_FS + tb.MONITOR_FS)
     assert front.synced == [] and harness.rx_written == [0] * BITS
     dut.sync.value = 0xFF & ~(1 << 6)
