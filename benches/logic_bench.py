@@ -93,7 +93,7 @@ def main(argv):
     unknown = sorted(set(cases) - set(CASES))
     if unknown:
         fail(f"no case {' '.join(unknown)}")
-    work = Path(options.work)
+    work = Path(options.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
 
@@ -112,7 +112,7 @@ def main(argv):
     # cocotb cases
     results = work / "results.json"
     results.unlink(missing_ok=True)
-    env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": options.params,
+    env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": str(Path(options.params).resolve()),
            "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
            "LOGIC_TRACE": str(work / "trace_long.json")}
     runner = get_runner("icarus")
