@@ -7,7 +7,7 @@
 .subckt rx_slice pad i ib q qb quad1 quad0 w5 w4 w3 w2 w1 w0
 + eh7 eh6 eh5 eh4 eh3 eh2 eh1 eh0 el7 el6 el5 el4 el3 el2 el1 el0
 + oh7 oh6 oh5 oh4 oh3 oh2 oh1 oh0 ol7 ol6 ol5 ol4 ol3 ol2 ol1 ol0
-+ cal dfe_en pd_lo sel_force sel term_en_n vref_en sync
++ cal dfe_en pd_lo sel_force sel term_en_n vref_en vr5 vr4 vr3 vr2 vr1 vr0 sync
 + q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd vddq vddq_ref vss
 
 * ------------------------------------------------------------------------------
@@ -15,13 +15,13 @@
 * ------------------------------------------------------------------------------
 Xpad    pad   vss                                               pad_esd
 Xterm   pad   term_en_n vddq                                    rx_term
-Xvref   vref  vref_en   vddq_ref vss                                vref_div
+Xvref   vref  vr5 vr4 vr3 vr2 vr1 vr0 vref_en vddq_ref vss      vref_div
 
 * ------------------------------------------------------------------------------
 * Preamp
 * ------------------------------------------------------------------------------
 Xpre    pad   vref cal sp sn vss vdd vss                        preamp
-+ dvt_in={mm_pre_in} dvt_tail={mm_pre_tail}
++ dvt_in={mm_pre_in} dvt_out={mm_pre_out} dvt_tail={mm_pre_tail}
 
 * ------------------------------------------------------------------------------
 * Threshold DACs
