@@ -6,7 +6,7 @@ PY      := $(VENV)/bin/python
 CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
+.PHONY: setup test lane slicer mixer dfe zq preamp channel plots signoff clean
 
 # python tools, pinned
 $(PY):
@@ -19,7 +19,7 @@ test: $(PY)
 	$(PY) -m pytest -q tests
 
 # one bench at one corner
-lane slicer mixer dfe zq:
+lane slicer mixer dfe zq preamp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 channel: $(PY)
