@@ -40,3 +40,98 @@ ff       1.75      1.99       64 GHz
 The gain of this pair moves by about 30% from ss to ff, so a peak of 2.0 or less
 at ff leaves the DC gain at ss under the 1.5 target. The DC gain at ss stays at
 1.36 and is not met.
+
+4 Gain lost over the VREF range
+-------------------------------
+
+The single-stage preamp of sections 1 to 3 was swept against vref with the
+input a few millivolts either side (schematic, ideal vref, no load). Its gain
+was about 1.54 at 0.55 VDDQ, 1.62 at 0.70 VDDQ and 1.17 at 0.90 VDDQ at typical, and
+1.72 and 1.00 at the two ends at ff. The top of the range was the worse end.
+There the gates reach 0.63 V while the drains sit at 0.45 V, so the pair runs
+in triode. Over the range the supply current also rose from 435 uA to 677 uA,
+because the 20 nm tail gains current through DIBL as its drain rises, so gm
+moved with vref as well.
+
+Runs with an ideal tail current showed that no single pair with its drains at
+the slicers' 0.49 V holds 10%. The pairs tried (slvt and lvt, 32 to 96 fins)
+still varied by 10 to 34% over the range, most of it at 0.90 VDDQ.
+The preamp was rebuilt as two stages. The first stage has its drains about
+0.11 V below vdd, so its pair stays saturated at 0.90 VDDQ, and a
+common-mode loop sets its tail gate, so the current holds while the tail slides
+into triode at 0.55 VDDQ. The second stage sees a fixed input common mode and
+sets the output common mode for the slicers.
+
+5 Gain spread over corners
+--------------------------
+
+In the first two-stage version the first-stage drop came from a resistor
+divider. Its pair runs near weak inversion, so gm times the load follows the
+drop over the thermal voltage, and the gain ran from 2.0 at ss to 3.3 at ff. The drop was made the difference of two
+PMOS gate voltages at a density ratio of 16, which is PTAT. The first version
+of that reference fitted a fixed 40 mV on top of its PTAT part, because the
+copying PMOS and the wide PMOS ran at other drain voltages than the diode and
+their DIBL shifted them. Stacking the diode and the copy and giving the wide
+PMOS a diode load brought the first-stage gain to 1.80, 1.89 and 1.98 at ss, tt
+and ff (DC run, ideal vref).
+
+6 Second stage out of headroom at ss
+------------------------------------
+
+The second stage first had one tail and 750 ohm of degeneration on each side,
+which drop 0.15 V at DC. At ss the tail node sat at 0.095 V, its common-mode
+loop ran out of range and the output common mode stood at 0.479 V against
+thresh_dac's 0.461 V. Two tails with the degeneration between the sources carry
+no DC current through it, and the tail nodes rose to 0.23 V at ss.
+
+7 Common-mode loops latched by the pad swing
+--------------------------------------------
+
+The first common-mode loops sensed with a pair of gates on the two outputs. In
+the pad-step run the low pad turned one sense gate almost off and the other
+hard on, and in weak inversion their sum read as a high common mode. Both loops
+drove their tail gates to the rail, the first stage carried nearly twice its
+current, and the output swung from -0.36 V to +0.27 V at ss. The outputs are
+now averaged by two 40 kohm resistors before a single sense gate, which costs
+2.5% of each stage's gain.
+
+8 Output common mode off thresh_dac's
+-------------------------------------
+
+With 10-fin second-stage tails the loop drove their gates to 0.52 to 0.55 V
+while its mirror diode sat at 0.39 V. The drain mismatch in the loop amplifier
+left the output common mode 13 mV above thresh_dac's at ss. With 14-fin tails
+the gate voltage comes near the diode's and the output common mode is 0.466,
+0.486 and 0.508 V against thresh_dac's 0.461, 0.489 and 0.505 V at ss, tt and
+ff (DC operating point). A 10 mV step on a tail then moves the input-referred
+offset by 3.8 to 5.8 mV, against 10 mV for the input pair and 5.1 to 5.6 mV for
+the second-stage pair.
+
+9 Results
+---------
+
+The table below lists the figures of the ``preamp`` bench, run through
+``signoff sim`` one corner at a time (schematic, no mismatch). Gain is the DC
+slope at balance with vref from vref_div, over codes 0, 7, ... 63 and 27. The
+AC and pad-step figures are taken at the reset code with four slicers in
+precharge and their thresh_dacs as load. Power counts the preamp and the VREF
+string.
+
+==================================== ========= ========= =========
+Figure                               ss        tt        ff
+==================================== ========= ========= =========
+Gain at code 0 (0.55 VDDQ)           1.638     1.748     1.836
+Gain at code 27 (0.70 VDDQ)          1.655     1.752     1.841
+Gain at code 63 (0.90 VDDQ)          1.592     1.721     1.816
+Largest deviation from code 27       3.79%     1.72%     1.36%
+Peak gain (AC)                       1.770     1.850     1.899
+-3 dB bandwidth                      17.0 GHz  20.7 GHz  24.5 GHz
+Pad step, output swing               0.434 V   0.376 V   0.358 V
+Pad step, 10 to 90% time             19.2 ps   13.9 ps   11.8 ps
+Largest vref kick in the pad step    2.13 mV   2.50 mV   2.89 mV
+Preamp and VREF string power         0.457 mW  0.551 mW  0.708 mW
+==================================== ========= ========= =========
+
+The slicer bench at tt, which drives the slicers from this preamp, resolved in
+31.07 ps with a preamp gain of 1.747. It was not run at ss or ff with this
+preamp.
