@@ -39,6 +39,11 @@ Nbd     nbias  nbias  vss    vss  nmos_lvt  l=20n nfin=4   asej={4*fin_a}   adej
 Nbo     nbias  pd     vss    vss  nmos_lvt  l=20n nfin=1   asej={1*fin_a}   adej={1*fin_a}   psej={1*fin_p}   pdej={1*fin_p}    $ holds every mirror off in pd
 Cbias   nbias  vss    {100f*cfac}                                                                                                 $ quiets the mirrors
 
+* The loop amplifiers get their own switched supply. With only their tails
+* off, current ran from their loads through both input gates, which are high
+* in pd, into the tail gates, and the preamp drew 78 uA in pd at typical.
+Nos     vota   pd     vdd    vdd  pmos_lvt  l=20n nfin=8   asej={8*fin_a}   adej={8*fin_a}   psej={8*fin_p}   pdej={8*fin_p}    $ 20 uA, about 15 mV drop
+
 * ------------------------------------------------------------------------------
 * PTAT drop for the first stage
 * ------------------------------------------------------------------------------
@@ -70,8 +75,8 @@ Rs1p    o1p    cs1    {40k*rfac}                                                
 Rs1n    o1n    cs1    {40k*rfac}                                                                                                  $ matches Rs1p
 Nq1s    m1     cs1    tq1    vss  nmos_rvt  l=20n nfin=4   asej={4*fin_a}   adej={4*fin_a}   psej={4*fin_p}   pdej={4*fin_p}    $ rvt lowers tq1 so ng1 can reach 0.35 V
 Nq1r    ng1    cmr1   tq1    vss  nmos_rvt  l=20n nfin=4   asej={4*fin_a}   adej={4*fin_a}   psej={4*fin_p}   pdej={4*fin_p}    $ matches Nq1s
-Nl1a    m1     m1     vdd    vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror load
-Nl1b    ng1    m1     vdd    vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror output
+Nl1a    m1     m1     vota   vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror load
+Nl1b    ng1    m1     vota   vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror output
 Nq1t    tq1    nbias  vss    vss  nmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ about 10 uA
 Cc1     ng1    vss    {200f*cfac}                                                                                                 $ dominant pole, no ringing at ff
 Nz1     ng1    pd     vss    vss  nmos_lvt  l=20n nfin=1   asej={1*fin_a}   adej={1*fin_a}   psej={1*fin_p}   pdej={1*fin_p}    $ tail off in pd
@@ -83,7 +88,7 @@ Nin_p   o1n    gin    s1p    vss  nmos_lvt  l=20n nfin=96  asej={96*fin_a}  adej
 Nin_n   o1p    vref   s1n    vss  nmos_lvt  l=20n nfin=96  asej={96*fin_a}  adej={96*fin_a}  psej={96*fin_p}  pdej={96*fin_p}   $ matches Nin_p
 Rd1p    s1p    t1     {150*rfac}                                                                                                  $ mild degeneration for the peaking
 Rd1n    s1n    t1     {150*rfac}                                                                                                  $ matches Rd1p
-Cd1     s1p    s1n    {80f*cfac}                                                                                                  $ peak 5 to 8% near 6 GHz
+Cd1     s1p    s1n    {80f*cfac}                                                                                                  $ peak 3 to 7% at 5 to 8 GHz
 Nt1     t1     ng1    vss    vss  nmos_lvt  l=20n nfin=32  asej={32*fin_a}  adej={32*fin_a}  psej={32*fin_p}  pdej={32*fin_p}   $ 240 uA with 0.09 V at 0.55 VDDQ, ss
 Rl1p    vdd    o1p    {1k*rfac}                                                                                                   $ drop equals cmr1's
 Rl1n    vdd    o1n    {1k*rfac}                                                                                                   $ matches Rl1p
@@ -95,8 +100,8 @@ Rs2p    outp   cs2    {40k*rfac}                                                
 Rs2n    outn   cs2    {40k*rfac}                                                                                                  $ matches Rs2p
 Nq2s    m2     cs2    tq2    vss  nmos_lvt  l=20n nfin=4   asej={4*fin_a}   adej={4*fin_a}   psej={4*fin_p}   pdej={4*fin_p}    $ inputs near 0.49 V
 Nq2r    ng2    cmr2   tq2    vss  nmos_lvt  l=20n nfin=4   asej={4*fin_a}   adej={4*fin_a}   psej={4*fin_p}   pdej={4*fin_p}    $ matches Nq2s
-Nl2a    m2     m2     vdd    vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror load
-Nl2b    ng2    m2     vdd    vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ matches Nl2a
+Nl2a    m2     m2     vota   vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ mirror load
+Nl2b    ng2    m2     vota   vdd  pmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ matches Nl2a
 Nq2t    tq2    nbias  vss    vss  nmos_lvt  l=20n nfin=2   asej={2*fin_a}   adej={2*fin_a}   psej={2*fin_p}   pdej={2*fin_p}    $ about 10 uA
 Cc2     ng2    vss    {200f*cfac}                                                                                                 $ dominant pole
 Nz2     ng2    pd     vss    vss  nmos_lvt  l=20n nfin=1   asej={1*fin_a}   adej={1*fin_a}   psej={1*fin_p}   pdej={1*fin_p}    $ tails off in pd
@@ -146,5 +151,6 @@ Cw26    s2p    vss    {cw_local}
 Cw27    s2n    vss    {cw_local}
 Cw28    outp   vss    {cw_local}
 Cw29    outn   vss    {cw_local}
+Cw30    vota   vss    {cw_local}
 
 .ends preamp
