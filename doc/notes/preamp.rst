@@ -101,14 +101,24 @@ now averaged by two 40 kohm resistors before a single sense gate, which costs
 With 10-fin second-stage tails the loop drove their gates to 0.52 to 0.55 V
 while its mirror diode sat at 0.39 V. The drain mismatch in the loop amplifier
 left the output common mode 13 mV above thresh_dac's at ss. With 14-fin tails
-the gate voltage comes near the diode's and the output common mode is 0.466,
-0.486 and 0.508 V against thresh_dac's 0.461, 0.489 and 0.505 V at ss, tt and
+the gate voltage comes near the diode's and the output common mode is 0.468,
+0.487 and 0.509 V against thresh_dac's 0.461, 0.489 and 0.505 V at ss, tt and
 ff (DC operating point). A 10 mV step on a tail then moves the input-referred
 offset by 3.8 to 5.8 mV, against 10 mV for the input pair and 5.1 to 5.6 mV for
 the second-stage pair.
 
-9 Results
----------
+9 Current in power-down
+-----------------------
+
+With pd high the first version still drew 78 uA at typical. Only the tails of
+the two loop amplifiers were switched off, so current ran from their PMOS loads
+through both input gates, which sit high in pd, into the stage tail gates and
+held the tails partly on. The loop amplifiers now take their supply through a
+PMOS switch, and the preamp draws 12 nA at typical and 0.12 uA at ss in pd (DC
+operating point).
+
+10 Results
+----------
 
 The table below lists the figures of the ``preamp`` bench, run through
 ``signoff sim`` one corner at a time (schematic, no mismatch). Gain is the DC
@@ -120,18 +130,19 @@ string.
 ==================================== ========= ========= =========
 Figure                               ss        tt        ff
 ==================================== ========= ========= =========
-Gain at code 0 (0.55 VDDQ)           1.638     1.748     1.836
-Gain at code 27 (0.70 VDDQ)          1.655     1.752     1.841
-Gain at code 63 (0.90 VDDQ)          1.592     1.721     1.816
-Largest deviation from code 27       3.79%     1.72%     1.36%
-Peak gain (AC)                       1.770     1.850     1.899
--3 dB bandwidth                      17.0 GHz  20.7 GHz  24.5 GHz
-Pad step, output swing               0.434 V   0.376 V   0.358 V
-Pad step, 10 to 90% time             19.2 ps   13.9 ps   11.8 ps
-Largest vref kick in the pad step    2.13 mV   2.50 mV   2.89 mV
-Preamp and VREF string power         0.457 mW  0.551 mW  0.708 mW
+Gain at code 0 (0.55 VDDQ)           1.621     1.737     1.826
+Gain at code 27 (0.70 VDDQ)          1.639     1.741     1.831
+Gain at code 63 (0.90 VDDQ)          1.579     1.712     1.807
+Largest deviation from code 27       3.70%     1.68%     1.32%
+Peak gain (AC)                       1.752     1.838     1.888
+-3 dB bandwidth                      17.0 GHz  20.7 GHz  24.4 GHz
+Pad step, output swing               0.428 V   0.373 V   0.355 V
+Pad step, 10 to 90% time             19.2 ps   13.9 ps   11.7 ps
+Largest vref kick in the pad step    2.13 mV   2.49 mV   2.88 mV
+Preamp and VREF string power         0.454 mW  0.548 mW  0.705 mW
 ==================================== ========= ========= =========
 
 The slicer bench at tt, which drives the slicers from this preamp, resolved in
-31.07 ps with a preamp gain of 1.747. It was not run at ss or ff with this
+31.04 ps with a preamp gain of 1.737, against 30.62 ps and 1.617 with the
+single-stage preamp in the same bench. It was not run at ss or ff with this
 preamp.
