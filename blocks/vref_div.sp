@@ -83,7 +83,7 @@ Xg7     code5 code4 code3    g7 gb7  vddq vss  vref_div_line
 * String
 * ------------------------------------------------------------------------------
 * Tap k sits at (5346 + 54 k) / 9720 of VDDQ, so code 27 gives 0.70 VDDQ. The
-* string draws 91 uA at ff, under the 0.1 mA limit with room for gate leakage.
+* string draws 89 uA at ff, 11% under the 0.1 mA limit.
 Rtop    vddq   top    {918*rfac}                                                                                              $ 0.10 of 9.72 kohm less one unit
 Xs7     t56  top  b7  f7 f6 f5 f4 f3 f2 f1 f0  fb7 fb6 fb5 fb4 fb3 fb2 fb1 fb0  vddq vss  vref_div_group
 Xs6     t48  t56  b6  f0 f1 f2 f3 f4 f5 f6 f7  fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7  vddq vss  vref_div_group
@@ -119,7 +119,7 @@ Ncp7    vref   gb7    b7     vddq pmos_slvt l=20n nfin=32  asej={32*fin_a}   ade
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
-Cdq     vref   vddq   {84f*cfac}                                                                               $ 0.7 of 120 fF, tau 0.76 ns at ss
+Cdq     vref   vddq   {84f*cfac}                                                                               $ 0.7 of 120 fF, tau 0.81 ns at ss
 Cds     vref   vss    {36f*cfac}                                                                               $ 0.3 of 120 fF
 
 * ------------------------------------------------------------------------------
