@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots model bathtub signoff clean rtl logic logic_plot
+.PHONY: setup test lane slicer mixer dfe zq preamp channel plots model bathtub signoff clean rtl logic logic_plot
 
 # python tools, pinned
 $(PY):
@@ -28,7 +28,7 @@ test: $(PY)
 lane:
 	DQ_SEED=$(SEED) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-slicer mixer dfe zq:
+slicer mixer dfe zq preamp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # lint and synthesis of the byte logic; any warning or error fails
