@@ -7,7 +7,7 @@ CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 SEED    ?= lane
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
+.PHONY: setup test lane slicer mixer dfe zq channel plots signoff model-params clean
 
 # python tools, pinned
 $(PY):
@@ -25,6 +25,10 @@ lane:
 
 slicer mixer dfe zq:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# transistor characterisation at tt into the parameter file of the logic bench
+model-params:
+	DQ_SEED=$(SEED) DQ_PARAMS_OUT=$(CURDIR)/tests/cases/params_tt.param signoff sim $(CONFIG) char --corner tt
 
 channel: $(PY)
 	$(PY) benches/channel_check.py

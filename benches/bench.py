@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from spice import Corner, SimulationError, fail  # noqa: E402
 
-BENCHES = ("lane", "slicer", "mixer", "dfe", "zq")
+BENCHES = ("lane", "slicer", "mixer", "dfe", "zq", "char")
 
 
 def main(argv):
