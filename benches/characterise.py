@@ -30,68 +30,68 @@ from model.spice_params import format_params, parse_params
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-PERIOD           = 1e-9 / 7
-I_RISE           = 50e-12          # I through mid-rail, then every PERIOD
-PIN_EDGE         = 10e-12
+PERIOD             = 1e-9 / 7
+I_RISE             = 50e-12            # I through mid-rail, then every PERIOD
+PIN_EDGE           = 10e-12
 
-PHASE_CODES      = 256
-SWEEP_SETTLE     = 0.5e-9          # phase agreed with 1.5 ns of settling to 0.01 ps
-SWEEP_TAIL       = 6e-9            # last code held while the duty loop settles
-SPACING_SKIP     = 0.5e-9          # of the tail, while the loop leaves the sweep's average
-SWEEP_STEP       = "2p"            # within 0.2 ps of a 1 ps step on codes 0 to 71 at tt
-CHECK_CODES      = (24, 40, 56)    # 16-code steps as the logic moves a phase, inside a quadrant
-CHECK_SETTLE     = 1               # cycles after the operating point
-CHECK_SPREAD     = 1.0e-12         # slice against sweep, largest spread of the differences
-CHECK_MARGIN     = 2               # DAC codes beyond the trim on each side in the slice check
-CHECK_PRECHARGE  = 0.05            # of a period, slice and trim deck clocks low alike for the check
-SLICE_STEP       = "2p"
+PHASE_CODES        = 256
+SWEEP_SETTLE       = 0.5e-9            # phase agreed with 1.5 ns of settling to 0.01 ps
+SWEEP_TAIL         = 0.6e-9
+SWEEP_CARRY_BITS   = 5                 # a code turning this many weight bits or more is held twice
+SWEEP_STEP         = "2p"              # within 0.2 ps of a 1 ps step on codes 0 to 71 at tt
+CHECK_CODES        = (24, 40, 56)      # 16-code steps as the logic moves a phase, inside a quadrant
+CHECK_SETTLE       = 1                 # cycles after the operating point
+CHECK_SPREAD       = 1.0e-12           # slice against sweep, largest spread of the differences
+CHECK_MARGIN       = 2                 # DAC codes beyond the trim on each side in the slice check
+CHECK_PRECHARGE    = 0.05              # of a period, slice and trim deck clocks low alike for the check
+SLICE_STEP         = "2p"
 
-VREF_CODES       = 64
-VREF_RESET       = 27
-VREF_BITS        = 6
-GAIN_CODES       = (0, 9, 18, 27, 36, 45, 54, 63)
-VREF_STEP_AT     = 0.2e-9
-VREF_STEP_STOP   = 8e-9
-CLIP_SPAN        = 0.25            # pad either side of VREF for the clip fit
-CLIP_STEP        = 2e-3
+VREF_CODES         = 64
+VREF_RESET         = 27
+VREF_BITS          = 6
+GAIN_CODES         = (0, 9, 18, 27, 36, 45, 54, 63)
+VREF_STEP_AT       = 0.2e-9
+VREF_STEP_STOP     = 8e-9
+CLIP_SPAN          = 0.25              # pad either side of VREF for the clip fit
+CLIP_STEP          = 2e-3
 
-AC_POINTS        = 41
-AC_START         = 10e6
-AC_STOP          = 50e9
-AC_PER_DECADE    = 100
-PAD_C_AT         = 1e9
-NOISE_SOURCE_R   = 40              # DRAM driver Thevenin resistance
+AC_POINTS          = 41
+AC_START           = 10e6
+AC_STOP            = 50e9
+AC_PER_DECADE      = 100
+PAD_C_AT           = 1e9
+NOISE_SOURCE_R     = 40                # DRAM driver Thevenin resistance
 
-DAC_CODES        = range(-128, 128)
-TRIM_WARMUP      = 2
-TRIM_COARSE      = tuple(-120 + 16 * j for j in range(16))
-FINE_HALF        = 5               # fine codes either side of the coarse estimate
-DECISION_TAU_GUESS = 5e-12         # decision-time slope of the slicers, 4.5 to 5.5 ps at tt
-TRIM_STEP_COARSE = "2p"
-TRIM_STEP_FINE   = "2p"            # trims within 0.15 code of a 1 ps step at tt
-DAC_CHANGE_AFTER = PERIOD / 2 + 10e-12   # after a slicer's edge, in its precharge
-CLOCK_DELAY_GUESS = 20e-12        # slicer clock buffer after the bench's I edge
-PROBE_LEAD       = 2e-12           # DAC differential read this long before an edge
-LOAD_FINS        = 56              # dfe_mux and deser gates on each clock, slicers aside
-TENT_WINDOW      = 4.5e-3          # either side of the bracket, for the decision-time fit
-TENT_ZONE        = 2               # levels that may read either way with the history
+DAC_CODES          = range(-128, 128)
+TRIM_WARMUP        = 2
+TRIM_COARSE        = tuple(-120 + 16 * j for j in range(16))
+FINE_HALF          = 4                 # fine codes either side of the coarse estimate, 1.8 off at most
+DECISION_TAU_GUESS = 5e-12             # decision-time slope of the slicers, 4.5 to 5.5 ps at tt
+TRIM_STEP_COARSE   = "2p"
+TRIM_STEP_FINE     = "2p"              # trims within 0.15 code of a 1 ps step at tt
+DAC_CHANGE_AFTER   = PERIOD / 2 + 10e-12   # after a slicer's edge, in its precharge
+CLOCK_DELAY_GUESS  = 20e-12            # slicer clock buffer after the bench's I edge
+PROBE_LEAD         = 2e-12             # DAC differential read this long before an edge
+LOAD_FINS          = 56                # dfe_mux and deser gates on each clock, slicers aside
+TENT_WINDOW        = 4.5e-3            # either side of the bracket, for the decision-time fit
+TENT_ZONE          = 2                 # levels that may read either way with the history
 
-APERTURE_SOURCE_R = 50
-APERTURE_CAL     = 0.75e-3         # calibration level spacing
-APERTURE_CAL_N   = 4               # levels either side of the balance
-APERTURE_CAL_B   = 1e-3            # at the second DAC code, whose step the DAC's output
-APERTURE_CAL_NB  = 4               # overstated by a fifth at ss
-APERTURE_TAUS    = tuple(np.arange(-6e-12, 24.1e-12, 2.5e-12))
-APERTURE_PULSE   = 12e-3           # differential peak of a 2 ps triangle, 1.7 mV of shift at tt
-APERTURE_BIAS    = 2.5e-3          # pulses ride this far below the balance
-APERTURE_RESET   = -30e-3          # below the balance, so every measured cycle follows a 0
-DAC_LSB_CODES    = 8
-BALANCE_SPAN     = 27e-3           # input staircase either side of the predicted balance
-BALANCE_STEP     = 3e-3
-DAC_SETTLE_CYCLES = 4
+APERTURE_SOURCE_R  = 50
+APERTURE_CAL       = 0.75e-3           # calibration level spacing
+APERTURE_CAL_N     = 3                 # levels either side of the balance
+APERTURE_CAL_B     = 1e-3              # at the second DAC code
+APERTURE_CAL_NB    = 3                 # the DAC's output step overstates it by a fifth at ss
+APERTURE_TAUS      = tuple(np.arange(-5e-12, 25.1e-12, 3e-12))
+APERTURE_PULSE     = 12e-3             # differential peak of a 2 ps triangle, 1.7 mV of shift at tt
+APERTURE_BIAS      = 2.5e-3            # pulses ride this far below the balance
+APERTURE_RESET     = -30e-3            # below the balance, so every measured cycle follows a 0
+DAC_LSB_CODES      = 8
+BALANCE_SPAN       = 20e-3             # input staircase either side of the predicted balance
+BALANCE_STEP       = 4e-3
+DAC_SETTLE_CYCLES  = 4
 
-ZQ_SPAN          = 12e-3
-ZQ_LEVEL_STEP    = 1.5e-3
+ZQ_SPAN            = 9e-3
+ZQ_LEVEL_STEP      = 1.5e-3
 
 RANGES = {
     "rx_spacing":     (0.4 * PERIOD, 0.6 * PERIOD),
@@ -112,7 +112,7 @@ OUTPUTS = {"eh": "even_hi", "el": "even_lo", "oh": "odd_hi", "ol": "odd_lo"}
 CELLS = ("pad_esd", "rx_term", "vref_div", "preamp", "thresh_dac", "slicer", "dfe_mux", "deser",
          "phase_mux", "interp", "c2c_dcc", "clk_buf", "tx_driver", "zq_replica", "zq_comp")
 VREF_PORTS = "vref code5 code4 code3 code2 code1 code0 en vddq vss"
-SLICE_GAINS = ("vref_en", "vr5", "vr4", "vr3", "vr2", "vr1", "vr0", "sync")
+SLICE_CODE_PINS = ("vref_en", "vr5", "vr4", "vr3", "vr2", "vr1", "vr0", "sync")
 
 
 # ------------------------------------------------------------------------------
@@ -156,11 +156,11 @@ def params_text(values, corner_name, title):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def _finite(*arrays, length=None):
+def _finite(*arrays):
     out = []
     for a in arrays:
         a = np.asarray(a, dtype=float)
-        if a.ndim != 1 or (length is not None and len(a) != length):
+        if a.ndim != 1:
             raise MeasureError("input arrays of the wrong shape")
         if not np.all(np.isfinite(a)):
             raise MeasureError("input holds NaN or infinity")
@@ -227,8 +227,8 @@ def tent_balance(levels, decisions, times, window=TENT_WINDOW, zone=TENT_ZONE):
     except for up to `zone` levels next to it that may read either way after a
     different previous decision. Timed levels within `window` of the bracket
     are fitted to a1 - tau*ln(x0 - x) (decision 1) and a0 - tau*ln(x - x0)
-    (decision 0), at least two on each side. Returns a dict of x0, tau, a1, a0,
-    the rms residual and the count of mixed levels.
+    (decision 0), at least one on each side and four in all. Returns a dict of
+    x0, tau, a1, a0, the rms residual and the count of mixed levels.
     """
     levels, = _finite(levels)
     decisions = np.asarray(decisions)
@@ -244,14 +244,16 @@ def tent_balance(levels, decisions, times, window=TENT_WINDOW, zone=TENT_ZONE):
     lo, hi = min(last1, first0), max(last1, first0)
     timed = np.isfinite(times) & (times > 0)
     near = (levels > lo - window) & (levels < hi + window) & timed
-    if np.count_nonzero(near & (decisions == 1)) < 2 or np.count_nonzero(near & (decisions == 0)) < 2:
-        raise MeasureError("fewer than two timed decisions on a side of the balance")
+    if (np.count_nonzero(near & (decisions == 1)) < 1 or np.count_nonzero(near & (decisions == 0)) < 1
+            or np.count_nonzero(near) < 4):
+        raise MeasureError("too few timed decisions round the balance")
     best = None
     span = hi - lo
     for x0 in np.linspace(lo + 1e-3 * span, hi - 1e-3 * span, 400):
         distance = np.where(decisions == 1, x0 - levels, levels - x0)
         use = near & (distance > 0)
-        if np.count_nonzero(use & (decisions == 1)) < 2 or np.count_nonzero(use & (decisions == 0)) < 2:
+        if (np.count_nonzero(use & (decisions == 1)) < 1 or np.count_nonzero(use & (decisions == 0)) < 1
+                or np.count_nonzero(use) < 4):
             continue
         design = np.column_stack([(decisions[use] == 1).astype(float),
                                   (decisions[use] == 0).astype(float),
@@ -601,15 +603,40 @@ def transient(step, stop, probes, shunt=True):
 # Decks: mixer
 # ------------------------------------------------------------------------------
 
-def sweep_deck(corner, mismatch):
-    """Full-circle receive mixer sweep with the lane's mixer mismatch and estimated load.
+def sweep_codes():
+    """Codes of the sweep in order, a code listed twice where it is held two cycles.
 
-    Each code is held one cycle, since a second cycle moved no edge by more
-    than 0.05 ps on codes 0 to 71 at tt, and the step is 2 ps.
+    One cycle a code moved no edge of codes 0 to 71 by more than 0.05 ps at tt,
+    but at ss the first edge after a carry through four or more weight bits
+    came 0.2 ps to 3.4 ps early, so such codes get a second cycle. A code that
+    changes the quadrant gets one too, on top of the one the mixer deck adds.
     """
+    codes = []
+    for code in range(PHASE_CODES):
+        levels = mixer_levels(code)
+        before = mixer_levels(code - 1) if code else levels
+        turned = sum(a != b for a, b in zip(levels[2:], before[2:]))
+        again = turned >= SWEEP_CARRY_BITS or levels[:2] != before[:2]
+        codes += [code, code] if again else [code]
+    return codes
+
+
+def sweep_table(phase, codes):
+    """Phase of each code from a sweep's measured slots, the last slot of a repeated code."""
+    phase = np.asarray(phase, dtype=float)
+    if phase.shape != (len(codes),):
+        raise MeasureError(f"{phase.size} swept phases for {len(codes)} slots")
+    table = {code: float(value) for code, value in zip(codes, phase)}
+    if sorted(table) != list(range(PHASE_CODES)):
+        raise MeasureError("the sweep does not hold every code")
+    return np.array([table[c] for c in range(PHASE_CODES)])
+
+
+def sweep_deck(corner, mismatch):
+    """Full-circle receive mixer sweep with the lane's mixer mismatch and estimated load, 2 ps step."""
     mix = {f"dvt_{p}": mismatch[f"mm_mix_{p}"] for p in ("a", "b", "conv_p", "conv_n", "load_p",
                                                           "load_n", "ota", "mirror")}
-    text, expected, changes = mixer_decks.mixer_deck(corner, range(PHASE_CODES), mixer_decks.RX_LOAD_FINS,
+    text, expected, changes = mixer_decks.mixer_deck(corner, sweep_codes(), mixer_decks.RX_LOAD_FINS,
                                                      mix, tail=SWEEP_TAIL, hold=1, settle=SWEEP_SETTLE)
     lines = text.splitlines()
     tran = [k for k, line in enumerate(lines) if line.startswith(".tran ")]
@@ -629,11 +656,11 @@ def slice_schedule(table, trims):
     turn, held two cycles and judged on the second: above the trim it must
     decide 0, below it 1.
     """
-    codes = [CHECK_CODES[0]] * (CHECK_SETTLE + 3)
+    codes = [CHECK_CODES[0]] * (CHECK_SETTLE + 2)
     for code in CHECK_CODES[1:]:
         codes += [code, code]
     measured = [n for n in range(len(codes)) if n == len(codes) - 1 or codes[n + 1] != codes[n]]
-    sides = [0 if n <= CHECK_SETTLE + 2 else ((n - CHECK_SETTLE - 3) // 2 + 1) % 2 for n in range(len(codes))]
+    sides = [0 if n <= CHECK_SETTLE + 1 else ((n - CHECK_SETTLE - 2) // 2 + 1) % 2 for n in range(len(codes))]
     edges = [I_RISE + n * PERIOD + table[code] for n, code in enumerate(codes)]
     plan = {}
     for name in SLICERS:
@@ -1140,7 +1167,7 @@ def check_netlist(corner, slice_file=ROOT / "blocks/top/rx_slice.sp"):
     header = slice_text[slice_text.index(".subckt rx_slice"):].split("\n\n")[0]
     words = header.replace("+", " ").split()
     at = words.index("vref_en") if "vref_en" in words else -1
-    if at < 0 or tuple(words[at:at + len(SLICE_GAINS)]) != SLICE_GAINS:
+    if at < 0 or tuple(words[at:at + len(SLICE_CODE_PINS)]) != SLICE_CODE_PINS:
         raise SimulationError("rx_slice lacks the VREF code pins vr5 to vr0 after vref_en")
 
 
@@ -1439,9 +1466,7 @@ def characterise(corner, folder=None):
 
     # mixer sweep
     sweep = mixer_decks.Sweep(first["rx_sweep"][1], expected, changes, corner.vdd)
-    sweep_phase = np.array(sweep.phase)
-    waves = mixer_decks.strictly_rising(spice.read_table(first["rx_sweep"][1] / "wave.txt"))
-    tail_spacing = settled_spacing(waves, corner.vdd)
+    sweep_phase = sweep_table(sweep.phase, sweep_codes())
     emit("char_sweep_swing_min", sweep.swing_min)
 
     # coarse trims
@@ -1494,13 +1519,14 @@ def characterise(corner, folder=None):
         ("slice_check", slice_deck(corner, mismatch, schedule, sweep.settled)),
         ("aperture", aperture_deck(corner, mismatch, cycles, aperture_edges, common))], cpu)
 
-    correction = read_slice(spice.read_table(third["slice_check"][1] / "waves.txt"), schedule, table, corner.vdd,
-                            {node: low_time(fine, f"v({node})", corner.vdd) for node in ("ck", "ckb")})
+    correction, slice_spacing = read_slice(spice.read_table(third["slice_check"][1] / "waves.txt"), schedule,
+                                           table, corner.vdd,
+                                           {node: low_time(fine, f"v({node})", corner.vdd) for node in ("ck", "ckb")})
     phase = sweep_phase + correction
     phase -= PERIOD * np.floor(phase[0] / PERIOD)
     for code in range(PHASE_CODES):
         values[f"rx_phase_{code}"] = float(phase[code])
-    values["rx_spacing"] = within("rx_spacing", tail_spacing, *RANGES["rx_spacing"])
+    values["rx_spacing"] = within("rx_spacing", slice_spacing, *RANGES["rx_spacing"])
     emit("char_rx_phase_correction", correction)
     emit("char_rx_monotonic", int(np.all(np.diff(phase) > 0)))
 
@@ -1526,55 +1552,12 @@ def characterise(corner, folder=None):
     return values
 
 
-def exponential_limit(x, y, shortest, longest):
-    """(limit, tau, rms) of y = limit + a*exp(-x/tau) fitted by least squares.
-
-    tau is searched on a log grid from shortest to longest; a best fit at
-    either end means the data do not show the approach, and raises.
-    """
-    x, y = _finite(x, y)
-    if len(x) < 6 or np.any(np.diff(x) <= 0):
-        raise MeasureError("too few or unordered points for the settling fit")
-    grid = np.geomspace(shortest, longest, 300)
-    best = None
-    for k, tau in enumerate(grid):
-        design = np.column_stack([np.ones_like(x), np.exp(-(x - x[0]) / tau)])
-        coef, *_ = np.linalg.lstsq(design, y, rcond=None)
-        rms = float(np.sqrt(np.mean((design @ coef - y) ** 2)))
-        if best is None or rms < best[2]:
-            best = (float(coef[0]), float(tau), rms, k)
-    if best[3] in (0, len(grid) - 1):
-        raise MeasureError(f"settling time constant outside {shortest:.3g} to {longest:.3g}")
-    return best[:3]
-
-
-def settled_spacing(waves, vdd, tail=SWEEP_TAIL):
-    """Even-odd spacing that the duty loop settles to at the sweep's last code.
-
-    The loop integrates over whatever codes pass, so it is watched only while
-    it holds the last code, less the first SPACING_SKIP of that, and its slow
-    approach (about 12 ns at tt) is fitted with an exponential whose limit is
-    returned. Prints the last measured spacing and the fit.
-    """
-    t = waves["time"]
-    ck = crossings(t, waves["v(ck)"], vdd / 2, "rise")
-    ckb = crossings(t, waves["v(ckb)"], vdd / 2, "rise")
-    window = ck[(ck > t[-1] - tail + SPACING_SKIP) & (ck < t[-1] - PERIOD)]
-    if len(window) < 8:
-        raise MeasureError("too few cycles in the sweep's tail for the spacing")
-    gaps = np.array([spacing([edge], ckb)[0] for edge in window])
-    limit, tau, rms = exponential_limit(window, gaps, 0.2e-9, 100e-9)
-    emit("char_rx_spacing_last", gaps[-1])
-    emit("char_dcc_settle_tau", tau)
-    emit("char_rx_spacing_fit_rms", rms)
-    return limit
-
-
 def read_slice(table, schedule, phase_table, vdd, trim_low):
-    """Phase correction of the sweep table from the slice run, and the trim check.
+    """Phase correction of the sweep table, even-odd spacing and trim check, from the slice run.
 
     The measured cycles' ck rises, less the table at their codes, must agree
-    within CHECK_SPREAD; their mean is the correction. A slicer whose clock
+    within CHECK_SPREAD; their mean is the correction. The spacing is the mean
+    over the cycles after settling whose code holds into the next cycle. A slicer whose clock
     stays low in the slice within CHECK_PRECHARGE of a period of its low time
     in the trim deck (trim_low, by clock) must decide as its DAC side says.
     Where the low times differ more, the slicer resets for another time than
@@ -1604,8 +1587,16 @@ def read_slice(table, schedule, phase_table, vdd, trim_low):
         low[node] = PERIOD - float(np.mean(high))
         emit(f"char_slice_{node}_low", low[node])
         emit(f"char_trim_{node}_low", trim_low[node])
-    emit("char_slice_spacing", spacing(ck[ck > first - PERIOD / 4],
-                                       crossings(t, table["v(xrx.ckb)"], vdd / 2, "rise"))[0])
+    # a code change moves the ckb rise of the cycle before it
+    codes = schedule["codes"]
+    steady = []
+    for n in range(CHECK_SETTLE, len(codes)):
+        near = ck[np.abs(ck - schedule["edges"][n]) < PERIOD / 4]
+        if near.size == 1 and (n == len(codes) - 1 or codes[n + 1] == codes[n]):
+            steady.append(float(near[0]))
+    even_odd = spacing(np.array(steady), crossings(t, table["v(xrx.ckb)"], vdd / 2, "rise"))
+    emit("char_rx_spacing_min", even_odd[1])
+    emit("char_rx_spacing_max", even_odd[2])
     ctrl = table[f"v({DCC_PATH}ctrl)"]
     emit("char_dcc_ctrl_drift", float(ctrl[-1] - sample(t, ctrl, [first])[0]))
 
@@ -1628,4 +1619,4 @@ def read_slice(table, schedule, phase_table, vdd, trim_low):
                 raise MeasureError(f"slicer {name}: DAC code {plan['codes'][n]} decides {decision} in the "
                                    "receive slice, against its trim")
         emit(f"char_trim_{name}_slice_check", len(edges))
-    return float(np.mean(differences))
+    return float(np.mean(differences)), even_odd[0]

@@ -207,9 +207,16 @@ def test_tent_balance_refuses():
         ch.tent_balance(levels[:-1], decisions, times)
     with pytest.raises(MeasureError):
         ch.tent_balance(levels, decisions * 2, times)
-    lone = np.where(levels > 0.37e-3 + 1.3e-3, np.nan, times)   # one timed 0
+    untimed = np.where(levels > 0.37e-3, np.nan, times)           # no timed 0
     with pytest.raises(MeasureError):
-        ch.tent_balance(levels, decisions, lone)
+        ch.tent_balance(levels, decisions, untimed)
+
+
+def test_tent_balance_one_level_on_a_side():
+    levels, decisions, times = tent(1.5e-3 * np.arange(-8, 1), -0.5e-3)
+    assert np.count_nonzero(decisions == 0) == 1
+    fit = ch.tent_balance(levels, decisions, times, window=6e-3)
+    assert fit["x0"] == pytest.approx(-0.5e-3, abs=0.02e-3)
 
 
 @pytest.mark.parametrize("x0", [3.5e-3, -13e-3])
@@ -313,28 +320,26 @@ def clock(t, rises, high):
     return 0.7 * level
 
 
-def test_exponential_limit_known_answer():
-    x = np.linspace(0, 6e-9, 40)
-    for limit, amplitude in ((69.4e-12, 3e-12), (73e-12, -2e-12)):
-        y = limit + amplitude * np.exp(-x / 11e-9)
-        found, tau, rms = ch.exponential_limit(x, y, 0.2e-9, 100e-9)
-        assert found == pytest.approx(limit, abs=0.05e-12)
-        assert tau == pytest.approx(11e-9, rel=0.03)
-    with pytest.raises(MeasureError):
-        ch.exponential_limit(x, 70e-12 + 1e-15 * x / x[-1], 0.2e-9, 100e-9)
-    with pytest.raises(MeasureError):
-        ch.exponential_limit(x[:4], x[:4], 0.2e-9, 100e-9)
+def test_sweep_codes_hold_carries_and_quadrants_twice():
+    codes = ch.sweep_codes()
+    doubled = sorted(c for c in set(codes) if codes.count(c) == 2)
+    assert doubled == list(range(16, 256, 16))
+    assert sorted(set(codes)) == list(range(256))
+    assert all(b >= a for a, b in zip(codes, codes[1:]))
 
 
-def test_settled_spacing_follows_the_tail():
-    t = np.arange(0, 50 * PERIOD, 0.25e-12)
-    start = t[-1] - ch.SWEEP_TAIL
-    rises = 30e-12 + PERIOD * np.arange(-1, 50)
-    gaps = np.where(rises < start, 0.45 * PERIOD, 69e-12 + 3e-12 * np.exp(-(rises - start) / 8e-9))
-    ck = clock(t, rises, PERIOD / 2)
-    ckb = clock(t, rises + gaps, PERIOD / 2)
-    waves = {"time": t, "v(ck)": ck, "v(ckb)": ckb}
-    assert ch.settled_spacing(waves, 0.7) == pytest.approx(69e-12, abs=0.1e-12)
+def test_sweep_table_takes_the_last_slot():
+    codes = ch.sweep_codes()
+    phase = np.array([1e-12 * c for c in codes])
+    for k in range(1, len(codes)):
+        if codes[k] == codes[k - 1]:
+            phase[k - 1] = -1.0               # the first of two cycles is not used
+    table = ch.sweep_table(phase, codes)
+    assert table == pytest.approx(1e-12 * np.arange(256))
+    with pytest.raises(MeasureError):
+        ch.sweep_table(phase[:-1], codes)
+    with pytest.raises(MeasureError):
+        ch.sweep_table(phase[:256], list(range(255)) + [254])
 
 
 def test_wrapped_difference_sign():
@@ -636,16 +641,17 @@ def test_vref_step_deck_pins():
     assert [level_at(sources, p, 1e-9) for p in ch.VREF_PINS] == ch.vref_levels(32)
 
 
-def test_sweep_deck_one_code_a_cycle_at_2ps():
+def test_sweep_deck_slots_at_2ps():
     text, expected, changes = ch.sweep_deck(CORNER, draw_mismatch("test"))
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and tran[0].split()[1] == "2p" and tran[0].split()[-1] == "2p"
-    assert len(expected) == 256
+    codes = ch.sweep_codes()
+    assert len(expected) == len(codes)
     gaps = np.diff(expected)
-    assert np.all((gaps > PERIOD) & (gaps < 2.6 * PERIOD))
+    assert np.all((gaps > PERIOD * 0.99) & (gaps < 2.6 * PERIOD))
     pins = pwl_sources(text)
     for code in (0, 63, 64, 200, 255):
-        when = expected[code] - 0.3 * PERIOD
+        when = expected[len(codes) - 1 - codes[::-1].index(code)] - 0.3 * PERIOD
         levels = [level_at(pins, p, when) for p in mixer_decks.PIN_NAMES]
         assert levels == [mixer_decks.mixer_pins(code)[p] for p in mixer_decks.PIN_NAMES]
 
@@ -785,13 +791,15 @@ def test_read_slice_correction_and_trim_check():
     table, schedule = slice_case()
     low = {"ck": PERIOD / 2, "ckb": PERIOD / 2}
     good = slice_waves(table, schedule, -1.2e-12, lambda name, n: schedule["expect"][n])
-    assert ch.read_slice(good, schedule, table, 0.7, low) == pytest.approx(-1.2e-12, abs=0.05e-12)
+    correction, even_odd = ch.read_slice(good, schedule, table, 0.7, low)
+    assert correction == pytest.approx(-1.2e-12, abs=0.05e-12)
+    assert even_odd == pytest.approx(PERIOD / 2, abs=0.05e-12)
     bad = slice_waves(table, schedule, -1.2e-12, lambda name, n: 1 if name == "oh" else schedule["expect"][n])
     with pytest.raises(MeasureError):
         ch.read_slice(bad, schedule, table, 0.7, low)
     # with clocks unlike the trim deck's the check is left unjudged
-    assert ch.read_slice(bad, schedule, table, 0.7, {"ck": PERIOD / 2, "ckb": 0.35 * PERIOD}) == pytest.approx(
-        -1.2e-12, abs=0.05e-12)
+    correction, _ = ch.read_slice(bad, schedule, table, 0.7, {"ck": PERIOD / 2, "ckb": 0.35 * PERIOD})
+    assert correction == pytest.approx(-1.2e-12, abs=0.05e-12)
 
 
 def test_read_staircase_known_decisions():
