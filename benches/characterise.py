@@ -36,7 +36,7 @@ PIN_EDGE           = 10e-12
 
 PHASE_CODES        = 256
 SWEEP_SETTLE       = 0.5e-9            # phase agreed with 1.5 ns of settling to 0.01 ps
-SWEEP_TAIL         = 0.6e-9
+SWEEP_TAIL         = 0.3e-9
 SWEEP_CARRY_BITS   = 5                 # a code turning this many weight bits or more is held twice
 SWEEP_STEP         = "2p"              # within 0.2 ps of a 1 ps step on codes 0 to 71 at tt
 CHECK_CODES        = (24, 40, 56)      # 16-code steps as the logic moves a phase, inside a quadrant
@@ -63,7 +63,7 @@ PAD_C_AT           = 1e9
 NOISE_SOURCE_R     = 40                # DRAM driver Thevenin resistance
 
 DAC_CODES          = range(-128, 128)
-TRIM_WARMUP        = 2
+TRIM_WARMUP        = 1
 TRIM_COARSE        = tuple(-120 + 16 * j for j in range(16))
 FINE_HALF          = 4                 # fine codes either side of the coarse estimate, 1.8 off at most
 DECISION_TAU_GUESS = 5e-12             # decision-time slope of the slicers, 4.5 to 5.5 ps at tt
@@ -447,11 +447,13 @@ def admittance_capacitance(freq, admittance, at=PAD_C_AT):
 
 
 def settling_tau(time, value, start, high=0.6, low=0.05):
-    """Time constant of the settling after `start`, from log(|v - v_end|).
+    """Time constant of the last settling after `start`, from log(|v - v_end|).
 
-    The fit runs from the last time the distance to the final value exceeds
-    `high` of the step until it first falls below `low`, so a switching glitch
-    at the start does not enter. The run must end within 1% of the step.
+    A switching glitch can carry the node past its final value more than
+    once, so the fit starts after the last crossing of the final value, at
+    the largest distance from it or at `high` of the step if that is nearer,
+    and runs until the distance falls below `low`. The run must end within 1%
+    of the step.
     """
     time, value = _finite(time, value)
     if not time[0] < start < time[-1]:
@@ -462,12 +464,20 @@ def settling_tau(time, value, start, high=0.6, low=0.05):
     if step == 0:
         raise MeasureError("no step")
     after = time > start
-    t, distance = time[after], np.abs((value[after] - final) / step)
+    t, signed = time[after], (value[after] - final) / step
+    distance = np.abs(signed)
     tail = t > t[-1] - 0.05 * (t[-1] - start)
-    if np.any(np.abs(value[after][tail] - final) > 0.01 * abs(step)):
+    if np.any(distance[tail] > 0.01):
         raise MeasureError("the step has not settled by the end of the run")
-    above = np.nonzero(distance > high)[0]
-    first = int(above[-1]) + 1 if above.size else 0
+    open_ = np.nonzero(distance >= low)[0]
+    if open_.size == 0:
+        raise MeasureError("no settling tail to fit")
+    side = np.sign(signed[open_[-1]])
+    crossed = np.nonzero(np.sign(signed[:open_[-1]]) != side)[0]
+    begin = int(crossed[-1]) + 1 if crossed.size else 0
+    peak = begin + int(np.argmax(distance[begin:open_[-1] + 1]))
+    above = np.nonzero(distance[peak:open_[-1] + 1] > high)[0]
+    first = peak + int(above[-1]) + 1 if above.size else peak
     below = np.nonzero(distance[first:] < low)[0]
     if below.size == 0:
         raise MeasureError("no settling tail to fit")
@@ -1056,12 +1066,17 @@ Rsrc      src pad {NOISE_SOURCE_R}
 
 
 def vref_deck(corner, mismatch):
-    """VREF and its output resistance at every code, the preamp's gate on it."""
+    """VREF at every code and its output resistance at every other code, the preamp's gate on it.
+
+    The output resistance only picks the code whose step is timed, and it
+    moves little from one code to the next.
+    """
     lines = []
     for code in range(VREF_CODES):
         lines += _alter_vref(corner, code)
-        lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}",
-                  "tf v(vref) iprobe", f"let rout_{code} = transfer_function", f"print rout_{code}"]
+        lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
+        if code % 2 == 0:
+            lines += ["tf v(vref) iprobe", f"let rout_{code} = transfer_function", f"print rout_{code}"]
     return f"""* characterisation VREF table {corner.name}
 {corner.includes()}
 
@@ -1398,12 +1413,13 @@ def characterise(corner, folder=None):
     emit("char_dac_output_lsb", dac_slope)
 
     vref = logged(first["vref"][0], [f"vref_{c}" for c in range(VREF_CODES)])
-    rout = logged(first["vref"][0], [f"rout_{c}" for c in range(VREF_CODES)])
+    rout = logged(first["vref"][0], [f"rout_{c}" for c in range(0, VREF_CODES, 2)])
     if np.any(np.diff(vref) <= 0):
         raise MeasureError("VREF does not rise with its code")
     for code, level in enumerate(vref):
         values[f"vref_{code}"] = within(f"vref_{code}", level, 0.4 * corner.vddq, corner.vddq)
     slow, slow_r = slowest_code(rout)
+    slow *= 2
     emit("char_vref_slowest_code", slow)
     emit("char_vref_rout_max", slow_r)
 

@@ -436,6 +436,17 @@ def test_settling_tau_known_answer(rising):
     assert ch.settling_tau(t, v, at) == pytest.approx(tau, rel=0.01)
 
 
+def test_settling_tau_after_an_overshoot():
+    t = np.arange(0, 8e-9, 5e-12)
+    at, tau = 0.2e-9, 0.9e-9
+    v = np.zeros_like(t)
+    dip = (t > at) & (t < at + 0.4e-9)
+    v[dip] = -3.5e-3                                    # glitch the wrong way
+    late = t >= at + 0.4e-9
+    v[late] = 3.8e-3 + 0.9e-3 * np.exp(-(t[late] - at - 0.4e-9) / tau)
+    assert ch.settling_tau(t, v, at) == pytest.approx(tau, rel=0.02)
+
+
 def test_settling_tau_unsettled():
     t = np.arange(0, 2e-9, 5e-12)
     v = np.where(t > 0.2e-9, 1 - np.exp(-(t - 0.2e-9) / 1e-9), 0.0)
