@@ -617,9 +617,10 @@ def sweep_codes():
     """Codes of the sweep in order, a code listed twice where it is held two cycles.
 
     One cycle a code moved no edge of codes 0 to 71 by more than 0.05 ps at tt,
-    but at ss the first edge after a carry through four or more weight bits
-    came 0.2 ps to 3.4 ps early, so such codes get a second cycle. A code that
-    changes the quadrant gets one too, on top of the one the mixer deck adds.
+    but at ss the first edge after a carry through five or six weight bits
+    came 0.3 ps to 3.4 ps early (0.2 ps through four), so such codes get a
+    second cycle. A code that changes the quadrant gets one too, on top of the
+    one the mixer deck adds.
     """
     codes = []
     for code in range(PHASE_CODES):
