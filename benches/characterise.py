@@ -38,7 +38,7 @@ PHASE_CODES        = 256
 SWEEP_SETTLE       = 0.5e-9            # phase agreed with 1.5 ns of settling to 0.01 ps
 SWEEP_TAIL         = 0.3e-9
 SWEEP_CARRY_BITS   = 5                 # a code turning this many weight bits or more is held twice
-SWEEP_STEP         = "2p"              # within 0.2 ps of a 1 ps step on codes 0 to 71 at tt
+SWEEP_STEP         = "3p"              # 0.26 ps mean, 0.06 ps rms from a 1 ps step; the slice check takes the mean
 CHECK_CODES        = (24, 40, 56)      # 16-code steps as the logic moves a phase, inside a quadrant
 CHECK_SETTLE       = 1                 # cycles after the operating point
 CHECK_SPREAD       = 1.0e-12           # slice against sweep, largest spread of the differences
@@ -67,7 +67,7 @@ TRIM_WARMUP        = 1
 TRIM_COARSE        = tuple(-120 + 16 * j for j in range(16))
 FINE_HALF          = 4                 # fine codes either side of the coarse estimate, 1.8 off at most
 DECISION_TAU_GUESS = 5e-12             # decision-time slope of the slicers, 4.5 to 5.5 ps at tt
-TRIM_STEP_COARSE   = "2p"
+TRIM_STEP_COARSE   = "3p"
 TRIM_STEP_FINE     = "2p"              # trims within 0.15 code of a 1 ps step at tt
 DAC_CHANGE_AFTER   = PERIOD / 2 + 10e-12   # after a slicer's edge, in its precharge
 CLOCK_DELAY_GUESS  = 20e-12            # slicer clock buffer after the bench's I edge
@@ -77,6 +77,7 @@ TENT_WINDOW        = 4.5e-3            # either side of the bracket, for the dec
 TENT_ZONE          = 2                 # levels that may read either way with the history
 
 APERTURE_SOURCE_R  = 50
+APERTURE_STEP      = "2p"
 APERTURE_CAL       = 0.75e-3           # calibration level spacing
 APERTURE_CAL_N     = 3                 # levels either side of the balance
 APERTURE_CAL_B     = 1e-3              # at the second DAC code
@@ -960,7 +961,7 @@ Xdac_eh   {' '.join(dac_nodes('d'))} tp tn vdd 0 thresh_dac
 Xsl_eh    sp sn tp tn ck even_hi qb 0 vdd 0 slicer {slicer_params('eh', mismatch)}
 Xmi_eh    even_hi ck ckb vdd 0 mux_input
 
-{transient('1p', stop, probes)}"""
+{transient(APERTURE_STEP, stop, probes)}"""
 
 
 # ------------------------------------------------------------------------------

@@ -652,10 +652,10 @@ def test_vref_step_deck_pins():
     assert [level_at(sources, p, 1e-9) for p in ch.VREF_PINS] == ch.vref_levels(32)
 
 
-def test_sweep_deck_slots_at_2ps():
+def test_sweep_deck_slots_and_step():
     text, expected, changes = ch.sweep_deck(CORNER, draw_mismatch("test"))
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
-    assert len(tran) == 1 and tran[0].split()[1] == "2p" and tran[0].split()[-1] == "2p"
+    assert len(tran) == 1 and tran[0].split()[1] == ch.SWEEP_STEP and tran[0].split()[-1] == ch.SWEEP_STEP
     codes = ch.sweep_codes()
     assert len(expected) == len(codes)
     gaps = np.diff(expected)
