@@ -1,0 +1,117 @@
+Characterisation
+================
+
+Every figure in this note is from the schematic. The runs used a stand-in
+64-tap VREF divider in a throwaway copy of the tree, because the divider with
+code pins that the characterisation is written for is not in it yet.
+
+1 Time of the lane's own steps
+------------------------------
+
+Run as the lane runs them, the receive mixer sweep took 383 CPU seconds at tt
+and one trim staircase in the receive slice 136 CPU seconds, so the two alone
+exceeded the 6 CPU minutes a corner. The changes below brought the whole
+characterisation to 4.4, 5.0 and 5.0 CPU minutes at tt, ss and ff, measured
+with the machine loaded to about 8.5. CPU seconds of the same deck rose by up
+to half with that load, so the margin is smaller than it looks.
+
+- The sweep holds most codes for one cycle. No edge of codes 0 to 71 moved by
+  more than 0.05 ps against two cycles at tt, but at ss the first edge after a
+  carry through five or six weight bits came 0.3 ps to 3.4 ps early and made
+  the table fall at six codes, so those codes and the quadrant changes keep a
+  second cycle.
+- The sweep runs with a 3 ps step. Against a 1 ps step it shifts the table by
+  0.26 ps on average, which the check in the receive slice takes out, and
+  leaves 0.06 ps rms.
+- The trims run in a smaller deck of the preamp in cal, the reference, the four
+  DACs and slicers with the lane's mismatch, and the slicer clock buffers
+  driven by the bench's clocks. A coarse staircase of 16 codes brackets each
+  null, and the decision times of its two levels either side place the null
+  within 1.9 codes at tt and ss, so the fine staircase needs only 9 codes. A 2 ps step moved
+  no trim by more than 0.15 code against 1 ps.
+- Decks made of operating points go straight to gmin stepping, because the
+  plain Newton attempt failed on every point and tripled their time (47 s to
+  16 s for the VREF table). The preamp's DC sweep is left as it was, being
+  three times slower with it.
+
+2 Slicer decisions carry the one before
+---------------------------------------
+
+Driven at its input from a 50 ohm source, the eh slicer read 1 and 0 in turn
+over four levels of a plain staircase at tt, about 6 mV wide: a decision of 1
+moved the next balance up by several millivolts. Every measured cycle of the
+aperture and balance decks now follows a reset cycle 30 mV below the balance,
+so its previous decision is always 0. The trim staircases, driven by the
+preamp, show no such mixing at tt or ss, and two mixed levels of the ol path
+at ff. The design review's staircase that read 1 and then 0 at ss may come
+from the same effect, which is not shown here. The model carries no term for
+it.
+
+3 Balance behind a 50 ohm source
+--------------------------------
+
+The aperture deck drives the slicer input through 50 ohm so that its 2 ps
+pulse stays narrow. The slicer's balance there, predicted from the trims and
+the preamp's cal offset, was 8 mV off at tt and 20 mV off at ss, since the
+preamp's 760 ohm load lets the slicer's kickback move its own input. A reset
+staircase of 4 mV steps now finds the balance first, and a balance beyond its
+levels is taken from the decision times of the side it reaches.
+
+4 Large phase steps in the receive slice
+----------------------------------------
+
+The first check of the phase table inside the receive slice stepped the mixer
+by 80 codes, and the slice put out an extra ck edge after each step. The check
+now moves 16 codes at a time, as the logic does, and stays inside one quadrant,
+because at ss the second edge after a quadrant change was still 1.5 ps from its
+final place.
+
+5 Duty loop slower than a run
+-----------------------------
+
+The even-odd spacing at the end of the sweep drifted from 73.6 ps to 72.2 ps
+over 6 ns of one held code at tt, an approach with a time constant of about
+13 ns, and an exponential fitted to it put the limit at 70.3 ps at tt and
+64.8 ps at ss, 8.5 ps below the last value. Neither a settled run nor that
+extrapolation fits in the time of a characterisation. The spacing is taken
+instead at the slicer clock pins of the receive slice, started from the
+sweep's filter as the lane starts, over the cycles whose code holds into the
+next one. It is a figure of the loop's first nanosecond, not of its settled
+state, and it varies by 3 ps to 7 ps over those cycles.
+
+6 Slicer clocks of the receive slice
+------------------------------------
+
+In the receive slice, started from the sweep's duty loop, ck stays low for
+65 ps and ckb for 59 ps at tt, and 61 ps and 50 ps at ss, against 70 ps in the
+trim deck. In an earlier check at ss the odd slicers decided one way
+throughout a staircase, and the even slicers decided against their trims by
+more than two codes. The slicers are trimmed with the bench's clocks, and the
+slice check judges a slicer only where its clock's low time lies within 5% of
+a period of the trim deck's, printing -1 for the others. At tt and ff the even
+slicers pass the check with their DAC two codes either side of the trim, and
+the odd ones are not judged; at ss none is judged.
+
+7 Preamp transfer
+-----------------
+
+The preamp's DC transfer saturates unevenly, near -0.31 V and +0.23 V at tt.
+The clip is fitted only over the pad's own swing, from its low level to VDDQ,
+where the output reaches -0.29 V and +0.21 V at tt, and the symmetric fit
+still leaves 10 mV rms at tt and 19 mV rms at ff.
+
+8 Integrated noise
+------------------
+
+The first noise deck selected the plot noise2 for the integrated noise, which
+held the spectrum once the operating points had taken the earlier plot names,
+so the run stopped. The deck now reads the total from the plot that the noise
+analysis leaves current.
+
+9 VREF step with a glitch
+-------------------------
+
+The stand-in divider's one-code step dips the wrong way by about a step and
+overshoots before it settles. Fitted from the last time the distance exceeded
+60% of the step, the tail crossed the final value and gave 70 ps at tt. The fit
+now starts after the last crossing of the final value, which gives 0.98 ns.
