@@ -31,7 +31,6 @@ lane:
 slicer mixer dfe zq preamp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-<<<<<<< HEAD
 # lint and synthesis of the byte logic; any warning or error fails
 rtl:
 	verilator --lint-only -Wall --top-module $(TOP) $(RTL)
@@ -44,11 +43,10 @@ logic: $(PY)
 # training trace of the last logic bench run
 logic_plot: $(PY)
 	$(PY) doc/plots/logic_trace.py build/logic/trace_long.json --label "$(LABEL)"
-=======
+
 # transistor characterisation at tt into the parameter file of the logic bench
 model-params:
 	DQ_SEED=$(SEED) DQ_PARAMS_OUT=$(CURDIR)/tests/cases/params_tt.param signoff sim $(CONFIG) char --corner tt
->>>>>>> wt-char
 
 channel: $(PY)
 	$(PY) benches/channel_check.py
