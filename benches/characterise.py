@@ -22,9 +22,10 @@ import mixer_decks
 import spice
 import zq_decks
 from measure import MeasureError, crossings, sample
-from rx_deck import (DCC_NODES, DCC_PATH, RX_MIXER_PINS, SLICER_NODES, cpu_seconds, dac_bits,
-                     draw_mismatch, mixer_levels, op_variants)
+from rx_deck import (DCC_NODES, DCC_PATH, RX_MIXER_PINS, SLICER_NODES, VREF_PINS, cpu_seconds,
+                     dac_bits, draw_mismatch, mixer_levels, op_variants, rx_instance, vref_levels)
 from spice import ROOT, SimulationError, emit
+from model.params import KEYS
 from model.spice_params import format_params, parse_params
 
 # ------------------------------------------------------------------------------
@@ -120,26 +121,7 @@ SLICE_CODE_PINS = ("vref_en", "vr5", "vr4", "vr3", "vr2", "vr1", "vr0", "sync")
 # Parameter keys
 # ------------------------------------------------------------------------------
 
-def param_keys():
-    """Every key of a characterisation file, in the order it is written."""
-    keys = ["vdd", "vddq", "temp"]
-    keys += [f"rx_phase_{c}" for c in range(PHASE_CODES)]
-    keys += ["rx_spacing", "aperture", "aperture_width"]
-    keys += [f"pre_vref_{k}" for k in range(len(GAIN_CODES))]
-    keys += [f"pre_gain_{k}" for k in range(len(GAIN_CODES))]
-    keys += ["pre_clip"]
-    for name in ("f", "mag", "ph"):
-        keys += [f"pre_ac_{name}_{k}" for k in range(AC_POINTS)]
-    keys += ["term_r", "pad_c", "dac_lsb", "trim_eh", "trim_el", "trim_oh", "trim_ol", "noise_rms"]
-    keys += [f"vref_{c}" for c in range(VREF_CODES)]
-    keys += ["vref_tau"]
-    keys += [f"zq_v_{c}" for c in range(zq_decks.CODES)]
-    keys += ["zq_offset"]
-    keys += [f"drv_ohm_{c}" for c in range(zq_decks.CODES)]
-    return tuple(keys)
-
-
-PARAM_KEYS = param_keys()
+PARAM_KEYS = KEYS
 
 
 def params_text(values, corner_name, title):
@@ -517,16 +499,6 @@ def slowest_code(resistance):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def vref_levels(code):
-    """Levels of code5 to code0 for a VREF code."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < VREF_CODES:
-        raise ValueError(f"VREF code must be an integer from 0 to {VREF_CODES - 1}, not {code!r}")
-    return [(int(code) >> bit) & 1 for bit in range(VREF_BITS - 1, -1, -1)]
-
-
-VREF_PINS = tuple(f"vr{bit}" for bit in range(VREF_BITS - 1, -1, -1))
-
-
 def vref_sources(code):
     return "\n".join(f"V{pin} {pin} 0 {{{'vdd' if level else '0'}}}"
                      for pin, level in zip(VREF_PINS, vref_levels(code)))
@@ -587,7 +559,7 @@ def slicer_params(name, mismatch):
 
 
 def preamp_params(mismatch):
-    return f"dvt_in={mismatch['mm_pre_in']:.6e} dvt_tail={mismatch['mm_pre_tail']:.6e}"
+    return " ".join(f"dvt_{p}={mismatch[f'mm_pre_{p}']:.6e}" for p in ("in", "out", "tail"))
 
 
 def control(lines, options=".options noopiter"):
@@ -689,13 +661,6 @@ def slice_schedule(table, trims):
             "expect": [0 if side == 0 else 1 for side in sides]}
 
 
-def rx_slice_instance():
-    dacs = " ".join(f"{n}{b}" for n in SLICERS for b in range(7, -1, -1))
-    return (f"Xrx ctrl i ib q qb {' '.join(RX_MIXER_PINS)} {dacs}\n"
-            f"+ cal dfe_en pd_lo sel_force sel term_en_n vref_en {' '.join(VREF_PINS)} sync\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_rx vddq_term vddq_ref 0 rx_slice")
-
-
 def slice_deck(corner, mismatch, schedule, ic):
     """The receive slice in cal, its DACs on staircases, from the sweep's settled duty loop."""
     edges = schedule["edges"]
@@ -735,7 +700,7 @@ Vpad      pad_s 0 {{vddq}}
 Rpad      pad_s ctrl {{bench_drv_r}}
 
 * receive slice in cal
-{rx_slice_instance()}
+{rx_instance()}
 {controls}
 {vref_sources(VREF_RESET)}
 {mixer}

@@ -42,7 +42,7 @@ WRITE_SEED      = f"{SEED}-write"
 AGGRESSOR_SEEDS = (f"{SEED}-aggressor-1", f"{SEED}-aggressor-2")
 
 MISMATCH = {
-    "pre": ("in", "tail"),
+    "pre": ("in", "out", "tail"),
     **{s: ("in", "th", "latch", "latchp") for s in ("eh", "el", "oh", "ol")},
     "mix": ("a", "b", "conv_p", "conv_n", "load_p", "load_n", "ota", "mirror"),
 }
@@ -106,10 +106,14 @@ def pin_sources(prefix, nodes, levels):
 
 RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
 TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
+VREF_PINS = [f"vr{b}" for b in range(5, -1, -1)]
+VREF_RESET = 27                 # 0.70 VDDQ
 
 
 RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
 TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
+VREF_PINS = [f"vr{b}" for b in range(5, -1, -1)]
+VREF_RESET = 27                 # 0.70 VDDQ
 
 
 def mixer_levels(code):
@@ -118,11 +122,19 @@ def mixer_levels(code):
     return [pins[name] for name in PIN_NAMES]
 
 
-def rx_pins(mixer_code, codes, cal, dfe_en):
+def vref_levels(code):
+    """Levels of the VREF code pins, vr5 first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64:
+        raise ValueError(f"VREF code must be an integer from 0 to 63, not {code!r}")
+    return [(int(code) >> b) & 1 for b in range(5, -1, -1)]
+
+
+def rx_pins(mixer_code, codes, cal, dfe_en, vref_code=VREF_RESET):
     """Register pins of the receive slice as DC sources."""
     lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(mixer_code))]
     for name in ("eh", "el", "oh", "ol"):
         lines.append(pin_sources("d", [f"{name}{b}" for b in range(7, -1, -1)], dac_bits(codes[name])))
+    lines.append(pin_sources("r", VREF_PINS, vref_levels(vref_code)))
     lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
                              [cal, dfe_en, 0 if dfe_en else 1, 0, 0, 0, 1]))
     return "\n".join(lines)
@@ -130,8 +142,8 @@ def rx_pins(mixer_code, codes, cal, dfe_en):
 
 def rx_instance():
     dacs = " ".join(f"{n}{b}" for n in ("eh", "el", "oh", "ol") for b in range(7, -1, -1))
-    return (f"Xrx ctrl i ib q qb rq1 rq0 rw5 rw4 rw3 rw2 rw1 rw0 {dacs}\n"
-            "+ cal dfe_en pd_lo sel_force sel term_en_n vref_en sync\n"
+    return (f"Xrx ctrl i ib q qb {' '.join(RX_MIXER_PINS)} {dacs}\n"
+            f"+ cal dfe_en pd_lo sel_force sel term_en_n vref_en {' '.join(VREF_PINS)} sync\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_rx vddq_term vddq_ref 0 rx_slice")
 
 
