@@ -7,6 +7,9 @@
 * output even where both pairs are well into their nonlinear range.
 * q is driven high from sa_p and low from the inverted sa_n in the same stage
 * (and qb the other way), so neither output waits for the other.
+* At ss the 71 ps precharge does not fully restore the side that fell, which
+* moved the threshold towards the last decision by more than a DAC step. The
+* equalizers clear that difference on sa_p/sa_n and dp/dn before the next edge.
 
 .subckt slicer inp inn thp thn clk q qb pd vdd vss dvt_in=0 dvt_th=0 dvt_latch=0 dvt_latchp=0
 
@@ -19,8 +22,8 @@ Npdb_n  pdb    pd     vss    vss  nmos_lvt  l=20n nfin=1  asej={1*fin_a}  adej={
 * ------------------------------------------------------------------------------
 * Tail
 * ------------------------------------------------------------------------------
-Ntail   tail   clk    foot   vss  nmos_lvt  l=20n nfin=14 asej={14*fin_a} adej={14*fin_a} psej={14*fin_p} pdej={14*fin_p}  $ sets integration rate
-Nfoot   foot   pdb    vss    vss  nmos_lvt  l=20n nfin=16 asej={16*fin_a} adej={16*fin_a} psej={16*fin_p} pdej={16*fin_p}  $ wide, costs little headroom
+Ntail   tail   clk    foot   vss  nmos_lvt  l=20n nfin=22 asej={22*fin_a} adej={22*fin_a} psej={22*fin_p} pdej={22*fin_p}  $ integration rate, pays for the equalizers
+Nfoot   foot   pdb    vss    vss  nmos_lvt  l=20n nfin=22 asej={22*fin_a} adej={22*fin_a} psej={22*fin_p} pdej={22*fin_p}  $ wide, costs little headroom
 
 * ------------------------------------------------------------------------------
 * Input and threshold pairs
@@ -41,10 +44,12 @@ Nrp_n   sa_n   sa_p   vdd    vdd  pmos_lvt  l=20n nfin=3  asej={3*fin_a}  adej={
 * ------------------------------------------------------------------------------
 * Precharge
 * ------------------------------------------------------------------------------
-Npc_op  sa_p   clk    vdd    vdd  pmos_lvt  l=20n nfin=2  asej={2*fin_a}  adej={2*fin_a}  psej={2*fin_p}  pdej={2*fin_p}   $ resets within half a cycle
-Npc_on  sa_n   clk    vdd    vdd  pmos_lvt  l=20n nfin=2  asej={2*fin_a}  adej={2*fin_a}  psej={2*fin_p}  pdej={2*fin_p}   $ resets within half a cycle
+Npc_op  sa_p   clk    vdd    vdd  pmos_lvt  l=20n nfin=2  asej={2*fin_a}  adej={2*fin_a}  psej={2*fin_p}  pdej={2*fin_p}   $ most of the reset in half a cycle
+Npc_on  sa_n   clk    vdd    vdd  pmos_lvt  l=20n nfin=2  asej={2*fin_a}  adej={2*fin_a}  psej={2*fin_p}  pdej={2*fin_p}   $ most of the reset in half a cycle
 Npc_dp  dp     clk    vdd    vdd  pmos_lvt  l=20n nfin=1  asej={1*fin_a}  adej={1*fin_a}  psej={1*fin_p}  pdej={1*fin_p}   $ clears the last decision
 Npc_dn  dn     clk    vdd    vdd  pmos_lvt  l=20n nfin=1  asej={1*fin_a}  adej={1*fin_a}  psej={1*fin_p}  pdej={1*fin_p}   $ clears the last decision
+Neq_sa  sa_p   clk    sa_n   vdd  pmos_lvt  l=20n nfin=1  asej={1*fin_a}  adej={1*fin_a}  psej={1*fin_p}  pdej={1*fin_p}   $ on near vdd only, where the residue is
+Neq_d   dp     clk    dn     vdd  pmos_lvt  l=20n nfin=1  asej={1*fin_a}  adej={1*fin_a}  psej={1*fin_p}  pdej={1*fin_p}   $ same on the pair drains
 
 * ------------------------------------------------------------------------------
 * Output latch
