@@ -13,6 +13,7 @@ import re
 import numpy as np
 
 import spice
+from lane_bench import dac_bits
 from measure import MeasureError, bracket
 from spice import SimulationError, emit
 
@@ -25,16 +26,22 @@ SOURCE_EDGE      = 20e-12          # 0 to 100 %
 INPUT_MOVE       = 60e-12          # input steps this long after a ck edge
 SAMPLE_AFTER     = 100e-12         # decision read this long after a ck edge
 STEP             = "1p"
+SEARCH_STEP      = "2p"            # largest step of the offset searches
 SIGMA            = 10e-3
 OVERDRIVE        = 20e-3           # beyond the offset, at the slicer input
 DAC_STEP         = 1.25e-3         # thresh_dac, referred to the slicer input
 DAC_CODES        = 127             # largest trim either way
+
+# The searches only read decisions. On a fine run at ss a 2 ps step limit gave
+# the same decisions as 1 ps and output crossings within 0.1 ps, for half the
+# CPU time. The resolve runs keep 1 ps.
 
 SEEDS = ("alder", "basalt", "cobalt", "dune", "ember", "flint", "garnet", "harbor")
 
 # offset search, at the preamp input
 COARSE_SPAN      = 16e-3           # either side of the preamp's own offset
 SEARCH_LEVELS    = 6
+FINE_LEVELS      = 6
 SEARCH_SHIFTS    = 2               # coarse retries when the offset is out of range
 FINE_MARGIN      = 0.2             # of a coarse step, either side of the bracket
 WARMUP           = 1               # cycles before the first judged one
@@ -42,6 +49,7 @@ GAIN_SPAN        = 80e-3
 GAIN_STEP        = 2e-3
 
 SLICERS = ("xeh", "xel", "xoh", "xol")             # even_hi is measured
+TRIM_CODES = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
 MISMATCH = {
     "xpre": ("dvt_in",),
     **{name: ("dvt_in", "dvt_th", "dvt_latch", "dvt_latchp") for name in SLICERS},
@@ -169,14 +177,19 @@ Cw3  ob  vss {cw_local}
 .ends mux_load"""
 
 
-def circuit(corner, seed, levels):
+def dac_pins(code):
+    """Code pins of a thresh_dac instance, code7 first, as vdd and 0 nodes."""
+    return ["vdd" if bit else "0" for bit in dac_bits(code)]
+
+
+def circuit(corner, seed, levels, codes=TRIM_CODES):
     """Everything but the analysis, for one seed and one input sequence."""
     dvt = draw_mismatch(seed)
-    slicers = []
+    dacs, slicers = [], []
     for name, clock in zip(SLICERS, ("ck", "ck", "ckb", "ckb")):
         tag = name[1:]
-        side = f"thp_{tag} thn_{tag}" if name == "xeh" else "th_load th_load"
-        slicers.append(f"{name} outp outn {side} {clock} q_{tag} qb_{tag} 0 vdd 0 slicer "
+        dacs.append(f"Xdac_{tag} {' '.join(dac_pins(codes[tag]))} thp_{tag} thn_{tag} vdd 0 thresh_dac")
+        slicers.append(f"{name} outp outn thp_{tag} thn_{tag} {clock} q_{tag} qb_{tag} 0 vdd 0 slicer "
                        f"{instance_params(dvt[name])}")
     return f"""{corner.includes()}
 
@@ -203,15 +216,14 @@ Xcbo cib ckb vdd 0 clk_buf
 Cck ck 0 {{cw_clock}}
 Cckb ckb 0 {{cw_clock}}
 
-* preamp and its route to four slicers
+* preamp and its route to four slicers, taken as long as a clock net
 Xpre in vref 0 outp outn 0 vdd 0 preamp {instance_params(dvt["xpre"])}
-Cwp outp 0 {{1f*wire}}
-Cwn outn 0 {{1f*wire}}
+Cwp outp 0 {{cw_clock}}
+Cwn outn 0 {{cw_clock}}
 
-* even_hi is measured with its own DAC at code 0. The other three slicers load
-* the preamp, and their side pairs follow that DAC through a bench buffer.
-Xdac 0 0 0 0 0 0 0 0 thp_eh thn_eh vdd 0 thresh_dac
-Eth th_load 0 thp_eh 0 1
+* each slicer has its own threshold DAC, as in the receive slice, and even_hi
+* is the one measured
+{chr(10).join(dacs)}
 {chr(10).join(slicers)}
 
 * dfe_mux passes the hi slicers (sel_force and sel high)
@@ -220,19 +232,19 @@ Cde d_even 0 1f
 Cdo d_odd 0 1f
 Xqbl qb_eh ck ckb vdd 0 mux_load
 
-* The operating point goes straight to gmin stepping. A direct Newton start
-* fails on the latches and falls back to seconds of transient stepping, and
-* holding the latches with .ic leaves off devices singular.
+* Every output latch starts from a 0. Gmin stepping alone can settle a keeper
+* pair at its balance point, and the transient then starts metastable.
 .option noopiter
+.ic {" ".join(f"v(q_{name[1:]})=0 v(qb_{name[1:]})={{vdd}}" for name in SLICERS)}
 """
 
 
-def transient_deck(corner, seed, levels, title):
+def transient_deck(corner, seed, levels, title, largest_step=STEP):
     stop = edge_time(len(levels) - 1) + SAMPLE_AFTER + 40e-12
     return f"""* slicer bench {title} {seed} {corner.name}
 {circuit(corner, seed, levels)}
 .control
-tran {STEP} {stop:.6e}
+tran {STEP} {stop:.6e} 0 {largest_step}
 wrdata tran.txt {" ".join(TRACES)}
 echo end_of_run
 .endc
@@ -333,6 +345,29 @@ def staircase(levels):
     return [levels[0]] * WARMUP + list(levels)
 
 
+def conditioned(levels, low):
+    """Each level judged right after a decision at low."""
+    sequence = [low] * WARMUP
+    for level in levels:
+        sequence += [low, level]
+    return sequence
+
+
+def judged(read):
+    """Decisions on the levels of a conditioned staircase.
+
+    read holds every decision of the run, warm-up included. The levels that set
+    the history must all read 0, or the run says nothing about the others.
+    """
+    read = np.asarray(read)
+    if read.ndim != 1 or read.size <= WARMUP or (read.size - WARMUP) % 2:
+        raise MeasureError("decisions do not fit a conditioned staircase")
+    read = read[WARMUP:]
+    if np.any(read[0::2] != 0):
+        raise MeasureError("a level that sets the history read 1")
+    return read[1::2]
+
+
 def zero_crossing(inputs, outputs):
     """Input at which the swept output passes zero, interpolated."""
     inputs, outputs = _waveform(inputs, outputs)
@@ -342,7 +377,7 @@ def zero_crossing(inputs, outputs):
 
 def search(corner, folder, kind, ranges):
     """One staircase a seed over its range; returns the bracketing pair or the shift to try."""
-    decks = [(f"{kind}_{seed}", transient_deck(corner, seed, staircase(ranges[seed]), kind))
+    decks = [(f"{kind}_{seed}", transient_deck(corner, seed, staircase(ranges[seed]), kind, SEARCH_STEP))
              for seed in ranges]
     found = {}
     for seed, work in zip(ranges, run_decks(corner, folder, decks)):
@@ -352,6 +387,27 @@ def search(corner, folder, kind, ranges):
             found[seed] = int(np.all(read == 0)) * 2 - 1
         else:
             found[seed] = bracket(ranges[seed], read)
+    return found
+
+
+def fine_search(corner, folder, ranges, low):
+    """Bracket of the threshold after a clean 0, for every seed.
+
+    Every level is judged right after a level well below the threshold, so no
+    judged decision follows one that was still resolving when clk fell, and
+    the staircase must read clean.
+    """
+    decks = [(f"fine_{seed}", transient_deck(corner, seed, conditioned(ranges[seed], low[seed]), "fine",
+                                             SEARCH_STEP))
+             for seed in ranges]
+    found = {}
+    for seed, work in zip(ranges, run_decks(corner, folder, decks)):
+        table = spice.read_table(work / "tran.txt")
+        count = WARMUP + 2 * len(ranges[seed])
+        try:
+            found[seed] = bracket(ranges[seed], judged(decisions(table, corner.vdd, count, strict=False)), zone=1)
+        except MeasureError as exc:
+            raise MeasureError(f"{seed}: {exc}") from exc
     return found
 
 
@@ -395,19 +451,18 @@ def main(corner):
     if lost:
         raise MeasureError("offset not found within the search for " + " ".join(lost))
 
-    # A level within a fraction of a millivolt of the threshold can read either
-    # way with the decision before it, so the fine range overlaps the bracket.
-    fine = {}
+    # Fine search, each level after a 0 from a level a coarse step below the
+    # range. The range overlaps the coarse bracket, which was read with weaker
+    # decisions before each level.
+    fine, low = {}, {}
     for seed in SEEDS:
-        low, high = brackets[seed]
-        margin = FINE_MARGIN * (high - low)
-        fine[seed] = np.linspace(low - margin, high + margin, SEARCH_LEVELS)
-    offset, gain, fine_brackets = {}, {}, {}
-    for seed, result in search(corner, folder, "fine", fine).items():
-        if not isinstance(result, tuple):
-            raise MeasureError(f"{seed}: fine search lost the offset found by the coarse one")
-        fine_brackets[seed] = result
-        offset[seed] = sum(result) / 2
+        bottom, top = brackets[seed]
+        margin = FINE_MARGIN * (top - bottom)
+        fine[seed] = np.linspace(bottom - margin, top + margin, FINE_LEVELS)
+        low[seed] = fine[seed][0] - spacing
+    offset, gain, fine_brackets = {}, {}, fine_search(corner, folder, fine, low)
+    for seed in SEEDS:
+        offset[seed] = sum(fine_brackets[seed]) / 2
         gain[seed] = local_gain(*sweeps[seed], offset[seed])
         if not 1.0 < gain[seed] < 3.0:
             raise MeasureError(f"{seed}: preamp gain {gain[seed]:.3g} is not plausible")
@@ -418,8 +473,8 @@ def main(corner):
     sequence = {}
     for seed in SEEDS:
         step = OVERDRIVE / gain[seed]
-        low, high = fine_brackets[seed]
-        sequence[seed] = [low + step, high - step, low + step]
+        bottom, top = fine_brackets[seed]
+        sequence[seed] = [bottom + step, top - step, bottom + step]
     decks = [(f"resolve_{seed}", transient_deck(corner, seed, sequence[seed], "resolve")) for seed in SEEDS]
     cases = []
     for seed, work in zip(SEEDS, run_decks(corner, folder, decks)):
@@ -442,6 +497,7 @@ def main(corner):
     emit("preamp_gain", float(np.mean(list(gain.values()))), "{:.3f}")
     for seed in SEEDS:
         emit(f"offset_{seed}_mv", offset[seed] * gain[seed] * 1e3, "{:.2f}")
+    emit("fine_step_mv", max((fine[seed][1] - fine[seed][0]) * gain[seed] for seed in SEEDS) * 1e3, "{:.2f}")
 
     # trim codes that null each path, before any DFE tap is added
     codes = max(abs(offset[seed] * gain[seed]) for seed in SEEDS) / DAC_STEP

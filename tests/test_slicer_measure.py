@@ -210,3 +210,96 @@ def test_input_pwl_holds_each_level_over_its_edge():
     for n, level in enumerate(levels):
         at = sb.edge_time(n) + 15e-12
         assert np.interp(at, times, values) == pytest.approx(level, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Conditioned staircase and history
+# ------------------------------------------------------------------------------
+
+
+def test_conditioned_puts_a_low_level_before_each():
+    sequence = sb.conditioned([1e-3, 2e-3, 3e-3], -9e-3)
+    assert sequence == [-9e-3] * sb.WARMUP + [-9e-3, 1e-3, -9e-3, 2e-3, -9e-3, 3e-3]
+
+
+def test_judged_keeps_the_levels_and_drops_the_history():
+    read = [1] * sb.WARMUP + [0, 0, 0, 1, 0, 1]
+    assert list(sb.judged(read)) == [0, 1, 1]
+    read = [0] * sb.WARMUP + [0, 1, 0, 0, 0, 1]
+    assert list(sb.judged(read)) == [1, 0, 1]
+
+
+def test_judged_rejects_a_wrong_history_or_length():
+    with pytest.raises(MeasureError):
+        sb.judged([0] * sb.WARMUP + [0, 0, 1, 1])
+    with pytest.raises(MeasureError):
+        sb.judged([0] * sb.WARMUP + [0, 0, 0])
+    with pytest.raises(MeasureError):
+        sb.judged([0] * sb.WARMUP)
+
+
+def test_clean_staircase_is_required_after_conditioning():
+    levels = [1e-3, 2e-3, 3e-3, 4e-3]
+    assert sb.bracket(levels, [0, 0, 1, 1], zone=1) == (2e-3, 3e-3)
+    with pytest.raises(MeasureError):
+        sb.bracket(levels, [0, 1, 0, 1], zone=1)
+
+
+# ------------------------------------------------------------------------------
+# Deck read-back
+# ------------------------------------------------------------------------------
+
+
+class FakeCorner:
+    name = "tt"
+
+    def includes(self, *tops):
+        return "* includes"
+
+
+def deck_lines():
+    """Element and dot lines of a deck, up to its control block."""
+    deck = sb.transient_deck(FakeCorner(), "alder", [0.0, 1e-3, 2e-3], "test")
+    netlist = deck.split(".control")[0]
+    return [line.split() for line in netlist.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_every_slicer_has_its_own_dac():
+    lines = deck_lines()
+    dacs = {words[0]: words for words in lines if words[-1] == "thresh_dac"}
+    assert sorted(dacs) == ["Xdac_eh", "Xdac_el", "Xdac_oh", "Xdac_ol"]
+    for name in sb.SLICERS:
+        tag = name[1:]
+        slicer = next(words for words in lines if words[0] == name)
+        assert slicer[3:5] == [f"thp_{tag}", f"thn_{tag}"]
+        assert dacs[f"Xdac_{tag}"][9:11] == [f"thp_{tag}", f"thn_{tag}"]
+    # no controlled source stands between the DACs and the slicers
+    assert not any(words[0][0].upper() in "EFGH" for words in lines)
+
+
+def test_dac_code_appears_as_its_pin_levels():
+    codes = {"eh": 0, "el": -3, "oh": 127, "ol": -128}
+    deck = sb.circuit(FakeCorner(), "alder", [0.0, 1e-3], codes=codes)
+    pins = {line.split()[0]: line.split()[1:9] for line in deck.splitlines() if line.startswith("Xdac_")}
+    assert pins["Xdac_eh"] == ["0"] * 8
+    assert pins["Xdac_el"] == ["vdd"] * 6 + ["0", "vdd"]
+    assert pins["Xdac_oh"] == ["0"] + ["vdd"] * 7
+    assert pins["Xdac_ol"] == ["vdd"] + ["0"] * 7
+    with pytest.raises(ValueError):
+        sb.dac_pins(128)
+
+
+def test_deck_holds_no_fixed_wire_load():
+    deck = sb.circuit(FakeCorner(), "alder", [0.0, 1e-3])
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("CW"):
+            assert words[-1] in ("{cw_local}", "{cw_clock}"), line
+
+
+def test_step_limit_of_search_and_resolve_runs():
+    search = sb.transient_deck(FakeCorner(), "alder", [0.0, 1e-3], "fine", sb.SEARCH_STEP)
+    resolve = sb.transient_deck(FakeCorner(), "alder", [0.0, 1e-3], "resolve")
+    tran = [line.split() for line in (search + resolve).splitlines() if line.startswith("tran ")]
+    assert [words[-1] for words in tran] == ["2p", "1p"]
+    assert all(words[1] == "1p" and words[3] == "0" for words in tran)
