@@ -232,8 +232,8 @@ Cde d_even 0 1f
 Cdo d_odd 0 1f
 Xqbl qb_eh ck ckb vdd 0 mux_load
 
-* Every output latch starts from a 0. Gmin stepping alone can settle a keeper
-* pair at its balance point, and the transient then starts metastable.
+* Every output latch starts from a 0. With both sides of a slicer alike, gmin
+* stepping gave up on the keeper pairs, and the fallback left them balanced.
 .option noopiter
 .ic {" ".join(f"v(q_{name[1:]})=0 v(qb_{name[1:]})={{vdd}}" for name in SLICERS)}
 """
@@ -390,14 +390,14 @@ def search(corner, folder, kind, ranges):
     return found
 
 
-def fine_search(corner, folder, ranges, low):
+def fine_search(corner, folder, ranges, before):
     """Bracket of the threshold after a clean 0, for every seed.
 
     Every level is judged right after a level well below the threshold, so no
     judged decision follows one that was still resolving when clk fell, and
     the staircase must read clean.
     """
-    decks = [(f"fine_{seed}", transient_deck(corner, seed, conditioned(ranges[seed], low[seed]), "fine",
+    decks = [(f"fine_{seed}", transient_deck(corner, seed, conditioned(ranges[seed], before[seed]), "fine",
                                              SEARCH_STEP))
              for seed in ranges]
     found = {}
@@ -451,16 +451,16 @@ def main(corner):
     if lost:
         raise MeasureError("offset not found within the search for " + " ".join(lost))
 
-    # Fine search, each level after a 0 from a level a coarse step below the
-    # range. The range overlaps the coarse bracket, which was read with weaker
-    # decisions before each level.
-    fine, low = {}, {}
+    # Fine search, each level judged after a 0 at a coarse step below the range.
+    # The range reaches past the coarse bracket, because the coarse staircase
+    # judged each level after the one below it.
+    fine, before = {}, {}
     for seed in SEEDS:
         bottom, top = brackets[seed]
         margin = FINE_MARGIN * (top - bottom)
         fine[seed] = np.linspace(bottom - margin, top + margin, FINE_LEVELS)
-        low[seed] = fine[seed][0] - spacing
-    offset, gain, fine_brackets = {}, {}, fine_search(corner, folder, fine, low)
+        before[seed] = fine[seed][0] - spacing
+    offset, gain, fine_brackets = {}, {}, fine_search(corner, folder, fine, before)
     for seed in SEEDS:
         offset[seed] = sum(fine_brackets[seed]) / 2
         gain[seed] = local_gain(*sweeps[seed], offset[seed])
@@ -497,6 +497,8 @@ def main(corner):
     emit("preamp_gain", float(np.mean(list(gain.values()))), "{:.3f}")
     for seed in SEEDS:
         emit(f"offset_{seed}_mv", offset[seed] * gain[seed] * 1e3, "{:.2f}")
+
+    # level spacing of the fine search, at the slicer input
     emit("fine_step_mv", max((fine[seed][1] - fine[seed][0]) * gain[seed] for seed in SEEDS) * 1e3, "{:.2f}")
 
     # trim codes that null each path, before any DFE tap is added
