@@ -140,13 +140,13 @@ ember with a negative input at every corner.
 ======== ============ ============== ============== ========= ===========
 Corner   Resolve      Integration    Regeneration   Latch     CPU time
 ======== ============ ============== ============== ========= ===========
-ss       38.88 ps     14.41 ps       10.36 ps       14.11 ps  6.3 min
+ss       38.88 ps     14.41 ps       10.36 ps       14.11 ps  5.7 min
 tt       29.71 ps     11.30 ps       7.54 ps        10.88 ps  6.2 min
 ff       23.23 ps     8.91 ps        5.99 ps        8.33 ps   5.5 min
 ======== ============ ============== ============== ========= ===========
 
-The CPU times were taken with the machine loaded to about eight runs on eight
-cores. The same bench at ss with every wire load doubled (wire = 2, a run of
+The CPU times are user time of the whole bench, taken while other runs shared
+the machine (a load of five at ss and eight at tt and ff, on eight cores). The same bench at ss with every wire load doubled (wire = 2, a run of
 the bench script outside signoff) gave 42.66 ps, worst case harbor with a
 negative input. The dfe bench with the new slicer kept dfe_hold_patterns,
 dfe_zero_input and dfe_modes at 0 at tt and ss, with the mux at 6.1 ps at ss,
