@@ -52,12 +52,13 @@ At ss the precharge phase lasts about 71 ps, and the 2-fin precharge devices
 bring the side that fell back to vdd only just before the next edge. At the
 edge the node that fell still sat about 5.5 mV below the other on sa_p/sa_n,
 and dp - dn differed by about 22 mV between a previous 0 and a previous 1 at
-the same input, because the pair drain on the side that stayed high is charged
-through its cross-coupled device as well. The two residues pull the next
-decision opposite ways and largely cancel. With ideal buffers placed between
-sa_p/sa_n and the output latch (a diagnostic run only), the sa nodes carried
-less load and lost most of their residue, and the threshold after a 1 moved
-5.5 mV the other way (conditioning levels 20 mV away).
+the same input, because the pair drain below the node that fell is also
+charged through its cross-coupled device, whose gate stayed high. The two
+residues pull the next decision opposite ways and largely cancel. With ideal
+buffers placed between sa_p/sa_n and the output latch (a diagnostic run only),
+the sa nodes carried less load and lost most of their residue, and the
+threshold after a 1 moved 5.5 mV the other way (conditioning levels 20 mV
+away).
 
 The effect was measured on the bench circuit at ss by a bisection of the input
 level to 0.05 mV, each level judged right after a level 4 mV below or above
@@ -146,8 +147,9 @@ ff       23.23 ps     8.91 ps        5.99 ps        8.33 ps   5.5 min
 ======== ============ ============== ============== ========= ===========
 
 The CPU times are user time of the whole bench, taken while other runs shared
-the machine (a load of five at ss and eight at tt and ff, on eight cores). The same bench at ss with every wire load doubled (wire = 2, a run of
-the bench script outside signoff) gave 42.66 ps, worst case harbor with a
-negative input. The dfe bench with the new slicer kept dfe_hold_patterns,
-dfe_zero_input and dfe_modes at 0 at tt and ss, with the mux at 6.1 ps at ss,
-so slicer, mux and the holding latch's setup stay well inside one UI.
+the machine (a load of five at ss and eight at tt and ff, on eight cores). The
+same bench at ss with every wire load doubled (wire = 2, a run of the bench
+script outside signoff) gave 42.66 ps, worst case harbor with a negative input.
+The dfe bench with the new slicer kept dfe_hold_patterns, dfe_zero_input and
+dfe_modes at 0 at tt and ss, with the mux at 6.1 ps at ss, so slicer, mux and
+the holding latch's setup stay well inside one UI.
