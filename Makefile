@@ -44,9 +44,9 @@ logic: $(PY)
 logic_plot: $(PY)
 	$(PY) doc/plots/logic_trace.py build/logic/trace_long.json --label "$(LABEL)"
 
-# transistor characterisation at tt into the parameter file of the logic bench
+# transistor characterisation at tt, through the model bench, into the logic bench's parameter file
 model-params:
-	DQ_SEED=$(SEED) DQ_PARAMS_OUT=$(CURDIR)/tests/cases/params_tt.param signoff sim $(CONFIG) char --corner tt
+	DQ_SEED=$(SEED) DQ_PARAMS_OUT=$(CURDIR)/tests/cases/params_tt.param signoff sim $(CONFIG) model --corner tt
 
 channel: $(PY)
 	$(PY) benches/channel_check.py

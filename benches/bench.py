@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from spice import Corner, SimulationError, fail  # noqa: E402
 
-BENCHES = ("lane", "slicer", "mixer", "dfe", "zq", "preamp", "char")
+BENCHES = ("lane", "model", "slicer", "mixer", "dfe", "zq", "preamp")
 
 
 def main(argv):

@@ -1,82 +1,209 @@
 # ------------------------------------------------------------------------------
-# lane_bench.py   transistor lane: PRBS7 reads and write through the channel
+# lane_bench.py   transistor lane with the codes the logic trained
 # ------------------------------------------------------------------------------
-"""Codes are found inside the run: the receive phase from the channel's pulse
-peak through the mixer's measured phase table, the DFE tap from the pulse's
-first post-cursor, and the slicer trims from a transistor search with the
-preamp in cal. The long read (DFE on), the short read (DFE off) and the long
-write then run side by side.
+"""The lane is bit 3 of the byte. Its codes are those the logic found on the
+model of this corner (training.py): the receive phase, the VREF code, the four
+DAC codes (trim plus or minus the tap, with the VREF residue), the DFE enable
+and the ZQ code. Its data leaves the DRAM driver with bit 3's board skew, so
+that a code means the same instant in the model and in the lane. A cal run at
+the read's codes checks each trim within one code and settles the duty loop,
+whose filter nodes then start the reads. The long read (DFE on) and the short
+read (DFE off) run side by side, with the long write at tt.
 
 Mismatch and data seeds are those of rx_deck.py.
 """
 
-import math
-
 import numpy as np
 
-import mixer_decks
 import spice
-import zq_decks
+import training
 from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_width, sample
-from rx_deck import (AGGRESSOR_SEEDS, BITS, DATA_START, DCC_NODES, DCC_PATH, EDGE, I_RISE,
-                     MISMATCH, PERIOD, PIN_EDGE, RATE, SLICER_NODES, SYNC_FALL, SYNC_FALL_TX,
-                     UI, VICTIM_SEED, WRITE_SEED, RX_MIXER_PINS, aggressor_bits, cpu_seconds,
-                     dac_bits, data_pwl, deck, draw_mismatch, mixer_levels, pin_sources,
-                     run_decks, run_one, rx_pins, saturate, word_sources, write_deck, zero_codes)
+from rx_deck import (AGGRESSOR_SEEDS, BITS, DCC_NODES, DCC_PATH, I_RISE, PERIOD, PIN_EDGE, RATE,
+                     SLICER_NODES, SYNC_FALL, SYNC_FALL_TX, UI, VICTIM_SEED, WRITE_SEED,
+                     RX_MIXER_PINS, VREF_PINS, aggressor_bits, cpu_seconds, dac_bits, data_pwl,
+                     deck, mixer_levels, pin_sources, run_decks, vref_levels, word_sources,
+                     write_deck)
 from spice import emit
+from model.agreement import lane_eye_width
 from model.prbs import named_prbs
 
 # ------------------------------------------------------------------------------
 # Lane settings
 # ------------------------------------------------------------------------------
-MIN_COMPARED = 254
-WRITE_FLIGHT = 2.0e-9           # first written bit reaches the DRAM pad after this
-WRITE_TAIL   = 2.0e-9           # serializer and long channel delay after the last word
-PULSE_AT     = 0.3e-9           # the one low bit of the pulse run
-PULSE_STOP   = 2.0e-9           # past the long channel's first post-cursor
-MAX_SHIFT    = 96
-DAC_LSB      = 1.25e-3          # at the slicer input, typical
-STAIR        = 16               # codes a trim staircase
-STAIR_WARMUP = 2                # clock cycles before the first code is judged
-CK_DELAY_GUESS = 70e-12         # ck after I at code 0, before the sweep has measured it
-GAIN_SPAN    = 0.05             # preamp DC sweep either side of VREF
-GAIN_FIT     = 0.02             # fitted either side of VREF
+MIN_COMPARED  = 254
+MAX_SHIFT     = 96
+LEAD_UI       = 4               # data starts this many UI after the first I edge
+WRITE_FLIGHT  = 2.0e-9          # first written bit reaches the DRAM pad after this
+WRITE_TAIL    = 2.0e-9          # serializer and long channel delay after the last word
+WRITE_CORNERS = ("tt",)         # the write is a stretch row, run at typical only
+CAL_SETTLE    = 12              # cycles at the trained trims before the check
+CAL_HOLD      = 4               # cycles at each checked code
+CAL_SPAN      = 1               # codes either side of the trim
 
 
 # ------------------------------------------------------------------------------
-# Codes and pins
+# Codes
 # ------------------------------------------------------------------------------
 
-
-def pick_code(table, target):
-    """Code whose ck edge lies nearest target, both taken modulo the period."""
-    codes = np.array(sorted(table))
-    delays = np.array([table[c] for c in codes])
-    distance = np.abs((delays - target + PERIOD / 2) % PERIOD - PERIOD / 2)
-    return int(codes[int(np.argmin(distance))])
+def lane_codes(trained):
+    """Pins of the lane's bit from one channel's training."""
+    bit = trained["bits"][training.LANE_BIT]
+    return {"phase": bit["rx"] & 0xFF, "vref": bit["vref"], "dac": dict(bit["dac"]),
+            "trims": dict(bit["trims"]), "dfe_en": trained["dfe"], "zq": trained["zq"]}
 
 
-def pulse_cursors(time, value, start, stop, bit_start):
-    """Peak time after bit_start and the cursor one UI later, from a one-bit pulse.
+def data_start(skew):
+    """First bit of the DRAM driver: whole UI after I, plus the lane bit's skew.
 
-    The pulse is taken against its level just before bit_start, so its sign
-    does not matter. Returns (peak delay, main cursor, first post-cursor), the
-    cursors in the waveform's units and signed alike when they agree.
+    The model launches bit n at n*UI after an I edge, so the lane's data must
+    start a whole number of UI after the deck's I edge for a phase code to
+    mean the same instant in both.
     """
-    base = float(sample(time, value, [bit_start - 0.05e-9])[0])
-    grid = np.arange(start, stop, 0.1e-12)
-    pulse = sample(time, value, grid) - base
-    k = int(np.argmax(np.abs(pulse)))
-    peak = grid[k]
-    main = pulse[k]
-    post = float(sample(time, value, [peak + UI])[0]) - base
-    return peak - bit_start, abs(main), post * math.copysign(1.0, main)
+    return I_RISE + LEAD_UI * UI + skew
+
+
+def read_pins(codes, cal=0):
+    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(codes["phase"]))]
+    for name in ("eh", "el", "oh", "ol"):
+        lines.append(pin_sources("d", [f"{name}{b}" for b in range(7, -1, -1)], dac_bits(codes["dac"][name])))
+    lines.append(pin_sources("r", VREF_PINS, vref_levels(codes["vref"])))
+    dfe = codes["dfe_en"]
+    lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
+                             [cal, dfe, 0 if dfe else 1, 0, 0, 0, 1]))
+    return "\n".join(lines)
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Cal check
 # ------------------------------------------------------------------------------
 
+def cal_schedule(trims):
+    """Codes and change times of each slicer's DAC in the cal check.
+
+    Every slicer holds its trim for CAL_SETTLE cycles, then trim - CAL_SPAN and
+    trim + CAL_SPAN for CAL_HOLD cycles each. Codes change half a period
+    after I, away from every slicer edge the table can place.
+    """
+    plan = {}
+    for name, trim in trims.items():
+        codes = [trim, trim - CAL_SPAN, trim + CAL_SPAN]
+        changes = [0.0, I_RISE + (CAL_SETTLE + 0.5) * PERIOD,
+                   I_RISE + (CAL_SETTLE + CAL_HOLD + 0.5) * PERIOD]
+        plan[name] = (codes, changes)
+    stop = I_RISE + (CAL_SETTLE + 2 * CAL_HOLD + 1) * PERIOD
+    return plan, stop
+
+
+def dac_pwl(name, codes, changes, vdd):
+    lines = []
+    for position, pin in enumerate(f"{name}{b}" for b in range(7, -1, -1)):
+        levels = [dac_bits(code)[position] * vdd for code in codes]
+        points = [(0.0, levels[0])]
+        for when, before, after in zip(changes[1:], levels[:-1], levels[1:]):
+            points += [(when - PIN_EDGE / 2, before), (when + PIN_EDGE / 2, after)]
+        lines.append(f"Vd{pin} {pin} 0 PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})")
+    return "\n".join(lines)
+
+
+def cal_deck(corner, codes, title):
+    """The receive slice in cal at the read's phase and VREF, each DAC stepping round its trim."""
+    plan, stop = cal_schedule(codes["trims"])
+    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(codes["phase"])),
+             pin_sources("r", VREF_PINS, vref_levels(codes["vref"])),
+             pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
+                         [1, 1, 0, 0, 0, 0, 1])]
+    lines += [dac_pwl(name, *plan[name], corner.vdd) for name in SLICER_NODES]
+    probes = (["v(xrx.ck)", "v(xrx.ckb)"] + [f"v({node})" for node in SLICER_NODES.values()]
+              + [f"v({DCC_PATH}{node})" for node in DCC_NODES])
+    return deck(corner, f"cal {title}", None, f"dc {corner.vddq:.6g}", stop, "\n".join(lines),
+                probes, None), plan
+
+
+def cal_decisions(table, vdd, plan):
+    """Decisions of each slicer at its lower and upper checked code.
+
+    A code is judged at every edge of the slicer's clock that falls a quarter
+    period or more after the code was set and before the next change, read
+    just before the following edge. Returns {slicer: (lower reads, upper reads)}.
+    """
+    t = table["time"]
+    found = {}
+    for name, node in SLICER_NODES.items():
+        clock = table["v(xrx.ck)"] if name[0] == "e" else table["v(xrx.ckb)"]
+        edges = crossings(t, clock, vdd / 2, "rise")
+        codes, changes = plan[name]
+        bounds = list(changes) + [t[-1]]
+        reads = []
+        for step in (1, 2):
+            inside = edges[(edges > bounds[step] + PERIOD / 4) & (edges < bounds[step + 1] - PERIOD / 4)]
+            inside = inside[inside + PERIOD < t[-1]]
+            if len(inside) < 2:
+                raise MeasureError(f"cal check of {name}: {len(inside)} edges at code {codes[step]}")
+            level = sample(t, table[f"v({node})"], inside + PERIOD - 2e-12)
+            reads.append([int(v > vdd / 2) for v in level])
+        found[name] = tuple(reads)
+    return found
+
+
+def cal_misses(found):
+    """Slicers that do not decide 1 below and 0 above their trim in every read."""
+    missed = []
+    for name, (lower, upper) in found.items():
+        if not lower or not upper:
+            raise MeasureError(f"cal check of {name} has no reads")
+        if any(r != 1 for r in lower) or any(r != 0 for r in upper):
+            missed.append(name)
+    return missed
+
+
+def settled_filter(table):
+    """Duty-loop filter nodes at the end of a run, to start the reads from."""
+    last = table["time"] > table["time"][-1] - PERIOD
+    return {f"{DCC_PATH}{node}": float(np.mean(table[f"v({DCC_PATH}{node})"][last]))
+            for node in DCC_NODES}
+
+
+# ------------------------------------------------------------------------------
+# Reads
+# ------------------------------------------------------------------------------
+
+def received_bits(table, vdd):
+    """Deser words read at the falling edges of ck_div, q0 first."""
+    t = table["time"]
+    edges = crossings(t, table["v(ck_div)"], vdd / 2, "fall")
+    edges = edges[edges > SYNC_FALL]
+    if len(edges) < 4:
+        raise MeasureError("ck_div hardly toggles")
+    # the first word may hold bits from before the divider started
+    edges = edges[1:]
+    words = np.array([sample(t, table[f"v(q{b})"], edges) > vdd / 2 for b in range(8)])
+    return words.T.reshape(-1).astype(int), edges
+
+
+def sampling_instants(table, vdd, start, count, cursor, after):
+    """Rising edges of ck and ckb after `after`, and the bit each decides.
+
+    The bit is the one whose main cursor, `cursor` after its leading boundary,
+    lies nearest the edge.
+    """
+    t = table["time"]
+    even = crossings(t, table["v(xrx.ck)"], vdd / 2, "rise")
+    odd = crossings(t, table["v(xrx.ckb)"], vdd / 2, "rise")
+    instants = np.sort(np.concatenate([even, odd]))
+    index = np.rint((instants - start - cursor) / UI).astype(int)
+    keep = (index >= 1) & (index < count) & (instants > after) & (instants < t[-1] - UI)
+    return instants[keep], index[keep]
+
+
+def eye_error_pct(model, lane):
+    if not lane > 0:
+        raise MeasureError(f"lane eye {lane} is not open, no agreement figure")
+    return abs(model - lane) / lane * 100
+
+
+# ------------------------------------------------------------------------------
+# Write
+# ------------------------------------------------------------------------------
 
 def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_COMPARED):
     """Errors of an ideal DRAM sampler at the centre of its error-free phases.
@@ -109,194 +236,6 @@ def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_
     return errors, bits, best_len * step / ui
 
 
-# ------------------------------------------------------------------------------
-# Steps
-# ------------------------------------------------------------------------------
-
-
-def pulse_deck(corner, channel, mixer_code, ic):
-    """One low bit after idle high data, from the settled operating point."""
-    bit_at = PULSE_AT
-    high = f"{corner.vddq:.6g}"
-    data = (f"PWL(0 {high} {bit_at - EDGE / 2:.6e} {high} {bit_at + EDGE / 2:.6e} 0 "
-            f"{bit_at + UI - EDGE / 2:.6e} 0 {bit_at + UI + EDGE / 2:.6e} {high})")
-    probes = ["v(xrx.sp)", "v(xrx.sn)", "v(ctrl)"]
-    return deck(corner, f"pulse {channel}", channel, data, PULSE_STOP,
-                rx_pins(mixer_code, zero_codes(), 0, 1), probes, ic)
-
-
-def gain_deck(corner):
-    """DC transfer of the preamp round the reference, with the lane's mismatch."""
-    mismatch = draw_mismatch()
-    vref = 0.7 * corner.vddq
-    return f"""* lane preamp gain {corner.name}
-{corner.includes()}
-Vq        vddq 0 {{vddq}}
-Vdd       vdd  0 {{vdd}}
-Ven       en   0 {{vdd}}
-Vin       in   0 {vref:.6g}
-Xvref     vref en vddq 0 vref_div
-Xpre      in vref 0 outp outn 0 vdd 0 preamp dvt_in={mismatch['mm_pre_in']:.6e} dvt_tail={mismatch['mm_pre_tail']:.6e}
-.control
-set noaskquit
-dc Vin {vref - GAIN_SPAN:.6g} {vref + GAIN_SPAN:.6g} 1m
-wrdata gain.txt v(outp)-v(outn) v(vref)
-echo end_of_run
-.endc
-.end
-"""
-
-
-def preamp_gain(table):
-    """Slope of the preamp's transfer across VREF."""
-    x = next(iter(table.values()))
-    y = table["v(outp)-v(outn)"]
-    vref = float(np.mean(table["v(vref)"]))
-    inside = np.abs(x - vref) <= GAIN_FIT
-    if np.count_nonzero(inside) < 5:
-        raise MeasureError("preamp sweep does not reach VREF")
-    return float(np.polyfit(x[inside], y[inside], 1)[0])
-
-
-def stair_sources(name, codes, changes, vdd):
-    """PWL sources holding codes[j] from changes[j] on, one for each DAC pin."""
-    lines = []
-    for bit, pin in zip(range(7, -1, -1), [f"{name}{b}" for b in range(7, -1, -1)]):
-        levels = [dac_bits(c)[7 - bit] * vdd for c in codes]
-        points = [(0.0, levels[0])]
-        for t, before, after in zip(changes[1:], levels[:-1], levels[1:]):
-            points += [(t - PIN_EDGE / 2, before), (t + PIN_EDGE / 2, after)]
-        body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-        lines.append(f"Vd{pin} {pin} 0 PWL({body})")
-    return "\n".join(lines)
-
-
-def stair_deck(corner, mixer_code, stairs, changes, ic, stop):
-    """Preamp in cal, every slicer stepping its DAC through its own codes."""
-    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(mixer_code))]
-    for name in SLICER_NODES:
-        lines.append(stair_sources(name, stairs[name], changes[name], corner.vdd))
-    lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
-                             [1, 1, 0, 0, 0, 0, 1]))
-    probes = ["v(xrx.ck)", "v(xrx.ckb)"] + [f"v({n})" for n in SLICER_NODES.values()]
-    data = f"dc {corner.vddq:.6g}"
-    return deck(corner, "trim", None, data, stop, "\n".join(lines), probes, ic)
-
-
-def stair_decisions(table, vdd, stairs, changes):
-    """(code, decision) for each step of each slicer's staircase.
-
-    Step j is judged at the last clock edge that falls a quarter period or
-    more after its code was set and before the next code is; the decision is
-    read just before the slicer's following edge.
-    """
-    t = table["time"]
-    found = {}
-    for name, node in SLICER_NODES.items():
-        clock_node = "v(xrx.ck)" if name[0] == "e" else "v(xrx.ckb)"
-        edges = crossings(t, table[clock_node], vdd / 2, "rise")
-        starts = list(changes[name]) + [np.inf]
-        pairs = []
-        for j, code in enumerate(stairs[name]):
-            inside = np.nonzero((edges > starts[j] + PERIOD / 4) & (edges < starts[j + 1] - PERIOD / 4))[0]
-            if len(inside) == 0 or inside[-1] + 1 >= len(edges):
-                continue
-            k = inside[-1]
-            level = float(sample(t, table[f"v({node})"], [edges[k + 1] - 2e-12])[0])
-            pairs.append((code, int(level > vdd / 2)))
-        if len(pairs) < len(stairs[name]) - 1:
-            raise MeasureError(f"slicer {name}: staircase steps without a clock edge")
-        found[name] = pairs
-    return found
-
-
-def threshold_code(pairs):
-    """First code that decides 0, the codes rising; a 1 above a 0 raises."""
-    if not pairs:
-        raise MeasureError("no judged decisions")
-    by_code = {}
-    for code, decision in pairs:
-        by_code.setdefault(code, set()).add(decision)
-    codes = sorted(by_code)
-    zeros = [c for c in codes if by_code[c] == {0}]
-    ones = [c for c in codes if by_code[c] == {1}]
-    if len(zeros) + len(ones) != len(codes):
-        raise MeasureError("a code decided both ways")
-    if ones and zeros and max(ones) > min(zeros):
-        raise MeasureError("decisions do not fall with the threshold code")
-    if not zeros:
-        return None, max(ones)
-    return min(zeros), max(ones) if ones else None
-
-
-def trim_stage(corner, coarse, delay, ic=None):
-    """Staircase deck of one trim stage at mixer code 0.
-
-    With coarse None it is the coarse stage, 16 codes 16 apart over the range;
-    otherwise the 16 codes above each slicer's last coarse code deciding 1.
-    """
-    if coarse is None:
-        name = "trim_coarse"
-        stairs = {n: [-120 + 16 * j for j in range(STAIR)] for n in SLICER_NODES}
-    else:
-        name = "trim_fine"
-        stairs = {}
-        for slicer, (_, one) in coarse.items():
-            low = one if one is not None else -128
-            stairs[slicer] = [saturate(low + j) for j in range(1, STAIR + 1)]
-    changes = {}
-    for slicer in SLICER_NODES:
-        first_edge = I_RISE + delay + (UI if slicer[0] == "o" else 0.0)
-        changes[slicer] = [0.0] + [first_edge + (STAIR_WARMUP + j - 0.5) * PERIOD for j in range(1, STAIR)]
-    stop = I_RISE + delay + UI + (STAIR_WARMUP + STAIR + 1) * PERIOD
-    return name, stair_deck(corner, 0, stairs, changes, ic, stop), (stairs, changes)
-
-
-def trim_read(corner, folder, stage):
-    stairs, changes = stage
-    found = stair_decisions(spice.read_table(folder / "waves.txt"), corner.vdd, stairs, changes)
-    return {name: threshold_code(pairs) for name, pairs in found.items()}
-
-
-def trim_codes(found):
-    """Trim of each slicer: the first code that decides 0, or 127 if none does."""
-    return {name: 127 if zero is None else zero for name, (zero, _) in found.items()}
-
-
-def read_codes(trims, tap_code, dfe_on):
-    if not dfe_on:
-        return {"eh": trims["eh"], "el": trims["el"], "oh": trims["oh"], "ol": trims["ol"]}
-    return {"eh": saturate(trims["eh"] + tap_code), "el": saturate(trims["el"] - tap_code),
-            "oh": saturate(trims["oh"] + tap_code), "ol": saturate(trims["ol"] - tap_code)}
-
-
-def received_bits(table, vdd):
-    """Deser words read at the falling edges of ck_div, q0 first."""
-    t = table["time"]
-    edges = crossings(t, table["v(ck_div)"], vdd / 2, "fall")
-    edges = edges[edges > SYNC_FALL]
-    if len(edges) < 4:
-        raise MeasureError("ck_div hardly toggles")
-    # the first word may hold bits from before the divider started
-    edges = edges[1:]
-    words = np.array([sample(t, table[f"v(q{b})"], edges) > vdd / 2 for b in range(8)])
-    return words.T.reshape(-1).astype(int), edges
-
-
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
-
-def write_zq_code(corner, log):
-    """ZQ code from the transistor leg sweep, searched as the logic does."""
-    zq, _, _ = zq_decks.sweep_tables(corner, log)
-    code = zq_decks.table_search(zq, corner.vddq / 2, 0.0)
-    loaded, flag = zq_decks.zq_result(code, code)
-    if flag:
-        raise MeasureError("ZQ search ended on an end code")
-    return loaded
-
-
 def word_loads(table, vdd):
     """Falling edges of the serializer's ck_div after sync, where it takes d7..d0."""
     edges = crossings(table["time"], table["v(ck_div)"], vdd / 2, "fall")
@@ -308,100 +247,84 @@ def word_loads(table, vdd):
     return edges
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
 def main(corner):
     start = cpu_seconds()
     work = corner.dir / "lane"
     work.mkdir(parents=True, exist_ok=True)
-    # first batch side by side: mixer sweep, pulses, preamp gain, ZQ legs,
-    # serializer start and the coarse trim staircase
-    lane_mismatch = draw_mismatch()
-    mix = {f"dvt_{p}": lane_mismatch[f"mm_mix_{p}"] for p in MISMATCH["mix"]}
-    sweep_text, expected, changes = mixer_decks.mixer_deck(
-        corner, range(mixer_decks.CODES), mixer_decks.RX_LOAD_FINS, mix)
-    coarse_name, coarse_deck, coarse = trim_stage(corner, None, CK_DELAY_GUESS)
-    decks = [("rx_sweep", sweep_text)]
-    decks += [(f"pulse_{c}", pulse_deck(corner, c, 0, None)) for c in ("long", "short")]
-    decks.append(("gain", gain_deck(corner)))
-    decks.append(("zq", zq_decks.sweep_deck(corner)))
-    decks.append(("tx_start", write_deck(corner, "serializer start", 32, word_sources([[1] * 8], [0.0], corner.vdd),
-                                         SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
-    decks.append((coarse_name, coarse_deck))
+
+    # characterisation and training on the model, as the model bench does
+    params, trained, skew = training.characterise_and_train(corner, work)
+    codes = {channel: lane_codes(trained[channel]) for channel in ("long", "short")}
+    begin = data_start(skew)
+    emit("lane_bit_skew_ps", skew * 1e12)
+    for channel, found in codes.items():
+        emit(f"rx_code_{channel}", found["phase"])
+        emit(f"vref_code_{channel}", found["vref"])
+        for name in SLICER_NODES:
+            emit(f"dac_{name}_{channel}", found["dac"][name])
+            emit(f"trim_{name}_{channel}", found["trims"][name])
+    emit("tap_code", trained["long"]["tap"])
+    emit("zq_code", codes["long"]["zq"])
+
+    # cal checks at the read codes, serializer start
+    decks, plans = [], {}
+    for channel in codes:
+        text, plans[channel] = cal_deck(corner, codes[channel], channel)
+        decks.append((f"cal_{channel}", text))
+    write = corner.name in WRITE_CORNERS
+    if write:
+        decks.append(("tx_start", write_deck(corner, "serializer start", codes["long"]["zq"],
+                                             word_sources([[1] * 8], [0.0], corner.vdd),
+                                             SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
     results = run_decks(corner, work, decks)
+    ics, misses = {}, 0
+    for channel in codes:
+        table = spice.read_table(results[f"cal_{channel}"][1] / "waves.txt")
+        missed = cal_misses(cal_decisions(table, corner.vdd, plans[channel]))
+        for name in missed:
+            print(f"cal check: slicer {name} does not toggle within {CAL_SPAN} code of its trim "
+                  f"({channel} codes)", flush=True)
+        misses += len(missed)
+        ics[channel] = settled_filter(table)
+    emit("cal_check_misses", misses)
 
-    sweep = mixer_decks.Sweep(results["rx_sweep"][1], expected, changes, corner.vdd)
-    table = {code: ps * 1e-12 for code, ps in sweep.table().items()}
-    ic = {f"{DCC_PATH}{node}": value for node, value in sweep.settled.items()}
-    emit("mixer_codes_measured", len(table))
-
-    zq_code = write_zq_code(corner, results["zq"][0])
-    loads = word_loads(spice.read_table(results["tx_start"][1] / "waves.txt"), corner.vdd)
-    emit("zq_code", zq_code)
-
-    gain = preamp_gain(spice.read_table(results["gain"][1] / "gain.txt"))
-    emit("preamp_gain", gain)
-    cursors = {}
-    for channel in ("long", "short"):
-        waves = spice.read_table(results[f"pulse_{channel}"][1] / "waves.txt")
-        t = waves["time"]
-        diff = waves["v(xrx.sp)"] - waves["v(xrx.sn)"]
-        peak, _, _ = pulse_cursors(t, diff, PULSE_AT, PULSE_STOP - UI - 1e-12, PULSE_AT)
-        pad_peak, main_cursor, post = pulse_cursors(t, waves["v(ctrl)"], PULSE_AT,
-                                                    PULSE_STOP - UI - 1e-12, PULSE_AT)
-        cursors[channel] = (peak, main_cursor, post)
-    for channel, (delay, main_cursor, post) in cursors.items():
-        emit(f"pulse_{channel}_peak_ps", delay * 1e12)
-        emit(f"pulse_{channel}_pad_main_mv", main_cursor * 1e3)
-        emit(f"pulse_{channel}_pad_post_mv", post * 1e3)
-
-    # phase and tap
-    codes = {}
-    for channel, (delay, _, _) in cursors.items():
-        target = (DATA_START + delay - I_RISE) % PERIOD
-        codes[channel] = pick_code(table, target)
-        emit(f"rx_code_{channel}", codes[channel])
-    # a one-bit pulse is twice the swing of a symbol about the midpoint
-    tap = gain * cursors["long"][2] / 2
-    tap_code = saturate(round(tap / DAC_LSB))
-    emit("tap_mv", tap * 1e3)
-    emit("tap_code", tap_code)
-
-    # fine trim staircase with cal asserted
-    coarse_found = trim_read(corner, results[coarse_name][1], coarse)
-    fine_name, fine_deck, fine = trim_stage(corner, coarse_found, table[0])
-    _, folder = run_one(work, fine_name, fine_deck)
-    trims = trim_codes(trim_read(corner, folder, fine))
-    for name, code in trims.items():
-        emit(f"trim_{name}", code)
-
-    # reads side by side
+    # reads side by side, and the write at typical
     sent = named_prbs(VICTIM_SEED, BITS)
-    aggressors = tuple(data_pwl(corner, aggressor_bits(s)) for s in AGGRESSOR_SEEDS)
-    stop = DATA_START + (BITS + 4) * UI
+    neighbours = [aggressor_bits(seed) for seed in AGGRESSOR_SEEDS]
+    aggressors = tuple(data_pwl(corner, bits, start=begin) for bits in neighbours)
+    stop = begin + (BITS + 4) * UI
     probes = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck_div)", "i(vrx)", "i(vref)"]
               + [f"v(q{b})" for b in range(8)] + [f"v({DCC_PATH}{n})" for n in DCC_NODES])
-    runs = {}
-    for channel, dfe_on in (("long", True), ("short", False)):
-        pins = rx_pins(codes[channel], read_codes(trims, tap_code, dfe_on), 0, int(dfe_on))
-        runs[channel] = deck(corner, f"read {channel}", channel, data_pwl(corner, sent), stop,
-                             pins, probes, ic, aggressors)
-    written = named_prbs(WRITE_SEED, BITS)
-    words = [written[8 * m:8 * m + 8] for m in range(BITS // 8)]
-    word_times = [loads[0] + m * 4 * PERIOD for m in range(len(words))]
-    write_stop = word_times[-1] + WRITE_TAIL
-    tx_aggressors = tuple(data_pwl(corner, aggressor_bits(s), start=word_times[0]) for s in AGGRESSOR_SEEDS)
-    write = write_deck(corner, "write long", zq_code, word_sources(words, word_times, corner.vdd), write_stop,
-                       ["v(dram)"], ic, "long", tx_aggressors)
-    results = run_decks(corner, work, [(f"read_{c}", d) for c, d in runs.items()] + [("write_long", write)])
+    runs = [(f"read_{channel}", deck(corner, f"read {channel}", channel, data_pwl(corner, sent, start=begin),
+                                     stop, read_pins(codes[channel]), probes, ics[channel], aggressors))
+            for channel in codes]
+    if write:
+        loads = word_loads(spice.read_table(results["tx_start"][1] / "waves.txt"), corner.vdd)
+        written = named_prbs(WRITE_SEED, BITS)
+        words = [written[8 * m:8 * m + 8] for m in range(BITS // 8)]
+        word_times = [loads[0] + m * 4 * PERIOD for m in range(len(words))]
+        tx_aggressors = tuple(data_pwl(corner, bits, start=word_times[0]) for bits in neighbours)
+        runs.append(("write_long", write_deck(corner, "write long", codes["long"]["zq"],
+                                              word_sources(words, word_times, corner.vdd),
+                                              word_times[-1] + WRITE_TAIL, ["v(dram)"], ics["long"],
+                                              "long", tx_aggressors)))
+    results = run_decks(corner, work, runs)
 
-    waves = spice.read_table(results["write_long"][1] / "waves.txt")
-    errors, compared, open_share = sampled_write(waves["time"], waves["v(dram)"], 0.7 * corner.vddq,
-                                                 written, word_times[0] + WRITE_FLIGHT)
-    emit("errors_write", errors)
-    emit("bits_write", compared)
-    emit("eye_write_sampled_ui", open_share)
-    for channel in runs:
-        log, folder = results[f"read_{channel}"]
-        waves = spice.read_table(folder / "waves.txt")
+    if write:
+        waves = spice.read_table(results["write_long"][1] / "waves.txt")
+        errors, compared, open_share = sampled_write(waves["time"], waves["v(dram)"], 0.7 * corner.vddq,
+                                                     written, word_times[0] + WRITE_FLIGHT)
+        emit("errors_write", errors)
+        emit("bits_write", compared)
+        emit("eye_write_sampled_ui", open_share)
+
+    dac_lsb = params["dac_lsb"]
+    for channel in codes:
+        waves = spice.read_table(results[f"read_{channel}"][1] / "waves.txt")
         received, word_edges = received_bits(waves, corner.vdd)
         errors, compared, shift = compare_bits(sent, received, MAX_SHIFT, MIN_COMPARED)
         emit(f"errors_{channel}", errors)
@@ -409,31 +332,34 @@ def main(corner):
         emit(f"bits_simulated_{channel}", BITS)
         emit(f"shift_{channel}", shift)
 
-        t = waves["time"]
-        diff = waves["v(xrx.sp)"] - waves["v(xrx.sn)"]
-        even = crossings(t, waves["v(xrx.ck)"], corner.vdd / 2, "rise")
-        odd = crossings(t, waves["v(xrx.ckb)"], corner.vdd / 2, "rise")
-        instants = np.sort(np.concatenate([even, odd]))
-        delay = cursors[channel][0]
-        index = np.rint((instants - DATA_START - delay) / UI).astype(int)
-        keep = (index >= 1) & (index < BITS) & (instants > word_edges[0]) & (instants < t[-1] - UI)
-        instants, index = instants[keep], index[keep]
+        # conditioned eye at the slicer input over the compared bits
+        response = training.slicer_response(params, channel)
+        instants, index = sampling_instants(waves, corner.vdd, begin, BITS, response.victim.cursor_time,
+                                            word_edges[0])
         bits = np.asarray(sent)[index]
         previous = np.asarray(sent)[index - 1]
-        threshold = np.where(previous == 1, tap, -tap) if channel == "long" else 0.0
-        width = eye_width(t, diff, instants, bits, threshold, UI)
+        tap = trained[channel]["tap"] * dac_lsb if codes[channel]["dfe_en"] else 0.0
+        threshold = np.where(previous == 1, tap, -tap)
+        t = waves["time"]
+        width = eye_width(t, waves["v(xrx.sp)"] - waves["v(xrx.sn)"], instants, bits, threshold, UI)
         emit(f"eye_{channel}_ui", width)
-
-        window = (instants[0], instants[-1])
+        model = lane_eye_width(params, channel, sent, neighbours, begin, instants, threshold, bits=bits,
+                               vref=codes[channel]["vref"], response=response)
+        emit(f"eye_{channel}_model_ui", model)
+        emit(f"eye_{channel}_model_error_pct", eye_error_pct(model, width))
         if channel == "long":
+            emit("eye_model_error_pct", eye_error_pct(model, width))
+
+        first = instants[0]
+        for node in DCC_NODES:
+            trace = waves[f"v({DCC_PATH}{node})"]
+            emit(f"dcc_{node}_start_error_mv_{channel}",
+                 (float(sample(t, trace, [first])[0]) - float(trace[-1])) * 1e3)
+        if channel == "long":
+            window = (instants[0], instants[-1])
             rx = energy_per_bit(t, -waves["i(vrx)"], corner.vdd, *window, RATE)
             ref = energy_per_bit(t, -waves["i(vref)"], corner.vddq, *window, RATE)
             emit("rx_energy_pj", (rx + ref) * 1e12)
-            first = instants[0]
-            for n in DCC_NODES:
-                trace = waves[f"v({DCC_PATH}{n})"]
-                emit(f"dcc_{n}_start_error_mv",
-                     (float(sample(t, trace, [first])[0]) - float(trace[-1])) * 1e3)
 
     seconds = cpu_seconds() - start
     emit("cpu_s_per_bit", seconds / (2 * BITS))

@@ -38,82 +38,6 @@ def test_saturate_both_ends():
     assert rx.saturate(-5) == -5
 
 
-def test_read_codes_tap_sign():
-    trims = {"eh": 3, "el": -2, "oh": 1, "ol": 0}
-    on = lane.read_codes(trims, 40, True)
-    assert on == {"eh": 43, "el": -42, "oh": 41, "ol": -40}
-    assert lane.read_codes(trims, 40, False) == trims
-    assert lane.read_codes({"eh": 100, "el": -100, "oh": 0, "ol": 0}, 40, True)["eh"] == 127
-
-
-def test_pick_code_nearest_modulo_period():
-    period = rx.PERIOD
-    table = {c: (90e-12 + c * period / 256) for c in range(256)}
-    assert lane.pick_code(table, 90e-12) == 0
-    assert lane.pick_code(table, 90e-12 + 100 * period / 256) == 100
-    # wrapped: a target just before the zero-code edge picks the last code
-    assert lane.pick_code(table, 90e-12 - 0.6e-12) == 255
-
-
-# ------------------------------------------------------------------------------
-# Pulse
-# ------------------------------------------------------------------------------
-
-def _pulse(sign, main, post, delay):
-    t = np.arange(0, 3e-9, 0.2e-12)
-    v = np.full_like(t, 0.5)
-    bit_at = 0.5e-9
-    shape = np.exp(-((t - bit_at - delay) / 15e-12) ** 2) * main
-    shape += np.exp(-((t - bit_at - delay - UI) / 15e-12) ** 2) * post
-    return t, v + sign * shape, bit_at
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_pulse_cursors_known_answer(sign):
-    t, v, bit_at = _pulse(sign, 0.2, 0.05, 600e-12)
-    delay, main, post = lane.pulse_cursors(t, v, bit_at, bit_at + 1.5e-9, bit_at)
-    assert delay == pytest.approx(600e-12, abs=0.2e-12)
-    assert main == pytest.approx(0.2, rel=1e-3)
-    assert post == pytest.approx(0.05, rel=1e-2)
-
-
-def test_pulse_cursors_opposite_post_cursor():
-    t, v, bit_at = _pulse(-1, 0.2, -0.03, 300e-12)
-    _, _, post = lane.pulse_cursors(t, v, bit_at, bit_at + 1.5e-9, bit_at)
-    assert post == pytest.approx(-0.03, rel=2e-2)
-
-
-# ------------------------------------------------------------------------------
-# Trim staircase
-# ------------------------------------------------------------------------------
-
-def test_threshold_code_first_zero():
-    pairs = [(-40, 1), (-24, 1), (-8, 0), (8, 0)]
-    assert lane.threshold_code(pairs) == (-8, -24)
-    assert lane.threshold_code(list(reversed(pairs))) == (-8, -24)
-
-
-def test_threshold_code_all_ones_and_all_zeros():
-    assert lane.threshold_code([(1, 1), (2, 1)]) == (None, 2)
-    assert lane.threshold_code([(1, 0), (2, 0)]) == (1, None)
-
-
-@pytest.mark.parametrize("pairs", [[(1, 0), (2, 1)], [(1, 1), (1, 0)], []])
-def test_threshold_code_garbled_raises(pairs):
-    with pytest.raises(MeasureError):
-        lane.threshold_code(pairs)
-
-
-def test_preamp_gain_slope():
-    x = np.linspace(0.44, 0.54, 101)
-    table = {"v-sweep": x, "v(outp)-v(outn)": np.clip(1.6 * (x - 0.49), -0.2, 0.2),
-             "v(vref)": np.full_like(x, 0.49)}
-    assert lane.preamp_gain(table) == pytest.approx(1.6, rel=1e-3)
-    table["v(vref)"] = np.full_like(x, 0.60)
-    with pytest.raises(MeasureError):
-        lane.preamp_gain(table)
-
-
 # ------------------------------------------------------------------------------
 # Deser words
 # ------------------------------------------------------------------------------
@@ -144,50 +68,6 @@ def test_received_bits_dead_clock_raises():
     table.update({f"v(q{b})": np.zeros_like(t) for b in range(8)})
     with pytest.raises(MeasureError):
         lane.received_bits(table, 0.7)
-
-
-# ------------------------------------------------------------------------------
-# Staircase decisions
-# ------------------------------------------------------------------------------
-
-def _stair_table(offsets, vdd=0.7):
-    """Clocks and slicer outputs for a staircase; each slicer decides code < offset."""
-    period = rx.PERIOD
-    t = np.arange(0, 24 * period, 0.5e-12)
-    ck = np.where((t - 0.1e-9) % period < period / 2, vdd, 0.0)
-    ckb = np.where((t - 0.1e-9 - rx.UI) % period < period / 2, vdd, 0.0)
-    stairs, changes, table = {}, {}, {"time": t, "v(xrx.ck)": ck, "v(xrx.ckb)": ckb}
-    for name, node in rx.SLICER_NODES.items():
-        first = 0.1e-9 + (rx.UI if name[0] == "o" else 0.0)
-        stairs[name] = [-120 + 16 * j for j in range(16)]
-        changes[name] = [0.0] + [first + (2 + j - 0.5) * period for j in range(1, 16)]
-        q = np.zeros_like(t)
-        edges = first + period * np.arange(24)
-        for edge in edges:
-            j = int(np.searchsorted(changes[name], edge)) - 1
-            decision = stairs[name][j] < offsets[name]
-            q[(t >= edge + 30e-12) & (t < edge + period + 30e-12)] = decision * vdd
-        table[f"v({node})"] = q
-    return table, stairs, changes
-
-
-def test_stair_decisions_find_each_offset():
-    offsets = {"eh": -30, "el": 50, "oh": 0.5, "ol": -121}
-    table, stairs, changes = _stair_table(offsets)
-    found = lane.stair_decisions(table, 0.7, stairs, changes)
-    result = {name: lane.threshold_code(pairs) for name, pairs in found.items()}
-    assert result["eh"] == (-24, -40)
-    assert result["el"] == (56, 40)
-    assert result["oh"] == (8, -8)
-    assert result["ol"] == (-120, None)
-    assert lane.trim_codes(result) == {"eh": -24, "el": 56, "oh": 8, "ol": -120}
-
-
-def test_stair_decisions_dead_clock_raises():
-    table, stairs, changes = _stair_table({"eh": 0, "el": 0, "oh": 0, "ol": 0})
-    table["v(xrx.ckb)"] = np.zeros_like(table["time"])
-    with pytest.raises(MeasureError):
-        lane.stair_decisions(table, 0.7, stairs, changes)
 
 
 # ------------------------------------------------------------------------------
@@ -268,3 +148,129 @@ def test_aggressors_are_prbs15_of_their_own_seeds():
     # no shift of the PRBS7 victim reproduces an aggressor
     for shift in range(127):
         assert first[:200] != (victim * 3)[shift:shift + 200]
+
+
+# ------------------------------------------------------------------------------
+# Trained codes in the lane
+# ------------------------------------------------------------------------------
+
+def trained(rx_word=2 * 256 + 181, vref=30, dfe=1):
+    bits = [{"rx": 0, "vref": 27, "trims": {n: 0 for n in rx.SLICER_NODES}, "residue": 0,
+             "dac": {n: 0 for n in rx.SLICER_NODES}, "flags": 0} for _ in range(8)]
+    bits[3] = {"rx": rx_word, "vref": vref, "trims": {"eh": -18, "el": -33, "oh": -15, "ol": 1},
+               "residue": 1, "dac": {"eh": 14, "el": -64, "oh": 17, "ol": -30}, "flags": 0}
+    return {"channel": "long", "tap": 31, "dfe": dfe, "zq": 33, "status": 0, "bits": bits}
+
+
+def test_lane_codes_take_bit_three_and_the_mixer_field():
+    codes = lane.lane_codes(trained())
+    assert codes["phase"] == 181
+    assert codes["vref"] == 30
+    assert codes["dac"] == {"eh": 14, "el": -64, "oh": 17, "ol": -30}
+    assert codes["trims"]["el"] == -33
+    assert codes["zq"] == 33 and codes["dfe_en"] == 1
+
+
+def test_read_deck_carries_the_trained_codes():
+    codes = lane.lane_codes(trained())
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, lane.read_pins(codes), ["v(ck)"])
+    assert pin_levels(deck, rx.RX_MIXER_PINS) == CODE_181
+    assert pin_levels(deck, rx.VREF_PINS) == [0, 1, 1, 1, 1, 0]
+    assert pin_levels(deck, [f"el{b}" for b in range(7, -1, -1)]) == [1, 1, 0, 0, 0, 0, 0, 0]
+    assert pin_levels(deck, [f"oh{b}" for b in range(7, -1, -1)]) == [0, 0, 0, 1, 0, 0, 0, 1]
+    assert pin_levels(deck, ["cal", "dfe_en", "pd_lo"]) == [0, 1, 0]
+    short = lane.lane_codes(trained(dfe=0))
+    deck = rx.deck(FakeCorner(), "read", "short", "dc 0", 1e-9, lane.read_pins(short), ["v(ck)"])
+    assert pin_levels(deck, ["cal", "dfe_en", "pd_lo"]) == [0, 0, 1]
+
+
+def test_data_start_is_whole_ui_after_i_plus_skew():
+    assert lane.data_start(0.0) == pytest.approx(rx.I_RISE + lane.LEAD_UI * UI, abs=1e-18)
+    assert lane.data_start(37e-12) - lane.data_start(0.0) == pytest.approx(37e-12, abs=1e-18)
+    assert ((lane.data_start(0.0) - rx.I_RISE) / UI) % 1 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_eye_error_both_orders_and_closed_eye():
+    assert lane.eye_error_pct(0.55, 0.5) == pytest.approx(10.0)
+    assert lane.eye_error_pct(0.45, 0.5) == pytest.approx(10.0)
+    assert lane.eye_error_pct(1.0, 0.5) == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        lane.eye_error_pct(0.5, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Cal check
+# ------------------------------------------------------------------------------
+
+def cal_table(trims, nulls, vdd=0.7):
+    """Clocks and slicer outputs for the cal check; a slicer decides 1 while code < null."""
+    plan, stop = lane.cal_schedule(trims)
+    t = np.arange(0, stop, 0.5e-12)
+    period = rx.PERIOD
+    delay = 70e-12
+    table = {"time": t,
+             "v(xrx.ck)": np.where((t - rx.I_RISE - delay) % period < period / 2, vdd, 0.0),
+             "v(xrx.ckb)": np.where((t - rx.I_RISE - delay - UI) % period < period / 2, vdd, 0.0)}
+    for name, node in rx.SLICER_NODES.items():
+        codes, changes = plan[name]
+        first = rx.I_RISE + delay + (UI if name[0] == "o" else 0.0)
+        q = np.zeros_like(t)
+        for edge in first + period * np.arange(int(stop / period) + 1):
+            code = codes[int(np.searchsorted(changes, edge)) - 1]
+            q[(t >= edge + 30e-12) & (t < edge + period + 30e-12)] = (code < nulls[name]) * vdd
+        table[f"v({node})"] = q
+    return table, plan
+
+
+def test_cal_check_passes_trims_within_one_code():
+    trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
+    nulls = {"eh": -18, "el": -32.5, "oh": -15.5, "ol": 1.9}
+    table, plan = cal_table(trims, nulls)
+    found = lane.cal_decisions(table, 0.7, plan)
+    assert all(len(lower) >= 2 and len(upper) >= 2 for lower, upper in found.values())
+    assert lane.cal_misses(found) == []
+
+
+def test_cal_check_names_a_trim_two_codes_off_either_way():
+    trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
+    nulls = {"eh": -20, "el": -33, "oh": -13, "ol": 1}
+    table, plan = cal_table(trims, nulls)
+    assert lane.cal_misses(lane.cal_decisions(table, 0.7, plan)) == ["eh", "oh"]
+
+
+def test_cal_check_dead_clock_raises():
+    trims = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
+    table, plan = cal_table(trims, trims)
+    table["v(xrx.ckb)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        lane.cal_decisions(table, 0.7, plan)
+
+
+def test_cal_deck_steps_each_dac_round_its_trim():
+    codes = lane.lane_codes(trained())
+    text, plan = lane.cal_deck(FakeCorner(), codes, "long")
+    assert plan["el"][0] == [-33, -34, -32]
+    assert pin_levels(text, rx.RX_MIXER_PINS) == CODE_181
+    assert pin_levels(text, ["cal"]) == [1]
+    line = next(l for l in text.splitlines() if l.startswith("Vdel7 "))
+    assert "PWL(" in line and line.count(" 0.7") >= 1
+
+
+# ------------------------------------------------------------------------------
+# Sampling instants
+# ------------------------------------------------------------------------------
+
+def test_sampling_instants_pick_the_nearest_cursor():
+    vdd = 0.7
+    period = rx.PERIOD
+    t = np.arange(0, 40 * UI, 0.25e-12)
+    start, cursor = 0.3e-9, 1.0e-9
+    edge = 60e-12
+    table = {"time": t,
+             "v(xrx.ck)": np.where((t - edge) % period < period / 2, vdd, 0.0),
+             "v(xrx.ckb)": np.where((t - edge - UI) % period < period / 2, vdd, 0.0)}
+    instants, index = lane.sampling_instants(table, vdd, start, 100, cursor, 1.5e-9)
+    assert np.all(np.diff(instants) == pytest.approx(UI, abs=1e-12))
+    expected = np.rint((instants - start - cursor) / UI).astype(int)
+    assert list(index) == list(expected)
+    assert instants[0] > 1.5e-9
