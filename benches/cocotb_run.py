@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # cocotb_run.py   build and run of the byte logic under cocotb in Icarus
 # ------------------------------------------------------------------------------
-import os
+import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -35,8 +35,11 @@ def run(test_module, cases, env, work):
         raise SimulationError("cocotb is not installed (run make setup)") from exc
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    extra = {"OPENBLAS_NUM_THREADS": "1",
-             "PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), str(ROOT / "tests/cases"), str(ROOT)])}
+    # the runner hands the simulator's Python this process's sys.path
+    for folder in (ROOT / "tests/cases", ROOT, ROOT / "benches"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    extra = {"OPENBLAS_NUM_THREADS": "1"}
     extra.update(env)
     runner = get_runner("icarus")
     try:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import cocotb
 
-from logic_tb import BITS, SLICERS, ZQ, Case, signed8, start_clock
+from logic_tb import SLICERS, ZQ, Case, signed8, start_clock
 
 
 def field(value, bit, width):

@@ -8,6 +8,7 @@ folder; nothing passes between benches.
 
 import json
 import os
+from pathlib import Path
 
 import characterise
 import cocotb_run
@@ -46,10 +47,11 @@ def load_results(path):
 
 def train(params_path, corner_name, channel, work):
     """Trains the byte on the model of one channel; returns the recorded codes."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = work / "trained.json"
     results.unlink(missing_ok=True)
-    env = {"LOGIC_FRONTEND": "model.frontend:FrontEnd", "LOGIC_PARAMS": str(params_path),
+    env = {"LOGIC_FRONTEND": "model.frontend:FrontEnd", "LOGIC_PARAMS": str(Path(params_path).resolve()),
            "LOGIC_CORNER": corner_name, "LOGIC_CHANNEL": channel, "LOGIC_TRAINED": str(results)}
     cocotb_run.run("train_tb", ["train"], env, work)
     return load_results(results)
