@@ -51,9 +51,14 @@ def pwl_points(bits, ui, low, high, start, edge=EDGE, initial=None):
 
 
 def pwl(bits, ui, low, high, start, edge=EDGE, initial=None):
-    """ngspice PWL(...) text for a bit sequence."""
+    """ngspice PWL(...) text for a bit sequence, times in seconds.
+
+    Times are written to full precision. A corner that falls on a clock corner
+    then reaches ngspice as the same time and the two breakpoints merge, where
+    one rounded to 0.1 fs left them apart and cost a run of tiny steps.
+    """
     points = pwl_points(bits, ui, low, high, start, edge, initial)
-    body = " ".join(f"{t * 1e12:.4f}p {v:.6g}" for t, v in points)
+    body = " ".join(f"{float(t)!r} {v:.6g}" for t, v in points)
     return f"PWL({body})"
 
 

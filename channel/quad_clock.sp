@@ -3,9 +3,13 @@
 * ------------------------------------------------------------------------------
 * I crosses mid-rail rising at 50 ps, Q 35.714 ps later. Q and Qb start part
 * way through their cycle so that the four phases hold from t = 0.
+* The period is written exactly, so that the corners of the lane's data PWL land
+* on these corners and ngspice merges the two. A period rounded to 142.857 ps
+* set them femtoseconds apart, and ngspice then took about 15 steps below a
+* picosecond at each of them.
 
 .subckt quad_clock i q ib qb vss
-.param per  = 142.857p
+.param per  = {1/7g}
 .param high = {per/2-bench_edge}
 
 * sources

@@ -105,15 +105,35 @@ def test_levels_follow_the_bits_not_their_complement():
     assert points[2][0] - points[1][0] == pytest.approx(EDGE)
 
 
-def test_pwl_text_is_in_picoseconds():
-    text = pwl([1, 0], UI, 0, 1, 60e-12, initial=0)
-    assert text == ("PWL(0.0000p 0 50.0000p 0 70.0000p 1 121.4300p 1 141.4300p 0)")
+def pwl_pairs(text):
+    """(time, level) pairs read back from PWL(...) text."""
+    assert text.startswith("PWL(") and text.endswith(")")
+    fields = [float(x) for x in text[4:-1].split()]
+    assert len(fields) % 2 == 0
+    return list(zip(fields[0::2], fields[1::2]))
+
+
+def test_pwl_text_is_in_seconds():
+    pairs = pwl_pairs(pwl([1, 0], UI, 0, 1, 60e-12, initial=0))
+    expected = [(0.0, 0), (50e-12, 0), (70e-12, 1), (121.43e-12, 1), (141.43e-12, 0)]
+    assert len(pairs) == len(expected)
+    for (t, v), (t0, v0) in zip(pairs, expected):
+        assert t == pytest.approx(t0, abs=1e-18) and v == v0
+
+
+def test_pwl_times_survive_the_text_exactly():
+    # the lane's data corners, 0.3 ns on, each UI of 14 Gb/s
+    bits = [0, 1] * 200
+    points = pwl_points(bits, 1 / 14e9, 0.0, 0.7, 0.3e-9)
+    pairs = pwl_pairs(pwl(bits, 1 / 14e9, 0.0, 0.7, 0.3e-9))
+    assert [t for t, _ in pairs] == [t for t, _ in points]
+    assert [v for _, v in pairs] == pytest.approx([v for _, v in points], abs=1e-9)
 
 
 def test_prbs_pwl_returns_the_bits_it_drives():
     text, bits = prbs_pwl("agg2", 20, UI, 0, 0.7, 50e-12)
     assert bits == named_prbs("agg2", 20)
-    assert text.count("p ") == len(pwl_points(bits, UI, 0, 0.7, 50e-12))
+    assert len(pwl_pairs(text)) == len(pwl_points(bits, UI, 0, 0.7, 50e-12))
 
 
 def test_aggressors_take_prbs15_from_their_own_seeds():
