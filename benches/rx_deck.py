@@ -32,7 +32,8 @@ BITS         = 400
 DATA_START   = 0.3e-9           # first bit of the DRAM driver
 SYNC_FALL    = 1.8e-9           # deser released once the long channel has delivered
 SYNC_FALL_TX = 0.4e-9           # serializer released
-STEP         = "1p"             # 0.5 ps moved the slicer input by under 2 mV
+STEP         = "1p"             # output grid of linearize
+MAX_STEP     = "1.25p"          # 1.5 ps moved the slicer input by 2.9 mV, 1.25 ps by 1.3 mV
 SIGMA        = 10e-3
 PIN_EDGE     = 10e-12
 
@@ -144,10 +145,16 @@ def transient(stop, probes):
     """Options and control block shared by the lane's transient decks."""
     return f"""* latches leave devices singular at first, so the operating point goes
 * straight to gmin stepping, with a 1 Tohm shunt on every node
+* KLU solves the channel ladder faster than the default solver
 .options klu noopiter rshunt=1e12
 .control
 set noaskquit
-tran {STEP} {stop:.6e}
+* keep the probes only, so that memory does not grow with every node of the
+* channel over a whole read
+save {' '.join(probes)}
+* the internal step is capped apart from the output grid, because trapezoidal
+* integration adds delay to the long channel as the step squared
+tran {STEP} {stop:.6e} 0 {MAX_STEP}
 linearize
 wrdata waves.txt {' '.join(probes)}
 echo end_of_run

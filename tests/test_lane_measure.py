@@ -259,6 +259,19 @@ def test_pin_sources_refuses_a_dict_and_a_wrong_length():
         rx.pin_sources("m", ["a"], [2])
 
 
+def test_read_deck_saves_its_probes_and_caps_the_step():
+    probes = ["v(xrx.sp)", "v(xrx.sn)", "i(vrx)"]
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 2e-9, rx.rx_pins(0, rx.zero_codes(), 0, 1), probes)
+    lines = deck.splitlines()
+    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
+    trans = [line.split()[1:] for line in lines if line.startswith("tran ")]
+    writes = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert saves == [probes] and writes == [probes]
+    assert len(trans) == 1
+    step, stop, start, largest = trans[0]
+    assert (step, float(stop), float(start), largest) == ("1p", 2e-9, 0.0, "1.25p")
+
+
 def test_aggressors_are_prbs15_of_their_own_seeds():
     from model.prbs import named_prbs
     first, second = (rx.aggressor_bits(s) for s in rx.AGGRESSOR_SEEDS)
