@@ -116,10 +116,8 @@ def sampled_write(time, pad, vref, sent, start, ui=UI, step=1e-12, min_bits=MIN_
 
 def pulse_deck(corner, channel, mixer_code, ic):
     """One low bit after idle high data, from the settled operating point."""
-    bit_at = PULSE_AT
-    high = f"{corner.vddq:.6g}"
-    data = (f"PWL(0 {high} {bit_at - EDGE / 2:.6e} {high} {bit_at + EDGE / 2:.6e} 0 "
-            f"{bit_at + UI - EDGE / 2:.6e} 0 {bit_at + UI + EDGE / 2:.6e} {high})")
+    # its corners fall on clock corners, so they must be written exactly
+    data = data_pwl(corner, [1, 0, 1], start=PULSE_AT - UI)
     probes = ["v(xrx.sp)", "v(xrx.sn)", "v(ctrl)"]
     return deck(corner, f"pulse {channel}", channel, data, PULSE_STOP,
                 rx_pins(mixer_code, zero_codes(), 0, 1), probes, ic)

@@ -272,6 +272,58 @@ def test_read_deck_saves_its_probes_and_caps_the_step():
     assert (step, float(stop), float(start), largest) == ("1p", 2e-9, 0.0, "1.25p")
 
 
+def pwl_times(line):
+    """Corner times of a PWL source line; the levels may be expressions."""
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [float(x) for x in body[0::2]]
+
+
+def clock_corners(stop):
+    """Corners of the four quad_clock sources, from its own expressions."""
+    text = (ROOT / "channel/quad_clock.sp").read_text()
+    period = [line.split("=")[1].strip() for line in text.splitlines() if line.startswith(".param per ")]
+    assert period == ["{1/7g}"]
+    per, edge = 1 / 7e9, 20e-12
+    corners = []
+    for start in (50e-12 - edge / 2, 50e-12 - per / 4 - edge / 2):
+        for n in range(int(stop / per) + 1):
+            base = start + n * per
+            corners += [base, base + edge, base + per / 2, base + per / 2 + edge]
+    return np.array(corners)
+
+
+def test_source_corners_meet_the_clock_corners_exactly():
+    # ngspice steps a tenth of the gap after a breakpoint, and a gap of a few
+    # hundredths of a femtosecond ended a pulse run with "timestep too small"
+    stop = rx.DATA_START + 40 * UI
+    bits = rx.named_prbs(rx.VICTIM_SEED, 40)
+    decks = [rx.deck(FakeCorner(), "read", "long", rx.data_pwl(FakeCorner(), bits), stop,
+                     rx.rx_pins(0, rx.zero_codes(), 0, 1), ["v(ck)"]),
+             lane.pulse_deck(FakeCorner(), "long", 0, None)]
+    corners = clock_corners(stop)
+    met = 0
+    for text in decks:
+        for line in text.splitlines():
+            if line.startswith("V") and "PWL(" in line:
+                for time in pwl_times(line)[1:]:
+                    gap = np.min(np.abs(corners - time))
+                    assert gap < 1e-21 or gap > 1e-15, f"{line.split()[0]} corner {time!r} is {gap:.3g} s off"
+                    met += gap < 1e-21
+    assert met > 20
+
+
+def test_pulse_deck_holds_one_low_bit():
+    text = lane.pulse_deck(FakeCorner(), "short", 0, None)
+    line = next(line for line in text.splitlines() if line.startswith("Vdata"))
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    levels = [float(x) for x in body[1::2]]
+    times = [float(x) for x in body[0::2]]
+    assert levels == [0.7, 0.7, 0.0, 0.0, 0.7]
+    expected = [0.0, lane.PULSE_AT - rx.EDGE / 2, lane.PULSE_AT + rx.EDGE / 2,
+                lane.PULSE_AT + UI - rx.EDGE / 2, lane.PULSE_AT + UI + rx.EDGE / 2]
+    assert times == pytest.approx(expected, abs=1e-21)
+
+
 def test_aggressors_are_prbs15_of_their_own_seeds():
     from model.prbs import named_prbs
     first, second = (rx.aggressor_bits(s) for s in rx.AGGRESSOR_SEEDS)
