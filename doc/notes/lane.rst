@@ -50,6 +50,9 @@ A lane read costs about 60 to 70 CPU seconds a simulated nanosecond with a
 0.5 ps step while other runs share the machine, so a 300-bit read did not end
 within an hour. The reads now use a 1 ps step, which moved the slicer input by
 less than 2 mV over a 3 ns comparison and saved about a third of the time.
+The output grid is still 1 ps, but the internal step is now capped at 1.25 ps
+and the channel ladders carry their loss in every fourth section (lane cost
+note).
 
 6 Long read at ss
 -----------------
