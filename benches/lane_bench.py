@@ -18,7 +18,7 @@ import mixer_decks
 import spice
 import zq_decks
 from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_width, sample
-from rx_deck import (AGGRESSOR_SEEDS, BITS, DATA_START, DCC_NODES, DCC_PATH, EDGE, I_RISE,
+from rx_deck import (AGGRESSOR_SEEDS, BITS, DATA_START, DCC_NODES, DCC_PATH, I_RISE,
                      MISMATCH, PERIOD, PIN_EDGE, RATE, SLICER_NODES, SYNC_FALL, SYNC_FALL_TX,
                      UI, VICTIM_SEED, WRITE_SEED, RX_MIXER_PINS, aggressor_bits, cpu_seconds,
                      dac_bits, data_pwl, deck, draw_mismatch, mixer_levels, pin_sources,
