@@ -139,6 +139,67 @@ def test_pin_sources_refuses_a_dict_and_a_wrong_length():
         rx.pin_sources("m", ["a"], [2])
 
 
+def test_read_deck_saves_its_probes_and_caps_the_step():
+    probes = ["v(xrx.sp)", "v(xrx.sn)", "i(vrx)"]
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 2e-9, rx.rx_pins(0, rx.zero_codes(), 0, 1), probes)
+    lines = deck.splitlines()
+    saves = [line.split()[1:] for line in lines if line.startswith("save ")]
+    trans = [line.split()[1:] for line in lines if line.startswith("tran ")]
+    writes = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    assert saves == [probes] and writes == [probes]
+    assert len(trans) == 1
+    step, stop, start, largest = trans[0]
+    assert (step, float(stop), float(start), largest) == ("1p", 2e-9, 0.0, "1.25p")
+
+
+def pwl_times(line):
+    """Corner times of a PWL source line; the levels may be expressions."""
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [float(x) for x in body[0::2]]
+
+
+def clock_corners(stop):
+    """Corners of the four quad_clock sources, from its own expressions."""
+    text = (ROOT / "channel/quad_clock.sp").read_text()
+    period = [line.split("=")[1].strip() for line in text.splitlines() if line.startswith(".param per ")]
+    assert period == ["{1/7g}"]
+    per, edge = 1 / 7e9, 20e-12
+    corners = []
+    for start in (50e-12 - edge / 2, 50e-12 - per / 4 - edge / 2):
+        for n in range(int(stop / per) + 1):
+            base = start + n * per
+            corners += [base, base + edge, base + per / 2, base + per / 2 + edge]
+    return np.array(corners)
+
+
+def lane_skew():
+    from model.byte import LANE_BIT, SKEW_MAX
+    from model.seeds import named_rng
+    return float(named_rng("board/skew").uniform(0.0, SKEW_MAX, 8)[LANE_BIT])
+
+
+@pytest.mark.parametrize("skew", [0.0, "lane"])
+def test_source_corners_meet_the_clock_corners_exactly(skew):
+    # ngspice steps a tenth of the gap after a breakpoint, and a gap of a few
+    # hundredths of a femtosecond ended a pulse run with "timestep too small"
+    skew = lane_skew() if skew == "lane" else skew
+    start = lane.data_start(skew)
+    stop = start + 40 * UI
+    bits = rx.named_prbs(rx.VICTIM_SEED, 40)
+    text = rx.deck(FakeCorner(), "read", "long", rx.data_pwl(FakeCorner(), bits, start=start), stop,
+                   rx.rx_pins(0, rx.zero_codes(), 0, 1), ["v(ck)"])
+    corners = clock_corners(stop)
+    met = 0
+    for line in text.splitlines():
+        if line.startswith("V") and "PWL(" in line:
+            for time in pwl_times(line)[1:]:
+                gap = np.min(np.abs(corners - time))
+                assert gap < 1e-21 or gap > 1e-15, f"{line.split()[0]} corner {time!r} is {gap:.3g} s off"
+                met += gap < 1e-21
+    if skew == 0.0:
+        assert met > 20
+
+
 def test_aggressors_are_prbs15_of_their_own_seeds():
     from model.prbs import named_prbs
     first, second = (rx.aggressor_bits(s) for s in rx.AGGRESSOR_SEEDS)
