@@ -176,10 +176,21 @@ echo end_of_run
 
 
 def initial(ic, rename=None):
+    """Start of the duty loop's filter: a .nodeset on every node given, and an
+    .ic on the sense nodes.
+
+    Holding ctrl with .ic while the clocks are static left the operating point
+    of the whole slice singular at every corner tried, so ctrl only gets a
+    guess and starts from the operating point that the held sense nodes give.
+    """
     if not ic:
         return ""
     nodes = {(node.replace(*rename) if rename else node): value for node, value in ic.items()}
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+    held = {node: value for node, value in nodes.items() if not node.endswith(".ctrl")}
+    lines = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
+    if held:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items()))
+    return "\n".join(lines)
 
 
 def deck(corner, title, channel, data, stop, pins, probes, ic=None, aggressors=None):
@@ -320,7 +331,8 @@ def op_variants(text):
     """The deck, then with a smaller shunt, then without its .ic lines.
 
     The operating point of the whole slice converges for most decks with a
-    1 Tohm shunt, but not for all; the later variants only change the start.
+    1 Tohm shunt, but not for all; the later variants only change the start,
+    and keep the .nodeset guesses.
     """
     shunt = text.replace("rshunt=1e12", "rshunt=1e11")
     bare = "\n".join(line for line in shunt.splitlines() if not line.startswith(".ic "))
