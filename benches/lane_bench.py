@@ -145,10 +145,11 @@ def cal_decisions(table, vdd, plan):
     return found
 
 
-def cal_misses(found):
-    """Slicers that do not decide 1 below and 0 above their trim in every read."""
+def cal_misses(found, slicers=tuple(SLICER_NODES)):
+    """Slicers of those named that do not decide 1 below and 0 above their trim in every read."""
     missed = []
-    for name, (lower, upper) in found.items():
+    for name in slicers:
+        lower, upper = found[name]
         if not lower or not upper:
             raise MeasureError(f"cal check of {name} has no reads")
         if any(r != 1 for r in lower) or any(r != 0 for r in upper):
@@ -284,7 +285,9 @@ def main(corner):
     ics, misses = {}, 0
     for channel in codes:
         table = spice.read_table(results[f"cal_{channel}"][1] / "waves.txt")
-        missed = cal_misses(cal_decisions(table, corner.vdd, plans[channel]))
+        # with the DFE off the lo slicers are powered down and never trimmed
+        trimmed = tuple(SLICER_NODES) if codes[channel]["dfe_en"] else ("eh", "oh")
+        missed = cal_misses(cal_decisions(table, corner.vdd, plans[channel]), trimmed)
         for name in missed:
             print(f"cal check: slicer {name} does not toggle within {CAL_SPAN} code of its trim "
                   f"({channel} codes)", flush=True)

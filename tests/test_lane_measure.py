@@ -296,7 +296,9 @@ def test_cal_check_names_a_trim_two_codes_off_either_way():
     trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
     nulls = {"eh": -20, "el": -33, "oh": -13, "ol": 1}
     table, plan = cal_table(trims, nulls)
-    assert lane.cal_misses(lane.cal_decisions(table, 0.7, plan)) == ["eh", "oh"]
+    found = lane.cal_decisions(table, 0.7, plan)
+    assert lane.cal_misses(found) == ["eh", "oh"]
+    assert lane.cal_misses(found, ("oh", "el")) == ["oh"]
 
 
 def test_cal_check_dead_clock_raises():
