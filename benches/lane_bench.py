@@ -113,8 +113,8 @@ def cal_deck(corner, codes, title):
              pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
                          [1, 1, 0, 0, 0, 0, 1])]
     lines += [dac_pwl(name, *plan[name], corner.vdd) for name in SLICER_NODES]
-    probes = (["v(xrx.ck)", "v(xrx.ckb)"] + [f"v({node})" for node in SLICER_NODES.values()]
-              + [f"v({DCC_PATH}{node})" for node in DCC_NODES])
+    probes = (["v(xrx.ck)", "v(xrx.ckb)", "v(xrx.sp)", "v(xrx.sn)"]
+              + [f"v({node})" for node in SLICER_NODES.values()] + [f"v({DCC_PATH}{node})" for node in DCC_NODES])
     return deck(corner, f"cal {title}", None, f"dc {corner.vddq:.6g}", stop, "\n".join(lines),
                 probes, None), plan
 
@@ -164,6 +164,39 @@ def settled_filter(table):
             for node in DCC_NODES}
 
 
+def preamp_offset(table, plan):
+    """Mean of sp - sn in cal after the trims are set, the preamp's own output offset."""
+    t = table["time"]
+    after = max(changes[1] for _, changes in plan.values())
+    window = t > after
+    if np.count_nonzero(window) < 10:
+        raise MeasureError("cal run ends before its checked codes")
+    return float(np.mean((table["v(xrx.sp)"] - table["v(xrx.sn)"])[window]))
+
+
+def path_thresholds(parity, previous, dac, nulls, lsb, dfe_en, offset=0.0):
+    """Each slicer path's effective threshold at the slicer input, one per instant.
+
+    The even instants use eh or el and the odd ones oh or ol, hi after a 1 and
+    lo after a 0 with the DFE on, hi alone with it off. A path decides 1 where
+    sp - sn exceeds offset + (dac - null) * lsb, null being the code that
+    balances it in cal, where the preamp's input is at VREF and sp - sn sits
+    at its own offset.
+    """
+    parity = np.asarray(parity)
+    previous = np.asarray(previous)
+    if parity.shape != previous.shape:
+        raise MeasureError("one previous bit for each instant is needed")
+    out = np.empty(parity.shape)
+    for side in ("e", "o"):
+        for level, chosen in (("h", previous == 1 if dfe_en else np.ones(previous.shape, bool)),
+                              ("l", previous == 0 if dfe_en else np.zeros(previous.shape, bool))):
+            path = side + level
+            mask = (parity == side) & chosen
+            out[mask] = offset + (dac[path] - nulls[path]) * lsb
+    return out
+
+
 # ------------------------------------------------------------------------------
 # Reads
 # ------------------------------------------------------------------------------
@@ -182,18 +215,21 @@ def received_bits(table, vdd):
 
 
 def sampling_instants(table, vdd, start, count, cursor, after):
-    """Rising edges of ck and ckb after `after`, and the bit each decides.
+    """Rising edges of ck and ckb after `after`, the bit each decides, and its parity.
 
     The bit is the one whose main cursor, `cursor` after its leading boundary,
-    lies nearest the edge.
+    lies nearest the edge. Parity is "e" for a ck edge and "o" for a ckb edge.
     """
     t = table["time"]
     even = crossings(t, table["v(xrx.ck)"], vdd / 2, "rise")
     odd = crossings(t, table["v(xrx.ckb)"], vdd / 2, "rise")
-    instants = np.sort(np.concatenate([even, odd]))
+    instants = np.concatenate([even, odd])
+    parity = np.array(["e"] * len(even) + ["o"] * len(odd))
+    order = np.argsort(instants)
+    instants, parity = instants[order], parity[order]
     index = np.rint((instants - start - cursor) / UI).astype(int)
     keep = (index >= 1) & (index < count) & (instants > after) & (instants < t[-1] - UI)
-    return instants[keep], index[keep]
+    return instants[keep], index[keep], parity[keep]
 
 
 def eye_error_pct(model, lane):
@@ -282,9 +318,11 @@ def main(corner):
                                              word_sources([[1] * 8], [0.0], corner.vdd),
                                              SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
     results = run_decks(corner, work, decks)
-    ics, misses = {}, 0
+    ics, offsets, misses = {}, {}, 0
     for channel in codes:
         table = spice.read_table(results[f"cal_{channel}"][1] / "waves.txt")
+        offsets[channel] = preamp_offset(table, plans[channel])
+        emit(f"preamp_offset_{channel}_mv", offsets[channel] * 1e3)
         # with the DFE off the lo slicers are powered down and never trimmed
         trimmed = tuple(SLICER_NODES) if codes[channel]["dfe_en"] else ("eh", "oh")
         missed = cal_misses(cal_decisions(table, corner.vdd, plans[channel]), trimmed)
@@ -335,19 +373,23 @@ def main(corner):
         emit(f"bits_simulated_{channel}", BITS)
         emit(f"shift_{channel}", shift)
 
-        # conditioned eye at the slicer input over the compared bits
+        # conditioned eye at the slicer input over the compared bits, at each
+        # path's own threshold; the model's waveform carries no preamp offset
         response = training.slicer_response(params, channel)
-        instants, index = sampling_instants(waves, corner.vdd, begin, BITS, response.victim.cursor_time,
-                                            word_edges[0])
+        instants, index, parity = sampling_instants(waves, corner.vdd, begin, BITS,
+                                                    response.victim.cursor_time, word_edges[0])
         bits = np.asarray(sent)[index]
         previous = np.asarray(sent)[index - 1]
-        tap = trained[channel]["tap"] * dac_lsb if codes[channel]["dfe_en"] else 0.0
-        threshold = np.where(previous == 1, tap, -tap)
+        nulls = {name: params[f"trim_{name}"] for name in SLICER_NODES}
+        found = codes[channel]
+        lane_threshold = path_thresholds(parity, previous, found["dac"], nulls, dac_lsb, found["dfe_en"],
+                                         offsets[channel])
+        model_threshold = path_thresholds(parity, previous, found["dac"], nulls, dac_lsb, found["dfe_en"])
         t = waves["time"]
-        width = eye_width(t, waves["v(xrx.sp)"] - waves["v(xrx.sn)"], instants, bits, threshold, UI)
+        width = eye_width(t, waves["v(xrx.sp)"] - waves["v(xrx.sn)"], instants, bits, lane_threshold, UI)
         emit(f"eye_{channel}_ui", width)
-        model = lane_eye_width(params, channel, sent, neighbours, begin, instants, threshold, bits=bits,
-                               vref=codes[channel]["vref"], response=response)
+        model = lane_eye_width(params, channel, sent, neighbours, begin, instants, model_threshold,
+                               bits=bits, vref=found["vref"], response=response)
         emit(f"eye_{channel}_model_ui", model)
         emit(f"eye_{channel}_model_error_pct", eye_error_pct(model, width))
         if channel == "long":

@@ -332,8 +332,56 @@ def test_sampling_instants_pick_the_nearest_cursor():
     table = {"time": t,
              "v(xrx.ck)": np.where((t - edge) % period < period / 2, vdd, 0.0),
              "v(xrx.ckb)": np.where((t - edge - UI) % period < period / 2, vdd, 0.0)}
-    instants, index = lane.sampling_instants(table, vdd, start, 100, cursor, 1.5e-9)
+    instants, index, parity = lane.sampling_instants(table, vdd, start, 100, cursor, 1.5e-9)
     assert np.all(np.diff(instants) == pytest.approx(UI, abs=1e-12))
     expected = np.rint((instants - start - cursor) / UI).astype(int)
     assert list(index) == list(expected)
     assert instants[0] > 1.5e-9
+    # ck rises at 60 ps + k period, so its edges are the even ones
+    even = ((instants - edge) / period) % 1
+    assert all((p == "e") == (abs(x) < 0.01 or abs(x - 1) < 0.01) for p, x in zip(parity, even))
+    assert set(parity) == {"e", "o"}
+
+
+# ------------------------------------------------------------------------------
+# Effective thresholds
+# ------------------------------------------------------------------------------
+
+DAC = {"eh": 13, "el": -65, "oh": 16, "ol": -30}
+NULLS = {"eh": -18.3, "el": -32.7, "oh": -15.3, "ol": 1.2}
+
+
+def test_path_thresholds_pick_the_path_by_parity_and_previous_bit():
+    lsb = 1.2e-3
+    parity = np.array(["e", "e", "o", "o"])
+    previous = np.array([1, 0, 1, 0])
+    found = lane.path_thresholds(parity, previous, DAC, NULLS, lsb, 1, offset=-7e-3)
+    expected = [-7e-3 + (13 + 18.3) * lsb, -7e-3 + (-65 + 32.7) * lsb,
+                -7e-3 + (16 + 15.3) * lsb, -7e-3 + (-30 - 1.2) * lsb]
+    assert found == pytest.approx(expected, abs=1e-12)
+    # the hi path after a 1 sits above the lo path after a 0, on both sides
+    assert found[0] > 0 > found[1] and found[2] > 0 > found[3]
+
+
+def test_path_thresholds_dfe_off_takes_the_hi_paths_only():
+    lsb = 1e-3
+    found = lane.path_thresholds(np.array(["e", "o", "e"]), np.array([0, 0, 1]), DAC, NULLS, lsb, 0)
+    assert found == pytest.approx([(13 + 18.3) * lsb, (16 + 15.3) * lsb, (13 + 18.3) * lsb])
+
+
+def test_path_thresholds_garbled_input_raises():
+    with pytest.raises(MeasureError):
+        lane.path_thresholds(np.array(["e", "o"]), np.array([1]), DAC, NULLS, 1e-3, 1)
+
+
+def test_preamp_offset_is_the_mean_after_the_trims():
+    trims = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
+    plan, stop = lane.cal_schedule(trims)
+    t = np.linspace(0, stop, 4001)
+    after = max(c[1] for _, c in plan.values())
+    diff = np.where(t > after, -6e-3, 40e-3) + 1e-3 * np.sin(2 * np.pi * t / rx.PERIOD)
+    table = {"time": t, "v(xrx.sp)": diff, "v(xrx.sn)": np.zeros_like(t)}
+    assert lane.preamp_offset(table, plan) == pytest.approx(-6e-3, abs=2e-4)
+    short = {"time": t[t < after], "v(xrx.sp)": diff[t < after], "v(xrx.sn)": np.zeros(np.count_nonzero(t < after))}
+    with pytest.raises(MeasureError):
+        lane.preamp_offset(short, plan)
