@@ -13,6 +13,7 @@ import numpy as np
 
 import spice
 from measure import MeasureError, crossings, sample
+from model.deser import first_load_edge
 from spice import emit
 
 # ------------------------------------------------------------------------------
@@ -24,6 +25,7 @@ SOURCE_EDGE   = 20e-12         # 0 to 100 %
 SLICER_DELAY  = 50e-12         # slicer clk to q at ss
 SWEEP_DELAYS  = (60e-12, 65e-12)
 SYNC_CYCLE    = 5              # sync falls half a cycle after this ck edge
+MODE_SYNC     = 0.25           # mode runs: sync falls this part of a cycle before an edge
 CYCLES        = 32
 SETTLE_BITS   = 6
 ZERO_CYCLES   = 24
@@ -77,18 +79,14 @@ def triplets_covered(bits, first):
 # ------------------------------------------------------------------------------
 
 def first_load_cycle(sync_fall, ck_rises):
-    """Index of the ck rising edge after which ck_div first rises.
-
-    The sync flop first samples sync low on the first ck rising edge after
-    sync falls, and the divider leaves reset on the edge after that.
-    """
+    """Index of the ck rising edge after which ck_div first rises, by the shared rule."""
     ck_rises = np.asarray(ck_rises, dtype=float)
-    if ck_rises.ndim != 1 or ck_rises.size < 2 or np.any(np.diff(ck_rises) <= 0):
-        raise MeasureError("ck rising edges missing or out of order")
-    later = np.nonzero(ck_rises > sync_fall)[0]
-    if later.size == 0:
-        raise MeasureError("no ck rising edge after sync falls")
-    return int(later[0]) + 1
+    if ck_rises.ndim != 1:
+        raise MeasureError("ck rising edges must be one list")
+    try:
+        return first_load_edge(float(sync_fall), ck_rises.tolist())
+    except ValueError as exc:
+        raise MeasureError(str(exc)) from exc
 
 
 def expected_words(bits, first_cycle, count):
@@ -257,7 +255,7 @@ Xdes    d_even d_odd ck ckb sync q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_dut vss dese
 """
 
 
-def data_deck(corner, bits, timing, slicer_delay, title, mode=(1, 0, 0), cycles=CYCLES):
+def data_deck(corner, bits, timing, slicer_delay, title, mode=(1, 0, 0), cycles=CYCLES, sync_phase=0.5):
     ck_delay, ckb_delay, driver = timing
     clocks, stop = clock_sources(corner, cycles)
     edges = {name: [] for name in DECISION_NODES}
@@ -275,7 +273,7 @@ def data_deck(corner, bits, timing, slicer_delay, title, mode=(1, 0, 0), cycles=
     body = clocks
     for name in DECISION_NODES:
         body += decision_source(name, edges[name], 0, corner.vdd)
-    sync_fall = FIRST_EDGE + ck_delay + (SYNC_CYCLE + 0.5) * PERIOD
+    sync_fall = FIRST_EDGE + ck_delay + (SYNC_CYCLE + sync_phase) * PERIOD
     body += dut(corner, sync_fall, mode)
     probes = ("ck", "ckb", "d_even", "d_odd", "xmux.x_e", "ck_div", *WORD_NODES, *DECISION_NODES,
               "i(vdut)")
@@ -348,11 +346,12 @@ def main(corner):
 
     runs = [("zero", zero_deck(corner, timing))]
 
-    # dfe_en low must pass the hi slicer, sel_force with sel low the lo slicer
+    # dfe_en low must pass the hi slicer, sel_force with sel low the lo slicer; sync
+    # falls late in the cycle here, so the start rule is held at both phases
     modes = {}
     for name, mode, side in (("dfe_off", (0, 0, 0), 0), ("force_lo", (1, 1, 0), 1)):
         text, sync_fall = data_deck(corner, bits[:2 * MODE_CYCLES], timing, SLICER_DELAY,
-                                    f"* dfe bench, {name}", mode, MODE_CYCLES)
+                                    f"* dfe bench, {name}", mode, MODE_CYCLES, 1 - MODE_SYNC)
         modes[name] = ([pair[side] for pair in raw_decisions(bits)], sync_fall)
         runs.append((name, text))
 
@@ -386,7 +385,7 @@ def main(corner):
 
     # whole cycles after the divider starts, so dividers and chains all run
     ck_rises = crossings(t, table["ck"], corner.vdd / 2, "rise")
-    power = supply_power(table, corner.vdd, ck_rises[SYNC_CYCLE + 4], ck_rises[-1])
+    power = supply_power(table, corner.vdd, ck_rises[SYNC_CYCLE + 5], ck_rises[-1])
 
     mode_errors = 0
     for name, (expected_bits, sync_fall) in modes.items():
@@ -395,6 +394,10 @@ def main(corner):
     zero = tables["zero"]
     start = FIRST_EDGE + timing[0] + 3 * PERIOD
     flips = sum(toggles(zero["time"], zero[n], corner.vdd / 2, start) for n in ("d_even", "d_odd"))
+
+    # score() has already held every run's first ck_div edge to the rule
+    sync_fall = data[main_name][1]
+    latency = first_load_cycle(sync_fall, ck_rises) - int(np.count_nonzero(ck_rises < sync_fall))
 
     emit("dfe_errors", errors)
     emit("dfe_bits", compared)
@@ -405,3 +408,4 @@ def main(corner):
     emit("dfe_max_slicer_ps", passing * 1e12, "{:.0f}")
     emit("dfe_clock_delay_ps", timing[0] * 1e12, "{:.2f}")
     emit("dfe_power_uw", power * 1e6, "{:.1f}")
+    emit("dfe_start_edges", latency)

@@ -2,18 +2,22 @@
 * deser.sp   1:8 deserializer with sync-started divide-by-4
 * ------------------------------------------------------------------------------
 * Even decisions shift on ckb rising and load on ck_div rising. Odd decisions
-* shift on ck rising and load on ld_o rising, half a ck cycle later. ck_div
-* first rises after the second ck rising edge that samples sync low, then every
-* fourth. The word loaded after ck edge m holds the even bits sampled on ck
-* edges m-4 to m-1 and the odd bit after each, from q0 (edge m-4) to q7.
+* shift on ck rising and load on ld_o rising, half a ck cycle later. Sync
+* passes two flops on ck, so ck_div first rises after the third ck rising edge
+* that samples sync low, then every fourth. The word loaded after ck edge m
+* holds the even bits sampled on ck edges m-4 to m-1 and the odd bit after
+* each, from q0 (edge m-4) to q7.
 
 .subckt deser d_even d_odd ck ckb sync q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd vss
 
 * ------------------------------------------------------------------------------
 * Sync and divide-by-4
 * ------------------------------------------------------------------------------
-* The Johnson pair f1, f2 is held at 00 while the retimed sync s1 is high.
-Xsync   sync   ck  ckb  s1   vdd vss deser_dff
+* Sync comes from the word-clock domain at any phase of ck, so it passes two
+* flops before it reaches the divider; the first may go metastable and has a
+* whole cycle to resolve. The Johnson pair f1, f2 is held at 00 while s1 is high.
+Xsync0  sync   ck  ckb  s0   vdd vss deser_dff
+Xsync1  s0     ck  ckb  s1   vdd vss deser_dff
 Xf1     f1_d   ck  ckb  f1   vdd vss deser_dff
 Xf2     f2_d   ck  ckb  f2   vdd vss deser_dff
 
@@ -87,6 +91,7 @@ Cw3     f1b    vss {cw_local}
 Cw4     n1_u   vss {cw_local}
 Cw5     n2_u   vss {cw_local}
 Cw6     g1     vss {cw_local}
+Cw13    s0     vss {cw_local}
 Cw7     ckd_b  vss {cw_local}
 Cw8     ldo_b  vss {cw_local}
 Cw9     ck_div vss {cw_clock}

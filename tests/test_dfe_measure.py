@@ -94,11 +94,13 @@ def test_bench_pattern_covers_both_parities():
 # Start rule and words
 # ------------------------------------------------------------------------------
 
-def test_first_load_cycle_counts_two_edges():
+def test_first_load_cycle_counts_three_edges():
     ck = 20e-12 + P * np.arange(12)
-    # sync falls half way between edges 5 and 6: edge 6 samples it low, edge 7 starts
-    assert bench.first_load_cycle(ck[5] + P / 2, ck) == 7
-    assert bench.first_load_cycle(ck[2] + P / 2, ck) == 4
+    # sync falls half way between edges 5 and 6: edge 6 samples it low, two flops later edge 8 starts
+    assert bench.first_load_cycle(ck[5] + P / 2, ck) == 8
+    assert bench.first_load_cycle(ck[2] + P / 2, ck) == 5
+    # a quarter cycle before edge 6 still waits for edge 6
+    assert bench.first_load_cycle(ck[6] - P / 4, ck) == 8
 
 
 def test_first_load_cycle_refuses_bad_edges():
@@ -106,6 +108,14 @@ def test_first_load_cycle_refuses_bad_edges():
         bench.first_load_cycle(1e-9, [0.0, 1e-10])
     with pytest.raises(MeasureError):
         bench.first_load_cycle(0.0, [2e-10, 1e-10])
+    with pytest.raises(MeasureError):
+        bench.first_load_cycle(float("nan"), [0.0, 1e-10])
+
+
+def test_first_load_cycle_refuses_sync_on_an_edge():
+    ck = 20e-12 + P * np.arange(12)
+    with pytest.raises(MeasureError):
+        bench.first_load_cycle(ck[4] + 1e-12, ck)
 
 
 def test_expected_words_order():
@@ -149,11 +159,11 @@ def test_capture_one_word_late_is_caught():
 
 def test_score_passes_ideal_and_refuses_wrong_start():
     bits = bench.prbs7(64)
-    table, ck = ideal_deser(bits, 7, 30)
+    table, ck = ideal_deser(bits, 8, 30)
     sync_fall = ck[5] + P / 2
     errors, compared = bench.score(table, bits, sync_fall, VDD)
-    assert errors == 0 and compared == 48
-    late, _ = ideal_deser(bits, 8, 30)
+    assert errors == 0 and compared == 40
+    late, _ = ideal_deser(bits, 9, 30)
     with pytest.raises(MeasureError):
         bench.score(late, bits, sync_fall, VDD)
 
