@@ -6,7 +6,7 @@ import numpy as np
 import spice
 from mixer_decks import (BOUNDARIES, DUTY_CYCLES, DUTY_SETTLE, PAIR_OFFSET, PERIOD,
                          RX_LOAD_FINS, SEEDS, Sweep, boundary_codes, seed_mismatch,
-                         strictly_rising, sweep_deck, even_odd_duty, inl_degrees,
+                         strictly_rising, sweep_deck, cycle_spacing, inl_degrees,
                          largest_step, mixer_deck, monotonic, phase_of, read_run,
                          worst_from_half)
 
@@ -64,9 +64,14 @@ def main(corner):
         spice.emit(f"offset_step_{boundary}_max_ps", max(steps[boundary]) * 1e12)
         spice.emit(f"offset_step_{boundary}_min_ps", min(steps[boundary]) * 1e12)
 
-    duties = []
+    # duty at the clock pins, ck rise to ckb rise, over two chop periods
+    duties, ripples = [], []
     for seed in SEEDS:
         table = strictly_rising(spice.read_table(works[f"duty_{seed}"] / "wave.txt"))
-        duties.append(even_odd_duty(table["time"], table["v(ck)"], table["v(ckb)"], vdd / 2))
+        spacing = cycle_spacing(table["time"], table["v(ck)"], table["v(ckb)"], vdd / 2)
+        duties.append(float(np.mean(spacing)))
+        ripples.append(float(np.ptp(spacing)))
+        spice.emit(f"duty_{seed}_pct", duties[-1])
     spice.emit("duty_worst_pct", worst_from_half(duties))
     spice.emit("duty_spread_pct", max(duties) - min(duties))
+    spice.emit("duty_ripple_pct", max(ripples))

@@ -11,11 +11,14 @@ STEP = PERIOD / CODES              # 0.558 ps a code
 I_EDGE = 50e-12                    # I rises through mid-rail here, then every PERIOD
 PIN_EDGE = 10e-12                  # edges of the code pins
 SETTLE = 1.5e-9                    # shaper, tails and converter after the operating point
-DUTY_SETTLE = 8e-9                 # duty loop from its initial condition
+DUTY_SETTLE = 14e-9                # duty loop from its initial condition
+START_SETTLE = 14e-9               # short run that gives a lane its filter start values
 HOLD = 2                           # cycles a code, the last one measured
 PIN_LEAD = 60e-12                  # converter and buffer delay from the interpolator to ck
 PIN_GUARD = 35e-12                 # least time from a measured crossing to the next pin change
-DUTY_CYCLES = 12                   # cycles averaged for duty
+CHOP_CYCLES = 8                    # ck cycles in one chop period of the duty amplifier
+DUTY_CYCLES = 2 * CHOP_CYCLES      # cycles averaged for duty, whole chop periods
+FILTER_NODES = ("pin_p", "pin_n", "sense_p", "sense_n", "ctrl")
 
 # ck delay after I at code 0, a first guess that places the code changes half a
 # cycle away from the edges; every run checks the real edges against it
@@ -137,8 +140,8 @@ def inl_degrees(phase, period=PERIOD):
     return float(np.max(np.abs(error)) / period * 360)
 
 
-def even_odd_duty(time, ck, ckb, level, cycles=DUTY_CYCLES, period=PERIOD):
-    """Mean time from each ck rise to the next ckb rise over the last cycles, in %."""
+def cycle_spacing(time, ck, ckb, level, cycles=DUTY_CYCLES, period=PERIOD):
+    """Time from each ck rise to the next ckb rise over the last cycles, in %."""
     rise_ck = rising_edges(time, ck, level)
     rise_ckb = rising_edges(time, ckb, level)
     if rise_ck.size < cycles + 1 or rise_ckb.size < cycles:
@@ -152,7 +155,32 @@ def even_odd_duty(time, ck, ckb, level, cycles=DUTY_CYCLES, period=PERIOD):
     spacing = np.array(spacing)
     if np.any(spacing > period):
         raise MeasureError("ckb edge missing within one cycle of ck")
-    return float(spacing.mean() / period * 100)
+    return spacing / period * 100
+
+
+def even_odd_duty(time, ck, ckb, level, cycles=DUTY_CYCLES, period=PERIOD):
+    """Mean time from each ck rise to the next ckb rise over the last cycles, in %."""
+    return float(np.mean(cycle_spacing(time, ck, ckb, level, cycles, period)))
+
+
+def window_mean(time, value, start, length):
+    """Mean of value over [start, start + length], from a fine linear resample."""
+    time, value = _waveform(time, value)
+    if length <= 0 or start < time[0] or start + length > time[-1] * (1 + 1e-12):
+        raise MeasureError("averaging window outside the waveform")
+    grid = np.linspace(start, min(start + length, time[-1]), 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def start_error(time, value, at, length=CHOP_CYCLES * PERIOD):
+    """Mean over one window from at, less the mean over the last window.
+
+    A filter node carries the 7 GHz triangle and the chop triangle, so single
+    samples differ by their ripple even when the loop has settled; whole chop
+    periods average both out.
+    """
+    time, value = _waveform(time, value)
+    return window_mean(time, value, at, length) - window_mean(time, value, time[-1] - length, length)
 
 
 def worst_from_half(values):
@@ -211,7 +239,20 @@ def _load(node, fins):
             f"Cld_{node} {node} 0 {{{LOAD_WIRE}*wire}}"]
 
 
-def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=SETTLE):
+def default_start(vdd):
+    """Filter node levels that the duty loop starts from in a cold run."""
+    return {"pin_p": 0.5 * vdd, "pin_n": 0.5 * vdd, "sense_p": 0.5 * vdd, "sense_n": 0.5 * vdd,
+            "ctrl": 0.6 * vdd}
+
+
+def _initial(start):
+    unknown = set(start) - set(FILTER_NODES)
+    if unknown or not start:
+        raise ValueError(f"start values must name filter nodes, not {sorted(unknown)}")
+    return ".ic " + " ".join(f"v(xmix.xdcc.{node})={value:.5f}" for node, value in sorted(start.items()))
+
+
+def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=SETTLE, start=None):
     """A deck that holds each code for hold cycles after settling at the first.
 
     The pins change half a cycle before the interpolator crossing that makes the
@@ -242,8 +283,7 @@ def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=
              "* operating point. Holding its filter nodes and a small shunt on every node",
              "* let Newton converge at every corner and seed.",
              ".option rshunt=1e9",
-             f".ic v(xmix.xdcc.ctrl)={0.6 * vdd:.4f} v(xmix.xdcc.sense_p)={0.5 * vdd:.4f} "
-             f"v(xmix.xdcc.sense_n)={0.5 * vdd:.4f}",
+             _initial(start or default_start(vdd)),
              f"Vdd    vdd   0 {vdd:g}",
              f"Vload  vload 0 {vdd:g}",
              *_quad_sources(),
@@ -253,8 +293,8 @@ def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=
              f".tran 1p {stop:.6e} 0 1p",
              ".control",
              "run",
-             "wrdata wave.txt v(ck) v(ckb) v(xmix.outp) v(xmix.outn) v(xmix.xdcc.ctrl) "
-             "v(xmix.xdcc.sense_p) v(xmix.xdcc.sense_n) i(vdd)",
+             "wrdata wave.txt v(ck) v(ckb) v(xmix.outp) v(xmix.outn) i(vdd) "
+             + " ".join(f"v(xmix.xdcc.{node})" for node in FILTER_NODES),
              "echo end_of_run",
              ".endc",
              ".end", ""]
@@ -300,9 +340,7 @@ class Sweep:
         swing = table["v(xmix.outp)"] - table["v(xmix.outn)"]
         cycles = [(time > edge - PERIOD) & (time <= edge) for edge in edges]
         self.swing_min = float(min(np.ptp(swing[cycle]) for cycle in cycles))
-        last = time > time[-1] - PERIOD
-        self.settled = {node: float(np.mean(table[f"v(xmix.xdcc.{node})"][last]))
-                        for node in ("ctrl", "sense_p", "sense_n")}
+        self.settled = settled_nodes(table)
         swept = time > expected[0] - HOLD * PERIOD
         self.supply_ma = float(-np.mean(table["i(vdd)"][swept]) * 1e3)
 
@@ -321,6 +359,33 @@ def phase_table(corner, which="rx", folder=None):
     deck, expected, changes = sweep_deck(corner, which)
     _, work = spice.run(f"{which}_sweep", deck, folder)
     return Sweep(work, expected, changes, corner.vdd).table()
+
+
+def settled_nodes(table, length=CHOP_CYCLES * PERIOD):
+    """Each filter node's mean over the last chop period of a run."""
+    missing = [node for node in FILTER_NODES if f"v(xmix.xdcc.{node})" not in table]
+    if missing or "time" not in table:
+        raise MeasureError(f"run lacks {missing or ['time']}")
+    time = table["time"]
+    return {node: window_mean(time, table[f"v(xmix.xdcc.{node})"], time[-1] - length, length)
+            for node in FILTER_NODES}
+
+
+def start_deck(corner, code, fins, mismatch=None):
+    """Short run at one code whose settled filter nodes start a longer run.
+
+    A lane or phase-move deck at the same code, load and mismatch that starts
+    every filter node from these values sees them within a few millivolts of
+    their own end values after about 2 ns.
+    """
+    deck, _, _ = mixer_deck(corner, [code], fins, mismatch, hold=1, settle=START_SETTLE,
+                            tail=(CHOP_CYCLES + 2) * PERIOD)
+    return deck
+
+
+def start_values(work):
+    """Filter node levels at the end of a start_deck run, keyed as in the deck's .ic."""
+    return settled_nodes(strictly_rising(spice.read_table(work / "wave.txt")))
 
 
 def boundary_codes():

@@ -217,3 +217,85 @@ def test_worst_from_half_both_orders():
     assert mb.worst_from_half([51.5, 47.9, 50.2]) == 47.9
     with pytest.raises(mb.MeasureError):
         mb.worst_from_half([])
+
+
+def test_cycle_spacing_sees_an_alternating_error():
+    time = np.arange(0, 24 * T, 0.25e-12)
+    ck = square(time, 20e-12)
+    # ckb alternately 1% early and 1% late: mean 50, spread 2
+    rises = 20e-12 + T * (np.arange(24) + 0.5 + 0.01 * (-1) ** np.arange(24))
+    ckb = sum(square(time, r, period=1e3, width=T / 2) for r in rises)
+    spacing = mb.cycle_spacing(time, ck, ckb, 0.35)
+    assert spacing.size == mb.DUTY_CYCLES
+    assert np.mean(spacing) == pytest.approx(50, abs=0.05)
+    assert np.ptp(spacing) == pytest.approx(2, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Filter start values
+# ------------------------------------------------------------------------------
+
+def ripple_node(time, level, slope=0.0, chop=3e-3):
+    """A filter node: a level, a slow drift, a 7 GHz triangle and a chop triangle."""
+    fast = 12e-3 * (2 * np.abs(np.mod(time / T, 1) - 0.5) - 0.5)
+    slow = chop * (2 * np.abs(np.mod(time / (mb.CHOP_CYCLES * T), 1) - 0.5) - 0.5)
+    return level + slope * time + fast + slow
+
+
+def test_window_mean_removes_both_triangles():
+    time = np.arange(0, 40 * T, 0.25e-12)
+    value = ripple_node(time, 0.4)
+    assert mb.window_mean(time, value, 3 * T, mb.CHOP_CYCLES * T) == pytest.approx(0.4, abs=0.2e-3)
+
+
+def test_start_error_of_a_settled_and_a_drifting_node():
+    time = np.arange(0, 40 * T, 0.25e-12)
+    assert mb.start_error(time, ripple_node(time, 0.4), 2 * T) == pytest.approx(0.0, abs=0.3e-3)
+    # 1 V/us drift over 30 cycles: the start sits 4.3 mV below the end
+    drifting = ripple_node(time, 0.4, slope=1e6)
+    expected = -1e6 * (40 * T - mb.CHOP_CYCLES * T - 2 * T)
+    assert mb.start_error(time, drifting, 2 * T) == pytest.approx(expected, abs=0.3e-3)
+    assert mb.start_error(time, 0.8 - drifting, 2 * T) == pytest.approx(-expected, abs=0.3e-3)
+
+
+def test_start_error_refuses_window_outside():
+    time = np.arange(0, 10 * T, 0.25e-12)
+    with pytest.raises(mb.MeasureError):
+        mb.start_error(time, ripple_node(time, 0.4), 5 * T)
+    with pytest.raises(mb.MeasureError):
+        mb.window_mean(time, ripple_node(time, 0.4), -T, T)
+
+
+def test_settled_nodes_of_a_table():
+    time = np.arange(0, 40 * T, 0.25e-12)
+    levels = {"pin_p": 0.31, "pin_n": 0.32, "sense_p": 0.33, "sense_n": 0.34, "ctrl": 0.42}
+    table = {"time": time, **{f"v(xmix.xdcc.{k})": ripple_node(time, v) for k, v in levels.items()}}
+    settled = mb.settled_nodes(table)
+    assert set(settled) == set(mb.FILTER_NODES)
+    for node, level in levels.items():
+        assert settled[node] == pytest.approx(level, abs=0.3e-3)
+    del table["v(xmix.xdcc.ctrl)"]
+    with pytest.raises(mb.MeasureError):
+        mb.settled_nodes(table)
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = 0.7
+
+    def includes(self, *tops):
+        return "* includes " + " ".join(tops)
+
+
+def test_deck_starts_filter_nodes_exactly():
+    start = {"pin_p": 0.301, "pin_n": 0.302, "sense_p": 0.303, "sense_n": 0.304, "ctrl": 0.4251}
+    deck, _, _ = mb.mixer_deck(FakeCorner(), [5], mb.RX_LOAD_FINS, start=start)
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1
+    found = dict(item.split("=") for item in ic[0][4:].split())
+    assert {k[len("v(xmix.xdcc."):-1]: float(v) for k, v in found.items()} == start
+
+
+def test_deck_refuses_unknown_start_node():
+    with pytest.raises(ValueError):
+        mb.mixer_deck(FakeCorner(), [5], mb.RX_LOAD_FINS, start={"ctrll": 0.4})

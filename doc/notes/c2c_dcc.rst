@@ -41,21 +41,60 @@ oscillated between 33% and 62% duty, because the duty sensitivity to ctrl was
 about 5 times the first estimate. 400 fF with 10 kohm and 100 fF sense filters
 settles in about 6 ns at tt.
 
-5 Offset cancellation not built
--------------------------------
+5 Amplifier offset in the even-odd spacing
+------------------------------------------
 
-The duty sense amplifier is a plain 5-transistor amplifier. Its inputs are not
-swapped, so its offset (dvt_ota, dvt_mirror) goes straight into the even-odd
-spacing. The mixer bench prints the spacing over 8 seeds with these parameters
-drawn, so the cost is measured rather than removed.
+The first duty amplifier was a plain 5-transistor amplifier, so its offset
+(dvt_ota, dvt_mirror) went straight into the spacing, and its 400 fF on ctrl
+gave a loop time constant near 16 ns (ctrl moved 40 mV for 1.3% of spacing,
+about 0.45 V of sense difference per volt of ctrl). The mixer bench at tt on
+commit a136924 read 48.3% to 53.0% over its 8 seeds, and the ss run was not
+settled at 8 ns. The amplifier is now chopped at ckp/8: the inputs are swapped
+and the mirror diode and output change sides with them, so the pair's and the
+mirror's offsets change sign every 571 ps and average out on Cint. Its pair
+and load are stacks (two and three devices) for a DC gain near 40, the load is
+slvt so that its zero-input level sits near vpush, and Cint is 80 fF.
 
-6 Duty loop too slow at ss, open
---------------------------------
+6 Chopper cost
+--------------
 
-The duty figure of the mixer bench is taken 8 ns after start with the loop
-started at ctrl = 0.6 vdd. With mismatch the loop needs ctrl between 0.32 V and
-0.47 V, and at ss it is still moving at the end of the run (one seed went from
-62% to 55.9% over the last 6 ns). The bench printed a worst duty of 53.0% at
-tt, 55.9% at ss and 52.1% at ff, and the ss figure is not a settled value. A
-faster loop (less than 400 fF on ctrl) was not tried after the loop was moved
-to the n side.
+Swapping the roles of the diode and output nodes carries their charge onto
+Cint at every chop edge. With the load diode level 90 mV away from the level
+ctrl needed, a static chopped-amplifier run (ideal sense inputs, ctrl held)
+showed an effective gain of about 11 instead of 40 at ckp/8, and the loop at tt
+settled at 49.1% with no mismatch. Moving the zero-input level of the
+amplifier to vpush (slvt load) removed most of it. The same runs showed that
+the 7 GHz triangle at the amplifier inputs (25 mV peak to peak) shifted the
+offset by less than 1 mV, but a second RC section (10 kohm, 25 fF) was kept to
+take it to about 2 mV.
+
+7 Trials that failed
+--------------------
+
+Each of the changes below was run on the mixer-only duty deck over the seeds
+cedar, elm, hazel and none, at tt and then ss, and withdrawn.
+
+* A replica diode stack that set vpush to the amplifier's own level raised the
+  push to about 14 times its first value. At tt the spread fell to 1.1%, but at
+  ss both sides lost their edges (ck and ckb stuck at a rail).
+* The same replica gated by the sense nodes closed a second loop of the wrong
+  sign: as the ck duty fell the replica current fell, vpush rose and the push
+  cut the duty further, until ck stopped.
+* NMOS push and pull devices, and a PMOS-plus-NMOS pull, gave a trim in both
+  directions, but at ss the sides stopped toggling for the first 2 to 14 ns of
+  every run.
+* A two-stage amplifier (chopped first stage, PMOS second stage, 25 to 40 fF
+  Miller capacitor) had the DC gain, but the first stage slewed on the start
+  error and the loop rang for more than 14 ns, with ckb lost in some cycles.
+* Push and pull devices of 4 fins doubled the trim range and cut the spread at
+  tt to 0.8%, but at ss the p side of seed cedar stayed high.
+
+8 Trim range
+------------
+
+The push and pull devices are those of the first cut (2 fins, vpush at 0.6
+vdd). Seeds whose converter sides differ most need a pull weaker than zero, so
+the loop stops with ctrl at the top of its range. On the duty deck at tt, elm
+stopped at 48.2% with ctrl at 0.55 V and hazel at 48.7%, and at ss cedar
+stopped at 52.7%. A trim that reaches both ways without losing the sides at ss
+is still open.
