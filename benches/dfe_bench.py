@@ -250,6 +250,10 @@ Vsel    sel    0 {level[sel]}
 Vdut    vdd_dut 0 {corner.vdd}
 Xmux    even_hi even_lo odd_hi odd_lo ck ckb dfe_en sel_force sel d_even d_odd vdd_dut vss dfe_mux
 Xdes    d_even d_odd ck ckb sync q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_dut vss deser
+* The synchroniser flops start in reset, as sync holds them, because with
+* static clocks their keepers left the operating point of the zero run
+* without a solution.
+.ic v(xdes.s0)={corner.vdd} v(xdes.s1)={corner.vdd}
 * next stage: logic 2:1 inputs and wire
 {''.join(f'Cq{i}    q{i} 0 1f{chr(10)}' for i in range(8))}Cdiv    ck_div 0 2f
 """
