@@ -7,7 +7,7 @@ CONFIG  := signoff/dq.toml
 CORNER  ?= tt
 SEED    ?= lane
 
-.PHONY: setup test lane slicer mixer dfe zq channel plots signoff clean
+.PHONY: setup test lane slicer mixer dfe zq channel phase-move plots signoff clean
 
 # python tools, pinned
 $(PY):
@@ -28,6 +28,10 @@ slicer mixer dfe zq:
 
 channel: $(PY)
 	$(PY) benches/channel_check.py
+
+# receive phase moved by one UI at ss and ff; results in runs/phase_move/
+phase-move: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/phase_move.py ss ff
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py
