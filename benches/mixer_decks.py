@@ -19,6 +19,9 @@ PIN_GUARD = 35e-12                 # least time from a measured crossing to the 
 CHOP_CYCLES = 8                    # ck cycles in one chop period of the duty amplifier
 DUTY_CYCLES = 2 * CHOP_CYCLES      # cycles averaged for duty, whole chop periods
 FILTER_NODES = ("pin_p", "pin_n", "sense_p", "sense_n", "ctrl")
+# chop divider held at one state for the operating point, as a share of vdd;
+# without it the whole receive slice found no operating point at ss
+DIVIDER_STATE = {"c1": 0, "c1b": 1, "c2": 0, "c2b": 1, "chop": 0, "chopb": 1}
 
 # ck delay after I at code 0, a first guess that places the code changes half a
 # cycle away from the edges; every run checks the real edges against it
@@ -246,7 +249,7 @@ def default_start(vdd):
 
 
 def _initial(start):
-    unknown = set(start) - set(FILTER_NODES)
+    unknown = set(start) - set(FILTER_NODES) - set(DIVIDER_STATE)
     if unknown or not start:
         raise ValueError(f"start values must name filter nodes, not {sorted(unknown)}")
     return ".ic " + " ".join(f"v(xmix.xdcc.{node})={value:.5f}" for node, value in sorted(start.items()))
@@ -383,9 +386,14 @@ def start_deck(corner, code, fins, mismatch=None):
     return deck
 
 
-def start_values(work):
-    """Filter node levels at the end of a start_deck run, keyed as in the deck's .ic."""
-    return settled_nodes(strictly_rising(spice.read_table(work / "wave.txt")))
+def start_values(work, vdd):
+    """Filter node levels at the end of a start_deck run and the divider's start state.
+
+    Keyed by node inside c2c_dcc, for the .ic of a deck at the same code.
+    """
+    values = settled_nodes(strictly_rising(spice.read_table(work / "wave.txt")))
+    values.update({node: share * vdd for node, share in DIVIDER_STATE.items()})
+    return values
 
 
 def boundary_codes():

@@ -42,7 +42,7 @@ WRITE_GAP = 0.75e-9             # between writes, about five duty-loop chop peri
 MOVE_AT = 5.0e-9                # first write, four words after the divider starts
 AFTER = 1.0e-9                  # settling after the last write before words count
 WORDS_AFTER = 4
-SAMPLE_AT = 0.55 * UI           # ck edge after the DRAM bit starts, the preamp's delay included
+SAMPLE_AT = 0.75 * UI           # ck edge after the DRAM bit starts, pad and preamp delay included
 START_CHECK = 2.0e-9            # filter nodes judged this long after t = 0
 MAX_SHIFT = 64
 
@@ -199,10 +199,12 @@ def run_corner(name, jobs, log):
     emit("code_start", code)
     _, folder = spice.run(f"start_code{code}", mixer_decks.start_deck(corner, code, mixer_decks.RX_LOAD_FINS, mix),
                           work)
-    start = mixer_decks.start_values(folder)
+    start = mixer_decks.start_values(folder, vdd)
     ic = {f"{rx_deck.DCC_PATH}{node}": value for node, value in start.items()}
-    for node, value in start.items():
-        emit(f"start_{node}_v", value, "{:.4f}")
+    for node in mixer_decks.FILTER_NODES:
+        emit(f"start_{node}_v", start[node], "{:.4f}")
+    # synchroniser flops in reset, as sync holds them
+    ic.update({"xrx.xdes.s0": vdd, "xrx.xdes.s1": vdd})
 
     # stepped move and single jump side by side
     steps = code_steps(code, MOVE, WRITE)
@@ -225,7 +227,8 @@ def run_corner(name, jobs, log):
     for run, stop_window in (("steps", settled_at), ("jump", MOVE_AT + AFTER)):
         table = spice.read_table(results[run][1] / "waves.txt")
         words, edges = received_words(table, vdd, rx_deck.SYNC_FALL)
-        before = window_shift(words, edges, sent, rx_deck.SYNC_FALL, MOVE_AT)
+        # the first word may hold bits from before the divider started
+        before = window_shift(words, edges, sent, edges[0] + PERIOD, MOVE_AT)
         after = window_shift(words, edges, sent, stop_window, table["time"][-1])
         emit(f"{run}_errors_before", before[0])
         emit(f"{run}_bits_before", before[2])
