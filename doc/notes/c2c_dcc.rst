@@ -93,8 +93,24 @@ cedar, elm, hazel and none, at tt and then ss, and withdrawn.
 ------------
 
 The push and pull devices are those of the first cut (2 fins, vpush at 0.6
-vdd). Seeds whose converter sides differ most need a pull weaker than zero, so
-the loop stops with ctrl at the top of its range. On the duty deck at tt, elm
-stopped at 48.2% with ctrl at 0.55 V and hazel at 48.7%, and at ss cedar
-stopped at 52.7%. A trim that reaches both ways without losing the sides at ss
-is still open.
+vdd). Seeds whose converter sides differ most need a pull weaker than zero, or
+a ctrl below the amplifier's output range, so the loop stops at an end. In the
+mixer bench at tt (``signoff sim``, schematic) elm stopped at 48.17% and hazel
+at 48.70%, while the other six seeds lay between 49.53% and 49.94%. In the
+duty decks at ss elm stopped at 48.1% with ctrl at 0.52 V and cedar at 52.8%
+with ctrl at 0.30 V. A trim that reaches both ways without losing the sides at
+ss is still open.
+
+9 What is left at tt
+--------------------
+
+Over the six seeds that stay inside the trim range the spacing at tt lies
+0.06% to 0.47% below 50%. With no mismatch the duty deck settles at 49.54%, and with
+ctrl forced so that ck and ckb have equal mean levels the spacing is 49.6%, so
+about 0.4% comes from the sense itself: equal duty at the two pins is not
+equal spacing of their rising edges when the interpolator output is not
+half-wave symmetric. The chop leaves a per-cycle spread of the spacing of
+0.50% peak to peak over two chop periods at tt (worst seed). The ck edge also
+moved: the largest code step rose from 0.87 ps to 1.08 ps at tt. The likely
+cause is the chop divider, whose load on ckp depends on its state; this was
+not checked.
