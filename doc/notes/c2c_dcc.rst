@@ -96,10 +96,18 @@ The push and pull devices are those of the first cut (2 fins, vpush at 0.6
 vdd). Seeds whose converter sides differ most need a pull weaker than zero, or
 a ctrl below the amplifier's output range, so the loop stops at an end. In the
 mixer bench at tt (``signoff sim``, schematic) elm stopped at 48.17% and hazel
-at 48.70%, while the other six seeds lay between 49.53% and 49.94%. In the
-duty decks at ss elm stopped at 48.1% with ctrl at 0.52 V and cedar at 52.8%
-with ctrl at 0.30 V. A trim that reaches both ways without losing the sides at
-ss is still open.
+at 48.70%, while the other six seeds lay between 49.53% and 49.94%. At ss the
+bench read 48.14% (elm, ctrl at 0.52 V in the duty deck) to 52.75% (cedar,
+ctrl at 0.30 V), a spread of 4.61%, against 4.69% at tt before the chopper.
+A trim that reaches both ways without losing the sides at ss is still open.
+
+The pair-offset runs of the mixer bench at ss gave reversals at the quadrant
+boundaries with +30 mV on one interpolator pair (-2.91 ps at code 128 and
+-2.62 ps at code 0 with pair a, -2.23 ps at code 64 with pair b). These runs
+start the duty loop cold and measure after 1.5 ns, and ctrl moved by up to
+0.1 V over them. Whether the reversals come from the new loop or were there
+before was not checked, because no earlier ss figures of these runs were at
+hand.
 
 9 What is left at tt
 --------------------
