@@ -364,13 +364,13 @@ def phase_table(corner, which="rx", folder=None):
     return Sweep(work, expected, changes, corner.vdd).table()
 
 
-def settled_nodes(table, length=CHOP_CYCLES * PERIOD):
-    """Each filter node's mean over the last chop period of a run."""
-    missing = [node for node in FILTER_NODES if f"v(xmix.xdcc.{node})" not in table]
+def settled_nodes(table, length=CHOP_CYCLES * PERIOD, path="xmix.xdcc."):
+    """Each filter node's mean over the last chop period of a run, path giving the instance."""
+    missing = [node for node in FILTER_NODES if f"v({path}{node})" not in table]
     if missing or "time" not in table:
         raise MeasureError(f"run lacks {missing or ['time']}")
     time = table["time"]
-    return {node: window_mean(time, table[f"v(xmix.xdcc.{node})"], time[-1] - length, length)
+    return {node: window_mean(time, table[f"v({path}{node})"], time[-1] - length, length)
             for node in FILTER_NODES}
 
 

@@ -274,6 +274,10 @@ def test_settled_nodes_of_a_table():
     assert set(settled) == set(mb.FILTER_NODES)
     for node, level in levels.items():
         assert settled[node] == pytest.approx(level, abs=0.3e-3)
+    deeper = {("time" if k == "time" else k.replace("v(", "v(xrx.")): v for k, v in table.items()}
+    assert mb.settled_nodes(deeper, path="xrx.xmix.xdcc.")["ctrl"] == pytest.approx(0.42, abs=0.3e-3)
+    with pytest.raises(mb.MeasureError):
+        mb.settled_nodes(deeper)
     del table["v(xmix.xdcc.ctrl)"]
     with pytest.raises(mb.MeasureError):
         mb.settled_nodes(table)
