@@ -99,6 +99,7 @@ mixer bench at tt (``signoff sim``, schematic) elm stopped at 48.17% and hazel
 at 48.70%, while the other six seeds lay between 49.53% and 49.94%. At ss the
 bench read 48.14% (elm, ctrl at 0.52 V in the duty deck) to 52.75% (cedar,
 ctrl at 0.30 V), a spread of 4.61%, against 4.69% at tt before the chopper.
+At ff it read 48.60% (elm) to 50.01% (cedar), a spread of 1.41%.
 A trim that reaches both ways without losing the sides at ss is still open.
 
 The pair-offset runs of the mixer bench at ss gave reversals at the quadrant
