@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel plots model bathtub model-params signoff clean rtl logic logic_plot
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot
 
 # python tools, pinned
 $(PY):
@@ -50,6 +50,10 @@ model-params:
 
 channel: $(PY)
 	$(PY) benches/channel_check.py
+
+# receive phase moved by one UI at ss and ff; results in runs/phase_move/
+phase-move: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/phase_move.py ss ff
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py

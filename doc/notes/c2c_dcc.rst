@@ -41,21 +41,85 @@ oscillated between 33% and 62% duty, because the duty sensitivity to ctrl was
 about 5 times the first estimate. 400 fF with 10 kohm and 100 fF sense filters
 settles in about 6 ns at tt.
 
-5 Offset cancellation not built
--------------------------------
+5 Amplifier offset in the even-odd spacing
+------------------------------------------
 
-The duty sense amplifier is a plain 5-transistor amplifier. Its inputs are not
-swapped, so its offset (dvt_ota, dvt_mirror) goes straight into the even-odd
-spacing. The mixer bench prints the spacing over 8 seeds with these parameters
-drawn, so the cost is measured rather than removed.
+The first duty amplifier was a plain 5-transistor amplifier, so its offset
+(dvt_ota, dvt_mirror) went straight into the spacing, and its 400 fF on ctrl
+gave a loop time constant near 16 ns (ctrl moved 40 mV for 1.3% of spacing,
+about 0.45 V of sense difference per volt of ctrl). The mixer bench at tt on
+commit a136924 read 48.3% to 53.0% over its 8 seeds, and the ss run was not
+settled at 8 ns. The amplifier is now chopped at ckp/8: the inputs are swapped
+and the mirror diode and output change sides with them, so the pair's and the
+mirror's offsets change sign every 571 ps and average out on Cint. Its pair
+and load are stacks (two and three devices) for a DC gain near 40, the load is
+slvt so that its zero-input level sits near vpush, and Cint is 80 fF.
 
-6 Duty loop too slow at ss, open
---------------------------------
+6 Chopper cost
+--------------
 
-The duty figure of the mixer bench is taken 8 ns after start with the loop
-started at ctrl = 0.6 vdd. With mismatch the loop needs ctrl between 0.32 V and
-0.47 V, and at ss it is still moving at the end of the run (one seed went from
-62% to 55.9% over the last 6 ns). The bench printed a worst duty of 53.0% at
-tt, 55.9% at ss and 52.1% at ff, and the ss figure is not a settled value. A
-faster loop (less than 400 fF on ctrl) was not tried after the loop was moved
-to the n side.
+Swapping the roles of the diode and output nodes carries their charge onto
+Cint at every chop edge. With the load diode level 90 mV away from the level
+ctrl needed, a static chopped-amplifier run (ideal sense inputs, ctrl held)
+showed an effective gain of about 11 instead of 40 at ckp/8, and the loop at tt
+settled at 49.1% with no mismatch. Moving the zero-input level of the
+amplifier to vpush (slvt load) removed most of it. The same runs showed that
+the 7 GHz triangle at the amplifier inputs (25 mV peak to peak) shifted the
+offset by less than 1 mV, but a second RC section (10 kohm, 25 fF) was kept to
+take it to about 2 mV.
+
+7 Trials that failed
+--------------------
+
+Each of the changes below was run on the mixer-only duty deck over the seeds
+cedar, elm, hazel and none, at tt and then ss, and withdrawn.
+
+* A replica diode stack that set vpush to the amplifier's own level raised the
+  push to about 14 times its first value. At tt the spread fell to 1.1%, but at
+  ss both sides lost their edges (ck and ckb stuck at a rail).
+* The same replica gated by the sense nodes closed a second loop of the wrong
+  sign: as the ck duty fell the replica current fell, vpush rose and the push
+  cut the duty further, until ck stopped.
+* NMOS push and pull devices, and a PMOS-plus-NMOS pull, gave a trim in both
+  directions, but at ss the sides stopped toggling for the first 2 to 14 ns of
+  every run.
+* A two-stage amplifier (chopped first stage, PMOS second stage, 25 to 40 fF
+  Miller capacitor) had the DC gain, but the first stage slewed on the start
+  error and the loop rang for more than 14 ns, with ckb lost in some cycles.
+* Push and pull devices of 4 fins doubled the trim range and cut the spread at
+  tt to 0.8%, but at ss the p side of seed cedar stayed high.
+
+8 Trim range
+------------
+
+The push and pull devices are those of the first cut (2 fins, vpush at 0.6
+vdd). Seeds whose converter sides differ most need a pull weaker than zero, or
+a ctrl below the amplifier's output range, so the loop stops at an end. In the
+mixer bench at tt (``signoff sim``, schematic) elm stopped at 48.17% and hazel
+at 48.70%, while the other six seeds lay between 49.53% and 49.94%. At ss the
+bench read 48.14% (elm, ctrl at 0.52 V in the duty deck) to 52.75% (cedar,
+ctrl at 0.30 V), a spread of 4.61%, against 4.69% at tt before the chopper.
+At ff it read 48.60% (elm) to 50.01% (cedar), a spread of 1.41%.
+A trim that reaches both ways without losing the sides at ss is still open.
+
+The pair-offset runs of the mixer bench at ss gave reversals at the quadrant
+boundaries with +30 mV on one interpolator pair (-2.91 ps at code 128 and
+-2.62 ps at code 0 with pair a, -2.23 ps at code 64 with pair b). These runs
+start the duty loop cold and measure after 1.5 ns, and ctrl moved by up to
+0.1 V over them. Whether the reversals come from the new loop or were there
+before was not checked, because no earlier ss figures of these runs were at
+hand.
+
+9 What is left at tt
+--------------------
+
+Over the six seeds that stay inside the trim range the spacing at tt lies
+0.06% to 0.47% below 50%. With no mismatch the duty deck settles at 49.54%, and with
+ctrl forced so that ck and ckb have equal mean levels the spacing is 49.6%, so
+about 0.4% comes from the sense itself: equal duty at the two pins is not
+equal spacing of their rising edges when the interpolator output is not
+half-wave symmetric. The chop leaves a per-cycle spread of the spacing of
+0.50% peak to peak over two chop periods at tt (worst seed). The ck edge also
+moved: the largest code step rose from 0.87 ps to 1.08 ps at tt. The likely
+cause is the chop divider, whose load on ckp depends on its state; this was
+not checked.
