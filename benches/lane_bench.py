@@ -13,16 +13,19 @@ read (DFE off) run side by side, with the long write at tt.
 Mismatch and data seeds are those of rx_deck.py.
 """
 
+import re
+
 import numpy as np
 
+import mixer_decks
 import spice
 import training
 from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_width, sample
-from rx_deck import (AGGRESSOR_SEEDS, BITS, DCC_NODES, DCC_PATH, I_RISE, PERIOD, PIN_EDGE, RATE,
-                     SLICER_NODES, SYNC_FALL, SYNC_FALL_TX, UI, VICTIM_SEED, WRITE_SEED,
-                     RX_MIXER_PINS, VREF_PINS, aggressor_bits, cpu_seconds, dac_bits, data_pwl,
-                     deck, mixer_levels, pin_sources, run_decks, vref_levels, word_sources,
-                     write_deck)
+from rx_deck import (AGGRESSOR_SEEDS, BITS, DCC_NODES, DCC_PATH, I_RISE, MISMATCH, PERIOD, PIN_EDGE,
+                     RATE, SEED, SLICER_NODES, SYNC_FALL, SYNC_FALL_TX, UI, VICTIM_SEED, WRITE_SEED,
+                     RX_MIXER_PINS, VREF_PINS, aggressor_bits, cpu_seconds, dac_bits, data_pwl, deck,
+                     draw_mismatch, mixer_levels, pin_sources, run_decks, start_ic, vref_levels,
+                     word_sources, write_deck)
 from spice import emit
 from model.agreement import lane_eye_width
 from model.prbs import named_prbs
@@ -36,9 +39,11 @@ LEAD_UI       = 4               # data starts this many UI after the first I edg
 WRITE_FLIGHT  = 2.0e-9          # first written bit reaches the DRAM pad after this
 WRITE_TAIL    = 2.0e-9          # serializer and long channel delay after the last word
 WRITE_CORNERS = ("tt",)         # the write is a stretch row, run at typical only
-CAL_SETTLE    = 12              # cycles at the trained trims before the check
-CAL_HOLD      = 4               # cycles at each checked code
+WRITE_CODE    = 0               # transmit phase; the DRAM sampler searches its own phase
+CAL_SETTLE    = 3               # cycles at the trained trims before the check
+CAL_HOLD      = 3               # cycles at each checked code
 CAL_SPAN      = 1               # codes either side of the trim
+CAL_MARGIN    = 0.2e-9          # from the end of cal to the fall of sync
 
 
 # ------------------------------------------------------------------------------
@@ -62,61 +67,56 @@ def data_start(skew):
     return I_RISE + LEAD_UI * UI + skew
 
 
-def read_pins(codes, cal=0):
-    lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(codes["phase"]))]
-    for name in ("eh", "el", "oh", "ol"):
-        lines.append(pin_sources("d", [f"{name}{b}" for b in range(7, -1, -1)], dac_bits(codes["dac"][name])))
-    lines.append(pin_sources("r", VREF_PINS, vref_levels(codes["vref"])))
-    dfe = codes["dfe_en"]
-    lines.append(pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
-                             [cal, dfe, 0 if dfe else 1, 0, 0, 0, 1]))
-    return "\n".join(lines)
-
-
 # ------------------------------------------------------------------------------
-# Cal check
+# Cal prefix
 # ------------------------------------------------------------------------------
+# A read starts with the preamp in cal while the channel's first bits are still
+# in flight: each slicer holds its trim, then trim - CAL_SPAN and trim +
+# CAL_SPAN, and the read's own codes follow before sync falls.
 
-def cal_schedule(trims):
-    """Codes and change times of each slicer's DAC in the cal check.
+def cal_schedule(trims, read):
+    """Codes and change times of each slicer's DAC, and the end of cal.
 
-    Every slicer holds its trim for CAL_SETTLE cycles, then trim - CAL_SPAN and
-    trim + CAL_SPAN for CAL_HOLD cycles each. Codes change half a period
-    after I, away from every slicer edge the table can place.
+    Codes change half a period after an I edge, away from every slicer edge
+    the table can place.
     """
     plan = {}
+    change = [I_RISE + (n + 0.5) * PERIOD for n in (CAL_SETTLE, CAL_SETTLE + CAL_HOLD,
+                                                    CAL_SETTLE + 2 * CAL_HOLD)]
     for name, trim in trims.items():
-        codes = [trim, trim - CAL_SPAN, trim + CAL_SPAN]
-        changes = [0.0, I_RISE + (CAL_SETTLE + 0.5) * PERIOD,
-                   I_RISE + (CAL_SETTLE + CAL_HOLD + 0.5) * PERIOD]
-        plan[name] = (codes, changes)
-    stop = I_RISE + (CAL_SETTLE + 2 * CAL_HOLD + 1) * PERIOD
-    return plan, stop
+        plan[name] = ([trim, trim - CAL_SPAN, trim + CAL_SPAN, read[name]], [0.0] + change)
+    end = change[-1]
+    if end + CAL_MARGIN > SYNC_FALL:
+        raise ValueError("the cal prefix runs into sync")
+    return plan, end
 
 
-def dac_pwl(name, codes, changes, vdd):
+def stepped_pwl(prefix, pins, levels, changes, vdd):
+    """PWL sources for a bus, levels[j] (one per pin) held from changes[j] on."""
     lines = []
-    for position, pin in enumerate(f"{name}{b}" for b in range(7, -1, -1)):
-        levels = [dac_bits(code)[position] * vdd for code in codes]
-        points = [(0.0, levels[0])]
-        for when, before, after in zip(changes[1:], levels[:-1], levels[1:]):
+    for position, pin in enumerate(pins):
+        steps = [level[position] * vdd for level in levels]
+        points = [(0.0, steps[0])]
+        for when, before, after in zip(changes[1:], steps[:-1], steps[1:]):
             points += [(when - PIN_EDGE / 2, before), (when + PIN_EDGE / 2, after)]
-        lines.append(f"Vd{pin} {pin} 0 PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})")
+        lines.append(f"V{prefix}{pin} {pin} 0 PWL({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})")
     return "\n".join(lines)
 
 
-def cal_deck(corner, codes, title):
-    """The receive slice in cal at the read's phase and VREF, each DAC stepping round its trim."""
-    plan, stop = cal_schedule(codes["trims"])
+def read_pins(codes, vdd):
+    """Register pins of a read: the cal prefix, then the trained codes."""
+    dfe = codes["dfe_en"]
+    plan, end = cal_schedule(codes["trims"], codes["dac"])
     lines = [pin_sources("m", RX_MIXER_PINS, mixer_levels(codes["phase"])),
-             pin_sources("r", VREF_PINS, vref_levels(codes["vref"])),
-             pin_sources("c", ["cal", "dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
-                         [1, 1, 0, 0, 0, 0, 1])]
-    lines += [dac_pwl(name, *plan[name], corner.vdd) for name in SLICER_NODES]
-    probes = (["v(xrx.ck)", "v(xrx.ckb)", "v(xrx.sp)", "v(xrx.sn)"]
-              + [f"v({node})" for node in SLICER_NODES.values()] + [f"v({DCC_PATH}{node})" for node in DCC_NODES])
-    return deck(corner, f"cal {title}", None, f"dc {corner.vddq:.6g}", stop, "\n".join(lines),
-                probes, None), plan
+             pin_sources("r", VREF_PINS, vref_levels(codes["vref"]))]
+    for name in SLICER_NODES:
+        dac_codes, changes = plan[name]
+        lines.append(stepped_pwl("d", [f"{name}{b}" for b in range(7, -1, -1)],
+                                 [dac_bits(code) for code in dac_codes], changes, vdd))
+    lines.append(stepped_pwl("c", ["cal"], [[1], [0]], [0.0, end], vdd))
+    lines.append(pin_sources("c", ["dfe_en", "pd_lo", "sel_force", "sel", "term_en_n", "vref_en"],
+                             [dfe, 0 if dfe else 1, 0, 0, 0, 1]))
+    return "\n".join(lines), plan, end
 
 
 def cal_decisions(table, vdd, plan):
@@ -157,20 +157,13 @@ def cal_misses(found, slicers=tuple(SLICER_NODES)):
     return missed
 
 
-def settled_filter(table):
-    """Duty-loop filter nodes at the end of a run, to start the reads from."""
-    last = table["time"] > table["time"][-1] - PERIOD
-    return {f"{DCC_PATH}{node}": float(np.mean(table[f"v({DCC_PATH}{node})"][last]))
-            for node in DCC_NODES}
-
-
-def preamp_offset(table, plan):
-    """Mean of sp - sn in cal after the trims are set, the preamp's own output offset."""
+def preamp_offset(table, plan, end):
+    """Mean of sp - sn over the checked codes in cal, the preamp's own output offset."""
     t = table["time"]
     after = max(changes[1] for _, changes in plan.values())
-    window = t > after
+    window = (t > after) & (t < end)
     if np.count_nonzero(window) < 10:
-        raise MeasureError("cal run ends before its checked codes")
+        raise MeasureError("the run holds no cal window to read the preamp's offset")
     return float(np.mean((table["v(xrx.sp)"] - table["v(xrx.sn)"])[window]))
 
 
@@ -230,6 +223,14 @@ def sampling_instants(table, vdd, start, count, cursor, after):
     index = np.rint((instants - start - cursor) / UI).astype(int)
     keep = (index >= 1) & (index < count) & (instants > after) & (instants < t[-1] - UI)
     return instants[keep], index[keep], parity[keep]
+
+
+def analysis_seconds(log):
+    """ngspice's own analysis time of a run, from its rusage line."""
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} analysis time lines in a run's log, expected one")
+    return float(found[0])
 
 
 def eye_error_pct(model, lane):
@@ -307,31 +308,26 @@ def main(corner):
     emit("tap_code", trained["long"]["tap"])
     emit("zq_code", codes["long"]["zq"])
 
-    # cal checks at the read codes, serializer start
-    decks, plans = [], {}
-    for channel in codes:
-        text, plans[channel] = cal_deck(corner, codes[channel], channel)
-        decks.append((f"cal_{channel}", text))
+    # duty loop start values at each read code, serializer start
+    mismatch = draw_mismatch()
+    mix = {f"dvt_{p}": mismatch[f"mm_mix_{p}"] for p in MISMATCH["mix"]}
+    decks = [(f"start_{channel}", mixer_decks.start_deck(corner, found["phase"], mixer_decks.RX_LOAD_FINS, mix))
+             for channel, found in codes.items()]
     write = corner.name in WRITE_CORNERS
     if write:
+        transmit = {f"dvt_{p}": value for p, value in
+                    zip(MISMATCH["mix"], draw_mismatch(f"{SEED}-tx", "mt").values())}
+        decks.append(("start_write", mixer_decks.start_deck(corner, WRITE_CODE, mixer_decks.TX_LOAD_FINS,
+                                                            transmit)))
         decks.append(("tx_start", write_deck(corner, "serializer start", codes["long"]["zq"],
                                              word_sources([[1] * 8], [0.0], corner.vdd),
                                              SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
     results = run_decks(corner, work, decks)
-    ics, offsets, misses = {}, {}, 0
-    for channel in codes:
-        table = spice.read_table(results[f"cal_{channel}"][1] / "waves.txt")
-        offsets[channel] = preamp_offset(table, plans[channel])
-        emit(f"preamp_offset_{channel}_mv", offsets[channel] * 1e3)
-        # with the DFE off the lo slicers are powered down and never trimmed
-        trimmed = tuple(SLICER_NODES) if codes[channel]["dfe_en"] else ("eh", "oh")
-        missed = cal_misses(cal_decisions(table, corner.vdd, plans[channel]), trimmed)
-        for name in missed:
-            print(f"cal check: slicer {name} does not toggle within {CAL_SPAN} code of its trim "
-                  f"({channel} codes)", flush=True)
-        misses += len(missed)
-        ics[channel] = settled_filter(table)
-    emit("cal_check_misses", misses)
+    ics = {channel: start_ic(mixer_decks.start_values(results[f"start_{channel}"][1], corner.vdd), corner.vdd)
+           for channel in codes}
+    if write:
+        ics["write"] = start_ic(mixer_decks.start_values(results["start_write"][1], corner.vdd), corner.vdd,
+                                path="xtx.xmix.xdcc.", sync=None)
 
     # reads side by side, and the write at typical
     sent = named_prbs(VICTIM_SEED, BITS)
@@ -340,9 +336,12 @@ def main(corner):
     stop = begin + (BITS + 4) * UI
     probes = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck_div)", "i(vrx)", "i(vref)"]
               + [f"v(q{b})" for b in range(8)] + [f"v({DCC_PATH}{n})" for n in DCC_NODES])
-    runs = [(f"read_{channel}", deck(corner, f"read {channel}", channel, data_pwl(corner, sent, start=begin),
-                                     stop, read_pins(codes[channel]), probes, ics[channel], aggressors))
-            for channel in codes]
+    runs, plans = [], {}
+    for channel in codes:
+        pins, plan, end = read_pins(codes[channel], corner.vdd)
+        plans[channel] = (plan, end)
+        runs.append((f"read_{channel}", deck(corner, f"read {channel}", channel, data_pwl(corner, sent, start=begin),
+                                             stop, pins, probes, ics[channel], aggressors)))
     if write:
         loads = word_loads(spice.read_table(results["tx_start"][1] / "waves.txt"), corner.vdd)
         written = named_prbs(WRITE_SEED, BITS)
@@ -351,8 +350,8 @@ def main(corner):
         tx_aggressors = tuple(data_pwl(corner, bits, start=word_times[0]) for bits in neighbours)
         runs.append(("write_long", write_deck(corner, "write long", codes["long"]["zq"],
                                               word_sources(words, word_times, corner.vdd),
-                                              word_times[-1] + WRITE_TAIL, ["v(dram)"], ics["long"],
-                                              "long", tx_aggressors)))
+                                              word_times[-1] + WRITE_TAIL, ["v(dram)"], ics["write"],
+                                              "long", tx_aggressors, tx_code=WRITE_CODE)))
     results = run_decks(corner, work, runs)
 
     if write:
@@ -364,8 +363,23 @@ def main(corner):
         emit("eye_write_sampled_ui", open_share)
 
     dac_lsb = params["dac_lsb"]
+    misses = 0
+    offsets = {}
     for channel in codes:
         waves = spice.read_table(results[f"read_{channel}"][1] / "waves.txt")
+
+        # cal prefix: each trim within CAL_SPAN codes, and the preamp's offset;
+        # with the DFE off the lo slicers are powered down and never trimmed
+        plan, end = plans[channel]
+        trimmed = tuple(SLICER_NODES) if codes[channel]["dfe_en"] else ("eh", "oh")
+        missed = cal_misses(cal_decisions(waves, corner.vdd, plan), trimmed)
+        for name in missed:
+            print(f"cal check: slicer {name} does not toggle within {CAL_SPAN} code of its trim "
+                  f"({channel} read)", flush=True)
+        misses += len(missed)
+        offsets[channel] = preamp_offset(waves, plan, end)
+        emit(f"preamp_offset_{channel}_mv", offsets[channel] * 1e3)
+
         received, word_edges = received_bits(waves, corner.vdd)
         errors, compared, shift = compare_bits(sent, received, MAX_SHIFT, MIN_COMPARED)
         emit(f"errors_{channel}", errors)
@@ -395,16 +409,18 @@ def main(corner):
         if channel == "long":
             emit("eye_model_error_pct", eye_error_pct(model, width))
 
-        first = instants[0]
+        # filter start, each node's chop-period mean at the first compared
+        # bit against its mean over the last chop period
         for node in DCC_NODES:
-            trace = waves[f"v({DCC_PATH}{node})"]
-            emit(f"dcc_{node}_start_error_mv_{channel}",
-                 (float(sample(t, trace, [first])[0]) - float(trace[-1])) * 1e3)
+            error = mixer_decks.start_error(t, waves[f"v({DCC_PATH}{node})"], instants[0])
+            emit(f"dcc_{node}_start_error_mv_{channel}", error * 1e3)
+        emit(f"read_cpu_s_per_bit_{channel}", analysis_seconds(results[f"read_{channel}"][0]) / BITS)
         if channel == "long":
             window = (instants[0], instants[-1])
             rx = energy_per_bit(t, -waves["i(vrx)"], corner.vdd, *window, RATE)
             ref = energy_per_bit(t, -waves["i(vref)"], corner.vddq, *window, RATE)
             emit("rx_energy_pj", (rx + ref) * 1e12)
 
+    emit("cal_check_misses", misses)
     seconds = cpu_seconds() - start
     emit("cpu_s_per_bit", seconds / (2 * BITS))

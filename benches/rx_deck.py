@@ -10,12 +10,13 @@ the data seeds follow from it.
 
 import hashlib
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import spice
-from mixer_decks import PIN_NAMES, mixer_pins
+from mixer_decks import FILTER_NODES, PIN_NAMES, mixer_pins
 from model.prbs import named_prbs
 from spice import ROOT, SimulationError, emit
 from stimulus import AGGRESSOR_ORDER, pwl
@@ -48,7 +49,7 @@ MISMATCH = {
     "mix": ("a", "b", "conv_p", "conv_n", "load_p", "load_n", "ota", "mirror"),
 }
 SLICER_NODES = {"eh": "xrx.even_hi", "el": "xrx.even_lo", "oh": "xrx.odd_hi", "ol": "xrx.odd_lo"}
-DCC_NODES = ("sense_p", "sense_n", "ctrl")
+DCC_NODES = FILTER_NODES
 DCC_PATH = "xrx.xmix.xdcc."
 
 
@@ -167,6 +168,7 @@ save {' '.join(probes)}
 * the internal step is capped apart from the output grid, because trapezoidal
 * integration adds delay to the long channel as the step squared
 tran {STEP} {stop:.6e} 0 {MAX_STEP}
+rusage time
 linearize
 wrdata waves.txt {' '.join(probes)}
 echo end_of_run
@@ -175,22 +177,29 @@ echo end_of_run
 """
 
 
-def initial(ic, rename=None):
-    """Start of the duty loop's filter: a .nodeset on every node given, and an
-    .ic on the sense nodes.
+def start_ic(values, vdd, path=DCC_PATH, sync="xrx.xdes."):
+    """Initial conditions of a slice deck from a mixer start run's values.
 
-    Holding ctrl with .ic while the clocks are static left the operating point
-    of the whole slice singular at every corner tried, so ctrl only gets a
-    guess and starts from the operating point that the held sense nodes give.
+    values is keyed by node inside c2c_dcc: the filter nodes and the chop
+    divider's state. The deser's synchroniser flops start in reset, as the
+    high sync holds them; without that the slice found no operating point.
     """
+    missing = [node for node in FILTER_NODES if node not in values]
+    if missing:
+        raise SimulationError(f"start values lack {' '.join(missing)}")
+    ic = {f"{path}{node}": value for node, value in values.items()}
+    if sync:
+        ic.update({f"{sync}s0": vdd, f"{sync}s1": vdd})
+    return ic
+
+
+def initial(ic, rename=None):
+    """A .nodeset and an .ic on every node given, the start of the duty loop."""
     if not ic:
         return ""
     nodes = {(node.replace(*rename) if rename else node): value for node, value in ic.items()}
-    held = {node: value for node, value in nodes.items() if not node.endswith(".ctrl")}
-    lines = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
-    if held:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in held.items()))
-    return "\n".join(lines)
+    pairs = " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+    return f".nodeset {pairs}\n.ic {pairs}"
 
 
 def deck(corner, title, channel, data, stop, pins, probes, ic=None, aggressors=None):
@@ -328,15 +337,17 @@ Xtx ctrl i ib q qb tq1 tq0 tw5 tw4 tw3 tw2 tw1 tw0 d7 d6 d5 d4 d3 d2 d1 d0 sync
 
 
 def op_variants(text):
-    """The deck, then with a smaller shunt, then without its .ic lines.
+    """The deck, then with a smaller shunt, then with ctrl released from its .ic.
 
     The operating point of the whole slice converges for most decks with a
-    1 Tohm shunt, but not for all; the later variants only change the start,
-    and keep the .nodeset guesses.
+    1 Tohm shunt, but not for all; holding the duty loop's ctrl node with the
+    clocks static once left it singular, so the last variant only guesses
+    ctrl and holds the rest.
     """
     shunt = text.replace("rshunt=1e12", "rshunt=1e11")
-    bare = "\n".join(line for line in shunt.splitlines() if not line.startswith(".ic "))
-    return [text, shunt, bare]
+    released = "\n".join(re.sub(r" v\([^)]*\.ctrl\)=\S+", "", line) if line.startswith(".ic ") else line
+                         for line in shunt.splitlines())
+    return [text, shunt, released]
 
 
 def run_one(work, name, text):

@@ -232,23 +232,49 @@ def test_lane_codes_take_bit_three_and_the_mixer_field():
     assert codes["zq"] == 33 and codes["dfe_en"] == 1
 
 
+def pwl_level_at(deck, pin, when, vdd=0.7):
+    """Level (0 or 1) of a pin's PWL source at a time."""
+    line = next(l for l in deck.splitlines() if l.split()[:2] and l.split()[1] == pin and "PWL(" in l)
+    body = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    times, levels = [float(x) for x in body[0::2]], [float(x) for x in body[1::2]]
+    return int(round(np.interp(when, times, levels) / vdd))
+
+
 def test_read_deck_carries_the_trained_codes():
     codes = lane.lane_codes(trained())
-    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, lane.read_pins(codes), ["v(ck)"])
+    pins, plan, end = lane.read_pins(codes, 0.7)
+    deck = rx.deck(FakeCorner(), "read", "long", "dc 0", 1e-9, pins, ["v(ck)"])
     assert pin_levels(deck, rx.RX_MIXER_PINS) == CODE_181
     assert pin_levels(deck, rx.VREF_PINS) == [0, 1, 1, 1, 1, 0]
-    assert pin_levels(deck, [f"el{b}" for b in range(7, -1, -1)]) == [1, 1, 0, 0, 0, 0, 0, 0]
-    assert pin_levels(deck, [f"oh{b}" for b in range(7, -1, -1)]) == [0, 0, 0, 1, 0, 0, 0, 1]
-    assert pin_levels(deck, ["cal", "dfe_en", "pd_lo"]) == [0, 1, 0]
+    assert pin_levels(deck, ["dfe_en", "pd_lo"]) == [1, 0]
+    after = end + 50e-12
+    el = [pwl_level_at(deck, f"el{b}", after) for b in range(7, -1, -1)]
+    oh = [pwl_level_at(deck, f"oh{b}", after) for b in range(7, -1, -1)]
+    assert el == [1, 1, 0, 0, 0, 0, 0, 0]      # -64
+    assert oh == [0, 0, 0, 1, 0, 0, 0, 0]      # 16
+    assert pwl_level_at(deck, "cal", 0.1e-9) == 1 and pwl_level_at(deck, "cal", after) == 0
+    # in cal each DAC holds its trim, then one code below and one above
+    assert [pwl_level_at(deck, f"eh{b}", 0.1e-9) for b in range(7, -1, -1)] == rx.dac_bits(-18)
+    assert plan["eh"][0] == [-18, -19, -17, 14]
+    assert end + lane.CAL_MARGIN <= rx.SYNC_FALL
     short = lane.lane_codes(trained(dfe=0))
-    deck = rx.deck(FakeCorner(), "read", "short", "dc 0", 1e-9, lane.read_pins(short), ["v(ck)"])
-    assert pin_levels(deck, ["cal", "dfe_en", "pd_lo"]) == [0, 0, 1]
+    deck = rx.deck(FakeCorner(), "read", "short", "dc 0", 1e-9, lane.read_pins(short, 0.7)[0], ["v(ck)"])
+    assert pin_levels(deck, ["dfe_en", "pd_lo"]) == [0, 1]
 
 
 def test_data_start_is_whole_ui_after_i_plus_skew():
     assert lane.data_start(0.0) == pytest.approx(rx.I_RISE + lane.LEAD_UI * UI, abs=1e-18)
     assert lane.data_start(37e-12) - lane.data_start(0.0) == pytest.approx(37e-12, abs=1e-18)
     assert ((lane.data_start(0.0) - rx.I_RISE) / UI) % 1 == pytest.approx(0.0, abs=1e-9)
+
+
+def test_analysis_seconds_read_from_the_log():
+    log = "No. of Data Rows : 3143\nTotal analysis time (seconds) = 205.81\nend_of_run\n"
+    assert lane.analysis_seconds(log) == pytest.approx(205.81)
+    with pytest.raises(MeasureError):
+        lane.analysis_seconds("end_of_run\n")
+    with pytest.raises(MeasureError):
+        lane.analysis_seconds(log + log)
 
 
 def test_eye_error_both_orders_and_closed_eye():
@@ -265,7 +291,8 @@ def test_eye_error_both_orders_and_closed_eye():
 
 def cal_table(trims, nulls, vdd=0.7):
     """Clocks and slicer outputs for the cal check; a slicer decides 1 while code < null."""
-    plan, stop = lane.cal_schedule(trims)
+    plan, end = lane.cal_schedule(trims, {name: 0 for name in trims})
+    stop = end + 2 * rx.PERIOD
     t = np.arange(0, stop, 0.5e-12)
     period = rx.PERIOD
     delay = 70e-12
@@ -309,14 +336,10 @@ def test_cal_check_dead_clock_raises():
         lane.cal_decisions(table, 0.7, plan)
 
 
-def test_cal_deck_steps_each_dac_round_its_trim():
-    codes = lane.lane_codes(trained())
-    text, plan = lane.cal_deck(FakeCorner(), codes, "long")
-    assert plan["el"][0] == [-33, -34, -32]
-    assert pin_levels(text, rx.RX_MIXER_PINS) == CODE_181
-    assert pin_levels(text, ["cal"]) == [1]
-    line = next(l for l in text.splitlines() if l.startswith("Vdel7 "))
-    assert "PWL(" in line and line.count(" 0.7") >= 1
+def test_cal_schedule_refuses_to_run_into_sync(monkeypatch):
+    monkeypatch.setattr(lane, "CAL_SETTLE", 12)
+    with pytest.raises(ValueError):
+        lane.cal_schedule({"eh": 0}, {"eh": 0})
 
 
 # ------------------------------------------------------------------------------
@@ -376,12 +399,14 @@ def test_path_thresholds_garbled_input_raises():
 
 def test_preamp_offset_is_the_mean_after_the_trims():
     trims = {"eh": 0, "el": 0, "oh": 0, "ol": 0}
-    plan, stop = lane.cal_schedule(trims)
-    t = np.linspace(0, stop, 4001)
+    plan, end = lane.cal_schedule(trims, trims)
+    t = np.linspace(0, end + 1e-9, 8001)
     after = max(c[1] for _, c in plan.values())
+    # settling before the check, data after cal
     diff = np.where(t > after, -6e-3, 40e-3) + 1e-3 * np.sin(2 * np.pi * t / rx.PERIOD)
+    diff = np.where(t > end, 0.2, diff)
     table = {"time": t, "v(xrx.sp)": diff, "v(xrx.sn)": np.zeros_like(t)}
-    assert lane.preamp_offset(table, plan) == pytest.approx(-6e-3, abs=2e-4)
-    short = {"time": t[t < after], "v(xrx.sp)": diff[t < after], "v(xrx.sn)": np.zeros(np.count_nonzero(t < after))}
+    assert lane.preamp_offset(table, plan, end) == pytest.approx(-6e-3, abs=3e-4)
+    early = {name: column[t < after] for name, column in table.items()}
     with pytest.raises(MeasureError):
-        lane.preamp_offset(short, plan)
+        lane.preamp_offset(early, plan, end)
