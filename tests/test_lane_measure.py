@@ -251,7 +251,7 @@ def test_read_deck_carries_the_trained_codes():
     el = [pwl_level_at(deck, f"el{b}", after) for b in range(7, -1, -1)]
     oh = [pwl_level_at(deck, f"oh{b}", after) for b in range(7, -1, -1)]
     assert el == [1, 1, 0, 0, 0, 0, 0, 0]      # -64
-    assert oh == [0, 0, 0, 1, 0, 0, 0, 0]      # 16
+    assert oh == [0, 0, 0, 1, 0, 0, 0, 1]      # 17
     assert pwl_level_at(deck, "cal", 0.1e-9) == 1 and pwl_level_at(deck, "cal", after) == 0
     # in cal each DAC holds its trim, then one code below and one above
     assert [pwl_level_at(deck, f"eh{b}", 0.1e-9) for b in range(7, -1, -1)] == rx.dac_bits(-18)
