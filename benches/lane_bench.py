@@ -335,6 +335,7 @@ def main(corner):
     aggressors = tuple(data_pwl(corner, bits, start=begin) for bits in neighbours)
     stop = begin + (BITS + 4) * UI
     probes = (["v(xrx.sp)", "v(xrx.sn)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck_div)", "i(vrx)", "i(vref)"]
+              + [f"v({node})" for node in SLICER_NODES.values()]
               + [f"v(q{b})" for b in range(8)] + [f"v({DCC_PATH}{n})" for n in DCC_NODES])
     runs, plans = [], {}
     for channel in codes:
