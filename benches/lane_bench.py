@@ -24,7 +24,7 @@ from measure import MeasureError, compare_bits, crossings, energy_per_bit, eye_w
 from rx_deck import (AGGRESSOR_SEEDS, BITS, DCC_NODES, DCC_PATH, I_RISE, MISMATCH, PERIOD, PIN_EDGE,
                      RATE, SEED, SLICER_NODES, SYNC_FALL, SYNC_FALL_TX, UI, VICTIM_SEED, WRITE_SEED,
                      RX_MIXER_PINS, VREF_PINS, aggressor_bits, cpu_seconds, dac_bits, data_pwl, deck,
-                     draw_mismatch, mixer_levels, pin_sources, run_decks, start_ic, vref_levels,
+                     draw_mismatch, mixer_ic, mixer_levels, pin_sources, run_decks, vref_levels,
                      word_sources, write_deck)
 from spice import emit
 from model.agreement import lane_eye_width
@@ -42,7 +42,8 @@ WRITE_CORNERS = ("tt",)         # the write is a stretch row, run at typical onl
 WRITE_CODE    = 0               # transmit phase; the DRAM sampler searches its own phase
 CAL_SETTLE    = 3               # cycles at the trained trims before the check
 CAL_HOLD      = 3               # cycles at each checked code
-CAL_SPAN      = 1               # codes either side of the trim
+CAL_BELOW     = 1               # checked code under the trim, which must read 1
+CAL_ABOVE     = 2               # checked code over the trim, which must read 0
 CAL_MARGIN    = 0.2e-9          # from the end of cal to the fall of sync
 
 
@@ -71,8 +72,12 @@ def data_start(skew):
 # Cal prefix
 # ------------------------------------------------------------------------------
 # A read starts with the preamp in cal while the channel's first bits are still
-# in flight: each slicer holds its trim, then trim - CAL_SPAN and trim +
-# CAL_SPAN, and the read's own codes follow before sync falls.
+# in flight: each slicer holds its trim, then trim - 1 and trim + 2, and the
+# read's own codes follow before sync falls. Training loads the last code that
+# reads 1, so the null lies between trim and trim + 1, and the two checked
+# codes pass a null up to one code either side of that interval. trim + 1 is
+# not checked, because a null a fraction of a code under it reads 1 and 0 by
+# turns on transistors (lane note 9).
 
 def cal_schedule(trims, read):
     """Codes and change times of each slicer's DAC, and the end of cal.
@@ -84,7 +89,7 @@ def cal_schedule(trims, read):
     change = [I_RISE + (n + 0.5) * PERIOD for n in (CAL_SETTLE, CAL_SETTLE + CAL_HOLD,
                                                     CAL_SETTLE + 2 * CAL_HOLD)]
     for name, trim in trims.items():
-        plan[name] = ([trim, trim - CAL_SPAN, trim + CAL_SPAN, read[name]], [0.0] + change)
+        plan[name] = ([trim, trim - CAL_BELOW, trim + CAL_ABOVE, read[name]], [0.0] + change)
     end = change[-1]
     if end + CAL_MARGIN > SYNC_FALL:
         raise ValueError("the cal prefix runs into sync")
@@ -323,11 +328,11 @@ def main(corner):
                                              word_sources([[1] * 8], [0.0], corner.vdd),
                                              SYNC_FALL_TX + 1.5e-9, ["v(ck_div)"], None, channel=None)))
     results = run_decks(corner, work, decks)
-    ics = {channel: start_ic(mixer_decks.start_values(results[f"start_{channel}"][1], corner.vdd), corner.vdd)
+    ics = {channel: mixer_ic(mixer_decks.start_state(results[f"start_{channel}"][1]), corner.vdd)
            for channel in codes}
     if write:
-        ics["write"] = start_ic(mixer_decks.start_values(results["start_write"][1], corner.vdd), corner.vdd,
-                                path="xtx.xmix.xdcc.", sync=None)
+        ics["write"] = mixer_ic(mixer_decks.start_state(results["start_write"][1]), corner.vdd,
+                                path="xtx.", sync=None)
 
     # reads side by side, and the write at typical
     sent = named_prbs(VICTIM_SEED, BITS)
@@ -369,13 +374,13 @@ def main(corner):
     for channel in codes:
         waves = spice.read_table(results[f"read_{channel}"][1] / "waves.txt")
 
-        # cal prefix: each trim within CAL_SPAN codes, and the preamp's offset;
+        # cal prefix: each null near its trim, and the preamp's offset;
         # with the DFE off the lo slicers are powered down and never trimmed
         plan, end = plans[channel]
         trimmed = tuple(SLICER_NODES) if codes[channel]["dfe_en"] else ("eh", "oh")
         missed = cal_misses(cal_decisions(waves, corner.vdd, plan), trimmed)
         for name in missed:
-            print(f"cal check: slicer {name} does not toggle within {CAL_SPAN} code of its trim "
+            print(f"cal check: slicer {name} does not read 1 at trim - {CAL_BELOW} and 0 at trim + {CAL_ABOVE} "
                   f"({channel} read)", flush=True)
         misses += len(missed)
         offsets[channel] = preamp_offset(waves, plan, end)

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # mixer_decks.py   mixer decks, code pins and phase measurements
 # ------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 
 import spice
@@ -17,6 +19,8 @@ HOLD = 2                           # cycles a code, the last one measured
 PIN_LEAD = 60e-12                  # converter and buffer delay from the interpolator to ck
 PIN_GUARD = 35e-12                 # least time from a measured crossing to the next pin change
 CHOP_CYCLES = 8                    # ck cycles in one chop period of the duty amplifier
+CHOP_PERIOD = CHOP_CYCLES * PERIOD
+STATE_FILE = "state.raw"           # every node of a start run over its last chop period
 DUTY_CYCLES = 2 * CHOP_CYCLES      # cycles averaged for duty, whole chop periods
 FILTER_NODES = ("pin_p", "pin_n", "sense_p", "sense_n", "ctrl")
 # chop divider held at one state for the operating point, as a share of vdd;
@@ -255,7 +259,8 @@ def _initial(start):
     return ".ic " + " ".join(f"v(xmix.xdcc.{node})={value:.5f}" for node, value in sorted(start.items()))
 
 
-def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=SETTLE, start=None):
+def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=SETTLE, start=None,
+               state=False):
     """A deck that holds each code for hold cycles after settling at the first.
 
     The pins change half a cycle before the interpolator crossing that makes the
@@ -278,6 +283,12 @@ def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=
     changes = expected - PERIOD / 2 - PIN_LEAD
     changes[0] = 0.0
     stop = expected[-1] + tail
+    record = 0
+    if state:
+        # end on a chop boundary, which is also a clock boundary, and keep
+        # little more than the last chop period
+        stop = float(np.floor(stop / CHOP_PERIOD) * CHOP_PERIOD)
+        record = stop - CHOP_PERIOD - PERIOD / 4
     vdd = corner.vdd
     params = " ".join(f"{name}={value:.6g}" for name, value in sorted(mismatch.items()))
     lines = [f"* mixer bench, corner {corner.name}",
@@ -293,11 +304,12 @@ def mixer_deck(corner, codes, fins, mismatch=None, tail=2e-9, hold=HOLD, settle=
              *_pin_sources(slots, changes, vdd),
              f"Xmix i ib q qb {' '.join(PIN_NAMES)} ck ckb vdd 0 mixer {params}",
              *_load("ck", fins), *_load("ckb", fins),
-             f".tran 1p {stop:.6e} 0 1p",
+             f".tran 1p {float(stop)!r} {float(record)!r} 1p",
              ".control",
              "run",
              "wrdata wave.txt v(ck) v(ckb) v(xmix.outp) v(xmix.outn) i(vdd) "
              + " ".join(f"v(xmix.xdcc.{node})" for node in FILTER_NODES),
+             *(["set filetype=ascii", f"write {STATE_FILE}"] if state else []),
              "echo end_of_run",
              ".endc",
              ".end", ""]
@@ -375,15 +387,61 @@ def settled_nodes(table, length=CHOP_CYCLES * PERIOD, path="xmix.xdcc."):
 
 
 def start_deck(corner, code, fins, mismatch=None):
-    """Short run at one code whose settled filter nodes start a longer run.
+    """Short run at one code whose settled state starts a longer run.
 
-    A lane or phase-move deck at the same code, load and mismatch that starts
-    every filter node from these values sees them within a few millivolts of
-    their own end values after about 2 ns.
+    The run ends on a chop boundary and writes every node over its last chop
+    period, so that a deck at the same code, load and mismatch can start the
+    whole mixer where this one ended (start_state), or its filter nodes from
+    their means (start_values).
     """
     deck, _, _ = mixer_deck(corner, [code], fins, mismatch, hold=1, settle=START_SETTLE,
-                            tail=(CHOP_CYCLES + 2) * PERIOD)
+                            tail=(CHOP_CYCLES + 2) * PERIOD, state=True)
     return deck
+
+
+def raw_last_point(path):
+    """Every vector of an ascii ngspice raw file at its last point, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise MeasureError(f"{path}: not an ascii raw file") from exc
+    names = [line.split()[1] for line in lines[first:first + count]]
+    body = [line for line in lines[values:] if line.strip()]
+    if points < 1 or len(names) != count or len(body) != count * points:
+        raise MeasureError(f"{path}: garbled, {len(body)} values for {count} vectors at {points} points")
+    last = body[-count:]
+    if last[0].split()[0] != str(points - 1):
+        raise MeasureError(f"{path}: the last point is not numbered {points - 1}")
+    try:
+        return {name: float(line.split()[-1]) for name, line in zip(names, last)}
+    except ValueError as exc:
+        raise MeasureError(f"{path}: unreadable value") from exc
+
+
+def start_state(work, path="xmix."):
+    """Node voltages of the mixer instance at the end of a start_deck run.
+
+    Keyed by node below the instance (xdcc.ctrl, xbufp.mid, ...); device
+    internal nodes are left out. The run ends on a clock and chop boundary,
+    so a deck whose clocks start at t = 0 continues from this state.
+    """
+    last = raw_last_point(Path(work) / STATE_FILE)
+    if abs(last["time"] / CHOP_PERIOD - round(last["time"] / CHOP_PERIOD)) > 1e-6:
+        raise MeasureError(f"start run ends at {last['time']:.6e} s, off a chop boundary")
+    prefix = f"v({path}"
+    state = {name[len(prefix):-1]: value for name, value in last.items()
+             if name.startswith(prefix) and name.endswith(")") and "#" not in name}
+    missing = [node for node in FILTER_NODES if f"xdcc.{node}" not in state]
+    if missing:
+        raise MeasureError(f"start state lacks {' '.join(missing)}")
+    return state
 
 
 def start_values(work, vdd):

@@ -177,17 +177,17 @@ echo end_of_run
 """
 
 
-def start_ic(values, vdd, path=DCC_PATH, sync="xrx.xdes."):
-    """Initial conditions of a slice deck from a mixer start run's values.
+def mixer_ic(state, vdd, path="xrx.", sync="xrx.xdes."):
+    """Initial conditions of a slice deck from a mixer start run's end state.
 
-    values is keyed by node inside c2c_dcc: the filter nodes and the chop
-    divider's state. The deser's synchroniser flops start in reset, as the
-    high sync holds them; without that the slice found no operating point.
+    state is keyed by node below the mixer instance, as start_state gives it,
+    and path names the instance's parent. The deser's synchroniser flops start
+    in reset, as the high sync holds them.
     """
-    missing = [node for node in FILTER_NODES if node not in values]
+    missing = [node for node in FILTER_NODES if f"xdcc.{node}" not in state]
     if missing:
-        raise SimulationError(f"start values lack {' '.join(missing)}")
-    ic = {f"{path}{node}": value for node, value in values.items()}
+        raise SimulationError(f"start state lacks {' '.join(missing)}")
+    ic = {f"{path}xmix.{node}": value for node, value in state.items()}
     if sync:
         ic.update({f"{sync}s0": vdd, f"{sync}s1": vdd})
     return ic

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 import lane_bench as lane  # noqa: E402
 import rx_deck as rx  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from spice import SimulationError  # noqa: E402
 
 UI = rx.UI
 
@@ -253,9 +254,14 @@ def test_read_deck_carries_the_trained_codes():
     assert el == [1, 1, 0, 0, 0, 0, 0, 0]      # -64
     assert oh == [0, 0, 0, 1, 0, 0, 0, 1]      # 17
     assert pwl_level_at(deck, "cal", 0.1e-9) == 1 and pwl_level_at(deck, "cal", after) == 0
-    # in cal each DAC holds its trim, then one code below and one above
+    # in cal each DAC holds its trim, then one code below and two above
     assert [pwl_level_at(deck, f"eh{b}", 0.1e-9) for b in range(7, -1, -1)] == rx.dac_bits(-18)
-    assert plan["eh"][0] == [-18, -19, -17, 14]
+    assert plan["eh"][0] == [-18, -19, -16, 14]
+    changes = plan["eh"][1]
+    for code, begin, finish in ((-19, changes[1], changes[2]), (-16, changes[2], changes[3]),
+                                (14, changes[3], changes[3] + 1e-9)):
+        middle = (begin + finish) / 2
+        assert [pwl_level_at(deck, f"eh{b}", middle) for b in range(7, -1, -1)] == rx.dac_bits(code)
     assert end + lane.CAL_MARGIN <= rx.SYNC_FALL
     short = lane.lane_codes(trained(dfe=0))
     deck = rx.deck(FakeCorner(), "read", "short", "dc 0", 1e-9, lane.read_pins(short, 0.7)[0], ["v(ck)"])
@@ -310,18 +316,19 @@ def cal_table(trims, nulls, vdd=0.7):
     return table, plan
 
 
-def test_cal_check_passes_trims_within_one_code():
+def test_cal_check_passes_nulls_within_one_code_of_their_interval():
+    # a trained trim is the last code that reads 1, its null above it
     trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
-    nulls = {"eh": -18, "el": -32.5, "oh": -15.5, "ol": 1.9}
+    nulls = {"eh": -18.5, "el": -32.9, "oh": -13.5, "ol": 1.1}
     table, plan = cal_table(trims, nulls)
     found = lane.cal_decisions(table, 0.7, plan)
     assert all(len(lower) >= 2 and len(upper) >= 2 for lower, upper in found.values())
     assert lane.cal_misses(found) == []
 
 
-def test_cal_check_names_a_trim_two_codes_off_either_way():
+def test_cal_check_names_a_null_past_one_code_either_way():
     trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
-    nulls = {"eh": -20, "el": -33, "oh": -13, "ol": 1}
+    nulls = {"eh": -19.5, "el": -32.5, "oh": -12.5, "ol": 1.5}
     table, plan = cal_table(trims, nulls)
     found = lane.cal_decisions(table, 0.7, plan)
     assert lane.cal_misses(found) == ["eh", "oh"]
@@ -410,3 +417,17 @@ def test_preamp_offset_is_the_mean_after_the_trims():
     early = {name: column[t < after] for name, column in table.items()}
     with pytest.raises(MeasureError):
         lane.preamp_offset(early, plan, end)
+
+
+def test_mixer_ic_places_the_start_state_under_its_instance():
+    state = {"a": 0.46, "xbufp.mid": 0.71, **{f"xdcc.{node}": 0.38 for node in rx.FILTER_NODES}}
+    ic = rx.mixer_ic(state, 0.7)
+    assert ic["xrx.xmix.a"] == 0.46 and ic["xrx.xmix.xdcc.ctrl"] == 0.38
+    assert ic["xrx.xdes.s0"] == 0.7 and ic["xrx.xdes.s1"] == 0.7
+    written = rx.mixer_ic(state, 0.7, path="xtx.", sync=None)
+    assert "xtx.xmix.xbufp.mid" in written and not any("xdes" in node for node in written)
+    line = rx.initial(ic).splitlines()[1]
+    assert line.startswith(".ic ") and "v(xrx.xmix.xbufp.mid)=0.71" in line
+    del state["xdcc.sense_n"]
+    with pytest.raises(SimulationError):
+        rx.mixer_ic(state, 0.7)

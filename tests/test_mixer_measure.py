@@ -319,3 +319,68 @@ def test_start_values_add_the_divider_state(tmp_path):
     assert values["ctrl"] == pytest.approx(0.42, abs=0.3e-3)
     deck, _, _ = mb.mixer_deck(FakeCorner(), [5], mb.RX_LOAD_FINS, start=values)
     assert "v(xmix.xdcc.chopb)=0.70000" in deck
+
+
+# ------------------------------------------------------------------------------
+# Start state from an ascii raw file
+# ------------------------------------------------------------------------------
+
+def write_raw(path, names, rows):
+    lines = ["Title: * test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.16e}")
+        lines += [f"\t{value:.16e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+
+
+STATE_NAMES = ["time", "v(ck)", "v(xmix.a)", "v(n.xmix.xbufp.nb1_n#t)"] + [
+    f"v(xmix.xdcc.{node})" for node in mb.FILTER_NODES]
+
+
+def test_start_state_is_the_last_point_of_the_mixer(tmp_path):
+    end = 13 * mb.CHOP_PERIOD
+    first = [end - mb.PERIOD, 0.1, 0.2, 0.3] + [0.9] * len(mb.FILTER_NODES)
+    last = [end, 0.7, 0.46, 0.35] + [0.37, 0.38, 0.39, 0.40, 0.41]
+    write_raw(tmp_path / mb.STATE_FILE, STATE_NAMES, [first, last])
+    state = mb.start_state(tmp_path)
+    assert state["a"] == pytest.approx(0.46)
+    assert state["xdcc.pin_p"] == pytest.approx(0.37) and state["xdcc.ctrl"] == pytest.approx(0.41)
+    assert "ck" not in state and not any("#" in node for node in state)
+    assert len(state) == 1 + len(mb.FILTER_NODES)
+
+
+def test_start_state_refuses_a_run_off_the_chop_boundary(tmp_path):
+    row = [13.5 * mb.CHOP_PERIOD, 0.7, 0.46, 0.35] + [0.4] * len(mb.FILTER_NODES)
+    write_raw(tmp_path / mb.STATE_FILE, STATE_NAMES, [row])
+    with pytest.raises(mb.MeasureError):
+        mb.start_state(tmp_path)
+
+
+def test_start_state_refuses_missing_garbled_and_short_files(tmp_path):
+    with pytest.raises(mb.MeasureError):
+        mb.start_state(tmp_path)
+    row = [mb.CHOP_PERIOD, 0.7, 0.46, 0.35] + [0.4] * len(mb.FILTER_NODES)
+    write_raw(tmp_path / mb.STATE_FILE, STATE_NAMES, [row, row])
+    text = (tmp_path / mb.STATE_FILE).read_text().splitlines()
+    (tmp_path / mb.STATE_FILE).write_text("\n".join(text[:-4]) + "\n")
+    with pytest.raises(mb.MeasureError):
+        mb.start_state(tmp_path)
+    write_raw(tmp_path / mb.STATE_FILE, STATE_NAMES[:4], [row[:4]])
+    with pytest.raises(mb.MeasureError):
+        mb.start_state(tmp_path)
+    (tmp_path / mb.STATE_FILE).write_text("garbage\n")
+    with pytest.raises(mb.MeasureError):
+        mb.start_state(tmp_path)
+
+
+def test_start_deck_ends_on_a_chop_boundary_and_writes_its_state():
+    deck = mb.start_deck(FakeCorner(), 17, mb.RX_LOAD_FINS)
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    stop, record = float(tran.split()[2]), float(tran.split()[3])
+    assert stop / mb.CHOP_PERIOD == pytest.approx(round(stop / mb.CHOP_PERIOD), abs=1e-9)
+    assert stop - record == pytest.approx(mb.CHOP_PERIOD + mb.PERIOD / 4)
+    assert f"write {mb.STATE_FILE}" in deck

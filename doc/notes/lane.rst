@@ -90,3 +90,34 @@ The neighbours carried PRBS7 from other start states, which is the victim's own
 sequence shifted, so the crosstalk repeated at fixed lags of the victim's
 pattern. They now carry PRBS15 from their own named seeds, and a test checks
 that no shift of the victim's sequence reproduces them.
+
+9 Cal check one code over the trim
+----------------------------------
+
+The first lane run with trained codes (tt, seed lane) printed three cal check
+misses: oh on both channels and ol on the long one. Each read 1 at trim - 1 as
+it should, and at trim + 1 read 1, 1, 0 on three consecutive cycles (ol 1, 0,
+0). Training loads the last code that reads 1, so the null lies between trim
+and trim + 1, and here the characterised null of oh was -14.16 against a trim
+of -15, 0.16 of a code (0.2 mV) under trim + 1. A level that close to the
+threshold reads by turns, as the slicer's decision after a near-tie moves the
+next threshold by up to 2.5 mV (slicer note, section 4). The check now sets
+trim - 1 and trim + 2 and passes a null up to one code from the interval that
+training found, either way, which is the test of the lane's own offsets that
+the review asked for. The test cases take nulls half a code inside and outside
+that tolerance on each side.
+
+10 Duty loop started from the whole mixer
+-----------------------------------------
+
+The same run started the duty loop's five filter nodes from their means over
+the last chop period of a mixer run at the read's code, and still found ctrl
+27 mV from its end value at the first compared bit (long read; 12 mV on pin_n).
+The mixer run itself showed why: from the operating point, with the clocks
+static, the first cycles of ck carry a duty far from their settled one, and
+pin_p and pin_n step 30 mV apart within 0.1 ns in both the mixer run and the
+read. The filter then needs about 10 ns to recover. The mixer start run now
+ends on a chop boundary, which is also a clock boundary, writes every node of
+the mixer there, and the read starts the whole mixer (112 nodes at tt,
+divider and filter included) from that state by .ic, with its clocks at the
+same phase at t = 0.
