@@ -199,12 +199,11 @@ def run_corner(name, jobs, log):
     emit("code_start", code)
     _, folder = spice.run(f"start_code{code}", mixer_decks.start_deck(corner, code, mixer_decks.RX_LOAD_FINS, mix),
                           work)
-    start = mixer_decks.start_values(folder, vdd)
-    ic = {f"{rx_deck.DCC_PATH}{node}": value for node, value in start.items()}
+    # the whole mixer starts where that run ended, the synchroniser in reset
+    state = mixer_decks.start_state(folder)
+    ic = rx_deck.mixer_ic(state, vdd)
     for node in mixer_decks.FILTER_NODES:
-        emit(f"start_{node}_v", start[node], "{:.4f}")
-    # synchroniser flops in reset, as sync holds them
-    ic.update({"xrx.xdes.s0": vdd, "xrx.xdes.s1": vdd})
+        emit(f"start_{node}_v", state[f"xdcc.{node}"], "{:.4f}")
 
     # stepped move and single jump side by side
     steps = code_steps(code, MOVE, WRITE)

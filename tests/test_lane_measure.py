@@ -150,7 +150,7 @@ def test_read_deck_saves_its_probes_and_caps_the_step():
     assert saves == [probes] and writes == [probes]
     assert len(trans) == 1
     step, stop, start, largest = trans[0]
-    assert (step, float(stop), float(start), largest) == ("1p", 2e-9, 0.0, "1.25p")
+    assert (step, float(stop), float(start), largest) == ("1p", 2e-9, 0.0, "1.5p")
 
 
 def pwl_times(line):
@@ -159,46 +159,60 @@ def pwl_times(line):
     return [float(x) for x in body[0::2]]
 
 
-def clock_corners(stop):
-    """Corners of the four quad_clock sources, from its own expressions."""
+def clock_waves(vdd=0.7):
+    """The four quad_clock sources as Python functions of time, from the file's own expressions."""
     text = (ROOT / "channel/quad_clock.sp").read_text()
-    period = [line.split("=")[1].strip() for line in text.splitlines() if line.startswith(".param per ")]
-    assert period == ["{1/7g}"]
-    per, edge = 1 / 7e9, 20e-12
-    corners = []
-    for start in (50e-12 - edge / 2, 50e-12 - per / 4 - edge / 2):
-        for n in range(int(stop / per) + 1):
-            base = start + n * per
-            corners += [base, base + edge, base + per / 2, base + per / 2 + edge]
-    return np.array(corners)
-
-
-def lane_skew():
-    from model.byte import LANE_BIT, SKEW_MAX
-    from model.seeds import named_rng
-    return float(named_rng("board/skew").uniform(0.0, SKEW_MAX, 8)[LANE_BIT])
-
-
-@pytest.mark.parametrize("skew", [0.0, "lane"])
-def test_source_corners_meet_the_clock_corners_exactly(skew):
-    # ngspice steps a tenth of the gap after a breakpoint, and a gap of a few
-    # hundredths of a femtosecond ended a pulse run with "timestep too small"
-    skew = lane_skew() if skew == "lane" else skew
-    start = lane.data_start(skew)
-    stop = start + 40 * UI
-    bits = rx.named_prbs(rx.VICTIM_SEED, 40)
-    text = rx.deck(FakeCorner(), "read", "long", rx.data_pwl(FakeCorner(), bits, start=start), stop,
-                   rx.rx_pins(0, rx.zero_codes(), 0, 1), ["v(ck)"])
-    corners = clock_corners(stop)
-    met = 0
+    assert not [line for line in text.splitlines() if line[:1] in ("V", "v", "I", "i")]
+    params = {line.split()[1]: line.split("=")[1].strip() for line in text.splitlines()
+              if line.startswith(".param")}
+    assert params["per"] == "{1/7g}"
+    kk = float(params["kk"])
+    waves = {}
     for line in text.splitlines():
-        if line.startswith("V") and "PWL(" in line:
-            for time in pwl_times(line)[1:]:
-                gap = np.min(np.abs(corners - time))
-                assert gap < 1e-21 or gap > 1e-15, f"{line.split()[0]} corner {time!r} is {gap:.3g} s off"
-                met += gap < 1e-21
-    if skew == 0.0:
-        assert met > 20
+        if line.startswith("B"):
+            name, expression = line.split()[0], line.split("V =", 1)[1].strip()
+            code = (expression.replace("{vdd}", repr(vdd)).replace("50p", "50e-12")
+                    .replace("kk", repr(kk)).replace("per", repr(1 / 7e9)))
+            waves[name] = eval(f"lambda time: {code}", {"tanh": np.tanh, "sin": np.sin, "pi": np.pi})
+    assert sorted(waves) == ["Bi", "Bib", "Bq", "Bqb"]
+    return waves
+
+
+def test_quad_clock_crosses_on_time_with_the_edge_slope():
+    waves, vdd, per = clock_waves(), 0.7, 1 / 7e9
+    t = np.arange(0, 2 * per, 0.01e-12)
+    for name, rise in (("Bi", 50e-12), ("Bq", 50e-12 + per / 4)):
+        v = waves[name](t)
+        assert waves[name](rise) == pytest.approx(vdd / 2, abs=1e-9)
+        slope = (waves[name](rise + 0.05e-12) - waves[name](rise - 0.05e-12)) / 0.1e-12
+        assert slope == pytest.approx(vdd / 20e-12, rel=0.01)
+        assert v.max() == pytest.approx(vdd, abs=1e-6) and v.min() == pytest.approx(0, abs=1e-6)
+        assert np.allclose(waves[name + "b"](t), vdd - v)
+    # I leads Q by a quarter period, not lags it
+    assert waves["Bq"](50e-12 + per / 8) < vdd / 2 < waves["Bi"](50e-12 + per / 8)
+
+
+def test_read_deck_streams_set_no_breakpoints():
+    start = lane.data_start(0.0)
+    bits = rx.named_prbs(rx.VICTIM_SEED, 40)
+    data = rx.data_pwl(FakeCorner(), bits, start=start)
+    text = rx.deck(FakeCorner(), "read", "long", data, start + 40 * UI,
+                   rx.rx_pins(0, rx.zero_codes(), 0, 1), ["v(ck)"], aggressors=(data, "dc 0"))
+    lines = {line.split()[0]: line for line in text.splitlines() if line.split()}
+    assert "Vdata" not in lines and "Va1" not in lines
+    body = lines["Bdata"].split("pwl(time,", 1)[1].rstrip(")")
+    assert [float(x) for x in body.split(",")] == [float(x) for x in data[4:-1].split()]
+    assert lines["Bdata"].split()[1:3] == ["data", "0"] and lines["Ba1"].split()[1] == "a1"
+    assert lines["Va2"].split()[1:] == ["a2", "0", "dc", "0"]
+    # the pin sources keep their corners, none within a femtosecond of another
+    corners = np.unique([t for line in text.splitlines() if line.startswith("V") and "PWL(" in line
+                         for t in pwl_times(line)[1:]])
+    assert np.all(np.diff(corners) > 1e-15)
+
+
+def test_bit_source_refuses_unpaired_pwl_text():
+    with pytest.raises(ValueError):
+        rx.bit_source("data", "data", "PWL(0 0 1e-12)")
 
 
 def test_aggressors_are_prbs15_of_their_own_seeds():
