@@ -40,8 +40,9 @@ WRITE_FLIGHT  = 2.0e-9          # first written bit reaches the DRAM pad after t
 WRITE_TAIL    = 2.0e-9          # serializer and long channel delay after the last word
 WRITE_CORNERS = ("tt",)         # the write is a stretch row, run at typical only
 WRITE_CODE    = 0               # transmit phase; the DRAM sampler searches its own phase
-CAL_SETTLE    = 3               # cycles at the trained trims before the check
-CAL_HOLD      = 3               # cycles at each checked code
+CAL_SETTLE    = 2               # cycles at the trained trims before the check
+CAL_HOLD      = 4               # cycles at each checked code
+CAL_WAIT      = 2               # periods from a code change to the first judged edge
 CAL_BELOW     = 1               # checked code under the trim, which must read 1
 CAL_ABOVE     = 2               # checked code over the trim, which must read 0
 CAL_MARGIN    = 0.2e-9          # from the end of cal to the fall of sync
@@ -127,9 +128,11 @@ def read_pins(codes, vdd):
 def cal_decisions(table, vdd, plan):
     """Decisions of each slicer at its lower and upper checked code.
 
-    A code is judged at every edge of the slicer's clock that falls a quarter
-    period or more after the code was set and before the next change, read
-    just before the following edge. Returns {slicer: (lower reads, upper reads)}.
+    A code is judged at every edge of the slicer's clock that falls CAL_WAIT
+    periods or more after the code was set and a quarter period before the next
+    change, read just before the following edge. The wait covers the DAC's
+    output, which settles with a time constant of about 100 ps at tt (lane
+    note 9). Returns {slicer: (lower reads, upper reads)}.
     """
     t = table["time"]
     found = {}
@@ -140,9 +143,9 @@ def cal_decisions(table, vdd, plan):
         bounds = list(changes) + [t[-1]]
         reads = []
         for step in (1, 2):
-            inside = edges[(edges > bounds[step] + PERIOD / 4) & (edges < bounds[step + 1] - PERIOD / 4)]
+            inside = edges[(edges > bounds[step] + CAL_WAIT * PERIOD) & (edges < bounds[step + 1] - PERIOD / 4)]
             inside = inside[inside + PERIOD < t[-1]]
-            if len(inside) < 2:
+            if len(inside) < 1:
                 raise MeasureError(f"cal check of {name}: {len(inside)} edges at code {codes[step]}")
             level = sample(t, table[f"v({node})"], inside + PERIOD - 2e-12)
             reads.append([int(v > vdd / 2) for v in level])

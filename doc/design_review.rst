@@ -36,15 +36,18 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - serious
      - The timing word is one 14-bit delay with carry. Edges are searched from
        a failing code and word alignment moves bits by 128 codes.
-     - Logic bench, not built yet.
+     - ``logic`` bench cases with skews of 0, 1 UI + 20 ps, 2 UI and 150 ps,
+       windows centred at codes 0, 2, 127, 128 and 254, and the position-7
+       carry (row ``logic_bench``).
    * - R3
      - The tap (40 to 80 mV) plus 3 sigma of path offset clips a ±80 mV DAC,
        and a wrapping sum puts the threshold 80 mV off.
      - serious
      - 8-bit two's-complement threshold DAC of ±160 mV, preamp gain at most
        2.0, and a saturating trim-plus-tap sum.
-     - ``thresh_dac`` range in the ``slicer`` bench. The lane saturates the
-       sum. The logic's saturation flag is not built yet.
+     - ``thresh_dac`` range in the ``slicer`` bench, and the ``logic`` case
+       that drives trim plus tap beyond the range and expects the clip and
+       its flag.
    * - R4
      - 20 ps source edges against 35.7 ps phase spacing give steps of 2.3 to
        3.4 ps, and a 30 mV pair offset at a quadrant boundary gives 2.8 ps or
@@ -59,15 +62,19 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
        error on a 0.45 UI eye reaches 0.10 UI.
      - serious
      - Sine-law tail units, so phase is linear in code.
-     - Open. The first-cut interpolator has binary-weighted units, and its INL
-       is 9.1 degrees at ff in the ``mixer`` bench. The model's centring-error
-       run is not built yet.
+     - Open, with the next issue's interpolator. The units are still
+       binary-weighted and the INL stretch row is missed at ff in the
+       ``mixer`` bench. The model carries the measured table, so the trained
+       margin of the ``model`` bench already pays for the INL.
    * - R6
      - The timing budget started from the zero-height eye, which leaves only
        0.11 to 0.15 UI of margin once the slicer's 20 mV is counted.
      - serious
      - The budget starts from the eye at the decision height.
-     - Model bench, not built yet. The lane prints the eye at the threshold.
+     - The ``model`` bench takes ``margin_ui`` as twice the smaller distance
+       from the trained point to the walls of the bathtub at 1e-12 at the
+       decision height (row ``trained_margin``). The lane prints the eye at
+       each slicer path's own threshold.
    * - R7
      - rfac on the external 240 ohm puts the driver at 46 ohm at ss and 34 ohm
        at ff by construction, and the channel would reach 10.6 dB at ss.
@@ -81,7 +88,8 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - serious
      - Sync is retimed on I and handed to ck or ckb by phase[7:6], so the
        start cycle is one function of the code.
-     - Not built yet. The lane bench searches the latency of its words.
+     - Replaced by R8 revised (section 3): a two-flop synchroniser on ck in
+       the deser, with the start rule written once in ``model/deser.py``.
    * - R9
      - Codes trained on a model with other seeds leave the lane's own offsets
        (about 18 mV sigma at the slicer) uncorrected.
@@ -95,18 +103,22 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
        VREF at the slicer, and the eye at decision height falls to 0.25 UI.
      - serious
      - Vertical centring sweeps a common threshold offset against the checker.
-     - Not built yet.
+     - Per-bit VREF (R23, R27, R28), swept by the training sequencer; the lane
+       runs with the VREF code that training found at every corner.
    * - R11
      - A self-synchronising PRBS7 checker passes an all-zero stream.
      - moderate
      - A window passes only with at least 32 ones and 32 transitions.
-     - Logic bench, not built yet.
+     - ``logic`` cases with a bit stuck at 0, stuck at 1 and carrying
+       non-PRBS data.
    * - R12
      - A 10 mV sense offset in the duty loop is 0.75% of duty per sigma at ss.
      - moderate
      - Sense at the slicer clock pins and swap the sense inputs.
-     - Open. The duty loop senses at the clock pins, but the input swap is
-       not built. The ``mixer`` bench prints duty over 8 seeds.
+     - The duty amplifier is chopped at ck/8, which swaps its inputs and
+       cancels its offset. The ``mixer`` bench prints duty over 8 seeds; two
+       seeds still reach the end of the trim range (``dcc_trim_range`` in
+       ``signoff/pending``).
    * - R13
      - The duty filter starts at a rail and needs 2 to 15 ns, more than the
        spare bits of a 300-bit run.
@@ -114,10 +126,8 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - Runs of about 400 bits, with the duty filter started from the value of
        the same bench's settling run.
      - ``lane`` bench prints bits simulated and each duty filter node's
-       distance from its end value at the first compared bit. The filter
-       starts from the mixer sweep's settled value but was still 48 to 61 mV
-       from its end value at the first compared bit in the sign-off run of
-       commit 221c75b, so the start is not yet as settled as planned.
+       distance from its end value at the first compared bit. The whole mixer
+       now starts from the end state of a mixer run at the read's code (R22).
    * - R14
      - 1M is milli to ngspice and mega to a naive reader, and a failed measure
        keeps an old value.
@@ -135,7 +145,9 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - An all-pattern model eye and a 254-bit lane eye differ by about 17%.
      - moderate
      - The agreement figure uses the lane's sequence, window and threshold.
-     - Model bench, not built yet.
+     - ``lane`` bench: the model's eye on the lane's own bits, instants and
+       path thresholds beside the transistor eye (row
+       ``model_eye_agreement``).
    * - R17
      - The first CPU table left out the model, lane16, logic and faults.
      - moderate
@@ -145,7 +157,8 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - A stuck comparator ends both ZQ searches at end codes and loads about 31.
      - minor
      - A search that ends on an end code keeps the reset code and flags.
-     - Logic bench, not built yet.
+     - ``logic`` cases with the comparator stuck high and low and the ZQ pin
+       open and shorted.
 
 2 Cases from a second reading
 -----------------------------
@@ -169,7 +182,7 @@ is covered.
      - An edge is accepted only after a run of consecutive passing codes
        followed by several failing ones, and an eye narrower than a set
        minimum is flagged.
-     - Not built yet (training logic).
+     - Built as R24 (section 4).
    * - 2
      - Sync handed to ck or ckb by phase[7:6] ignores the mixer's own delay
        (45 to 90 ps), so the divider's start cycle near a quadrant boundary
@@ -177,21 +190,21 @@ is covered.
      - Sync is launched from a replica of the mixer and buffer path held at
        code 0, and the handoff is checked on transistors at the boundary codes
        at every corner.
-     - Not built yet (sync handoff).
+     - Replaced by R8 revised (section 3).
    * - 3
      - The timing word spans 128 UI while PRBS7 repeats every 127 UI, so word
        alignment can lock a bit one whole pattern away with every checker
        clean.
      - Align on PRBS15, move bits only later towards the latest bit, and flag
        a bit that needs more than a few UI.
-     - Not built yet (word alignment).
+     - Built as R25 and R29 (section 4).
    * - 4
      - The ±160 mV threshold DAC holds the tap and the path offset, but not
        the sweep of vertical centring, which must reach a failing edge on both
        sides of the eye.
      - Centring uses a per-bit adjustable VREF whose range reaches both
        failing edges on either channel; the slicer DAC keeps trim and tap.
-     - Not built yet (per-bit VREF).
+     - Built as R23, R27 and R28 (section 4).
    * - 5
      - The ZQ legs were sized for resistor and transistor spread alone, so a
        3 sigma comparator offset at ss can push one search to an end code.
@@ -199,3 +212,182 @@ is covered.
        with ±30 mV forced on the comparator at every corner.
      - Fixed. The ``zq`` bench runs both offsets at every corner, and the rows
        ``zq_offset_pos``, ``zq_offset_neg`` and their flags hold them.
+
+3 Review of the first lane
+--------------------------
+
+The first lane on transistors was read by a reviewer together with its decks
+and waveforms. The table gives each finding and the test or run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - Every mixer pin of every lane deck was tied to vdd, because the deck
+       writer zipped the pin names with a dict of levels. Both mixers ran at
+       code 192 whatever the bench printed, and the ss read failed at that
+       phase.
+     - serious
+     - The deck writer takes a list of levels in pin order and refuses a dict
+       or a list of the wrong length. The lane takes its codes from training.
+     - ``tests/test_lane_measure.py`` reads generated read and write decks
+       back and finds exactly the pin levels of known codes of both mixers,
+       the VREF pins and every DAC pin in and after cal. Lane note 7.
+   * - R20
+     - The slicer bench's offset staircase was not stationary at ss: one level
+       read 1 and then 0 on consecutive cycles, and one decision was left
+       unresolved.
+     - serious
+     - Equalizers on the StrongARM's internal pairs clear the residue of the
+       last decision. The fine search judges each level after one that reads
+       0. Each slicer has its own thresh_dac.
+     - ``slicer`` bench at ss (row ``slicer_resolve``). The shift of the next
+       threshold after a decision within about 10 uV of a tie (2.5 mV) stays
+       open (slicer note 4, ``slicer_unresolved_carry`` in
+       ``signoff/pending``).
+   * - R21
+     - The aggressors were PRBS7 from other start states, the victim's own
+       sequence shifted.
+     - moderate
+     - PRBS15 from each aggressor's own named seed.
+     - ``tests/test_lane_measure.py`` checks the aggressor streams against
+       PRBS15 and against every shift of the victim. Lane note 8.
+   * - R22
+     - The duty loop was unsettled when bits were judged (the filter 61 mV
+       from its end value at the first compared bit at ss).
+     - moderate
+     - The whole mixer starts from the end state of a mixer run at the read's
+       code, taken on a chop boundary, and the duty amplifier is chopped
+       (R12).
+     - ``lane`` bench prints each filter node's distance from its end value
+       at the first compared bit, under 5 mV (lane note 10).
+   * - R8 rev.
+     - Handing sync to ck or ckb by phase[7:6] ignores the mixer's own delay,
+       so the start cycle near a quadrant boundary moves with corner.
+     - serious
+     - A two-flop synchroniser on the bit's own ck in the deser, sync only
+       after the codes are loaded, and word alignment after every sync.
+     - ``dfe`` bench checks the start rule of ``model/deser.py`` on
+       transistors, and the ``logic`` case that reissues sync after a phase
+       change (deser note 1).
+
+4 Review of the revised plan
+----------------------------
+
+The revised plan was read again before the trained lane was built. The table
+gives each finding and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The preamp's gain collapsed over the low part of the VREF range, so
+       the sweep found the preamp's cut-off instead of the eye's wall.
+     - serious
+     - VREF from 0.55 to 0.90 VDDQ, a two-stage preamp whose gain stays
+       within 10% of its value at reset over that range, a range end reached
+       while passing flagged as the wall, and gain against VREF in the model.
+     - ``preamp`` bench at every corner (rows ``preamp_gain_flat``,
+       ``preamp_gain``, ``preamp_peak_gain``, ``preamp_bandwidth``), and the
+       ``logic`` case whose VREF sweep ends at the range limit.
+   * - R24
+     - A noisy wall reads pass and fail by turns, so the edge rule walked
+       through it into the next eye.
+     - serious
+     - The wall is the first of a group of six codes with four fails after
+       16 passes; an eye wider than 128 codes is flagged.
+     - ``logic`` bench noisy-wall case over 13 seeds on the model at 0.5 ps
+       rms jitter, which prints its rate of walls missed by more than four
+       codes as a listed figure.
+   * - R25
+     - A 128-code phase move in one write inverts ck at once, so the divider
+       can gain or lose an edge and the bit moves the wrong way.
+     - serious
+     - Phase codes change by at most 16 codes a write, and sync is never
+       reissued during alignment.
+     - ``make phase-move`` at ss and ff on transistors: a 128-code move in
+       16-code steps shifts the word by exactly +1 UI (runs/phase_move/,
+       phase move note).
+   * - R26
+     - The CPU table did not close: the lane cost 4 to 8 CPU seconds a read
+       bit, and the whole run would pass the CI limit on two cores.
+     - serious
+     - Reads of 304 bits with smooth bench sources and a 1.5 ps step cap,
+       the write at typical only, and the characterisation shared by the
+       model and lane benches through one module.
+     - The ``lane`` bench prints CPU seconds a read bit; the README gives the
+       whole run's CPU minutes. The 1.5 s target is not met (lane cost note,
+       ``lane_read_cost`` in ``signoff/pending``).
+   * - R27
+     - A VREF step coarser than the budget.
+     - moderate
+     - 64 steps of 3.9 mV at VDDQ 0.7 V over the narrower range, and the
+       threshold DAC takes a residue of half a VREF code.
+     - ``preamp`` bench prints the VREF levels and the largest and smallest
+       step; the ``logic`` bench checks every bit's DAC codes as the sum of
+       trim, tap and VREF residue.
+   * - R28
+     - VREF settled slower than a checker window.
+     - moderate
+     - A string of 9.72 kohm with a two-level tap selection, τ of 1 ns or
+       less, and a dwell of five τ a code in training.
+     - ``preamp`` bench (rows ``vref_tau`` and ``vref_current``), vref_div
+       note.
+   * - R29
+     - One bit a whole word late became the alignment target.
+     - moderate
+     - Align to the latest bit of the largest group within 8 UI.
+     - ``logic`` case with one bit 16 UI late.
+   * - R30
+     - The plan named both the logic and the model as the one that picks
+       the tap.
+     - minor
+     - The model picks the tap for each channel and writes the register.
+     - ``model`` bench prints the tap it chose for each channel, and the
+       logic trains with it.
+
+5 Findings of the build
+-----------------------
+
+The items below came up while the blocks and benches were built and are not
+covered by a review finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - Resolution
+     - Where
+   * - The plan gives VREF reset code 41 for 0.70 VDDQ, but with 64 equal
+       steps from 0.55 to 0.90 VDDQ code 41 is 0.778 VDDQ.
+     - Code 27 (0.70 VDDQ) is the reset code in the block, the logic and
+       every bench.
+     - vref_div note 1
+   * - The slicer clocks of the receive slice are low for 60 to 65 ps at tt,
+       not the 70 ps the first trim search assumed.
+     - The trim search places its staircase from the same run's measured
+       clocks.
+     - characterisation note 6
+   * - The duty loop's trim range does not reach the converter offsets of
+       two of eight mismatch seeds at ss.
+     - Open (``dcc_trim_range`` in ``signoff/pending``).
+     - c2c_dcc note 8
+   * - A cal check one code over the trim reads by turns when the null lies
+       a fraction of a code under it.
+     - The check takes trim - 1 and trim + 2, one code either side of the
+       interval that training found.
+     - lane note 9

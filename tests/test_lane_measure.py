@@ -309,8 +309,11 @@ def test_eye_error_both_orders_and_closed_eye():
 # Cal check
 # ------------------------------------------------------------------------------
 
-def cal_table(trims, nulls, vdd=0.7):
-    """Clocks and slicer outputs for the cal check; a slicer decides 1 while code < null."""
+def cal_table(trims, nulls, vdd=0.7, lag=0.0):
+    """Clocks and slicer outputs for the cal check; a slicer decides 1 while code < null.
+
+    Each decision follows the code set lag earlier, as a slow DAC output would.
+    """
     plan, end = lane.cal_schedule(trims, {name: 0 for name in trims})
     stop = end + 2 * rx.PERIOD
     t = np.arange(0, stop, 0.5e-12)
@@ -324,7 +327,7 @@ def cal_table(trims, nulls, vdd=0.7):
         first = rx.I_RISE + delay + (UI if name[0] == "o" else 0.0)
         q = np.zeros_like(t)
         for edge in first + period * np.arange(int(stop / period) + 1):
-            code = codes[int(np.searchsorted(changes, edge)) - 1]
+            code = codes[int(np.searchsorted(changes, edge - lag)) - 1]
             q[(t >= edge + 30e-12) & (t < edge + period + 30e-12)] = (code < nulls[name]) * vdd
         table[f"v({node})"] = q
     return table, plan
@@ -336,8 +339,17 @@ def test_cal_check_passes_nulls_within_one_code_of_their_interval():
     nulls = {"eh": -18.5, "el": -32.9, "oh": -13.5, "ol": 1.1}
     table, plan = cal_table(trims, nulls)
     found = lane.cal_decisions(table, 0.7, plan)
-    assert all(len(lower) >= 2 and len(upper) >= 2 for lower, upper in found.values())
+    assert all(len(lower) >= 1 and len(upper) >= 1 for lower, upper in found.values())
     assert lane.cal_misses(found) == []
+
+
+def test_cal_check_waits_for_the_dac_but_not_past_its_window():
+    trims = {"eh": -18, "el": -33, "oh": -15, "ol": 1}
+    nulls = {"eh": -17.5, "el": -32.5, "oh": -14.5, "ol": 1.5}
+    table, plan = cal_table(trims, nulls, lag=1.5 * rx.PERIOD)
+    assert lane.cal_misses(lane.cal_decisions(table, 0.7, plan)) == []
+    table, plan = cal_table(trims, nulls, lag=(lane.CAL_HOLD - 0.1) * rx.PERIOD)
+    assert lane.cal_misses(lane.cal_decisions(table, 0.7, plan)) == ["eh", "el", "oh", "ol"]
 
 
 def test_cal_check_names_a_null_past_one_code_either_way():

@@ -107,6 +107,17 @@ training found, either way, which is the test of the lane's own offsets that
 the review asked for. The test cases take nulls half a code inside and outside
 that tolerance on each side.
 
+The next run (tt, smooth bench sources) missed ol on the long read, which read
+1, 1, 0 at trim + 2, 1.3 codes over its characterised null. A rerun of the cal
+prefix with the DAC outputs probed showed why: the DAC's differential output
+settles with a time constant of about 100 ps (1.0 mV of a 3.8 mV step 40 ps
+after the change, 3.3 mV after 183 ps, 3.65 mV after 326 ps), and the first two
+edges judged came 40 ps and 183 ps after the change. Each checked code is now
+held four cycles and judged from two periods after the change, and the cal
+settles two cycles at the trims first, so the prefix still ends 0.2 ns before
+sync falls. The settled read put ol's null about one code over its
+characterised value, inside the tolerance.
+
 10 Duty loop started from the whole mixer
 -----------------------------------------
 

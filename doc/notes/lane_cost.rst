@@ -195,3 +195,37 @@ about a further 14 % of the iterations for 2.9 mV on the slicer input, and 2 ps
 about 26 % for 5.9 mV, both past the 2 mV held here. Reads of 300 bits instead
 of 400 would cut the CPU time of each read by a quarter. Clock and data sources
 that set no breakpoints were not tried, and the lane was run at tt only.
+
+8 Sources without breakpoints
+-----------------------------
+
+The first 6 ns of the trained long read at tt (lane run of commit cdab0a4 with
+the probe fix, codes of its own training) were run in seven variants, one
+ngspice thread each with the machine carrying five to nine other runs, and
+compared with the same deck at a 0.25 ps step. The smooth clocks are the tanh
+of a sine scaled to the rails with the slope of the 20 ps edge at mid-rail, and
+the data and aggressor streams are B sources on ``pwl(time, ...)`` with the
+same points. The table gives CPU seconds and the largest and rms difference in
+sp - sn after 2 ns on the reference's time points (schematic).
+
+==================================== ====== ============ ===========
+Variant, 6 ns of the long read, tt   CPU s  Largest      Rms
+==================================== ====== ============ ===========
+As committed, 1.25 ps cap            201    3.47 mV      1.02 mV
+Smooth clocks                        197    3.83 mV      1.22 mV
+Data as B pwl                        257    3.63 mV      1.06 mV
+Smooth clocks and data as B pwl      169    4.00 mV      1.27 mV
+1.5 ps cap                           197    4.88 mV      1.44 mV
+Smooth, B pwl, 1.5 ps cap            145    5.62 mV      1.76 mV
+Smooth, B pwl, 2 ps cap              149    9.05 mV      2.98 mV
+Reference, 0.25 ps cap               782    0            0
+==================================== ====== ============ ===========
+
+Either change alone saved nothing, because the breakpoints of the other
+sources still restarted the step; together they saved 16 %, and with a
+1.5 ps cap 28 %. A 2 ps cap gained nothing more and doubled the error. The
+smooth clocks move ck by 0.8 ps against the linear edges, which the model
+follows because the characterisation uses the same clock file. The decks now
+use the smooth clocks, the B-source streams and a 1.5 ps cap, whose error
+against the 0.25 ps reference is 5.6 mV at most and 1.8 mV rms on the slicer
+input, where the decks before it had 3.5 mV and 1.0 mV.
