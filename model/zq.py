@@ -40,9 +40,11 @@ class Zq:
         return float(self.levels[code])
 
     def decision(self, code, swap):
-        """q = 1 when zq reads above vddq/2 beyond the comparator's threshold.
+        """Comparator output q, 0 or 1.
 
-        The threshold is zq_offset with swap low and -zq_offset with swap high.
+        With swap low q is 1 when zq reads above vddq/2 by more than zq_offset.
+        With swap high the inputs are exchanged, so q is 1 when zq reads below
+        vddq/2 by more than -zq_offset, and the search logic inverts it back.
         """
         if swap not in (0, 1) or isinstance(swap, float):
             raise ValueError(f"swap must be 0 or 1, not {swap!r}")
@@ -50,7 +52,7 @@ class Zq:
         if self.stuck is not None:
             return self.stuck
         threshold = -self.offset if swap else self.offset
-        return int(level - self.vddq / 2 > threshold)
+        return int(level - self.vddq / 2 > threshold) ^ int(swap)
 
     def driver_ohm(self, code):
         return float(self.ohms[leg_code(code)])

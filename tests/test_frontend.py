@@ -284,18 +284,35 @@ def test_pattern_switches_to_prbs15(params):
 
 def test_zq_decision_flips_at_the_right_code_for_both_swaps(params):
     # zq_v falls with code: 355.5, 351.8, 348.2, 344.7 mV at 31 .. 34 against
-    # 350 mV, so +4 mV flips between 31 and 32 and -4 mV between 33 and 34
+    # 350 mV, so +4 mV flips between 31 and 32 and -4 mV between 33 and 34;
+    # the swapped comparator's q is inverted, as zq_comp's is
     front = FrontEnd(params, "short")
     straight = [front.zq_decision(1e-9, code, 0) for code in range(64)]
     swapped = [front.zq_decision(1e-9, code, 1) for code in range(64)]
     assert straight == [1] * 32 + [0] * 32
-    assert swapped == [1] * 34 + [0] * 30
+    assert swapped == [0] * 34 + [1] * 30
     assert front.zq.driver_ohm(32) == pytest.approx(240 * 48.5 / 48 / 6)
 
 
+def test_zq_searches_straight_and_swapped_straddle_the_best_code(params):
+    # the logic's six-step search keeps a trial bit when q ^ swap is high; the
+    # straight search ends at 31 and the swapped one at 33, mean 32
+    front = FrontEnd(params, "short")
+    ends = []
+    for swap in (0, 1):
+        code = 0
+        for bit in range(5, -1, -1):
+            trial = code | 1 << bit
+            if front.zq_decision(1e-9, trial, swap) ^ swap:
+                code = trial
+        ends.append(code)
+    assert ends == [31, 33]
+    assert (sum(ends) + 1) // 2 == 32
+
+
 @pytest.mark.parametrize("fault, straight, swapped", [
-    (("zq_open",), [0] * 64, [0] * 64),
-    (("zq_short",), [1] * 64, [1] * 64),
+    (("zq_open",), [0] * 64, [1] * 64),
+    (("zq_short",), [1] * 64, [0] * 64),
     (("zq_stuck", 1), [1] * 64, [1] * 64),
     (("zq_stuck", 0), [0] * 64, [0] * 64),
 ])
