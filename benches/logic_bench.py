@@ -52,7 +52,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="reset test and cocotb bench of the byte logic")
     parser.add_argument("--frontend", default=os.environ.get("LOGIC_FRONTEND", DEFAULT_FRONTEND),
                         help="front end class as module:Class (default %(default)s)")
-    parser.add_argument("--params", default=str(ROOT / "tests/cases/nominal_tt.param"))
+    parser.add_argument("--params", default=str(ROOT / "tests/cases/params_tt.param"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))

@@ -63,7 +63,7 @@ def front_end_class():
 
 
 def load_params():
-    return read_params(os.environ.get("LOGIC_PARAMS", ROOT / "tests/cases/nominal_tt.param"),
+    return read_params(os.environ.get("LOGIC_PARAMS", ROOT / "tests/cases/params_tt.param"),
                        corner=os.environ.get("LOGIC_CORNER", "tt"))
 
 
