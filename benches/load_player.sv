@@ -31,7 +31,8 @@ module load_player (
         // the bench writes count and slots in one step; read them 1 fs later
         #(0.001);
         slot    = played[2:0];
-        wait_ps = $itor(times[64*slot +: 64]) / 1000.0 - $realtime;
+        // $itor would take the stamp as a 32-bit integer, which wraps at 2.1 us
+        wait_ps = real'(times[64*slot +: 64]) / 1000.0 - $realtime;
         if (wait_ps > 0.0)
             #(wait_ps);
         if (!hold) begin
