@@ -8,8 +8,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.byte import BITS, JITTER_RMS, Byte, ROWS
-from model.params import PATHS, PERIOD, PHASE_CODES, UI
+from model.byte import BITS, JITTER_RMS, Byte, bathtub, longest_run
+from model.params import PATHS, PERIOD, PHASE_CODES, UI, VREF_CODES
 from model.receiver import RESET_VREF, dac_code, vref_code
 from model.seeds import NormalStream
 from model.zq import Zq
@@ -19,7 +19,12 @@ FIRST_BLOCK  = 4                # least words computed ahead
 LAST_BLOCK   = 64
 HISTORY      = 4                # ck edges a word spans
 SETTLED      = 40               # VREF time constants after which it is taken as settled
-PRUNE_AT     = 64               # entries a bit's inputs hold before they are pruned
+PRUNE_AT     = 64                # entries a bit's inputs hold before they are pruned
+WINDOW_BITS  = 127              # bits a checker window judges
+BEST_ROWS    = 127              # PRBS7, the pattern of the phase and VREF steps
+
+# best codes by parameters, channel, seeds and faults, shared by every front end
+BEST_CODES = {}
 
 
 @dataclass(frozen=True)
@@ -130,7 +135,8 @@ class FrontEnd:
         for state in self.state:
             state.vref_from[0] = state.vref_to[0] = reset_level
         self.now = 0.0
-        self.best_cache = None
+        self.best_key = (tuple(sorted(params.items())), channel, board_seed, offset_seed,
+                         tuple(self.byte.faults), self.jitter_rms)
 
     # ------------------------------------------------------------------------------
     # Inputs
@@ -152,7 +158,6 @@ class FrontEnd:
         if order not in (7, 15) or isinstance(order, bool):
             raise ValueError(f"pattern order must be 7 or 15, not {order!r}")
         self.byte.source.restart(math.ceil(self.now / UI), order)
-        self.best_cache = None
         for state in self.state:
             state.discard()
 
@@ -432,20 +437,127 @@ class FrontEnd:
         return self.byte.dfe_on()
 
     def best(self, bit):
-        """The model's own best codes of a bit.
+        """The model's own best codes of a bit, on PRBS7.
 
-        phase is the full 14-bit delay of the eye centre at the best VREF, with
-        every bit's even slicer taking the same data bit at the smallest delays
-        that are all 0 or more; a dead bit has None. The logic may settle on all
-        delays a common whole number of UI later.
+        phase is the full 14-bit delay midway between the walls at which a
+        127-bit checker window passes half the time, at the model's noise and
+        jitter and the best VREF. The delays put every bit's even slicer on the
+        same data bit at the smallest delays that are all 0 or more, and the
+        logic may settle on all of them a common whole number of UI later.
+        vref is the middle of the noise-free passing VREF codes at the eye
+        centre, and vref_range the first and last of them. A dead bit has phase
+        and vref_range None.
         """
         bit = self._bit(bit)
-        if self.best_cache is None:
-            rows = min(ROWS[self.byte.source.order], 1024)
-            self.best_cache = self.byte.best_all(count=rows)
-        best = self.best_cache[bit]
-        return {"phase": best["phase"], "vref": best["vref"], "trims": dict(best["trims"]),
-                "zq": best["zq"]}
+        if self.best_key not in BEST_CODES:
+            BEST_CODES[self.best_key] = Reference(self.byte, *self.best_key[2:4]).best_all()
+        best = BEST_CODES[self.best_key][bit]
+        return {"phase": best["phase"], "vref": best["vref"], "vref_range": best["vref_range"],
+                "trims": dict(best["trims"]), "zq": best["zq"]}
+
+
+# ------------------------------------------------------------------------------
+# Best codes
+# ------------------------------------------------------------------------------
+
+class ReferenceByte(Byte):
+    def rows(self, bit, delay, count=None):
+        # Byte.rows() rounds each slicer's instant to its nearest data bit on its
+        # own. With rx_spacing short of a UI, an even instant just before a bit's
+        # half-UI point sends the odd slicer to the same bit, and centre() then
+        # finds no common opening. The odd slicer takes the bit after the even one.
+        out = super().rows(bit, delay, count)
+        t_even = out["even"][0]
+        t_odd = out["odd"][0]
+        n = self.sampled_bit(bit, t_even) + 1
+        data = self.lanes[bit].bits(np.concatenate([n, n - 1])).reshape(2, -1)
+        out["odd"] = (t_odd, data[0], data[1])
+        return out
+
+
+class Reference:
+    """A front end's byte on PRBS7 from the start, for its best codes."""
+
+    def __init__(self, byte, board_seed, offset_seed):
+        self.byte = ReferenceByte(byte.p, byte.channel, board_seed=board_seed, offset_seed=offset_seed,
+                                  faults=byte.faults, jitter_rms=byte.jitter_rms, order=7,
+                                  responses=(byte.decision, byte.waveform))
+
+    def best_all(self):
+        byte = self.byte
+        centres = [byte.centre(b, count=BEST_ROWS) for b in range(BITS)]
+        zero = byte.delay_times[0] + byte.aperture - UI / 256
+        live = [c[0] for c in centres if c is not None]
+        common = max((math.ceil((zero - t) / UI) for t in live), default=0)
+        codes = []
+        for bit, centre in enumerate(centres):
+            found = {"phase": None, "vref": RESET_VREF, "vref_range": None,
+                     "trims": byte.trim_codes(bit), "zq": byte.zq_best()}
+            if centre is not None:
+                delay = byte.delay_for(centre[0] + common * UI)
+                shifts, scans = byte.scan(bit, delay, BEST_ROWS)
+                found["vref"] = centre[1]
+                found["vref_range"] = self.vref_range(bit, scans, len(shifts) // 2)
+                walls = self.window_walls(bit, delay, shifts, scans, centre[1])
+                if walls is not None:
+                    found["phase"] = math.floor(sum(walls) / 2 + 0.5)
+            codes.append(found)
+
+        # all delays 0 or more, on the same data bit
+        lowest = min((c["phase"] for c in codes if c["phase"] is not None), default=0)
+        if lowest < 0:
+            for found in codes:
+                if found["phase"] is not None:
+                    found["phase"] += 128 * math.ceil(-lowest / 128)
+        return codes
+
+    def window_walls(self, bit, delay, shifts, scans, vref):
+        """(first passing, first failing) delay code around a delay, where a
+        checker window passes half the time; None if it fails there.
+
+        The walls are found in codes through the mixer table, as the logic finds
+        them, so the mixer's INL moves their middle as it moves the logic's.
+        """
+        byte = self.byte
+        dac = byte.trained_dac(bit)
+        dfe_en = int(byte.dfe_on())
+        ber = 0.0
+        for parity, (x, bits, previous) in scans.items():
+            z = byte.margins(bit, x, bits, previous, vref, dac, dfe_en, parity)
+            ber = ber + bathtub(z, byte.receiver.noise_rms, byte.jitter_rms, shifts[1] - shifts[0])
+        passing = WINDOW_BITS / 2 * ber < math.log(2)
+
+        def passes(code):
+            instant = (byte.rx_phase[code % PHASE_CODES] + (code // PHASE_CODES) * PERIOD
+                       - byte.delay_times[delay])
+            if abs(instant) > shifts[-1]:
+                return False
+            return bool(passing[int(np.argmin(np.abs(shifts - instant)))])
+
+        if not passes(delay):
+            return None
+        low = delay
+        while passes(low - 1):
+            low -= 1
+        high = delay + 1
+        while passes(high):
+            high += 1
+        return low, high
+
+    def vref_range(self, bit, scans, column):
+        """First and last VREF codes at which both slicers decide every bit right."""
+        byte = self.byte
+        dac = byte.trained_dac(bit)
+        dfe_en = int(byte.dfe_on())
+        passing = []
+        for code in range(VREF_CODES):
+            ok = True
+            for parity, (x, bits, previous) in scans.items():
+                z = byte.margins(bit, x[:, column:column + 1], bits, previous, code, dac, dfe_en, parity)
+                ok = ok and bool(np.all(z > 0))
+            passing.append(ok)
+        first, length = longest_run(np.array(passing))
+        return (first, first + length - 1) if length else None
 
 
 # ------------------------------------------------------------------------------

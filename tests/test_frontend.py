@@ -11,9 +11,10 @@ from scipy.special import ndtr
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from model_helpers import case_params  # noqa: E402
-from model.frontend import FrontEnd, select_loop, select_steady  # noqa: E402
-from model.params import PERIOD  # noqa: E402
+from model_helpers import EDGE, SWING, bit_centre_error, case_params, flat_params, isi_free  # noqa: E402
+from model.byte import Byte  # noqa: E402
+from model.frontend import FrontEnd, Reference, ReferenceByte, select_loop, select_steady  # noqa: E402
+from model.params import PERIOD, UI  # noqa: E402
 from model.prbs import prbs  # noqa: E402
 
 SEVEN = np.array(prbs(7, 127))
@@ -95,11 +96,75 @@ def test_tap_and_dfe_by_channel(params, long_front):
 
 def test_best_holds_every_code(long_front):
     best = long_front.best(BIT)
-    assert set(best) == {"phase", "vref", "trims", "zq"}
+    assert set(best) == {"phase", "vref", "vref_range", "trims", "zq"}
     assert 0 <= best["phase"] < 1 << 14 and 0 <= best["vref"] < 64
+    low, high = best["vref_range"]
+    assert low < best["vref"] < high and best["vref"] - (low + high) // 2 in (0, 1)
     # the lane's bit takes the measured trims 3.4, -5.2, 7.9 and -1.3
     assert best["trims"] == {"eh": 3, "el": -5, "oh": 8, "ol": -1}
     assert best["zq"] in (32, 33)
+
+
+# ------------------------------------------------------------------------------
+# Best codes of the checker windows
+# ------------------------------------------------------------------------------
+
+def window_width(noise_rms):
+    """Codes between the window walls of the ISI-free lane bit, VREF 27, no jitter."""
+    byte = Byte(flat_params(noise_rms=noise_rms), "short", responses=isi_free(), jitter_rms=0.0)
+    reference = Reference(byte, "board", "offsets")
+    errors = [abs(bit_centre_error(byte, BIT, t + byte.aperture)) for t in byte.rx_phase]
+    delay = int(np.argmin(errors))
+    shifts, scans = reference.byte.scan(BIT, delay, 127)
+    low, high = reference.window_walls(BIT, delay, shifts, scans, 27)
+    assert low < delay < high
+    return high - low
+
+
+def test_noise_closes_the_window_walls_as_on_a_linear_edge():
+    # 200 mV edges of 20 ps cross the threshold at 10 mV/ps. A window meets 64
+    # transitions a wall, so it passes half the time where
+    # 64 ndtr(-s d / sigma) = ln 2, d = 2.30 sigma / s: 2.3 ps a wall at 10 mV
+    # rms, 8.2 codes off the width with the case's INL of up to 20% a code
+    slope = SWING / EDGE
+    inward = 2 * 2.296 * 10e-3 / slope / (UI / 128)
+    assert inward == pytest.approx(8.2, abs=0.1)
+    closed = window_width(1e-6) - window_width(10e-3)
+    assert inward - 2 <= closed <= inward + 2
+
+
+def test_reference_odd_slicer_takes_the_bit_after_the_even_one(params):
+    byte = ReferenceByte(params, "short", order=7)
+    lane = byte.lanes[BIT]
+    for delay in range(0, 256, 3):
+        rows = byte.rows(BIT, delay, 16)
+        n = byte.sampled_bit(BIT, rows["even"][0])
+        assert np.array_equal(rows["odd"][1], lane.bits(n + 1))
+        assert np.array_equal(rows["odd"][2], lane.bits(n))
+
+
+def test_reference_finds_an_opening_with_the_even_instant_before_a_half_ui_point(params):
+    # the even instant at delay 0 placed 0.503 UI past its bit's cursor; with
+    # the case's 71 ps spacing, rounding each slicer on its own puts both on
+    # the same bit from 0.5 to 0.506 UI
+    centres = []
+    for place in (0.503, 0.49):
+        byte = ReferenceByte(params, "short", order=7)
+        lane = byte.lanes[BIT]
+        t = byte.rx_phase[0] + byte.aperture
+        now = (t - lane.boundary - byte.decision.victim.cursor_time) / UI
+        lane.skew += (now - math.floor(now) - place) * UI
+        centres.append(byte.centre(BIT, count=127))
+    assert None not in centres
+    assert centres[1][0] - centres[0][0] == pytest.approx(0.013 * UI, abs=0.01 * UI)
+
+
+def test_best_is_shared_by_front_ends_of_one_set(params):
+    first = FrontEnd(params, "long")
+    again = FrontEnd(params, "long", noise_seed="other")
+    late = FrontEnd(params, "long", faults=[("late_bit", BIT, 0.25)])
+    assert again.best(BIT) == first.best(BIT)
+    assert (late.best(BIT)["phase"] - first.best(BIT)["phase"]) % 128 in range(29, 36)
 
 
 # ------------------------------------------------------------------------------
