@@ -10,10 +10,11 @@ BITS = 8
 # ------------------------------------------------------------------------------
 # Tolerances against the front end's own best codes
 # ------------------------------------------------------------------------------
-# Phase, 4 codes (2.2 ps): with 0.5 ps rms jitter (0.9 code) a 127-bit window
-# passes or fails by chance over about 3 codes at each wall, and the wall rule
-# takes the first code of a group, so each wall lands within 3 codes of its
-# middle. Their mean is within 3 codes, and halving the width rounds by 1.
+# Phase, 4 codes (2.2 ps) from the middle of the codes at which the model's
+# 127-bit window passes half the time: a window passes or fails by chance over
+# about 3 codes at each wall, and the wall rule takes the first code of a
+# group, so each wall lands within 3 codes of its half-pass code. Their mean is
+# within 3 codes, and halving the width rounds by 1.
 PHASE_STEPS = 4
 # VREF, 2 codes: the input noise is 0.15 VREF code at the pad, so each wall is
 # within a code, and the middle of an integer range rounds by half a code.
@@ -37,6 +38,7 @@ BUSY, FINISHED = 0, 1
 TIMED_OUT_SHIFT = 8
 ZQ_END, ZQ_STUCK = 6, 7
 ZQ_RESET, VREF_RESET = 32, 27
+VREF_LIMITS = (0, 63)
 
 
 def phase_error(trained, best):
@@ -81,6 +83,15 @@ def wall_misses(found, reference, limit):
     return misses, len(found)
 
 
+def vref_at_end(best, limits=VREF_LIMITS):
+    """True when the model's passing VREF codes reach a limit of the sweep, where
+    the logic must flag the range end."""
+    if best["vref_range"] is None:
+        raise ValueError("the model gives no passing VREF range")
+    low, high = best["vref_range"]
+    return low <= limits[0] or high >= limits[1]
+
+
 def faulted_bits(faults):
     """Bits whose data can never pass: stuck or carrying non-PRBS data."""
     bad = set()
@@ -108,7 +119,7 @@ class CaseResults:
     # Checks of a whole training
     # --------------------------------------------------------------------------
     def training(self, status, codes, zq, best, errors, words, dfe, faults=(),
-                 expected=None, left_out=(), zq_fails=False):
+                 expected=None, left_out=(), zq_fails=False, vref_limits=VREF_LIMITS):
         expected = expected or {}
         bad = faulted_bits(faults)
         left_out = set(left_out)
@@ -136,8 +147,12 @@ class CaseResults:
                 self.check(f"{tag} left out of alignment", code["flags"] >> LEFT_OUT & 1,
                            f"flags {code['flags']:#06x}")
                 continue
-            self.check(f"{tag} flags clear", code["flags"] & LANE_FLAGS == 0,
+            self.check(f"{tag} flags clear", code["flags"] & LANE_FLAGS & ~(1 << VREF_END) == 0,
                        f"flags {code['flags']:#06x}")
+            self.check(f"{tag} VREF range-end flag as the model's eye",
+                       bool(code["flags"] >> VREF_END & 1) == vref_at_end(ideal, vref_limits),
+                       f"flags {code['flags']:#06x}, passing VREF {ideal['vref_range']}, "
+                       f"limits {vref_limits}")
             if bit in expected:
                 # the read phase must land on the expected full delay, and
                 # alignment may only add whole UI after it
@@ -152,7 +167,7 @@ class CaseResults:
             else:
                 self.check(f"{tag} phase near best",
                            phase_error(code["rx"], ideal["phase"]) <= PHASE_STEPS,
-                           f"rx {code['rx']} best {ideal['phase']}")
+                           f"rx {code['rx']}, walls {code['ftp']} to {code['ptf']}, best {ideal['phase']}")
             self.check(f"{tag} VREF near best", abs(code["vref"] - ideal["vref"]) <= VREF_STEPS,
                        f"vref {code['vref']} best {ideal['vref']}")
             slicers = ("eh", "el", "oh", "ol") if dfe else ("eh", "oh")
@@ -204,12 +219,15 @@ class CaseResults:
         self.check("the tap drives some sums beyond the range", clipped_bits > 0,
                    f"{clipped_bits} bits clipped")
 
-    def resync(self, status, before, after, flags, errors, words, moved):
+    def resync(self, status, before, after, flags, errors, words, moved, best):
         if not self.finished(status):
             return
         for bit in range(BITS):
-            self.check(f"bit {bit} flags clear", flags[bit] & LANE_FLAGS == 0,
+            self.check(f"bit {bit} flags clear", flags[bit] & LANE_FLAGS & ~(1 << VREF_END) == 0,
                        f"flags {flags[bit]:#06x}")
+            self.check(f"bit {bit} VREF range-end flag as the model's eye",
+                       bool(flags[bit] >> VREF_END & 1) == vref_at_end(best[bit]),
+                       f"flags {flags[bit]:#06x}, passing VREF {best[bit]['vref_range']}")
             start = before[bit] + (128 if bit == moved else 0)
             self.check(f"bit {bit} moved only later by whole UI",
                        after[bit] >= start and (after[bit] - start) % 128 == 0,

@@ -618,7 +618,8 @@ async def resync(dut):
     errors = await case.errors_after(checks.ERROR_WINDOWS)
     words = await case.same_words()
     results = checks.CaseResults("sync reissued after a phase change")
-    results.resync(status, before, after, flags, errors, words, moved=4)
+    best = [case.front.best(bit) for bit in range(BITS)]
+    results.resync(status, before, after, flags, errors, words, moved=4, best=best)
     checks.record(results)
     case.finish()
 

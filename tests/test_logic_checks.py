@@ -109,9 +109,9 @@ def trained_codes(rx=(100,) * 8, flags=0):
             for r in rx]
 
 
-def best_codes(phase=100):
-    return [{"phase": phase, "vref": 29, "trims": {"eh": 3, "el": -3, "oh": 5, "ol": -5},
-             "zq": 32} for _ in range(8)]
+def best_codes(phase=100, vref_range=(5, 53)):
+    return [{"phase": phase, "vref": 29, "vref_range": vref_range,
+             "trims": {"eh": 3, "el": -3, "oh": 5, "ol": -5}, "zq": 32} for _ in range(8)]
 
 
 FINISHED = 1 << lc.FINISHED
@@ -133,6 +133,35 @@ def test_training_catches_phase_a_quarter_ui_off_and_a_flag():
     results.training(FINISHED, codes, 32, best_codes(), [0] * 8, words, dfe=True)
     failed = [c["label"] for c in results.checks if not c["ok"]]
     assert failed == ["bit 1 phase near best", "bit 5 flags clear"]
+
+
+def test_range_end_flag_is_expected_where_the_model_passes_at_a_limit():
+    words = [[0x1234] * 8] * 4
+    best = best_codes()
+    best[2]["vref_range"] = (0, 40)
+    best[6]["vref_range"] = (12, 63)
+    codes = trained_codes()
+    for bit in (2, 6):
+        codes[bit]["flags"] = 1 << lc.VREF_END
+    results = lc.CaseResults("ends")
+    results.training(FINISHED, codes, 32, best, [0] * 8, words, dfe=True)
+    assert results.failures == 0
+
+    # flag missing where the model reaches a limit, and raised where it does not
+    codes[6]["flags"] = 0
+    codes[3]["flags"] = 1 << lc.VREF_END
+    again = lc.CaseResults("ends")
+    again.training(FINISHED, codes, 32, best, [0] * 8, words, dfe=True)
+    assert [c["label"] for c in again.checks if not c["ok"]] == [
+        "bit 3 VREF range-end flag as the model's eye", "bit 6 VREF range-end flag as the model's eye"]
+
+
+def test_range_end_follows_the_limits_given():
+    assert lc.vref_at_end({"vref_range": (3, 30)}, (0, 30))
+    assert not lc.vref_at_end({"vref_range": (3, 29)}, (0, 30))
+    assert lc.vref_at_end({"vref_range": (3, 29)}, (3, 63))
+    with pytest.raises(ValueError):
+        lc.vref_at_end({"vref_range": None})
 
 
 def test_training_catches_time_out_zq_errors_and_words():
@@ -193,11 +222,11 @@ def test_resync_wants_whole_ui_later_moves():
     after = [228] * 8
     words = [[7] * 8]
     results = lc.CaseResults("resync")
-    results.resync(FINISHED, before, after, [0] * 8, [0] * 8, words, moved=4)
+    results.resync(FINISHED, before, after, [0] * 8, [0] * 8, words, moved=4, best=best_codes())
     assert results.failures == 0
     after[2] = 100 - 128 + 256 + 1
     bad = lc.CaseResults("resync")
-    bad.resync(FINISHED, before, after, [0] * 8, [0] * 8, words, moved=4)
+    bad.resync(FINISHED, before, after, [0] * 8, [0] * 8, words, moved=4, best=best_codes())
     assert [c["label"] for c in bad.checks if not c["ok"]] == ["bit 2 moved only later by whole UI"]
 
 
