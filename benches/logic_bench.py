@@ -114,7 +114,7 @@ def main(argv):
     results.unlink(missing_ok=True)
     env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": str(Path(options.params).resolve()),
            "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
-           "LOGIC_TRACE": str(work / "trace_long.json")}
+           "LOGIC_TRACE": str(work)}
     runner = get_runner("icarus")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv",
                                                      ROOT / "benches/load_player.sv"]

@@ -28,7 +28,8 @@ SLICERS = ("eh", "el", "oh", "ol")
 # ------------------------------------------------------------------------------
 # The word clock runs at 1142857 fs. Times handed to the front end are scaled
 # so that word clock k starts at exactly k * 8 / 7 GHz, the I edge it is
-# aligned to.
+# aligned to, and counted from the start of the case, because a front end
+# asked for its first word late computes every word before it.
 CLOCK_FS = 1142857
 TO_FRONT = (8 / 7e9) / (CLOCK_FS * 1e-15)
 MONITOR_FS = 1000
@@ -86,6 +87,7 @@ class Harness:
         self.rx_words = 0
         self.rx_written = [0] * BITS
         self.rx_horizon = [None] * BITS
+        self.rx_restart = [0.0] * BITS
         self.tx_times = 0
         self.tx_written = [0] * BITS
         self.tx_edge = [None] * BITS
@@ -95,6 +97,7 @@ class Harness:
         self.tx_sent = [[] for _ in range(BITS)]
         self.tx_seen = [0] * BITS
         self.cycle = 0
+        self.origin = 0
         self.trace = None
         self.error = None
 
@@ -124,13 +127,15 @@ class Harness:
             self.error = exc
             raise
 
-    @staticmethod
-    def _fs(seconds):
-        return round(seconds / TO_FRONT / 1e-15)
+    def _fs(self, seconds):
+        return self.origin + round(seconds / TO_FRONT / 1e-15)
 
     def _queue_rx(self, bit, horizon):
         while self.rx_horizon[bit] is None or self.rx_horizon[bit] <= horizon:
             when, bits = self.front.next_word(bit)
+            # loads from before the last sync fall, which held the divider
+            if when <= self.rx_restart[bit]:
+                continue
             word = 0
             for index, value in enumerate(bits):
                 word |= (int(value) & 1) << index
@@ -160,7 +165,7 @@ class Harness:
 
     def _monitor(self, when):
         dut = self.dut
-        now = (when - MONITOR_FS) * 1e-15 * TO_FRONT
+        now = (when - MONITOR_FS - self.origin) * 1e-15 * TO_FRONT
         self.cycle += 1
 
         # bytes the serializer loaded since the last wake-up
@@ -186,6 +191,7 @@ class Harness:
                 if self.sync & mask and not sync & mask:
                     self.front.sync(now, bit)
                     self.rx_horizon[bit] = None
+                    self.rx_restart[bit] = now
                     first = math.floor(now * 7e9 - self.mixer_delay * 7e9
                                        - self.tx_unwrapped[bit] / 256) + 2
                     self.tx_edge[bit] = first
@@ -301,6 +307,7 @@ class Case:
         dut.reg_write.value = 0
         dut.reg_read.value = 0
         self.harness.adopt_queues()
+        self.harness.origin = int(get_sim_time("fs")) // CLOCK_FS * CLOCK_FS
         dut.hold.value = (1 << BITS) - 1
         dut.tx_data.value = 0
         dut.zq_q.value = 0
@@ -439,12 +446,11 @@ class TraceRecorder:
                 if done >> bit & 1:
                     self.rows.append([bit, self.delay[bit], passed >> bit & 1])
 
-    def save(self):
-        path = os.environ.get("LOGIC_TRACE")
-        if path:
-            Path(path).write_text(json.dumps({"case": "normal long channel, DFE on",
-                                              "columns": ["bit", "delay", "pass"],
-                                              "rows": self.rows}))
+    def save(self, case, channel):
+        folder = os.environ.get("LOGIC_TRACE")
+        if folder:
+            Path(folder, f"trace_{channel}.json").write_text(json.dumps(
+                {"case": case, "columns": ["bit", "delay", "pass"], "rows": self.rows}))
 
 
 def reference_centres(channel, params):
@@ -461,19 +467,22 @@ def late_for(centre, target):
 # ------------------------------------------------------------------------------
 # Normal training
 # ------------------------------------------------------------------------------
-@cocotb.test()
-async def normal_long(dut):
+async def traced_case(dut, name, channel):
     async def record(case):
         case.harness.trace = TraceRecorder()
-    case = await trained_case(dut, "normal long channel, DFE on", "long", before=record,
-                              keep=True)
-    case.harness.trace.save()
+    case = await trained_case(dut, name, channel, before=record, keep=True)
+    case.harness.trace.save(name, channel)
     case.finish()
 
 
 @cocotb.test()
+async def normal_long(dut):
+    await traced_case(dut, "normal long channel, DFE on", "long")
+
+
+@cocotb.test()
 async def normal_short(dut):
-    await trained_case(dut, "normal short channel, DFE off", "short")
+    await traced_case(dut, "normal short channel, DFE off", "short")
 
 
 # ------------------------------------------------------------------------------

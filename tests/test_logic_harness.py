@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_logic_harness.py   what the logic bench hands the front end and players
 # ------------------------------------------------------------------------------
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -124,3 +125,57 @@ def test_front_end_class_must_import(monkeypatch):
         tb.front_end_class()
     monkeypatch.setenv("LOGIC_FRONTEND", "frontend_standin:FrontEnd")
     assert tb.front_end_class().__name__ == "FrontEnd"
+
+
+def test_loads_from_before_a_sync_fall_are_not_played():
+    # the front end hands out loads every 571 ps from 0.57 ns; sync falls at
+    # the third word clock, 3.43 ns, so loads 1 to 6 are dropped and 7 to 9
+    # queued, up to the first past the next wake-up
+    dut = fake_dut(sync=0xFF)
+    front = FakeFront()
+    harness = tb.Harness(dut, front, PARAMS)
+    for k in (1, 2):
+        harness._monitor(k * tb.CLOCK_FS + tb.MONITOR_FS)
+    dut.sync.value = 0
+    harness._monitor(3 * tb.CLOCK_FS + tb.MONITOR_FS)
+    first = harness.rx_times & (2**64 - 1)
+    assert front.loads[0] == 9 and harness.rx_written[0] == 3
+    assert first == round(7 * 571.428e-12 / tb.TO_FRONT / 1e-15)
+
+
+def test_front_end_time_counts_from_the_case_start():
+    dut = fake_dut()
+    front = FakeFront()
+    harness = tb.Harness(dut, front, PARAMS)
+    harness.origin = 40 * tb.CLOCK_FS
+    harness.sync = 0
+    harness._queue_rx(2, 40 * tb.CLOCK_FS + 1_200_000)
+    stamp = (harness.rx_times >> 64 * (8 * 2)) & (2**64 - 1)
+    assert stamp == 40 * tb.CLOCK_FS + round(571.428e-12 / tb.TO_FRONT / 1e-15)
+
+
+def test_player_plays_a_load_at_its_stamp_past_two_microseconds(tmp_path):
+    # 3 us is past 2^31 fs, where a 32-bit conversion of the stamp wraps
+    bench = tmp_path / "player_tb.sv"
+    bench.write_text("""`timescale 1ps/1fs
+module player_tb;
+    logic [511:0] times = '0;
+    logic [63:0]  words = 64'h5a;
+    logic [7:0]   written = '0;
+    logic         hold = 1'b0, ck_div;
+    logic [7:0]   q;
+    load_player player (.times(times), .words(words), .written(written), .hold(hold),
+                        .ck_div(ck_div), .q(q), .d(8'd0), .log(), .count());
+    initial begin
+        times[63:0] = 64'd3000000000;
+        #1000 written = 8'd1;
+        @(posedge ck_div) $display("load %0.3f ps word %h", $realtime, q);
+        $finish;
+    end
+endmodule
+""")
+    binary = tmp_path / "player.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(ROOT / "benches/load_player.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    assert "load 3000000.000 ps word 5a" in run.stdout
