@@ -86,8 +86,8 @@ def wall_misses(found, reference, limit):
 def vref_at_end(best, limits=VREF_LIMITS):
     """True when the model's passing VREF codes reach a limit of the sweep, where
     the logic must flag the range end."""
-    if best["vref_range"] is None:
-        raise ValueError("the model gives no passing VREF range")
+    if best.get("vref_range") is None:
+        raise ValueError("the front end gives no passing VREF range")
     low, high = best["vref_range"]
     return low <= limits[0] or high >= limits[1]
 

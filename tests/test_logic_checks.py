@@ -162,6 +162,8 @@ def test_range_end_follows_the_limits_given():
     assert lc.vref_at_end({"vref_range": (3, 29)}, (3, 63))
     with pytest.raises(ValueError):
         lc.vref_at_end({"vref_range": None})
+    with pytest.raises(ValueError):
+        lc.vref_at_end({"vref": 31})
 
 
 def test_training_catches_time_out_zq_errors_and_words():
