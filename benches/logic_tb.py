@@ -453,10 +453,16 @@ class TraceRecorder:
                 {"case": case, "columns": ["bit", "delay", "pass"], "rows": self.rows}))
 
 
-def reference_centres(channel, params):
-    """Eye centres of a fault-free front end, to place shifted eyes."""
-    front = front_end_class()(params, channel, board_seed="board", noise_seed="noise")
+def reference_centres(channel, params, faults=()):
+    """Eye centres of a front end, to place shifted eyes."""
+    front = front_end_class()(params, channel, board_seed="board", noise_seed="noise",
+                              faults=tuple(faults))
     return [front.best(bit)["phase"] for bit in range(BITS)]
+
+
+def nearest_on_eye(centre, target):
+    """The delay a whole number of UI from an eye centre that lies nearest target."""
+    return target + (centre - target + 64) % 128 - 64
 
 
 def late_for(centre, target):
@@ -506,8 +512,13 @@ async def wrapped_windows(dut):
     faults = [("late_bit", bit, late_for(centres[bit], target))
               for bit, target in targets.items()]
     starts = {bit: target - 64 for bit, target in targets.items()}
+
+    # A late bit moves the eye by a time, which the mixer's INL turns into a
+    # few codes more or less, so each bit is held to its shifted eye's own centre.
+    shifted = reference_centres("long", params, faults)
+    expected = {bit: nearest_on_eye(shifted[bit], target) for bit, target in targets.items()}
     await trained_case(dut, "eye windows centred at codes 0, 2, 127, 128 and 254", "long",
-                       faults, starts=starts, expected=targets)
+                       faults, starts=starts, expected=expected)
 
 
 @cocotb.test()

@@ -179,3 +179,10 @@ endmodule
                    check=True, capture_output=True)
     run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     assert "load 3000000.000 ps word 5a" in run.stdout
+
+
+@pytest.mark.parametrize("centre, target, expected", [
+    (125, 256, 253), (252, 510, 508), (260, 256, 260), (2, 130, 130), (191, 130, 191), (195, 130, 67),
+])
+def test_expected_delay_is_the_eye_centre_nearest_the_target(centre, target, expected):
+    assert tb.nearest_on_eye(centre, target) == expected
