@@ -19,7 +19,7 @@ FIRST_BLOCK  = 4                # least words computed ahead
 LAST_BLOCK   = 64
 HISTORY      = 4                # ck edges a word spans
 SETTLED      = 40               # VREF time constants after which it is taken as settled
-PRUNE_AT     = 64                # entries a bit's inputs hold before they are pruned
+PRUNE_AT     = 64               # entries a bit's inputs hold before they are pruned
 WINDOW_BITS  = 127              # bits a checker window judges
 BEST_ROWS    = 127              # PRBS7, the pattern of the phase and VREF steps
 
