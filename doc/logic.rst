@@ -177,60 +177,84 @@ code they started from.
 clocks and checks every output of ``dq_byte``, found by Yosys, for X or Z on
 400 word clocks after release. The cocotb cases run the byte on Icarus with a
 front end of the model's interface; the real model is the default, and the
-bench fails when it cannot import the class it is given. Each trained code is
-held to the front end's own best code within the steps below.
+bench fails when it cannot import the class it is given. Its parameters are
+``tests/cases/params_tt.param``, written by ``make model-params`` from the
+transistor characterisation of the blocks at tt (schematic).
+
+Each trained code is held to the front end's own best code within the steps
+below. The best phase is the middle of the first passing and the first
+failing delay code at which the model's 127-bit checker window passes half
+the time, at its noise and jitter and the best VREF, because those are the
+walls a checker can find. The best VREF is the middle of the VREF codes at
+which the model decides every bit right without noise at the eye centre.
 
 =========== ======== ==============================================================
 Code        Steps    Reason
 =========== ======== ==============================================================
-Phase       4        a wall moves by about 3 codes with 0.5 ps rms jitter over a
-                     127-bit window, and halving the width rounds by one
+Phase       4        a window passes or fails by chance over about 3 codes at each
+                     wall, and halving the width rounds by one
 VREF        2        each wall within a code, the middle rounds by half a code
 Trims       2        the search ends below the 50% point, placed within a quarter
                      code by 64 decisions a step
 ZQ          1        each search within a code, the swap cancels the offset
 =========== ======== ==============================================================
 
-After training, every bit must be error-free over 16 windows and carry the
-same word as every other trained bit on 32 word clocks.
+Every lane flag must be clear after training except the VREF range-end flag,
+which must be set exactly when the model's passing VREF codes reach a limit of
+the sweep. Every bit must then be error-free over 16 windows and carry the same
+word as every other trained bit on 32 word clocks.
 
-The cases and their checks are listed below, with the result of one run of
-``python3 benches/logic_bench.py --frontend frontend_standin:FrontEnd`` on the
-nominal parameters of ``tests/cases/nominal_tt.param``, which are typed from
-the plan and not simulated. The stand-in in ``tests/cases/frontend_standin.py``
-is an analytic eye for testing the logic, not the model, and the bench has not
-yet run on ``model.frontend``. The run took 155 CPU seconds.
+The cases and their checks are listed below, with the result of ``make logic``
+at commit b091172, recorded in ``runs/logic/tt.txt``. Every figure of the run
+comes from the model on the schematic characterisation at tt, with 2.0 mV rms
+noise at the slicer input and 0.5 ps rms random jitter. The run took 145 CPU
+seconds on one core, and the reset test gave ``reset_unknowns = 0``.
 
 ======================================================== ====== ======
 Case                                                     Checks Failed
 ======================================================== ====== ======
-normal long channel, DFE on                              69     0
-normal short channel, DFE off                            53     0
-skews 0, 1 UI + 20 ps, 2 UI and 150 ps                   69     0
-eye windows centred at codes 0, 2, 127, 128 and 254      74     0
-position-7 carry into levelization                       77     0
-bit stuck at 0, bit stuck at 1, bit with non-PRBS data   54     0
-ZQ resistor open, whole training                         71     0
+normal long channel, DFE on                              77     0
+normal short channel, DFE off                            61     0
+skews 0, 1 UI + 20 ps, 2 UI and 150 ps                   77     0
+eye windows centred at codes 0, 2, 127, 128 and 254      82     0
+position-7 carry into levelization                       85     0
+bit stuck at 0, bit stuck at 1, bit with non-PRBS data   59     0
+ZQ resistor open, whole training                         79     0
 ZQ pin shorted to VDDQ                                   4      0
 ZQ comparator stuck high                                 4      0
 ZQ comparator stuck low                                  4      0
 trim plus tap beyond the DAC range                       43     0
-one bit 16 UI late                                       62     0
-normal short channel, then sync reissued after a phase   80     0
-change
+one bit 16 UI late                                       69     0
+normal short channel before a resync                     61     0
+sync reissued after a phase change                       35     0
 VREF sweep ends at the range limit                       42     0
-transmit stream continuous over a delay sweep            24     0
 noisy walls, 13 seeds                                    1      0
+transmit stream continuous over a delay sweep            24     0
 ======================================================== ====== ======
 
-The noisy-wall case compares 208 walls found by the logic with walls placed
-by 24 windows a code on the same front end, and its rate of walls missed by
-more than four codes (0 in this run, worst 3 codes) is printed and gates
-nothing. The reset test gave ``reset_unknowns = 0``. The patch
-``tests/faults/logic_slew_carry.patch`` drops the carry from the slew's
-16-code steps; on a patched copy the same command gave 120 failed checks.
+The logic itself needed no change to reach this result. The failures of the
+first runs on these parameters came from the model's ZQ comparator and best
+codes, from the bench's deser loads and from two checks, and the design notes
+of the byte logic (sections 6 to 12) give each cause and fix.
 
-The plot below shows each bit's read-phase windows in that run, from
-``doc/plots/logic_trace.py``.
+On the short channel the model passes every VREF code from 0 to 63 at the eye
+centre, so every bit ends with the range-end flag and VREF code 31, as the
+plan expects for an eye taller than the VREF range. The trained phases lie
+from 0 to 3 codes early of the best phase, and the read-phase centres of the
+eye-window and carry cases from 0 to 2 codes early of their expected delays.
+The pass-to-fail wall is the first code of a failing group, which can begin
+with a passing code, so that wall tends to come early.
+
+The noisy-wall case compares 208 walls found by the logic with walls placed
+by 24 windows a code on the same front end. Its rate of walls missed by more
+than four codes is a listed figure that gates nothing: 0 in this run, with the
+worst wall 4 codes off, a model estimate at the noise and jitter above.
+
+The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
+slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
+bench on the patched copy gave ``failures = 130`` (``runs/logic/fault_slew_carry.txt``).
+
+The plot below shows each bit's read-phase windows in the normal long-channel
+case of the same run, from ``doc/plots/logic_trace.py``.
 
 .. image:: logic_trace_long.png

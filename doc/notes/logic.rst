@@ -47,3 +47,98 @@ The transmit case passed alone and failed after any other case. cocotb ends a
 case's clock with the case, and the next clock started at whatever time the
 previous case ended, while the front end places I and the word clock on a fixed
 grid. Each case now starts its clock on a whole period.
+
+6 Swapped ZQ comparator read the wrong way round
+------------------------------------------------
+
+On the characterised parameters the swapped ZQ search ended on code 0 and
+flagged the end code (status 0x46). zq_comp inverts q with swap high, and
+``zq_search`` inverts it back, but the model's comparator gave the same q for
+both settings, so the swapped search kept no trial bit. The model now inverts
+q with swap high. Both searches then end on either side of the replica's
+crossing (28 and 35 with the characterised comparator offset of 18 mV), and
+every normal case loads code 32 with both ZQ flags clear.
+
+7 Deser loads played early after 2.1 us
+---------------------------------------
+
+On the short channel bits 2, 3 and 4 took a single failing window at delay 71,
+in the middle of the eye, for the first wall, and bit 2 was flagged as a narrow
+eye (flags 0x802). The load player converted its 64-bit time stamps with
+``$itor``, which takes a 32-bit integer, so every stamp between 2^31 and 2^32 fs
+(2.1 to 4.3 us, and again each 4.3 us) came out negative and the load played at
+once. ck_div then followed the bench's wake-ups instead of the front end, and
+the pair capture slipped where it crossed over. The player now converts the
+stamp with a real cast, and a short Icarus test plays a load at 3 us.
+
+8 Loads from before a sync fall
+-------------------------------
+
+After the read phase the short channel trained with bits 0 and 6 a whole word
+ahead of the other six, which alignment left out (flag 0x400). The harness asks
+the front end for loads only while sync is low. After a fall it was handed the
+loads that the front end had computed for the time sync was high, and the
+player played them at once, so a sync flipped the pair parity whenever an odd
+number of them was stale.
+The logic's estimate of the pair update was then half a word clock off, and an
+alignment move carried the update across the capture edge, which slips a word.
+The harness now drops every load up to the sync fall, as the held divider
+makes none.
+
+9 Front end started at time zero in every case
+----------------------------------------------
+
+The first run on the characterised parameters took 582 CPU seconds, with two
+cases raised. A profile of the noisy-wall case alone gave 104 s in Python, of
+which 63 s went to the front end's ``next_word`` in 4.9 million calls. Each case builds its
+own front end, which places the first I edge at time zero, while the
+simulation had run on through the cases before it. The first sync therefore
+made the front end compute every word from zero to the present. Time handed
+to the front end now counts from the start of the case, which is on the word
+clock's grid, and the best codes of a parameter set, channel, seeds and faults
+are computed once for all front ends. The case then took 60 s in Python, and
+the whole bench took 145 CPU seconds in the run of ``runs/logic/tt.txt``.
+
+10 Phase check held to the noise-free centre
+--------------------------------------------
+
+Bits 5 and 7 of the long channel trained 5 codes early of the model's best
+phase in every long-channel case. The best phase was the middle, in time, of
+the shifts at which both slicers decide every bit right without noise, mapped
+to the nearest code. The logic can only find the codes at which its checker
+window fails. With the characterised 2.0 mV rms of noise a wall that the
+input crosses slowly moves in by several codes while a steep one hardly
+moves, and the mixer's INL of -4.8 to +3.8 codes moves the middle of two codes
+away from the middle in time. Together they put the window middle up to 5.5
+codes from the noise-free centre (bit 6, long channel). The check was wrong
+for these reasons. Its reference is now the middle of the first passing and
+the first failing code at which the model's 127-bit window passes half the
+time, from the model's bathtub with its noise and jitter, found through the
+mixer table. On the long channel these walls agree within one code with walls
+placed by 16 windows a code on the front end. The eye-window case moves each
+eye by a time meant to centre it on a target code, which the INL turns into a
+few codes more or less, so its expected delays are now the moved eyes' own
+centres nearest the targets (bit 0 at 253 for the target 256). The tolerance
+of 4 codes is unchanged.
+
+11 VREF range-end flag on the short channel
+-------------------------------------------
+
+On the short channel five bits ended with the VREF range-end flag (0x20) and
+failed the check that every flag is clear. The model's eye at the centre
+passes every VREF code from 0 to 63, so the sweep reaches both ends while
+passing, which the plan expects when the eye is taller than the VREF range.
+The flag is no longer counted among the flags that must be clear. A separate
+check now requires it exactly when the model's noise-free passing VREF codes
+reach a limit of the sweep.
+
+12 No best phase for bit 6 of the short channel
+-----------------------------------------------
+
+The normal short-channel case raised, because the model gave no best phase for
+bit 6. The model finds the opening by scanning at delay 0 and rounds each
+slicer's instant to its nearest data bit on its own. With rx_spacing 2.3 ps
+short of a UI, an even instant just past half a UI from its bit sends the odd
+slicer to the same bit, and the two openings lie a UI apart. The front end now
+takes its best codes from a copy of the model whose odd slicer always samples
+the bit after the even one. The same change belongs in the model itself.

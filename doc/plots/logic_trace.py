@@ -51,7 +51,7 @@ def main(argv=None):
         axis.set_ylabel(f"bit {bit}", fontsize=7, rotation=0, ha="right", va="center")
         axis.tick_params(axis="x", labelsize=7)
     axes[-1].set_xlabel("receive delay (codes of 0.558 ps, counted across the sweep)", fontsize=8)
-    figure.suptitle(f"Checker windows during training, long channel ({args.label})", fontsize=9)
+    figure.suptitle(f"Checker windows during training, long channel\n{args.label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out)
     print(f"wrote {args.out} ({args.out.stat().st_size} bytes)")
