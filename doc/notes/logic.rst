@@ -85,6 +85,11 @@ alignment move carried the update across the capture edge, which slips a word.
 The harness now drops every load up to the sync fall, as the held divider
 makes none.
 
+The model bench trains the byte through the same harness. With this fix and
+the one before, its worst trained margin on the short channel at tt rose from
+0.15 UI, with bits 2 to 4 centred on the false wall, to 0.71 UI (model
+estimate at 2.0 mV rms noise and 0.5 ps rms jitter, ``runs/logic/model_params_tt.txt``).
+
 9 Front end started at time zero in every case
 ----------------------------------------------
 
