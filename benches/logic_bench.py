@@ -52,7 +52,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(description="reset test and cocotb bench of the byte logic")
     parser.add_argument("--frontend", default=os.environ.get("LOGIC_FRONTEND", DEFAULT_FRONTEND),
                         help="front end class as module:Class (default %(default)s)")
-    parser.add_argument("--params", default=str(ROOT / "tests/cases/nominal_tt.param"))
+    parser.add_argument("--params", default=str(ROOT / "tests/cases/params_tt.param"))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))
@@ -114,7 +114,7 @@ def main(argv):
     results.unlink(missing_ok=True)
     env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": str(Path(options.params).resolve()),
            "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
-           "LOGIC_TRACE": str(work / "trace_long.json")}
+           "LOGIC_TRACE": str(work)}
     runner = get_runner("icarus")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv",
                                                      ROOT / "benches/load_player.sv"]
