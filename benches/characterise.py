@@ -66,7 +66,8 @@ NOISE_SOURCE_R     = 40                # DRAM driver Thevenin resistance
 DAC_CODES          = range(-128, 128)
 TRIM_WARMUP        = 1
 TRIM_COARSE        = tuple(-120 + 16 * j for j in range(16))
-FINE_HALF          = 4                 # fine codes either side of the coarse estimate, 1.8 off at most
+FINE_HALF          = 4                 # fine codes either side of an end of the DAC range
+FINE_MARGIN        = 1                 # fine codes beyond the coarse bracket on each side
 DECISION_TAU_GUESS = 5e-12             # decision-time slope of the slicers, 4.5 to 5.5 ps at tt
 TRIM_STEP_COARSE   = "3p"
 TRIM_STEP_FINE     = "2p"              # trims within 0.15 code of a 1 ps step at tt
@@ -1216,13 +1217,15 @@ def read_dac(log):
     return dict(zip(DAC_CODES, logged(log, names)))
 
 
-def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF):
-    """Fine staircase codes round the balance that a coarse staircase brackets.
+def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF, margin=FINE_MARGIN):
+    """Fine staircase codes over the bracket of a coarse staircase, and an estimate.
 
-    The two levels either side of the balance give its place by the ratio of
-    their distances, exp((t0 - t1)/tau), from their decision times, which
-    lands within a code or two for tau within a third of the guess. The fine
-    codes run `half` either side of it. Returns the codes and the estimate.
+    The fine codes run over the whole bracket, `margin` codes beyond each of
+    its levels, because the estimate can miss by several codes where tau
+    differs from the guess (oh at ss, characterisation note 10). The estimate
+    comes from the two levels either side of the balance by the ratio of their
+    distances, exp((t0 - t1)/tau), from their decision times. A staircase that
+    reads alike throughout gives `half` codes either side of the range end.
     """
     levels = np.array([r[1] for r in rows])
     decisions = np.array([r[3] for r in rows])
@@ -1239,9 +1242,10 @@ def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF):
     else:
         ratio = np.exp((times[levels == high][0] - times[levels == low][0]) / tau)
         guess = (low + ratio * high) / (1 + ratio)
-    centre = int(round(code_of_level(guess, dac_table)))
-    first = min(max(centre - half, -128), 127 - 2 * half)
-    return list(range(first, first + 2 * half + 1)), float(guess)
+    bounds = sorted((code_of_level(low, dac_table), code_of_level(high, dac_table)))
+    first = max(int(np.floor(bounds[0])) - margin, -128)
+    last = min(int(np.ceil(bounds[1])) + margin, 127)
+    return list(range(first, last + 1)), float(guess)
 
 
 def fine_trim(rows, dac_table):
@@ -1464,7 +1468,8 @@ def characterise(corner, folder=None):
 
     # second batch: fine trims, the VREF step and the slicer's balance for the
     # aperture, with its DAC at the coarse trim and its input from the bench source
-    code_a = fine_stairs["eh"][FINE_HALF]
+    code_a = int(np.clip(round(code_of_level(guesses["eh"], dac_table)), fine_stairs["eh"][0],
+                         fine_stairs["eh"][-1]))
     code_b = code_a + DAC_LSB_CODES if code_a + DAC_LSB_CODES <= 127 else code_a - DAC_LSB_CODES
     predicted = float(np.mean(coarse["v(sp)"] - coarse["v(sn)"])) - (guesses["eh"] - dac_table[code_a])
     balance_cycles, balance_edges = balance_schedule(delay, predicted, code_a)

@@ -491,9 +491,23 @@ def test_coarse_range_centres_on_the_balance(null):
     rows = [(c, lv, None, d, tm) for c, lv, d, tm in zip(ch.TRIM_COARSE, levels, decisions, times)]
     codes, guess = ch.coarse_range(rows, table)
     assert guess == pytest.approx(table[0] + 1.25e-3 * null, abs=2.5e-3)
-    assert len(codes) == 2 * ch.FINE_HALF + 1
     assert codes == list(range(codes[0], codes[-1] + 1))
-    assert abs(np.mean(codes) - null) <= 2.0
+    # the whole coarse bracket, one code beyond it each way
+    below = max(c for c in ch.TRIM_COARSE if c < null)
+    above = min(c for c in ch.TRIM_COARSE if c > null)
+    assert codes[0] == below - ch.FINE_MARGIN and codes[-1] == above + ch.FINE_MARGIN
+
+
+def test_coarse_range_covers_a_balance_far_from_its_estimate():
+    # decision times from a slicer twice as slow as the guess pull the
+    # estimate off, but the fine codes still reach the balance
+    table = dac_table()
+    null = -3.0
+    levels, decisions, times = tent([table[c] for c in ch.TRIM_COARSE], table[0] + 1.25e-3 * null,
+                                    tau=2 * ch.DECISION_TAU_GUESS)
+    rows = [(c, lv, None, d, tm) for c, lv, d, tm in zip(ch.TRIM_COARSE, levels, decisions, times)]
+    codes, guess = ch.coarse_range(rows, table)
+    assert codes[0] < null < codes[-1]
 
 
 def test_coarse_range_ends_and_refusal():

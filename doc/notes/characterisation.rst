@@ -115,3 +115,17 @@ The stand-in divider's one-code step dips the wrong way by about a step and
 overshoots before it settles. Fitted from the last time the distance exceeded
 60% of the step, the tail crossed the final value and gave 70 ps at tt. The fit
 now starts after the last crossing of the final value, which gives 0.98 ns.
+
+10 Fine trim staircase short of the balance
+-------------------------------------------
+
+With the smooth bench clocks, the lane's characterisation at ss stopped with
+"the highest level still reads 1" for oh. The coarse staircase bracketed the
+balance between -24.4 mV (1, decided in 42.8 ps) and -3.3 mV (0, 35.2 ps),
+and the estimate from those decision times with the 5 ps guess of tau put it
+at -20.6 mV, while the fine staircase, nine codes round that estimate, still
+read 1 at its top (-16.6 mV, unresolved). The slicers' tau at ss is 7 to 8 ps,
+and the estimate does not hold to the 1.8 codes that the window assumed. The
+fine staircase now runs over the whole coarse bracket, one code beyond it on
+each side (about 19 codes), and the estimate only picks the code of the
+aperture run.

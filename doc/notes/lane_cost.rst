@@ -229,3 +229,33 @@ follows because the characterisation uses the same clock file. The decks now
 use the smooth clocks, the B-source streams and a 1.5 ps cap, whose error
 against the 0.25 ps reference is 5.6 mV at most and 1.8 mV rms on the slicer
 input, where the decks before it had 3.5 mV and 1.0 mV.
+
+The whole lane bench at tt with these decks (``DQ_JOBS=4 signoff sim
+signoff/dq.toml lane --corner tt`` at commit be73891, schematic, machine
+loaded to about 3 of 8 cores) read 304 bits a channel with ngspice's own
+analysis time of 1.70 CPU seconds a bit for the long read and 1.48 for the
+short one, against 2.78 and 2.44 in the run just before it at cdab0a4 (with a
+1.25 ps cap and breakpoints, loaded to about 7). Both reads made 0 errors in
+272 compared bits, and the model's eye agreed with the long read's within
+0.9 %. The whole bench took 2.92 CPU seconds a read bit, including its
+characterisation, training, start runs and the write.
+
+9 Attempts on the read cost
+---------------------------
+
+The target is 1.5 CPU seconds a read bit. The attempts so far, each on the
+long read at tt:
+
+=== ====================================================== ==================
+No. Change                                                 CPU s a read bit
+=== ====================================================== ==================
+0   first lane, 400 bits, at ss (design review, R26)      4.2
+1   exact breakpoints, lumped channel loss, 1.25 ps cap,   2.45 to 2.78
+    KLU, probes saved (sections 2 to 6)
+2   smooth clocks, B-source streams, 1.5 ps cap            1.70
+    (section 8)
+=== ====================================================== ==================
+
+The short read meets the target and the long read misses it by 13 %. The
+figures depend on the machine's load by up to 20 % (section 1), so the row
+stays open until a whole sign-off run gives them on one machine.
