@@ -29,10 +29,12 @@ The filter start values come from the mixer-only run with the lane's mismatch
 draw and an inverter load on ck and ckb. At ss the slice settled elsewhere:
 2 ns after the start sense_n was 16.0 mV and pin_n 13.6 mV below the levels
 that the same run held just before the first write, and sense_p 5.9 mV above
-them, while ctrl was within 1.0 mV. The clock pins of the slice carry the
-slicers, the DFE mux and the deserializer rather than the bench's inverters,
-so their mean levels differ. A start run of the slice deck itself is needed
-for the 5 mV a lane read must meet, and was not run.
+them, while ctrl was within 1.0 mV. The cause was not the load on the clock
+pins: a read started from the filter means alone sees ck's duty far from its
+settled value for the first cycles after the operating point, which pushes
+pin_p and pin_n 30 mV apart (lane note 10). The run now starts the whole
+mixer from the mixer-only run's end state, taken on a chop boundary, and the
+filter nodes were within 0.7 mV of their end values at ss and 1.5 mV at ff.
 
 3 One write of 128 codes at ss
 ------------------------------
@@ -44,3 +46,12 @@ and low for 44 ps, and rose again at 5281.0 ps, after which it ran at the new
 phase. The divider counted that cycle once, and the word moved by +1 UI with no
 error, as the stepped move did. Whether a write gives a long or a short cycle
 depends on where it lands in the ck cycle, and only this one instant was run.
+
+4 Results
+---------
+
+``make phase-move`` at commit 5bc213a (schematic, seed lane, smooth bench
+clocks) moved the word by exactly +1 UI at ss and at ff, both in eight
+16-code steps and in one write, with no errors in the 32 words before and 40
+after each move. The run took 9.3 CPU minutes at ss and 9.6 at ff; the
+figures are in runs/phase_move/ss.txt and ff.txt.
