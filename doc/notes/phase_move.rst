@@ -52,6 +52,6 @@ depends on where it lands in the ck cycle, and only this one instant was run.
 
 ``make phase-move`` at commit 5bc213a (schematic, seed lane, smooth bench
 clocks) moved the word by exactly +1 UI at ss and at ff, both in eight
-16-code steps and in one write, with no errors in the 32 words before and 40
-after each move. The run took 9.3 CPU minutes at ss and 9.6 at ff; the
+16-code steps and in one write, with no errors in the 32 bits compared before
+and the 40 after each move. The run took 9.3 CPU minutes at ss and 9.6 at ff; the
 figures are in runs/phase_move/ss.txt and ff.txt.
