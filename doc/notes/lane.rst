@@ -132,3 +132,20 @@ ends on a chop boundary, which is also a clock boundary, writes every node of
 the mixer there, and the read starts the whole mixer (112 nodes at tt,
 divider and filter included) from that state by .ic, with its clocks at the
 same phase at t = 0.
+
+11 Cal check at ss
+------------------
+
+The lane at ss (``signoff sim signoff/dq.toml lane --corner ss`` at commit
+a24c2d3, schematic, seed lane) read both channels with 0 errors in 272
+compared bits but printed three cal check misses: eh on both reads and el on
+the long read still read 1 at trim + 2. The characterised nulls were -18.76
+(eh) and -37.28 (el), and training loaded -20 and -38. For el that is the
+last code under the null, and for eh one code lower, within the logic's
+tolerance of two codes for a trim. The checks at -18 and -36 lie 0.76 and 1.28
+codes over the characterised nulls, so the lane's own nulls at ss sit at
+least that far above the characterisation's, whose trim deck drives the
+slicers from the bench's clock buffers rather than through the mixer and
+clk_buf, and whose slicer outputs see one latch instead of the dfe_mux and
+deser. The difference between the two decks was not taken apart, and the
+misses stand as an open item (``lane_cal_check`` in ``signoff/pending``).
