@@ -53,6 +53,7 @@ VREF_BITS          = 6
 GAIN_CODES         = (0, 9, 18, 27, 36, 45, 54, 63)
 VREF_STEP_AT       = 0.2e-9
 VREF_STEP_STOP     = 8e-9
+SOURCE_STEPPING    = "gminsteps=0"     # VREF table 3 to 4 times faster than by gmin stepping
 CLIP_SPAN          = 0.25              # pad either side of VREF for the clip fit
 CLIP_STEP          = 2e-3
 
@@ -1036,7 +1037,9 @@ def vref_deck(corner, mismatch):
     """VREF at every code and its output resistance at every other code, the preamp's gate on it.
 
     The output resistance only picks the code whose step is timed, and it
-    moves little from one code to the next.
+    moves little from one code to the next. Each operating point converges by
+    source stepping with gmin stepping off; gmin stepping took 3 to 4 times
+    as long for the same values, and run_with_retries falls back to it.
     """
     lines = []
     for code in range(VREF_CODES):
@@ -1058,7 +1061,7 @@ Vpad      pad 0 {{0.7*vddq}}
 Xpre      pad vref cal sp sn 0 vdd 0 preamp {preamp_params(mismatch)}
 Cw_vref   vref 0 {{cw_local}}
 
-{control(lines)}"""
+{control(lines, f".options noopiter {SOURCE_STEPPING}")}"""
 
 
 def vref_step_deck(corner, mismatch, code):
@@ -1153,11 +1156,11 @@ def check_netlist(corner, slice_file=ROOT / "blocks/top/rx_slice.sp"):
         raise SimulationError("rx_slice lacks the VREF code pins vr5 to vr0 after vref_en")
 
 
-def run_deck(name, text, folder):
-    """One ngspice run in folder/name; returns (log, folder, CPU seconds).
+def launch(name, text, folder):
+    """One ngspice run in folder/name, unchecked; returns (log, folder, CPU seconds, exit code).
 
-    The same checks as spice.run apply. The CPU time is the run's own, taken
-    from wait4, so decks that run side by side are still told apart.
+    The CPU time is the run's own, taken from wait4, so decks that run side
+    by side are still told apart.
     """
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
@@ -1166,26 +1169,47 @@ def run_deck(name, text, folder):
     with open(work / "run.log", "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=work, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
-    proc.returncode = os.waitstatus_to_exitcode(status)
     log = (work / "run.log").read_text(errors="replace")
-    spice.check_log(name, log, proc.returncode)
-    return log, work, usage.ru_utime + usage.ru_stime
+    return log, work, usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
+
+
+def run_deck(name, text, folder):
+    """One ngspice run in folder/name with the checks of spice.run; returns (log, folder, CPU seconds)."""
+    log, work, cpu, code = launch(name, text, folder)
+    spice.check_log(name, log, code)
+    return log, work, cpu
+
+
+def retry_variants(text):
+    """The deck and the variants to try if it fails: the lane's for a shunted
+    deck, gmin stepping for one that steps its sources, else none."""
+    if "rshunt=1e12" in text:
+        return op_variants(text)
+    if SOURCE_STEPPING in text:
+        return [text, text.replace(f" {SOURCE_STEPPING}", "")]
+    return [text]
 
 
 def run_with_retries(name, text, folder):
-    """Slice and staircase decks retry their operating point as the lane does."""
-    if "rshunt=1e12" not in text:
+    """Runs a deck and, if it fails, its retry variants in turn.
+
+    The CPU time returned includes the failed attempts.
+    """
+    variants = retry_variants(text)
+    if len(variants) == 1:
         return run_deck(name, text, folder)
     failures, spent = [], 0.0
-    for attempt, variant in enumerate(op_variants(text)):
+    for attempt, variant in enumerate(variants):
+        log, work, cpu, code = launch(name if attempt == 0 else f"{name}_retry{attempt}", variant, folder)
+        spent += cpu
         try:
-            log, work, cpu = run_deck(name if attempt == 0 else f"{name}_retry{attempt}", variant, folder)
+            spice.check_log(work.name, log, code)
         except SimulationError as exc:
             failures.append(str(exc))
             continue
         if attempt:
             emit(f"char_{name}_op_retries", attempt)
-        return log, work, cpu + spent
+        return log, work, spent
     raise SimulationError("; ".join(failures))
 
 

@@ -848,3 +848,54 @@ def test_noise_and_term_decks():
     assert "noise v(sp,sn) vsrc" in noise
     term = ch.term_deck(CORNER)
     assert "Vdata     data 0 0" in term and "Ven       term_en_n 0 0" in term
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def fake_launch(outcomes, calls):
+    """launch() that plays (log, CPU seconds, exit code) in turn and records the names."""
+    def launch(name, text, folder):
+        log, cpu, code = outcomes[len(calls)]
+        calls.append(name)
+        return log, Path(folder) / name, cpu, code
+    return launch
+
+
+def test_retried_deck_counts_every_attempt(monkeypatch, tmp_path):
+    calls = []
+    good = "run\necho\nend_of_run\n"
+    monkeypatch.setattr(ch, "launch", fake_launch([("stopped early\n", 3.0, 0), ("", 5.0, 1), (good, 7.0, 0)],
+                                                   calls))
+    log, work, cpu = ch.run_with_retries("trim", "* deck\n.options rshunt=1e12\n", tmp_path)
+    assert calls == ["trim", "trim_retry1", "trim_retry2"]
+    assert cpu == pytest.approx(15.0)
+    assert log == good and work.name == "trim_retry2"
+
+
+def test_deck_that_fails_every_attempt_raises(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(ch, "launch", fake_launch([("no end\n", 1.0, 0)] * 3, calls))
+    with pytest.raises(ch.SimulationError):
+        ch.run_with_retries("trim", "* deck\n.options rshunt=1e12\n", tmp_path)
+    assert len(calls) == 3
+
+
+def test_plain_deck_is_run_once_and_checked(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(ch, "launch", fake_launch([("no end\n", 2.0, 0)], calls))
+    with pytest.raises(ch.SimulationError):
+        ch.run_with_retries("vref", "* deck\n", tmp_path)
+    assert calls == ["vref"]
+
+
+def test_vref_table_steps_its_sources_and_falls_back_to_gmin_stepping(monkeypatch, tmp_path):
+    deck = ch.vref_deck(CORNER, draw_mismatch("test"))
+    assert ".options noopiter gminsteps=0" in deck
+    first, fallback = ch.retry_variants(deck)
+    assert first == deck and "gminsteps" not in fallback and ".options noopiter\n" in fallback
+    calls = []
+    monkeypatch.setattr(ch, "launch", fake_launch([("stopped\n", 4.0, 0), ("end_of_run\n", 9.0, 0)], calls))
+    _, work, cpu = ch.run_with_retries("vref", deck, tmp_path)
+    assert calls == ["vref", "vref_retry1"] and work.name == "vref_retry1" and cpu == pytest.approx(13.0)
