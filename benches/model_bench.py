@@ -10,7 +10,7 @@ import os
 from pathlib import Path
 
 import training
-from rx_deck import SEED
+from rx_deck import SEED, cpu_seconds
 from spice import emit
 from model.byte import BITS, JITTER_RMS, Byte, model_label
 
@@ -42,10 +42,11 @@ def main(corner):
     worse = {}
     for channel in training.CHANNELS:
         byte = Byte(params, channel, board_seed=training.BOARD_SEED)
-        margins = {}
+        margins, eyes = {}, {}
         for bit in range(BITS):
             eye = byte.eye(bit, bit_codes(trained[channel], bit))
             margins[bit] = eye.margin_ui
+            eyes[bit] = eye
             emit(f"margin_{channel}_b{bit}_ui", eye.margin_ui)
             if bit == training.LANE_BIT:
                 for parity in ("even", "odd"):
@@ -57,4 +58,8 @@ def main(corner):
         worse[channel] = margin
         emit(f"margin_{channel}_ui", margin)
         emit(f"margin_{channel}_worst_bit", bit)
+        for parity, centre in eyes[bit].centre.items():
+            if centre is not None:
+                emit(f"centre_error_{channel}_worst_{parity}_ps", centre * 1e12)
     emit("margin_ui", min(worse.values()))
+    emit("model_cpu_min", cpu_seconds() / 60, "{:.2f}")
