@@ -1,9 +1,11 @@
 Characterisation
 ================
 
-Every figure in this note is from the schematic. The runs used a stand-in
-64-tap VREF divider in a throwaway copy of the tree, because the divider with
-code pins that the characterisation is written for is not in it yet.
+Every figure in this note is from the schematic. The runs of sections 1 to 9
+used a stand-in 64-tap VREF divider in a throwaway copy of the tree, because
+the divider with code pins that the characterisation is written for was not
+in it yet. Section 10 comes from model bench runs on the divider of
+``blocks/vref_div.sp``, named there.
 
 1 Time of the lane's own steps
 ------------------------------
@@ -115,3 +117,52 @@ The stand-in divider's one-code step dips the wrong way by about a step and
 overshoots before it settles. Fitted from the last time the distance exceeded
 60% of the step, the tail crossed the final value and gave 70 ps at tt. The fit
 now starts after the last crossing of the final value, which gives 0.98 ns.
+
+10 Time of the characterisation
+-------------------------------
+
+The characterisation must take 6 CPU minutes a corner or less, and the bench
+prints its own as ``char_cpu_min`` and each deck's as ``char_cpu_s_NAME``. The
+table below gives the decks of the model bench runs of commit 64ed8e0
+(``runs/model/64ed8e0``) and of commit 6928a7d (``runs/model``), in CPU
+seconds. The machine carried a load of 3 to 5 on 8 cores from other work, and
+the same deck differed by up to a half between runs at one corner.
+
+================================ ====== ====== ====== ====== ====== ======
+Deck                             64ed8e0              6928a7d
+-------------------------------- -------------------- --------------------
+\                                tt     ss     ff     tt     ss     ff
+================================ ====== ====== ====== ====== ====== ======
+Receive mixer sweep              92     96     81     97     92     120
+VREF table                       69     53     59     22     14     21
+Receive slice check              29     39     58     35     29     53
+Trim staircase, coarse           23     22     32     27     24     27
+Trim staircase, fine             16     19     21     31     19     27
+Preamp DC                        19     16     18     17     12     26
+Aperture                         8      13     11     9      8      13
+The other nine decks             33     28     35     33     31     44
+Whole characterisation           300    287    316    270    230    329
+================================ ====== ====== ====== ====== ====== ======
+
+The mixer sweep takes a third, and nothing in it was changed. Two faults were
+found and fixed.
+
+- The VREF table took 53 s to 69 s in its 96 operating points, in which
+  dynamic gmin stepping converged every point. With gmin stepping off
+  (``gminsteps=0``) each point converges by source stepping, and the same deck
+  took 14 s to 22 s at the three corners. The tables agreed within 0.4 uV and
+  the output resistances within one part in a million. A run that fails is
+  repeated with gmin stepping.
+- A deck retried for its operating point printed the CPU time of its last
+  attempt only. At tt the fine trims' first attempt fails, so about 11 s of
+  the total appeared under no deck. Every attempt is now counted, which is
+  why that deck reads 31 s at tt.
+
+The whole characterisation took 4.50, 3.83 and 5.49 CPU minutes at tt, ss and
+ff, and the whole model bench, with training and the margins, 5.04, 4.31 and
+5.90. The CPU time of a deck depends on the load beside it, not only on the
+deck. The ss mixer sweep took 74 s alone on a quiet machine, 92 s in the run
+of the table and 161 s in a run beside a lane bench
+(``runs/model/ss_player_fix``), whose characterisation came to 6.72 CPU
+minutes with the same figures. The 6-minute limit therefore holds on a machine
+that is not crowded, and not on one that is.

@@ -162,11 +162,11 @@ model PARAMS=file CORNER=tt``) prints the figures of a corner, and
 The sums follow the whole 64 ns window within 0.03 mV at the slicer input for
 any instant, and the scans over the sampling instant within 0.1 mV, against a
 direct sum over every bit of the window. Jitter moves the table place exactly.
-The figures in this note come from the hand-made test parameters of
+The figures in sections 1 to 9 come from the hand-made test parameters of
 ``tests/cases``, which were measured on nothing. No characterisation file from
 transistors was available when the model was written, so the agreement with
-the transistor lane (the 20% row) and the trained margin at each corner were
-not run.
+the transistor lane (the 20% row) was not run. The trained margin on
+transistor characterisation is given in section 10.
 
 6 Tail of the long channel
 --------------------------
@@ -210,3 +210,71 @@ tabulated at every place in the UI, and a block is as long as the last run
 between register changes. The matrix products were also several times slower
 with the default BLAS threads on the shared cores, so the model's package and
 the Makefile set one thread.
+
+10 Trained margin at the three corners
+--------------------------------------
+
+The model bench characterises the blocks at the corner, builds the model from
+those figures, trains the byte logic on it under cocotb on each channel and
+takes the margin of every bit at the trained codes. The table below gives the
+runs of commit 6928a7d (``runs/model/tt``, ``ss`` and ``ff``). The margins and
+eyes are model estimates with the corner's noise at the slicer input (2.0, 2.3
+and 1.7 mV rms at tt, ss and ff), 0.5 ps rms random jitter and the measured
+mixer table. The eye widths and centre errors are those of bit 3, the lane's
+bit, and a centre error is the eye centre less the trained instant.
+
+================================== ============ ============ ============
+Figure                             tt           ss           ff
+================================== ============ ============ ============
+margin_ui (limit 0.2 UI)           0.151        0.440        0.639
+Long channel, margin, worst bit    0.672, b6    0.440, b4    0.639, b5
+Short channel, margin, worst bit   0.151, b2    0.467, b4    0.769, b1
+Long eye even, odd (UI)            0.901, 0.901 0.889, 0.887 0.903, 0.903
+Long centre error even, odd (ps)   -0.7, 1.7    2.3, 11.3    -0.7, 0.3
+Short eye even, odd (UI)           0.967, 0.966 0.886, 0.885 0.963, 0.963
+Short centre error even, odd (ps)  -25.2, -22.9 2.1, 11.1    -1.8, -0.7
+DFE tap, long channel (codes)      31           33           31
+Characterisation (CPU min)         4.50         3.83         5.49
+Whole bench (CPU min)              5.04         4.31         5.90
+================================== ============ ============ ============
+
+The row is met at ss and ff and missed at tt, where the training of the short
+channel went wrong (section 11). At ss the even and odd slicers sit 9 ps closer
+than one UI (``rx_spacing`` 62.4 ps), so the trained point can centre only the
+overlap of their eyes. The mixer's table also bends by about 4 ps either way
+over 128 codes there, and the logic halves its walls in codes, which put the
+trained point 6 ps early on bit 4 against the middle of the overlap in time.
+Both are part of the figure by its definition. The bathtubs of the worst bit
+of each channel at ss, from ``runs/model/ss``, are drawn in
+``doc/bathtub_long.png`` and ``doc/bathtub_short.png`` (``make bathtub``).
+
+11 Short-channel training off centre at tt
+------------------------------------------
+
+At tt the short channel's bits 2, 3 and 4 trained 23 ps to 25 ps off their
+eye centres, which set the margin to 0.151 UI. During the read-phase sweep
+every bit of the byte failed one checker window at code 71, while the model
+passed those bits at every code from 0 to 96. Bits 2, 3 and 4, whose real
+walls lay beyond that code, took code 72 as their fail-to-pass wall and their
+real wall (97 to 101) as the pass-to-fail wall. Bit 2 was flagged with an eye
+under 26 codes and kept its start code, and bits 3 and 4 loaded code 86.
+
+The words the front end handed out were clean PRBS7 at that time, but the
+deser clock of the cocotb bench was not. ``benches/load_player.sv`` converts
+the queued load time with ``$itor``, which Icarus takes as a 32-bit signed
+integer. From 2^31 fs (2.147 us) on, the converted time wraps and lies in the
+past, so each load is played the moment it is queued instead of at its time.
+The change of timing at 2.147 us garbled the pairs of every bit's words for
+about ten word clocks, and after it the deser clock no longer follows the
+phase code at all.
+The short channel trains fewer trims than the long one, so its sweep reached
+code 71 at that instant. On the long channel the disturbance fell between
+two checker windows of the read phase.
+
+The fix is a cast, ``real'(times[64*slot +: 64])`` in place of ``$itor`` in
+the player. With it the same bench gave 0.672 UI at tt
+(``runs/model/tt_player_fix``), and every bit of both channels trained within
+5 ps of its centre. The row stays missed at tt until the player carries the
+cast. With the deser clock placed correctly, the alignment step then leaves
+bits 0 and 6 out on both channels at tt and bits 1 and 5 at ss
+(``runs/model/ss_player_fix``, FLAGS bit 10), which the margin does not see.
