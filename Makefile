@@ -63,8 +63,9 @@ model: $(PY)
 	@test -n "$(PARAMS)" || { echo "give PARAMS=file of the corner's characterisation"; exit 1; }
 	$(PY) model/report.py $(PARAMS) --corner $(CORNER)
 
+# bathtubs at the trained codes of a model bench run, from its folder's params file
 bathtub: $(PY)
-	@test -n "$(PARAMS)" || { echo "give PARAMS=file of the corner's characterisation"; exit 1; }
+	@test -n "$(PARAMS)" || { echo "give PARAMS=params file of a model bench run folder"; exit 1; }
 	$(PY) doc/plots/bathtub.py $(PARAMS) --corner $(CORNER)
 
 signoff:
