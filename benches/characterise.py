@@ -1248,14 +1248,32 @@ def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF, margin
     its levels, because the estimate can miss by several codes where tau
     differs from the guess (oh at ss, characterisation note 11). The estimate
     comes from the two levels either side of the balance by the ratio of their
-    distances, exp((t0 - t1)/tau), from their decision times. A staircase that
-    reads alike throughout gives `half` codes either side of the range end.
+    distances, exp((t0 - t1)/tau), from their decision times. A level left
+    unresolved lies at the balance itself: it is the estimate, and the bracket
+    runs between the resolved levels either side of it. A staircase that reads
+    alike throughout gives `half` codes either side of the range end.
     """
     levels = np.array([r[1] for r in rows])
     decisions = np.array([r[3] for r in rows])
     times = np.array([r[4] for r in rows], dtype=float)
-    if np.any(decisions < 0):
-        raise MeasureError("a coarse staircase decision did not resolve")
+    unresolved = decisions < 0
+    if np.count_nonzero(unresolved) > 1:
+        raise MeasureError("more than one coarse staircase decision did not resolve")
+    if np.any(unresolved):
+        tie = float(levels[unresolved][0])
+        resolved = ~unresolved
+        below = levels[resolved & (levels < tie)]
+        above = levels[resolved & (levels > tie)]
+        if below.size == 0 or above.size == 0:
+            raise MeasureError("a coarse staircase decision at an end of the range did not resolve")
+        _monotone_decisions(levels[resolved], decisions[resolved], 1)
+        if not (np.all(decisions[resolved & (levels < tie)] == 1)
+                and np.all(decisions[resolved & (levels > tie)] == 0)):
+            raise MeasureError("coarse decisions on either side of an unresolved one do not bracket it")
+        bounds = sorted((code_of_level(below.max(), dac_table), code_of_level(above.min(), dac_table)))
+        first = max(int(np.floor(bounds[0])) - margin, -128)
+        last = min(int(np.ceil(bounds[1])) + margin, 127)
+        return list(range(first, last + 1)), tie
     if np.all(decisions == 1):
         return list(range(127 - 2 * half, 128)), dac_table[127]
     if np.all(decisions == 0):

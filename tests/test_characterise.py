@@ -519,6 +519,15 @@ def test_coarse_range_ends_and_refusal():
     unresolved = [(c, table[c], None, -1, np.nan) for c in ch.TRIM_COARSE]
     with pytest.raises(MeasureError):
         ch.coarse_range(unresolved, table)
+    two = [(c, table[c], None, -1 if c in (-8, 8) else int(c < 0), 30e-12) for c in ch.TRIM_COARSE]
+    with pytest.raises(MeasureError):
+        ch.coarse_range(two, table)
+    at_end = [(c, table[c], None, -1 if c == ch.TRIM_COARSE[0] else 0, 30e-12) for c in ch.TRIM_COARSE]
+    with pytest.raises(MeasureError):
+        ch.coarse_range(at_end, table)
+    crossed = [(c, table[c], None, -1 if c == 8 else int(c > 8), 30e-12) for c in ch.TRIM_COARSE]
+    with pytest.raises(MeasureError):
+        ch.coarse_range(crossed, table)
     reversed_rows = [(c, table[c], None, int(c > 20), 30e-12) for c in ch.TRIM_COARSE]
     with pytest.raises(MeasureError):
         ch.coarse_range(reversed_rows, table)
@@ -913,3 +922,11 @@ def test_vref_table_steps_its_sources_and_falls_back_to_gmin_stepping(monkeypatc
     monkeypatch.setattr(ch, "launch", fake_launch([("stopped\n", 4.0, 0), ("end_of_run\n", 9.0, 0)], calls))
     _, work, cpu = ch.run_with_retries("vref", deck, tmp_path)
     assert calls == ["vref", "vref_retry1"] and work.name == "vref_retry1" and cpu == pytest.approx(13.0)
+
+
+def test_coarse_range_takes_an_unresolved_level_as_the_balance():
+    table = dac_table()
+    rows = [(c, table[c], None, -1 if c == -24 else int(c < -24), 30e-12) for c in ch.TRIM_COARSE]
+    codes, guess = ch.coarse_range(rows, table)
+    assert guess == table[-24]
+    assert codes[0] == -40 - ch.FINE_MARGIN and codes[-1] == -8 + ch.FINE_MARGIN

@@ -238,8 +238,8 @@ Characterisation (CPU min)         4.50         3.83         5.49
 Whole bench (CPU min)              5.04         4.31         5.90
 ================================== ============ ============ ============
 
-The row is met at ss and ff and missed at tt, where the training of the short
-channel went wrong (section 11). At ss the even and odd slicers sit 9 ps closer
+The row was met at ss and ff and missed at tt in these runs, where the
+training of the short channel went wrong (section 11, since fixed). At ss the even and odd slicers sit 9 ps closer
 than one UI (``rx_spacing`` 62.4 ps), so the trained point can centre only the
 overlap of their eyes. The mixer's table also bends by about 4 ps either way
 over 128 codes there, and the logic halves its walls in codes, which put the
@@ -274,7 +274,12 @@ two checker windows of the read phase.
 The fix is a cast, ``real'(times[64*slot +: 64])`` in place of ``$itor`` in
 the player. With it the same bench gave 0.672 UI at tt
 (``runs/model/tt_player_fix``), and every bit of both channels trained within
-5 ps of its centre. The row stays missed at tt until the player carries the
-cast. With the deser clock placed correctly, the alignment step then leaves
-bits 0 and 6 out on both channels at tt and bits 1 and 5 at ss
+5 ps of its centre. With the deser clock placed correctly, the alignment step
+then left bits 0 and 6 out on both channels at tt and bits 1 and 5 at ss
 (``runs/model/ss_player_fix``, FLAGS bit 10), which the margin does not see.
+
+The player now carries the cast, and it drops the loads queued while sync was
+high, which had flipped the pair parity and left those bits out (logic note).
+The model bench at tt on the merged tree (commit 7554c2f, ``signoff sim
+signoff/dq.toml model --corner tt``) gave a trained margin of 0.670 UI with no
+bit left out of alignment, so the row is met at tt as well.

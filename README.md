@@ -2,10 +2,13 @@
 
 guelder-dq is one data bit of a controller-side GDDR-style DRAM PHY in ASAP7 at
 0.7 V. It receives and sends 14 Gb/s pseudo-open-drain NRZ on half-rate 7 GHz
-clocks, with a 60 ohm terminated receiver, a loop-unrolled one-tap DFE on four
-StrongARM slicers, per-bit receive and transmit phase mixers and a
-ZQ-calibrated 40 ohm pull-down driver. It is a pre-layout design in
-hand-written ngspice subcircuits on the kit's predictive FinFET models.
+clocks, with a 60 ohm terminated receiver, a per-bit VREF, a loop-unrolled
+one-tap DFE on four StrongARM slicers, per-bit receive and transmit phase
+mixers and a ZQ-calibrated 40 ohm pull-down driver. The analog slice is a
+pre-layout design in hand-written ngspice subcircuits on the kit's predictive
+FinFET models. SystemVerilog for a byte trains the slice, and a bit-by-bit
+Python model, built from block simulations at each corner, closes the
+training loops.
 
 ```
  DRAM model        channel, long 9 dB or short 3 dB at 7 GHz          controller slice
@@ -15,38 +18,30 @@ hand-written ngspice subcircuits on the kit's predictive FinFET models.
                                                                             +--- tx_driver 40 ohm (ZQ legs) <-- tx_ser 8:1 <-- 8 b
  bench I, Q, Ib, Qb at 7 GHz --> receive mixer (phase_mux, interp, c2c_dcc) --> clk_buf --> slicers, dfe_mux, deser
                              --> transmit mixer (phase_mux, interp, c2c_dcc) --> clk_buf --> tx_ser
+ byte logic (rtl/): ZQ search, trims, read phase, VREF, word alignment, PRBS7/15 checkers, registers
 ```
 
 ## 1 Results
 
-The figures below come from one whole run, `signoff run signoff/dq.toml` inside
-`.ci/run` on a clean clone of commit 221c75b, on 2026-12-19 (64 minutes for the
-spec check on 8 cores). Every figure is from the schematic (hand SPICE,
-pre-layout, estimated wire loads); nothing here is from the model or a layout.
-Rows still open stand in signoff/pending with their reasons.
+RESULTS_PLACEHOLDER
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| PRBS7 errors, long channel, DFE on (bits compared) | 0 | 0 (376) | 36 (368) | 0 (368) | met at tt and ff, open at ss |
-| PRBS7 errors, short channel, DFE off (bits compared) | 0 | 0 (376) | 0 (368) | 0 (368) | met |
-| Conditioned eye at the slicer input, long channel | 0.45 UI at ss | 0.741 UI | 0.598 UI | 0.804 UI | met |
-| Receive energy, termination excluded | 1.0 pJ/bit at tt | 0.113 pJ/bit | 0.084 | 0.153 | met |
-| Receive mixer, monotonic and largest step | 1.5 ps | 0.87 ps | 0.89 ps | 1.13 ps | met |
-| Transmit mixer, monotonic and largest step | 1.5 ps | 0.86 ps | 0.89 ps | 1.13 ps | met |
-| Driver after ZQ | 36 to 44 ohm | 39.8 | 40.6 | 39.4 | met |
-| Slicer resolve, 20 mV beyond offset | 50 ps at ss | | no value | | open, bench stops in its offset search |
-| Model eye agreement, trained margin | | | | | open, model not built |
-| Logic bench and flow | | | | | open, not written |
-| Mixer INL (stretch) | 8 deg | 3.17 | 3.49 | 9.14 | missed at ff |
-| PRBS7 errors, long-channel write (stretch, of 390) | 0 | 6 | 15 | 4 | missed |
+## 2 Training loop
 
-Each lane read simulates 400 bits and compares the ones after the
-deserializer starts. The lane costs about 8 CPU seconds a simulated bit at one
-thread a run. A short run proves no low error rate: a clean read says only that
-those bits were right. The long-channel eye at typical, from the same run, is
-in doc/lane_eye_long.png.
+Each corner's `model` bench characterises every block on transistors
+(`benches/characterise.py`), builds the bit-by-bit model of the byte from
+those figures (`model/`), and trains the byte's SystemVerilog in Icarus under
+cocotb with the model as its front end. It prints the trained codes and the
+trained margin, twice the smaller distance from the trained point to the
+walls of the bathtub at 1e-12. The `lane` bench repeats the same
+characterisation and training, then runs the transistor slice with exactly
+the codes that the logic found for its bit: a cal prefix that checks each
+slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
+neighbours, and the write at typical. The `logic` bench runs the
+SystemVerilog's own self-checking cases on the model and a reset test. The
+design notes are in doc/notes/, the byte logic in doc/logic.rst and the
+review findings with their tests in doc/design_review.rst.
 
-## 2 Set-up and tests
+## 3 Set-up and tests
 
 From a fresh clone:
 
@@ -54,27 +49,42 @@ From a fresh clone:
     make test
 
 `make setup` builds a Python environment in build/venv with the pinned
-packages of requirements.txt, and `make test` runs the short tests of every
-measurement. `make lane` runs the transistor lane at the typical corner
-(`make lane CORNER=ss` at another), and `make slicer`, `make mixer`, `make dfe`
-and `make zq` run the block benches.
+packages of requirements.txt (cocotb among them), and `make test` runs the
+short tests of every measurement and deck writer. The other targets are
+listed below.
 
-## 3 Tools
+| Target | What it runs |
+|---|---|
+| `make lane` | transistor lane at `CORNER` (tt by default), `SEED=name` for other mismatch and data seeds |
+| `make slicer`, `mixer`, `dfe`, `zq`, `preamp` | one block bench at `CORNER` |
+| `make rtl` | Verilator lint and Yosys synthesis (`read_slang`) of the byte logic |
+| `make logic` | reset test and cocotb bench of the byte logic on the model |
+| `make model-params` | characterisation at tt into tests/cases/params_tt.param, the logic bench's parameters |
+| `make phase-move` | 128-code phase move in 16-code steps at ss and ff, into runs/phase_move/ |
+| `make bathtub PARAMS=... CORNER=...` | bathtub plots from a model bench run |
+| `make signoff` | the whole sign-off of signoff/dq.toml |
+
+## 4 Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit
-under PDK_ROOT, Python 3.11, and `signoff`, the installed sign-off command,
-which runs every bench at every corner and holds each figure to the
-specification (`signoff run signoff/dq.toml`). Only a last line of SIGNOFF PASS
-is signed off. Rows not met yet stand in signoff/pending with their reasons.
+under PDK_ROOT, Python 3.11, Icarus Verilog 13, Verilator, Yosys with
+`read_slang`, and `signoff`, the installed sign-off command, which runs every
+bench at every corner, holds each figure to the specification and plants the
+listed faults (`signoff run signoff/dq.toml`, and signoff/dq_layout.toml for
+the slicer with doubled wire loads). Only a last line of SIGNOFF PASS is
+signed off. Rows not met yet stand in signoff/pending with their reasons, and
+`.ci/run` prints them.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one leaf subcircuit a file, blocks/top/ the levels above them |
 | channel/ | channel ladders, DRAM model, clock sources and their parameters |
-| benches/ | the command benches run by signoff, and their measurements |
-| model/ | channel model, strict parameter reader, PRBS |
-| tests/ | short tests of every measurement |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, design notes and plots |
+| rtl/ | SystemVerilog of the byte logic |
+| benches/ | the command benches run by signoff, their decks and measurements, the cocotb bench |
+| model/ | bit-by-bit model of the byte, channel model, strict parameter reader, PRBS |
+| tests/ | short tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | design review, design notes, logic description and plots |
+| runs/ | recorded runs outside CI: phase move, model bench per corner, fault runs, logic bench |
