@@ -101,6 +101,9 @@ bench read 48.14% (elm, ctrl at 0.52 V in the duty deck) to 52.75% (cedar,
 ctrl at 0.30 V), a spread of 4.61%, against 4.69% at tt before the chopper.
 At ff it read 48.60% (elm) to 50.01% (cedar), a spread of 1.41%.
 A trim that reaches both ways without losing the sides at ss is still open.
+With the smooth bench clocks (lane cost note, section 8) the mixer bench of
+the sign-off run of commit 7554c2f read 48.08% (elm) to 54.21% (cedar) at ss,
+a spread of 6.12%.
 
 The pair-offset runs of the mixer bench at ss gave reversals at the quadrant
 boundaries with +30 mV on one interpolator pair (-2.91 ps at code 128 and
