@@ -256,6 +256,10 @@ No. Change                                                 CPU s a read bit
     (section 8)
 === ====================================================== ==================
 
-The short read meets the target and the long read misses it by 13 %. The
-figures depend on the machine's load by up to 20 % (section 1), so the row
-stays open until a whole sign-off run gives them on one machine.
+On a quiet machine the short read meets the target and the long read misses
+it by 13 %. In the sign-off run of commit fa9a877 (``.ci/run`` on a clean
+clone, 8 cores carrying a load of about 14) the reads cost 2.70 to 2.85 CPU
+seconds a bit at the three corners, with the same decks, so the figure
+depends on the load beside a run at least as much as on the deck. The row
+stays open. The whole run took 31 minutes and 186 CPU minutes, under the 200
+of the plan.

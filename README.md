@@ -23,7 +23,51 @@ training loops.
 
 ## 1 Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one whole run, `.ci/run` on a clean clone of
+commit fa9a877 on 2026-12-20: 31 minutes of wall time on 8 cores and 186 CPU
+minutes in all, set-up, tests, both sign-off configurations and the two
+planted faults included. Each figure says whether it comes from the schematic
+(hand SPICE, pre-layout, estimated wire loads) or from the model; nothing here
+comes from a layout. The last line of the run was SIGNOFF OPEN for both
+configurations: every row of the specification is met except the three rows
+of the OpenROAD flow, which is not written yet, and the doubled-wire slicer of
+signoff/dq_layout.toml. Both planted faults were caught. The open items stand
+in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (bits compared), schematic | 0 | 0 (272) | 0 (272) | 0 (272) |
+| PRBS7 errors at 14 Gb/s, short channel, DFE off, trained codes (bits compared), schematic | 0 | 0 (272) | 0 (272) | 0 (280) |
+| Conditioned eye at the slicer input, long channel (UI), schematic | 0.45 at ss | 0.797 | 0.797 | 0.799 |
+| Receive energy, termination excluded (pJ/bit), schematic | 1.0 at tt | 0.124 | 0.097 | 0.160 |
+| Model against transistors on the long-channel eye (%), model and schematic | 20 | 1.58 | 0.35 | 0.18 |
+| Trained margin at 1e-12, worse channel (UI), model estimate | 0.2 | 0.670 | 0.419 | 0.648 |
+| Receive mixer, monotonic, largest step (ps), schematic | 1.5 | 1.005 | 1.011 | 1.135 |
+| Transmit mixer, monotonic, largest step (ps), schematic | 1.5 | 1.013 | 1.001 | 1.122 |
+| Slicer resolve, 20 mV beyond offset (ps), schematic | 50 at ss | | 39.1 | |
+| Driver after ZQ (ohm), schematic | 36 to 44 | 39.8 | 40.6 | 39.4 |
+| Preamp DC gain, largest departure over the VREF range (%), schematic | 10 | 1.68 | 3.70 | 1.32 |
+| Preamp bandwidth with its load (GHz), schematic | 8 | 20.7 | 17.0 | 24.4 |
+| VREF settling to 1/e of a code step (ns), schematic | 1 | 0.61 | 0.81 | 0.46 |
+| Mixer INL, receive (deg), stretch, schematic | 8 | 3.32 | 3.78 | 9.28 |
+| PRBS7 errors, long-channel write (bits compared), stretch, schematic | 0 | 8 (295) | not run | not run |
+
+The logic bench (`logic_bench`) ran its 16 cases on the model with 0 failed
+checks in 231 CPU seconds, and the reset test (`logic_reset`) found 0 unknown
+outputs. The trained margins are model estimates at each corner's
+characterised noise (2.0, 2.3 and 1.7 mV rms at the slicer input at tt, ss
+and ff), 0.5 ps rms random jitter and the measured mixer table. A lane read
+simulates 304 bits and compares the 272 to 280 after the deserializer starts
+and the word is found; a short run proves no low error rate, and a clean read
+says only that those bits were right. In the same run each lane read cost
+2.70 to 2.85 CPU seconds a simulated bit on the loaded machine (1.48 and 1.70
+at tt on a quieter one, lane cost note 8), against the plan's 1.5. The lane's cal check found every
+trim within a code of its trained interval at tt and ff, and three misses at
+ss (lane note 11). The plots in doc/ are the long-channel eye of this run
+(lane_eye_long.png), the bathtubs of a model bench run at ss
+(bathtub_long.png, bathtub_short.png), the training trace of the logic bench
+(logic_trace_long.png), each naming the run that made it, and the channel
+loss (channel_loss.png).
 
 ## 2 Training loop
 
