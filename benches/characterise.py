@@ -1266,14 +1266,10 @@ def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF, margin
         above = levels[resolved & (levels > tie)]
         if below.size == 0 or above.size == 0:
             raise MeasureError("a coarse staircase decision at an end of the range did not resolve")
-        _monotone_decisions(levels[resolved], decisions[resolved], 1)
         if not (np.all(decisions[resolved & (levels < tie)] == 1)
                 and np.all(decisions[resolved & (levels > tie)] == 0)):
             raise MeasureError("coarse decisions on either side of an unresolved one do not bracket it")
-        bounds = sorted((code_of_level(below.max(), dac_table), code_of_level(above.min(), dac_table)))
-        first = max(int(np.floor(bounds[0])) - margin, -128)
-        last = min(int(np.ceil(bounds[1])) + margin, 127)
-        return list(range(first, last + 1)), tie
+        return _bracket_codes(below.max(), above.min(), dac_table, margin), tie
     if np.all(decisions == 1):
         return list(range(127 - 2 * half, 128)), dac_table[127]
     if np.all(decisions == 0):
@@ -1284,10 +1280,15 @@ def coarse_range(rows, dac_table, tau=DECISION_TAU_GUESS, half=FINE_HALF, margin
     else:
         ratio = np.exp((times[levels == high][0] - times[levels == low][0]) / tau)
         guess = (low + ratio * high) / (1 + ratio)
+    return _bracket_codes(low, high, dac_table, margin), float(guess)
+
+
+def _bracket_codes(low, high, dac_table, margin):
+    """DAC codes from the level low to the level high, margin codes beyond each."""
     bounds = sorted((code_of_level(low, dac_table), code_of_level(high, dac_table)))
     first = max(int(np.floor(bounds[0])) - margin, -128)
     last = min(int(np.ceil(bounds[1])) + margin, 127)
-    return list(range(first, last + 1)), float(guess)
+    return list(range(first, last + 1))
 
 
 def fine_trim(rows, dac_table):

@@ -23,9 +23,6 @@ CHOP_PERIOD = CHOP_CYCLES * PERIOD
 STATE_FILE = "state.raw"           # every node of a start run over its last chop period
 DUTY_CYCLES = 2 * CHOP_CYCLES      # cycles averaged for duty, whole chop periods
 FILTER_NODES = ("pin_p", "pin_n", "sense_p", "sense_n", "ctrl")
-# chop divider held at one state for the operating point, as a share of vdd;
-# without it the whole receive slice found no operating point at ss
-DIVIDER_STATE = {"c1": 0, "c1b": 1, "c2": 0, "c2b": 1, "chop": 0, "chopb": 1}
 
 # ck delay after I at code 0, a first guess that places the code changes half a
 # cycle away from the edges; every run checks the real edges against it
@@ -253,7 +250,7 @@ def default_start(vdd):
 
 
 def _initial(start):
-    unknown = set(start) - set(FILTER_NODES) - set(DIVIDER_STATE)
+    unknown = set(start) - set(FILTER_NODES)
     if unknown or not start:
         raise ValueError(f"start values must name filter nodes, not {sorted(unknown)}")
     return ".ic " + " ".join(f"v(xmix.xdcc.{node})={value:.5f}" for node, value in sorted(start.items()))
@@ -391,8 +388,7 @@ def start_deck(corner, code, fins, mismatch=None):
 
     The run ends on a chop boundary and writes every node over its last chop
     period, so that a deck at the same code, load and mismatch can start the
-    whole mixer where this one ended (start_state), or its filter nodes from
-    their means (start_values).
+    whole mixer where this one ended (start_state).
     """
     deck, _, _ = mixer_deck(corner, [code], fins, mismatch, hold=1, settle=START_SETTLE,
                             tail=(CHOP_CYCLES + 2) * PERIOD, state=True)
@@ -442,16 +438,6 @@ def start_state(work, path="xmix."):
     if missing:
         raise MeasureError(f"start state lacks {' '.join(missing)}")
     return state
-
-
-def start_values(work, vdd):
-    """Filter node levels at the end of a start_deck run and the divider's start state.
-
-    Keyed by node inside c2c_dcc, for the .ic of a deck at the same code.
-    """
-    values = settled_nodes(strictly_rising(spice.read_table(work / "wave.txt")))
-    values.update({node: share * vdd for node, share in DIVIDER_STATE.items()})
-    return values
 
 
 def boundary_codes():

@@ -226,7 +226,10 @@ class Byte:
         """Noise-free even and odd instants at a delay code over the steady pattern.
 
         Returns {parity: (instants, sampled bits, previous bits)}; the instants
-        start past the last pattern restart by a whole pulse window.
+        start past the last pattern restart by a whole pulse window. The odd
+        slicer takes the bit after the even one's: rounding each instant to its
+        nearest bit on its own sends both to one bit when rx_spacing is short
+        of a UI and the even instant lies just before a half-UI point.
         """
         count = count or ROWS[self.source.order]
         start, _ = self.lanes[bit].steady()
@@ -235,12 +238,12 @@ class Byte:
         edge = self.rx_phase[delay % PHASE_CODES] + (delay // PHASE_CODES) * PERIOD + self.aperture
         arrival = self.lanes[bit].boundary + first_bit * UI + self.decision.victim.cursor_time
         first = math.ceil((arrival + UI - edge) / PERIOD)
+        t = edge + (first + np.arange(count)) * PERIOD
+        n = self.sampled_bit(bit, t)
         out = {}
-        for parity, offset in (("even", 0.0), ("odd", self.spacing)):
-            t = edge + offset + (first + np.arange(count)) * PERIOD
-            n = self.sampled_bit(bit, t)
-            data = self.lanes[bit].bits(np.concatenate([n, n - 1])).reshape(2, -1)
-            out[parity] = (t, data[0], data[1])
+        for parity, offset, taken in (("even", 0.0, n), ("odd", self.spacing, n + 1)):
+            data = self.lanes[bit].bits(np.concatenate([taken, taken - 1])).reshape(2, -1)
+            out[parity] = (t + offset, data[0], data[1])
         return out
 
     def scan(self, bit, delay, count=None, step=None):

@@ -460,26 +460,11 @@ class FrontEnd:
 # Best codes
 # ------------------------------------------------------------------------------
 
-class ReferenceByte(Byte):
-    def rows(self, bit, delay, count=None):
-        # Byte.rows() rounds each slicer's instant to its nearest data bit on its
-        # own. With rx_spacing short of a UI, an even instant just before a bit's
-        # half-UI point sends the odd slicer to the same bit, and centre() then
-        # finds no common opening. The odd slicer takes the bit after the even one.
-        out = super().rows(bit, delay, count)
-        t_even = out["even"][0]
-        t_odd = out["odd"][0]
-        n = self.sampled_bit(bit, t_even) + 1
-        data = self.lanes[bit].bits(np.concatenate([n, n - 1])).reshape(2, -1)
-        out["odd"] = (t_odd, data[0], data[1])
-        return out
-
-
 class Reference:
     """A front end's byte on PRBS7 from the start, for its best codes."""
 
     def __init__(self, byte, board_seed, offset_seed):
-        self.byte = ReferenceByte(byte.p, byte.channel, board_seed=board_seed, offset_seed=offset_seed,
+        self.byte = Byte(byte.p, byte.channel, board_seed=board_seed, offset_seed=offset_seed,
                                   faults=byte.faults, jitter_rms=byte.jitter_rms, order=7,
                                   responses=(byte.decision, byte.waveform))
 

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from model_helpers import EDGE, SWING, bit_centre_error, case_params, flat_params, isi_free  # noqa: E402
 from model.byte import Byte  # noqa: E402
-from model.frontend import FrontEnd, Reference, ReferenceByte, select_loop, select_steady  # noqa: E402
+from model.frontend import FrontEnd, Reference, select_loop, select_steady  # noqa: E402
 from model.params import PERIOD, UI  # noqa: E402
 from model.prbs import prbs  # noqa: E402
 
@@ -133,8 +133,8 @@ def test_noise_closes_the_window_walls_as_on_a_linear_edge():
     assert inward - 2 <= closed <= inward + 2
 
 
-def test_reference_odd_slicer_takes_the_bit_after_the_even_one(params):
-    byte = ReferenceByte(params, "short", order=7)
+def test_odd_slicer_takes_the_bit_after_the_even_one(params):
+    byte = Byte(params, "short", order=7)
     lane = byte.lanes[BIT]
     for delay in range(0, 256, 3):
         rows = byte.rows(BIT, delay, 16)
@@ -143,13 +143,13 @@ def test_reference_odd_slicer_takes_the_bit_after_the_even_one(params):
         assert np.array_equal(rows["odd"][2], lane.bits(n))
 
 
-def test_reference_finds_an_opening_with_the_even_instant_before_a_half_ui_point(params):
+def test_centre_found_with_the_even_instant_before_a_half_ui_point(params):
     # the even instant at delay 0 placed 0.503 UI past its bit's cursor; with
     # the case's 71 ps spacing, rounding each slicer on its own puts both on
     # the same bit from 0.5 to 0.506 UI
     centres = []
     for place in (0.503, 0.49):
-        byte = ReferenceByte(params, "short", order=7)
+        byte = Byte(params, "short", order=7)
         lane = byte.lanes[BIT]
         t = byte.rx_phase[0] + byte.aperture
         now = (t - lane.boundary - byte.decision.victim.cursor_time) / UI

@@ -305,22 +305,6 @@ def test_deck_refuses_unknown_start_node():
         mb.mixer_deck(FakeCorner(), [5], mb.RX_LOAD_FINS, start={"ctrll": 0.4})
 
 
-def test_start_values_add_the_divider_state(tmp_path):
-    time = np.arange(0, 40 * T, 0.25e-12)
-    levels = {"pin_p": 0.31, "pin_n": 0.32, "sense_p": 0.33, "sense_n": 0.34, "ctrl": 0.42}
-    columns = {f"v(xmix.xdcc.{k})": ripple_node(time, v) for k, v in levels.items()}
-    names = ["time"] + list(columns)
-    data = np.column_stack([time] + list(columns.values()))
-    with open(tmp_path / "wave.txt", "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, data)
-    values = mb.start_values(tmp_path, 0.7)
-    assert values["chop"] == 0 and values["chopb"] == pytest.approx(0.7)
-    assert values["ctrl"] == pytest.approx(0.42, abs=0.3e-3)
-    deck, _, _ = mb.mixer_deck(FakeCorner(), [5], mb.RX_LOAD_FINS, start=values)
-    assert "v(xmix.xdcc.chopb)=0.70000" in deck
-
-
 # ------------------------------------------------------------------------------
 # Start state from an ascii raw file
 # ------------------------------------------------------------------------------

@@ -144,6 +144,7 @@ The normal short-channel case raised, because the model gave no best phase for
 bit 6. The model finds the opening by scanning at delay 0 and rounds each
 slicer's instant to its nearest data bit on its own. With rx_spacing 2.3 ps
 short of a UI, an even instant just past half a UI from its bit sends the odd
-slicer to the same bit, and the two openings lie a UI apart. The front end now
-takes its best codes from a copy of the model whose odd slicer always samples
-the bit after the even one. The same change belongs in the model itself.
+slicer to the same bit, and the two openings lie a UI apart. The model's
+odd slicer now always samples the bit after the even one (``Byte.rows`` in
+``model/byte.py``), and the front end takes its best codes from the model as
+it stands.

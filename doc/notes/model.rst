@@ -239,7 +239,8 @@ Whole bench (CPU min)              5.04         4.31         5.90
 ================================== ============ ============ ============
 
 The row was met at ss and ff and missed at tt in these runs, where the
-training of the short channel went wrong (section 11, since fixed). At ss the even and odd slicers sit 9 ps closer
+training of the short channel went wrong (section 11, since fixed). At ss the
+even and odd slicers sit 9 ps closer
 than one UI (``rx_spacing`` 62.4 ps), so the trained point can centre only the
 overlap of their eyes. The mixer's table also bends by about 4 ps either way
 over 128 codes there, and the logic halves its walls in codes, which put the

@@ -22,8 +22,9 @@ runs/phase_move/.
 The first slice decks found no operating point at ss: with static clocks the
 keepers of the chop divider and of the deserializer's synchroniser left the
 matrix singular, and the three start variants of the lane decks all failed.
-The divider now starts in a fixed state and the synchroniser in reset, as
-sync holds it, and the decks converge.
+The divider was then started in a fixed state and the synchroniser in reset,
+as sync holds it, and the decks converged. The divider now takes its state
+from the start run below, with the rest of the mixer.
 
 The filter start values come from the mixer-only run with the lane's mismatch
 draw and an inverter load on ck and ckb. At ss the slice settled elsewhere:
