@@ -180,3 +180,13 @@ and the estimate does not hold to the 1.8 codes that the window assumed. The
 fine staircase now runs over the whole coarse bracket, one code beyond it on
 each side (about 19 codes), and the estimate only picks the code of the
 aperture run.
+
+The planted preamp fault then stopped the model bench at ss in the sign-off
+run of commit 7554c2f with "a coarse staircase decision did not resolve": one
+coarse level of eh (-24 mV) lay close enough to the balance that the slicer
+did not decide within half a period. Such a level can come up with a clean
+circuit and another seed as well. An unresolved coarse level is now taken as
+the balance, the fine staircase runs between the resolved levels either side
+of it, and the bench still refuses two unresolved levels, one at an end of
+the range, or neighbours that do not bracket it. With that the faulty copy
+ran to the end at ss and printed a trained margin of 0.

@@ -149,3 +149,12 @@ slicers from the bench's clock buffers rather than through the mixer and
 clk_buf, and whose slicer outputs see one latch instead of the dfe_mux and
 deser. The difference between the two decks was not taken apart, and the
 misses stand as an open item (``lane_cal_check`` in ``signoff/pending``).
+
+12 Slicer outputs not saved
+---------------------------
+
+The CI run of commit cdab0a4 stopped every lane corner after its reads with
+``KeyError: 'v(xrx.even_hi)'``: the cal check reads the four slicer outputs,
+but the read decks saved only the preamp, clock, deser and duty-loop probes.
+The slicer outputs are now among the saved probes, and the next lane runs at
+tt, ss and ff read their cal prefixes.
