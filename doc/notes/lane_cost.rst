@@ -262,4 +262,5 @@ clone, 8 cores carrying a load of about 14) the reads cost 2.70 to 2.85 CPU
 seconds a bit at the three corners, with the same decks, so the figure
 depends on the load beside a run at least as much as on the deck. The row
 stays open. The whole run took 31 minutes and 186 CPU minutes, under the 200
-of the plan.
+of the plan. The sign-off run of commit 1d6d6be, with the same decks, gave
+2.45 to 2.79 CPU seconds a read bit and took 30 minutes and 178 CPU minutes.

@@ -24,7 +24,7 @@ training loops.
 ## 1 Results
 
 The figures below come from one whole run, `.ci/run` on a clean clone of
-commit fa9a877 on 2026-12-20: 31 minutes of wall time on 8 cores and 186 CPU
+commit 1d6d6be on 2026-12-20: 30 minutes of wall time on 8 cores and 178 CPU
 minutes in all, set-up, tests, both sign-off configurations and the two
 planted faults included. Each figure says whether it comes from the schematic
 (hand SPICE, pre-layout, estimated wire loads) or from the model; nothing here
@@ -53,14 +53,14 @@ in signoff/pending with their reasons.
 | PRBS7 errors, long-channel write (bits compared), stretch, schematic | 0 | 8 (295) | not run | not run |
 
 The logic bench (`logic_bench`) ran its 16 cases on the model with 0 failed
-checks in 231 CPU seconds, and the reset test (`logic_reset`) found 0 unknown
+checks in 210 CPU seconds, and the reset test (`logic_reset`) found 0 unknown
 outputs. The trained margins are model estimates at each corner's
 characterised noise (2.0, 2.3 and 1.7 mV rms at the slicer input at tt, ss
 and ff), 0.5 ps rms random jitter and the measured mixer table. A lane read
 simulates 304 bits and compares the 272 to 280 after the deserializer starts
 and the word is found; a short run proves no low error rate, and a clean read
 says only that those bits were right. In the same run each lane read cost
-2.70 to 2.85 CPU seconds a simulated bit on the loaded machine (1.48 and 1.70
+2.45 to 2.79 CPU seconds a simulated bit on the loaded machine (1.48 and 1.70
 at tt on a quieter one, lane cost note 8), against the plan's 1.5. The lane's cal check found every
 trim within a code of its trained interval at tt and ff, and three misses at
 ss (lane note 11). The plots in doc/ are the long-channel eye of this run
