@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane
 
 # python tools, pinned
 $(PY):
@@ -54,6 +54,14 @@ channel: $(PY)
 # receive phase moved by one UI at ss and ff; results in runs/phase_move/
 phase-move: $(PY)
 	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/phase_move.py ss ff
+
+# model bench at wire 1 and 2 at each corner; results in runs/wire2/
+wire2: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/wire_loads.py model $(CORNERS)
+
+# transistor lane with doubled wire loads, at the slow corner unless WIRE_CORNER says
+wire2-lane: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/wire_loads.py lane $(or $(WIRE_CORNER),ss) 2
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py
