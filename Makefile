@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot crossed
 
 # python tools, pinned
 $(PY):
@@ -54,6 +54,11 @@ channel: $(PY)
 # receive phase moved by one UI at ss and ff; results in runs/phase_move/
 phase-move: $(PY)
 	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/phase_move.py ss ff
+
+# block benches at the crossed corners; results in runs/crossed/
+BENCHES ?= slicer zq preamp dfe mixer model
+crossed: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/crossed.py $(BENCHES)
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py
