@@ -223,33 +223,42 @@ def table_rows(crossing, bench, folder):
 
 
 def write_readme(results=RESULTS):
-    lines, trees = [], {}
+    lines, trees, runs = [], {}, []
     for crossing in CROSSINGS:
         for bench in BENCHES:
             folder = Path(results) / crossing / bench
             if not (folder / "command.txt").is_file():
                 continue
-            trees.setdefault(read_status(folder / "status.txt")["tree"], []).append(f"{crossing}/{bench}")
+            status = read_status(folder / "status.txt")
+            trees.setdefault(status["tree"], []).append(f"{crossing}/{bench}")
+            runs.append(f"| {crossing} | {bench} | {status['outcome']} | {status.get('wall_s', '')} |")
             lines += table_rows(crossing, bench, folder)
     if not lines:
         raise CrossedError(f"no runs under {results}")
 
     text = ["# Crossed-corner runs", "",
             "Each folder CROSSING/BENCH holds one `signoff sim` run of a block bench at a crossing of",
-            "process, supply, temperature and passives outside the three locked corners.",
-            "`command.txt` is the command, `console.log` its output, `header.spice` the deck",
-            "header that ran and `status.txt` the exit, wall time and whether every setting",
-            "reached the header. Every figure comes from the schematic. The crossings are set",
-            "as follows.", "",
+            "process, supply, temperature and passives outside the three locked corners, made by",
+            "`make crossed` (benches/crossed.py). `command.txt` is the command, `console.log` its",
+            "output, `header.spice` the deck header that ran and `status.txt` the exit, the wall",
+            "time and whether every setting reached the header. Every figure comes from the",
+            "schematic. The crossings are set as follows.", "",
             "| Crossing | Process | Temp (C) | vdd, vddq (V) | rfac, cfac |",
             "|---|---|---|---|---|"]
     for crossing in CROSSINGS:
         process, values = conditions(crossing)
         text.append(f"| {crossing} | {process} | {values['temp']:g} | {values['vdd']:g} | {values['rfac']:g} |")
-    text += [""]
-    for tree, runs in trees.items():
-        text.append(f"The runs {', '.join(runs)} used the tree of commit {tree}.")
-    text += ["", "The table lists every row that signoff judged in each run.", "",
+    text.append("")
+    if len(trees) == 1:
+        text.append(f"Every run used the tree of commit {next(iter(trees))}.")
+    else:
+        text += [f"The runs {', '.join(names)} used the tree of commit {tree}." for tree, names in trees.items()]
+    text += ["", "The runs ended as listed below, each with one ngspice process (DQ_JOBS=1). Exit 1",
+             "is signoff's exit when a row is missed.", "",
+             "| Crossing | Bench | Outcome | Wall (s) |", "|---|---|---|---|", *runs, "",
+             "The table below lists every row that signoff judged in each run. A row stated at one",
+             "corner (preamp_power at tt) is judged at every crossing as well, because `--corner`",
+             "takes the place of each row's corners.", "",
              "| Crossing | Bench | Row | Figure | Limit | Status |", "|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(cell.replace("|", "/") for cell in row) + " |" for row in lines]
     (Path(results) / "README.md").write_text("\n".join(text) + "\n")
