@@ -148,3 +148,53 @@ def test_missing_status_fails(tmp_path):
     (folder / "console.log").write_text(MET + "\n")
     with pytest.raises(crossed.CrossedError):
         crossed.write_readme(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Preamp probe
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "runs/crossed/preamp_probe"))
+
+import numpy as np  # noqa: E402
+
+import probe  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+PROBE_LOG = "supply_ua = 622.0\ndrop_mv = 133.4\nend_of_run\n"
+
+
+def write_probe_tables(folder, first, total, peak_ghz=4.0, peak=1.1):
+    sweep = np.linspace(0.46, 0.47, 21)
+    rows = np.column_stack([sweep, first * (sweep - 0.465), total * (sweep - 0.465)])
+    np.savetxt(folder / "dc.txt", rows, header="v-sweep v(xpre.o1p)-v(xpre.o1n) v(outp)-v(outn)", comments="")
+    frequency = np.logspace(8, 11, 121)
+    response = abs(total) * (1 + (peak - 1) * np.exp(-np.log(frequency / (peak_ghz * 1e9)) ** 2 / 0.1))
+    np.savetxt(folder / "ac.txt", np.column_stack([frequency, response]), header="frequency response", comments="")
+
+
+def test_probe_stage_gains(tmp_path):
+    write_probe_tables(tmp_path, 2.0, 1.8)
+    first, second, total, peak, where, drop, supply = probe.figures(PROBE_LOG, tmp_path)
+    assert (first, second, total) == (pytest.approx(2.0), pytest.approx(0.9), pytest.approx(1.8))
+    assert peak == pytest.approx(1.98, rel=0.01) and where == pytest.approx(4.0, rel=0.05)
+    assert (drop, supply) == (pytest.approx(133.4), pytest.approx(622.0))
+
+
+def test_probe_keeps_an_inverting_stage(tmp_path):
+    write_probe_tables(tmp_path, 2.0, -1.0)
+    first, second, total = probe.figures(PROBE_LOG, tmp_path)[:3]
+    assert second == pytest.approx(-0.5) and total == pytest.approx(-1.0)
+
+
+def test_probe_missing_table_fails(tmp_path):
+    write_probe_tables(tmp_path, 2.0, 1.8)
+    (tmp_path / "ac.txt").unlink()
+    with pytest.raises(SimulationError):
+        probe.figures(PROBE_LOG, tmp_path)
+
+
+def test_probe_missing_value_fails(tmp_path):
+    write_probe_tables(tmp_path, 2.0, 1.8)
+    with pytest.raises(SimulationError):
+        probe.figures("supply_ua = 622.0\n", tmp_path)

@@ -2,7 +2,11 @@
 # ------------------------------------------------------------------------------
 # probe.py   preamp stage gains at locked and crossed corners
 # ------------------------------------------------------------------------------
-"""Usage: probe.py. Writes results.txt beside this file; decks go to build/crossed/preamp_probe/."""
+"""Usage: probe.py [VARIANT]. Writes results.txt or results_VARIANT.txt beside this file.
+
+A variant is blocks/preamp.sp with the line edits listed in VARIANTS, for
+trials only; decks and the edited copy go to build/crossed/preamp_probe/.
+"""
 
 import sys
 from pathlib import Path
@@ -32,8 +36,26 @@ CASES = {
     "fast_passives_high": ("ff", 0,   0.735, 1.15, 1.15),
 }
 
+INPUT_96 = "nfin=96  asej={96*fin_a}  adej={96*fin_a}  psej={96*fin_p}  pdej={96*fin_p}"
+VARIANTS = {
+    "cd1_40f":        [("Cd1     s1p    s1n    {80f*cfac}", "Cd1     s1p    s1n    {40f*cfac}")],
+    "input_160_fins": [(INPUT_96, INPUT_96.replace("96", "160"))],
+}
 
-def deck(process, temp, vdd, rfac, cfac):
+
+def edited_preamp(variant):
+    text = (ROOT / "blocks/preamp.sp").read_text()
+    for old, new in VARIANTS[variant]:
+        if text.count(old) != 2 if old == INPUT_96 else text.count(old) != 1:
+            raise SystemExit(f"variant {variant}: line not found as expected: {old}")
+        text = text.replace(old, new)
+    path = WORK / f"preamp_{variant}.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def deck(process, temp, vdd, rfac, cfac, preamp=ROOT / "blocks/preamp.sp"):
     card = spice.OSDI.parents[1] / f"ngspice/7nm_{process.upper()}.pm"
     low, high = 0.7 * vdd - 2e-3, 0.7 * vdd + 2e-3
     return f"""* preamp probe {process} {temp} {vdd} {rfac} {cfac}
@@ -41,7 +63,7 @@ def deck(process, temp, vdd, rfac, cfac):
 .temp {temp}
 .param vdd={vdd} vddq={vdd} rfac={rfac} cfac={cfac} wire=1
 .include {ROOT / 'blocks/top/rules.inc'}
-.include {ROOT / 'blocks/preamp.sp'}
+.include {preamp}
 
 Vdd  vdd  0 {{vdd}}
 Vref vref 0 {{0.7*vddq}}
@@ -68,6 +90,8 @@ echo end_of_run
 
 def figures(log, work):
     found = spice.values(log)
+    if missing := {"drop_mv", "supply_ua"} - set(found):
+        raise spice.SimulationError(f"{work}: no {', '.join(sorted(missing))} in the log")
     dc = spice.read_table(work / "dc.txt")
     ac = spice.read_table(work / "ac.txt")
     sweep = dc["v-sweep"]
@@ -79,19 +103,25 @@ def figures(log, work):
             found["drop_mv"], found["supply_ua"])
 
 
-def main():
-    results = spice.run_all(3, WORK, [(name, deck(*case)) for name, case in CASES.items()])
+def main(argv):
+    variant = argv[1] if len(argv) > 1 else None
+    if variant is not None and variant not in VARIANTS:
+        raise SystemExit("usage: probe.py [" + "|".join(VARIANTS) + "]")
+    preamp = edited_preamp(variant) if variant else ROOT / "blocks/preamp.sp"
+    folder = WORK / (variant or "as_drawn")
+    results = spice.run_all(3, folder, [(name, deck(*case, preamp)) for name, case in CASES.items()])
     rows = [(name, case, figures(*result)) for (name, case), result in zip(CASES.items(), results)]
-    lines = ["# runs/crossed/preamp_probe/probe.py on blocks/preamp.sp (schematic, preamp alone,",
+    source = f"blocks/preamp.sp with variant {variant}" if variant else "blocks/preamp.sp"
+    lines = [f"# runs/crossed/preamp_probe/probe.py on {source} (schematic, preamp alone,",
              f"# ideal vref at 0.7 vddq, {LOAD} on each output, no mismatch)",
              f"{'case':<21}{'proc':>5}{'temp':>6}{'vdd':>7}{'rfac':>6}{'cfac':>6}"
              f"{'stage1':>8}{'stage2':>8}{'dc':>8}{'peak':>8}{'f_GHz':>7}{'drop_mV':>9}{'I_uA':>8}"]
     for name, (process, temp, vdd, rfac, cfac), (first, second, total, peak, where, drop, supply) in rows:
         lines.append(f"{name:<21}{process:>5}{temp:>6}{vdd:>7.3f}{rfac:>6.2f}{cfac:>6.2f}"
                      f"{first:>8.3f}{second:>8.3f}{total:>8.3f}{peak:>8.3f}{where:>7.2f}{drop:>9.1f}{supply:>8.0f}")
-    (HERE / "results.txt").write_text("\n".join(lines) + "\n")
+    (HERE / (f"results_{variant}.txt" if variant else "results.txt")).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
