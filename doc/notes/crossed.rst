@@ -28,8 +28,8 @@ are kept under runs/crossed/CROSSING/BENCH, and runs/crossed/README.md lists
 every row with its figure and status. A run only counts when its header holds
 the crossing's model card, ``.temp`` and every ``.param``, which the script
 checks. The supply sources were also read in one deck of each bench: the
-slicer and preamp decks take ``{vdd}`` from the header, and the dfe and zq
-decks carry the crossing's supply as a number.
+slicer, preamp and zq decks take ``{vdd}`` or ``{vddq}`` from the header, and
+the dfe deck carries the crossing's supply as a number.
 
 Because ``--corner`` takes the place of each row's corners, rows stated at a
 single corner are judged at every crossing as well. Such figures (the slicer
