@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane crossed
 
 # python tools, pinned
 $(PY):
@@ -62,6 +62,11 @@ wire2: $(PY)
 # transistor lane with doubled wire loads, at the slow corner unless WIRE_CORNER says
 wire2-lane: $(PY)
 	DQ_JOBS=$${DQ_JOBS:-2} $(PY) benches/wire_loads.py lane $(or $(WIRE_CORNER),ss) 2
+
+# block benches at the crossed corners; results in runs/crossed/
+BENCHES ?= slicer zq preamp dfe mixer model
+crossed: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/crossed.py $(BENCHES)
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py
