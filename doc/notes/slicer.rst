@@ -153,3 +153,37 @@ script outside signoff) gave 42.66 ps, worst case harbor with a negative input.
 The dfe bench with the new slicer kept dfe_hold_patterns, dfe_zero_input and
 dfe_modes at 0 at tt and ss, with the mux at 6.1 ps at ss, so slicer, mux and
 the holding latch's setup stay well inside one UI.
+
+7 Doubled wire loads and route slips
+------------------------------------
+
+signoff/dq_layout.toml runs the slicer bench at ss with every estimated wire
+load doubled. The sign-off run of that configuration on commit 82ec432 gave a
+resolve time of 43.2 ps (schematic, worst of eight seeds, seed garnet), against
+39.1 ps with single wire loads.
+
+Routes of a few femtofarads were then added to single nodes, one at a time, at
+ss with wire = 2, to find which nodes a layout must keep short (schematic,
+slicer bench through ``signoff sim``). The table below gives the outcome.
+
+=============================== ===================================================
+Extra capacitance               Outcome
+=============================== ===================================================
+5 fF on tail                    43.6 ps
+10 fF on clk                    43.3 ps
+5 fF on q only                  55.0 ps, latch 28.5 ps
+10 fF on q only                 bench stops, q and qb not at opposite rails at the read
+1 fF on each of sa_p and sa_n   bench stops, a history-setting level reads 1
+2 fF on each of sa_p and sa_n   bench stops, a history-setting level reads 1
+3 fF on sa_p only               bench stops, offset outside the search range
+=============================== ===================================================
+
+The regeneration nodes are the critical ones. A femtofarad more on each is
+enough for the 71 ps precharge at ss to leave part of the last decision on
+sa_p and sa_n, and the slicer then repeats a 1 on a level well below its
+threshold. A drawn slicer must therefore keep sa_p and sa_n short and equal, with
+the output latch abutted. The tail and the clock pin take several
+femtofarads with little effect. The 5 fF q route is the planted layout fault
+of signoff/dq_layout.toml (tests/faults/layout_slicer_q_route.patch), and a
+tail written with 2 fins in place of 22 (tests/faults/circuit_slicer_tail.patch,
+72.7 ps at ss) is the planted circuit fault of the slicer in signoff/dq.toml.
