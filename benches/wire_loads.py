@@ -143,6 +143,15 @@ def cell(found, name, fmt="{:.3f}"):
     return fmt.format(found[name]) if found and name in found else "missing"
 
 
+def recorded(results, bench):
+    """Corner, wire factor, figures and reason of every recorded run of a bench."""
+    for corner in CORNERS:
+        for wire in WIRES:
+            folder = results / bench / corner / f"wire{wire}"
+            if folder.exists():
+                yield (corner, wire, *read_folder(folder))
+
+
 def model_tables(results=RESULTS):
     lines = ["Trained margin and eye from the model bench at each corner, wire 1 beside",
              "wire 2 (model estimates on schematic characterisation, 0.5 ps rms random",
@@ -150,24 +159,19 @@ def model_tables(results=RESULTS):
              "| Corner | Wire | " + " | ".join(MARGINS + EYES) + " |",
              "|---" * (2 + len(MARGINS) + len(EYES)) + "|"]
     notes, code_lines = [], []
-    for corner in CORNERS:
-        for wire in WIRES:
-            folder = results / "model" / corner / f"wire{wire}"
-            if not folder.exists():
+    for corner, wire, found, why in recorded(results, "model"):
+        if found is None:
+            notes.append(f"- {corner} wire {wire}: {why}")
+        values = [cell(found, name) for name in MARGINS + EYES]
+        lines.append(f"| {corner} | {wire} | " + " | ".join(values) + " |")
+        for channel in ("long", "short"):
+            try:
+                rx, vref, tap = codes(found or {}, channel)
+            except RunError as error:
+                code_lines.append(f"| {corner} | {wire} | {channel} | {error} | | |")
                 continue
-            found, why = read_folder(folder)
-            if found is None:
-                notes.append(f"- {corner} wire {wire}: {why}")
-            values = [cell(found, name) for name in MARGINS + EYES]
-            lines.append(f"| {corner} | {wire} | " + " | ".join(values) + " |")
-            for channel in ("long", "short"):
-                try:
-                    rx, vref, tap = codes(found or {}, channel)
-                except RunError as error:
-                    code_lines.append(f"| {corner} | {wire} | {channel} | {error} | | |")
-                    continue
-                code_lines.append(f"| {corner} | {wire} | {channel} | {' '.join(map(str, rx))} "
-                                  f"| {' '.join(map(str, vref))} | {tap} |")
+            code_lines.append(f"| {corner} | {wire} | {channel} | {' '.join(map(str, rx))} "
+                              f"| {' '.join(map(str, vref))} | {tap} |")
     lines += ["", *notes, "", "Codes that the logic trained on the model, bits 0 to 7.", "",
               "| Corner | Wire | Channel | Receive phase | VREF | DFE tap |",
               "|---|---|---|---|---|---|", *code_lines]
@@ -178,15 +182,9 @@ def lane_tables(results=RESULTS):
     lines = ["Transistor lane (schematic) with the codes trained on the model at the",
              "same wire factor.", "",
              "| Corner | Wire | " + " | ".join(LANE) + " |", "|---" * (2 + len(LANE)) + "|"]
-    for corner in CORNERS:
-        for wire in WIRES:
-            folder = results / "lane" / corner / f"wire{wire}"
-            if not folder.exists():
-                continue
-            found, why = read_folder(folder)
-            values = [cell(found, name, "{:g}") for name in LANE]
-            lines.append(f"| {corner} | {wire} | " + " | ".join(values) + " |"
-                         + (f" {why}" if why else ""))
+    for corner, wire, found, why in recorded(results, "lane"):
+        values = [cell(found, name, "{:g}") for name in LANE]
+        lines.append(f"| {corner} | {wire} | " + " | ".join(values) + " |" + (f" {why}" if why else ""))
     return lines
 
 
