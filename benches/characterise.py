@@ -38,7 +38,7 @@ PIN_EDGE           = 10e-12
 PHASE_CODES        = 256
 SWEEP_SETTLE       = 0.5e-9            # phase agreed with 1.5 ns of settling to 0.01 ps
 SWEEP_TAIL         = 0.3e-9
-SWEEP_CARRY_BITS   = 5                 # a code turning this many weight bits or more is held twice
+SWEEP_CARRY_UNITS  = 3                 # a code switching this many units or more is held twice
 SWEEP_STEP         = "3p"              # 0.26 ps mean, 0.06 ps rms from a 1 ps step; the slice check takes the mean
 CHECK_CODES        = (24, 40, 56)      # 16-code steps as the logic moves a phase, inside a quadrant
 CHECK_SETTLE       = 1                 # cycles after the operating point
@@ -591,18 +591,20 @@ def transient(step, stop, probes, shunt=True):
 def sweep_codes():
     """Codes of the sweep in order, a code listed twice where it is held two cycles.
 
-    One cycle a code moved no edge of codes 0 to 71 by more than 0.05 ps at tt,
-    but at ss the first edge after a carry through five or six weight bits
-    came 0.3 ps to 3.4 ps early (0.2 ps through four), so such codes get a
-    second cycle. A code that changes the quadrant gets one too, on top of the
-    one the mixer deck adds.
+    With binary units, one cycle a code moved no edge of codes 0 to 71 by more
+    than 0.05 ps at tt, but at ss the first edge after a carry through five or
+    six weight bits came 0.3 ps to 3.4 ps early (0.2 ps through four). The
+    thermometer units switch at most three units at once, at a segment carry,
+    and such codes get a second cycle; this was not measured again. A code
+    that changes the quadrant gets one too, on top of the one the mixer deck
+    adds. Every unit line flips with its complement, so a unit is two pins.
     """
     codes = []
     for code in range(PHASE_CODES):
         levels = mixer_levels(code)
         before = mixer_levels(code - 1) if code else levels
-        turned = sum(a != b for a, b in zip(levels[2:], before[2:]))
-        again = turned >= SWEEP_CARRY_BITS or levels[:2] != before[:2]
+        turned = sum(a != b for a, b in zip(levels[2:], before[2:])) // 2
+        again = turned >= SWEEP_CARRY_UNITS or levels[:2] != before[:2]
         codes += [code, code] if again else [code]
     return codes
 

@@ -106,20 +106,19 @@ def pin_sources(prefix, nodes, levels):
     return "\n".join(f"V{prefix}{n} {n} 0 {{{'vdd' if v else '0'}}}" for n, v in zip(nodes, levels))
 
 
-RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
-TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
+RX_MIXER_PINS = ["rq1", "rq0"] + [f"r{name}" for name in PIN_NAMES[2:]]
+TX_MIXER_PINS = ["tq1", "tq0"] + [f"t{name}" for name in PIN_NAMES[2:]]
 VREF_PINS = [f"vr{b}" for b in range(5, -1, -1)]
 VREF_RESET = 27                 # 0.70 VDDQ
 
 
-RX_MIXER_PINS = ["rq1", "rq0"] + [f"rw{b}" for b in range(5, -1, -1)]
-TX_MIXER_PINS = ["tq1", "tq0"] + [f"tw{b}" for b in range(5, -1, -1)]
-VREF_PINS = [f"vr{b}" for b in range(5, -1, -1)]
-VREF_RESET = 27                 # 0.70 VDDQ
+def wrap(names, width=12):
+    """Names on continuation lines of a subcircuit call, width to a line."""
+    return "\n+ ".join(" ".join(names[k:k + width]) for k in range(0, len(names), width))
 
 
 def mixer_levels(code):
-    """Quadrant and weight levels of a phase code, quad1 first and w0 last."""
+    """Levels of a phase code's mixer pins in the order of PIN_NAMES."""
     pins = mixer_pins(code)
     return [pins[name] for name in PIN_NAMES]
 
@@ -144,7 +143,7 @@ def rx_pins(mixer_code, codes, cal, dfe_en, vref_code=VREF_RESET):
 
 def rx_instance():
     dacs = " ".join(f"{n}{b}" for n in ("eh", "el", "oh", "ol") for b in range(7, -1, -1))
-    return (f"Xrx ctrl i ib q qb {' '.join(RX_MIXER_PINS)} {dacs}\n"
+    return (f"Xrx ctrl i ib q qb {wrap(RX_MIXER_PINS)}\n+ {dacs}\n"
             f"+ cal dfe_en pd_lo sel_force sel term_en_n vref_en {' '.join(VREF_PINS)} sync\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd_rx vddq_term vddq_ref 0 rx_slice")
 
@@ -336,7 +335,8 @@ Xa1rx     agg1_dram vddq 0 aggressor_rx
 Xa2rx     agg2_dram vddq 0 aggressor_rx
 
 * transmit slice
-Xtx ctrl i ib q qb tq1 tq0 tw5 tw4 tw3 tw2 tw1 tw0 d7 d6 d5 d4 d3 d2 d1 d0 sync
+Xtx ctrl i ib q qb {wrap(TX_MIXER_PINS)}
++ d7 d6 d5 d4 d3 d2 d1 d0 sync
 + leg5 leg4 leg3 leg2 leg1 leg0 oe ck_div vdd_tx vddq_drv 0 tx_slice
 {legs}
 {mixer}

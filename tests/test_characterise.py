@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import characterise as ch  # noqa: E402
 import mixer_decks  # noqa: E402
+from mixer_codes import known_levels  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.spice_params import ParamError, parse_params  # noqa: E402
 from rx_deck import dac_bits, draw_mismatch, mixer_levels  # noqa: E402
@@ -323,7 +324,9 @@ def clock(t, rises, high):
 def test_sweep_codes_hold_carries_and_quadrants_twice():
     codes = ch.sweep_codes()
     doubled = sorted(c for c in set(codes) if codes.count(c) == 2)
-    assert doubled == list(range(16, 256, 16))
+    # every segment carry and w5, but not where the low-bit sets change over
+    # (weights 24 and 40), which switches t6 alone
+    assert doubled == [c for c in range(4, 256, 4) if c % 64 not in (24, 40)]
     assert sorted(set(codes)) == list(range(256))
     assert all(b >= a for a, b in zip(codes, codes[1:]))
 
@@ -684,10 +687,10 @@ def test_sweep_deck_slots_and_step():
     gaps = np.diff(expected)
     assert np.all((gaps > PERIOD * 0.99) & (gaps < 2.6 * PERIOD))
     pins = pwl_sources(text)
-    for code in (0, 63, 64, 200, 255):
+    for code in (0, 1, 62, 63, 64, 127, 128, 200, 255):
         when = expected[len(codes) - 1 - codes[::-1].index(code)] - 0.3 * PERIOD
         levels = [level_at(pins, p, when) for p in mixer_decks.PIN_NAMES]
-        assert levels == [mixer_decks.mixer_pins(code)[p] for p in mixer_decks.PIN_NAMES]
+        assert levels == known_levels(code, mixer_decks.PIN_NAMES)
 
 
 # ------------------------------------------------------------------------------

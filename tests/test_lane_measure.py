@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 import lane_bench as lane  # noqa: E402
 import rx_deck as rx  # noqa: E402
+from mixer_codes import known_levels  # noqa: E402
+from mixer_decks import PIN_NAMES  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
@@ -98,10 +100,9 @@ def pin_levels(deck, pins):
     return [found[p] for p in pins]
 
 
-# code 181 = 0b10_110101: quadrant 2 (even, no reflection), weight 53 = 110101
-CODE_181 = [1, 0, 1, 1, 0, 1, 0, 1]
-# code 75 = 0b01_001011: quadrant 1 (odd), weight 11 reflected to 52 = 110100
-CODE_75 = [0, 1, 1, 1, 0, 1, 0, 0]
+# code 181: quadrant 2, weight 53; code 75: quadrant 1, weight 11 reflected to 52
+CODE_181 = known_levels(181, PIN_NAMES)
+CODE_75 = known_levels(75, PIN_NAMES)
 
 
 def test_read_deck_carries_the_receive_code():
@@ -130,12 +131,11 @@ def test_dac_pins_read_back():
 
 def test_pin_sources_refuses_a_dict_and_a_wrong_length():
     with pytest.raises(ValueError):
-        rx.pin_sources("m", rx.RX_MIXER_PINS, {"quad1": 1, "quad0": 0, "w5": 0, "w4": 0,
-                                                   "w3": 0, "w2": 0, "w1": 0, "w0": 0})
+        rx.pin_sources("m", rx.RX_MIXER_PINS, dict.fromkeys(PIN_NAMES, 0))
     with pytest.raises(ValueError):
-        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * 7)
+        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * (len(PIN_NAMES) - 1))
     with pytest.raises(ValueError):
-        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * 9)
+        rx.pin_sources("m", rx.RX_MIXER_PINS, [0] * (len(PIN_NAMES) + 1))
     with pytest.raises(ValueError):
         rx.pin_sources("m", ["a"], [2])
 

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import mixer_decks as mb  # noqa: E402
+from mixer_codes import KNOWN, known_pins  # noqa: E402
 
 T = mb.PERIOD
 STEP = mb.STEP
@@ -32,24 +33,28 @@ def ideal_table(offset=20e-12):
 # Code pins
 # ------------------------------------------------------------------------------
 
-def test_pins_even_quadrant_carry_weight():
-    assert mb.mixer_pins(0) == {"quad1": 0, "quad0": 0, "w5": 0, "w4": 0, "w3": 0, "w2": 0, "w1": 0, "w0": 0}
-    pins = mb.mixer_pins(128 + 5)
-    assert (pins["quad1"], pins["quad0"]) == (1, 0)
-    assert [pins[f"w{k}"] for k in range(5, -1, -1)] == [0, 0, 0, 1, 0, 1]
+@pytest.mark.parametrize("code", sorted(KNOWN))
+def test_pins_of_known_codes(code):
+    assert mb.mixer_pins(code) == known_pins(code)
 
 
-def test_pins_odd_quadrant_reflects_weight():
-    pins = mb.mixer_pins(64 + 5)
-    assert (pins["quad1"], pins["quad0"]) == (0, 1)
-    assert [pins[f"w{k}"] for k in range(5, -1, -1)] == [1, 1, 1, 0, 1, 0]
+def test_pin_names_are_the_pins_in_order():
+    assert mb.PIN_NAMES == tuple(known_pins(0))
+    assert len(mb.PIN_NAMES) == 2 + 2 * 12
 
 
 def test_pins_boundary_moves_only_quadrant():
     for low, high in ((63, 64), (127, 128), (191, 192), (255, 0)):
         a, b = mb.mixer_pins(low), mb.mixer_pins(high)
-        assert all(a[f"w{k}"] == b[f"w{k}"] for k in range(6))
+        assert all(a[name] == b[name] for name in mb.PIN_NAMES[2:])
         assert (a["quad1"], a["quad0"]) != (b["quad1"], b["quad0"])
+
+
+def test_pins_complement_every_line():
+    for code in range(mb.CODES):
+        pins = mb.mixer_pins(code)
+        assert all(pins[name] + pins[f"{name}n"] == 1
+                   for name in mb.PIN_NAMES[2:] if not name.endswith("n"))
 
 
 @pytest.mark.parametrize("code", [-1, 256, 3.0, "7", None, True])

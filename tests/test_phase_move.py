@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import mixer_decks  # noqa: E402
 import phase_move as pm  # noqa: E402
+from mixer_codes import known_pins  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.prbs import named_prbs  # noqa: E402
 
@@ -43,13 +44,13 @@ def levels_at(deck, when):
     return found
 
 
-@pytest.mark.parametrize("code", [0, 37, 64 + 5, 127, 128 + 9, 255])
+@pytest.mark.parametrize("code", [0, 62, 63, 64, 100, 127, 128, 200, 255])
 def test_pwl_pins_read_back_as_the_code(code):
-    deck = pm.mixer_pwl([3, code], [1e-9], VDD)
-    expected = mixer_decks.mixer_pins(code)
+    deck = pm.mixer_pwl([1, code], [1e-9], VDD)
+    expected = known_pins(code)
     got = levels_at(deck, 2e-9)
     assert got == {pin: expected[name] for pin, name in zip(pm.rx_deck.RX_MIXER_PINS, mixer_decks.PIN_NAMES)}
-    before = mixer_decks.mixer_pins(3)
+    before = known_pins(1)
     assert levels_at(deck, 0.5e-9) == {pin: before[name]
                                         for pin, name in zip(pm.rx_deck.RX_MIXER_PINS, mixer_decks.PIN_NAMES)}
 
@@ -62,7 +63,7 @@ def test_pwl_needs_one_time_per_change():
 def test_slice_pins_keep_one_source_per_mixer_pin():
     text = pm.slice_pins([5, 21], [1e-9], VDD)
     mixer = [line for line in text.splitlines() if line.startswith("Vmr")]
-    assert len(mixer) == 8 and all("PWL(" in line for line in mixer)
+    assert len(mixer) == len(mixer_decks.PIN_NAMES) == 26 and all("PWL(" in line for line in mixer)
     assert "Vccal cal 0 {0}" in text and "Vcdfe_en dfe_en 0 {0}" in text
 
 
