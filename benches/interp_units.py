@@ -16,7 +16,7 @@ HALF = WEIGHTS // 2                # weights below w5, mirrored above it
 SEGMENTS = HALF // 4               # thermometer segments of four weights
 FINS_PER_UNIT = 8                  # fins of one average weight step
 TOTAL_FINS = (WEIGHTS - 1) * FINS_PER_UNIT
-REF_FINS = 60                      # sets about 7.6 uA on eight unit fins at tt
+REF_FINS = 60                      # about 7.8 uA on eight unit fins at tt
 HALF_FINS = 2                      # a quarter of a unit, for the boundary step
 
 # b share against u = (w + 0.5)/64 is u + sum a_k sin(2 pi k u)
@@ -245,6 +245,27 @@ def read_table(path):
     return rows[:, 1] * 1e-12
 
 
+def write_tables(bench, out):
+    """Receive phase tables of a mixer bench folder, one file a corner, as code and ps."""
+    from types import SimpleNamespace
+    from mixer_decks import Sweep, sweep_deck
+
+    written = []
+    for sweep in sorted(Path(bench).glob("spec/mixer/*/mixer/rx_sweep")):
+        folder = sweep.parent.parent
+        header = (folder / "header.spice").read_text().splitlines()
+        vdd = float(next(line for line in header if line.startswith(".param vdd=")).split("=")[1])
+        corner = SimpleNamespace(name=folder.name, vdd=vdd, includes=lambda *tops: "")
+        _, expected, changes = sweep_deck(corner, "rx")
+        phase = Sweep(sweep, expected, changes, vdd).phase
+        path = Path(out) / f"rx_phase_{folder.name}.txt"
+        path.write_text("".join(f"{code} {value * 1e12:.4f}\n" for code, value in enumerate(phase)))
+        written.append(path)
+    if not written:
+        raise ValueError(f"no receive sweep under {bench}")
+    return written
+
+
 def read_share(path):
     share = np.loadtxt(path)
     if share.shape != (WEIGHTS,) or np.any(np.diff(share) <= 0):
@@ -358,7 +379,13 @@ def main(argv=None):
                         help="fit to the rx_phase_*.txt tables and share.txt in FOLDER")
     parser.add_argument("--share", type=Path, metavar="FILE",
                         help="write the b share by weight of the current table")
+    parser.add_argument("--tables", type=Path, nargs=2, metavar=("BENCH", "OUT"),
+                        help="write the receive phase tables of a mixer bench folder to OUT")
     args = parser.parse_args(argv)
+    if args.tables:
+        for path in write_tables(*args.tables):
+            print(path)
+        return
     if args.fit:
         tables = [read_table(path) for path in sorted(args.fit.glob("rx_phase_*.txt"))]
         if not tables:

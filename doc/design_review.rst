@@ -391,3 +391,10 @@ covered by a review finding.
      - The check takes trim - 1 and trim + 2, one code either side of the
        interval that training found.
      - lane note 9
+   * - The binary interpolator units give a linear phase law, so the INL
+       was 9.28 degrees at ff against the 8-degree stretch row (R5).
+     - Units sized to a sine law fitted to the measured tables: seven
+       thermometer units and two low-bit sets below w = 32, mirrored above it
+       by a w5 unit, with the decode in the pin driver. INL is 3.50, 6.41
+       and 6.74 degrees at tt, ss and ff (mixer bench, schematic).
+     - interp notes 7 to 13

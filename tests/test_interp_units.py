@@ -197,3 +197,15 @@ def test_fit_inputs_refuse_garbled_files(tmp_path):
         iu.read_share(falling)
     with pytest.raises(OSError):
         iu.read_table(tmp_path / "missing.txt")
+
+
+def test_tables_need_a_receive_sweep(tmp_path):
+    with pytest.raises(ValueError):
+        iu.write_tables(tmp_path, tmp_path)
+
+
+def test_table_reads_back(tmp_path):
+    path = tmp_path / "rx_phase_tt.txt"
+    path.write_text("".join(f"{k} {100 + 0.5 * k:.4f}\n" for k in range(256)))
+    table = iu.read_table(path)
+    assert table[0] == pytest.approx(100e-12) and table[255] == pytest.approx(227.5e-12)
