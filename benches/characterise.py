@@ -593,9 +593,9 @@ def sweep_codes():
 
     With binary units, one cycle a code moved no edge of codes 0 to 71 by more
     than 0.05 ps at tt, but at ss the first edge after a carry through five or
-    six weight bits came 0.3 ps to 3.4 ps early (0.2 ps through four). The
-    thermometer units switch at most three units at once, at a segment carry,
-    and such codes get a second cycle; this was not measured again. A code
+    six weight bits came 0.3 ps to 3.4 ps early (0.2 ps through four). With the
+    sine-law units a segment carry switches three units and the w5 carry all
+    twelve, and both get a second cycle, which was not measured again. A code
     that changes the quadrant gets one too, on top of the one the mixer deck
     adds. Every unit line flips with its complement, so a unit is two pins.
     """

@@ -332,6 +332,11 @@ difference. The instruction count, which does not depend on the load, grew by
 0.5%. The whole mixer bench took 16.8, 17.0 and 19.0 CPU minutes at tt, ss and
 ff with two jobs (8.4, 8.7 and 9.7 minutes of wall time).
 
+The characterisation sweep of the model bench holds more codes twice (note
+13), so its run at tt is 46.0 ns long against 40.3 ns. Single thread on the
+same machine it took 64.8 s of CPU against 60.7 s for the binary build's deck
+(+7%).
+
 13 Characterisation sweep
 -------------------------
 

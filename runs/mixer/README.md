@@ -38,3 +38,8 @@ The cost against the binary build was measured on a 4 ns mixer deck at tt,
 single thread (interp note 12). Its instruction count under callgrind grew by
 0.5% (75.68e9 against 75.33e9), and its CPU time on the loaded machine was
 10.9 s to 11.8 s against 11.1 s to 15.0 s.
+
+The model bench at tt on the same build (`signoff sim signoff/dq.toml model
+--corner tt`, two jobs) read the new mixer in its characterisation and gave a
+trained margin of 0.685 UI, a model estimate with the characterised noise and
+0.5 ps rms random jitter, against 0.670 UI in the sign-off run of 1d6d6be.
