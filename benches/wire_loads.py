@@ -19,6 +19,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from crossed import tree_label  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "runs/wire2"
 WORK = ROOT / "build/wire2"
@@ -195,19 +199,10 @@ def write_readme(tree, results=RESULTS):
             "parameter wire. Each folder holds one run at wire 1 or 2, made with its",
             "`command.txt`; `console.log` is the output of signoff sim and",
             "`command.log` every figure the bench printed. Written by",
-            f"benches/wire_loads.py from the tree of {tree}.", "",
+            f"benches/wire_loads.py from the tree of commit {tree}.", "",
             "## Model bench", "", *model_tables(results), "",
             "## Lane", "", *lane_tables(results), ""]
     (results / "README.md").write_text("\n".join(text))
-
-
-def tree_name():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "blocks", "benches", "model",
-                            "rtl", "channel", "signoff"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
 def main(argv):
@@ -225,9 +220,10 @@ def main(argv):
     unknown = [corner for _, corner, _ in jobs if corner not in CORNERS]
     if unknown:
         raise SystemExit(f"unknown corner {unknown[0]}; known: {', '.join(CORNERS)}")
+    tree = tree_label()
     with ThreadPoolExecutor(parallel) as pool:
         folders = list(pool.map(lambda job: run(*job), jobs))
-    write_readme(tree_name())
+    write_readme(tree)
     failed = [folder for folder in folders if read_folder(folder)[0] is None]
     for folder in failed:
         print(f"no figures in {folder.relative_to(ROOT)}: {read_folder(folder)[1]}")
