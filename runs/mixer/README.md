@@ -43,3 +43,11 @@ The model bench at tt on the same build (`signoff sim signoff/dq.toml model
 --corner tt`, two jobs) read the new mixer in its characterisation and gave a
 trained margin of 0.685 UI, a model estimate with the characterised noise and
 0.5 ps rms random jitter, against 0.670 UI in the sign-off run of 1d6d6be.
+
+The lane bench at tt on the same build (`DQ_SEED=lane signoff sim
+signoff/dq.toml lane --corner tt`, two jobs, 20.7 minutes of wall time)
+read PRBS7 with 0 errors in 272 bits on both channels, with a conditioned
+eye of 0.795 UI, receive energy of 0.126 pJ/bit and the model within 1.76% of
+the transistors on the long-channel eye (schematic, and model for the
+agreement). The write stretch row still read 8 errors, as in the sign-off run
+of 1d6d6be.
