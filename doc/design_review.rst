@@ -62,10 +62,11 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
        error on a 0.45 UI eye reaches 0.10 UI.
      - serious
      - Sine-law tail units, so phase is linear in code.
-     - Open, with the next issue's interpolator. The units are still
-       binary-weighted and the INL stretch row is missed at ff in the
-       ``mixer`` bench. The model carries the measured table, so the trained
-       margin of the ``model`` bench already pays for the INL.
+     - Built. The units follow a sine law fitted to the measured tables,
+       and the ``mixer`` bench gives an INL of 3.50, 6.41 and 6.74 degrees at
+       tt, ss and ff (interp notes 7 to 13). The model carries the measured
+       table, so the trained margin of the ``model`` bench pays for what is
+       left.
    * - R6
      - The timing budget started from the zero-height eye, which leaves only
        0.11 to 0.15 UI of margin once the slicer's 20 mV is counted.
@@ -398,3 +399,20 @@ covered by a review finding.
        by a w5 unit, with the decode in the pin driver. INL is 3.50, 6.41
        and 6.74 degrees at tt, ss and ff (mixer bench, schematic).
      - interp notes 7 to 13
+   * - A femtofarad more on each slicer regeneration node (sa_p, sa_n) at ss
+       with doubled wire loads leaves part of the last decision after the
+       precharge, and a level well below the threshold then reads 1. The
+       tail and clock pin take several femtofarads with little effect.
+     - A drawn slicer keeps sa_p and sa_n short and equal with the output
+       latch abutted. The planted layout fault is a 5 fF detour on q
+       (55.0 ps against 50 ps at ss, wire 2).
+     - slicer note 7
+   * - With the IP's resistors and capacitors crossed against the
+       transistors, the preamp DC gain is 1.486 (ss, rfac 0.85) and 2.026
+       with a 2.253 peak (ff, rfac 1.15), outside 1.5 to 2.0. The load drop
+       of the first stage does not follow the resistors, and the peaking
+       zero of Cd1 moves with rfac times cfac.
+     - Open (``crossed_preamp_gain`` in ``signoff/pending``). A first stage
+       whose gain follows a resistor ratio is needed, and it changes the
+       equalisation that the lane and model rows were met with.
+     - crossed note 3

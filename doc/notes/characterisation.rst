@@ -17,11 +17,14 @@ characterisation to 4.4, 5.0 and 5.0 CPU minutes at tt, ss and ff, measured
 with the machine loaded to about 8.5. CPU seconds of the same deck rose by up
 to half with that load, so the margin is smaller than it looks.
 
-- The sweep holds most codes for one cycle. No edge of codes 0 to 71 moved by
-  more than 0.05 ps against two cycles at tt, but at ss the first edge after a
-  carry through five or six weight bits came 0.3 ps to 3.4 ps early and made
-  the table fall at six codes, so those codes and the quadrant changes keep a
-  second cycle.
+- The sweep holds most codes for one cycle. With the binary interpolator no
+  edge of codes 0 to 71 moved by more than 0.05 ps against two cycles at tt,
+  but at ss the first edge after a carry through five or six weight bits came
+  0.3 ps to 3.4 ps early and made the table fall at six codes, so those codes
+  and the quadrant changes kept a second cycle. With the sine-law units every
+  code that switches three units or more (each segment carry and the w5
+  change) and every quadrant change keeps a second cycle, 55 codes in all.
+  One cycle at those codes was not measured again.
 - The sweep runs with a 3 ps step. Against a 1 ps step it shifts the table by
   0.26 ps on average, which the check in the receive slice takes out, and
   leaves 0.06 ps rms.
