@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 """Usage: wire_loads.py model [CORNER ...]   model bench at wire 1 and 2
        wire_loads.py lane CORNER WIRE      transistor lane at one wire factor
+       wire_loads.py table                 rewrites the tables from the recorded runs
 
 Each run is one `signoff sim` of the bench with the corner's wire parameter
 set by --at. Results go to runs/wire2/, one folder a run, and the tables of
@@ -99,7 +100,7 @@ def sim_command(bench, corner, wire, out):
             "--out", str(out.relative_to(ROOT)), "-j", os.environ.get("DQ_JOBS", "2")]
 
 
-def run(bench, corner, wire):
+def run(bench, corner, wire, tree):
     """One signoff sim; its logs are copied to runs/wire2/BENCH/CORNER/wireW/."""
     out = WORK / f"{bench}_{corner}_wire{wire}"
     folder = RESULTS / bench / corner / f"wire{wire}"
@@ -109,7 +110,8 @@ def run(bench, corner, wire):
     command = sim_command(bench, corner, wire, out)
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     (folder / "command.txt").write_text(
-        f"cd <project root> && DQ_JOBS={env.get('DQ_JOBS', '2')} {' '.join(command)}\n")
+        f"cd <project root> && DQ_JOBS={env.get('DQ_JOBS', '2')} {' '.join(command)}\n"
+        f"# tree: commit {tree}\n")
     started = time.time()
     try:
         done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True,
@@ -132,8 +134,23 @@ def run(bench, corner, wire):
 # Tables
 # ------------------------------------------------------------------------------
 
+def failure(console):
+    """What signoff sim said of a bench that did not finish, or "" if it did."""
+    status = re.findall(r"^exit status (\S+),", console, re.M)
+    if not status:
+        return "console.log does not say how the run ended"
+    if status[-1] == "0":
+        return ""
+    said = [line for line in console.splitlines() if "exited with" in line or "timed out" in line]
+    return (said[0].split(": ", 1)[-1] if said else f"exit status {status[-1]}")[:200]
+
+
 def read_folder(folder):
     """Figures of one recorded run, or the reason there are none."""
+    console = folder / "console.log"
+    why = failure(console.read_text()) if console.exists() else "no console.log"
+    if why:
+        return None, why
     log = folder / "command.log"
     if not log.exists():
         return None, "no command.log (see console.log)"
@@ -192,22 +209,33 @@ def lane_tables(results=RESULTS):
     return lines
 
 
-def write_readme(tree, results=RESULTS):
+def trees(results=RESULTS):
+    """The commits that the recorded runs were made from."""
+    found = set()
+    for command in results.glob("*/*/wire*/command.txt"):
+        found.update(re.findall(r"^# tree: commit (.+)$", command.read_text(), re.M))
+    return sorted(found) or ["unknown"]
+
+
+def write_readme(results=RESULTS):
     text = ["# Wire loads doubled", "",
             "Every estimated wire load of the schematics (0.15 fF a local net, 1 fF a",
             "clock net, the clock routes of the benches) is multiplied by the corner",
             "parameter wire. Each folder holds one run at wire 1 or 2, made with its",
             "`command.txt`; `console.log` is the output of signoff sim and",
             "`command.log` every figure the bench printed. Written by",
-            f"benches/wire_loads.py from the tree of commit {tree}.", "",
+            f"benches/wire_loads.py; the runs were made from the trees of commits {', '.join(trees(results))}.", "",
             "## Model bench", "", *model_tables(results), "",
             "## Lane", "", *lane_tables(results), ""]
     (results / "README.md").write_text("\n".join(text))
 
 
 def main(argv):
-    if len(argv) < 1 or argv[0] not in ("model", "lane"):
+    if len(argv) < 1 or argv[0] not in ("model", "lane", "table"):
         raise SystemExit(__doc__)
+    if argv[0] == "table":
+        write_readme()
+        return 0
     if argv[0] == "model":
         corners = argv[1:] or list(CORNERS)
         jobs = [("model", corner, wire) for corner in corners for wire in WIRES]
@@ -222,8 +250,8 @@ def main(argv):
         raise SystemExit(f"unknown corner {unknown[0]}; known: {', '.join(CORNERS)}")
     tree = tree_label()
     with ThreadPoolExecutor(parallel) as pool:
-        folders = list(pool.map(lambda job: run(*job), jobs))
-    write_readme(tree)
+        folders = list(pool.map(lambda job: run(*job, tree), jobs))
+    write_readme()
     failed = [folder for folder in folders if read_folder(folder)[0] is None]
     for folder in failed:
         print(f"no figures in {folder.relative_to(ROOT)}: {read_folder(folder)[1]}")

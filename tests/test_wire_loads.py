@@ -63,11 +63,34 @@ def test_command_log_must_be_one(tmp_path):
         wl.command_log(tmp_path, "model")
 
 
+FINISHED = "row trained_margin, met on the schematic: 0.4 UI\n\nexit status 0, wall time 200 s\n"
+FAILED = ("model ss wire=2.0: the command of bench model exited with 1: mixer_decks.MeasureError: "
+          "0 edges near 887.3 ps, expected one\n\nexit status 1, wall time 62 s\n")
+
+
+def test_failure_reads_how_the_run_ended():
+    assert wl.failure(FINISHED) == ""
+    assert wl.failure(FAILED).startswith("the command of bench model exited with 1")
+    assert wl.failure("timed out after 3600 s\n\nexit status timeout, wall time 3600 s\n") \
+        == "timed out after 3600 s"
+    assert "does not say" in wl.failure("row trained_margin, met\n")
+
+
+def test_failed_run_is_not_read_for_figures(tmp_path):
+    folder = tmp_path / "model/ss/wire2"
+    folder.mkdir(parents=True)
+    (folder / "console.log").write_text(FAILED)
+    (folder / "command.log").write_text(model_log(0.4))
+    found, why = wl.read_folder(folder)
+    assert found is None and "887.3 ps" in why
+
+
 def test_tables_put_wire_1_and_2_side_by_side(tmp_path):
     for wire, margin, tap in ((1, 0.4186, 33), (2, 0.3012, 35)):
         folder = tmp_path / "model/ss" / f"wire{wire}"
         folder.mkdir(parents=True)
         (folder / "command.log").write_text(model_log(margin, tap))
+        (folder / "console.log").write_text(FINISHED)
     broken = tmp_path / "model/ff/wire2"
     broken.mkdir(parents=True)
     text = "\n".join(wl.model_tables(tmp_path))
@@ -75,5 +98,5 @@ def test_tables_put_wire_1_and_2_side_by_side(tmp_path):
     assert "| ss | 2 | 0.301 |" in text
     assert "| ss | 2 | long | 100 101 102 103 104 105 106 107 | 24 24 24 24 24 24 24 24 | 35 |" in text
     assert "| ff | 2 | missing |" in text
-    assert "ff wire 2: no command.log" in text
+    assert "ff wire 2: no console.log" in text
     assert text.index("| ss | 1 |") < text.index("| ss | 2 |")

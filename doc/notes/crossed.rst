@@ -58,11 +58,9 @@ vref_tau         1 ns         0.784      0.509        0.584              0.659
 vref_current     100 uA       59.61      80.93        80.45              66.08
 ================ ============ ========== ============ ================== ===================
 
-The mixer and model benches were not run, because the interpolator is being
-redesigned. ``mixer_decks.py`` places each code change by a delay guess
-chosen by the corner name, which is the process at a crossing, so the ff
-guess of 90 ps will be used at fast_hot_low. The schedule should be checked
-against the measured delay when those benches run.
+The dfe bench drives the dfe_mux from slicer models whose delay is fixed at
+its ss value (50 ps), so at a crossing only the dfe_mux, the deser and the
+clock buffers move with it.
 
 3 Preamp gain with the passives crossed
 ---------------------------------------
@@ -105,5 +103,41 @@ peaking at any case, but the DC gain still spans 1.486 to 2.026
 with rfac only from about 4% to 3% (``results_input_160_fins.txt``). A mend
 therefore needs a first stage whose gain does not follow the resistors, and
 it would change the receive equalisation that the lane and model rows were
-verified with. The model bench can't be rerun until the interpolator lands,
-so the preamp is left as it stands.
+met with, so the preamp is left as it stands and the case is listed as
+``crossed_preamp_gain`` in ``signoff/pending``.
+
+4 Mixer and model bench
+-----------------------
+
+The mixer and model benches ran at the four crossings on commit 9e594f6, with
+the sine-law interpolator (``make crossed BENCHES="mixer model"``, one ngspice
+process a run). The table below gives their rows (schematic; trained margin a
+model estimate with the characterised noise and 0.5 ps rms random jitter).
+
+==================== ============ ========== ============ ================== ===================
+Row                  Limit        slow_cold  fast_hot_low slow_passives_low  fast_passives_high
+==================== ============ ========== ============ ================== ===================
+rx_mixer_step        1.5 ps       0.933      0.991        1.151              1.467
+tx_mixer_step        1.5 ps       0.926      1.000        1.148              1.470
+rx_mixer_inl         8 deg        3.74       3.51         7.57               3.88
+tx_mixer_inl         8 deg        3.72       3.51         7.57               3.85
+trained_margin       0.2 UI       0.569      0.686        0.517              not measured
+==================== ============ ========== ============ ================== ===================
+
+Both mixers are monotonic at every crossing. The largest step at
+fast_passives_high (1.47 ps) sits within 2% of the limit, against 1.12 ps at
+ff, and where in the sweep it falls was not examined. The mixer schedule uses
+the delay guess of the process (ff, 90 ps) at fast_hot_low, and every code's
+measured edge fell in its slot, so the guess held.
+
+5 Slice check at fast_passives_high
+-----------------------------------
+
+The model bench at fast_passives_high stopped in the characterisation's check
+of the whole receive slice. The operating point of that deck did not converge
+in any of its three variants (1 Tohm shunt, 100 Gohm shunt, and ctrl released
+from its .ic): ngspice gave up at the initial time point with the timestep too
+small and named the bench clock node i. The other blocks of the characterisation
+had run. The cause was not found, so trained_margin is not measured there, and
+the case is listed as ``crossed_model_fast_passives_high`` in
+``signoff/pending``.
