@@ -416,3 +416,19 @@ covered by a review finding.
        whose gain follows a resistor ratio is needed, and it changes the
        equalisation that the lane and model rows were met with.
      - crossed note 3
+   * - With every wire load doubled the trained margin at tt falls from
+       0.685 to 0.540 UI (model estimate) while the eye is unchanged, because
+       the even-to-odd sampling spacing shrinks from 69.2 ps to 65.3 ps and
+       one phase code serves both slicers.
+     - Recorded. Every corner keeps more than twice the 0.2 UI row at wire 2
+       where it could be run.
+     - layout estimate section 3
+   * - At ss with doubled wire loads the CML-to-CMOS converter holds ck high
+       for 9 ns from the start of a mixer sweep, so the model bench and the
+       lane stop. A 3-fin first inverter moved the stall later in the sweep.
+     - Open (``wire2_converter_ss`` in ``signoff/pending``).
+     - c2c_dcc note 10
+   * - At ff, 0 C and 0.735 V with the passives at 1.15 the operating point of
+       the characterisation's slice check does not converge.
+     - Open (``crossed_model_fast_passives_high`` in ``signoff/pending``).
+     - crossed note 5

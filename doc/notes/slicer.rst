@@ -164,7 +164,8 @@ resolve time of 43.2 ps (schematic, worst of eight seeds, seed garnet), against
 
 Routes of a few femtofarads were then added to single nodes, one at a time, at
 ss with wire = 2, to find which nodes a layout must keep short (schematic,
-slicer bench through ``signoff sim``). The table below gives the outcome.
+slicer bench through ``signoff sim`` on the tree of commit 48c573e with one
+route added). The table below gives the outcome.
 
 =============================== ===================================================
 Extra capacitance               Outcome
@@ -185,5 +186,9 @@ threshold. A drawn slicer must therefore keep sa_p and sa_n short and equal, wit
 the output latch abutted. The tail and the clock pin take several
 femtofarads with little effect. The 5 fF q route is the planted layout fault
 of signoff/dq_layout.toml (tests/faults/layout_slicer_q_route.patch), and a
-tail written with 2 fins in place of 22 (tests/faults/circuit_slicer_tail.patch,
-72.7 ps at ss) is the planted circuit fault of the slicer in signoff/dq.toml.
+tail written with 2 fins in place of 22 (tests/faults/circuit_slicer_tail.patch)
+is the planted circuit fault of the slicer in signoff/dq.toml. In the sign-off
+run of commit 2706014 they gave 55.0 ps and 72.7 ps at ss, and both were
+caught. A tail of 6 fins (47.8 ps), 2-fin output drivers (47.9 ps) and an
+always-on equalizer between sa_p and sa_n (50.7 ps) were tried as circuit
+faults first and left the row met or within 2% of its limit.
