@@ -8,15 +8,15 @@
 * clock pins.
 
 .subckt mixer i ib q qb quad1 quad0
-+ t1 t2 t3 t4 t5 t6 t7 coarse0 coarse1 fine0 fine1 w5 t1n
-+ t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
++ t1  t2  t3  t4  t5  t6  t7  coarse0  coarse1  fine0  fine1  w5
++ t1n t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
 + ck ckb vdd vss
 + dvt_a=0 dvt_b=0 dvt_conv_p=0 dvt_conv_n=0 dvt_load_p=0 dvt_load_n=0 dvt_ota=0 dvt_mirror=0
 
 Xmux   i    ib   q    qb   quad1 quad0 a ab b bb vdd vss                  phase_mux
 Xint   a    ab   b    bb
-+ t1 t2 t3 t4 t5 t6 t7 coarse0 coarse1 fine0 fine1 w5 t1n
-+ t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
++ t1  t2  t3  t4  t5  t6  t7  coarse0  coarse1  fine0  fine1  w5
++ t1n t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
 + outp outn vdd vss interp dvt_a={dvt_a} dvt_b={dvt_b}
 Xdcc   outp outn ckp  ckn  ck   ckb  vdd  vss                             c2c_dcc
 + dvt_conv_p={dvt_conv_p} dvt_conv_n={dvt_conv_n} dvt_load_p={dvt_load_p}

@@ -5,8 +5,8 @@
 * bench draws from a named seed; a deck that leaves them out gets no mismatch.
 
 .subckt rx_slice pad i ib q qb quad1 quad0
-+ t1 t2 t3 t4 t5 t6 t7 coarse0 coarse1 fine0 fine1 w5 t1n
-+ t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
++ t1  t2  t3  t4  t5  t6  t7  coarse0  coarse1  fine0  fine1  w5
++ t1n t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
 + eh7 eh6 eh5 eh4 eh3 eh2 eh1 eh0 el7 el6 el5 el4 el3 el2 el1 el0
 + oh7 oh6 oh5 oh4 oh3 oh2 oh1 oh0 ol7 ol6 ol5 ol4 ol3 ol2 ol1 ol0
 + cal dfe_en pd_lo sel_force sel term_en_n vref_en vr5 vr4 vr3 vr2 vr1 vr0 sync
@@ -55,8 +55,8 @@ Xdes    d_even d_odd ck ckb sync q7 q6 q5 q4 q3 q2 q1 q0 ck_div vdd vss         
 * Receive mixer
 * ------------------------------------------------------------------------------
 Xmix    i ib q qb quad1 quad0
-+ t1 t2 t3 t4 t5 t6 t7 coarse0 coarse1 fine0 fine1 w5 t1n
-+ t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
++ t1  t2  t3  t4  t5  t6  t7  coarse0  coarse1  fine0  fine1  w5
++ t1n t2n t3n t4n t5n t6n t7n coarse0n coarse1n fine0n fine1n w5n
 + ck ckb vdd vss mixer
 + dvt_a={mm_mix_a} dvt_b={mm_mix_b} dvt_conv_p={mm_mix_conv_p} dvt_conv_n={mm_mix_conv_n}
 + dvt_load_p={mm_mix_load_p} dvt_load_n={mm_mix_load_n} dvt_ota={mm_mix_ota} dvt_mirror={mm_mix_mirror}

@@ -134,7 +134,8 @@ The model bench at ss with every wire load doubled (runs/wire2/model/ss/wire2)
 stopped in the characterisation's receive mixer sweep, which found no ck edge
 in its first slot. The sweep's waveform shows the interpolator output swinging
 0.28 V throughout, while ck rose once at 0.37 ns and then stayed high until
-9.5 ns. A probe of the same deck with the converter's inner nodes saved showed
+9.5 ns. A probe of the same deck (the sweep deck of that run, commit 22d9d47,
+rerun by hand for 2.5 ns) with the converter's inner nodes saved showed
 mp_o swinging from 0.21 V to 0.52 V but y1p, the first inverter's output,
 reaching only 0.34 V in each half cycle, so ckp never fell. The p side has a
 fixed push current and no loop acts on its level, and with the doubled wire
@@ -143,10 +144,11 @@ ss. Starting the duty loop's filter nodes at their settled ss values did not
 change this.
 
 A first inverter with 3 PMOS fins in place of 2 on both sides made ck run
-from the start of the sweep, but ck then stalled low for 3.3 ns in two later
-parts of the same sweep (from 10.3 ns and from 32.9 ns), with ckb's swing
-reduced as well. The size change was taken back, and the mixer bench was not
-run with it. The case is listed as ``wire2_converter_ss`` in
-``signoff/pending``. A converter with the margin to run at ss with doubled
-wire loads needs its p-side level set against the inverter threshold, not only
-a faster inverter.
+from the start of the sweep in the same probe. A model bench at ss with wire 2
+on commit 9d5da60 (blocks as in 22d9d47) with that size change ran further,
+but ck then stalled low for 3.3 ns in two later parts of the same sweep (from
+10.3 ns and from 32.9 ns), with ckb's swing reduced as well. The size change
+was taken back, and the mixer bench was not run with it. The case is listed as
+``wire2_converter_ss`` in ``signoff/pending``. A converter with the margin to
+run at ss with doubled wire loads needs its p-side level set against the
+inverter threshold, not only a faster inverter.

@@ -264,3 +264,5 @@ depends on the load beside a run at least as much as on the deck. The row
 stays open. The whole run took 31 minutes and 186 CPU minutes, under the 200
 of the plan. The sign-off run of commit 1d6d6be, with the same decks, gave
 2.45 to 2.79 CPU seconds a read bit and took 30 minutes and 178 CPU minutes.
+The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
+to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes.
