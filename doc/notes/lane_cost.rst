@@ -265,4 +265,6 @@ stays open. The whole run took 31 minutes and 186 CPU minutes, under the 200
 of the plan. The sign-off run of commit 1d6d6be, with the same decks, gave
 2.45 to 2.79 CPU seconds a read bit and took 30 minutes and 178 CPU minutes.
 The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
-to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes.
+to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes. The
+run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
+read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan.

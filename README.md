@@ -26,7 +26,11 @@ training loops.
 The figures below come from one whole run, `.ci/run` on a clean clone of
 commit 2706014 on 2026-12-20: 33 minutes of wall time on 8 cores and 188 CPU
 minutes in all, set-up, tests, both sign-off configurations and the four
-planted faults included. Each figure says whether it comes from the schematic
+planted faults included. A second run on commit f999ac4, which changes only
+the line breaks of the mixer port lists and docs, gave every figure of the
+table again to the last digit, but took 38 minutes and 215 CPU minutes: the
+same lane decks cost about 20% more CPU seconds a bit, so the load beside a
+run moves the total, and that run was over the plan's 200 CPU minutes. Each figure says whether it comes from the schematic
 (hand SPICE, pre-layout, estimated wire loads) or from the model; nothing here
 comes from a layout. The last line of the run was SIGNOFF OPEN for
 signoff/dq.toml, where every row of the specification is met except the three
