@@ -268,3 +268,22 @@ The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
 to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes. The
 run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
 read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan.
+
+10 Characterisation shared with the model bench
+-----------------------------------------------
+
+The lane bench and the model bench each characterised the blocks and trained
+the byte at their corner, about 4.9 CPU minutes a corner at tt, with the same
+decks and the same results (every ``char_`` and ``train_`` figure of the two
+benches agreed in the sign-off run of commit f999ac4). The first of the two
+benches of a sign-off run to reach a corner now does that work and leaves its
+parameters, trained codes and printed figures in the run's ``spec/shared``
+folder, and the other takes them when a digest of every input is the same:
+the sources under ``benches``, ``model``, ``rtl``, ``blocks`` and ``channel``,
+the corner's header and netlist without comment lines, and the corner and seed
+variables. A file lock keeps the second bench waiting while the first works.
+``signoff sim signoff/dq.toml model lane --corner tt -j 2`` with the code of
+commit 97fc9d7 gave the model bench's figures and every lane figure of the sign-off
+run of f999ac4 to the last digit (0 errors in 272 bits on each channel, long
+eye 0.7952 UI, margin 0.684967 UI), and took 32 CPU minutes for both benches
+on a machine loaded to about 6 of 8 cores.
