@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane crossed
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane crossed spread
 
 # python tools, pinned
 $(PY):
@@ -67,6 +67,14 @@ wire2-lane: $(PY)
 BENCHES ?= slicer zq preamp dfe mixer model
 crossed: $(PY)
 	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/crossed.py $(BENCHES)
+
+# margin spread over board factors on the model; results in runs/spread/
+spread: $(PY)
+	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py params --missing
+	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py run
+	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py check
+	$(PY) benches/spread.py table
+	$(PY) doc/plots/margin_scan.py runs/spread
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.special import ndtr
 
-from model.link import Lane, PatternSource, Response, contribution, contribution_grid, contribution_near
+from model.link import NOMINAL, Lane, PatternSource, Response, contribution, contribution_grid, contribution_near
 from model.params import PATHS, PERIOD, PHASE_CODES, UI, VREF_CODES, table
 from model.receiver import RESET_VREF, Receiver, dac_code, saturate, vref_code
 from model.seeds import named_rng
@@ -77,7 +77,7 @@ class Byte:
     """The byte's data, slicer paths and sampling, and the model's figures for it."""
 
     def __init__(self, params, channel, *, board_seed="board", offset_seed="offsets", faults=(),
-                 jitter_rms=JITTER_RMS, order=7, responses=None):
+                 jitter_rms=JITTER_RMS, order=7, responses=None, board=NOMINAL):
         if channel not in CHANNELS:
             raise ValueError(f"channel must be one of {CHANNELS}, not {channel!r}")
         if not (isinstance(jitter_rms, (int, float)) and math.isfinite(jitter_rms) and jitter_rms >= 0):
@@ -88,8 +88,8 @@ class Byte:
         self.jitter_rms = float(jitter_rms)
         self.faults = parse_faults(faults)
         if responses is None:
-            responses = (Response.from_channel(channel, self.receiver, aperture=True),
-                         Response.from_channel(channel, self.receiver, aperture=False))
+            responses = (Response.from_channel(channel, self.receiver, aperture=True, board=board),
+                         Response.from_channel(channel, self.receiver, aperture=False, board=board))
         self.decision, self.waveform = responses
 
         # sampling

@@ -9,6 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from model.byte import BITS, JITTER_RMS, Byte, bathtub, longest_run
+from model.link import NOMINAL
 from model.params import PATHS, PERIOD, PHASE_CODES, UI, VREF_CODES
 from model.receiver import RESET_VREF, dac_code, vref_code
 from model.seeds import NormalStream
@@ -121,9 +122,9 @@ class FrontEnd:
     BITS = BITS
 
     def __init__(self, params, channel, *, board_seed="board", noise_seed="noise",
-                 jitter_rms=JITTER_RMS, faults=(), offset_seed="offsets"):
+                 jitter_rms=JITTER_RMS, faults=(), offset_seed="offsets", board=NOMINAL):
         self.byte = Byte(params, channel, board_seed=board_seed, offset_seed=offset_seed,
-                         faults=faults, jitter_rms=jitter_rms)
+                         faults=faults, jitter_rms=jitter_rms, board=board)
         self.receiver = self.byte.receiver
         self.zq = Zq(params, self.byte.faults)
         self.jitter_rms = float(jitter_rms)
@@ -136,7 +137,7 @@ class FrontEnd:
             state.vref_from[0] = state.vref_to[0] = reset_level
         self.now = 0.0
         self.best_key = (tuple(sorted(params.items())), channel, board_seed, offset_seed,
-                         tuple(self.byte.faults), self.jitter_rms)
+                         tuple(self.byte.faults), self.jitter_rms, tuple(board))
 
     # ------------------------------------------------------------------------------
     # Inputs

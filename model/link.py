@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 from collections import OrderedDict
 from functools import lru_cache
+from typing import NamedTuple
 
 import numpy as np
 from scipy.signal import fftconvolve
@@ -339,9 +340,23 @@ def contribution_grid(pulse, lane, t, shifts):
 # Responses of a channel
 # ------------------------------------------------------------------------------
 
+class Board(NamedTuple):
+    """Scales of the board and package impedance, the controller's termination and the DRAM driver."""
+    strip: float = 1.0
+    package: float = 1.0
+    term: float = 1.0
+    drive: float = 1.0
+
+
+NOMINAL = Board()
+
+
 @lru_cache(maxsize=8)
-def _channel_transfer(name, term_r, pad_c, nbits, oversample):
-    channel = Channel(name, load(), victim_term_r=term_r, victim_pad_c=pad_c)
+def _channel_transfer(name, term_r, pad_c, nbits, oversample, board=NOMINAL):
+    p = load()
+    channel = Channel(name, p, strip_scale=board.strip, pkg_scale=board.package,
+                      drive_r=p["bench_drv_r"] * board.drive, term_r=p["bench_term_r"] * board.term,
+                      victim_term_r=term_r * board.term, victim_pad_c=pad_c)
     n = nbits * oversample
     f = np.fft.rfftfreq(n, UI / oversample)
     band = f <= F_MAX
@@ -358,7 +373,8 @@ class Response:
 
     x(t) = base + sum_k d[k] victim(t - t_k) + sum over neighbours of their
     data through xtalk, in volts at the pad as the normalised preamp filter
-    passes them. The DRAM side is nominal: 40 ohm, 20 ps edges, 0 to VDDQ.
+    passes them. The DRAM drives 0 to VDDQ with 20 ps edges through 40 ohm,
+    and board scales that driver, both terminations and the line impedances.
     """
 
     def __init__(self, victim, xtalk, base, oversample=OVERSAMPLE):
@@ -367,10 +383,10 @@ class Response:
         self.base = float(base)
 
     @classmethod
-    def from_channel(cls, name, receiver, aperture, nbits=WINDOW_BITS, oversample=OVERSAMPLE):
+    def from_channel(cls, name, receiver, aperture, nbits=WINDOW_BITS, oversample=OVERSAMPLE, board=NOMINAL):
         p = receiver.p
         f, through, fext = _channel_transfer(name, float(p["term_r"]), float(p["pad_c"]), nbits,
-                                             oversample)
+                                             oversample, Board(*map(float, board)))
         edge = load()["bench_edge"]
         dt = UI / oversample
         data = UI * np.sinc(f * UI) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * UI)
