@@ -3,7 +3,7 @@
 # spread.py   margin spread over board and package on the model
 # ------------------------------------------------------------------------------
 """Usage: spread.py params [--missing] [CORNER ...]   characterise and train at wire 1 and 2
-       spread.py run [--force]                       L27 array and Monte Carlo on the model
+       spread.py run [--force] [KIND ...]            nominal, l27 and mc sets on the model
        spread.py check [--force]                     cocotb training beside the model's
        spread.py table                               runs/spread/README.md; fails if a case is missing
 
@@ -67,7 +67,7 @@ ARRAY_COLUMNS = (0, 1, 4, 8)
 MC_SAMPLES = int(os.environ.get("SPREAD_SAMPLES", "1000"))
 MC_SEED = "spread/monte-carlo"
 CHECK_RUNS = (1, 14, 27)
-CHECK_CASES = ("tt_wire1", "ss_wire1", "ff_wire1")
+CHECK_CASES = ("tt_wire1", "ss_wire1", "ff_wire1", "tt_wire2", "ss_wire2", "ff_wire2")
 
 
 class SpreadError(RuntimeError):
@@ -403,12 +403,14 @@ def sets():
     return {"nominal": np.zeros((1, len(FACTORS))), "l27": l27(), "mc": monte_carlo()}
 
 
-def run_all(force=False):
+def run_all(force=False, kinds=None):
     """Every case with a parameter file; a case's file already complete is kept."""
     tree = tree_label()
     started = time.time()
     plan = []
     for kind, coded in sets().items():
+        if kinds and kind not in kinds:
+            continue
         for corner in CORNERS:
             for wire in WIRES:
                 if not params_path(corner, wire).is_file():
@@ -757,7 +759,10 @@ def main(argv):
         return run_params([arg for arg in argv[1:] if arg not in options] or list(CORNERS),
                           force="--missing" not in options)
     if argv[0] == "run":
-        run_all(force)
+        kinds = [arg for arg in argv[1:] if arg not in options]
+        if set(kinds) - set(sets()):
+            raise SystemExit(__doc__)
+        run_all(force, kinds)
     elif argv[0] == "check":
         run_check(force)
     missing = write_readme()
