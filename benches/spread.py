@@ -334,11 +334,18 @@ def write_csv(path, rows):
                              for key, value in row.items()})
 
 
+def shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def read_csv(path, coded=None):
     """Rows of a results file, every figure checked; coded, if given, must match its runs."""
     path = Path(path)
     if not path.is_file():
-        raise SpreadError(f"no results file {path}")
+        raise SpreadError(f"no results file {shown(path)}")
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if tuple(reader.fieldnames or ()) != COLUMNS:
@@ -556,7 +563,7 @@ def why_missing(name):
         return "not characterised (no console.log)"
     said = [line for line in console.read_text().splitlines() if "exited with" in line or "timed out" in line]
     if said:
-        return "characterisation stopped: " + said[0].split(": ", 1)[-1][:160]
+        return "the characterisation stopped, " + said[0].split(": ", 1)[-1].split("; see")[0][:160]
     return "no parameter file (see console.log)"
 
 
@@ -597,53 +604,58 @@ def case_results():
     return out
 
 
+def label(trees):
+    return ("model estimates at each case's noise and 0.5 ps rms random jitter, from the tree of commit "
+            + ", ".join(sorted(trees) or ["unknown"]))
+
+
 def readme_lines(cases, check_rows):
-    trees = sorted({tree for case in cases for tree in case.get("trees", ())}) or ["unknown"]
-    label = f"model estimates, 0.5 ps rms random jitter, each case at its own noise, tree of commit {', '.join(trees)}"
+    run_trees = {tree for case in cases for tree in case.get("trees", ())}
     lines = ["# Margin spread over board and package", "",
              "The byte's trained margin and eye height are evaluated on the bit-by-bit model over an L27",
-             "orthogonal array and a Monte Carlo of four board factors at each corner, with wire loads",
-             "at 1 and 2. Every board is trained again before it is measured. Here the training is the",
-             "model's own: the phase is the centre of its noise-free scan, VREF the middle of the",
-             "passing codes there, and the trims and DFE tap those the logic finds. Section 4 compares",
-             "it with the byte logic trained under cocotb. A quadratic regression on the 27 array runs",
-             "is then evaluated at the Monte Carlo samples' factor values.", "",
+             "orthogonal array and a Monte Carlo of four board factors, at tt, ss and ff with wire loads",
+             "at 1 and 2. Every board is trained again before it is measured, as the product retrains on",
+             "every board. The training used for every array run and every Monte Carlo sample is the",
+             "model's own: the phase is the centre of its noise-free scan, VREF the middle of the passing",
+             "codes there, and the trims and DFE tap are those the logic finds. Section 4 compares it",
+             "with the byte logic trained under cocotb. A regression on the 27 array runs is evaluated",
+             "at the Monte Carlo samples' factor values and compared with the Monte Carlo.", "",
              "The margin is twice the smaller distance from the trained instant to the 1e-12 walls of",
-             "the bathtub, for the worst bit on the worse channel. The eye height is the vertical",
-             "opening at the trained instant at the slicer input, noise-free, each DFE branch apart,",
-             "for the worst bit on the worse channel.", "",
-             "## 1 Factors", "",
-             "Each factor has three levels in the array, at nominal and at nominal times (1 - range)",
-             "and (1 + range). The Monte Carlo draws the same factors independently from normal",
-             f"distributions with the range at 3 sigma, {MC_SAMPLES} samples from the seed name",
-             f"`{MC_SEED}`. The array is {ARRAY_NAME} of pyDOE3, columns",
-             f"{', '.join(str(c + 1) for c in ARRAY_COLUMNS)}.", "",
+             "the bathtub. The eye height is the vertical opening at the trained instant at the slicer",
+             "input, without noise or jitter, with each DFE branch taken apart. Both are taken for the",
+             "worst bit on the worse channel, each on its own.", "",
+             "## 1 Factors and cases", "",
+             "Each factor has three levels in the array, nominal times (1 - range), 1 and (1 + range).",
+             "The Monte Carlo draws the same factors independently from normal distributions with the",
+             f"range at 3 sigma, {MC_SAMPLES} samples from the seed name `{MC_SEED}`. The array is the one",
+             f"that pyDOE3 names {ARRAY_NAME}, which holds the 13 three-level columns of the standard",
+             "L27(3^13). The factors and their columns are listed below.", "",
              "| Factor | Nominal | Range | Column |", "|---|---|---|---|"]
-    nominal = {"strip": "stripline Z0", "package": "package Z0", "term": "60 ohm", "drive": "40 ohm"}
+    nominal = {"strip": "stripline impedance", "package": "package impedance", "term": "60 ohm",
+               "drive": "40 ohm"}
     for (name, _, span, meaning), col in zip(FACTORS, ARRAY_COLUMNS):
         lines.append(f"| {meaning} (`{name}`) | {nominal[name]} | ±{span * 100:.0f}% | {col + 1} |")
-
-    # nominal
-    lines += ["", "## 2 Nominal board", "",
-              f"The nominal board of each case is given below ({label}). The logic-trained",
-              "margin is that of the model bench run which made the case's parameter file.", "",
-              "| Corner | Wire | Noise (mV rms) | Margin, logic training (UI) | Margin, model training (UI) "
-              "| Eye height, model training (mV) |", "|---|---|---|---|---|---|"]
+    lines += ["", "Each case has its own characterisation, and with it its own noise at the slicer input.",
+              "The logic-trained margin at nominal is that of the model bench run that wrote the parameter",
+              "file.", "",
+              "| Corner | Wire | Noise (mV rms) | Nominal margin, logic training (UI) | Parameter file |",
+              "|---|---|---|---|---|"]
     for case in cases:
         if "why" in case:
-            lines.append(f"| {case['corner']} | {case['wire']} | missing | missing | missing | missing |")
+            lines.append(f"| {case['corner']} | {case['wire']} | missing | missing | missing |")
             continue
         bench = bench_figures(case["name"]).get("margin_ui")
-        rows = case["rows"].get("nominal")
-        cells = ["missing" if bench is None else f"{bench:.3f}",
-                 f"{rows[0]['margin_ui']:.3f}" if rows else "missing",
-                 f"{rows[0]['height_mv']:.1f}" if rows else "missing"]
-        lines.append(f"| {case['corner']} | {case['wire']} | {case['noise_mv']:.2f} | " + " | ".join(cells) + " |")
+        lines.append(f"| {case['corner']} | {case['wire']} | {case['noise_mv']:.2f} | "
+                     f"{'missing' if bench is None else f'{bench:.3f}'} | "
+                     f"params/{params_path(case['corner'], case['wire']).name} |")
 
     # regression against Monte Carlo
-    lines += ["", "## 3 Regression against Monte Carlo", "",
-              f"The statistics of the Monte Carlo and of the regression at the same samples follow ({label}).",
-              "A difference is the regression's figure less the Monte Carlo's, in percent of the latter.", "",
+    lines += ["", "## 2 Regression against Monte Carlo", "",
+              "The regression holds a constant and the linear and quadratic main effects of the four",
+              "factors, nine coefficients fitted to the 27 runs by least squares. Its statistics at the",
+              "Monte Carlo samples are given beside those of the Monte Carlo itself, with the range of",
+              f"the 27 runs ({label(run_trees)}). A difference is the regression's figure less the Monte",
+              "Carlo's, in percent of the latter.", "",
               "| Corner | Wire | Figure | MC mean | Reg. mean | Diff. (%) | MC std | Reg. std | Diff. (%) "
               "| MC min | Reg. min | MC max | Reg. max | L27 min | L27 max |",
               "|---" * 15 + "|"]
@@ -667,12 +679,11 @@ def readme_lines(cases, check_rows):
                      fmt.format(mc["min"]), fmt.format(reg["min"]), fmt.format(mc["max"]), fmt.format(reg["max"]),
                      fmt.format(runs.min()), fmt.format(runs.max())]
             lines.append(f"| {case['corner']} | {case['wire']} | {title} | " + " | ".join(cells) + " |")
-    if notes:
-        lines += ["", "These cases have no figures:", "", *notes]
 
     # factor effects
-    lines += ["", "## 4 Factor effects", "",
-              f"The mean trained margin (UI) of the nine array runs at each level of a factor is given below ({label}).",
+    lines += ["", "## 3 Factor effects", "",
+              "The mean trained margin of the nine array runs at each level of a factor is given below, in UI",
+              f"({label(run_trees)}). doc/margin_scan.png draws these means with those of the eye height.",
               "", "| Corner | Wire | Factor | Low | Nominal | High |", "|---|---|---|---|---|---|"]
     for case in cases:
         if "l27" not in case.get("rows", {}):
@@ -683,10 +694,11 @@ def readme_lines(cases, check_rows):
                          + " | ".join(f"{value:.3f}" for value in levels) + " |")
 
     # training check
-    lines += ["", "## 5 Logic training against the model's", "",
-              "At nominal and at three array runs the byte logic was trained under cocotb on the model of the",
-              f"board, and both sets of codes were measured the same way ({label}). The CPU time of",
-              "the logic training covers both channels, Icarus included.", "",
+    lines += ["", "## 4 Logic training against the model's", "",
+              "At nominal and at array runs 1, 14 and 27 of every case, the byte logic was also trained under",
+              "cocotb on the model of the same board, and both sets of codes were measured the same way",
+              f"({label({tree_of(RESULTS / 'check.csv')})}). A difference is the model training's figure less",
+              "the logic training's. The CPU time of the logic training covers both channels, Icarus included.", "",
               "| Corner | Wire | Run | Margin, logic (UI) | Margin, model (UI) | Diff. (UI) "
               "| Height, logic (mV) | Height, model (mV) | Diff. (mV) | Logic training (CPU s) |",
               "|---" * 10 + "|"]
@@ -706,18 +718,27 @@ def readme_lines(cases, check_rows):
                      f"{model['height_mv']:.1f} | {model['height_mv'] - logic['height_mv']:+.1f} | "
                      f"{logic['cpu_s']:.0f} |")
 
+    lines += ["", "## 5 Cases not run", ""]
+    if notes:
+        lines += ["These cases have no figures:", "", *notes]
+    else:
+        lines.append("Every case was run.")
+
     lines += ["", "## 6 Files", "",
               "Every folder `<corner>_wire<w>/` holds `nominal.csv`, `l27.csv` and `mc.csv`, one row a board",
               "with its coded factor values, scales and figures, and beside each a `.txt` with the tree and",
               "run time. `check.csv` holds the training comparison. `params/` holds each case's",
               "parameter file, generated by `benches/spread.py params` through the model bench, with",
-              "its `command.txt`, `console.log` and the bench's `command.log`.", "",
-              "The figures were made with:", "", "```",
-              "make spread                  # all stages, DQ_JOBS=3",
-              "benches/spread.py params     # characterisation and cocotb training, about 5 CPU min a case",
-              "benches/spread.py run        # array, Monte Carlo and nominal on the model",
-              "benches/spread.py check      # cocotb training at nominal and array runs 1, 14, 27",
-              "benches/spread.py table      # this file", "```", ""]
+              "its `command.txt`, `console.log` and the bench's `command.log`. `command.txt` and",
+              "`console.log` here are those of the run that wrote the results.", "",
+              "The stages of `make spread` are listed below.", "", "```",
+              "benches/spread.py params --missing   # model bench of cases never tried, about 5 CPU min each",
+              "benches/spread.py run                # nominal, array and Monte Carlo on the model",
+              "benches/spread.py check              # cocotb training at nominal and array runs 1, 14, 27",
+              "benches/spread.py table              # this file; fails while a case is missing",
+              "doc/plots/margin_scan.py runs/spread # doc/margin_scan.png", "```", "",
+              "`benches/spread.py params` without `--missing` characterises every case again, and `--force`",
+              "makes `run` and `check` redo complete result files.", ""]
     return lines
 
 

@@ -258,3 +258,83 @@ def test_case_names_round_trip():
     assert spread.split_case(spread.case_name("ss", 2)) == ("ss", 2)
     with pytest.raises(spread.SpreadError):
         spread.split_case("tt_wire3")
+
+
+# ------------------------------------------------------------------------------
+# Eye height and the cocotb front end
+# ------------------------------------------------------------------------------
+
+class StubReceiver:
+    def vref(self, code):
+        return 0.01 * code
+
+    def slicer_input(self, x, level):
+        return 2.0 * (np.asarray(x) - level)
+
+
+class StubByte:
+    """One parity of samples set by hand, read back at the trained instant."""
+
+    receiver = StubReceiver()
+
+    def __init__(self, x, bits, previous, dfe_en):
+        self.x = np.array(x)
+        self.bits = np.array(bits)
+        self.previous = np.array(previous)
+        self.dfe_en = dfe_en
+
+    def check_codes(self, codes):
+        return codes["phase"], codes["vref"], codes["dac"], self.dfe_en
+
+    def rows(self, bit, delay):
+        return {"even": (np.arange(len(self.x)), self.bits, self.previous)}
+
+    def pad_side_grid(self, bit, t, shifts):
+        assert list(shifts) == [0.0]
+        return self.x[np.asarray(t)][:, None]
+
+
+def stub_height(rows, dfe_en, vref=0):
+    byte = StubByte(*rows["even"], dfe_en)
+    return spread.eye_height(byte, 0, {"phase": 0, "vref": vref, "dac": {}})
+
+
+def test_eye_height_without_dfe_is_the_gap_between_ones_and_zeros():
+    rows = {"even": ([0.10, 0.12, -0.05, -0.02], [1, 1, 0, 0], [0, 1, 1, 0])}
+    assert stub_height(rows, dfe_en=0) == pytest.approx(2.0 * 0.12)
+    assert stub_height(rows, dfe_en=0, vref=3) == pytest.approx(2.0 * 0.12)
+
+
+def test_eye_height_with_dfe_takes_each_branch_apart():
+    # previous 0: ones 0.10, zeros -0.05; previous 1: ones 0.12, zeros 0.08
+    rows = {"even": ([0.10, 0.12, -0.05, 0.08], [1, 1, 0, 0], [0, 1, 0, 1])}
+    assert stub_height(rows, dfe_en=1) == pytest.approx(2.0 * 0.04)
+    assert stub_height(rows, dfe_en=0) == pytest.approx(2.0 * 0.02)
+
+
+def test_eye_height_of_a_closed_eye_is_negative():
+    rows = {"even": ([0.01, 0.12, 0.03, -0.02], [1, 1, 0, 0], [0, 1, 1, 0])}
+    assert stub_height(rows, dfe_en=0) == pytest.approx(-2.0 * 0.02)
+
+
+def test_eye_height_refuses_a_branch_without_zeros():
+    rows = {"even": ([0.10, 0.12, -0.05, -0.02], [1, 1, 0, 0], [1, 1, 0, 0])}
+    with pytest.raises(spread.SpreadError):
+        stub_height(rows, dfe_en=1)
+
+
+def test_board_front_end_takes_its_scales(monkeypatch):
+    params = model_params.read(CASES / "params_tt.param", "tt")
+    monkeypatch.setenv("SPREAD_BOARD", "1.15,0.8,1.0,0.9")
+    front = spread.BoardFrontEnd(params, "short")
+    nominal = spread.FrontEnd(params, "short")
+    assert front.byte.decision.victim.dc != nominal.byte.decision.victim.dc
+    assert front.best_key[-1] == (1.15, 0.8, 1.0, 0.9)
+
+
+@pytest.mark.parametrize("text", ["", "1,1,1", "1,1,1,x", "1,1,1,1,1"])
+def test_board_front_end_refuses_bad_scales(monkeypatch, text):
+    params = model_params.read(CASES / "params_tt.param", "tt")
+    monkeypatch.setenv("SPREAD_BOARD", text)
+    with pytest.raises(spread.SpreadError):
+        spread.BoardFrontEnd(params, "short")
