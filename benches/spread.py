@@ -59,8 +59,8 @@ FACTORS = (
 )
 RANGES = np.array([factor[2] for factor in FACTORS])
 
-# Columns 1, 2, 5 and 9 of the standard L27: no main effect shares a column with
-# the two-factor interactions of the first three factors.
+# Columns 1, 2, 5 and 9 of the standard L27, because no two-factor interaction
+# of them falls on the column of a third.
 ARRAY_NAME = "L27(2^1 3^12)"
 ARRAY_COLUMNS = (0, 1, 4, 8)
 
@@ -539,7 +539,7 @@ def split_case(name):
 # ------------------------------------------------------------------------------
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][\w.\-]*)\s*=\s*(\S+)\s*$")
-SUMMARY = (("margin_ui", "Trained margin (UI)", "{:.3f}"), ("height_mv", "Eye height (mV)", "{:.1f}"))
+SUMMARY = (("margin_ui", "Trained margin (UI)", "{:.4f}"), ("height_mv", "Eye height (mV)", "{:.1f}"))
 
 
 def bench_figures(name):
@@ -654,11 +654,11 @@ def readme_lines(cases, check_rows):
               "The regression holds a constant and the linear and quadratic main effects of the four",
               "factors, nine coefficients fitted to the 27 runs by least squares. Its statistics at the",
               "Monte Carlo samples are given beside those of the Monte Carlo itself, with the range of",
-              f"the 27 runs ({label(run_trees)}). A difference is the regression's figure less the Monte",
-              "Carlo's, in percent of the latter.", "",
+              f"the 27 runs and the rms residual of the fit on them ({label(run_trees)}). A difference is",
+              "the regression's figure less the Monte Carlo's, in percent of the latter.", "",
               "| Corner | Wire | Figure | MC mean | Reg. mean | Diff. (%) | MC std | Reg. std | Diff. (%) "
-              "| MC min | Reg. min | MC max | Reg. max | L27 min | L27 max |",
-              "|---" * 15 + "|"]
+              "| MC min | Reg. min | MC max | Reg. max | L27 min | L27 max | Fit residual |",
+              "|---" * 16 + "|"]
     notes = []
     for case in cases:
         if "why" in case:
@@ -677,7 +677,8 @@ def readme_lines(cases, check_rows):
             cells = [fmt.format(mc["mean"]), fmt.format(reg["mean"]), f"{percent(reg['mean'], mc['mean']):+.1f}",
                      fmt.format(mc["std"]), fmt.format(reg["std"]), f"{percent(reg['std'], mc['std']):+.1f}",
                      fmt.format(mc["min"]), fmt.format(reg["min"]), fmt.format(mc["max"]), fmt.format(reg["max"]),
-                     fmt.format(runs.min()), fmt.format(runs.max())]
+                     fmt.format(runs.min()), fmt.format(runs.max()),
+                     fmt.format(float(np.sqrt(np.mean((runs - predict(coefficients, coded_of(array))) ** 2))))]
             lines.append(f"| {case['corner']} | {case['wire']} | {title} | " + " | ".join(cells) + " |")
 
     # factor effects
@@ -717,6 +718,15 @@ def readme_lines(cases, check_rows):
                      f"{model['margin_ui'] - logic['margin_ui']:+.3f} | {logic['height_mv']:.1f} | "
                      f"{model['height_mv']:.1f} | {model['height_mv'] - logic['height_mv']:+.1f} | "
                      f"{logic['cpu_s']:.0f} |")
+
+    logic_cpu = [row["cpu_s"] for row in check_rows if row["training"] == "cocotb"]
+    model_cpu = [row["cpu_s"] for row in check_rows if row["training"] == "model"]
+    if logic_cpu and model_cpu:
+        boards = MC_SAMPLES * sum(1 for case in cases if "why" not in case)
+        lines += ["", f"The logic training took {np.mean(logic_cpu):.0f} CPU s a board on average, so the "
+                  f"{boards} Monte Carlo boards", f"of the cases run would take about "
+                  f"{np.mean(logic_cpu) * boards / 3600:.0f} CPU hours with it. The model's training and the",
+                  f"measurement of both channels took {np.mean(model_cpu):.1f} CPU s a board."]
 
     lines += ["", "## 5 Cases not run", ""]
     if notes:

@@ -47,6 +47,17 @@ def test_array_pairs_are_balanced():
             assert pairs.count(levels) == 3
 
 
+def test_no_interaction_of_two_factors_falls_on_a_third():
+    from pyDOE3 import get_orthogonal_array
+    full = np.asarray(get_orthogonal_array(spread.ARRAY_NAME))
+    for first, second in itertools.combinations(spread.ARRAY_COLUMNS, 2):
+        for weight in (1, 2):
+            interaction = (full[:, first] + weight * full[:, second]) % 3
+            for third in set(spread.ARRAY_COLUMNS) - {first, second}:
+                relabelled = {(a, b) for a, b in zip(interaction, full[:, third])}
+                assert len(relabelled) > 3
+
+
 def test_board_scales_follow_ranges():
     scales = spread.board([1.0, -1.0, 0.0, -1.0])
     assert scales == Board(strip=1.15, package=0.8, term=1.0, drive=0.9)
