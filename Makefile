@@ -73,8 +73,8 @@ spread: $(PY)
 	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py params --missing
 	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py run
 	DQ_JOBS=$${DQ_JOBS:-3} $(PY) benches/spread.py check
-	$(PY) benches/spread.py table
 	$(PY) doc/plots/margin_scan.py runs/spread
+	$(PY) benches/spread.py table
 
 plots: $(PY)
 	$(PY) doc/plots/channel_loss.py

@@ -745,8 +745,8 @@ def readme_lines(cases, check_rows):
               "benches/spread.py params --missing   # model bench of cases never tried, about 5 CPU min each",
               "benches/spread.py run                # nominal, array and Monte Carlo on the model",
               "benches/spread.py check              # cocotb training at nominal and array runs 1, 14, 27",
-              "benches/spread.py table              # this file; fails while a case is missing",
-              "doc/plots/margin_scan.py runs/spread # doc/margin_scan.png", "```", "",
+              "doc/plots/margin_scan.py runs/spread # doc/margin_scan.png",
+              "benches/spread.py table              # this file; fails while a case is missing", "```", "",
               "`benches/spread.py params` without `--missing` characterises every case again, and `--force`",
               "makes `run` and `check` redo complete result files.", ""]
     return lines
