@@ -16,7 +16,6 @@ import os
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import csv  # noqa: E402
-import json  # noqa: E402
 import math  # noqa: E402
 import re  # noqa: E402
 import shutil  # noqa: E402
@@ -32,7 +31,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import params as model_params  # noqa: E402
-from model.byte import BITS, JITTER_RMS, Byte, model_label  # noqa: E402
+from model.byte import BITS, Byte  # noqa: E402
 from model.frontend import FrontEnd  # noqa: E402
 from model.link import NOMINAL, Board  # noqa: E402
 from model.seeds import named_rng  # noqa: E402
