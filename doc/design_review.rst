@@ -432,3 +432,12 @@ covered by a review finding.
        the characterisation's slice check does not converge.
      - Open (``crossed_model_fast_passives_high`` in ``signoff/pending``).
      - crossed note 5
+   * - On 20 boards of the margin spread, the byte logic's phase training
+       left 0.04 to 0.20 UI less margin than the model's own centring of the
+       same scan, the most at ss. At ss wire 1 nominal the logic's trained
+       instant lay 2 to 9 ps from the even slicer's eye centre and up to
+       11 ps from the odd one's, whose centres are about 7 ps apart.
+     - Open (``logic_training_centre`` in ``signoff/pending``). The cause was
+       not studied. Every corner still meets the 0.2 UI row with the logic's
+       codes.
+     - spread note 4

@@ -1,0 +1,209 @@
+guelder-dq data slice
+=====================
+
+1 Description
+-------------
+
+guelder-dq is one data bit of the controller side of a GDDR-style DRAM
+interface in ASAP7 at 0.7 V. It receives and sends single-ended
+pseudo-open-drain NRZ at 14 Gb/s on half-rate 7 GHz clocks. The receive path
+is a 60 ohm termination to VDDQ, a preamp against a per-bit VREF, four
+StrongARM slicers with threshold DACs in a loop-unrolled one-tap DFE, and a
+1:8 deserializer. The transmit path is an 8:1 serializer and a 40 ohm
+pull-down driver whose legs are set by a ZQ search against an external
+240 ohm resistor. Each bit has its own receive and transmit phase mixer
+(phase multiplexer, 256-code sine-law interpolator and CML-to-CMOS converter
+with duty-cycle correction) on quadrature 7 GHz clocks, so the DRAM needs no
+phase adjustment of its own.
+
+The SystemVerilog of ``rtl/`` serves one byte on the 875 MHz, 16-bit word
+clock. It holds the last 2:1 stage of each direction, PRBS7 and PRBS15
+generators and checkers, the registers and a training sequencer that runs the
+ZQ search, the slicer trims, the read phase, VREF and word alignment. A
+bit-by-bit Python model of the byte, built from transistor simulations of the
+blocks at each corner, closes the training loops and estimates the timing
+margin at 1e-12.
+
+The analog slice is a pre-layout design of hand-written ngspice subcircuits on
+the kit's predictive FinFET models, with junction areas and estimated wire
+loads (0.15 fF a local net and 1 fF a clock net). Every figure in this
+datasheet says whether it comes from the schematic, from the model or from
+the routed logic. No figure comes from an extracted layout. The channels are
+the project's own RLGC models, and no compliance with a standard is claimed.
+
+2 Operating conditions
+----------------------
+
+The sign-off corners are listed below. The passive factor scales the IP's own
+resistors and capacitors. The channel, the DRAM model and the external ZQ
+resistor stay nominal at every corner.
+
+====== ========= ======== ============ ======== ==============
+Corner Process   VDD, V   VDDQ, V      Temp, C  Passive factor
+====== ========= ======== ============ ======== ==============
+tt     typical   0.700    0.700        25       1.00
+ss     slow      0.665    0.665        100      1.15
+ff     fast      0.735    0.735        0        0.85
+====== ========= ======== ============ ======== ==============
+
+The two channels are a package trace, ball and coupled board stripline with
+250 fF of pad and ESD capacitance at each end. The long channel loses 9.0 dB
+and the short one 3.1 dB at 7 GHz, and both neighbours carry PRBS15 as
+aggressors (``doc/channel_loss.png``, ``doc/notes/channel.rst``). The DFE runs
+on the long channel and is powered down on the short one.
+
+3 Pins and registers
+--------------------
+
+3.1 Analog slice
+~~~~~~~~~~~~~~~~
+
+The table below lists the pins of the receive and transmit slices
+(``blocks/top/rx_slice.sp``, ``blocks/top/tx_slice.sp``). Codes arrive as
+full-swing levels from the byte logic.
+
+==================================== ========= ===============================================
+Pin                                  Direction Use
+==================================== ========= ===============================================
+pad                                  inout     data pad with its ESD load
+i, ib, q, qb                         in        quadrature 7 GHz clocks
+quad1, quad0, t1..t7, coarse, fine,  in        mixer code, decoded to thermometer units and
+w5 and their complements                       their complements (``doc/notes/interp.rst``)
+vr5..vr0, vref_en                    in        VREF code (0.55 to 0.90 VDDQ in 64 steps)
+eh, el, oh, ol (8 bits each)         in        threshold DAC codes, two's complement
+cal, sel_force, sel                  in        preamp input to VREF, slicer selection for trims
+dfe_en, pd_lo                        in        DFE enable, lo slicers powered down
+term_en_n                            in        receive termination enable, active low
+sync                                 in        deserializer or serializer divider hold
+q7..q0, ck_div                       out       received word and its 1.75 GHz clock
+d7..d0, ck_div                       in, out   transmit word and its 1.75 GHz clock
+leg5..leg0, oe                       in        driver leg code from the ZQ search, output enable
+vdd, vddq, vddq_ref, vss             supply    core, I/O, VREF reference and ground
+==================================== ========= ===============================================
+
+3.2 Byte logic
+~~~~~~~~~~~~~~
+
+``doc/logic.rst`` gives every port and register field of ``dq_byte``. The
+registers that a host writes before training are summarised below.
+
+======= ============ ========= ==================================================
+Address Name         Reset     Use
+======= ============ ========= ==================================================
+0x00    CTRL         0x1f00    start training, resync, clear counts, steps enabled
+0x02    DFE          0         tap code, DFE enable, termination enable
+0x03    ZQ           32        ZQ leg code
+0x05    SETTLE       0x0404    words after each phase step and ZQ decision
+0x06    VREF_CTRL    0x0608    VREF dwell and DAC codes a VREF code
+0x09    RX_LOAD      1807      receive pair update after sync at code 0
+0x0a    TX_LOAD      783       transmit pair load after sync at code 0
+0x0b-f  TIMEOUTS     see notes time-out of each training step
+0x20+   per bit      see notes timing words, VREF, trims, flags, errors, walls
+======= ============ ========= ==================================================
+
+The timing word of each bit is levelization[13:11], position[10:8] and
+phase[7:0], one unsigned delay in steps of 0.558 ps (1/256 of the 7 GHz
+period). Only phase[7:0] reaches the mixer, in steps of at most 16 codes with a
+settling wait after each.
+
+4 Characteristics
+-----------------
+
+.. include:: results.rst
+
+The figures of the PRBS rows count errors over the bits compared in one
+transient, so a clean read proves no low error rate. The trained margin is a
+model estimate at each corner's characterised noise at the slicer input,
+0.5 ps rms random jitter and the measured mixer table. The energy row excludes
+the termination current.
+
+5 Training and timing margin
+----------------------------
+
+Training runs the steps of ``doc/logic.rst`` section 5 on the model of each
+channel. The codes that the logic found for the lane's bit drive the
+transistor lane, which then reads 304 bits of PRBS7 on each channel. The
+bathtubs of a model bench run at ss are ``doc/bathtub_long.png`` and
+``doc/bathtub_short.png``, and the training trace of the logic bench is
+``doc/logic_trace_long.png``. The long-channel eye at the slicer input from
+the transistor lane at tt is ``doc/lane_eye_long.png``.
+
+6 Margin spread
+---------------
+
+The board is varied on the model over four factors: board stripline impedance
+(15%), package trace impedance (20%), the controller's 60 ohm termination
+(15%) and the DRAM driver's 40 ohm (10%). An L27 orthogonal array takes each
+factor at three levels, and a Monte Carlo of 1,000 boards draws them from
+normal distributions with the range at 3 sigma (seed ``spread/monte-carlo``).
+Each board is trained again, by the model's own centring of its scan, because
+the logic's training under cocotb costs 28 CPU seconds a board. A regression
+on the 27 array runs (linear and quadratic main effects) is evaluated at the
+Monte Carlo boards, after Section IV and Table 1 of the paper "System
+Co-Design and Co-Analysis Approach to Implementing the XDR Memory System of
+the Cell Broadband Engine Processor". The table below gives the trained
+margin of the worse channel and worst bit (model estimates at each corner's
+characterised noise and 0.5 ps rms random jitter, ``make spread`` at commits
+8b619a3 and 4d54166, ``runs/spread/``).
+
+====== ==== ======= ========= ====== ======== ====== ======== ====== ========
+Corner Wire MC mean Reg. mean MC std Reg. std MC min Reg. min MC max Reg. max
+====== ==== ======= ========= ====== ======== ====== ======== ====== ========
+tt     1    0.7321  0.7335    0.0061 0.0041   0.7034 0.7117   0.7531 0.7424
+tt     2    0.6756  0.6764    0.0063 0.0039   0.6536 0.6525   0.6969 0.6852
+ss     1    0.6523  0.6499    0.0088 0.0069   0.5974 0.6189   0.6716 0.6648
+ff     1    0.7499  0.7482    0.0082 0.0063   0.7135 0.7180   0.7748 0.7699
+ff     2    0.7487  0.7510    0.0088 0.0068   0.7094 0.7160   0.7725 0.7708
+====== ==== ======= ========= ====== ======== ====== ======== ====== ========
+
+The means agree within 0.4%. The regression gives 21% to 38% less deviation
+of the margin than the Monte Carlo, because the margin moves in steps of a
+phase code and the worst bit changes from board to board, which a fit of main
+effects can't follow. The eye height at the trained instant (noise-free, each
+DFE branch apart) is 228 to 232 mV on average with a deviation of 5.3 to
+5.8 mV, and there the regression's deviation agrees within 8%. At ss with
+doubled wire loads the characterisation stops in the mixer's converter, so
+that case has no spread. ``doc/margin_scan.png`` plots the mean margin and
+eye height of the nine array runs at each level of each factor, and
+``doc/notes/spread.rst`` gives every table.
+
+The margins of this section belong to the model's training. On 20 boards
+trained both ways, the logic's training gave 0.04 to 0.20 UI less margin
+than the model's centring, the most at ss, so the product's trained margin is
+the one of section 4.
+
+7 Logic implementation
+----------------------
+
+FLOW
+
+8 Special conditions
+--------------------
+
+8.1 Doubled wire loads
+~~~~~~~~~~~~~~~~~~~~~~
+
+With every estimated wire load doubled, the slicer resolves 20 mV in 43.2 ps
+at ss (schematic, sign-off configuration ``signoff/dq_layout.toml``). The
+model bench gives a trained margin of 0.540 UI at tt and 0.683 UI at ff,
+against 0.685 and 0.659 UI at wire 1 (model estimates, ``runs/wire2/``). At ss
+the receive mixer's converter holds its clock high at the start of the
+characterisation sweep, so neither the model bench nor the lane ran there
+(``doc/layout_estimate.rst``).
+
+8.2 Crossed corners
+~~~~~~~~~~~~~~~~~~~
+
+Every block bench was run at four crossings of process, supply, temperature
+and passives (``doc/notes/crossed.rst``, ``runs/crossed/``). 88 of 92 rows were
+met. The preamp DC gain left its 1.5 to 2.0 window with the passives crossed
+against the transistors (1.486 at ss, 100 C, passives 0.85, and 2.026 with a
+peak of 2.253 at ff, 0 C, passives 1.15), and the model bench's slice check did
+not converge at the second of these crossings.
+
+9 Open items
+------------
+
+The items open in the sign-off run of section 4 are listed at its end, each
+with its reason. A row that three recorded attempts show out of reach is
+printed as unmet with its best figure.
