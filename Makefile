@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot wire2 wire2-lane crossed
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot flow wire2 wire2-lane crossed
 
 # python tools, pinned
 $(PY):
@@ -39,6 +39,10 @@ rtl:
 # reset test and cocotb bench; FRONTEND=module:Class picks another front end
 logic: $(PY)
 	$(PY) benches/logic_bench.py $(if $(FRONTEND),--frontend $(FRONTEND))
+
+# byte logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow: $(PY)
+	$(PY) benches/flow_bench.py
 
 # training trace of the last logic bench run
 logic_plot: $(PY)
