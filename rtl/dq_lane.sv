@@ -157,21 +157,40 @@ module dq_lane (
     // 2:1 stages
     // -------------------------------------------------------------------------
     logic [15:0] raw, rx_word, tx_source, generated;
-    logic        gear_clear;
+    logic        gear_clear, fall_rst_n, pattern_select;
+
+    // The falling-edge registers of the gears are reset from a register, so
+    // their recovery is timed over half a word clock from it, not from rst_n.
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fall_rst_n <= 1'b0;
+        else
+            fall_rst_n <= 1'b1;
+    end
+
+    // local copy of the pattern select, one per bit to split its fanout
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pattern_select <= 1'b0;
+        else
+            pattern_select <= pattern15;
+    end
 
     rx_gear receive (
-        .clk(clk), .rst_n(rst_n), .sync(sync), .clear(gear_clear), .ck_div(rx_ck_div), .q(rx_q),
+        .clk(clk), .rst_n(rst_n), .fall_rst_n(fall_rst_n), .sync(sync), .clear(gear_clear), .ck_div(rx_ck_div), .q(rx_q),
         .delay(rx_delay), .load_offset(rx_load), .raw(raw), .word(rx_word)
     );
 
     prbs_gen generator (
-        .clk(clk), .rst_n(rst_n), .pattern15(pattern15), .word(generated)
+        .clk(clk), .rst_n(rst_n), .pattern15(pattern_select), .word(generated)
     );
 
     assign tx_source = tx_prbs ? generated : tx_data;
 
     tx_gear transmit (
-        .clk(clk), .rst_n(rst_n), .sync(sync), .clear(gear_clear), .ck_div(tx_ck_div), .source(tx_source),
+        .clk(clk), .rst_n(rst_n), .fall_rst_n(fall_rst_n), .sync(sync), .clear(gear_clear), .ck_div(tx_ck_div), .source(tx_source),
         .delay(tx_delay), .load_offset(tx_load), .d(tx_d)
     );
 
@@ -184,7 +203,7 @@ module dq_lane (
     logic [15:0] errors;
 
     prbs_check check (
-        .clk(clk), .rst_n(rst_n), .pattern15(pattern15),
+        .clk(clk), .rst_n(rst_n), .pattern15(pattern_select),
         .word(check_aligned ? rx_word : raw), .win_start(win_start),
         .err_clear(error_clear), .win_done(win_done), .win_pass(win_pass),
         .err_count(errors), .history(history)
@@ -264,8 +283,6 @@ module dq_lane (
             cal       <= 1'b0;
             dfe_en    <= 1'b0;
             term_en   <= 1'b0;
-            sync      <= 1'b1;
-            gear_clear <= 1'b1;
         end else begin
             dac_eh    <= (trial && trim_high)  ? trial_even : code_eh;
             dac_oh    <= (trial && trim_high)  ? trial_odd  : code_oh;
@@ -276,7 +293,18 @@ module dq_lane (
             cal       <= seq_cal;
             dfe_en    <= dfe_enable;
             term_en   <= term_enable;
-            sync      <= seq_sync;
+        end
+    end
+
+    // Synthesis would merge the sync and gear-clear registers of all eight bits
+    // into one, which then drives every gear clear across the byte.
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sync       <= 1'b1;
+            gear_clear <= 1'b1;
+        end else begin
+            sync       <= seq_sync;
             gear_clear <= seq_sync;
         end
     end

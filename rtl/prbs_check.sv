@@ -28,6 +28,7 @@ module prbs_check (
     logic [3:0]  words_left;
     logic        active, window_error;
     logic [7:0]  ones, transitions;
+    logic [16:0] err_sum;
 
     // prediction from the bits already received, stream[14] the newest before
     // this word
@@ -42,6 +43,7 @@ module prbs_check (
     assign error_bits  = 5'($countones(errors));
     assign one_bits    = 5'($countones(word & mask));
     assign change_bits = 5'($countones(changes & mask));
+    assign err_sum     = {1'b0, err_count} + 17'(error_bits);
 
     // history and running error count
     always_ff @(posedge clk or negedge rst_n) begin
@@ -54,10 +56,10 @@ module prbs_check (
             history <= {word, history[31:16]};
             if (err_clear)
                 err_count <= '0;
-            else if (err_count + 16'(error_bits) < err_count)
+            else if (err_sum[16])
                 err_count <= '1;
             else
-                err_count <= err_count + 16'(error_bits);
+                err_count <= err_sum[15:0];
         end
     end
 

@@ -16,6 +16,7 @@ module rx_gear #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        fall_rst_n,
     input  logic        sync,
     input  logic        clear,
     input  logic        ck_div,
@@ -52,16 +53,21 @@ module rx_gear #(
     // -------------------------------------------------------------------------
     // Capture edge
     // -------------------------------------------------------------------------
-    logic [5:0]  sync_coarse;
+    logic [5:0]  sync_coarse, coarse_next;
     logic [3:0]  count;
     logic signed [15:0] offset, ahead;
-    logic        use_fall;
+    logic        fall_next, use_fall;
     logic [2:0]  pairs_late;
+    logic [3:0]  write_back;
+
+    // The edge choice and the ring index are registered from the timing word
+    // one word clock late, which the settling wait after each phase step covers.
+    assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
     // update time of a pair in codes after a word clock edge, bits 10:9
-    assign offset   = $signed({2'b00, delay}) - $signed({2'b00, sync_coarse, 8'd0})
-                      + $signed({5'd0, load_offset});
-    assign use_fall = offset[10] == offset[9];
+    assign offset    = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                       + $signed({5'd0, load_offset});
+    assign fall_next = offset[10] == offset[9];
 
     // word clocks from a pair's update to its place in the ring
     assign ahead = (offset + 16'sd512) >>> 11;
@@ -69,8 +75,8 @@ module rx_gear #(
 
     logic [15:0] on_rise, on_fall, fall_held, captured;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge fall_rst_n) begin
+        if (!fall_rst_n)
             on_fall <= '0;
         else
             on_fall <= pair;
@@ -89,7 +95,7 @@ module rx_gear #(
 
     assign position    = sync_coarse[2:0];
     assign level       = sync_coarse[5:3];
-    assign write_index = count - 4'd1 - {1'b0, pairs_late};
+    assign write_index = count - write_back;
     assign read_index  = count - 4'(LATENCY) + {1'b0, level};
     assign two_pairs   = {ring[read_index + 4'd1], ring[read_index]};
 
@@ -97,6 +103,8 @@ module rx_gear #(
         if (!rst_n) begin
             sync_coarse <= '0;
             count      <= '0;
+            use_fall   <= 1'b0;
+            write_back <= '0;
             on_rise    <= '0;
             fall_held  <= '0;
             raw        <= '0;
@@ -110,6 +118,8 @@ module rx_gear #(
             end else begin
                 count <= count + 4'd1;
             end
+            use_fall   <= fall_next;
+            write_back <= {1'b0, pairs_late} + 4'd1;
             on_rise   <= pair;
             fall_held <= on_fall;
             raw       <= captured;

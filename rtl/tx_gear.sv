@@ -12,6 +12,7 @@ module tx_gear #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        fall_rst_n,
     input  logic        sync,
     input  logic        clear,
     input  logic        ck_div,
@@ -24,18 +25,21 @@ module tx_gear #(
     // -------------------------------------------------------------------------
     // Launch edge
     // -------------------------------------------------------------------------
-    logic [5:0]  sync_coarse;
+    logic [5:0]  sync_coarse, coarse_next;
     logic [3:0]  count;
     logic signed [15:0] offset, early_rise, early_fall, early;
-    logic        use_rise, launch_rise;
-    logic [3:0]  pairs_early;
+    logic        rise_next, use_rise, launch_rise;
+    logic [3:0]  pairs_early, pairs_back;
 
-    assign offset     = $signed({2'b00, delay}) - $signed({2'b00, sync_coarse, 8'd0})
-                        + $signed({5'd0, load_offset});
-    assign use_rise   = offset[10] != offset[9];
-    assign early_rise = (offset - 16'sd512) >>> 11;
-    assign early_fall = (offset - 16'sd1536) >>> 11;
-    assign early      = use_rise ? early_rise : early_fall;
+    // The edge choice and the ring index are registered from the timing word
+    // one word clock late, which the settling wait after each phase step covers.
+    assign coarse_next = sync ? delay[13:8] : sync_coarse;
+    assign offset      = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                         + $signed({5'd0, load_offset});
+    assign rise_next   = offset[10] != offset[9];
+    assign early_rise  = (offset - 16'sd512) >>> 11;
+    assign early_fall  = (offset - 16'sd1536) >>> 11;
+    assign early       = rise_next ? early_rise : early_fall;
 
     assign pairs_early = (early < -16'sd1) ? 4'hf : (early > 16'sd4) ? 4'd4 : early[3:0];
 
@@ -43,16 +47,14 @@ module tx_gear #(
     // Ring of source words
     // -------------------------------------------------------------------------
     logic [15:0] ring [16];
-    logic [3:0]  pair_index, older;
-    logic [2:0]  position, level;
+    logic [3:0]  older;
+    logic [2:0]  position;
     logic [31:0] two_words;
     logic [4:0]  shift;
     logic [15:0] ahead, fall_held, hold;
 
     assign position   = sync_coarse[2:0];
-    assign level      = sync_coarse[5:3];
-    assign pair_index = count + 4'd1 - pairs_early;
-    assign older      = pair_index - {1'b0, level} - 4'(LATENCY) - {3'd0, position != 3'd0};
+    assign older      = count - pairs_back;
     assign two_words  = {ring[older + 4'd1], ring[older]};
     assign shift      = (position == 3'd0) ? 5'd0 : 5'd16 - {1'b0, position, 1'b0};
     // ahead was set up under last cycle's edge choice, so the choice is held
@@ -62,8 +64,10 @@ module tx_gear #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_coarse <= '0;
-            count      <= '0;
-            ahead      <= '0;
+            count       <= '0;
+            use_rise    <= 1'b0;
+            pairs_back  <= '0;
+            ahead       <= '0;
             launch_rise <= 1'b0;
             for (int i = 0; i < 16; i++)
                 ring[i] <= '0;
@@ -74,14 +78,17 @@ module tx_gear #(
             end else begin
                 count <= count + 4'd1;
             end
+            use_rise    <= rise_next;
+            pairs_back  <= pairs_early + {1'b0, coarse_next[5:3]} + 4'(LATENCY)
+                           + {3'd0, coarse_next[2:0] != 3'd0} - 4'd1;
             ring[count] <= source;
             ahead       <= 16'(two_words >> shift);
             launch_rise <= use_rise;
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge fall_rst_n) begin
+        if (!fall_rst_n)
             fall_held <= '0;
         else
             fall_held <= ahead;
