@@ -34,6 +34,11 @@ module align_ctrl #(
     logic [3:0]  lag;
     logic        found;
 
+    // comparison of one candidate and other bit, counted a word clock later
+    logic        scored, scored_found;
+    logic [2:0]  scored_candidate, scored_other;
+    logic [3:0]  scored_lag;
+
     logic [MATCH-1:0] ahead_bits;
     logic [31:0]      behind_bits;
 
@@ -58,23 +63,29 @@ module align_ctrl #(
         if (!rst_n) begin
             for (int b = 0; b < BITS; b++)
                 held[b] <= '0;
-            candidate      <= '0;
-            other          <= '0;
-            running        <= 1'b0;
-            count          <= '0;
-            best_count     <= '0;
-            members        <= '0;
-            candidate_lags <= '0;
-            done           <= 1'b0;
-            group          <= '0;
-            lags           <= '0;
-            target         <= '0;
+            candidate        <= '0;
+            other            <= '0;
+            running          <= 1'b0;
+            scored           <= 1'b0;
+            scored_found     <= 1'b0;
+            scored_candidate <= '0;
+            scored_other     <= '0;
+            scored_lag       <= '0;
+            count            <= '0;
+            best_count       <= '0;
+            members          <= '0;
+            candidate_lags   <= '0;
+            done             <= 1'b0;
+            group            <= '0;
+            lags             <= '0;
+            target           <= '0;
         end else if (go) begin
             for (int b = 0; b < BITS; b++)
                 held[b] <= history[32*b +: 32];
             candidate      <= '0;
             other          <= '0;
             running        <= 1'b1;
+            scored         <= 1'b0;
             count          <= '0;
             best_count     <= '0;
             members        <= '0;
@@ -82,30 +93,45 @@ module align_ctrl #(
             done           <= 1'b0;
             group          <= '0;
             lags           <= '0;
-        end else if (running) begin
-            members[other]          <= found;
-            candidate_lags[4*other +: 4] <= found ? lag : 4'd0;
-            if (other == 3'(BITS - 1)) begin
-                // candidate finished; ties keep the lower index
-                if (count + 4'(found) > best_count) begin
-                    best_count <= count + 4'(found);
-                    target     <= candidate;
-                    group      <= members;
-                    group[other] <= found;
-                    lags       <= candidate_lags;
-                    lags[4*other +: 4] <= found ? lag : 4'd0;
-                end
-                count <= '0;
-                other <= '0;
-                if (candidate == 3'(BITS - 1)) begin
-                    running <= 1'b0;
-                    done    <= 1'b1;
+        end else begin
+            // sweep
+            scored           <= running;
+            scored_found     <= found;
+            scored_candidate <= candidate;
+            scored_other     <= other;
+            scored_lag       <= lag;
+            if (running) begin
+                if (other == 3'(BITS - 1)) begin
+                    other <= '0;
+                    if (candidate == 3'(BITS - 1))
+                        running <= 1'b0;
+                    else
+                        candidate <= candidate + 3'd1;
                 end else begin
-                    candidate <= candidate + 3'd1;
+                    other <= other + 3'd1;
                 end
-            end else begin
-                count <= count + 4'(found);
-                other <= other + 3'd1;
+            end
+
+            // group count
+            if (scored) begin
+                members[scored_other]               <= scored_found;
+                candidate_lags[4*scored_other +: 4] <= scored_found ? scored_lag : 4'd0;
+                if (scored_other == 3'(BITS - 1)) begin
+                    // candidate finished; ties keep the lower index
+                    if (count + 4'(scored_found) > best_count) begin
+                        best_count <= count + 4'(scored_found);
+                        target     <= scored_candidate;
+                        group      <= members;
+                        group[scored_other] <= scored_found;
+                        lags       <= candidate_lags;
+                        lags[4*scored_other +: 4] <= scored_found ? scored_lag : 4'd0;
+                    end
+                    count <= '0;
+                    if (scored_candidate == 3'(BITS - 1))
+                        done <= 1'b1;
+                end else begin
+                    count <= count + 4'(scored_found);
+                end
             end
         end
     end

@@ -157,7 +157,7 @@ module dq_lane (
     // 2:1 stages
     // -------------------------------------------------------------------------
     logic [15:0] raw, rx_word, tx_source, generated;
-    logic        gear_clear, fall_rst_n, pattern_select;
+    logic        gear_clear, fall_rst_n, pattern_select, check_select;
 
     // The falling-edge registers of the gears are reset from a register, so
     // their recovery is timed over half a word clock from it, not from rst_n.
@@ -169,13 +169,17 @@ module dq_lane (
             fall_rst_n <= 1'b1;
     end
 
-    // local copy of the pattern select, one per bit to split its fanout
+    // local copies of the pattern and checker selects, one per bit to split
+    // their fanout
     (* keep *)
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             pattern_select <= 1'b0;
-        else
+            check_select   <= 1'b0;
+        end else begin
             pattern_select <= pattern15;
+            check_select   <= check_aligned;
+        end
     end
 
     rx_gear receive (
@@ -204,7 +208,7 @@ module dq_lane (
 
     prbs_check check (
         .clk(clk), .rst_n(rst_n), .pattern15(pattern_select),
-        .word(check_aligned ? rx_word : raw), .win_start(win_start),
+        .word(check_select ? rx_word : raw), .win_start(win_start),
         .err_clear(error_clear), .win_done(win_done), .win_pass(win_pass),
         .err_count(errors), .history(history)
     );
