@@ -128,7 +128,10 @@ Moving a bit later after sync therefore moves its data later by the same
 delay. A bit moved earlier across a change of capture edge after sync loses
 one pair; the sequencer moves bits only later after sync. The transmit stage
 mirrors the receive stage, with its launch edge registered together with the
-pair it was set up for.
+pair it was set up for. Both stages register their edge choice and ring index
+from the timing word, so these follow a phase step one word clock later, well
+inside the settling wait after the step. The generator and checker of a bit
+likewise follow pattern15 one word clock later.
 
 5 Training
 ----------
