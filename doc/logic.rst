@@ -131,7 +131,8 @@ mirrors the receive stage, with its launch edge registered together with the
 pair it was set up for. Both stages register their edge choice and ring index
 from the timing word, so these follow a phase step one word clock later, well
 inside the settling wait after the step. The generator and checker of a bit
-likewise follow pattern15 one word clock later.
+likewise follow pattern15, and the checker its choice of the aligned word, one
+word clock later, inside the flush wait after a pattern change.
 
 5 Training
 ----------

@@ -56,6 +56,11 @@ clear, a copy of sync that resets the ck_div registers. The deser divider
 first rises at least two fast cycles after sync falls, and the gear registers
 act on its falling edge, so the release has more than the bound.
 
+Every bit has its own sync and gear-clear registers, so each gear clear spans
+one bit and not the byte. Synthesis merges registers with equal inputs, and
+the eight bits' copies would otherwise become one register. The registers
+therefore carry the ``keep`` attribute.
+
 4 Ports
 -------
 
@@ -78,11 +83,14 @@ tx_d (8 per bit)                   tx_ck_div_n   25 % of T/2 0
 ================================== ============= =========== ===========
 
 T is the word-clock period. rst_n has the smaller budget because it is
-released by a synchroniser flop on clk beside the block, and the registers on
-the falling edge of clk leave its recovery check half a period. Inputs are
-driven by BUFx2 and outputs load 2 fF. ``set_max_fanout 16`` makes the
-resizer build trees for the reset and the merged sync register, which it
-otherwise drives through one chain of buffers.
+released by a synchroniser flop on clk beside the block. The registers on the
+falling edge of clk (the 2:1 stages' half-cycle registers) are reset from a
+register of their bit, set one word clock after rst_n rises. Their recovery
+check is then timed over half a period from that register rather than from
+the port through the reset tree of the whole byte. Inputs are driven by BUFx2
+and outputs load 2 fF. ``set_max_fanout 16`` makes the resizer build trees for
+the reset and the sync registers, which it otherwise drives through one chain
+of buffers.
 
 5 Flow settings
 ---------------
@@ -104,61 +112,108 @@ SKIP_REPORT_METRICS        1       the metrics cost half of each early stage
 TNS_END_PERCENT            5       run time, the worst path is always repaired
 ========================== ======= =================================================
 
-Synthesis merges equal registers. The sync and gear-clear registers of all
-eight bits take the same input, so one register drives every sync output and
-every gear clear.
+The RTL keeps the word-clock paths short where the flow cannot. The gears
+register their edge choice and ring index from the timing word one word clock
+ahead of use, the checker saturates its error count on the carry of the sum,
+and every bit has its own registered copies of the pattern and checker
+selects. The alignment search compares a candidate with one other bit a word
+clock before it counts the result.
 
-6 Results
+6 Attempts
+----------
+
+The table below lists the runs of the bench so far. Each run starts from the
+RTL of the commit named, and each figure gives the stage it was timed after.
+
+=== ======================================== ==================================================== ======================
+No. Change                                   Figures                                              Run record
+=== ======================================== ==================================================== ======================
+1   stock settings above, RTL of 8ccb1bc     after the tree: setup -0.552 ns at slow. The repair  ``runs/flow/run1.txt``
+                                             after global routing held at -0.556 ns and the run
+                                             was stopped there
+2   per-bit sync and gear-clear registers,   placed: setup -0.455 ns (alignment search), recovery ``runs/flow/run2.txt``
+    gear offsets registered, registered      0.339 ns, path delay -0.085 ns. The repair after the
+    reset of the falling-edge registers,     tree held at -0.291 ns and the run was stopped there
+    local pattern select, carry-out
+    saturation (13666fd)
+3   local checker select, alignment          after the tree: setup -0.223 ns at slow (tx_gear     ``runs/flow/run3.txt``
+    comparisons counted a word clock later   ring read) and 0.003 ns at fast, path delay -0.144
+    (60aebba)                                ns, recovery 0.046 ns. The repair after global
+                                             routing held at -0.217 ns and the run was stopped in
+                                             detailed routing
+=== ======================================== ==================================================== ======================
+
+7 Results
 ---------
 
-The figures below come from the one run of the bench on commit 8ccb1bc,
-recorded in ``runs/flow/run1.txt``. The run was stopped in the repair after
-global routing, which had made no progress over 1,590 iterations, so no
-routed design and no route violation count exist yet. The slacks are from
-the bench's own timing session on the design after clock tree synthesis, with
-placement parasitics in place of extraction (nothing is routed to extract)
-and the 5 % derate. The table below lists them.
+The figures below come from the third run of the bench, on commit 60aebba,
+recorded in ``runs/flow/run3.txt``. The run was stopped by hand in the pin
+access of detailed routing, so no routed design and no route violation count
+exist yet. Global routing finished with no overflow, and its
+repair held at -0.217 ns with global-route parasitics. The slacks are from the
+bench's own timing session on the design after clock tree synthesis and its
+repair, with placement parasitics of the platform's wire model in place of
+extraction and the 5 % derate. The table below lists them.
 
 ================================== ============ ============
 Figure (after the tree, placement)  slow         fast
 ================================== ============ ============
-Setup slack (ns)                   -0.552       -0.016
-Hold slack (ns)                    0.040        0.010
-Cells                              85,638
-Cell area (um2)                    11,153
+Setup slack (ns)                   -0.223       0.003
+Hold slack (ns)                    0.035        0.011
+Cells                              86,134
+Cell area (um2)                    11,246
 Utilisation (%)                    55
 ================================== ============ ============
 
-Synthesis gave 74,320 cells (10,301 flip-flops). The floorplan removed its
-6,252 buffers and added 10,301 tie cells for the set pins of the reset
-flip-flops, and placement added 919 port buffers and 4,114 buffers of the
-resizer. The flow's repair after the tree left -0.549 ns at 5,317 endpoints,
-and the repair after global routing held at -0.556 ns. The table below gives
-the worst path of each group at the slow corner.
+The table below gives the worst path of each group at the slow corner. The
+recovery check of the falling-edge registers and the gear clears, the two
+crossings that failed in the first run, no longer lead their groups.
 
-============== ========== =========================================================
+============== ========== ==============================================================
 Path group     Slack (ns) Worst path
-============== ========== =========================================================
-clk            -0.552     ``sequencer.pattern15`` to a checker's ``err_count``
-path delay     -0.390     merged sync register to a tx_gear clear (285.7 ps bound)
-asynchronous   -0.340     rst_n recovery at a register on the falling edge of clk
-============== ========== =========================================================
+============== ========== ==============================================================
+clk            -0.223     tx_gear ``count`` through the ring read and shift to ``ahead``
+path delay     -0.144     tx_gear launch-edge select to ``d`` (285.7 ps bound)
+tx_ck_div_n    -0.146     ``d`` to the tx_d port, behind 125 ps of bit-clock tree
+asynchronous   0.046      rst_n recovery at a register on the rising edge of clk
+rx_ck_div_n    0.135      rx_gear ``half`` to ``first``
+============== ========== ==============================================================
 
-The data paths of the bit clocks had 111 ps or more. After synthesis, with
-no wires, the path through the tx_gear offset arithmetic to ``ahead`` was
-already 1.43 ns against 1.11 ns required.
+The serializer words now miss their output budget, where the first run had
+0.111 ns or more on every bit-clock data path. The repair after the tree
+started from -0.655 ns at 2,497 endpoints and stopped at -0.223 ns at 1,822.
+Clock tree synthesis and its repair took 1,279 CPU seconds, against 2,354 in
+the first run. The finished stages cost 4,040 CPU seconds, 2,235 of them in
+global routing and its repair.
 
-The finished stages cost 2,871 CPU seconds, 2,354 of them in clock tree
-synthesis and its repair, against the 12 CPU minutes planned. Synthesis took
-about 210 s.
+The first run, on commit 8ccb1bc, was stopped in the repair after global
+routing, which had made no progress over 1,590 iterations. After the tree, with
+placement parasitics and the 5 % derate, setup was -0.552 ns at slow and
+-0.016 ns at fast, and hold 0.040 ns and 0.010 ns. Its worst paths were the
+checker's ``err_count`` (-0.552 ns), the merged sync register to a tx_gear clear
+(-0.390 ns against the 285.7 ps bound) and the rst_n recovery at a register on
+the falling edge of clk (-0.340 ns). Its finished stages cost 2,871 CPU
+seconds, 2,354 of them in clock tree synthesis and its repair.
 
-7 Open items
+The second run, on commit 13666fd, kept one sync and one gear-clear register
+for each bit and reset the falling-edge registers from a register. After
+placement, with ideal clocks and no wire parasitics, recovery had 0.339 ns and
+the worst crossing was the tx_gear launch-edge select at -0.085 ns. The clk
+group was led by the alignment search (-0.455 ns) and by the checker's
+``err_count`` (-0.324 ns), now reached from ``check_aligned``, which synthesis
+shares with the pattern15 register. The repair after the tree reached
+-0.291 ns at ``err_count`` and made no progress over its last 168 iterations,
+so the run was stopped and both paths were changed in the RTL.
+
+8 Open items
 ------------
 
-Setup is not met at the slow corner, and the flow has not reached detailed
-routing. The three paths above need changes to the RTL rather than to the
-flow. The quasi-static offset arithmetic of the gears can be registered one
-word clock ahead, the sync register can be kept apart for each bit, and the
-reset can reach the registers on the falling edge of clk through a
-synchroniser of their own. None of these was made, so the flow rows stand in
-the pending list with these figures.
+Setup is not met at the slow corner, and no run has finished detailed routing,
+so the route violations and the hold slack of a routed design are not known.
+Three paths need further changes. The ring read of tx_gear can take an index
+register that steps with ``count``, so the subtraction leaves the path. The
+checker's error count can register the count of each word before the running
+sum, which was still -0.201 ns after placement in the third run. The launch of
+``d`` from tx_gear and the tx_d outputs are limited by the bit-clock tree of
+each bit, which the flow builds from the port with 125 ps of delay, and need
+either registers placed beside the ports or a smaller tree.
