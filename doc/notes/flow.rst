@@ -217,3 +217,10 @@ sum, which was still -0.201 ns after placement in the third run. The launch of
 ``d`` from tx_gear and the tx_d outputs are limited by the bit-clock tree of
 each bit, which the flow builds from the port with 125 ps of delay, and need
 either registers placed beside the ports or a smaller tree.
+The flow bench is not listed in ``signoff/dq.toml`` yet. A run cost 4,040 CPU
+seconds up to global routing, against 15 CPU minutes in the plan for the logic
+bench and the flow together, and the byte has about 86,000 cells after
+placement, of which 10,420 are tie cells of the reset flip-flops and about
+4,100 of the flip-flops hold the receive and transmit rings of 16 pairs. Until
+the flow fits the plan, it runs as ``make flow``, and the three flow rows stand
+in ``signoff/pending`` with the figures above.
