@@ -175,7 +175,36 @@ the one of section 4.
 7 Logic implementation
 ----------------------
 
-FLOW
+``flow/run_flow.sh`` takes the byte's SystemVerilog through the stock
+OpenROAD-flow-scripts asap7 platform: synthesis at the slow corner, floorplan,
+placement, clock tree and routing, with repair at the slow and fast corners
+together. ``benches/flow_bench.py`` then times the result in OpenSTA with one
+corner loaded a session, extracted parasitics and a 5% derate, and reads the
+detailed router's violations (``make flow``, ``doc/notes/flow.rst``). The
+constraints give each bit's 1.75 GHz clocks their own asynchronous group and
+bound every crossing to and from the 875 MHz word clock by a quarter word
+clock, which is the distance that the timing word keeps between a pair update
+and the word-clock edge that takes it.
+
+The logic has not closed yet. The table below gives the third run of the
+bench, on commit 60aebba (``runs/flow/run3.txt``), timed after the clock tree
+and its repair with placement parasitics and the 5% derate. The run was
+stopped in detailed routing, so no routed figure exists.
+
+=================================== ============ ============
+Figure (placed logic, after tree)   Slow         Fast
+=================================== ============ ============
+Setup slack (ns)                    -0.223       0.003
+Hold slack (ns)                     0.035        0.011
+Cells                               86,134
+Cell area (um2)                     11,246
+=================================== ============ ============
+
+The worst paths are the ring read of the transmit 2:1 stage, its launch-edge
+select against the quarter-word-clock bound and the serializer word outputs
+behind each bit's clock tree. The run cost 4,040 CPU seconds up to global
+routing, so the flow bench is not yet part of the sign-off configuration and
+the three flow rows stand open (``doc/notes/flow.rst`` sections 6 to 8).
 
 8 Special conditions
 --------------------
