@@ -140,6 +140,8 @@ listed below.
 | `make wire2` | model bench at wire 1 and 2 at each corner, into runs/wire2/ |
 | `make wire2-lane` | transistor lane at ss (`WIRE_CORNER` for another) with doubled wire loads, into runs/wire2/ |
 | `make crossed` | block benches (`BENCHES`, all six by default) at the four crossed corners, into runs/crossed/ |
+| `make spread` | L27 array and 1,000-board Monte Carlo of the board factors on the model, into runs/spread/ |
+| `make flow` | byte logic through the stock OpenROAD flow and its timing at the slow and fast corners, into build/flow |
 | `make bathtub PARAMS=... CORNER=...` | bathtub plots from a model bench run |
 | `make signoff` | the whole sign-off of signoff/dq.toml |
 
