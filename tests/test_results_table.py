@@ -73,3 +73,10 @@ def test_readme_block_is_replaced_and_required():
     assert out == f"intro\n{table.README_START}\nnew\n{table.README_END}\nrest\n"
     with pytest.raises(table.ResultsError):
         table.replace_block("no block here\n", "x")
+
+
+def test_row_without_a_bench_says_so():
+    row = {"name": "flow_setup", "figure": "flow.setup_slack_ns", "min": 0, "corners": ["tt"]}
+    assert table.cells(row, {}, benches={"lane", "model"}) == ["no bench", "", ""]
+    assert table.source(row, {}, benches={"lane", "model"}) == "no bench"
+    assert table.cells(row, {}, benches={"flow"}) == ["not run", "", ""]
