@@ -441,3 +441,18 @@ covered by a review finding.
        not studied. Every corner still meets the 0.2 UI row with the logic's
        codes.
      - spread note 4
+   * - The byte logic maps to about 86,000 cells in the stock asap7 flow,
+       10,420 of them tie cells of the reset flip-flops and about 4,100
+       flip-flops in the receive and transmit rings of 16 pairs. The first
+       run missed setup by 0.552 ns at slow, through the checker's error
+       count, one merged sync register driving every gear clear and the
+       reset recovery of the falling-edge registers, and cost 48 CPU minutes
+       to the end of the clock tree.
+     - Per-bit sync, gear-clear, reset and select registers, gear offsets
+       registered from the timing word, and the alignment comparisons
+       counted a word clock later. The third run reached -0.223 ns at slow
+       after the tree and finished global routing. Open (flow rows in
+       ``signoff/pending``): the transmit ring read, its launch-edge select
+       and the serializer word outputs, and a run cost of 4,040 CPU seconds
+       to global routing against the plan's 15 CPU minutes.
+     - flow note sections 6 to 8
