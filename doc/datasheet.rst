@@ -52,6 +52,11 @@ and the short one 3.1 dB at 7 GHz, and both neighbours carry PRBS15 as
 aggressors (``doc/channel_loss.png``, ``doc/notes/channel.rst``). The DFE runs
 on the long channel and is powered down on the short one.
 
+.. figure:: channel_loss.png
+
+   Insertion loss and far-end crosstalk of both channels, model and ladder
+   (``doc/plots/channel_loss.py``).
+
 3 Pins and registers
 --------------------
 
@@ -128,6 +133,21 @@ bathtubs of a model bench run at ss are ``doc/bathtub_long.png`` and
 ``doc/logic_trace_long.png``. The long-channel eye at the slicer input from
 the transistor lane at tt is ``doc/lane_eye_long.png``.
 
+.. figure:: lane_eye_long.png
+
+   Long-channel eye at the slicer input, transistor lane at tt with the
+   trained codes (schematic, sign-off run of commit 2706014).
+
+.. figure:: bathtub_long.png
+
+   Bathtub of the worst bit on the long channel at ss (model estimate,
+   ``runs/model/ss``).
+
+.. figure:: logic_trace_long.png
+
+   Read-phase windows of each bit during training on the long channel
+   (logic bench on the model).
+
 6 Margin spread
 ---------------
 
@@ -166,6 +186,11 @@ doubled wire loads the characterisation stops in the mixer's converter, so
 that case has no spread. ``doc/margin_scan.png`` plots the mean margin and
 eye height of the nine array runs at each level of each factor, and
 ``doc/notes/spread.rst`` gives every table.
+
+.. figure:: margin_scan.png
+
+   Mean trained margin and eye height of the nine L27 runs at each level of
+   each factor (model estimates, ``runs/spread``, model training).
 
 The margins of this section belong to the model's training. On 20 boards
 trained both ways, the logic's training gave 0.04 to 0.20 UI less margin

@@ -437,9 +437,9 @@ covered by a review finding.
        same scan, the most at ss. At ss wire 1 nominal the logic's trained
        instant lay 2 to 9 ps from the even slicer's eye centre and up to
        11 ps from the odd one's, whose centres are about 7 ps apart.
-     - Open (``logic_training_centre`` in ``signoff/pending``). The cause was
-       not studied. Every corner still meets the 0.2 UI row with the logic's
-       codes.
+     - Open (``logic_training_centre`` in ``signoff/pending``). Model note 10
+       names two causes at ss, and their share was not measured. Every
+       corner still meets the 0.2 UI row with the logic's codes.
      - spread note 4
    * - The byte logic maps to about 86,000 cells in the stock asap7 flow,
        10,420 of them tie cells of the reset flip-flops and about 4,100
