@@ -267,7 +267,10 @@ of the plan. The sign-off run of commit 1d6d6be, with the same decks, gave
 The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
 to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes. The
 run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
-read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan.
+read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan. The
+run of commit bb46c00, with the characterisation shared between the model and
+lane benches (section 10), gave 2.33 to 2.70 CPU seconds a read bit and took
+32 minutes and 177 CPU minutes.
 
 10 Characterisation shared with the model bench
 -----------------------------------------------
