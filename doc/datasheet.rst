@@ -128,7 +128,20 @@ the termination current.
 Training runs the steps of ``doc/logic.rst`` section 5 on the model of each
 channel. The codes that the logic found for the lane's bit drive the
 transistor lane, which then reads 304 bits of PRBS7 on each channel. The
-bathtubs of a model bench run at ss are ``doc/bathtub_long.png`` and
+table below gives the codes that the logic trained for the lane's bit and
+the eyes that the lane measured at the slicer input, from the sign-off run of
+commit bb46c00 (schematic lane, codes trained on the model).
+
+====== ========== ========== ========== ========== ======= ======= ========= ==========
+Corner Phase code VREF code  Phase code VREF code  DFE tap ZQ code Long eye  Short eye
+       long       long       short      short                      (UI)      (UI)
+====== ========== ========== ========== ========== ======= ======= ========= ==========
+tt     153        27         171        31         31      32      0.795     0.860
+ss     243        25         255        31         33      38      0.783     0.816
+ff     188        32         206        31         31      27      0.801     0.882
+====== ========== ========== ========== ========== ======= ======= ========= ==========
+
+The of a model bench run at ss are ``doc/bathtub_long.png`` and
 ``doc/bathtub_short.png``, and the training trace of the logic bench is
 ``doc/logic_trace_long.png``. The long-channel eye at the slicer input from
 the transistor lane at tt is ``doc/lane_eye_long.png``.
@@ -254,6 +267,15 @@ met. The preamp DC gain left its 1.5 to 2.0 window with the passives crossed
 against the transistors (1.486 at ss, 100 C, passives 0.85, and 2.026 with a
 peak of 2.253 at ff, 0 C, passives 1.15), and the model bench's slice check did
 not converge at the second of these crossings.
+
+8.3 Training centre
+~~~~~~~~~~~~~~~~~~~
+
+On 20 boards of the margin spread, the logic's phase training left 0.04 to
+0.20 UI less margin than the model's centring of the same scan, the most at
+ss, where the even and odd slicers sit 9 ps closer than a UI and the mixer
+table bends by about 4 ps over 128 codes (``doc/notes/model.rst`` section 10).
+Every corner meets the 0.2 UI row with the logic's codes.
 
 9 Open items
 ------------
