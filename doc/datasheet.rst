@@ -72,8 +72,8 @@ Pin                                  Direction Use
 ==================================== ========= ===============================================
 pad                                  inout     data pad with its ESD load
 i, ib, q, qb                         in        quadrature 7 GHz clocks
-quad1, quad0, t1..t7, coarse, fine,  in        mixer code, decoded to thermometer units and
-w5 and their complements                       their complements (``doc/notes/interp.rst``)
+quad1..0, t1..t7, coarse, fine, w5   in        mixer code, decoded to thermometer units, each
+                                               pin with its complement (interp note 7)
 vr5..vr0, vref_en                    in        VREF code (0.55 to 0.90 VDDQ in 64 steps)
 eh, el, oh, ol (8 bits each)         in        threshold DAC codes, two's complement
 cal, sel_force, sel                  in        preamp input to VREF, slicer selection for trims
