@@ -28,7 +28,7 @@ The analog slice is a pre-layout design of hand-written ngspice subcircuits on
 the kit's predictive FinFET models, with junction areas and estimated wire
 loads (0.15 fF a local net and 1 fF a clock net). Every figure in this
 datasheet says whether it comes from the schematic, from the model or from
-the routed logic. No figure comes from an extracted layout. The channels are
+the placed logic. No figure comes from an extracted layout. The channels are
 the project's own RLGC models, and no compliance with a standard is claimed.
 
 2 Operating conditions
