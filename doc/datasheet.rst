@@ -283,3 +283,9 @@ Every corner meets the 0.2 UI row with the logic's codes.
 The items open in the sign-off run of section 4 are listed at its end, each
 with its reason. A row that three recorded attempts show out of reach is
 printed as unmet with its best figure.
+
+``signoff run signoff/dq.toml --release`` was run once, on a clean clone of
+commit 23c53e2, and ended SIGNOFF FAIL after 31 minutes. 31 of 34 rows passed
+and all three planted faults of the configuration were caught. The release
+failed on the three flow rows, which are open and have no out-of-reach record
+in the lock, so no release can be cut yet.
