@@ -270,7 +270,9 @@ run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
 read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan. The
 run of commit bb46c00, with the characterisation shared between the model and
 lane benches (section 10), gave 2.33 to 2.70 CPU seconds a read bit and took
-32 minutes and 177 CPU minutes.
+32 minutes and 177 CPU minutes. The run of commit 0a2a06c, with the same decks,
+gave 2.62 to 3.11 CPU seconds a read bit and took 38 minutes and 207 CPU
+minutes, over the 200 of the plan.
 
 10 Characterisation shared with the model bench
 -----------------------------------------------

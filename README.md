@@ -28,7 +28,12 @@ commit bb46c00 on 2026-12-20: 32 minutes of wall time on 8 cores and 177 CPU
 minutes in all, set-up, tests, both sign-off configurations and the four
 planted faults included. The model and lane benches of a corner now share one
 characterisation and training (lane cost note 10), which saved about 13 CPU
-minutes against the run of commit 2706014 (188 CPU minutes). Each figure says
+minutes against the run of commit 2706014 (188 CPU minutes). A second run on
+commit 0a2a06c, which changes only docs and open-item reasons, gave every
+figure of the table again but took 38 minutes and 207 CPU minutes, over the
+plan's 200, with the same lane decks costing 2.62 to 3.11 CPU seconds a read
+bit against 2.33 to 2.70, so the total still moves with the load of the
+machine. Each figure says
 whether it comes from the schematic (hand SPICE, pre-layout, estimated wire
 loads), from the model or from the logic; nothing here comes from a layout.
 The last line of the run was SIGNOFF OPEN for signoff/dq.toml, where every
