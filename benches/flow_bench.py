@@ -3,8 +3,8 @@
 # flow_bench.py   routed byte logic, timed at the slow and fast corners
 # ------------------------------------------------------------------------------
 """Runs flow/run_flow.sh, then times the routed design in OpenROAD's OpenSTA
-with one corner loaded per session. Prints the figures only when the flow, both
-timing sessions and every report section were read.
+with one corner loaded per OpenROAD run. Prints the figures only when the flow, both
+timing runs and every report section were read.
 
     python3 benches/flow_bench.py [--skip-flow] [--work DIR]
 """
@@ -164,7 +164,7 @@ def _one_match(lines, pattern, section, ignore=None):
 
 
 def time_scale_ns(lines):
-    """Nanoseconds per unit of time in the session's reports."""
+    """Nanoseconds per unit of time in the timing run's reports."""
     units = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0}
     match = _one_match(lines, r"time\s+1(fs|ps|ns)", "units",
                        ignore=r"(capacitance|resistance|voltage|current|power|distance)\s+\S+")
@@ -188,7 +188,7 @@ def cell_count(lines):
 
 
 def parse_corner(text):
-    """Setup and hold slack (ns), area, utilisation and cells of one session."""
+    """Setup and hold slack (ns), area, utilisation and cells of one timing run."""
     sections = split_sections(text)
     scale = time_scale_ns(sections["units"])
     area, utilisation = design_area(sections["area"])

@@ -217,7 +217,7 @@ the one of section 4.
 OpenROAD-flow-scripts asap7 platform: synthesis at the slow corner, floorplan,
 placement, clock tree and routing, with repair at the slow and fast corners
 together. ``benches/flow_bench.py`` then times the result in OpenSTA with one
-corner loaded a session, extracted parasitics and a 5% derate, and reads the
+corner loaded an OpenROAD run, extracted parasitics and a 5% derate, and reads the
 detailed router's violations (``make flow``, ``doc/notes/flow.rst``). The
 constraints give each bit's 1.75 GHz clocks their own asynchronous group and
 bound every crossing to and from the 875 MHz word clock by a quarter word

@@ -41,7 +41,7 @@ def test_empty_route_log_fails():
 
 
 # ------------------------------------------------------------------------------
-# Timing sessions
+# Timing runs
 # ------------------------------------------------------------------------------
 
 def test_corner_known_answer():
@@ -64,12 +64,12 @@ def test_slack_in_nanoseconds_is_not_scaled():
 
 @pytest.mark.parametrize("name", ["flow_sta_no_hold.log", "flow_sta_garbled.log",
                                   "flow_sta_stray.log", "flow_sta_unconstrained.log"])
-def test_bad_session_report_fails(name):
+def test_bad_timing_report_fails(name):
     with pytest.raises(fb.FlowReportError):
         fb.parse_corner(case(name))
 
 
-def test_session_without_end_fails():
+def test_timing_report_without_end_fails():
     text = case("flow_sta_slow.log").replace("flow_bench section end", "")
     with pytest.raises(fb.FlowReportError):
         fb.parse_corner(text)

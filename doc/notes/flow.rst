@@ -16,7 +16,7 @@ RTL. The flow stops after detailed routing, because fill, the GDS merge and
 the flow's own reports add nothing that the bench reads.
 
 The flow bench (``benches/flow_bench.py``) runs the script, then times the
-routed database in OpenROAD's OpenSTA, one corner loaded a session. Parasitics
+routed database in OpenROAD's OpenSTA, one corner loaded an OpenROAD run. Parasitics
 are extracted by OpenRCX with the platform's rule file, one rule set for both
 corners. The committed SDC is read after extraction with the tree marked as
 built, then every path is timed with a 0.95 early and 1.05 late derate on
@@ -151,7 +151,7 @@ recorded in ``runs/flow/run3.txt``. The run was stopped by hand in the pin
 access of detailed routing, so no routed design and no route violation count
 exist yet. Global routing finished with no overflow, and its
 repair held at -0.217 ns with global-route parasitics. The slacks are from the
-bench's own timing session on the design after clock tree synthesis and its
+bench's own timing run on the design after clock tree synthesis and its
 repair, with placement parasitics of the platform's wire model in place of
 extraction and the 5 % derate. The table below lists them.
 
