@@ -440,7 +440,7 @@ class TraceRecorder:
             self.phase[bit] = code
         done = int(dut.window_done.value)
         # read-phase windows only, while the sequencer is in that step
-        if done and int(dut.dut.sequencer.state.value) == READ_PHASE_STATE:
+        if done and int(dut.dut.control.sequencer.state.value) == READ_PHASE_STATE:
             passed = int(dut.window_pass.value)
             for bit in range(BITS):
                 if done >> bit & 1:

@@ -83,7 +83,8 @@ module logic_top #(
             .ck_div(tx_ck_div[b]), .q(), .d(tx_d[8*b +: 8]),
             .log(tx_log[512*b +: 512]), .count(tx_count[16*b +: 16])
         );
-        assign window_done[b] = dut.lane[b].bit_logic.win_done;
+        // a window is judged for every bit still searching
+        assign window_done[b] = dut.control.judge && dut.lane[b].bit_logic.searching;
         assign window_pass[b] = dut.lane[b].bit_logic.win_pass;
     end
 

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // align_ctrl.sv   word alignment target and lags
 // -----------------------------------------------------------------------------
-// Every bit's last 32 checked bits are held at one word clock. For each
-// candidate target the lag of every other bit behind it is found where 24
-// bits agree, up to the 8 UI limit. The target with the largest group wins, so
+// Every bit's last 32 checked bits are held in its checker from go until done.
+// For each candidate target the lag of every other bit behind it is found where
+// 24 bits agree, up to the 8 UI limit. The target with the largest group wins, so
 // one bit a whole word late cannot drag the others. On PRBS15 any 15 bits fix
 // the pattern's place, so a 24-bit match is never a false one.
 
@@ -25,7 +25,6 @@ module align_ctrl #(
 
     localparam int MATCH = 24;
 
-    logic [31:0] held [BITS];
     logic [2:0]  candidate, other;
     logic        running;
     logic [3:0]  count, best_count;
@@ -42,8 +41,8 @@ module align_ctrl #(
     logic [MATCH-1:0] ahead_bits;
     logic [31:0]      behind_bits;
 
-    assign ahead_bits  = held[candidate][MATCH-1:0];
-    assign behind_bits = held[other];
+    assign ahead_bits  = history[32*candidate +: MATCH];
+    assign behind_bits = history[32*other +: 32];
 
     // lag of the other bit behind the candidate
     always_comb begin
@@ -61,8 +60,6 @@ module align_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int b = 0; b < BITS; b++)
-                held[b] <= '0;
             candidate        <= '0;
             other            <= '0;
             running          <= 1'b0;
@@ -80,8 +77,6 @@ module align_ctrl #(
             lags             <= '0;
             target           <= '0;
         end else if (go) begin
-            for (int b = 0; b < BITS; b++)
-                held[b] <= history[32*b +: 32];
             candidate      <= '0;
             other          <= '0;
             running        <= 1'b1;

@@ -52,121 +52,77 @@ module dq_byte #(
 );
 
     // -------------------------------------------------------------------------
-    // Registers
+    // Controller
     // -------------------------------------------------------------------------
-    logic        start, resync, error_clear, dfe_enable, term_enable, tx_prbs;
-    logic [4:0]  step_enable, timed_out;
-    logic [7:0]  tap, settle, zq_settle, vref_dwell, vref_dac_step, trim_words;
-    logic [5:0]  zq_register, vref_low_limit, vref_high_limit;
-    logic [10:0] rx_load, tx_load;
-    logic [79:0] timeouts;
-    logic [15:0] status, zq_status, global_data;
-    logic        busy, finished;
+    logic [BITS-1:0]    lane_write, win_pass, searching, rx_slew, tx_slew, dac_write;
+    logic [2:0]         lane_address;
+    logic [13:0]        lane_data, slew_value;
+    logic [3:0]         lane_read_address;
+    logic [16*BITS-1:0] lane_read_data;
+    logic               dfe_enable, term_enable, tx_prbs, check_aligned, error_clear;
+    logic [7:0]         trim_words, trial_bit, dac_value;
+    logic [10:0]        rx_load, tx_load;
+    logic               phase_start, judge, step, cancel, search_limit, train_start;
+    logic               win_start, hold_history, trim_start, trial, trim_high;
+    logic               tally_clear, tally, trim_decide, trim_end;
+    logic               seq_cal, seq_sel_force, seq_sel, seq_sync;
+    logic [1:0]         dac_slicer;
+    logic               dac_clipped;
+    logic [32*BITS-1:0] history, trims;
+    logic [14*BITS-1:0] rx_target, tx_target, rx_delay, tx_delay;
+    logic [8*BITS-1:0]  residues;
 
-    logic        zq_active, zq_swap_now, zq_strobe_now, zq_done, zq_result_we;
-    logic        zq_end, zq_stuck;
-    logic [5:0]  zq_trial, zq_result, zq_straight, zq_swapped;
-
-    dq_regs registers (
+    dq_ctrl #(.BITS(BITS)) control (
         .clk(clk), .rst_n(rst_n),
-        .write(reg_write), .address(reg_addr), .write_data(reg_wdata), .busy(busy),
-        .start(start), .resync(resync), .error_clear(error_clear),
-        .step_enable(step_enable), .tap(tap), .dfe_enable(dfe_enable),
-        .term_enable(term_enable), .zq_code(zq_register), .settle(settle),
-        .zq_settle(zq_settle), .vref_dwell(vref_dwell), .vref_dac_step(vref_dac_step),
-        .vref_low_limit(vref_low_limit), .vref_high_limit(vref_high_limit),
-        .trim_words(trim_words), .rx_load(rx_load), .tx_load(tx_load),
-        .timeouts(timeouts), .tx_prbs(tx_prbs),
-        .zq_we(zq_result_we), .zq_value(zq_result),
-        .status(status), .zq_status(zq_status), .read_data(global_data)
+        .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
+        .reg_read(reg_read), .reg_rdata(reg_rdata),
+        .zq_code(zq_code), .zq_swap(zq_swap), .zq_strobe(zq_strobe), .zq_q(zq_q),
+        .train_busy(train_busy), .train_done(train_done), .pattern15(pattern15),
+        .lane_write(lane_write), .lane_address(lane_address), .lane_data(lane_data),
+        .lane_read_address(lane_read_address), .lane_read_data(lane_read_data),
+        .dfe_enable(dfe_enable), .term_enable(term_enable), .trim_words(trim_words),
+        .rx_load(rx_load), .tx_load(tx_load), .tx_prbs(tx_prbs),
+        .check_aligned(check_aligned), .error_clear(error_clear),
+        .phase_start(phase_start), .judge(judge), .step(step), .cancel(cancel),
+        .search_limit(search_limit), .train_start(train_start), .win_start(win_start),
+        .hold_history(hold_history), .trim_start(trim_start), .trial(trial),
+        .trim_high(trim_high), .trial_bit(trial_bit), .tally_clear(tally_clear),
+        .tally(tally), .trim_decide(trim_decide), .trim_end(trim_end),
+        .seq_cal(seq_cal), .seq_sel_force(seq_sel_force), .seq_sel(seq_sel),
+        .seq_sync(seq_sync), .win_pass(win_pass), .searching(searching), .vref(vref),
+        .history(history),
+        .rx_slew(rx_slew), .tx_slew(tx_slew), .slew_value(slew_value),
+        .rx_target(rx_target), .tx_target(tx_target), .rx_delay(rx_delay),
+        .tx_delay(tx_delay),
+        .dac_write(dac_write), .dac_slicer(dac_slicer), .dac_value(dac_value),
+        .dac_clipped(dac_clipped), .trims(trims), .residues(residues)
     );
-
-    // -------------------------------------------------------------------------
-    // ZQ search
-    // -------------------------------------------------------------------------
-    logic zq_go, zq_cancel;
-
-    zq_search zq (
-        .clk(clk), .rst_n(rst_n), .go(zq_go), .cancel(zq_cancel), .settle(zq_settle),
-        .q(zq_q), .active(zq_active), .code(zq_trial), .swap(zq_swap_now),
-        .strobe(zq_strobe_now), .done(zq_done), .result_we(zq_result_we),
-        .result(zq_result), .straight(zq_straight), .swapped(zq_swapped),
-        .end_flag(zq_end), .stuck_flag(zq_stuck)
-    );
-
-    assign zq_status = {2'b00, zq_swapped, 2'b00, zq_straight};
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            zq_code   <= 6'd32;
-            zq_swap   <= 1'b0;
-            zq_strobe <= 1'b0;
-        end else begin
-            zq_code   <= zq_active ? zq_trial : zq_register;
-            zq_swap   <= zq_swap_now;
-            zq_strobe <= zq_strobe_now;
-        end
-    end
-
-    // -------------------------------------------------------------------------
-    // Sequencer and alignment
-    // -------------------------------------------------------------------------
-    logic              seq_sync, seq_cal, seq_sel_force, seq_sel, check_aligned;
-    logic [2:0]        cmd;
-    logic [BITS-1:0]   go, lane_done, lane_passed, phase_bad;
-    logic              cancel, trim_high;
-    logic              align_go, align_done, align_aligned;
-    logic [BITS-1:0]   align_group, align_valid, left_out;
-    logic [4*BITS-1:0] align_lags;
-    logic [2:0]        align_target;
-    logic [32*BITS-1:0] history;
-
-    train_seq #(.BITS(BITS)) sequencer (
-        .clk(clk), .rst_n(rst_n),
-        .start(start), .resync(resync), .step_enable(step_enable), .dfe_en(dfe_enable),
-        .settle(settle), .timeouts(timeouts), .busy(busy), .finished(finished),
-        .timed_out(timed_out),
-        .sync(seq_sync), .cal(seq_cal), .sel_force(seq_sel_force), .sel(seq_sel),
-        .pattern15(pattern15), .check_aligned(check_aligned),
-        .zq_go(zq_go), .zq_cancel(zq_cancel), .zq_done(zq_done),
-        .cmd(cmd), .go(go), .cancel(cancel), .lane_done(lane_done),
-        .lane_passed(lane_passed), .phase_bad(phase_bad), .trim_high(trim_high),
-        .align_go(align_go), .align_done(align_done), .align_aligned(align_aligned),
-        .align_group(align_group), .align_lags(align_lags), .align_valid(align_valid),
-        .left_out(left_out)
-    );
-
-    align_ctrl #(.BITS(BITS)) alignment (
-        .clk(clk), .rst_n(rst_n), .go(align_go), .valid(align_valid), .history(history),
-        .done(align_done), .group(align_group), .lags(align_lags),
-        .target(align_target), .aligned(align_aligned)
-    );
-
-    assign train_busy = busy;
-    assign train_done = finished;
-    assign status = {3'd0, timed_out, zq_stuck, zq_end, align_target, pattern15, finished, busy};
 
     // -------------------------------------------------------------------------
     // Bits
     // -------------------------------------------------------------------------
-    logic [16*BITS-1:0] lane_data;
-
     for (genvar b = 0; b < BITS; b++) begin : lane
-        dq_lane bit_logic (
+        dq_slice bit_logic (
             .clk(clk), .rst_n(rst_n),
-            .write(reg_write && reg_addr[7:4] == 4'(b + 2)), .address(reg_addr[3:0]),
-            .write_data(reg_wdata[13:0]), .read_data(lane_data[16*b +: 16]), .busy(busy),
-            .tap(tap), .dfe_enable(dfe_enable), .term_enable(term_enable),
-            .settle(settle), .trim_words(trim_words), .vref_dwell(vref_dwell),
-            .vref_dac_step(vref_dac_step), .vref_low_limit(vref_low_limit),
-            .vref_high_limit(vref_high_limit), .rx_load(rx_load), .tx_load(tx_load),
-            .tx_prbs(tx_prbs), .pattern15(pattern15), .check_aligned(check_aligned),
-            .error_clear(error_clear),
-            .cmd(cmd), .go(go[b]), .cancel(cancel), .trim_high(trim_high),
+            .write(lane_write[b]), .write_address(lane_address), .write_data(lane_data),
+            .read_address(lane_read_address), .read_data(lane_read_data[16*b +: 16]),
+            .dfe_enable(dfe_enable), .term_enable(term_enable), .trim_words(trim_words),
+            .rx_load(rx_load), .tx_load(tx_load), .tx_prbs(tx_prbs), .pattern15(pattern15),
+            .check_aligned(check_aligned), .error_clear(error_clear),
+            .phase_start(phase_start), .judge(judge), .step(step), .cancel(cancel),
+            .search_limit(search_limit), .win_start(win_start), .hold_history(hold_history),
+            .trim_start(trim_start), .trial(trial), .trim_high(trim_high),
+            .trial_bit(trial_bit), .tally_clear(tally_clear), .tally(tally),
+            .trim_decide(trim_decide), .trim_end(trim_end), .train_start(train_start),
             .seq_cal(seq_cal), .seq_sel_force(seq_sel_force), .seq_sel(seq_sel),
-            .seq_sync(seq_sync), .train_start(start), .lag(align_lags[4*b +: 4]),
-            .left_out(left_out[b]), .done(lane_done[b]), .passed(lane_passed[b]),
-            .phase_bad(phase_bad[b]), .history(history[32*b +: 32]),
+            .seq_sync(seq_sync), .win_pass(win_pass[b]), .searching(searching[b]),
+            .history(history[32*b +: 32]),
+            .rx_slew(rx_slew[b]), .tx_slew(tx_slew[b]), .slew_value(slew_value),
+            .rx_target(rx_target[14*b +: 14]), .tx_target(tx_target[14*b +: 14]),
+            .rx_delay(rx_delay[14*b +: 14]), .tx_delay(tx_delay[14*b +: 14]),
+            .dac_write(dac_write[b]), .dac_slicer(dac_slicer), .dac_value(dac_value),
+            .dac_clipped(dac_clipped), .trims(trims[32*b +: 32]),
+            .residue(residues[8*b +: 8]),
             .rx_ck_div(rx_ck_div[b]), .rx_q(rx_q[8*b +: 8]),
             .tx_ck_div(tx_ck_div[b]), .tx_d(tx_d[8*b +: 8]),
             .rx_data(rx_data[16*b +: 16]), .tx_data(tx_data[16*b +: 16]),
@@ -176,20 +132,6 @@ module dq_byte #(
             .sel_force(sel_force[b]), .sel(sel[b]), .cal(cal[b]), .dfe_en(dfe_en[b]),
             .term_en(term_en[b]), .sync(sync[b])
         );
-    end
-
-    // -------------------------------------------------------------------------
-    // Read port
-    // -------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            reg_rdata <= '0;
-        else if (reg_read) begin
-            if (reg_addr[7:4] >= 4'd2 && reg_addr[7:4] < 4'(BITS + 2))
-                reg_rdata <= lane_data[16*(reg_addr[7:4] - 4'd2) +: 16];
-            else
-                reg_rdata <= global_data;
-        end
     end
 
 endmodule

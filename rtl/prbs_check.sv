@@ -3,18 +3,25 @@
 // -----------------------------------------------------------------------------
 // A window is eight words with the last bit masked, so exactly 127 bits. It
 // passes only when error-free with at least 32 ones and 32 transitions, so a
-// stuck bit never passes.
+// stuck bit never passes. The same two counters tally the even and odd
+// decisions of the raw word while a slicer trim is searched. The history is
+// held still while the alignment compares it, and errors are not counted then.
 
 module prbs_check (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        pattern15,
     input  logic [15:0] word,
+    input  logic [15:0] raw,
     input  logic        win_start,
     input  logic        err_clear,
-    output logic        win_done,
+    input  logic        tally_clear,
+    input  logic        tally,
+    input  logic        hold_history,
     output logic        win_pass,
     output logic [15:0] err_count,
+    output logic [10:0] even_ones,
+    output logic [10:0] odd_ones,
     output logic [31:0] history
 );
 
@@ -23,15 +30,17 @@ module prbs_check (
 
     logic [14:0] recent;
     logic [30:0] stream;
-    logic [15:0] errors, changes, mask;
-    logic [4:0]  error_bits, one_bits, change_bits;
+    logic        held;
+    logic [15:0] errors, changes, mask, first_source, second_source;
+    logic [4:0]  error_bits, first_bits, second_bits, word_errors;
     logic [3:0]  words_left;
     logic        active, window_error;
-    logic [7:0]  ones, transitions;
+    logic [10:0] first_sum, second_sum;
     logic [16:0] err_sum;
 
     // prediction from the bits already received, stream[14] the newest before
     // this word
+    assign recent  = history[31:17];
     assign stream  = {word, recent};
     assign errors  = pattern15 ? word ^ stream[15:0] ^ stream[16:1]
                                : word ^ stream[23:8] ^ stream[24:9];
@@ -40,20 +49,30 @@ module prbs_check (
     // last word of a window drops its newest bit
     assign mask = (active && words_left == 4'd1) ? 16'h7fff : 16'hffff;
 
-    assign error_bits  = 5'($countones(errors));
-    assign one_bits    = 5'($countones(word & mask));
-    assign change_bits = 5'($countones(changes & mask));
-    assign err_sum     = {1'b0, err_count} + 17'(error_bits);
+    // ones and transitions of a window, or even and odd decisions of a trim
+    assign first_source  = tally ? raw & 16'h5555 : word & mask;
+    assign second_source = tally ? raw & 16'haaaa : changes & mask;
 
-    // history and running error count
+    assign error_bits  = 5'($countones(errors));
+    assign first_bits  = 5'($countones(first_source));
+    assign second_bits = 5'($countones(second_source));
+    assign first_sum   = even_ones + 11'(first_bits);
+    assign second_sum  = odd_ones + 11'(second_bits);
+    assign err_sum     = {1'b0, err_count} + 17'(word_errors);
+
+    // each word's error count is registered before it is summed
+    always_ff @(posedge clk) begin
+        word_errors <= (hold_history || held) ? 5'd0 : error_bits;
+        if (!hold_history)
+            history <= {word, history[31:16]};
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            recent    <= '0;
-            history   <= '0;
+            held      <= 1'b0;
             err_count <= '0;
         end else begin
-            recent  <= word[15:1];
-            history <= {word, history[31:16]};
+            held <= hold_history;
             if (err_clear)
                 err_count <= '0;
             else if (err_sum[16])
@@ -63,35 +82,35 @@ module prbs_check (
         end
     end
 
-    // windows
+    // windows and tallies
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             active       <= 1'b0;
             words_left   <= '0;
             window_error <= 1'b0;
-            ones         <= '0;
-            transitions  <= '0;
-            win_done     <= 1'b0;
+            even_ones    <= '0;
+            odd_ones     <= '0;
             win_pass     <= 1'b0;
         end else begin
-            win_done <= 1'b0;
-            if (win_start) begin
-                active       <= 1'b1;
+            if (win_start || tally_clear) begin
+                active       <= win_start;
                 words_left   <= 4'd8;
                 window_error <= 1'b0;
-                ones         <= '0;
-                transitions  <= '0;
+                even_ones    <= '0;
+                odd_ones     <= '0;
+            end else if (tally) begin
+                even_ones <= first_sum;
+                odd_ones  <= second_sum;
             end else if (active) begin
                 window_error <= window_error | (error_bits != 0);
-                ones         <= ones + 8'(one_bits);
-                transitions  <= transitions + 8'(change_bits);
+                even_ones    <= first_sum;
+                odd_ones     <= second_sum;
                 words_left   <= words_left - 4'd1;
                 if (words_left == 4'd1) begin
                     active   <= 1'b0;
-                    win_done <= 1'b1;
                     win_pass <= !(window_error || error_bits != 0)
-                                && (ones + 8'(one_bits) >= 8'(MIN_ONES))
-                                && (transitions + 8'(change_bits) >= 8'(MIN_TRANSITIONS));
+                                && (first_sum >= 11'(MIN_ONES))
+                                && (second_sum >= 11'(MIN_TRANSITIONS));
                 end
             end
         end

@@ -36,13 +36,13 @@ module prbs_gen (
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             history <= '1;
-            word    <= '0;
-        end else begin
+        else
             history <= next_word[15:1];
-            word    <= next_word;
-        end
     end
+
+    always_ff @(posedge clk)
+        word <= next_word;
 
 endmodule

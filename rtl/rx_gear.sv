@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// rx_gear.sv   receive 2:1 stage and word-clock capture
+// rx_gear.sv   receive 2:1 stage and word delay line
 // -----------------------------------------------------------------------------
 // The deser word is taken on the falling edge of ck_div, in the middle of its
 // cycle. Two words make a pair, which the word clock captures on the rising or
@@ -7,18 +7,22 @@
 // update falls follows from the timing word, counted from the last sync
 // (load_offset is the update time after sync at code 0, in codes).
 //
-// Pairs are numbered from sync and kept in a ring, so the data a word carries
-// stays continuous while the phase moves. The output word starts at label
-// 16 * (k - LATENCY + lev) + 2 * pos of the timing word held at sync.
+// Captured pairs enter a delay line without reset. The tap is chosen so that
+// a pair keeps its place by its number from sync while the phase moves, and the
+// output word starts at label 16 * (k - LATENCY + lev) + 2 * pos of the timing
+// word held at sync. The line is deep enough for every levelization while a
+// pair updates at most one word clock after its capture edge, which holds for
+// the load offset's reset value and 8 UI of moves after sync.
 
 module rx_gear #(
-    parameter int LATENCY = 17
+    parameter int DEPTH   = 9,
+    parameter int LATENCY = 11
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        fall_rst_n,
     input  logic        sync,
     input  logic        clear,
+    input  logic        filled,
     input  logic        ck_div,
     input  logic [7:0]  q,
     input  logic [13:0] delay,
@@ -37,31 +41,30 @@ module rx_gear #(
     logic [15:0] pair;
 
     always_ff @(negedge ck_div or posedge clear) begin
-        if (clear) begin
-            half  <= 1'b0;
-            first <= '0;
-            pair  <= '0;
-        end else if (!half) begin
-            first <= q;
-            half  <= 1'b1;
-        end else begin
-            pair <= {q, first};
+        if (clear)
             half <= 1'b0;
-        end
+        else
+            half <= !half;
+    end
+
+    always_ff @(negedge ck_div) begin
+        if (!half)
+            first <= q;
+        else
+            pair <= {q, first};
     end
 
     // -------------------------------------------------------------------------
     // Capture edge
     // -------------------------------------------------------------------------
     logic [5:0]  sync_coarse, coarse_next;
-    logic [3:0]  count;
     logic signed [15:0] offset, ahead;
     logic        fall_next, use_fall;
-    logic [2:0]  pairs_late;
-    logic [3:0]  write_back;
+    logic [1:0]  pairs_late;
+    int          depth_tap;
 
-    // The edge choice and the ring index are registered from the timing word
-    // one word clock late, which the settling wait after each phase step covers.
+    // The edge choice and the tap are registered from the timing word one word
+    // clock late, which the settling wait after each phase step covers.
     assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
     // update time of a pair in codes after a word clock edge, bits 10:9
@@ -69,63 +72,63 @@ module rx_gear #(
                        + $signed({5'd0, load_offset});
     assign fall_next = offset[10] == offset[9];
 
-    // word clocks from a pair's update to its place in the ring
+    // word clocks from a pair's update to its capture
     assign ahead = (offset + 16'sd512) >>> 11;
-    assign pairs_late = (ahead < 0) ? 3'd0 : (ahead > 16'sd7) ? 3'd7 : ahead[2:0];
 
+    // both capture registers cross from ck_div with no logic in between
     logic [15:0] on_rise, on_fall, fall_held, captured;
 
-    always_ff @(negedge clk or negedge fall_rst_n) begin
-        if (!fall_rst_n)
-            on_fall <= '0;
-        else
-            on_fall <= pair;
-    end
+    always_ff @(negedge clk)
+        on_fall <= pair;
 
     assign captured = use_fall ? fall_held : on_rise;
 
     // -------------------------------------------------------------------------
-    // Ring of pairs
+    // Delay line
     // -------------------------------------------------------------------------
-    logic [15:0] ring [16];
-    logic [3:0]  write_index, read_index;
-    logic [31:0] two_pairs;
-    logic [2:0]  position;
-    logic [2:0]  level;
+    // Pairs are shifted by the position before they enter the line, so the
+    // line holds received words and one tap picks the levelization.
+    logic [15:0] line [DEPTH];
+    logic [15:0] last, shifted;
+    logic [3:0]  tap;
+    logic [2:0]  position, level;
 
-    assign position    = sync_coarse[2:0];
-    assign level       = sync_coarse[5:3];
-    assign write_index = count - write_back;
-    assign read_index  = count - 4'(LATENCY) + {1'b0, level};
-    assign two_pairs   = {ring[read_index + 4'd1], ring[read_index]};
+    assign position = sync_coarse[2:0];
+    assign level    = sync_coarse[5:3];
+    assign raw      = filled ? last : 16'd0;
+    assign shifted  = 16'({captured, last} >> {position, 1'b0});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_coarse <= '0;
-            count      <= '0;
-            use_fall   <= 1'b0;
-            write_back <= '0;
-            on_rise    <= '0;
-            fall_held  <= '0;
-            raw        <= '0;
-            word       <= '0;
-            for (int i = 0; i < 16; i++)
-                ring[i] <= '0;
+            pairs_late  <= 2'd1;
+            use_fall    <= 1'b0;
         end else begin
-            if (sync) begin
+            if (sync)
                 sync_coarse <= delay[13:8];
-                count      <= '0;
-            end else begin
-                count <= count + 4'd1;
-            end
             use_fall   <= fall_next;
-            write_back <= {1'b0, pairs_late} + 4'd1;
-            on_rise   <= pair;
-            fall_held <= on_fall;
-            raw       <= captured;
-            ring[write_index] <= captured;
-            word <= 16'(two_pairs >> {position, 1'b0});
+            pairs_late <= (ahead < 0) ? 2'd0 : (ahead > 16'sd2) ? 2'd2 : ahead[1:0];
         end
+    end
+
+    // tap of the word whose pair number the output takes now
+    always_comb begin
+        depth_tap = LATENCY - 3 - int'(level) - int'(pairs_late);
+        if (depth_tap < 0)
+            depth_tap = 0;
+        if (depth_tap > DEPTH - 1)
+            depth_tap = DEPTH - 1;
+        tap = 4'(depth_tap);
+    end
+
+    always_ff @(posedge clk) begin
+        on_rise   <= pair;
+        fall_held <= on_fall;
+        last      <= captured;
+        line[0]   <= shifted;
+        for (int i = 1; i < DEPTH; i++)
+            line[i] <= line[i - 1];
+        word <= filled ? line[tap] : 16'd0;
     end
 
 endmodule
