@@ -94,7 +94,7 @@ module dq_ctrl #(
     logic [7:0]  tap, settle, zq_settle, vref_dwell, vref_dac_step;
     logic [5:0]  vref_low_limit, vref_high_limit;
     logic [5:0]  zq_register;
-    logic [79:0] timeouts;
+    logic [39:0] timeouts;
     logic [15:0] status, zq_status, global_data;
 
     logic        zq_active, zq_swap_now, zq_strobe_now, zq_done, zq_result_we;

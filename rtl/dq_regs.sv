@@ -31,7 +31,7 @@ module dq_regs (
     output logic [7:0]  trim_words,
     output logic [10:0] rx_load,
     output logic [10:0] tx_load,
-    output logic [79:0] timeouts,
+    output logic [39:0] timeouts,
     output logic        tx_prbs,
 
     // ZQ result from the search
@@ -54,8 +54,8 @@ module dq_regs (
     localparam logic [10:0] TX_LOAD_RESET = 11'd783;
     localparam logic [5:0]  ZQ_RESET      = 6'd32;
 
-    // time-outs in units of 64 word clocks: ZQ, trims, phase, VREF, alignment
-    localparam logic [79:0] TIMEOUT_RESET = {16'd64, 16'd64, 16'd256, 16'd64, 16'd4};
+    // time-outs in units of 256 word clocks: ZQ, trims, phase, VREF, alignment
+    localparam logic [39:0] TIMEOUT_RESET = {8'd16, 8'd16, 8'd64, 8'd16, 8'd1};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -102,11 +102,11 @@ module dq_regs (
                     8'h08: trim_words <= write_data[7:0];
                     8'h09: rx_load <= write_data[10:0];
                     8'h0a: tx_load <= write_data[10:0];
-                    8'h0b: timeouts[15:0]  <= write_data;
-                    8'h0c: timeouts[31:16] <= write_data;
-                    8'h0d: timeouts[47:32] <= write_data;
-                    8'h0e: timeouts[63:48] <= write_data;
-                    8'h0f: timeouts[79:64] <= write_data;
+                    8'h0b: timeouts[7:0] <= write_data[7:0];
+                    8'h0c: timeouts[15:8] <= write_data[7:0];
+                    8'h0d: timeouts[23:16] <= write_data[7:0];
+                    8'h0e: timeouts[31:24] <= write_data[7:0];
+                    8'h0f: timeouts[39:32] <= write_data[7:0];
                     8'h10: tx_prbs <= write_data[0];
                     default: ;
                 endcase
@@ -123,7 +123,7 @@ module dq_regs (
     logic [15:0] timeout_part [5];
 
     for (genvar i = 0; i < 5; i++) begin : part
-        assign timeout_part[i] = timeouts[16*i +: 16];
+        assign timeout_part[i] = {8'd0, timeouts[8*i +: 8]};
     end
 
     always_comb begin

@@ -106,8 +106,12 @@ module dq_slice (
         .fail_to_pass(fail_to_pass), .pass_to_fail(pass_to_fail)
     );
 
-    // the search steps target and mixer together by one code
+    // the search steps target and mixer together by one code; they are equal
+    // while it runs
+    logic [13:0] stepped;
+
     assign rx_step = step && searching;
+    assign stepped = rx_target + 14'd1;
 
     // -------------------------------------------------------------------------
     // Registers of the bit
@@ -156,8 +160,8 @@ module dq_slice (
                 endcase
             end
             if (rx_step) begin
-                rx_target <= rx_target + 14'd1;
-                rx_delay  <= rx_delay + 14'd1;
+                rx_target <= stepped;
+                rx_delay  <= stepped;
             end
             if (rx_slew)
                 rx_delay <= slew_value;

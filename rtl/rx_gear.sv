@@ -87,27 +87,44 @@ module rx_gear #(
     // Delay line
     // -------------------------------------------------------------------------
     // Pairs are shifted by the position before they enter the line, so the
-    // line holds received words and one tap picks the levelization.
-    logic [15:0] line [DEPTH];
-    logic [15:0] last, shifted;
-    logic [3:0]  tap;
-    logic [2:0]  position, level;
+    // line holds received words and one tap picks the levelization. Position
+    // and tap are kept one-hot.
+    logic [15:0]      line [DEPTH];
+    logic [15:0]      last, shifted, picked;
+    logic [7:0]       position;
+    logic [DEPTH-1:0] tap;
+    logic [2:0]       level;
 
-    assign position = sync_coarse[2:0];
-    assign level    = sync_coarse[5:3];
-    assign raw      = filled ? last : 16'd0;
-    assign shifted  = 16'({captured, last} >> {position, 1'b0});
+    assign raw = last;
+
+    always_comb begin
+        shifted = '0;
+        for (int k = 0; k < 8; k++)
+            if (position[k])
+                shifted = shifted | 16'({captured, last} >> (2 * k));
+        picked = '0;
+        for (int k = 0; k < DEPTH; k++)
+            if (tap[k])
+                picked = picked | line[k];
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_coarse <= '0;
+            position    <= 8'd1;
+            level       <= '0;
             pairs_late  <= 2'd1;
             use_fall    <= 1'b0;
+            tap         <= '0;
         end else begin
-            if (sync)
+            if (sync) begin
                 sync_coarse <= delay[13:8];
+                position    <= 8'd1 << delay[10:8];
+                level       <= delay[13:11];
+            end
             use_fall   <= fall_next;
             pairs_late <= (ahead < 0) ? 2'd0 : (ahead > 16'sd2) ? 2'd2 : ahead[1:0];
+            tap        <= DEPTH'(1) << depth_tap;
         end
     end
 
@@ -118,7 +135,6 @@ module rx_gear #(
             depth_tap = 0;
         if (depth_tap > DEPTH - 1)
             depth_tap = DEPTH - 1;
-        tap = 4'(depth_tap);
     end
 
     always_ff @(posedge clk) begin
@@ -128,7 +144,7 @@ module rx_gear #(
         line[0]   <= shifted;
         for (int i = 1; i < DEPTH; i++)
             line[i] <= line[i - 1];
-        word <= filled ? line[tap] : 16'd0;
+        word <= filled ? picked : 16'd0;
     end
 
 endmodule

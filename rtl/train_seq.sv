@@ -24,7 +24,7 @@ module train_seq #(
     input  logic [7:0]        vref_dac_step,
     input  logic [5:0]        vref_low_limit,
     input  logic [5:0]        vref_high_limit,
-    input  logic [79:0]       timeouts,
+    input  logic [39:0]       timeouts,
     output logic              busy,
     output logic              finished,
     output logic [4:0]        timed_out,
@@ -181,11 +181,11 @@ module train_seq #(
     logic [8:0]  searched;
     logic        only_align;
     logic [BITS-1:0] running, excluded, aborted;
-    logic [15:0] limit;
+    logic [7:0]  limit;
     logic        expired, abort, all_idle;
 
-    assign limit        = timeouts[16*step_now +: 16];
-    assign expired      = timer[21:6] >= limit;
+    assign limit        = timeouts[8*step_now +: 8];
+    assign expired      = timer[21:8] >= {6'd0, limit};
     assign abort        = waiting && expired && state != IDLE && state != INIT;
     assign all_idle     = &(rx_idle | ~running);
     assign search_limit = searched >= SEEK_LIMIT;

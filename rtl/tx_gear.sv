@@ -66,12 +66,12 @@ module tx_gear #(
     // Delay line
     // -------------------------------------------------------------------------
     // Source words are shifted by the position before they enter the line, so
-    // one tap picks the pair for the next load.
-    logic [15:0] line [DEPTH];
-    logic [2:0]  position;
-    logic [4:0]  shift;
-    logic [3:0]  tap;
-    logic [15:0] last, shifted, ahead, fall_held;
+    // one tap picks the pair for the next load. Position and tap are kept
+    // one-hot.
+    logic [15:0]      line [DEPTH];
+    logic [7:0]       position;
+    logic [DEPTH-1:0] tap;
+    logic [15:0]      last, shifted, picked, ahead, fall_held;
 
     always_comb begin
         depth_tap = int'(pairs_back) - 2;
@@ -79,19 +79,38 @@ module tx_gear #(
             depth_tap = 0;
         if (depth_tap > DEPTH - 1)
             depth_tap = DEPTH - 1;
-        tap = 4'(depth_tap);
     end
 
-    assign position = sync_coarse[2:0];
-    assign shift    = (position == 3'd0) ? 5'd0 : 5'd16 - {1'b0, position, 1'b0};
-    assign shifted  = 16'({source, last} >> shift);
+    // position 0 takes the older word whole, position p the older word's top
+    // 2p bits below the newer word's low bits
+    always_comb begin
+        shifted = position[0] ? last : '0;
+        for (int k = 1; k < 8; k++)
+            if (position[k])
+                shifted = shifted | 16'({source, last} >> (16 - 2 * k));
+        picked = '0;
+        for (int k = 0; k < DEPTH; k++)
+            if (tap[k])
+                picked = picked | line[k];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            position <= 8'd1;
+            tap      <= '0;
+        end else begin
+            if (sync)
+                position <= 8'd1 << delay[10:8];
+            tap <= DEPTH'(1) << depth_tap;
+        end
+    end
 
     always_ff @(posedge clk) begin
         last    <= source;
         line[0] <= shifted;
         for (int i = 1; i < DEPTH; i++)
             line[i] <= line[i - 1];
-        ahead <= filled ? line[tap] : 16'd0;
+        ahead <= filled ? picked : 16'd0;
     end
 
     always_ff @(negedge clk)
