@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# cocotb_run.py   build and run of the byte logic under cocotb in Icarus
+# cocotb_run.py   byte logic built and run under cocotb in Icarus
 # ------------------------------------------------------------------------------
 import sys
 import xml.etree.ElementTree as ElementTree

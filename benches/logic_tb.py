@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# logic_tb.py   cocotb cases of the byte logic on the model front end
+# logic_tb.py   cocotb cases of the byte logic on the model
 # ------------------------------------------------------------------------------
 import importlib
 import json

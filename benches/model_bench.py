@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# model_bench.py   trained margin of the byte on the model of a corner
+# model_bench.py   trained margin of the byte on the model
 # ------------------------------------------------------------------------------
 """Every figure here is a model estimate at the corner's characterisation,
 with its noise (noise_rms) and 0.5 ps rms random jitter, at the codes that the

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# rx_deck.py   receive and transmit slice decks shared by the lane benches
+# rx_deck.py   receive and transmit slice decks for the benches
 # ------------------------------------------------------------------------------
 """Mismatch: every mm_* (receive) and mt_* (transmit mixer) parameter is drawn
 with 10 mV sigma from numpy's default_rng, seeded by a SHA-256 hash of

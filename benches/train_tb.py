@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# train_tb.py   cocotb training of the byte on the model, for the analog benches
+# train_tb.py   cocotb training of the byte for the analog benches
 # ------------------------------------------------------------------------------
 """Trains the byte on one channel of the model named by LOGIC_PARAMS and
 LOGIC_CHANNEL, and writes the codes to LOGIC_TRAINED. The DAC, VREF and phase

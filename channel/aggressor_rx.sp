@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* aggressor_rx.sp   neighbour bit far end, pad and 60 ohm to VDDQ
+* aggressor_rx.sp   neighbour far end, pad and 60 ohm to VDDQ
 * ------------------------------------------------------------------------------
 
 .subckt aggressor_rx pad vddq vss

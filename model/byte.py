@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# byte.py   eight bits on one channel: tap, eye, bathtub, best codes
+# byte.py   tap, eye, bathtub and best codes of eight bits
 # ------------------------------------------------------------------------------
 import math
 from dataclasses import dataclass, field

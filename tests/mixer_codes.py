@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# mixer_codes.py   mixer pin levels of known phase codes, worked by hand
+# mixer_codes.py   mixer pin levels of known codes, worked by hand
 # ------------------------------------------------------------------------------
 
 # code: quad1, quad0, t1 to t7, coarse bits 0 and 1, fine bits 0 and 1, w5

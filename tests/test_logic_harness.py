@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_logic_harness.py   what the logic bench hands the front end and players
+# test_logic_harness.py   logic bench inputs to the front end and players
 # ------------------------------------------------------------------------------
 import subprocess
 import sys

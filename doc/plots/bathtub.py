@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# bathtub.py   bathtubs of one model bench run at its trained codes
+# bathtub.py   bathtubs of a model bench run at trained codes
 # ------------------------------------------------------------------------------
 import argparse
 import json
