@@ -25,9 +25,8 @@ def params():
 
 
 def test_committed_parameters_match_their_generator():
-    title = "nominal_tt.param   written by nominal_params.py, typed from the plan, not simulated"
     assert (CASES / "nominal_tt.param").read_text() == \
-        format_params(nominal_params.nominal(), "tt", title)
+        format_params(nominal_params.nominal(), "tt", nominal_params.TITLE)
 
 
 def test_parameters_hold_every_key_of_the_set(params):

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # nominal_params.py   writes nominal_tt.param for the logic bench
 # ------------------------------------------------------------------------------
-"""Nominal characterisation parameters typed from the plan's figures.
+"""Nominal characterisation parameters, typed in from the design targets.
 
 None of these values comes from a simulation. They let the logic bench run on
 the stand-in front end with every key of the parameter set present.
@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from model.spice_params import format_params  # noqa: E402
 
 OUTPUT = Path(__file__).with_name("nominal_tt.param")
+TITLE = "nominal_tt.param   written by nominal_params.py from design targets, not simulated"
 
 VDDQ = 0.70
 CODE = 1.0 / (7e9 * 256)
@@ -75,8 +76,7 @@ def nominal():
 
 
 def main():
-    title = "nominal_tt.param   written by nominal_params.py, typed from the plan, not simulated"
-    OUTPUT.write_text(format_params(nominal(), "tt", title))
+    OUTPUT.write_text(format_params(nominal(), "tt", TITLE))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")
 
 
