@@ -1,12 +1,12 @@
 Design review
 =============
 
-1 Findings on the plan
-----------------------
+1 Findings before design
+------------------------
 
-The plan was read by reviewers who had no part in it, each working concrete
-cases through it at the worst corner. Every finding below was taken into the
-plan before design started. The table gives the failing case, its severity,
+The findings below come from concrete cases worked through the architecture
+at the worst corner before any block was designed, and every fix was taken
+into the architecture then. The table gives the failing case, its severity,
 the fix, and the test or run that covers it. Where the covering part is not
 built yet, the last column says so and the item stands in ``signoff/pending``.
 
@@ -161,12 +161,12 @@ built yet, the last column says so and the item stands in ``signoff/pending``.
      - ``logic`` cases with the comparator stuck high and low and the ZQ pin
        open and shorted.
 
-2 Cases from a second reading
+2 Further cases before design
 -----------------------------
 
-A second reading of the plan, with nothing simulated, raised the cases below.
-The table gives each case that held for the plan, how it stands, and where it
-is covered.
+A second pass over the architecture, with nothing simulated, found the cases
+below. The table gives each case that held for the architecture, how it
+stands, and where it is covered.
 
 .. list-table::
    :header-rows: 1
@@ -214,12 +214,12 @@ is covered.
      - Fixed. The ``zq`` bench runs both offsets at every corner, and the rows
        ``zq_offset_pos``, ``zq_offset_neg`` and their flags hold them.
 
-3 Review of the first lane
---------------------------
+3 Findings on the first lane
+----------------------------
 
-The first lane on transistors was read by a reviewer together with its decks
-and waveforms. The table gives each finding and the test or run that now
-covers it.
+The first lane on transistors was checked together with its decks and
+waveforms. The table gives each finding and the test or run that now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -279,11 +279,11 @@ covers it.
        transistors, and the ``logic`` case that reissues sync after a phase
        change (deser note 1).
 
-4 Review of the revised plan
-----------------------------
+4 Findings on the revised architecture
+--------------------------------------
 
-The revised plan was read again before the trained lane was built. The table
-gives each finding and the test or run that covers it.
+The revised architecture was checked again before the trained lane was built.
+The table gives each finding and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +353,8 @@ gives each finding and the test or run that covers it.
      - Align to the latest bit of the largest group within 8 UI.
      - ``logic`` case with one bit 16 UI late.
    * - R30
-     - The plan named both the logic and the model as the one that picks
-       the tap.
+     - The architecture named both the logic and the model as the one that
+       picks the tap.
      - minor
      - The model picks the tap for each channel and writes the register.
      - ``model`` bench prints the tap it chose for each channel, and the
@@ -364,7 +364,7 @@ gives each finding and the test or run that covers it.
 -----------------------
 
 The items below came up while the blocks and benches were built and are not
-covered by a review finding.
+covered by a finding of sections 1 to 4.
 
 .. list-table::
    :header-rows: 1
@@ -373,8 +373,8 @@ covered by a review finding.
    * - Finding
      - Resolution
      - Where
-   * - The plan gives VREF reset code 41 for 0.70 VDDQ, but with 64 equal
-       steps from 0.55 to 0.90 VDDQ code 41 is 0.778 VDDQ.
+   * - VREF reset code 41 was set for 0.70 VDDQ, but with 64 equal steps
+       from 0.55 to 0.90 VDDQ code 41 is 0.778 VDDQ.
      - Code 27 (0.70 VDDQ) is the reset code in the block, the logic and
        every bench.
      - vref_div note 1
@@ -454,5 +454,6 @@ covered by a review finding.
        after the tree and finished global routing. Open (flow rows in
        ``signoff/pending``): the transmit ring read, its launch-edge select
        and the serializer word outputs, and a run cost of 4,040 CPU seconds
-       to global routing against the plan's 15 CPU minutes.
+       to global routing against the project's CPU budget of 15 minutes
+       for the logic and flow together.
      - flow note sections 6 to 8

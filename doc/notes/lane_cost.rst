@@ -256,23 +256,23 @@ No. Change                                                 CPU s a read bit
     (section 8)
 === ====================================================== ==================
 
-On a quiet machine the short read meets the target and the long read misses
-it by 13 %. In the sign-off run of commit fa9a877 (``.ci/run`` on a clean
-clone, 8 cores carrying a load of about 14) the reads cost 2.70 to 2.85 CPU
-seconds a bit at the three corners, with the same decks, so the figure
-depends on the load beside a run at least as much as on the deck. The row
-stays open. The whole run took 31 minutes and 186 CPU minutes, under the 200
-of the plan. The sign-off run of commit 1d6d6be, with the same decks, gave
-2.45 to 2.79 CPU seconds a read bit and took 30 minutes and 178 CPU minutes.
-The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
-to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes. The
-run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
-read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan. The
-run of commit bb46c00, with the characterisation shared between the model and
-lane benches (section 10), gave 2.33 to 2.70 CPU seconds a read bit and took
-32 minutes and 177 CPU minutes. The run of commit 0a2a06c, with the same decks,
-gave 2.62 to 3.11 CPU seconds a read bit and took 38 minutes and 207 CPU
-minutes, over the 200 of the plan.
+On a quiet machine the short read meets the target and the long read misses it
+by 13 %. In the sign-off run of commit fa9a877 (``.ci/run`` on a clean clone,
+8 cores carrying a load of about 14) the reads cost 2.70 to 2.85 CPU seconds a
+bit at the three corners, with the same decks, so the figure depends on the
+load beside a run at least as much as on the deck. The row stays open. The
+whole run took 31 minutes and 186 CPU minutes, within the project's CPU budget
+of 200 minutes a run. The sign-off run of commit 1d6d6be, with the same decks,
+gave 2.45 to 2.79 CPU seconds a read bit and took 30 minutes and 178 CPU
+minutes. The sign-off run of commit 2706014, with the sine-law interpolator,
+gave 2.36 to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU
+minutes. The run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU
+seconds a read bit and took 38 minutes and 215 CPU minutes, over the budget of
+200. The run of commit bb46c00, with the characterisation shared between the
+model and lane benches (section 10), gave 2.33 to 2.70 CPU seconds a read bit
+and took 32 minutes and 177 CPU minutes. The run of commit 0a2a06c, with the
+same decks, gave 2.62 to 3.11 CPU seconds a read bit and took 38 minutes and
+207 CPU minutes, over the budget of 200.
 
 10 Characterisation shared with the model bench
 -----------------------------------------------

@@ -4,10 +4,10 @@ Per-bit VREF
 1 Reset code
 ------------
 
-The plan gives reset code 41 for 0.70 VDDQ, but with 64 equal steps from 0.55
-to 0.90 VDDQ code 41 sits at 0.778 VDDQ. The plan contradicts its own range
-there. 0.70 VDDQ is code 27 (0.55 + 27 x 0.35/63), and the block and the
-bench use code 27 as the reset code.
+The design targets first gave reset code 41 for 0.70 VDDQ, which does not fit
+their own range, because with 64 equal steps from 0.55 to 0.90 VDDQ code 41
+sits at 0.778 VDDQ. 0.70 VDDQ is code 27 (0.55 + 27 x 0.35/63), and the block
+and the bench use code 27 as the reset code.
 
 2 Slow settling from the string's own capacitance
 -------------------------------------------------
