@@ -141,7 +141,7 @@ ss     243        25         255        31         33      38      0.783     0.8
 ff     188        32         206        31         31      27      0.801     0.882
 ====== ========== ========== ========== ========== ======= ======= ========= ==========
 
-The of a model bench run at ss are ``doc/bathtub_long.png`` and
+The bathtubs of a model bench run at ss are ``doc/bathtub_long.png`` and
 ``doc/bathtub_short.png``, and the training trace of the logic bench is
 ``doc/logic_trace_long.png``. The long-channel eye at the slicer input from
 the transistor lane at tt is ``doc/lane_eye_long.png``.
@@ -154,12 +154,14 @@ the transistor lane at tt is ``doc/lane_eye_long.png``.
 .. figure:: bathtub_long.png
 
    Bathtub of the worst bit on the long channel at ss (model estimate,
+   ``make bathtub`` on the model bench run of commit 6928a7d,
    ``runs/model/ss``).
 
 .. figure:: logic_trace_long.png
 
    Read-phase windows of each bit during training on the long channel
-   (logic bench on the model).
+   (logic bench on the model of the schematic characterisation at tt,
+   ``make logic`` at commit b091172, ``runs/logic/tt.txt``).
 
 6 Margin spread
 ---------------
