@@ -143,8 +143,6 @@ Cw_c1       c1       vss      {cw_local}
 Cw_c1b      c1b      vss      {cw_local}
 Cw_c2       c2       vss      {cw_local}
 Cw_c2b      c2b      vss      {cw_local}
-Cw_c3       c3       vss      {cw_local}
-Cw_c3b      c3b      vss      {cw_local}
 Cw_chop     chop     vss      {cw_local}
 Cw_chopb    chopb    vss      {cw_local}
 Cw_pin_p    pin_p    vss      {cw_local}
