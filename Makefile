@@ -31,10 +31,12 @@ lane:
 slicer mixer dfe zq preamp:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# lint and synthesis of the byte logic; any warning or error fails
-rtl:
+# lint and synthesis of the byte logic, any warning or error fails; then each
+# module's cells after the floorplan against its budget
+rtl: $(PY)
 	verilator --lint-only -Wall --top-module $(TOP) $(RTL)
 	yosys -q -p "read_slang $(RTL) --top $(TOP); synth -top $(TOP)"
+	$(PY) benches/rtl_cells.py
 
 # reset test and cocotb bench; FRONTEND=module:Class picks another front end
 logic: $(PY)

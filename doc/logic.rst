@@ -5,20 +5,34 @@ Byte logic
 --------
 
 The byte logic in ``rtl/`` serves eight data bits on the 875 MHz word clock,
-16 bits a word clock per bit and direction. Each bit (``dq_lane``) holds the
-last 2:1 stage of both directions, a PRBS7/PRBS15 generator and a
-self-synchronising checker, a receive and a transmit timing word with their
-slews, its threshold trims, VREF code and training engine. ``dq_regs`` holds
-the byte's registers, ``zq_search`` the ZQ search, ``train_seq`` the order of
-the training steps and ``align_ctrl`` the word alignment. Every output to the
-analog slice is registered and has a known value after reset.
+16 bits a word clock per bit and direction. It is split into eight bit slices
+and one controller, so that only what differs from bit to bit is repeated.
+
+Each bit slice (``dq_slice``) holds the last 2:1 stage of both directions with
+a word delay line for levelization and position, the receive and transmit
+timing words with the mixer codes they drive, the four threshold trims, the
+residue and the VREF code, the threshold DAC pins, a PRBS7/PRBS15 generator, a
+self-synchronising checker and the read-phase wall detector (``bit_walls``).
+The controller (``dq_ctrl``) holds the byte's registers (``dq_regs``), the ZQ
+search, one training engine for every bit (``train_seq``), the word alignment
+(``align_ctrl``), one phase slew unit that serves the sixteen timing words in
+turn (``phase_slew``) and one adder that forms the 32 threshold DAC sums in
+turn (``dac_adder``).
 
 The timing word is levelization[13:11], position[10:8] and phase[7:0], one
 unsigned delay in steps of 1/256 of the 7 GHz period. Every change reaches the
-mixer through ``phase_slew`` in steps of at most 16 codes with a settling wait
-after each, whether the host or the sequencer writes it. Only phase[7:0] goes
-to the mixer. Position and levelization count whole fast cycles and word
+mixer in steps of at most 16 codes with a settling wait after each, whether
+the host or the engine writes it. The only exception is the read-phase search,
+which steps its target and mixer code together by one code. Only phase[7:0]
+goes to the mixer. Position and levelization count whole fast cycles and word
 clocks, and the 2:1 stages realise them.
+
+Reset is synchronous, so the word clock must run while ``rst_n`` is low (eight
+word clocks are enough). Only registers that a port or a register read can see
+are reset. The delay lines, capture registers and checker history hold no
+reset, and a filled flag of each slice keeps the received word at zero until
+its line has filled after the last sync. Every output to the analog slice is
+registered and has a known value after reset.
 
 2 Ports
 -------
@@ -29,10 +43,10 @@ in their low field.
 ============== ========= =========================================================
 Port           Width     Use
 ============== ========= =========================================================
-clk, rst_n     1, 1      word clock (rising edge aligned to I), asynchronous reset
+clk, rst_n     1, 1      word clock (rising edge aligned to I), synchronous reset
 reg_addr       8         host register address
 reg_wdata      16        host write data, taken with reg_write
-reg_read       1         read strobe; reg_rdata holds the word one clock later
+reg_read       1         read strobe; reg_rdata holds the word one edge later
 rx_ck_div      8         each bit's 1.75 GHz deser clock
 rx_q           8 x 8     each bit's deser word, q0 the oldest
 tx_ck_div      8         each bit's transmit 1.75 GHz clock
@@ -62,7 +76,10 @@ pattern15      1         the pattern asked of the DRAM, PRBS15 when high
 
 The host port reaches every register. Global registers are listed first, then
 the registers of each bit, at 0x20 + 0x10 x bit. Writes other than CTRL are
-ignored while training runs.
+ignored while training runs, and a bit's registers read back only while it is
+idle, because the engine uses the slices' read port during training.
+``reg_rdata`` takes the word on the rising edge after the one that samples
+``reg_read``.
 
 ======= ============ ========= ==================================================
 Address Name         Reset     Fields
@@ -86,9 +103,9 @@ Address Name         Reset     Fields
                                and slicer)
 0x09    RX_LOAD      1807      pair update after sync at code 0, in codes
 0x0a    TX_LOAD      783       pair load after sync at code 0, in codes
-0x0b-f  TIMEOUTS     4, 64,    time-out of ZQ, trims, phase, VREF and alignment,
-                     256, 64,  in units of 64 word clocks (about twice the
-                     64        longest normal step)
+0x0b-f  TIMEOUTS     1, 16,    [7:0] time-out of ZQ, trims, phase, VREF and
+                     64, 16,   alignment, in units of 256 word clocks (about
+                     16        twice the longest normal step)
 0x10    TX_SOURCE    1         [0] transmit from the generator
 +0x0    RX_DELAY     0         receive timing word (target of the slew)
 +0x1    TX_DELAY     0         transmit timing word
@@ -105,9 +122,10 @@ Address Name         Reset     Fields
 +0x9    ERRORS       (read)    checker bit errors since the last clear
 +0xa-b  WALLS        (read)    fail-to-pass and pass-to-fail delays found
 +0xc    VREF_RANGE   (read)    [5:0] lowest and [13:8] highest passing VREF
-+0xd    RX_NOW       (read)    receive timing word at the mixer
++0xd    SEARCH       (read)    [8:0] codes the read-phase search stepped,
+                               [10:9] its outcome: wall, too wide, no pass,
+                               no fail edge
 +0xe    LAG          (read)    alignment lag behind the target, in UI
-+0xf    TX_NOW       (read)    transmit timing word at the mixer
 ======= ============ ========= ==================================================
 
 4 Crossings
@@ -117,61 +135,77 @@ The deser word is taken on the falling edge of ck_div, in the middle of its
 cycle, and two words make a pair. sync holds the pair count at zero, as it
 holds the deser divider, so pairs are numbered from the last sync. The word
 clock captures a pair on its rising or falling edge, whichever is at least a
-quarter word clock from the pair's update. The update time follows from
-RX_LOAD and the timing word's change since sync, and the deser's start spread
-of half a fast cycle stays inside that quarter.
+quarter word clock from the pair's update, in registers of its own (a plain
+register-to-register crossing). The update time follows from RX_LOAD and the
+timing word's change since sync, and the deser's start spread of half a fast
+cycle stays inside that quarter.
 
-Pairs are kept in a ring of 16 by their number, so a word's content stays
-continuous while the phase moves, and the received word starts at label
-16 x (k - 17 + levelization) + 2 x position of the timing word held at sync.
-Moving a bit later after sync therefore moves its data later by the same
-delay. A bit moved earlier across a change of capture edge after sync loses
-one pair; the sequencer moves bits only later after sync. The transmit stage
-mirrors the receive stage, with its launch edge registered together with the
-pair it was set up for. Both stages register their edge choice and ring index
-from the timing word, so these follow a phase step one word clock later, well
-inside the settling wait after the step. The generator and checker of a bit
-likewise follow pattern15, and the checker its choice of the aligned word, one
-word clock later, inside the flush wait after a pattern change.
+Captured pairs are shifted by the position held at sync and enter a delay line
+of nine words, and a one-hot tap picks the word whose pair number the
+levelization asks for, so a word's content stays continuous while the phase
+moves and the received word lags the pairs by a fixed number of words plus the
+levelization and position of the timing word held at sync. Moving a bit later after sync
+moves its data later by the same delay. A bit moved earlier across a change of
+capture edge after sync loses one pair, so the engine moves bits only later
+after sync. The line covers every levelization while a pair updates at most
+one word clock after its capture edge, which holds for the reset RX_LOAD and 8
+UI of moves after sync.
+
+The transmit stage mirrors the receive stage with a line of eleven words. The
+pair for the next serializer load is set up on the word-clock edge at least a
+quarter word clock from that load, and ck_div takes both the rising-edge and
+the falling-edge copy of it, with the edge choice, into registers of its own
+on one falling edge and sends the chosen pair from the next, the low byte
+first. Both stages register their edge choice and tap from the timing word, so
+these follow a phase step one or two word clocks later, well inside the
+settling wait after the step. The generator and checker of a bit likewise
+follow pattern15, and the checker its choice of the aligned word, one word
+clock later, inside the flush wait after a pattern change.
 
 5 Training
 ----------
 
-The sequencer runs the enabled steps in order. Each step has its own time-out
-and flag, and a step that times out aborts the bit engines, which put back the
-code they started from.
+The engine runs the enabled steps in order. Each step has its own time-out
+and flag, and a step that times out cancels the bits, which get back the codes
+they started from. Every checker window of every bit starts on the same word
+clock, so the engine times the windows and judges all bits at once.
 
 1. ZQ. Two six-step searches of the leg code, straight and swapped, each
    keeping a trial bit when the replica reads above 240 ohm. The rounded mean
    is loaded. An end code in either search, or a comparator that never moved,
    keeps code 32 and sets its flag.
 2. Trims. With cal and sel_force high, the even and odd slicer of one select
-   are searched together by an offset-binary search for the code below which
-   more than half the decisions are 1. The hi pair comes first, the lo pair
-   only with the DFE on. An end code keeps 0 and sets the trim flag. The tap
-   the host wrote is then added with its sign (trim + tap on eh and oh, trim -
-   tap on el and ol), and a sum beyond -128 or 127 is clipped and flagged.
-3. Read phase, on PRBS7. From the start code each bit steps one code a window
-   until a window fails, then until one passes (fail-to-pass) and on. The
-   pass-to-fail wall is the first code of the first group of six codes with
-   four fails after at least 16 passing codes; a group that comes sooner
-   discards the first pass. The centre, fail-to-pass plus half the distance
-   with carry, is loaded. No pass, an eye under 26 or over 128 codes or no fail
-   edge sets a flag and puts back the start code, and that bit sits out the
-   later steps.
+   are searched together in every bit by an offset-binary search for the code
+   below which more than half the decisions are 1. The searched trim registers
+   hold the trial code during the search. The hi pair comes first, the lo pair
+   only with the DFE on. An end code keeps 0 and sets the trim flag. The adder
+   then adds the tap the host wrote with its sign (trim + tap on eh and oh,
+   trim - tap on el and ol) and the residue, and a sum beyond -128 or 127 is
+   clipped and flagged.
+3. Read phase, on PRBS7. From its start code every bit steps one code a
+   window, together, until a window fails, then until one passes
+   (fail-to-pass) and on. The pass-to-fail wall is the first code of the first
+   group of six codes with four fails after at least 16 passing codes; a group
+   that comes sooner discards the first pass. A bit that has its walls, or
+   gives up, stops stepping. When no bit steps any more, the engine reads each
+   bit's outcome and walls in turn and loads the centre, fail-to-pass plus
+   half the distance with carry. No pass, an eye under 26 or over 128 codes or
+   no fail edge sets a flag and puts back the start code, and that bit sits out
+   the later steps.
 4. Sync, held four word clocks, then 48 word clocks for the data to flow.
-5. VREF. Each bit sweeps down from its code and then up, dwelling the set
-   count on each code, until a window fails on each side. The middle of the
-   passing range is loaded, and an odd sum leaves half a VREF code to the
-   threshold DAC as the residue. A limit reached while passing counts as the
-   wall and sets the range-end flag.
+5. VREF. Every bit sweeps down from its code, dwelling the set count on each
+   code, until a window fails. When no bit sweeps down any more, every bit
+   jumps back above its start and sweeps up until a window fails. The middle
+   of the passing range is loaded, and an odd sum leaves half a VREF code to
+   the threshold DAC as the residue. A limit reached while passing counts as
+   the wall and sets the range-end flag.
 6. Alignment, on PRBS15. After one window on every bit, the last 32 checked
-   bits of all bits are held at one clock. For each candidate target, the lag
-   of every other bit behind it is found where 24 bits agree, up to 8 UI. The
-   target with the largest group wins, and every bit of the group that lags
-   is moved one UI (128 codes) later through the slew. Holding, lags and moves
-   repeat until every lag is zero, twelve rounds at most. A bit outside the
-   group is flagged and left where it is.
+   bits of all bits are held still in their checkers. For each candidate
+   target, the lag of every other bit behind it is found where 24 bits agree,
+   up to 8 UI. The target with the largest group wins, and every bit of the
+   group that lags is moved one UI (128 codes) later through the slew, a bit
+   at a time. Holding, lags and moves repeat until every lag is zero, twelve
+   rounds at most. A bit outside the group is flagged and left where it is.
 
 6 Verification
 --------------

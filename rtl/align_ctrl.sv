@@ -41,8 +41,23 @@ module align_ctrl #(
     logic [MATCH-1:0] ahead_bits;
     logic [31:0]      behind_bits;
 
-    assign ahead_bits  = history[32*candidate +: MATCH];
-    assign behind_bits = history[32*other +: 32];
+    // the two bits compared are decoded one-hot, so their histories are read
+    // by an AND-OR
+    logic [BITS-1:0] candidate_hot, other_hot;
+
+    assign candidate_hot = BITS'(1) << candidate;
+    assign other_hot     = BITS'(1) << other;
+
+    always_comb begin
+        ahead_bits  = '0;
+        behind_bits = '0;
+        for (int b = 0; b < BITS; b++) begin
+            if (candidate_hot[b])
+                ahead_bits = ahead_bits | history[32*b +: MATCH];
+            if (other_hot[b])
+                behind_bits = behind_bits | history[32*b +: 32];
+        end
+    end
 
     // lag of the other bit behind the candidate
     always_comb begin
@@ -58,7 +73,7 @@ module align_ctrl #(
             found = 1'b0;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             candidate        <= '0;
             other            <= '0;

@@ -38,16 +38,17 @@ module bit_walls (
     localparam int MAX_EYE     = 128;
 
     logic [1:0] mode;
-    logic [7:0] since, passes;
+    logic [7:0] since;
+    logic [4:0] passes, passes_now, passes_before;
     logic [4:0] recent_fails;
     logic [5:0] group_now;
     logic [2:0] group_fails;
-    logic [7:0] passes_now, passes_before;
 
     assign group_now     = {recent_fails, !win_pass};
     assign group_fails   = 3'($countones(group_now));
-    assign passes_now    = passes + 8'(win_pass);
-    assign passes_before = passes_now - (8'(GROUP) - 8'(group_fails));
+    // passes saturate, since only 16 of them are asked for
+    assign passes_now    = passes + 5'(win_pass && passes != 5'd31);
+    assign passes_before = passes_now - (5'(GROUP) - 5'(group_fails));
 
     // A wall is the first code of the first group of six codes with four
     // fails, after at least 16 passing codes. A group that comes sooner means
@@ -56,7 +57,7 @@ module bit_walls (
 
     assign group_full   = mode == IN_EYE && since + 8'd1 >= 8'(GROUP)
                           && group_fails >= 3'(GROUP_FAILS);
-    assign wall         = group_full && passes_before >= 8'(MIN_PASSES);
+    assign wall         = group_full && passes_before >= 5'(MIN_PASSES);
     assign early_group  = group_full && !wall;
     assign too_wide     = mode == IN_EYE && !group_full && since > 8'(MAX_EYE + GROUP);
     assign out_of_reach = search_limit || delay == 14'h3fff;
@@ -76,7 +77,7 @@ module bit_walls (
             // that came too soon
             if (fresh_eye) begin
                 since        <= 8'd1;
-                passes       <= 8'd1;
+                passes       <= 5'd1;
                 recent_fails <= '0;
             end else if (mode == IN_EYE) begin
                 since        <= since + 8'd1;
@@ -88,7 +89,7 @@ module bit_walls (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             searching    <= 1'b0;
             outcome      <= WALL;

@@ -24,11 +24,36 @@ module dac_adder #(
     localparam int SLOTS = 4 * BITS;
 
     logic [$clog2(SLOTS)-1:0] slot, held_slot;
-    logic [7:0]        trim, residue;
-    logic              held;
+    logic [BITS-1:0]          bit_hot;
+    logic [3:0]               slicer_hot;
+    logic [31:0]              bit_trims;
+    logic [7:0]               trim, residue;
+    logic                     held;
+
+    // the bit and slicer are decoded one-hot, so the operands are read by an
+    // AND-OR
+    assign bit_hot    = BITS'(1) << (slot >> 2);
+    assign slicer_hot = 4'(1) << slot[1:0];
+
+    always_comb begin
+        bit_trims = '0;
+        residue   = '0;
+        for (int b = 0; b < BITS; b++) begin
+            if (bit_hot[b]) begin
+                bit_trims = bit_trims | trims[32*b +: 32];
+                residue   = residue | residues[8*b +: 8];
+            end
+        end
+        trim = '0;
+        for (int k = 0; k < 4; k++)
+            if (slicer_hot[k])
+                trim = trim | bit_trims[8*k +: 8];
+    end
 
     // operands of one slicer
-    always_ff @(posedge clk or negedge rst_n) begin
+    logic [7:0] held_trim, held_residue;
+
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             slot <= '0;
             held <= 1'b0;
@@ -39,9 +64,9 @@ module dac_adder #(
     end
 
     always_ff @(posedge clk) begin
-        held_slot <= slot;
-        trim      <= trims[8*slot +: 8];
-        residue   <= residues[8*(int'(slot) / 4) +: 8];
+        held_slot    <= slot;
+        held_trim    <= trim;
+        held_residue <= residue;
     end
 
     // sum and clip
@@ -49,9 +74,10 @@ module dac_adder #(
 
     assign tap_part = !dfe_enable ? 10'sd0
                     : held_slot[0] ? -$signed({{2{tap[7]}}, tap}) : $signed({{2{tap[7]}}, tap});
-    assign sum      = $signed({{2{trim[7]}}, trim}) + tap_part + $signed({{2{residue[7]}}, residue});
+    assign sum      = $signed({{2{held_trim[7]}}, held_trim}) + tap_part
+                      + $signed({{2{held_residue[7]}}, held_residue});
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             dac_write   <= '0;
             dac_slicer  <= '0;

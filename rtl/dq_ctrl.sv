@@ -132,7 +132,7 @@ module dq_ctrl #(
 
     assign zq_status = {2'b00, zq_swapped, 2'b00, zq_straight};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             zq_code   <= 6'd32;
             zq_swap   <= 1'b0;
@@ -219,7 +219,7 @@ module dq_ctrl #(
     assign lane_select = 3'(reg_addr[7:4] - 4'd2);
     assign host_lane   = reg_addr[7:4] >= 4'd2 && reg_addr[7:4] < 4'(BITS + 2);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             lane_write   <= '0;
             lane_address <= '0;
@@ -250,7 +250,7 @@ module dq_ctrl #(
     assign selected_bit      = busy ? engine_bit : read_bit;
     assign selected_lane     = lane_read_data[16*selected_bit +: 16];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             read_pending <= 1'b0;
             read_lane    <= 1'b0;

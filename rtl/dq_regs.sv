@@ -57,7 +57,7 @@ module dq_regs (
     // time-outs in units of 256 word clocks: ZQ, trims, phase, VREF, alignment
     localparam logic [39:0] TIMEOUT_RESET = {8'd16, 8'd16, 8'd64, 8'd16, 8'd1};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             start           <= 1'b0;
             resync          <= 1'b0;

@@ -133,7 +133,7 @@ module dq_slice (
     assign end_even   = sar_even == 8'h00 || sar_even == 8'hff;
     assign end_odd    = sar_odd  == 8'h00 || sar_odd  == 8'hff;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             rx_target  <= '0;
             tx_target  <= '0;
@@ -209,7 +209,7 @@ module dq_slice (
     // filled after the last sync.
     assign filled = &fill_count;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n)
             fill_count <= '0;
         else if (sync)
@@ -220,7 +220,7 @@ module dq_slice (
 
     // local copies of the pattern and checker selects, one a bit to split
     // their fanout
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             pattern_select <= 1'b0;
             check_select   <= 1'b0;
@@ -269,7 +269,7 @@ module dq_slice (
     // -------------------------------------------------------------------------
     logic [3:0] clipped;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             dac_eh  <= '0;
             dac_el  <= '0;
@@ -300,7 +300,7 @@ module dq_slice (
     // -------------------------------------------------------------------------
     // Registered pins
     // -------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             sel_force <= 1'b0;
             sel       <= 1'b0;
@@ -319,7 +319,7 @@ module dq_slice (
     // sync and the gear clear are kept apart so that each is one register a
     // bit, never one register for the byte
     (* keep *)
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             sync       <= 1'b1;
             gear_clear <= 1'b1;
@@ -333,7 +333,7 @@ module dq_slice (
     // Read port, registered
     // -------------------------------------------------------------------------
     // The controller adds its own flags, the VREF range and the lag.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             read_data <= '0;
         end else begin

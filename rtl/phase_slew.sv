@@ -74,7 +74,7 @@ module phase_slew #(
     logic [SLOT_BITS-1:0] picked_slot;
     logic [13:0]      picked_target, picked_delay;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             pointer   <= '0;
             stepped   <= 1'b0;
@@ -98,10 +98,23 @@ module phase_slew #(
         end
     end
 
+    // the picked slot is held one-hot, so its words are read by an AND-OR
+    logic [SLOTS-1:0] picked_hot;
+
     always_ff @(posedge clk) begin
-        picked_slot   <= slot;
-        picked_target <= targets[slot];
-        picked_delay  <= delays[slot];
+        picked_slot <= slot;
+        picked_hot  <= found ? SLOTS'(1) << slot : '0;
+    end
+
+    always_comb begin
+        picked_target = '0;
+        picked_delay  = '0;
+        for (int s = 0; s < SLOTS; s++) begin
+            if (picked_hot[s]) begin
+                picked_target = picked_target | targets[s];
+                picked_delay  = picked_delay | delays[s];
+            end
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -113,7 +126,7 @@ module phase_slew #(
     assign upward   = picked_target > picked_delay;
     assign distance = upward ? picked_target - picked_delay : picked_delay - picked_target;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             rx_slew    <= '0;
             tx_slew    <= '0;

@@ -67,7 +67,7 @@ module prbs_check (
             history <= {word, history[31:16]};
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             held      <= 1'b0;
             err_count <= '0;
@@ -83,7 +83,7 @@ module prbs_check (
     end
 
     // windows and tallies
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             active       <= 1'b0;
             words_left   <= '0;

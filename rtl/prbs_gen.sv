@@ -35,7 +35,7 @@ module prbs_gen (
                                         : ^(history & MASKS7[15 * i +: 15]);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n)
             history <= '1;
         else

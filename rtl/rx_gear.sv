@@ -95,7 +95,8 @@ module rx_gear #(
     logic [DEPTH-1:0] tap;
     logic [2:0]       level;
 
-    assign raw = last;
+    assign raw  = last;
+    assign word = filled ? picked : 16'd0;
 
     always_comb begin
         shifted = '0;
@@ -108,7 +109,7 @@ module rx_gear #(
                 picked = picked | line[k];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             sync_coarse <= '0;
             position    <= 8'd1;
@@ -144,7 +145,6 @@ module rx_gear #(
         line[0]   <= shifted;
         for (int i = 1; i < DEPTH; i++)
             line[i] <= line[i - 1];
-        word <= filled ? picked : 16'd0;
     end
 
 endmodule

@@ -175,7 +175,7 @@ module train_seq #(
     logic [2:0]  phase;
     logic        entered, waiting, wait_slew, turned;
     logic [8:0]  wait_left;
-    logic [21:0] timer;
+    logic [15:0] timer;
     logic [2:0]  step_now;
     logic [3:0]  round;
     logic [8:0]  searched;
@@ -185,7 +185,7 @@ module train_seq #(
     logic        expired, abort, all_idle;
 
     assign limit        = timeouts[8*step_now +: 8];
-    assign expired      = timer[21:8] >= {6'd0, limit};
+    assign expired      = timer[15:8] >= limit;
     assign abort        = waiting && expired && state != IDLE && state != INIT;
     assign all_idle     = &(rx_idle | ~running);
     assign search_limit = searched >= SEEK_LIMIT;
@@ -206,44 +206,36 @@ module train_seq #(
     // -------------------------------------------------------------------------
     // VREF sweep, every bit together
     // -------------------------------------------------------------------------
-    localparam logic [2:0] K_NONE   = 3'd0;
-    localparam logic [2:0] K_DOWN   = 3'd1;
-    localparam logic [2:0] K_UP     = 3'd2;
-    localparam logic [2:0] K_START  = 3'd3;
-    localparam logic [2:0] K_JUMP   = 3'd4;
-    localparam logic [2:0] K_MIDDLE = 3'd5;
-
+    // The high wall holds the start code until the sweep up finds the wall,
+    // so it serves for the jump back and for putting the start code back.
     logic [2:0]  vref_state [BITS];
-    logic [2:0]  vref_kind  [BITS];
-    logic [5:0]  vref_start [BITS];
     logic [5:0]  vref_now   [BITS];
-    logic [6:0]  vref_sum   [BITS];
-    logic [5:0]  vref_next;
-    logic [BITS-1:0] vref_active, vref_walking, vref_down, vref_centred;
+    logic [BITS-1:0] vref_moved, vref_active, vref_walking, vref_down, vref_centred;
+    logic [5:0]  now, low, high;
+    logic [6:0]  sum;
+    logic [2:0]  mode;
+    logic        pass, moved;
 
     for (genvar b = 0; b < BITS; b++) begin : sweep
-        assign vref_now[b]    = vref[6*b +: 6];
-        assign vref_sum[b]    = {1'b0, vref_low[6*b +: 6]} + {1'b0, vref_high[6*b +: 6]};
-        assign vref_active[b] = running[b] && vref_state[b] != V_DONE;
-        assign vref_down[b]   = running[b] && (vref_state[b] == V_FIRST || vref_state[b] == V_DOWN);
+        assign vref_now[b]     = vref[6*b +: 6];
+        assign vref_active[b]  = running[b] && vref_state[b] != V_DONE;
+        assign vref_down[b]    = running[b] && (vref_state[b] == V_FIRST || vref_state[b] == V_DOWN);
         assign vref_walking[b] = vref_active[b] && vref_state[b] != V_MIDDLE;
     end
 
-    // code written to the bit now served
-    always_comb begin
-        case (vref_kind[bit_now])
-            K_DOWN:  vref_next = vref_now[bit_now] - 6'd1;
-            K_UP:    vref_next = vref_now[bit_now] + 6'd1;
-            K_JUMP:  vref_next = vref_start[bit_now] + 6'd1;
-            K_MIDDLE: vref_next = vref_sum[bit_now][6:1];
-            default: vref_next = vref_start[bit_now];
-        endcase
-    end
+    // the bit served now
+    assign now   = vref_now[bit_now];
+    assign low   = vref_low[6*bit_now +: 6];
+    assign high  = vref_high[6*bit_now +: 6];
+    assign sum   = {1'b0, low} + {1'b0, high};
+    assign mode  = vref_state[bit_now];
+    assign pass  = win_pass[bit_now];
+    assign moved = vref_moved[bit_now];
 
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state             <= INIT;
             phase             <= START;
@@ -302,11 +294,9 @@ module train_seq #(
             vref_low          <= '0;
             vref_high         <= '0;
             vref_centred      <= '0;
-            for (int b = 0; b < BITS; b++) begin
+            vref_moved        <= '0;
+            for (int b = 0; b < BITS; b++)
                 vref_state[b] <= V_DONE;
-                vref_kind[b]  <= K_NONE;
-                vref_start[b] <= '0;
-            end
         end else begin
             zq_go       <= 1'b0;
             zq_cancel   <= 1'b0;
@@ -324,7 +314,7 @@ module train_seq #(
             entered     <= 1'b0;
 
             // step timer and its time-out
-            timer <= entered ? '0 : timer + 22'd1;
+            timer <= entered ? '0 : timer + 16'd1;
             if (abort) begin
                 timed_out[step_now] <= 1'b1;
                 cancel              <= 1'b1;
@@ -351,9 +341,11 @@ module train_seq #(
                     state   <= PHASE_FIX;
                 end
                 if (state == VREF) begin
+                    // a bit with both walls is centred, every other one goes
+                    // back to its start code
                     for (int b = 0; b < BITS; b++) begin
-                        vref_kind[b] <= vref_active[b] ? K_START : K_NONE;
-                        if (vref_active[b]) begin
+                        vref_moved[b] <= vref_walking[b];
+                        if (vref_walking[b]) begin
                             flags[8*b + F_ABORT] <= 1'b1;
                             vref_state[b] <= V_DONE;
                         end
@@ -693,7 +685,6 @@ module train_seq #(
                                     flags[8*b + F_VREF_END]  <= 1'b0;
                                     flags[8*b + F_ABORT]     <= 1'b0;
                                     vref_state[b]       <= V_FIRST;
-                                    vref_start[b]       <= vref_now[b];
                                     vref_low[6*b +: 6]  <= vref_now[b];
                                     vref_high[6*b +: 6] <= vref_now[b];
                                 end
@@ -721,92 +712,89 @@ module train_seq #(
                                 end
                             end
                             WINDOW: begin
-                                if (wait_left != '0)
+                                if (wait_left != '0) begin
                                     wait_left <= wait_left - 9'd1;
-                                else
-                                    phase <= JUDGED;
+                                end else begin
+                                    bit_now <= '0;
+                                    phase   <= JUDGED;
+                                end
                             end
+                            // each bit's window, a bit a clock
                             JUDGED: begin
-                                for (int b = 0; b < BITS; b++) begin
-                                    vref_kind[b] <= K_NONE;
-                                    if (running[b]) begin
-                                        case (vref_state[b])
-                                            V_FIRST, V_DOWN: begin
-                                                if (vref_state[b] == V_FIRST && !win_pass[b]) begin
-                                                    flags[8*b + F_VREF_FAIL] <= 1'b1;
-                                                    vref_state[b] <= V_DONE;
-                                                    vref_kind[b]  <= K_START;
-                                                end else if (!win_pass[b] || vref_now[b] == vref_low_limit) begin
-                                                    if (win_pass[b])
-                                                        flags[8*b + F_VREF_END] <= 1'b1;
-                                                    vref_low[6*b +: 6] <= win_pass[b] ? vref_now[b]
-                                                                                      : vref_now[b] + 6'd1;
-                                                    vref_state[b] <= V_TURN;
-                                                end else begin
-                                                    vref_state[b] <= V_DOWN;
-                                                    vref_kind[b]  <= K_DOWN;
-                                                end
+                                bit_now                <= bit_now + 3'd1;
+                                vref_moved[bit_now]    <= 1'b0;
+                                if (running[bit_now]) begin
+                                    case (mode)
+                                        V_FIRST, V_DOWN: begin
+                                            if (mode == V_FIRST && !pass) begin
+                                                flags[8*bit_now + F_VREF_FAIL] <= 1'b1;
+                                                vref_state[bit_now] <= V_DONE;
+                                                vref_moved[bit_now] <= 1'b1;
+                                            end else if (!pass || now == vref_low_limit) begin
+                                                if (pass)
+                                                    flags[8*bit_now + F_VREF_END] <= 1'b1;
+                                                vref_low[6*bit_now +: 6] <= pass ? now : now + 6'd1;
+                                                vref_state[bit_now] <= V_TURN;
+                                            end else begin
+                                                vref_state[bit_now] <= V_DOWN;
+                                                vref_moved[bit_now] <= 1'b1;
                                             end
-                                            V_UP: begin
-                                                if (!win_pass[b] || vref_now[b] == vref_high_limit) begin
-                                                    if (win_pass[b])
-                                                        flags[8*b + F_VREF_END] <= 1'b1;
-                                                    vref_high[6*b +: 6] <= win_pass[b] ? vref_now[b]
-                                                                                       : vref_now[b] - 6'd1;
-                                                    vref_state[b] <= V_MIDDLE;
-                                                end else begin
-                                                    vref_kind[b] <= K_UP;
-                                                end
-                                            end
-                                            default: ;
-                                        endcase
-                                    end
-                                end
-                                phase <= COUNT;
-                            end
-                            COUNT: begin
-                                // bits at their low wall turn once no bit walks down
-                                turned <= 1'b0;
-                                for (int b = 0; b < BITS; b++) begin
-                                    if (vref_down == '0 && running[b] && vref_state[b] == V_TURN) begin
-                                        if (vref_start[b] == vref_high_limit) begin
-                                            flags[8*b + F_VREF_END] <= 1'b1;
-                                            vref_high[6*b +: 6] <= vref_start[b];
-                                            vref_state[b] <= V_MIDDLE;
-                                        end else begin
-                                            vref_state[b] <= V_UP;
-                                            vref_kind[b]  <= K_JUMP;
-                                            turned        <= 1'b1;
                                         end
-                                    end
-                                end
-                                bit_now <= '0;
-                                phase   <= WRITE;
-                            end
-                            WRITE: begin
-                                // new codes go to the slices a bit a clock; a bit
-                                // with both walls gets the middle of its range
-                                bit_now <= bit_now + 3'd1;
-                                if (vref_state[bit_now] == V_MIDDLE) begin
-                                    lane_write[bit_now]   <= 1'b1;
-                                    lane_address          <= W_VREF;
-                                    lane_data             <= {8'd0, vref_sum[bit_now][6:1]};
-                                    vref_state[bit_now]   <= V_DONE;
-                                    vref_centred[bit_now] <= 1'b1;
-                                end else if (vref_kind[bit_now] != K_NONE) begin
-                                    lane_write[bit_now] <= 1'b1;
-                                    lane_address        <= W_VREF;
-                                    lane_data           <= {8'd0, vref_next};
+                                        V_UP: begin
+                                            if (!pass || now == vref_high_limit) begin
+                                                if (pass)
+                                                    flags[8*bit_now + F_VREF_END] <= 1'b1;
+                                                vref_high[6*bit_now +: 6] <= pass ? now : now - 6'd1;
+                                                vref_state[bit_now] <= V_MIDDLE;
+                                            end else begin
+                                                vref_moved[bit_now] <= 1'b1;
+                                            end
+                                        end
+                                        default: ;
+                                    endcase
                                 end
                                 if (bit_now == 3'(BITS - 1)) begin
-                                    if (!waiting || vref_walking == '0) begin
-                                        waiting <= 1'b0;
-                                        phase   <= START;
-                                    end else begin
-                                        wait_left <= (turned ? 9'(vref_dwell) * 9'd3 : {1'b0, vref_dwell})
-                                                     + 9'(PIPE);
-                                        phase     <= SETTLE;
-                                    end
+                                    turned <= 1'b0;
+                                    phase  <= WRITE;
+                                end
+                            end
+                            // new codes go to the slices a bit a clock; bits at
+                            // their low wall turn once no bit walks down, and a
+                            // bit with both walls gets the middle of its range
+                            WRITE: begin
+                                bit_now      <= bit_now + 3'd1;
+                                lane_address <= W_VREF;
+                                if (mode == V_MIDDLE || (mode == V_TURN && vref_down == '0
+                                                         && high == vref_high_limit)) begin
+                                    if (mode == V_TURN)
+                                        flags[8*bit_now + F_VREF_END] <= 1'b1;
+                                    lane_write[bit_now]   <= 1'b1;
+                                    lane_data             <= {8'd0, sum[6:1]};
+                                    vref_state[bit_now]   <= V_DONE;
+                                    vref_centred[bit_now] <= 1'b1;
+                                end else if (mode == V_TURN && vref_down == '0) begin
+                                    lane_write[bit_now] <= 1'b1;
+                                    lane_data           <= {8'd0, high + 6'd1};
+                                    vref_state[bit_now] <= V_UP;
+                                    turned              <= 1'b1;
+                                end else if (moved) begin
+                                    lane_write[bit_now] <= 1'b1;
+                                    lane_data <= {8'd0, (mode == V_DOWN) ? now - 6'd1
+                                                       : (mode == V_UP) ? now + 6'd1 : high};
+                                end
+                                if (bit_now == 3'(BITS - 1))
+                                    phase <= COUNT;
+                            end
+                            COUNT: begin
+                                // a sweep that turned back jumps several codes
+                                if (!waiting || vref_walking == '0) begin
+                                    waiting <= 1'b0;
+                                    bit_now <= '0;
+                                    phase   <= START;
+                                end else begin
+                                    wait_left <= (turned ? 9'(vref_dwell) * 9'd3 : {1'b0, vref_dwell})
+                                                 + 9'(PIPE);
+                                    phase     <= SETTLE;
                                 end
                             end
                             START: begin
@@ -815,7 +803,7 @@ module train_seq #(
                                 if (vref_centred[bit_now]) begin
                                     lane_write[bit_now] <= 1'b1;
                                     lane_address        <= W_RESIDUE;
-                                    lane_data           <= vref_sum[bit_now][0]
+                                    lane_data           <= sum[0]
                                                            ? {6'd0, 8'((vref_dac_step + 8'd1) >> 1)} : 14'd0;
                                 end
                                 if (bit_now == 3'(BITS - 1)) begin

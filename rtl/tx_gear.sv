@@ -46,7 +46,7 @@ module tx_gear #(
     assign early       = rise_next ? early_rise : early_fall;
     assign pairs_early = (early < -16'sd1) ? 4'hf : (early > 16'sd1) ? 4'd1 : early[3:0];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             sync_coarse <= '0;
             use_rise    <= 1'b0;
@@ -94,7 +94,7 @@ module tx_gear #(
                 picked = picked | line[k];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             position <= 8'd1;
             tap      <= '0;

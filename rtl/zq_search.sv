@@ -45,7 +45,7 @@ module zq_search (
 
     assign mean = 6'((7'(straight) + 7'(swapped) + 7'd1) >> 1);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state      <= IDLE;
             active     <= 1'b0;
