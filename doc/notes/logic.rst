@@ -132,7 +132,7 @@ of 4 codes is unchanged.
 On the short channel five bits ended with the VREF range-end flag (0x20) and
 failed the check that every flag is clear. The model's eye at the centre
 passes every VREF code from 0 to 63, so the sweep reaches both ends while
-passing, which the plan expects when the eye is taller than the VREF range.
+passing, as expected when the eye is taller than the VREF range.
 The flag is no longer counted among the flags that must be clear. A separate
 check now requires it exactly when the model's noise-free passing VREF codes
 reach a limit of the sweep.
@@ -148,3 +148,37 @@ slicer to the same bit, and the two openings lie a UI apart. The model's
 odd slicer now always samples the bit after the even one (``Byte.rows`` in
 ``model/byte.py``), and the front end takes its best codes from the model as
 it stands.
+
+13 First bit slice at 6,068 cells
+---------------------------------
+
+The first split of the byte into bit slices and a controller synthesised to
+6,068 cells a slice and 11,560 for the controller after the floorplan
+(``make rtl``, flow/cells.mk), against budgets of 2,500 and 5,000. Each slice
+still held a search engine of its own (walls, centring arithmetic, VREF sweep
+and trim search registers, about 1,500 cells), both delay lines used binary
+taps and shifts, and every flip-flop with reset cost a tie cell and an
+inverter besides itself, because the only asap7 flip-flop with reset has an
+inverted output and both a set and a reset pin. The centring and the VREF
+sweep moved into the engine, which reads each slice's walls through its read
+port a bit at a time. The trim search holds its trial code in the trim
+registers, the delay lines shift by the position before the line and take a
+one-hot tap, the slew unit, the adder and the alignment read their operands by
+one-hot AND-OR, and reset became synchronous on the registers that a port or
+a register read can see. The slice fell to 3,921 cells and the controller to
+8,632 (commit b59aca3), with every logic bench case still met.
+
+14 Cell budgets not met
+-----------------------
+
+The byte comes to 40,000 cells after the floorplan, eight slices of 3,921 and
+the controller of 8,632, against 25,000 (2,500 a slice, 5,000 for the
+controller). The receive and transmit stages alone hold 583 flip-flops a slice
+(the 2:1 registers on both clock edges, the capture registers of a plain
+crossing, and delay lines of nine and eleven words for eight word clocks of
+levelization and the position), and with their taps they synthesise to 1,644
+cells. The checker, whose error count, ones and transitions need three
+16-bit population counts a word, takes 817. Further cuts would move the trims
+and the read multiplexer from the slices to the controller, about 3,000 cells
+over the byte by estimate, which was not done. The budgets stand unmet in
+this revision.
