@@ -161,7 +161,7 @@ the transistor lane at tt is ``doc/lane_eye_long.png``.
 
    Read-phase windows of each bit during training on the long channel
    (logic bench on the model of the schematic characterisation at tt,
-   ``make logic`` at commit b091172, ``runs/logic/tt.txt``).
+   the logic bench on commit b59aca3, ``runs/logic/tt.txt``).
 
 6 Margin spread
 ---------------

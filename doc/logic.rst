@@ -242,11 +242,14 @@ which must be set exactly when the model's passing VREF codes reach a limit of
 the sweep. Every bit must then be error-free over 16 windows and carry the same
 word as every other trained bit on 32 word clocks.
 
-The cases and their checks are listed below, with the result of ``make logic``
-at commit b091172, recorded in ``runs/logic/tt.txt``. Every figure of the run
-comes from the model on the schematic characterisation at tt, with 2.0 mV rms
-noise at the slicer input and 0.5 ps rms random jitter. The run took 145 CPU
-seconds on one core, and the reset test gave ``reset_unknowns = 0``.
+The cases and their checks are listed below, with the result of the logic
+bench on the RTL of commit b59aca3, recorded in ``runs/logic/tt.txt``. Every
+figure of the run comes from the model on the schematic characterisation at
+tt, with 2.0 mV rms noise at the slicer input and 0.5 ps rms random jitter.
+The run took 740 CPU seconds in one process on a machine loaded to about 5 of
+its 8 cores (the same cases on the earlier byte logic took 145 CPU seconds on
+a quiet machine and about four times that beside the same load), and the reset
+test gave ``reset_unknowns = 0``.
 
 ======================================================== ====== ======
 Case                                                     Checks Failed
@@ -270,29 +273,33 @@ noisy walls, 13 seeds                                    1      0
 transmit stream continuous over a delay sweep            24     0
 ======================================================== ====== ======
 
-The logic itself needed no change to reach this result. The failures of the
-first runs on these parameters came from the model's ZQ comparator and best
-codes, from the bench's deser loads and from two checks, and the design notes
-of the byte logic (sections 6 to 12) give each cause and fix.
+The failures of the first runs of the earlier byte logic on these parameters
+came from the model's ZQ comparator and best codes, from the bench's deser
+loads and from two checks, and the design notes of the byte logic (sections 6
+to 12) give each cause and fix. The split into slices and a controller met
+every case on its first full run.
 
 On the short channel the model passes every VREF code from 0 to 63 at the eye
-centre, so every bit ends with the range-end flag and VREF code 31, as the
-plan expects for an eye taller than the VREF range. The trained phases lie
-from 0 to 3 codes early of the best phase, and the read-phase centres of the
-eye-window and carry cases from 0 to 2 codes early of their expected delays.
+centre, so every bit ends with the range-end flag and VREF code 31, as
+expected for an eye taller than the VREF range. The trained phases lie from 1
+to 3 codes early of the best phase, and the read-phase centres of the
+eye-window, skew and carry cases from 0 to 3 codes early of their expected
+delays.
 The pass-to-fail wall is the first code of a failing group, which can begin
 with a passing code, so that wall tends to come early.
 
 The noisy-wall case compares 208 walls found by the logic with walls placed
 by 24 windows a code on the same front end. Its rate of walls missed by more
-than four codes is a listed figure that gates nothing: 0 in this run, with the
-worst wall 4 codes off, a model estimate at the noise and jitter above.
+than four codes is a listed figure that gates nothing: 0.0048 in this run (one
+wall of 208, 5 codes off), a model estimate at the noise and jitter above.
 
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
-bench on the patched copy gave ``failures = 130`` (``runs/logic/fault_slew_carry.txt``).
+bench on the patched copy of commit b59aca3, run with the normal long-channel,
+eye-window and carry cases, gave ``failures = 8``
+(``runs/logic/fault_slew_carry.txt``).
 
 The plot below shows each bit's read-phase windows in the normal long-channel
-case of the same run, from ``doc/plots/logic_trace.py``.
+case of the same run (commit b59aca3), from ``doc/plots/logic_trace.py``.
 
 .. image:: logic_trace_long.png

@@ -103,7 +103,7 @@ The plots in doc/ are listed below, each with the run that made it.
 |---|---|---|
 | lane_eye_long.png | long-channel eye at the slicer input, transistor lane at tt | sign-off run of commit 2706014 (schematic) |
 | bathtub_long.png, bathtub_short.png | bathtubs of the worst bit at ss | `make bathtub` on the model bench run at ss of commit 6928a7d, runs/model/ss (model) |
-| logic_trace_long.png | read-phase windows of each bit during training, long channel | `make logic` at commit b091172, runs/logic/tt.txt (logic on the model) |
+| logic_trace_long.png | read-phase windows of each bit during training, long channel | logic bench on commit b59aca3, runs/logic/tt.txt (logic on the model) |
 | margin_scan.png | factor effects of the margin spread | `make spread` on the tree of commit 8b619a3, runs/spread/ (model) |
 | channel_loss.png | insertion loss and far-end crosstalk of both channels | `make plots` (doc/plots/channel_loss.py), committed with c33fab7 (channel model and ladder at tt) |
 
