@@ -6,6 +6,8 @@
 // stuck bit never passes. The same two counters tally the even and odd
 // decisions of the raw word while a slicer trim is searched. The history is
 // held still while the alignment compares it, and errors are not counted then.
+// Each word's counts are registered before they are summed, so a window's
+// result comes a word clock after its last word.
 
 module prbs_check (
     input  logic        clk,
@@ -33,8 +35,9 @@ module prbs_check (
     logic        held;
     logic [15:0] errors, changes, mask, first_source, second_source;
     logic [4:0]  error_bits, first_bits, second_bits, word_errors;
+    logic [4:0]  first_held, second_held;
     logic [3:0]  words_left;
-    logic        active, window_error;
+    logic        active, window_error, error_held, counting, last_word;
     logic [10:0] first_sum, second_sum;
     logic [16:0] err_sum;
 
@@ -56,8 +59,8 @@ module prbs_check (
     assign error_bits  = 5'($countones(errors));
     assign first_bits  = 5'($countones(first_source));
     assign second_bits = 5'($countones(second_source));
-    assign first_sum   = even_ones + 11'(first_bits);
-    assign second_sum  = odd_ones + 11'(second_bits);
+    assign first_sum   = even_ones + 11'(first_held);
+    assign second_sum  = odd_ones + 11'(second_held);
     assign err_sum     = {1'b0, err_count} + 17'(word_errors);
 
     // each word's error count is registered before it is summed
@@ -82,6 +85,15 @@ module prbs_check (
         end
     end
 
+    // counts of each word
+    always_ff @(posedge clk) begin
+        first_held  <= first_bits;
+        second_held <= second_bits;
+        error_held  <= error_bits != 0;
+        counting    <= active || tally;
+        last_word   <= active && words_left == 4'd1;
+    end
+
     // windows and tallies
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -93,25 +105,26 @@ module prbs_check (
             win_pass     <= 1'b0;
         end else begin
             if (win_start || tally_clear) begin
-                active       <= win_start;
-                words_left   <= 4'd8;
+                active     <= win_start;
+                words_left <= 4'd8;
+            end else if (active) begin
+                words_left <= words_left - 4'd1;
+                if (words_left == 4'd1)
+                    active <= 1'b0;
+            end
+
+            if (win_start || tally_clear) begin
                 window_error <= 1'b0;
                 even_ones    <= '0;
                 odd_ones     <= '0;
-            end else if (tally) begin
-                even_ones <= first_sum;
-                odd_ones  <= second_sum;
-            end else if (active) begin
-                window_error <= window_error | (error_bits != 0);
+            end else if (counting) begin
+                window_error <= window_error | error_held;
                 even_ones    <= first_sum;
                 odd_ones     <= second_sum;
-                words_left   <= words_left - 4'd1;
-                if (words_left == 4'd1) begin
-                    active   <= 1'b0;
-                    win_pass <= !(window_error || error_bits != 0)
+                if (last_word)
+                    win_pass <= !(window_error || error_held)
                                 && (first_sum >= 11'(MIN_ONES))
                                 && (second_sum >= 11'(MIN_TRANSITIONS));
-                end
             end
         end
     end

@@ -159,7 +159,7 @@ module train_seq #(
     // words between a settled code and the first word sampled with it
     localparam logic [7:0] PIPE         = 8'd4;
     // from win_start to a window's result in every checker
-    localparam logic [7:0] WINDOW_WORDS = 8'd9;
+    localparam logic [7:0] WINDOW_WORDS = 8'd10;
     // from judge to the slices' new search state
     localparam logic [7:0] JUDGE_WORDS  = 8'd2;
     // a full round of the threshold DAC adder, so the sums are back on the pins
