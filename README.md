@@ -158,7 +158,7 @@ listed below.
 |---|---|
 | `make lane` | transistor lane at `CORNER` (tt by default), `SEED=name` for other mismatch and data seeds |
 | `make slicer`, `mixer`, `dfe`, `zq`, `preamp` | one block bench at `CORNER` |
-| `make rtl` | Verilator lint and Yosys synthesis (`read_slang`) of the byte logic |
+| `make rtl` | Verilator lint and Yosys synthesis (`read_slang`) of the byte logic, then each module's cells after the stock flow's floorplan against its budget |
 | `make logic` | reset test and cocotb bench of the byte logic on the model |
 | `make model-params` | characterisation at tt into tests/cases/params_tt.param, the logic bench's parameters |
 | `make phase-move` | 128-code phase move in 16-code steps at ss and ff, into runs/phase_move/ |
