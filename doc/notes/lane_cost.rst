@@ -268,27 +268,23 @@ The sign-off run of commit 2706014, with the sine-law interpolator, gave 2.36
 to 2.68 CPU seconds a read bit and took 33 minutes and 188 CPU minutes. The
 run of commit f999ac4, with the same decks, gave 2.78 to 3.21 CPU seconds a
 read bit and took 38 minutes and 215 CPU minutes, over the 200 of the plan. The
-run of commit bb46c00, with the characterisation shared between the model and
-lane benches (section 10), gave 2.33 to 2.70 CPU seconds a read bit and took
+run of commit bb46c00, in which the lane took its characterisation from the
+model bench (section 10), gave 2.33 to 2.70 CPU seconds a read bit and took
 32 minutes and 177 CPU minutes. The run of commit 0a2a06c, with the same decks,
 gave 2.62 to 3.11 CPU seconds a read bit and took 38 minutes and 207 CPU
 minutes, over the 200 of the plan.
 
-10 Characterisation shared with the model bench
------------------------------------------------
+10 Characterisation in each bench
+---------------------------------
 
-The lane bench and the model bench each characterised the blocks and trained
-the byte at their corner, about 4.9 CPU minutes a corner at tt, with the same
-decks and the same results (every ``char_`` and ``train_`` figure of the two
-benches agreed in the sign-off run of commit f999ac4). The first of the two
-benches of a sign-off run to reach a corner now does that work and leaves its
-parameters, trained codes and printed figures in the run's ``spec/shared``
-folder, and the other takes them when a digest of every input is the same:
-the sources under ``benches``, ``model``, ``rtl``, ``blocks`` and ``channel``,
-the corner's header and netlist without comment lines, and the corner and seed
-variables. A file lock keeps the second bench waiting while the first works.
-``signoff sim signoff/dq.toml model lane --corner tt -j 2`` with the code of
-commit 97fc9d7 gave the model bench's figures and every lane figure of the sign-off
-run of f999ac4 to the last digit (0 errors in 272 bits on each channel, long
-eye 0.7952 UI, margin 0.684967 UI), and took 32 CPU minutes for both benches
-on a machine loaded to about 6 of 8 cores.
+The lane bench and the model bench each characterise the blocks and train the
+byte at their corner, in their own run folder, with the same decks and the
+same results. Every ``char_`` and ``train_`` figure of the two benches agreed
+in the sign-off run of commit f999ac4, where the work cost about 4.9 CPU
+minutes a corner at tt in each bench. In the sign-off runs of commits bb46c00
+and 0a2a06c the lane took that work from the model bench of the same run,
+which saved about 13 CPU minutes. The benches no longer pass results to one
+another, because a key that missed one input would hand one bench the other's
+figures without a sign. A test runs the characterisation and training with
+stand-ins for ngspice and cocotb and checks that nothing outside the bench's
+own folder is written, or read from the run.

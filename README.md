@@ -26,9 +26,11 @@ training loops.
 The figures below come from one whole run, `.ci/run` on a clean clone of
 commit bb46c00 on 2026-12-20: 32 minutes of wall time on 8 cores and 177 CPU
 minutes in all, set-up, tests, both sign-off configurations and the four
-planted faults included. The model and lane benches of a corner now share one
-characterisation and training (lane cost note 10), which saved about 13 CPU
-minutes against the run of commit 2706014 (188 CPU minutes). A second run on
+planted faults included. In that run the lane bench of each corner took its
+characterisation and training from the model bench, which saved about 13 CPU
+minutes against the run of commit 2706014 (188 CPU minutes). The benches no
+longer do so. Every model and lane bench characterises and trains on its own,
+in its own run folder (lane cost note 10). A second run on
 commit 0a2a06c, which changes only docs and open-item reasons, gave every
 figure of the table again but took 38 minutes and 207 CPU minutes, over the
 plan's 200, with the same lane decks costing 2.62 to 3.11 CPU seconds a read
@@ -124,11 +126,10 @@ Each corner's `model` bench characterises every block on transistors
 those figures (`model/`), and trains the byte's SystemVerilog in Icarus under
 cocotb with the model as its front end. It prints the trained codes and the
 trained margin, twice the smaller distance from the trained point to the
-walls of the bathtub at 1e-12. The `lane` bench takes the same
-characterisation and training from the model bench of its run when every
-input is the same (or does it first and leaves it for the model bench), then runs the transistor slice with exactly
-the codes that the logic found for its bit: a cal prefix that checks each
-slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
+walls of the bathtub at 1e-12. The `lane` bench characterises and trains
+in the same way in its own run folder, then runs the transistor slice with
+exactly the codes that the logic found for its bit: a cal prefix that checks
+each slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
 neighbours, and the write at typical. The `logic` bench runs the
 SystemVerilog's own self-checking cases on the model and a reset test. The
 design notes are in doc/notes/, the byte logic in doc/logic.rst and the
