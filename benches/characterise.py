@@ -54,6 +54,8 @@ GAIN_CODES         = (0, 9, 18, 27, 36, 45, 54, 63)
 VREF_STEP_AT       = 0.2e-9
 VREF_STEP_STOP     = 8e-9
 SOURCE_STEPPING    = "gminsteps=0"     # VREF table 3 to 4 times faster than by gmin stepping
+NO_SOURCE_STEPPING = "srcsteps=0"
+NO_TRANSIENT_START = "optran 0 1 0 0 0 0"   # gmin stepping alone, no transient operating point
 CLIP_SPAN          = 0.25              # pad either side of VREF for the clip fit
 CLIP_STEP          = 2e-3
 
@@ -579,9 +581,16 @@ echo end_of_run
 """
 
 
+def saved(probes):
+    """Keeps only the written vectors of a transient in memory. The waves are
+    the same as with every node kept."""
+    return f".save {' '.join(probes)}"
+
+
 def transient(step, stop, probes, shunt=True):
     options = ".options klu noopiter rshunt=1e12" if shunt else ".options klu noopiter"
-    return control([f"tran {step} {stop:.6e}", "linearize", f"wrdata waves.txt {' '.join(probes)}"], options)
+    return saved(probes) + "\n" + control([f"tran {step} {stop:.6e}", "linearize",
+                                           f"wrdata waves.txt {' '.join(probes)}"], options)
 
 
 # ------------------------------------------------------------------------------
@@ -632,6 +641,10 @@ def sweep_deck(corner, mismatch):
         raise SimulationError("mixer deck without exactly one .tran line")
     words = lines[tran[0]].split()
     lines[tran[0]] = f".tran {SWEEP_STEP} {words[2]} 0 {SWEEP_STEP}"
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+    if len(written) != 1:
+        raise SimulationError("mixer deck without exactly one wrdata line")
+    lines.insert(tran[0], saved(written[0]))
     return "\n".join(lines), expected, changes
 
 
@@ -1084,6 +1097,7 @@ Vpad      pad 0 {{0.7*vddq}}
 Xpre      pad vref cal sp sn 0 vdd 0 preamp {preamp_params(mismatch)}
 Cw_vref   vref 0 {{cw_local}}
 
+{saved(["v(vref)"])}
 {control([f"tran 2p {VREF_STEP_STOP:.6e} 0 10p", "wrdata step.txt v(vref)"])}"""
 
 
@@ -1183,11 +1197,33 @@ def run_deck(name, text, folder):
     return log, work, cpu
 
 
+def gmin_stepping_only(text):
+    """A shunted deck whose operating point stops after gmin stepping."""
+    changed = text.replace("rshunt=1e12", f"rshunt=1e12 {NO_SOURCE_STEPPING}", 1)
+    changed = changed.replace("set noaskquit\n", f"set noaskquit\n{NO_TRANSIENT_START}\n", 1)
+    if changed.count(NO_SOURCE_STEPPING) != 1 or changed.count(NO_TRANSIENT_START) != 1:
+        raise SimulationError("a shunted deck without its options or control block")
+    return changed
+
+
 def retry_variants(text):
     """The deck and the variants to try if it fails: the lane's for a shunted
-    deck, gmin stepping for one that steps its sources, else none."""
+    deck, gmin stepping for one that steps its sources, else none.
+
+    The first attempt of a shunted deck goes no further than gmin stepping,
+    and a variant that repeats an earlier one is left out. At tt, ss and ff
+    every first attempt either converged by gmin stepping or failed in every
+    later stage too, where the fine trims at tt spent 40 CPU s before the
+    next variant.
+    """
     if "rshunt=1e12" in text:
-        return op_variants(text)
+        variants = []
+        for variant in op_variants(text):
+            if variant.rstrip() not in [v.rstrip() for v in variants]:
+                variants.append(variant)
+        if len(variants) > 1:
+            variants[0] = gmin_stepping_only(variants[0])
+        return variants
     if SOURCE_STEPPING in text:
         return [text, text.replace(f" {SOURCE_STEPPING}", "")]
     return [text]

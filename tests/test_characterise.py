@@ -693,6 +693,24 @@ def test_sweep_deck_slots_and_step():
         assert levels == known_levels(code, mixer_decks.PIN_NAMES)
 
 
+def test_transient_decks_keep_only_the_vectors_they_write():
+    stairs = {"eh": [-30, -29], "el": [5, 6], "oh": [0, 1], "ol": [1, 2]}
+    plan, stop = ch.staircase_schedule(stairs, 20e-12)
+    cycles, edges = ch.aperture_schedule(20e-12, 9e-3, 29e-3, -19, -3)
+    _, schedule = slice_case()
+    decks = [ch.sweep_deck(CORNER, draw_mismatch("test"))[0],
+             ch.trim_deck(CORNER, draw_mismatch("test"), plan, stop, "1p", "test"),
+             ch.aperture_deck(CORNER, draw_mismatch("test"), cycles, edges, 0.45),
+             ch.slice_deck(CORNER, draw_mismatch("test"), schedule, {"ctrl": 0.36}),
+             ch.vref_step_deck(CORNER, draw_mismatch("test"), 32)]
+    for text in decks:
+        lines = text.splitlines()
+        saves = [line.split()[1:] for line in lines if line.startswith(".save ")]
+        written = [line.split()[2:] for line in lines if line.startswith("wrdata ")]
+        assert len(saves) == 1 and saves == written
+        assert lines.index(".control") > lines.index(f".save {' '.join(saves[0])}")
+
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
@@ -889,23 +907,43 @@ def fake_launch(outcomes, calls):
     return launch
 
 
+SHUNTED = ".options klu noopiter rshunt=1e12\n.control\nset noaskquit\ntran 2p 1n\n.endc\n"
+SLICE = "* deck\n.ic v(xrx.xmix.xdcc.ctrl)=0.42 v(xrx.xmix.xdcc.pin_p)=0.35\n" + SHUNTED
+
+
 def test_retried_deck_counts_every_attempt(monkeypatch, tmp_path):
     calls = []
     good = "run\necho\nend_of_run\n"
     monkeypatch.setattr(ch, "launch", fake_launch([("stopped early\n", 3.0, 0), ("", 5.0, 1), (good, 7.0, 0)],
                                                    calls))
-    log, work, cpu = ch.run_with_retries("trim", "* deck\n.options rshunt=1e12\n", tmp_path)
-    assert calls == ["trim", "trim_retry1", "trim_retry2"]
+    log, work, cpu = ch.run_with_retries("slice", SLICE, tmp_path)
+    assert calls == ["slice", "slice_retry1", "slice_retry2"]
     assert cpu == pytest.approx(15.0)
-    assert log == good and work.name == "trim_retry2"
+    assert log == good and work.name == "slice_retry2"
 
 
 def test_deck_that_fails_every_attempt_raises(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(ch, "launch", fake_launch([("no end\n", 1.0, 0)] * 3, calls))
     with pytest.raises(ch.SimulationError):
-        ch.run_with_retries("trim", "* deck\n.options rshunt=1e12\n", tmp_path)
+        ch.run_with_retries("slice", SLICE, tmp_path)
     assert len(calls) == 3
+
+
+def test_first_attempt_stops_after_gmin_stepping():
+    first, shunt, released = ch.retry_variants(SLICE)
+    assert first == SLICE.replace("rshunt=1e12", "rshunt=1e12 srcsteps=0").replace(
+        "set noaskquit\n", "set noaskquit\noptran 0 1 0 0 0 0\n")
+    assert shunt == SLICE.replace("rshunt=1e12", "rshunt=1e11")
+    assert "ctrl" not in released and "optran" not in shunt + released
+
+
+def test_a_repeated_variant_is_run_once():
+    trim = "* deck\n" + SHUNTED
+    first, shunt = ch.retry_variants(trim)
+    assert "srcsteps=0" in first and shunt == trim.replace("rshunt=1e12", "rshunt=1e11")
+    with pytest.raises(ch.SimulationError):
+        ch.retry_variants("* deck\n.options rshunt=1e12\n")
 
 
 def test_plain_deck_is_run_once_and_checked(monkeypatch, tmp_path):
