@@ -1056,13 +1056,23 @@ def vref_deck(corner, mismatch):
     moves little from one code to the next. Each operating point converges by
     source stepping with gmin stepping off; gmin stepping took 3 to 4 times
     as long for the same values, and run_with_retries falls back to it.
+
+    A tf solves its own operating point and leaves it in the circuit, so an
+    even code after the first is read across the probe source (@iprobe[v])
+    without an op of its own. The first code keeps its op, because the
+    deck's first analysis alone gave a different last digit of rout_0.
     """
     lines = []
     for code in range(VREF_CODES):
         lines += _alter_vref(corner, code)
-        lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
+        if code % 2 == 0 and code > 0:
+            lines += ["tf v(vref) iprobe", f"let vref_{code} = @iprobe[v]", f"print vref_{code}"]
+        else:
+            lines += ["op", f"let vref_{code} = v(vref)", f"print vref_{code}"]
+            if code % 2 == 0:
+                lines += ["tf v(vref) iprobe"]
         if code % 2 == 0:
-            lines += ["tf v(vref) iprobe", f"let rout_{code} = transfer_function", f"print rout_{code}"]
+            lines += [f"let rout_{code} = transfer_function", f"print rout_{code}"]
     return f"""* characterisation VREF table {corner.name}
 {corner.includes()}
 

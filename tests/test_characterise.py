@@ -671,6 +671,19 @@ def test_dac_and_reference_decks_set_their_codes():
     assert [round(float(a.split("=")[1]) / 0.7) for a in lines[at - 7:at - 1]] == ch.vref_levels(45)
 
 
+def test_vref_table_reads_even_codes_from_their_tf():
+    lines = ch.vref_deck(CORNER, draw_mismatch("test")).splitlines()
+    assert lines.count("op") == ch.VREF_CODES // 2 + 1
+    assert lines.count("tf v(vref) iprobe") == ch.VREF_CODES // 2
+    at = lines.index("let vref_0 = v(vref)")
+    assert lines[at - 1] == "op" and lines[at + 2] == "tf v(vref) iprobe"
+    for code in range(2, ch.VREF_CODES, 2):
+        at = lines.index(f"let vref_{code} = @iprobe[v]")
+        assert lines[at - 1] == "tf v(vref) iprobe"
+        assert [round(float(a.split("=")[1]) / 0.7) for a in lines[at - 7:at - 1]] == ch.vref_levels(code)
+        assert lines[at + 2] == f"let rout_{code} = transfer_function"
+
+
 def test_vref_step_deck_pins():
     text = ch.vref_step_deck(CORNER, draw_mismatch("test"), 32)
     sources = pwl_sources(text)
