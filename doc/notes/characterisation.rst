@@ -193,3 +193,68 @@ the balance, the fine staircase runs between the resolved levels either side
 of it, and the bench still refuses two unresolved levels, one at an end of
 the range, or neighbours that do not bracket it. With that the faulty copy
 ran to the end at ss and printed a trained margin of 0.
+
+12 Where the CPU goes
+---------------------
+
+Nearly all of the characterisation's CPU time is spent evaluating the
+BSIM-CMG devices, at the steps that set its figures. Run alone at tt, the
+coarse trim spent 29.2 s of its 32.0 s of transient loading the matrix and
+the slice check 37.4 s of 41.2 s, and the slice check's operating point of
+the whole slice took another 14 s (ngspice's own accounting). The receive
+mixer sweep takes a third of the whole, with 14,336 of its 16,697 time points
+at the 3 ps cap. None of these decks can be made cheaper without moving a
+figure, so only work that gave nothing was taken out.
+
+- The fine trims' first attempt at tt fails its operating point with the
+  1 Tohm shunt in every stage that ngspice has: dynamic gmin stepping (11 s),
+  true gmin stepping (8 s), source stepping (11 s) and the transient start
+  (9 s). The 100 Gohm variant then converges by dynamic gmin stepping. In the
+  model bench runs at tt, ss and ff every other first attempt converged by
+  dynamic gmin stepping, so the first attempt of a shunted deck now stops
+  after gmin stepping (``srcsteps=0`` and ``optran 0 1 0 0 0 0``), and the
+  failure costs about 20 s. A variant that repeats an earlier one, as the
+  third does in a deck with no duty-loop ``.ic``, is not run again.
+- The VREF table ran an op before the tf at each even code, and the tf solves
+  the same operating point again. The even codes after the first are now read
+  across the probe source from the tf's own operating point. The table and
+  the output resistances kept every printed digit at tt, ss and ff, and the
+  deck took 22 s against 37 s at tt, run alone.
+- Transients keep only the vectors they write (``.save``). The waves are the
+  same, and the saving lay within the spread of repeated runs.
+
+Source stepping in the preamp's DC deck would have saved about 25 s, but it
+left the gains up to 0.12% from those of dynamic gmin stepping, which did not
+move at a relative tolerance of 1e-4, so it was not taken.
+
+The table below gives the decks of two model bench runs at tt that were
+started together on the same machine, one at commit 1a2d532 and one at commit
+30b2dde (``DQ_JOBS=1 signoff sim signoff/dq.toml model --corner tt``,
+schematic), in CPU seconds. The machine carried 5 to 7 other runs on its 8
+cores. Every one of the 745 figures other than CPU times was the same in both
+runs.
+
+================================ ======== ========
+Deck                             1a2d532  30b2dde
+================================ ======== ========
+Receive mixer sweep              159.4    159.3
+Trim staircase, fine             104.0    71.5
+Receive slice check              59.5     48.8
+Preamp DC                        37.4     41.4
+VREF table                       36.9     25.4
+Trim staircase, coarse           34.1     34.0
+Aperture                         17.9     16.2
+The other nine decks             61.7     58.6
+Whole characterisation           512.0    456.2
+Training, both channels          78.9     77.0
+Whole model bench (CPU min)      9.95     8.98
+================================ ======== ========
+
+The plan allows the characterisation 5 CPU minutes a corner, which is not met
+on a loaded machine. At commit 1a2d532 the characterisation took 7.44 CPU
+minutes at ss and 8.30 at ff (same command at each corner), and the same code
+at tt took 7.44 CPU minutes at commit 14249d7 and 8.68 at commit 1a2d532 in
+two runs with ``DQ_JOBS=3``, so the load beside the runs moves the figure by
+more than the changes above. CI keeps one ngspice run a bench
+(``.ci/run``) to hold the processes near the cores that signoff already
+fills.

@@ -30,7 +30,8 @@ planted faults included. In that run the lane bench of each corner took its
 characterisation and training from the model bench, which saved about 13 CPU
 minutes against the run of commit 2706014 (188 CPU minutes). The benches no
 longer do so. Every model and lane bench characterises and trains on its own,
-in its own run folder (lane cost note 10). A second run on
+in its own run folder (lane cost note 10), and the characterisation's wasted
+work was taken out instead (characterisation note 12). A second run on
 commit 0a2a06c, which changes only docs and open-item reasons, gave every
 figure of the table again but took 38 minutes and 207 CPU minutes, over the
 plan's 200, with the same lane decks costing 2.62 to 3.11 CPU seconds a read
