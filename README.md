@@ -132,11 +132,10 @@ Each corner's `model` bench characterises every block on transistors
 those figures (`model/`), and trains the byte's SystemVerilog in Icarus under
 cocotb with the model as its front end. It prints the trained codes and the
 trained margin, twice the smaller distance from the trained point to the
-walls of the bathtub at 1e-12. The `lane` bench takes the same
-characterisation and training from the model bench of its run when every
-input is the same (or does it first and leaves it for the model bench), then runs the transistor slice with exactly
-the codes that the logic found for its bit: a cal prefix that checks each
-slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
+walls of the bathtub at 1e-12. The `lane` bench characterises and trains
+in the same way in its own run folder, then runs the transistor slice with
+exactly the codes that the logic found for its bit: a cal prefix that checks
+each slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
 neighbours, and the write at typical. The `logic` bench runs the
 SystemVerilog's own self-checking cases on the model and a reset test. The
 design notes are in doc/notes/, the byte logic in doc/logic.rst and the
