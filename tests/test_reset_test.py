@@ -50,10 +50,10 @@ def test_clean_logic_has_no_unknown_output(tmp_path):
 def test_an_output_left_unknown_in_a_copy_is_counted(tmp_path):
     copy = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", copy)
-    top = copy / "dq_byte.sv"
-    text = top.read_text()
+    control = copy / "dq_ctrl.sv"
+    text = control.read_text()
     assert "    assign train_done = finished;" in text
-    top.write_text(text.replace("    assign train_done = finished;", "    assign train_done = 1'bx;"))
+    control.write_text(text.replace("    assign train_done = finished;", "    assign train_done = 1'bx;"))
     count, log = reset_test.run(copy, tmp_path / "work")
     assert count == 1
     assert "unknown output train_done" in log
