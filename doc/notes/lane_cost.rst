@@ -288,3 +288,42 @@ another, because a key that missed one input would hand one bench the other's
 figures without a sign. A test runs the characterisation and training with
 stand-ins for ngspice and cocotb and checks that nothing outside the bench's
 own folder is written, or read from the run.
+
+11 Cost of each bench at tt
+---------------------------
+
+Each transistor bench was run once at tt with one ngspice run at a time, as CI
+now runs them (``DQ_JOBS=1 signoff sim signoff/dq.toml BENCH --corner tt`` at
+commit 30b2dde, the mixer at commit 1a2d532 with the same bench, schematic),
+on a machine that carried 3 to 7 other runs on its 8 cores. The table below
+gives the CPU and wall minutes of each ``signoff sim`` and the time-out that
+``signoff/dq.toml`` sets from them.
+
+======================================== ======= ======== =========
+Bench                                    CPU min Wall min Time-out
+======================================== ======= ======== =========
+lane, with its write                     58.0    58.0     140
+mixer                                    42.0    42.1     105
+dfe                                      11.3    11.3     30
+model                                    9.0     9.1      25
+slicer                                   7.5     7.4      20
+preamp                                   2.9     2.9      15
+zq                                       1.7     1.7      15
+slicer at ss, wire loads doubled         6.8     6.8      20
+======================================== ======= ======== =========
+
+With one run at a time a bench's wall time equals its CPU time, which is what
+it gets on a machine of 2 cores where signoff runs two benches at a time. The
+slicer with doubled wire loads is the bench of ``signoff/dq_layout.toml``, run
+at its own corner. The lane read 304 bits a channel at 3.15 and 3.01 CPU
+seconds a bit and gave the figures of the sign-off run of commit bb46c00: 0
+errors in 272 bits on each channel, a long eye of 0.7952 UI, 1.76% between
+the model's eye and the lane's, and 8 write errors in 295 bits.
+
+This machine was slower than the one of the earlier notes. The
+characterisation's mixer sweep took 168 CPU s alone at a load of about 4,
+against 64.8 s for the same deck in interp note 12, and the mixer bench took
+42 CPU minutes against 16.8. CPU figures are therefore compared here only
+within one run or between runs started together. On 8 cores the benches of
+``signoff/dq.toml`` cannot end before the longest of them, so with one ngspice
+run a bench the lane at tt sets the wall time of that part of a sign-off run.
