@@ -327,8 +327,8 @@ The table gives each finding and the test or run that covers it.
        bit, and the whole run would pass the CI limit on two cores.
      - serious
      - Reads of 304 bits with smooth bench sources and a 1.5 ps step cap,
-       the write at typical only, and the characterisation shared by the
-       model and lane benches through one module.
+       and the write at typical only. The characterisation was for a time
+       shared by the model and lane benches of a run, which R31 removed.
      - The ``lane`` bench prints CPU seconds a read bit; the README gives the
        whole run's CPU minutes. The 1.5 s target is not met (lane cost note,
        ``lane_read_cost`` in ``signoff/pending``).
@@ -441,6 +441,14 @@ covered by a finding of sections 1 to 4.
        names two causes at ss, and their share was not measured. Every
        corner still meets the 0.2 UI row with the logic's codes.
      - spread note 4
+   * - In a sign-off run beside other work (load 17 to 19 on 8 cores) the
+       logic bench, 3.5 CPU minutes of work, ran past its 15 minutes, both
+       logic rows ended as errors and the fault check found the logic row
+       failing without its fault.
+     - Every bench's ``minutes`` is set from its CPU minutes for a machine
+       of 2 cores with the other benches beside it, as the comments in
+       ``signoff/dq.toml`` give.
+     - ``signoff/dq.toml``, ``signoff/dq_layout.toml``
    * - The byte logic maps to about 86,000 cells in the stock asap7 flow,
        10,420 of them tie cells of the reset flip-flops and about 4,100
        flip-flops in the receive and transmit rings of 16 pairs. The first
@@ -457,3 +465,164 @@ covered by a finding of sections 1 to 4.
        to global routing against the project's CPU budget of 15 minutes
        for the logic and flow together.
      - flow note sections 6 to 8
+
+6 Findings on the trained lane, the layout estimate and the flow
+----------------------------------------------------------------
+
+The findings below come from reading the landed netlists, decks, RTL,
+constraints and run records of the trained lane, from a sign-off run of it on
+a clean clone, from the mixer deck at ss with doubled wire loads, from a stock
+flow run on the kit's own design, and from a lane at ss on a mismatch and data
+seed that no bench had used. The findings marked "clock path" are taken up
+with the revision of the duty loop, the mixer seeds and the slicer clocks,
+and stand open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The lane bench took the characterisation and training that the model
+       bench of the same sign-off run left in a locked folder, keyed on a
+       digest of the inputs, so a missed input would hand one bench
+       another's figures without a sign.
+     - serious
+     - Each of the model and lane benches characterises and trains in its
+       own run folder; the shared folder, key and lock are gone.
+     - ``tests/test_own_training.py``: the entry run with a fresh work
+       folder writes nothing outside it and reads only the corner's
+       header and netlist there, and each bench does its own work
+   * - R32
+     - The slicer, trim, aperture and DFE decks drive a 50% bench clock,
+       while the slice's own clocks at ss are low for only 51.6 and 53.4 ps
+       of each cycle, and the cal check skips every trim whose clocks differ.
+     - serious
+     - Clock path.
+     - open
+   * - R33
+     - The mixer rows come from a mismatch-free sweep (largest step 1.09 ps
+       at ss), while the lane's own sweep at ss has a 1.60 ps step and a
+       0.009 ps near-reversal.
+     - serious
+     - Clock path.
+     - open
+   * - R34
+     - The duty loop's trim adds current one way, the converter's output
+       mean sits near the inverter trip, both clocks are high for 63 to 64%
+       at ss, and the model's spacing comes from an unsettled deck.
+     - serious
+     - Clock path.
+     - open
+   * - R35
+     - The ZQ comparator's reference is an ideal bench source.
+     - moderate
+     - Clock path revision (a divider in the IP).
+     - open
+   * - R36
+     - clk_buf and the mixer bench count 16 fins a slicer and 6 on the
+       dfe_mux, while the netlists hang 30 and 10.
+     - moderate
+     - Clock path.
+     - open
+   * - R37
+     - The byte logic was about 86,000 cells after placement, with rings of
+       16 pairs in every direction of every bit, eight training engines and
+       sixteen slew units, all with reset; a stock flow run cost over 4,000
+       CPU seconds before detailed routing.
+     - serious
+     - Eight bit slices and one controller: delay lines without reset, one
+       training engine, one slew unit and one DAC adder for the byte, and
+       synchronous reset on what a port can see. The byte came to 40,000
+       cells after the floorplan against a budget of 25,000, which stands
+       open (logic note 14).
+     - ``make rtl`` (``runs/rtl/cells.txt``), the logic bench on the split
+       byte (``runs/logic/tt.txt``), flow bench cells and CPU
+   * - R38
+     - The crossings were bounded at a quarter word clock (285.7 ps) with
+       clock latencies ignored, while the worst crossing keeps 384 codes
+       (214.3 ps) between the clocks' source pins.
+     - serious
+     - Superseded by R45.
+     - flow bench
+   * - R39
+     - The serializer words left 142.9 ps for a bit clock tree that spread
+       over the byte (125 ps alone in the third run).
+     - moderate
+     - Each bit's 1.75 GHz registers and its rx_q, tx_d and ck_div pins sit
+       in its own hardened slice.
+     - flow bench timing of the slice block at slow and fast
+   * - R40
+     - The model's dielectric has no dispersion, so its long-channel pulse
+       has less post-cursor and more precursor than the ladder's.
+     - minor
+     - Clock path revision (causal dielectric in the model).
+     - open
+
+7 Findings on the architecture revised after the trained lane
+-------------------------------------------------------------
+
+The revised architecture was checked again by reading and by synthesising the
+landed modules before the lean byte was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The CPU table counted the lane's read cost twice and relied on 8
+       cores; at the sign-off runs' 2.3 to 3.1 CPU seconds a read bit the
+       whole came to 270 to 294 CPU minutes.
+     - serious
+     - Every bench counted at its measured rate from one named whole run,
+       and every bench's time-out sized for 2 cores with the other benches
+       beside it.
+     - README section 1 and the ``minutes`` comments of signoff/dq.toml
+   * - R42
+     - Nine full mixer sweeps a corner do not fit the CPU table.
+     - serious
+     - Clock path.
+     - open
+   * - R43
+     - A flat byte of 25,000 cells would cost about two hours in the stock
+       flow, and the floorplan adds a tie cell for every reset flip-flop.
+     - serious
+     - Cells counted after the floorplan; one slice hardened and placed
+       eight times beside the controller, chosen from a timed trial.
+     - ``runs/flow/trial_slice.txt`` and the flow bench's cells and CPU
+       seconds
+   * - R44
+     - The 2,500-cell slice budget was below the slice's contents.
+     - serious
+     - A delay line in place of a ring and storage without reset. The slice
+       came to 3,921 cells after the floorplan, still over its budget
+       (logic note 14).
+     - ``make rtl``
+   * - R45
+     - The crossing bound had the wrong sign for receive: with trees of 125
+       and 60 ps it passed a 250 ps path in a 149 ps window.
+     - serious
+     - Every crossing bounded at 214.3 ps with both trees' propagated delays
+       counted, and each a plain register-to-register path.
+     - flow bench: the crossing bounds in the block's constraints and both
+       trees' delays printed
+   * - R46
+     - Slicer benches cannot borrow the slice's measured clock.
+     - moderate
+     - Clock path.
+     - open
+   * - R47
+     - A 53% high time leaves 67.1 ps of precharge where the slicer at ss
+       needs 71 ps.
+     - moderate
+     - Clock path.
+     - open
