@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# flow_bench.py   routed byte logic, timed at the slow and fast corners
+# flow_bench.py   routed slice and byte, timed at the slow and fast corners
 # ------------------------------------------------------------------------------
-"""Runs flow/run_flow.sh, then times the routed design in OpenROAD's OpenSTA
-with one corner loaded per OpenROAD run. Prints the figures only when the flow, both
-timing runs and every report section were read.
+"""Runs flow/run_flow.sh, then times the routed slice block and the routed byte
+in OpenROAD's OpenSTA with one corner loaded per OpenROAD run. Prints the
+figures only when the flow, every timing run and every report section were read.
 
     python3 benches/flow_bench.py [--skip-flow] [--work DIR]
 """
@@ -19,17 +19,31 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_SCRIPT = ROOT / "flow/run_flow.sh"
-SDC = ROOT / "flow/constraint.sdc"
-FLOW_WORK = ROOT / "build/flow"
-RESULTS = "results/asap7/dq_byte/base"
-LOGS = "logs/asap7/dq_byte/base"
-ROUTED = "5_route.odb"
-ROUTE_LOG = "5_2_route.log"
 
-FLOW_TIMEOUT = 60 * 60
-STA_TIMEOUT = 15 * 60
+FLOW_TIMEOUT = 240 * 60
+STA_TIMEOUT = 10 * 60
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
+CORNERS = ("slow", "fast")
+SLICES = 8
+
+
+class Level:
+    """One hardened level of the flow: its names, constraints and result files."""
+
+    def __init__(self, name, design, nickname, sdc):
+        self.name = name
+        self.design = design
+        self.sdc = ROOT / sdc
+        self.results = Path("results/asap7") / nickname / "base"
+        self.logs = Path("logs/asap7") / nickname / "base"
+
+
+BLOCK = Level("block", "dq_slice", "dq_byte_dq_slice", "flow/dq_slice/constraint.sdc")
+TOP = Level("top", "dq_byte", "dq_byte", "flow/constraint.sdc")
+ROUTED = "5_route.odb"
+FLOORPLAN = "2_1_floorplan.odb"
+ROUTE_LOG = "5_2_route.log"
 
 PLATFORM = "platforms/asap7"
 LIB_DIR = PLATFORM + "/lib/NLDM"
@@ -46,11 +60,21 @@ CORNER_LIBS = {
              "asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib"],
 }
 RCX_RULES = PLATFORM + "/rcx_patterns.rules"
-PARASITICS_NOTE = ("note: parasitics from OpenRCX extraction of the routed design with the "
-                   "platform's rules (rcx_patterns.rules), one rule set for both corners")
+PARASITICS_NOTE = ("note: parasitics from OpenRCX extraction of each routed level with the "
+                   "platform's rules (rcx_patterns.rules), one rule set for both corners; the "
+                   "byte reads the slices through their slow and fast abstracts")
 
-SECTIONS = ["units", "setup", "hold", "area", "cells"]
 MARK = "flow_bench section"
+SECTIONS = {
+    "block": ["units", "setup", "hold", "area", "cells", "latency", "crossing"],
+    "top": ["units", "setup", "hold", "area", "cells", "latency"],
+}
+# launch and capture clock of each crossing of a slice
+CROSSINGS = [("rx_ck_div", "clk"), ("clk", "tx_ck_div"), ("clk", "rx_ck_div")]
+SLICE_CLOCKS = ("clk", "rx_ck_div", "tx_ck_div")
+
+STAGES = {"1": "synth", "2": "floorplan", "3": "place", "4": "cts", "5_1": "grt",
+          "5_2": "route", "5_3": "route", "6": "finish", "generate_abstract": "abstract"}
 
 STA_SCRIPT = """\
 read_db {{{odb}}}
@@ -66,6 +90,67 @@ set_timing_derate -late  {late} -cell_delay
 set_timing_derate -early {early} -net_delay
 set_timing_derate -late  {late} -net_delay
 
+# early and late clock arrival (ps) at a pin over the given edges, by clock
+proc arrivals {{pin edges}} {{
+    set vertex [lindex [$pin vertices] 0]
+    set found {{}}
+    foreach edge $edges {{
+        foreach side {{min max}} {{
+            dict for {{key time}} [::clock_arrival::edges $vertex $edge $side] {{
+                set clock [lindex $key 0]
+                set time [expr {{$time * 1e12}}]
+                if {{[dict exists $found $clock $side]}} {{
+                    set time [expr {{$side eq "min" ? min($time, [dict get $found $clock $side])
+                                                   : max($time, [dict get $found $clock $side])}}]
+                }}
+                dict set found $clock $side $time
+            }}
+        }}
+    }}
+    return $found
+}}
+
+# earliest and latest latency of each clock over a set of sinks
+proc report_latencies {{pins kind}} {{
+    set spans {{}}
+    foreach pin $pins {{
+        if {{$kind eq "registers"}} {{
+            set edges [::clock_arrival::active_edge [lindex [$pin vertices] 0]]
+            if {{$edges eq ""}} continue
+        }} else {{
+            set edges {{rise fall}}
+        }}
+        dict for {{clock sides}} [arrivals $pin $edges] {{
+            if {{![dict exists $sides min] || ![dict exists $sides max]}} continue
+            set early [dict get $sides min]
+            set late  [dict get $sides max]
+            if {{[dict exists $spans $clock]}} {{
+                lassign [dict get $spans $clock] low high
+                set early [expr {{min($early, $low)}}]
+                set late  [expr {{max($late, $high)}}]
+            }}
+            dict set spans $clock [list $early $late]
+        }}
+    }}
+    dict for {{clock span}} $spans {{
+        puts [format "latency %s %s %.2f %.2f" $clock $kind {{*}}$span]
+    }}
+}}
+
+# slice clock pins in the byte, and every other register
+set slice_pins {{}}
+foreach cell [get_cells -quiet -filter "ref_name == {slice}" *] {{
+    foreach pin [get_pins -of_objects $cell] {{
+        if {{[get_property $pin lib_pin_name] in {{clk rx_ck_div tx_ck_div}}}} {{
+            lappend slice_pins $pin
+        }}
+    }}
+}}
+set registers {{}}
+foreach pin [all_registers -clock_pins] {{
+    if {{[get_property [$pin instance] ref_name] ne "{slice}"}} {{ lappend registers $pin }}
+}}
+
 puts "{mark} units"
 report_units
 puts "{mark} setup"
@@ -75,17 +160,39 @@ report_worst_slack -min -digits 4
 puts "{mark} area"
 report_design_area
 puts "{mark} cells"
+set floorplan [odb::dbDatabase_create]
+odb::read_db $floorplan {{{floorplan}}}
 set cells 0
-foreach inst [[ord::get_db_block] getInsts] {{
-    set type [[$inst getMaster] getType]
-    if {{![string match *WELLTAP* $type] && ![string match *SPACER* $type]}} {{ incr cells }}
+set blocks 0
+foreach inst [[[$floorplan getChip] getBlock] getInsts] {{
+    if {{[[$inst getMaster] isBlock]}} {{ incr blocks }} else {{ incr cells }}
 }}
-puts "cells $cells"
-puts "{mark} end"
+puts "cells $cells macros $blocks"
+puts "{mark} latency"
+report_latencies $registers registers
+report_latencies $slice_pins macros
+{crossing}puts "{mark} end"
 
 report_checks -path_delay max -group_path_count 5 -digits 2 > {{{paths}}}
 report_checks -path_delay min -group_path_count 5 -digits 2 >> {{{paths}}}
 check_setup -verbose > {{{setup_check}}}
+"""
+
+# The slices' crossings again, with the byte's own trees ahead of the slice
+# pins as source latency: earliest and latest over the eight slices.
+CROSSING_SCRIPT = """\
+puts "{mark} crossing"
+{latencies}
+foreach {{launch capture}} {{{pairs}}} {{
+    set ends [find_timing_paths -from [get_clocks $launch] -to [get_clocks $capture] \\
+        -path_delay max -group_path_count 1]
+    if {{![llength $ends]}} {{
+        puts "crossing $launch $capture none"
+    }} else {{
+        puts [format "crossing %s %s %.4f" $launch $capture \\
+            [sta::time_sta_ui [[lindex $ends 0] slack]]]
+    }}
+}}
 """
 
 
@@ -120,7 +227,28 @@ def route_violations(log_text):
     return int(last)
 
 
-def split_sections(text):
+def stage_cpu(logs):
+    """CPU seconds of each flow stage, from the logs of one level by file name."""
+    seconds = {}
+    for name, text in logs.items():
+        if name.endswith(".tmp.log"):
+            continue
+        stem = name[:-len(".log")]
+        stage = STAGES.get(stem) or STAGES.get(stem[:3]) or STAGES.get(stem[:1])
+        if stage is None:
+            raise FlowReportError(f"log {name} belongs to no known stage")
+        found = re.findall(r"CPU time: user (\S+) sys (\S+) \(", text)
+        if len(found) != 1:
+            raise FlowReportError(f"log {name} gives {len(found)} CPU times, expected one")
+        user, system = found[0]
+        seconds[stage] = (seconds.get(stage, 0.0) + _number(user, name)
+                          + _number(system, name))
+    if not seconds:
+        raise FlowReportError("the flow left no stage logs")
+    return seconds
+
+
+def split_sections(text, names):
     """Lines between the bench's section marks, by section name."""
     sections = {}
     current = None
@@ -137,7 +265,7 @@ def split_sections(text):
             current = name
         elif current is not None:
             sections[current].append(line)
-    missing = [name for name in SECTIONS + ["end"] if name not in sections]
+    missing = [name for name in list(names) + ["end"] if name not in sections]
     if missing:
         raise FlowReportError(f"report has no section {' '.join(missing)}")
     return sections
@@ -147,8 +275,8 @@ def _tool_message(line):
     return not line.strip() or line.lstrip().startswith(("[INFO", "[WARNING"))
 
 
-def _one_match(lines, pattern, section, ignore=None):
-    """The match of the section's one expected line; any other text fails."""
+def _matches(lines, pattern, section, ignore=None):
+    """Matches of the section's result lines; any other text fails."""
     found = []
     for line in lines:
         if _tool_message(line):
@@ -158,6 +286,12 @@ def _one_match(lines, pattern, section, ignore=None):
             found.append(match)
         elif ignore is None or not re.fullmatch(ignore, line.strip()):
             raise FlowReportError(f"section {section}: line not understood: {line.strip()}")
+    return found
+
+
+def _one_match(lines, pattern, section, ignore=None):
+    """The match of the section's one expected line; any other text fails."""
+    found = _matches(lines, pattern, section, ignore)
     if len(found) != 1:
         raise FlowReportError(f"section {section}: {len(found)} result lines, expected one")
     return found[0]
@@ -183,30 +317,134 @@ def design_area(lines):
 
 
 def cell_count(lines):
-    match = _one_match(lines, r"cells\s+(\d+)", "cells")
-    return int(match.group(1))
+    """Cells and macros of the level after the floorplan."""
+    match = _one_match(lines, r"cells\s+(\d+)\s+macros\s+(\d+)", "cells")
+    return int(match.group(1)), int(match.group(2))
 
 
-def parse_corner(text):
-    """Setup and hold slack (ns), area, utilisation and cells of one timing run."""
-    sections = split_sections(text)
+def latencies(lines):
+    """Earliest and latest clock arrival (ps) by clock and kind of sink."""
+    spans = {}
+    for match in _matches(lines, r"latency\s+(\S+)\s+(registers|macros)\s+(\S+)\s+(\S+)",
+                          "latency"):
+        key = (match.group(1), match.group(2))
+        if key in spans:
+            raise FlowReportError(f"section latency: {key[0]} at {key[1]} given twice")
+        early = _number(match.group(3), "latency")
+        late = _number(match.group(4), "latency")
+        if early > late:
+            raise FlowReportError(f"section latency: {key[0]} arrives earliest after its latest")
+        spans[key] = (early, late)
+    if not spans:
+        raise FlowReportError("section latency: no clock reaches a sink")
+    return spans
+
+
+def crossing_slacks(lines, scale):
+    """Worst slack (ns) of each crossing of the slice, by launch and capture clock."""
+    slacks = {}
+    for match in _matches(lines, r"crossing\s+(\S+)\s+(\S+)\s+(\S+)", "crossing"):
+        key = (match.group(1), match.group(2))
+        if key in slacks:
+            raise FlowReportError(f"section crossing: {key[0]} to {key[1]} given twice")
+        if match.group(3) == "none":
+            raise FlowReportError(f"section crossing: no path from {key[0]} to {key[1]}")
+        slacks[key] = _number(match.group(3), "crossing") * scale
+    missing = [f"{launch} to {capture}" for launch, capture in CROSSINGS
+               if (launch, capture) not in slacks]
+    if missing:
+        raise FlowReportError(f"section crossing: no slack for {', '.join(missing)}")
+    return slacks
+
+
+def parse_timing(text, level):
+    """Figures of one timing run of a level at one corner."""
+    sections = split_sections(text, SECTIONS[level])
     scale = time_scale_ns(sections["units"])
     area, utilisation = design_area(sections["area"])
-    return {
+    cells, macros = cell_count(sections["cells"])
+    figures = {
         "setup": worst_slack_ns(sections["setup"], "setup", scale),
         "hold": worst_slack_ns(sections["hold"], "hold", scale),
         "area": area,
         "utilisation": utilisation,
-        "cells": cell_count(sections["cells"]),
+        "cells": cells,
+        "macros": macros,
+        "latency": latencies(sections["latency"]),
+    }
+    if level == "block":
+        figures["crossing"] = crossing_slacks(sections["crossing"], scale)
+    return figures
+
+
+def worst(timed, kind):
+    """Smallest figure of a kind over the timing runs, with the run that gave it."""
+    if not timed:
+        raise FlowReportError("no corner was timed")
+    name = min(timed, key=lambda run: timed[run][kind])
+    return timed[name][kind], name
+
+
+def span(spans, clocks, kind):
+    """Earliest and latest arrival over the named clocks at one kind of sink."""
+    found = [spans[(clock, kind)] for clock in clocks if (clock, kind) in spans]
+    if len(found) != len(clocks):
+        missing = [clock for clock in clocks if (clock, kind) not in spans]
+        raise FlowReportError(f"no latency of {' '.join(missing)} at the {kind}")
+    return min(early for early, _ in found), max(late for _, late in found)
+
+
+def slice_latencies(timed, pins, corner):
+    """Latency of each slice clock at the slice's registers, alone and in the byte, and of
+    clk at the controller's registers."""
+    block = timed[("block", corner)]["latency"]
+    found = {}
+    for clock in SLICE_CLOCKS:
+        early, late = span(block, [clock], "registers")
+        pin_early, pin_late = pins[corner][clock]
+        found[f"{clock}_block"] = (early, late)
+        found[f"{clock}_slice_pins"] = (pin_early, pin_late)
+        found[f"{clock}_byte"] = (early + pin_early, late + pin_late)
+    found["clk_controller"] = span(timed[("top", corner)]["latency"], ["clk"], "registers")
+    return found
+
+
+def slice_pin_latencies(top):
+    """Earliest and latest arrival of each slice clock at the slice pins in the byte."""
+    bits = range(SLICES)
+    return {
+        "clk": span(top["latency"], ["clk"], "macros"),
+        "rx_ck_div": span(top["latency"], [f"rx_ck_div_{bit}" for bit in bits], "macros"),
+        "tx_ck_div": span(top["latency"], [f"tx_ck_div_{bit}" for bit in bits], "macros"),
     }
 
 
-def worst(corners, kind):
-    """Smallest slack of a kind over the corners, with the corner that gave it."""
-    if not corners:
-        raise FlowReportError("no corner was timed")
-    name = min(corners, key=lambda corner: corners[corner][kind])
-    return corners[name][kind], name
+def summarise(timed, pins):
+    """Worst slacks over levels and corners, cell counts and clock latencies."""
+    for (level, corner), timing in timed.items():
+        expected = SLICES if level == "top" else 0
+        if timing["macros"] != expected:
+            raise FlowReportError(f"the {level} floorplan holds {timing['macros']} macros, "
+                                  f"expected {expected}")
+    missing = [f"{level} {corner}" for level in ("block", "top") for corner in CORNERS
+               if (level, corner) not in timed]
+    if missing:
+        raise FlowReportError(f"no timing run of {', '.join(missing)}")
+    setups = {f"{level} {corner}": {"setup": timing["setup"]}
+              for (level, corner), timing in timed.items()}
+    for corner in CORNERS:
+        setups[f"byte crossings {corner}"] = {
+            "setup": min(timed[("block", corner)]["crossing"].values())}
+    setup, setup_run = worst(setups, "setup")
+    hold, hold_run = worst({f"{level} {corner}": timing
+                            for (level, corner), timing in timed.items()}, "hold")
+    block = timed[("block", "slow")]["cells"]
+    top = timed[("top", "slow")]["cells"]
+    return {
+        "setup": setup, "setup_run": setup_run, "hold": hold, "hold_run": hold_run,
+        "cells": {"block": block, "top": top, "byte": SLICES * block + top},
+        "latency": {corner: slice_latencies(timed, pins, corner) for corner in CORNERS},
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -234,25 +472,54 @@ def run(command, log_path, timeout, env=None):
         raise FlowReportError(f"{' '.join(map(str, command))} exited with {code} (see {log_path})")
 
 
-def time_corner(corner, flow_home, routed, work):
-    libs = " ".join(str(flow_home / LIB_DIR / name) for name in CORNER_LIBS[corner])
-    script = work / f"sta_{corner}.tcl"
-    report = work / f"sta_{corner}.log"
+def crossing_script(pins):
+    """Tcl that times the slice's crossings behind the byte's trees."""
+    lines = []
+    for clock in SLICE_CLOCKS:
+        early, late = pins[clock]
+        lines.append(f"set_clock_latency -source -early {early:.2f} [get_clocks {clock}]")
+        lines.append(f"set_clock_latency -source -late {late:.2f} [get_clocks {clock}]")
+    pairs = " ".join(f"{launch} {capture}" for launch, capture in CROSSINGS)
+    return CROSSING_SCRIPT.format(mark=MARK, latencies="\n".join(lines), pairs=pairs)
+
+
+def time_level(level, corner, flow_home, flow_work, work, pins=None):
+    libs = [flow_home / LIB_DIR / name for name in CORNER_LIBS[corner]]
+    if level is TOP:
+        libs.append(flow_work / BLOCK.results / f"{BLOCK.design}_{corner}.lib")
+    for path in libs:
+        if not path.is_file():
+            raise FlowReportError(f"no Liberty {path}")
+    stem = f"{level.name}_{corner}"
+    script = work / f"sta_{stem}.tcl"
+    report = work / f"sta_{stem}.log"
     script.write_text(STA_SCRIPT.format(
-        odb=routed, libs=libs, rules=flow_home / RCX_RULES, spef=work / f"{corner}.spef",
-        sdc=SDC, early=DERATE_EARLY, late=DERATE_LATE, mark=MARK,
-        paths=work / f"paths_{corner}.rpt", setup_check=work / f"check_setup_{corner}.rpt"))
+        odb=flow_work / level.results / ROUTED, floorplan=flow_work / level.results / FLOORPLAN,
+        libs=" ".join(str(path) for path in libs), rules=flow_home / RCX_RULES,
+        spef=work / f"{stem}.spef", sdc=level.sdc, early=DERATE_EARLY, late=DERATE_LATE,
+        mark=MARK, slice=BLOCK.design, crossing=crossing_script(pins) if pins else "",
+        paths=work / f"paths_{stem}.rpt", setup_check=work / f"check_setup_{stem}.rpt"))
     run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
         report, STA_TIMEOUT)
-    return parse_corner(report.read_text())
+    return parse_timing(report.read_text(), level.name)
+
+
+def level_files(level, flow_work):
+    """The routed database and the route log of a level, and its stage CPU seconds."""
+    for path in (flow_work / level.results / ROUTED, flow_work / level.logs / ROUTE_LOG):
+        if not path.is_file():
+            raise FlowReportError(f"the flow left no {path}")
+    logs = {path.name: path.read_text() for path in (flow_work / level.logs).glob("*.log")}
+    return route_violations(logs[ROUTE_LOG]), stage_cpu(logs)
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="routed byte logic through the stock flow, timed")
+    parser = argparse.ArgumentParser(description="routed slice and byte through the stock "
+                                                 "flow, timed")
     parser.add_argument("--skip-flow", action="store_true",
-                        help="time the routed design already in the flow's work folder")
-    # outside build/flow, which the flow script empties at its start
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/flow_timing"))
+                        help="time the routed levels already in the work folder")
+    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR")
+                        or str(ROOT / "build/flow_bench"))
     return parser.parse_args(argv)
 
 
@@ -263,41 +530,59 @@ def main(argv):
         fail("FLOW_HOME does not name the ORFS flow directory")
     work = Path(options.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, FLOW_WORK=str(FLOW_WORK), OPENBLAS_NUM_THREADS="1")
+    flow_work = work / "flow"
+    env = dict(os.environ, FLOW_WORK=str(flow_work), OPENBLAS_NUM_THREADS="1")
 
     try:
         if not options.skip_flow:
             run([str(FLOW_SCRIPT)], work / "flow.log", FLOW_TIMEOUT, env)
         flow_cpu = sum(os.times()[2:4])
-        routed = FLOW_WORK / RESULTS / ROUTED
-        route_log = FLOW_WORK / LOGS / ROUTE_LOG
-        for path in (routed, route_log):
-            if not path.is_file():
-                raise FlowReportError(f"the flow left no {path}")
-        violations = route_violations(route_log.read_text())
-        corners = {corner: time_corner(corner, flow_home, routed, work)
-                   for corner in ("slow", "fast")}
-        setup, setup_corner = worst(corners, "setup")
-        hold, hold_corner = worst(corners, "hold")
+        violations, stages = {}, {}
+        for level in (BLOCK, TOP):
+            violations[level.name], stages[level.name] = level_files(level, flow_work)
+        timed = {}
+        for corner in CORNERS:
+            timed[("top", corner)] = time_level(TOP, corner, flow_home, flow_work, work)
+        pins = {corner: slice_pin_latencies(timed[("top", corner)]) for corner in CORNERS}
+        for corner in CORNERS:
+            timed[("block", corner)] = time_level(BLOCK, corner, flow_home, flow_work, work,
+                                                  pins[corner])
+        figures = summarise(timed, pins)
     except (FlowReportError, OSError) as exc:
         fail(str(exc))
     cpu = sum(os.times()[2:4])
 
     print(PARASITICS_NOTE)
     print(f"note: {DERATE_EARLY:g} early and {DERATE_LATE:g} late derate on cells and nets; "
-          f"worst setup at {setup_corner}, worst hold at {hold_corner}")
-    for corner, figures in corners.items():
-        print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
-        print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
-    slow = corners["slow"]
-    print(f"cells = {slow['cells']}")
-    print(f"area_um2 = {slow['area']:.1f}")
-    print(f"utilisation_pct = {slow['utilisation']:.1f}")
+          f"worst setup at {figures['setup_run']}, worst hold at {figures['hold_run']}")
+    print("note: byte crossings are the slice's crossings with the byte's clock trees ahead "
+          "of the slice pins as source latency, earliest and latest over the eight slices")
+    print("note: latencies in ps from each clock's source pin, earliest and latest; the byte "
+          "figures add the byte's tree to the slice pins and the slice's own tree")
+    for (level, corner), timing in timed.items():
+        print(f"setup_slack_{level}_{corner}_ns = {timing['setup']:.4f}")
+        print(f"hold_slack_{level}_{corner}_ns = {timing['hold']:.4f}")
+    for corner in CORNERS:
+        for (launch, capture), slack in timed[("block", corner)]["crossing"].items():
+            print(f"crossing_{launch}_to_{capture}_byte_{corner}_ns = {slack:.4f}")
+    for corner in CORNERS:
+        for name, (early, late) in figures["latency"][corner].items():
+            print(f"latency_{name}_{corner}_min_ps = {early:.1f}")
+            print(f"latency_{name}_{corner}_max_ps = {late:.1f}")
+    for name in ("block", "top", "byte"):
+        print(f"cells_{name} = {figures['cells'][name]}")
+    for level in ("block", "top"):
+        timing = timed[(level, "slow")]
+        print(f"area_{level}_um2 = {timing['area']:.1f}")
+        print(f"utilisation_{level}_pct = {timing['utilisation']:.1f}")
+        print(f"route_violations_{level} = {violations[level]}")
+        for stage, seconds in stages[level].items():
+            print(f"flow_cpu_{level}_{stage}_seconds = {seconds:.0f}")
     print(f"flow_cpu_seconds = {flow_cpu:.0f}")
     print(f"cpu_seconds = {cpu:.0f}")
-    print(f"setup_slack_ns = {setup:.4f}")
-    print(f"hold_slack_ns = {hold:.4f}")
-    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {figures['setup']:.4f}")
+    print(f"hold_slack_ns = {figures['hold']:.4f}")
+    print(f"route_violations = {sum(violations.values())}")
     return 0
 
 

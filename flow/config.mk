@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# config.mk   ORFS design configuration of the byte logic
+# config.mk   ORFS configuration of the byte logic
 # ------------------------------------------------------------------------------
 FLOW_DIR := $(patsubst %/,%,$(dir $(realpath $(lastword $(MAKEFILE_LIST)))))
 ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
@@ -9,23 +9,30 @@ export DESIGN_NAME         = dq_byte
 export DESIGN_NICKNAME     = dq_byte
 
 # design
-export VERILOG_FILES       = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+# Slang takes the slice from its abstract's Liberty. Read from its source as a
+# blackboxed module, its instances would carry the slice's localparams, which
+# the abstract does not have.
+export VERILOG_FILES       = $(filter-out %/dq_slice.sv,$(sort $(wildcard $(ROOT_DIR)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
-# synthesis at the slow corner, repair at both
+# the slice is hardened once (dq_slice/config.mk) and placed eight times
+export BLOCKS              = dq_slice
+
+# synthesis at the slow corner, repair at both, slices by their abstracts
 export CORNER              = WC
-# adders as generic logic, not ripple chains of full-adder cells
 export ADDER_MAP_FILE      =
 export CORNERS             = slow fast
-export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
+export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
-export CORE_UTILIZATION    = 50
-export CORE_ASPECT_RATIO   = 1
-export CORE_MARGIN         = 2
-export PLACE_DENSITY       = 0.60
+# Two rows of four slices of 48 um leave a band of about 30 um for the controller.
+export DIE_AREA            = 0 0 220 136
+export CORE_AREA           = 4 4 216 132
+export PLACE_DENSITY       = 0.50
+export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
+export MACRO_PLACE_HALO    = 2 2
 
 # timing repair after the tree, with port budgets taken from it
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -12,20 +12,22 @@ create_clock -name clk -period 1142.857 [get_ports clk]
 
 set word_period [get_property [get_clocks clk] period]
 set bit_period  [expr {$word_period / 2}]
-set quarter     [expr {$word_period / 4}]
+# 384 steps of the timing word, at 2048 steps a word clock
+set crossing    [expr {384 * $word_period / 2048}]
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     create_clock -name rx_ck_div_$bit -period $bit_period [get_ports "rx_ck_div\[$bit\]"]
     create_clock -name tx_ck_div_$bit -period $bit_period [get_ports "tx_ck_div\[$bit\]"]
 }
-set bit_clocks [get_clocks {rx_ck_div_* tx_ck_div_*}]
+set rx_clocks [get_clocks rx_ck_div_*]
+set tx_clocks [get_clocks tx_ck_div_*]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
 # Each bit clock comes from its own mixer and divider, so no two of them are
-# related. clk stays out of the groups because a group would drop the bound below.
+# related. clk stays out of the groups, which would drop the bounds below.
 set groups {}
 for {set bit 0} {$bit < $bits} {incr bit} {
     lappend groups -group [get_clocks rx_ck_div_$bit] -group [get_clocks tx_ck_div_$bit]
@@ -35,14 +37,25 @@ set_clock_groups -asynchronous {*}$groups
 # ------------------------------------------------------------------------------
 # Word-clock crossings
 # ------------------------------------------------------------------------------
-# Training sets the phase of each bit clock to clk, so the timer sees an
-# arbitrary edge relation. The timing word picks the word-clock edge that lies at
-# least a quarter word clock from each pair update, so a crossing meets setup when
-# its data path is shorter than a quarter word clock, and meets hold at any delay.
-set_max_delay -ignore_clock_latency $quarter -from [get_clocks clk] -to $bit_clocks
-set_max_delay -ignore_clock_latency $quarter -from $bit_clocks -to [get_clocks clk]
-set_false_path -hold -from [get_clocks clk] -to $bit_clocks
-set_false_path -hold -from $bit_clocks -to [get_clocks clk]
+# Training moves each bit clock against clk, so the timer's edge relation means
+# nothing here. Every crossing lies inside a slice and is bounded again in the
+# slice block's own constraints. Each bound counts both propagated trees from
+# the source pins.
+
+# rx pair into clk: the timing word picks the clk edge 384 codes (214.3 ps) from the pair
+set_max_delay $crossing -from $rx_clocks -to [get_clocks clk]
+# the picked clk edge lies a quarter word clock or more from the next pair update
+set_false_path -hold -from $rx_clocks -to [get_clocks clk]
+
+# tx pair and gear clear into ck_div: the picked clk edge is 384 codes (214.3 ps) ahead
+set_max_delay $crossing -from [get_clocks clk] -to $tx_clocks
+# the pair is held for a whole word clock after the load
+set_false_path -hold -from [get_clocks clk] -to $tx_clocks
+
+# gear clear release: the deser divider starts two fast cycles after sync falls, beyond 384 codes
+set_max_delay $crossing -from [get_clocks clk] -to $rx_clocks
+# the divider stays still while the clear is high, so its removal has no bound
+set_false_path -hold -from [get_clocks clk] -to $rx_clocks
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -51,12 +64,6 @@ set_max_fanout 16 [current_design]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
-set receive_words  {}
-set transmit_words {}
-for {set index 0} {$index < 8 * $bits} {incr index} {
-    lappend receive_words  [get_ports "rx_q\[$index\]"]
-    lappend transmit_words [get_ports "tx_d\[$index\]"]
-}
 set word_inputs  [get_ports {reg_addr* reg_wdata* reg_write reg_read zq_q tx_data*}]
 set word_outputs [get_ports {reg_rdata* rx_data* rx_phase* tx_phase* vref* dac_* sel* cal dfe_en* term_en* sync* zq_code* zq_swap zq_strobe train_* pattern15}]
 
@@ -74,10 +81,16 @@ set_output_delay {*}$outside -min 0 $word_outputs
 # serializer word leaves on the fall and tx_ser loads it on the next rise. Both
 # count from the clock pin, because the analog slice sends word and clock together.
 for {set bit 0} {$bit < $bits} {incr bit} {
-    set word [lrange $receive_words [expr {8 * $bit}] [expr {8 * $bit + 7}]]
+    set word {}
+    for {set index [expr {8 * $bit}]} {$index < 8 * $bit + 8} {incr index} {
+        lappend word [get_ports "rx_q\[$index\]"]
+    }
     set_input_delay -clock rx_ck_div_$bit -max [expr {0.25 * $bit_period}] $word
     set_input_delay -clock rx_ck_div_$bit -min 0 $word
-    set word [lrange $transmit_words [expr {8 * $bit}] [expr {8 * $bit + 7}]]
+    set word {}
+    for {set index [expr {8 * $bit}]} {$index < 8 * $bit + 8} {incr index} {
+        lappend word [get_ports "tx_d\[$index\]"]
+    }
     set_output_delay -clock tx_ck_div_$bit -max [expr {0.25 * $bit_period}] $word
     set_output_delay -clock tx_ck_div_$bit -min 0 $word
 }

@@ -7,7 +7,6 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 cores=${FLOW_CORES:-2}
-target=${1:-route}
 
 if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
     echo "run_flow.sh: FLOW_HOME does not name an ORFS flow directory" >&2
@@ -23,5 +22,16 @@ rm -rf "$work"
 mkdir -p "$work"
 
 export OPENBLAS_NUM_THREADS=1
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES="$cores" "$target"
+flow() {
+    make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+}
+
+# slice block, routed once, with its abstract at the slow and fast corners
+flow DESIGN_CONFIG="$root/flow/dq_slice/config.mk" generate_abstract
+
+# The byte's synthesis reads the slice under the name of the typical view,
+# which the abstract only writes for a single corner, here the synthesis one.
+flow DESIGN_CONFIG="$root/flow/dq_slice/config.mk" CORNERS= do-generate_abstract
+
+# controller and the eight slices
+flow DESIGN_CONFIG="$root/flow/config.mk" route

@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# constraint.sdc   timing constraints of one bit slice (ps, fF)
+# ------------------------------------------------------------------------------
+source /opt/signoff/sdc.tcl
+
+# ------------------------------------------------------------------------------
+# Clocks
+# ------------------------------------------------------------------------------
+create_clock -name clk -period 1142.857 [get_ports clk]
+
+set word_period [get_property [get_clocks clk] period]
+set bit_period  [expr {$word_period / 2}]
+# 384 steps of the timing word, at 2048 steps a word clock
+set crossing    [expr {384 * $word_period / 2048}]
+
+create_clock -name rx_ck_div -period $bit_period [get_ports rx_ck_div]
+create_clock -name tx_ck_div -period $bit_period [get_ports tx_ck_div]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# The deser and serializer clocks come from separate mixers, so they are
+# unrelated. clk stays out of the groups, which would drop the bounds below.
+set_clock_groups -asynchronous -group [get_clocks rx_ck_div] -group [get_clocks tx_ck_div]
+
+# ------------------------------------------------------------------------------
+# Word-clock crossings
+# ------------------------------------------------------------------------------
+# Training moves each bit clock against clk, so the timer's edge relation means
+# nothing here. Every bound counts both propagated trees from the source pins.
+
+# rx pair into clk: the timing word picks the clk edge 384 codes (214.3 ps) from the pair
+set_max_delay $crossing -from [get_clocks rx_ck_div] -to [get_clocks clk]
+# the picked clk edge lies a quarter word clock or more from the next pair update
+set_false_path -hold -from [get_clocks rx_ck_div] -to [get_clocks clk]
+
+# tx pair and gear clear into ck_div: the picked clk edge is 384 codes (214.3 ps) ahead
+set_max_delay $crossing -from [get_clocks clk] -to [get_clocks tx_ck_div]
+# the pair is held for a whole word clock after the load
+set_false_path -hold -from [get_clocks clk] -to [get_clocks tx_ck_div]
+
+# gear clear release: the deser divider starts two fast cycles after sync falls, beyond 384 codes
+set_max_delay $crossing -from [get_clocks clk] -to [get_clocks rx_ck_div]
+# the divider stays still while the clear is high, so its removal has no bound
+set_false_path -hold -from [get_clocks clk] -to [get_clocks rx_ck_div]
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+set_max_fanout 16 [current_design]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
+set_load 2.0 [all_outputs]
+
+set word_inputs  {}
+set word_outputs {}
+foreach port [all_inputs -no_clocks] {
+    if {![string match {rx_q\[*} [get_full_name $port]]} { lappend word_inputs $port }
+}
+foreach port [all_outputs] {
+    if {![string match {tx_d\[*} [get_full_name $port]]} { lappend word_outputs $port }
+}
+
+# Every word-clock port meets the controller or the byte's own ports, so each
+# side of the slice edge gets half a word clock.
+set outside [at_mean_arrival clk]
+set_input_delay  {*}$outside -max [expr {0.5 * $word_period}] $word_inputs
+set_input_delay  {*}$outside -min 0 $word_inputs
+set_output_delay {*}$outside -max [expr {0.5 * $word_period}] $word_outputs
+set_output_delay {*}$outside -min 0 $word_outputs
+
+# The deser word changes on the rise of its ck_div and is taken on the fall. The
+# serializer word leaves on the fall and tx_ser loads it on the next rise. Both
+# count from the clock pin, because the analog slice sends word and clock together.
+set_input_delay  -clock rx_ck_div -max [expr {0.25 * $bit_period}] [get_ports {rx_q[*]}]
+set_input_delay  -clock rx_ck_div -min 0 [get_ports {rx_q[*]}]
+set_output_delay -clock tx_ck_div -max [expr {0.25 * $bit_period}] [get_ports {tx_d[*]}]
+set_output_delay -clock tx_ck_div -min 0 [get_ports {tx_d[*]}]
+
+# ------------------------------------------------------------------------------
+# Derates
+# ------------------------------------------------------------------------------
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late  1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late  1.05 -net_delay

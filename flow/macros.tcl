@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# macros.tcl   eight slices in two rows, the byte's pins beside them
+# ------------------------------------------------------------------------------
+# Bits 0 to 3 sit upright along the south edge of the core and bits 4 to 7
+# mirrored along the north edge, so every slice turns its controller pins to
+# the middle band and its byte pins to the nearest die edge.
+set block  [ord::get_db_block]
+set core   [$block getCoreArea]
+set micron [[ord::get_db_tech] getDbUnitsPerMicron]
+
+set slices {}
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] isBlock]} { lappend slices [$inst getName] }
+}
+set slices [lsort -dictionary $slices]
+if {[llength $slices] != 8} {
+    error "macros.tcl: expected 8 slices, found [llength $slices]"
+}
+
+set master [[$block findInst [lindex $slices 0]] getMaster]
+set width  [$master getWidth]
+set height [$master getHeight]
+set gap    [expr {([$core dx] - 4 * $width) / 5}]
+set band   [expr {[$core dy] - 2 * $height}]
+if {$gap < 0 || $band < $height / 4} {
+    error "macros.tcl: four slices of [expr {double($width) / $micron}] um do not fit the core"
+}
+
+proc microns {value} {
+    return [format %.3f [expr {double($value) / $::micron}]]
+}
+
+# ------------------------------------------------------------------------------
+# Slices
+# ------------------------------------------------------------------------------
+set spans {}
+foreach name $slices {
+    # the database keeps the escaped name, lane\[0\].bit_logic
+    regexp {lane\\?\[(\d+)\\?\]} $name -> bit
+    set column [expr {$bit % 4}]
+    set x [expr {[$core xMin] + $gap + $column * ($width + $gap)}]
+    if {$bit < 4} {
+        set y [$core yMin]
+        set orientation R0
+    } else {
+        set y [expr {[$core yMax] - $height}]
+        set orientation MX
+    }
+    place_macro -macro_name $name -orientation $orientation -location [list [microns $x] [microns $y]]
+    dict set spans $bit [list [expr {$bit < 4 ? "bottom" : "top"}] \
+        "[microns $x]-[microns [expr {$x + $width}]]"]
+}
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+# Each bit's pins go on the die edge beside its slice, and the controller's
+# on the west and east edges of the middle band.
+set bit_ports {rx_ck_div 1 tx_ck_div 1 rx_q 8 tx_d 8 rx_data 16 tx_data 16 rx_phase 8
+               tx_phase 8 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8 sel_force 1 sel 1
+               cal 1 dfe_en 1 term_en 1 sync 1}
+
+set claimed {}
+dict for {bit span} $spans {
+    set names {}
+    dict for {port size} $bit_ports {
+        for {set index 0} {$index < $size} {incr index} {
+            lappend names "$port\[[expr {$size * $bit + $index}]\]"
+        }
+    }
+    lassign $span edge interval
+    set_io_pin_constraint -pin_names $names -region $edge:$interval
+    lappend claimed {*}$names
+}
+
+set controller {}
+foreach term [$block getBTerms] {
+    if {[$term getSigType] in {POWER GROUND}} continue
+    if {[$term getName] ni $claimed} { lappend controller [$term getName] }
+}
+set low  [microns [expr {[$core yMin] + $height}]]
+set high [microns [expr {[$core yMax] - $height}]]
+set half [expr {[llength $controller] / 2}]
+set_io_pin_constraint -pin_names [lrange $controller 0 [expr {$half - 1}]] -region left:$low-$high
+set_io_pin_constraint -pin_names [lrange $controller $half end] -region right:$low-$high
