@@ -171,11 +171,11 @@ puts "cells $cells macros $blocks"
 puts "{mark} latency"
 report_latencies $registers registers
 report_latencies $slice_pins macros
-{crossing}puts "{mark} end"
 
 report_checks -path_delay max -group_path_count 5 -digits 2 > {{{paths}}}
 report_checks -path_delay min -group_path_count 5 -digits 2 >> {{{paths}}}
 check_setup -verbose > {{{setup_check}}}
+{crossing}puts "{mark} end"
 """
 
 # The slices' crossings again, with the byte's own trees ahead of the slice
@@ -183,6 +183,7 @@ check_setup -verbose > {{{setup_check}}}
 CROSSING_SCRIPT = """\
 puts "{mark} crossing"
 {latencies}
+close [open {{{paths}}} w]
 foreach {{launch capture}} {{{pairs}}} {{
     set ends [find_timing_paths -from [get_clocks $launch] -to [get_clocks $capture] \\
         -path_delay max -group_path_count 1]
@@ -191,6 +192,8 @@ foreach {{launch capture}} {{{pairs}}} {{
     }} else {{
         puts [format "crossing %s %s %.4f" $launch $capture \\
             [sta::time_sta_ui [[lindex $ends 0] slack]]]
+        report_checks -path_delay max -from [get_clocks $launch] -to [get_clocks $capture] \\
+            -digits 2 >> {{{paths}}}
     }}
 }}
 """
@@ -472,7 +475,7 @@ def run(command, log_path, timeout, env=None):
         raise FlowReportError(f"{' '.join(map(str, command))} exited with {code} (see {log_path})")
 
 
-def crossing_script(pins):
+def crossing_script(pins, paths):
     """Tcl that times the slice's crossings behind the byte's trees."""
     lines = []
     for clock in SLICE_CLOCKS:
@@ -480,7 +483,8 @@ def crossing_script(pins):
         lines.append(f"set_clock_latency -source -early {early:.2f} [get_clocks {clock}]")
         lines.append(f"set_clock_latency -source -late {late:.2f} [get_clocks {clock}]")
     pairs = " ".join(f"{launch} {capture}" for launch, capture in CROSSINGS)
-    return CROSSING_SCRIPT.format(mark=MARK, latencies="\n".join(lines), pairs=pairs)
+    return CROSSING_SCRIPT.format(mark=MARK, latencies="\n".join(lines), pairs=pairs,
+                                  paths=paths)
 
 
 def time_level(level, corner, flow_home, flow_work, work, pins=None):
@@ -497,7 +501,8 @@ def time_level(level, corner, flow_home, flow_work, work, pins=None):
         odb=flow_work / level.results / ROUTED, floorplan=flow_work / level.results / FLOORPLAN,
         libs=" ".join(str(path) for path in libs), rules=flow_home / RCX_RULES,
         spef=work / f"{stem}.spef", sdc=level.sdc, early=DERATE_EARLY, late=DERATE_LATE,
-        mark=MARK, slice=BLOCK.design, crossing=crossing_script(pins) if pins else "",
+        mark=MARK, slice=BLOCK.design,
+        crossing=crossing_script(pins, work / f"paths_{stem}_in_byte.rpt") if pins else "",
         paths=work / f"paths_{stem}.rpt", setup_check=work / f"check_setup_{stem}.rpt"))
     run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
         report, STA_TIMEOUT)

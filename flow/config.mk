@@ -44,6 +44,9 @@ export HOLD_SLACK_MARGIN   = 10
 # The floorplan's repair only meets the reset net, which has no buffers until
 # placement, so it is replaced by removing the synthesis buffers.
 export REMOVE_ABC_BUFFERS     = 1
+# a free site beside every cell, for the pin access of both routers
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export SKIP_LAST_GASP         = 1

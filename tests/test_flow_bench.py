@@ -193,7 +193,7 @@ def test_bit_clock_missing_at_the_slices_fails():
 
 def test_crossing_script_sets_both_sides_of_each_clock():
     pins = fb.slice_pin_latencies(fb.parse_timing(case("flow_sta_top_slow.log"), "top"))
-    script = fb.crossing_script(pins)
+    script = fb.crossing_script(pins, Path("paths.rpt"))
     assert "set_clock_latency -source -early 120.25 [get_clocks clk]" in script
     assert "set_clock_latency -source -late 27.50 [get_clocks tx_ck_div]" in script
     assert "clk tx_ck_div" in script
