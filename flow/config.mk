@@ -33,6 +33,9 @@ export CORE_AREA           = 4 4 216 132
 export PLACE_DENSITY       = 0.50
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO    = 2 2
+# The byte's pins meet the slices' own port buffers. A buffer of the byte's
+# could only sit in the controller band, across a slice from both its pins.
+export DONT_BUFFER_PORTS   = 1
 
 # timing repair after the tree, with port budgets taken from it
 export SKIP_CTS_REPAIR_TIMING = 1
