@@ -27,14 +27,14 @@ export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
-# Two rows of four slices of 48 um leave a band of about 30 um for the controller.
-export DIE_AREA            = 0 0 220 136
-export CORE_AREA           = 4 4 216 132
+# Two rows of four slices of 48 um, each 5.4 um off the core edge, leave a band
+# of about 31 um for the controller.
+export DIE_AREA            = 0 0 220 147
+export CORE_AREA           = 4 4 216 143
 export PLACE_DENSITY       = 0.50
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO    = 2 2
-# The byte's pins meet the slices' own port buffers. A buffer of the byte's
-# could only sit in the controller band, across a slice from both its pins.
+# The byte's pins meet the slices' own port buffers, a few microns away.
 export DONT_BUFFER_PORTS   = 1
 
 # timing repair after the tree, with port budgets taken from it

@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------------------
 # macros.tcl   eight slices in two rows, the byte's pins beside them
 # ------------------------------------------------------------------------------
-# Bits 0 to 3 sit upright along the south edge of the core and bits 4 to 7
-# mirrored along the north edge, so every slice turns its controller pins to
-# the middle band and its byte pins to the nearest die edge.
+# Bits 0 to 3 sit upright near the south edge of the core and bits 4 to 7
+# mirrored near the north edge, so every slice turns its controller pins to
+# the middle band and its byte pins to the nearest die edge. The rows left
+# between a slice and the core edge hold the buffers that the resizer puts on
+# the byte's pins.
 set block  [ord::get_db_block]
 set core   [$block getCoreArea]
 set micron [[ord::get_db_tech] getDbUnitsPerMicron]
@@ -21,7 +23,9 @@ set master [[$block findInst [lindex $slices 0]] getMaster]
 set width  [$master getWidth]
 set height [$master getHeight]
 set gap    [expr {([$core dx] - 4 * $width) / 5}]
-set band   [expr {[$core dy] - 2 * $height}]
+# 20 rows of 0.27 um
+set edge   [expr {round(5.4 * $micron)}]
+set band   [expr {[$core dy] - 2 * ($height + $edge)}]
 if {$gap < 0 || $band < $height / 4} {
     error "macros.tcl: four slices of [expr {double($width) / $micron}] um do not fit the core"
 }
@@ -40,10 +44,10 @@ foreach name $slices {
     set column [expr {$bit % 4}]
     set x [expr {[$core xMin] + $gap + $column * ($width + $gap)}]
     if {$bit < 4} {
-        set y [$core yMin]
+        set y [expr {[$core yMin] + $edge}]
         set orientation R0
     } else {
-        set y [expr {[$core yMax] - $height}]
+        set y [expr {[$core yMax] - $edge - $height}]
         set orientation MX
     }
     place_macro -macro_name $name -orientation $orientation -location [list [microns $x] [microns $y]]
@@ -78,8 +82,8 @@ foreach term [$block getBTerms] {
     if {[$term getSigType] in {POWER GROUND}} continue
     if {[$term getName] ni $claimed} { lappend controller [$term getName] }
 }
-set low  [microns [expr {[$core yMin] + $height}]]
-set high [microns [expr {[$core yMax] - $height}]]
+set low  [microns [expr {[$core yMin] + $edge + $height}]]
+set high [microns [expr {[$core yMax] - $edge - $height}]]
 set half [expr {[llength $controller] / 2}]
 set_io_pin_constraint -pin_names [lrange $controller 0 [expr {$half - 1}]] -region left:$low-$high
 set_io_pin_constraint -pin_names [lrange $controller $half end] -region right:$low-$high
