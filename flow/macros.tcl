@@ -72,8 +72,8 @@ dict for {bit span} $spans {
             lappend names "$port\[[expr {$size * $bit + $index}]\]"
         }
     }
-    lassign $span edge interval
-    set_io_pin_constraint -pin_names $names -region $edge:$interval
+    lassign $span side interval
+    set_io_pin_constraint -pin_names $names -region $side:$interval
     lappend claimed {*}$names
 }
 
