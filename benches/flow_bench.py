@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# flow_bench.py   routed slice and byte, timed at the slow and fast corners
+# flow_bench.py   routed slice, controller and byte, timed at both corners
 # ------------------------------------------------------------------------------
-"""Runs flow/run_flow.sh, then times the routed slice block and the routed byte
-in OpenROAD's OpenSTA with one corner loaded per OpenROAD run. Prints the
+"""Runs flow/run_flow.sh, then times the routed slice block, the routed
+controller block and the routed byte in OpenROAD's OpenSTA with one corner
+loaded per OpenROAD run. Prints the
 figures only when the flow, every timing run and every report section were read.
 
     python3 benches/flow_bench.py [--skip-flow] [--work DIR]
@@ -40,7 +41,9 @@ class Level:
 
 
 BLOCK = Level("block", "dq_slice", "dq_byte_dq_slice", "flow/dq_slice/constraint.sdc")
+CONTROL = Level("control", "dq_ctrl", "dq_byte_dq_ctrl", "flow/dq_ctrl/constraint.sdc")
 TOP = Level("top", "dq_byte", "dq_byte", "flow/constraint.sdc")
+LEVELS = (BLOCK, CONTROL, TOP)
 ROUTED = "5_route.odb"
 FLOORPLAN = "2_1_floorplan.odb"
 ROUTE_LOG = "5_2_route.log"
@@ -62,13 +65,17 @@ CORNER_LIBS = {
 RCX_RULES = PLATFORM + "/rcx_patterns.rules"
 PARASITICS_NOTE = ("note: parasitics from OpenRCX extraction of each routed level with the "
                    "platform's rules (rcx_patterns.rules), one rule set for both corners; the "
-                   "byte reads the slices through their slow and fast abstracts")
+                   "byte reads the slices and the controller through their slow and fast "
+                   "abstracts")
 
 MARK = "flow_bench section"
 SECTIONS = {
     "block": ["units", "setup", "hold", "area", "cells", "latency", "crossing"],
+    "control": ["units", "setup", "hold", "area", "cells", "latency"],
     "top": ["units", "setup", "hold", "area", "cells", "latency"],
 }
+# hardened blocks that each level holds
+MACROS = {"block": 0, "control": 0, "top": SLICES + 1}
 # launch and capture clock of each crossing of a slice
 CROSSINGS = [("rx_ck_div", "clk"), ("clk", "tx_ck_div"), ("clk", "rx_ck_div")]
 SLICE_CLOCKS = ("clk", "rx_ck_div", "tx_ck_div")
@@ -137,7 +144,7 @@ proc report_latencies {{pins kind}} {{
     }}
 }}
 
-# slice clock pins in the byte, and every other register
+# slice and controller clock pins in the byte, and every other register
 set slice_pins {{}}
 foreach cell [get_cells -quiet -filter "ref_name == {slice}" *] {{
     foreach pin [get_pins -of_objects $cell] {{
@@ -146,9 +153,15 @@ foreach cell [get_cells -quiet -filter "ref_name == {slice}" *] {{
         }}
     }}
 }}
+set control_pins {{}}
+foreach cell [get_cells -quiet -filter "ref_name == {control}" *] {{
+    lappend control_pins [get_pins -of_objects $cell -filter "lib_pin_name == clk"]
+}}
 set registers {{}}
 foreach pin [all_registers -clock_pins] {{
-    if {{[get_property [$pin instance] ref_name] ne "{slice}"}} {{ lappend registers $pin }}
+    if {{[get_property [$pin instance] ref_name] ni {{{slice} {control}}}}} {{
+        lappend registers $pin
+    }}
 }}
 
 puts "{mark} units"
@@ -171,6 +184,7 @@ puts "cells $cells macros $blocks"
 puts "{mark} latency"
 report_latencies $registers registers
 report_latencies $slice_pins macros
+report_latencies $control_pins controller
 
 report_checks -path_delay max -group_path_count 5 -digits 2 > {{{paths}}}
 report_checks -path_delay min -group_path_count 5 -digits 2 >> {{{paths}}}
@@ -328,7 +342,7 @@ def cell_count(lines):
 def latencies(lines):
     """Earliest and latest clock arrival (ps) by clock and kind of sink."""
     spans = {}
-    for match in _matches(lines, r"latency\s+(\S+)\s+(registers|macros)\s+(\S+)\s+(\S+)",
+    for match in _matches(lines, r"latency\s+(\S+)\s+(registers|macros|controller)\s+(\S+)\s+(\S+)",
                           "latency"):
         key = (match.group(1), match.group(2))
         if key in spans:
@@ -399,7 +413,7 @@ def span(spans, clocks, kind):
 
 def slice_latencies(timed, pins, corner):
     """Latency of each slice clock at the slice's registers, alone and in the byte, and of
-    clk at the controller's registers."""
+    clk at the controller's registers, alone and in the byte."""
     block = timed[("block", corner)]["latency"]
     found = {}
     for clock in SLICE_CLOCKS:
@@ -408,7 +422,10 @@ def slice_latencies(timed, pins, corner):
         found[f"{clock}_block"] = (early, late)
         found[f"{clock}_slice_pins"] = (pin_early, pin_late)
         found[f"{clock}_byte"] = (early + pin_early, late + pin_late)
-    found["clk_controller"] = span(timed[("top", corner)]["latency"], ["clk"], "registers")
+    early, late = span(timed[("control", corner)]["latency"], ["clk"], "registers")
+    pin_early, pin_late = span(timed[("top", corner)]["latency"], ["clk"], "controller")
+    found["clk_control_block"] = (early, late)
+    found["clk_controller"] = (early + pin_early, late + pin_late)
     return found
 
 
@@ -425,12 +442,12 @@ def slice_pin_latencies(top):
 def summarise(timed, pins):
     """Worst slacks over levels and corners, cell counts and clock latencies."""
     for (level, corner), timing in timed.items():
-        expected = SLICES if level == "top" else 0
+        expected = MACROS[level]
         if timing["macros"] != expected:
             raise FlowReportError(f"the {level} floorplan holds {timing['macros']} macros, "
                                   f"expected {expected}")
-    missing = [f"{level} {corner}" for level in ("block", "top") for corner in CORNERS
-               if (level, corner) not in timed]
+    missing = [f"{level.name} {corner}" for level in LEVELS for corner in CORNERS
+               if (level.name, corner) not in timed]
     if missing:
         raise FlowReportError(f"no timing run of {', '.join(missing)}")
     setups = {f"{level} {corner}": {"setup": timing["setup"]}
@@ -441,11 +458,11 @@ def summarise(timed, pins):
     setup, setup_run = worst(setups, "setup")
     hold, hold_run = worst({f"{level} {corner}": timing
                             for (level, corner), timing in timed.items()}, "hold")
-    block = timed[("block", "slow")]["cells"]
-    top = timed[("top", "slow")]["cells"]
+    cells = {level.name: timed[(level.name, "slow")]["cells"] for level in LEVELS}
+    cells["byte"] = SLICES * cells["block"] + cells["control"] + cells["top"]
     return {
         "setup": setup, "setup_run": setup_run, "hold": hold, "hold_run": hold_run,
-        "cells": {"block": block, "top": top, "byte": SLICES * block + top},
+        "cells": cells,
         "latency": {corner: slice_latencies(timed, pins, corner) for corner in CORNERS},
     }
 
@@ -459,15 +476,27 @@ def fail(message):
     sys.exit(1)
 
 
+def stop_group():
+    """Stops every other process of the bench's process group, the bench excepted."""
+    previous = signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    try:
+        os.killpg(os.getpgrp(), signal.SIGTERM)
+    finally:
+        signal.signal(signal.SIGTERM, previous)
+
+
 def run(command, log_path, timeout, env=None):
-    """Runs a command in its own process group, its output into log_path."""
+    """Runs a command in the bench's own process group, its output into log_path.
+
+    The command stays in the group, so that a caller which stops the group on
+    its own time-out (signoff does) stops the flow's tools with the bench."""
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT,
-                                   env=env, start_new_session=True)
+                                   env=env)
         try:
             code = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
+            stop_group()
             process.wait()
             raise FlowReportError(f"{command[0]} passed its time-out of {timeout} s "
                                   f"(see {log_path})") from None
@@ -490,7 +519,8 @@ def crossing_script(pins, paths):
 def time_level(level, corner, flow_home, flow_work, work, pins=None):
     libs = [flow_home / LIB_DIR / name for name in CORNER_LIBS[corner]]
     if level is TOP:
-        libs.append(flow_work / BLOCK.results / f"{BLOCK.design}_{corner}.lib")
+        for block in (BLOCK, CONTROL):
+            libs.append(flow_work / block.results / f"{block.design}_{corner}.lib")
     for path in libs:
         if not path.is_file():
             raise FlowReportError(f"no Liberty {path}")
@@ -501,7 +531,7 @@ def time_level(level, corner, flow_home, flow_work, work, pins=None):
         odb=flow_work / level.results / ROUTED, floorplan=flow_work / level.results / FLOORPLAN,
         libs=" ".join(str(path) for path in libs), rules=flow_home / RCX_RULES,
         spef=work / f"{stem}.spef", sdc=level.sdc, early=DERATE_EARLY, late=DERATE_LATE,
-        mark=MARK, slice=BLOCK.design,
+        mark=MARK, slice=BLOCK.design, control=CONTROL.design,
         crossing=crossing_script(pins, work / f"paths_{stem}_in_byte.rpt") if pins else "",
         paths=work / f"paths_{stem}.rpt", setup_check=work / f"check_setup_{stem}.rpt"))
     run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
@@ -543,7 +573,7 @@ def main(argv):
             run([str(FLOW_SCRIPT)], work / "flow.log", FLOW_TIMEOUT, env)
         flow_cpu = sum(os.times()[2:4])
         violations, stages = {}, {}
-        for level in (BLOCK, TOP):
+        for level in LEVELS:
             violations[level.name], stages[level.name] = level_files(level, flow_work)
         timed = {}
         for corner in CORNERS:
@@ -552,6 +582,8 @@ def main(argv):
         for corner in CORNERS:
             timed[("block", corner)] = time_level(BLOCK, corner, flow_home, flow_work, work,
                                                   pins[corner])
+            timed[("control", corner)] = time_level(CONTROL, corner, flow_home, flow_work,
+                                                    work)
         figures = summarise(timed, pins)
     except (FlowReportError, OSError) as exc:
         fail(str(exc))
@@ -574,9 +606,9 @@ def main(argv):
         for name, (early, late) in figures["latency"][corner].items():
             print(f"latency_{name}_{corner}_min_ps = {early:.1f}")
             print(f"latency_{name}_{corner}_max_ps = {late:.1f}")
-    for name in ("block", "top", "byte"):
+    for name in ("block", "control", "top", "byte"):
         print(f"cells_{name} = {figures['cells'][name]}")
-    for level in ("block", "top"):
+    for level in ("block", "control", "top"):
         timing = timed[(level, "slow")]
         print(f"area_{level}_um2 = {timing['area']:.1f}")
         print(f"utilisation_{level}_pct = {timing['utilisation']:.1f}")

@@ -9,15 +9,16 @@ export DESIGN_NAME         = dq_byte
 export DESIGN_NICKNAME     = dq_byte
 
 # design
-# Slang takes the slice from its abstract's Liberty. Read from its source as a
-# blackboxed module, its instances would carry the slice's localparams, which
-# the abstract does not have.
-export VERILOG_FILES       = $(filter-out %/dq_slice.sv,$(sort $(wildcard $(ROOT_DIR)/rtl/*.sv)))
+# Slang takes the slice and the controller from their abstracts' Liberty, so
+# the byte reads only its own source. Read from their sources as blackboxed
+# modules, their instances would carry localparams that the abstracts lack.
+export VERILOG_FILES       = $(ROOT_DIR)/rtl/dq_byte.sv
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
-# the slice is hardened once (dq_slice/config.mk) and placed eight times
-export BLOCKS              = dq_slice
+# the slice is hardened once (dq_slice/config.mk) and placed eight times, and
+# the controller hardened (dq_ctrl/config.mk) and placed between them
+export BLOCKS              = dq_slice dq_ctrl
 
 # synthesis at the slow corner, repair at both, slices by their abstracts
 export CORNER              = WC
@@ -27,10 +28,10 @@ export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
-# Two rows of four slices of 48 um, each 5.4 um off the core edge, leave a band
-# of about 31 um for the controller.
-export DIE_AREA            = 0 0 220 147
-export CORE_AREA           = 4 4 216 143
+# Two rows of four slices of 48 um, each 5.4 um off the core edge, and the
+# controller block of 196 by 45 um between them, 3 um from each row.
+export DIE_AREA            = 0 0 220 166
+export CORE_AREA           = 4 4 216 162
 export PLACE_DENSITY       = 0.50
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO    = 2 2

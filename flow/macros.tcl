@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# macros.tcl   eight slices in two rows, the byte's pins beside them
+# macros.tcl   slices in two rows, the controller between them
 # ------------------------------------------------------------------------------
 # Bits 0 to 3 sit upright near the south edge of the core and bits 4 to 7
 # mirrored near the north edge, so every slice turns its controller pins to
@@ -11,8 +11,17 @@ set core   [$block getCoreArea]
 set micron [[ord::get_db_tech] getDbUnitsPerMicron]
 
 set slices {}
+set control {}
 foreach inst [$block getInsts] {
-    if {[[$inst getMaster] isBlock]} { lappend slices [$inst getName] }
+    if {![[$inst getMaster] isBlock]} continue
+    if {[[$inst getMaster] getName] eq "dq_ctrl"} {
+        lappend control [$inst getName]
+    } else {
+        lappend slices [$inst getName]
+    }
+}
+if {[llength $control] != 1} {
+    error "macros.tcl: expected one controller, found [llength $control]"
 }
 set slices [lsort -dictionary $slices]
 if {[llength $slices] != 8} {
@@ -54,6 +63,19 @@ foreach name $slices {
     dict set spans $bit [list [expr {$bit < 4 ? "bottom" : "top"}] \
         "[microns $x]-[microns [expr {$x + $width}]]"]
 }
+
+# ------------------------------------------------------------------------------
+# Controller
+# ------------------------------------------------------------------------------
+# centred in the band, so that each quarter of its long edges lies under or
+# over the slice of its bits
+set cmaster [[$block findInst $control] getMaster]
+set cx [expr {[$core xMin] + ([$core dx] - [$cmaster getWidth]) / 2}]
+set cy [expr {[$core yMin] + ([$core dy] - [$cmaster getHeight]) / 2}]
+if {[$cmaster getHeight] > $band} {
+    error "macros.tcl: the controller does not fit the band of [microns $band] um"
+}
+place_macro -macro_name $control -orientation R0 -location [list [microns $cx] [microns $cy]]
 
 # ------------------------------------------------------------------------------
 # Pins

@@ -26,12 +26,22 @@ flow() {
     make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" "$@"
 }
 
-# slice block, routed once, with its abstract at the slow and fast corners
-flow DESIGN_CONFIG="$root/flow/dq_slice/config.mk" generate_abstract
+# Each block is routed once, with its abstract at the slow and fast corners.
+# The byte's synthesis reads a block under the name of the typical view, which
+# the abstract only writes for a single corner, here the synthesis one. The
+# two blocks share nothing, so they run side by side.
+block() {
+    flow DESIGN_CONFIG="$root/flow/$1/config.mk" generate_abstract &&
+    flow DESIGN_CONFIG="$root/flow/$1/config.mk" CORNERS= do-generate_abstract
+}
+block dq_slice > "$work/dq_slice.log" 2>&1 &
+slice=$!
+block dq_ctrl > "$work/dq_ctrl.log" 2>&1 &
+control=$!
+status=0
+wait $slice || { echo "run_flow.sh: the slice block failed (see $work/dq_slice.log)" >&2; status=1; }
+wait $control || { echo "run_flow.sh: the controller block failed (see $work/dq_ctrl.log)" >&2; status=1; }
+(( status == 0 )) || exit 1
 
-# The byte's synthesis reads the slice under the name of the typical view,
-# which the abstract only writes for a single corner, here the synthesis one.
-flow DESIGN_CONFIG="$root/flow/dq_slice/config.mk" CORNERS= do-generate_abstract
-
-# controller and the eight slices
+# controller and eight slices placed and joined
 flow DESIGN_CONFIG="$root/flow/config.mk" route

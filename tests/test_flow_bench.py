@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
 # test_flow_bench.py   report parsing of the flow bench
 # ------------------------------------------------------------------------------
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -20,10 +22,12 @@ def case(name):
 def timed_runs(order=("slow", "fast")):
     runs = {"block slow": ("block", "flow_sta_slow.log"),
             "block fast": ("block", "flow_sta_fast.log"),
+            "control slow": ("control", "flow_sta_ctrl_slow.log"),
+            "control fast": ("control", "flow_sta_ctrl_fast.log"),
             "top slow": ("top", "flow_sta_top_slow.log"),
             "top fast": ("top", "flow_sta_top_fast.log")}
     timed = {}
-    for level in ("top", "block"):
+    for level in ("top", "block", "control"):
         for corner in order:
             kind, name = runs[f"{level} {corner}"]
             timed[(level, corner)] = fb.parse_timing(case(name), kind)
@@ -178,7 +182,8 @@ def test_cells_line_without_macros_fails():
 def test_top_known_answer():
     figures = fb.parse_timing(case("flow_sta_top_slow.log"), "top")
     assert figures["setup"] == pytest.approx(-0.05525)
-    assert (figures["cells"], figures["macros"]) == (11085, 8)
+    assert (figures["cells"], figures["macros"]) == (310, 9)
+    assert figures["latency"][("clk", "controller")] == (pytest.approx(30.0), pytest.approx(42.5))
     pins = fb.slice_pin_latencies(figures)
     assert pins["clk"] == (pytest.approx(120.25), pytest.approx(151.75))
     assert pins["rx_ck_div"] == (pytest.approx(10.0), pytest.approx(19.0))
@@ -211,7 +216,8 @@ def test_summary_in_either_order(order):
     assert figures["setup_run"] == "byte crossings slow"
     assert figures["hold"] == pytest.approx(-0.0035)
     assert figures["hold_run"] == "block fast"
-    assert figures["cells"] == {"block": 4365, "top": 11085, "byte": 8 * 4365 + 11085}
+    assert figures["cells"] == {"block": 4365, "control": 8650, "top": 310,
+                                "byte": 8 * 4365 + 8650 + 310}
 
 
 def test_byte_latency_adds_the_top_tree():
@@ -220,7 +226,8 @@ def test_byte_latency_adds_the_top_tree():
     assert latency["clk_byte"] == (pytest.approx(162.62 + 120.25), pytest.approx(213.60 + 151.75))
     assert latency["tx_ck_div_byte"] == (pytest.approx(71.51 + 11.0),
                                          pytest.approx(104.18 + 27.5))
-    assert latency["clk_controller"] == (pytest.approx(140.0), pytest.approx(190.5))
+    assert latency["clk_control_block"] == (pytest.approx(110.0), pytest.approx(160.5))
+    assert latency["clk_controller"] == (pytest.approx(110.0 + 30.0), pytest.approx(160.5 + 42.5))
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
@@ -233,9 +240,34 @@ def test_worst_slack_in_either_order(order):
     assert fb.worst(corners, "hold") == (pytest.approx(-0.0035), "fast")
 
 
-def test_top_with_missing_slices_fails():
+@pytest.mark.parametrize("level, macros", [("top", 8), ("control", 1)])
+def test_level_with_wrong_macros_fails(level, macros):
     timed = timed_runs()
-    timed[("top", "fast")]["macros"] = 7
+    timed[(level, "fast")]["macros"] = macros
+    with pytest.raises(fb.FlowReportError):
+        fb.summarise(timed, pin_latencies(timed))
+
+
+def test_controller_report_known_answer():
+    figures = fb.parse_timing(case("flow_sta_ctrl_slow.log"), "control")
+    assert figures["setup"] == pytest.approx(0.1855)
+    assert figures["hold"] == pytest.approx(0.00925)
+    assert (figures["cells"], figures["macros"]) == (8650, 0)
+    assert "crossing" not in figures
+
+
+def test_controller_hold_worst_in_either_order():
+    timed = timed_runs()
+    timed[("control", "slow")]["hold"] = -0.02
+    pins = pin_latencies(timed)
+    assert fb.summarise(timed, pins)["hold_run"] == "control slow"
+    reordered = dict(reversed(list(timed.items())))
+    assert fb.summarise(reordered, pins)["hold_run"] == "control slow"
+
+
+def test_top_without_controller_pin_fails():
+    timed = timed_runs()
+    del timed[("top", "slow")]["latency"][("clk", "controller")]
     with pytest.raises(fb.FlowReportError):
         fb.summarise(timed, pin_latencies(timed))
 
@@ -248,6 +280,39 @@ def test_missing_timing_run_fails():
         fb.summarise(timed, pins)
 
 
+def test_missing_controller_run_fails():
+    timed = timed_runs()
+    pins = pin_latencies(timed)
+    del timed[("control", "slow")]
+    with pytest.raises(fb.FlowReportError):
+        fb.summarise(timed, pins)
+
+
 def test_no_corner_fails():
     with pytest.raises(fb.FlowReportError):
         fb.worst({}, "setup")
+
+
+# ------------------------------------------------------------------------------
+# Time-out
+# ------------------------------------------------------------------------------
+
+def test_time_out_stops_the_command_and_its_children(tmp_path):
+    # run in a group of its own, since the bench stops every process of its group
+    marker = tmp_path / "child.pid"
+    script = (f"import sys; sys.path.insert(0, {str(ROOT / 'benches')!r}); import flow_bench as fb\n"
+              f"try:\n"
+              f"    fb.run(['sh', '-c', 'sleep 60 & echo $! > {marker}; wait'], "
+              f"{str(tmp_path / 'run.log')!r}, 2)\n"
+              f"except fb.FlowReportError as error:\n"
+              f"    print('time-out:', error)\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          timeout=30, start_new_session=True)
+    assert "time-out:" in done.stdout
+    child = int(marker.read_text())
+    for _ in range(50):
+        if not Path(f"/proc/{child}").exists() or "Z" in Path(f"/proc/{child}/stat").read_text().split()[2]:
+            break
+        time.sleep(0.1)
+    else:
+        raise AssertionError("the command's child outlived the time-out")
