@@ -216,35 +216,45 @@ the one of section 4.
 ----------------------
 
 ``flow/run_flow.sh`` takes the byte's SystemVerilog through the stock
-OpenROAD-flow-scripts asap7 platform: synthesis at the slow corner, floorplan,
-placement, clock tree and routing, with repair at the slow and fast corners
-together. ``benches/flow_bench.py`` then times the result in OpenSTA with one
-corner loaded an OpenROAD run, extracted parasitics and a 5% derate, and reads the
-detailed router's violations (``make flow``, ``doc/notes/flow.rst``). The
-constraints give each bit's 1.75 GHz clocks their own asynchronous group and
-bound every crossing to and from the 875 MHz word clock by a quarter word
-clock, which is the distance that the timing word keeps between a pair update
-and the word-clock edge that takes it.
+OpenROAD-flow-scripts asap7 platform in two levels: the bit slice and the
+controller are each hardened once as blocks, side by side, and the byte places
+eight slices and the controller and routes the nets between them and its pins.
+Each design is synthesised at the slow corner, placed, given its clock tree and
+routed, with repair at the slow and fast corners together.
+``benches/flow_bench.py`` then times the three routed designs in OpenSTA, one
+corner in each OpenROAD run, with extracted parasitics and a 5% derate, times
+the slice's word-clock crossings a second time behind the byte's clock trees,
+and reads the detailed router's violations (``make flow``,
+``doc/notes/flow.rst``). Each bit's 1.75 GHz clocks form their own
+asynchronous group, and every crossing to and from the 875 MHz word clock is
+bounded at 214.3 ps, the 384 codes that the timing word keeps between the two
+clocks, with both clock trees' propagated delays counted.
 
-The logic has not closed yet. The table below gives the third run of the
-bench, on commit 60aebba (``runs/flow/run3.txt``), timed after the clock tree
-and its repair with placement parasitics and the 5% derate. The run was
-stopped in detailed routing, so no routed figure exists.
+The logic has not closed. In the trial of ``runs/flow/trial_blocks.txt``
+(RTL of commit 76aa304) both blocks routed to 0 violations, and the byte
+stopped in its clock-tree stage, where hold repair reached its buffer limit:
+its port budgets count from a clock arrival that leaves out the blocks'
+insertion delays. The table below gives the routed blocks, with OpenRCX
+parasitics and the 5% derate, the slice with no byte tree ahead of its pins.
+These are block figures, not the byte's.
 
-=================================== ============ ============
-Figure (placed logic, after tree)   Slow         Fast
-=================================== ============ ============
-Setup slack (ns)                    -0.223       0.003
-Hold slack (ns)                     0.035        0.011
-Cells                               86,134
-Cell area (um2)                     11,246
-=================================== ============ ============
+=================================== ============ ============ ============ ============
+Figure (routed block)               Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
+=================================== ============ ============ ============ ============
+Setup slack (ns)                    -0.173       0.018        -0.522       0.016
+Hold slack (ns)                     0.020        0.013        0.055        0.029
+Cells after the floorplan           4,045                     8,261
+CPU seconds, whole block            2,323                     7,322
+=================================== ============ ============ ============ ============
 
-The worst paths are the ring read of the transmit 2:1 stage, its launch-edge
-select against the quarter-word-clock bound and the serializer word outputs
-behind each bit's clock tree. The run cost 4,040 CPU seconds up to global
-routing, so the flow bench is not yet part of the sign-off configuration and
-the three flow rows stand open (``doc/notes/flow.rst`` sections 6 to 8).
+The controller's worst paths take each slice's timing words or VREF code
+through a wide selection and arithmetic in the half word clock that its
+slice-facing ports leave. The slice's worst run from its tally and rx_load
+inputs in the half word clock that its ports leave, and its transmit crossing
+is 109 ps short of 214.3 ps at slow behind its own clock trees. In CI the flow
+bench runs with a time-out of 50 minutes, which ends the flow before the byte
+is routed, so the three flow rows stand open (``doc/notes/flow.rst`` sections
+7 to 10).
 
 8 Special conditions
 --------------------

@@ -596,9 +596,12 @@ landed modules before the lean byte was built.
      - A flat byte of 25,000 cells would cost about two hours in the stock
        flow, and the floorplan adds a tie cell for every reset flip-flop.
      - serious
-     - Cells counted after the floorplan; one slice hardened and placed
-       eight times beside the controller, chosen from a timed trial.
-     - ``runs/flow/trial_slice.txt`` and the flow bench's cells and CPU
+     - Cells counted after the floorplan; the slice hardened once and placed
+       eight times, and the controller hardened as a second block, chosen
+       from timed trials. The flow still costs more than CI's cut leaves it,
+       so its rows stay open (flow note, sections 7 to 10).
+     - ``runs/flow/trial_slice.txt``, ``runs/flow/trial_byte.txt``,
+       ``runs/flow/trial_blocks.txt`` and the flow bench's cells and CPU
        seconds
    * - R44
      - The 2,500-cell slice budget was below the slice's contents.

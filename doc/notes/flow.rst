@@ -216,34 +216,114 @@ finish and abstract      83
 total                    3,024
 ======================== ============ ================================================
 
-The detailed router left 1,089, 102, 58, 1, 1 and 0 violations after its
-passes. The slice had 4,365 cells after the floorplan and the controller
-11,085, so a flat byte would route about 46,000 cells. At the trial's
-0.7 CPU seconds a cell that is about nine CPU hours, against one slice and the
-controller for the byte of two levels. The byte is therefore hardened in two
-levels, with the slice placed eight times. Neither way closes within the
-50 CPU minutes of the flow's share in the CPU budget, because the slice alone
-used 50 of them.
+The slice had 4,365 cells after the floorplan and the controller 11,085, so a
+flat byte would route about 46,000 cells, about nine CPU hours at the trial's
+0.7 CPU seconds a cell. The slice is therefore hardened once and placed eight
+times. Pin access, which both routers run, took 290 CPU seconds for the slice
+with abutting cells and 47 with one free site beside every cell
+(``runs/flow/pin_access.txt``), so every design keeps that site.
 
-Two stages set the cost. Pin access, which both routers run, took 290 CPU
-seconds for the slice with abutting cells and 47 with one free site beside
-every cell (``runs/flow/pin_access.txt``), so both levels keep that site. The
-first two passes of the detailed router reroute the whole design and cost
-about 11 and 13 CPU minutes in the slice with or without padding, on one
-thread or two. Their cost follows the global route's wire
-length, which is 25 mm in the slice and 182 mm in the byte.
+The byte was then routed with the controller flat in its middle band, on
+abstracts of the slice (``runs/flow/trial_byte.txt``, runs 4 and 5). Global
+routing gave the byte 297 mm of wire against 25 mm in the slice, because
+every slice sends its read data, history, trims, residue, VREF code and
+timing words to the controller, 152 wires a bit, and the controller's own
+wires join them. The detailed router's first pass reached 30 % after 948 CPU
+seconds with 1,317 violations and was stopped. The controller is therefore
+hardened as a second block, so that the byte's router sees only the nets
+between the nine blocks and the byte's pins, and the two blocks are built side
+by side.
+
+The controller block was tried as a strip of 196 by 30 um and of 196 by 45 um
+(``runs/flow/trial_blocks.txt``). Both gave about 137 mm of global route, and
+the narrower strip used 52 % of M2 against 30 %, with 4,883 violations after
+the detailed router's first pass against 3,743. The wider strip is kept. Its
+detailed router took eight passes and 108 CPU minutes to reach 0 violations,
+three times the slice's, so the controller sets the flow's cost.
 
 8 Attempts
 ----------
 
-@@ATTEMPTS@@
+The table below lists each recorded attempt at the three flow rows. None has
+met them.
+
+======= ================================= ============================================ ==============================================
+Attempt Run                               Design                                       Outcome
+======= ================================= ============================================ ==============================================
+1       runs 1 to 3 (``runs/flow``),      flat byte, 74,500 cells after synthesis      stopped in detailed routing after 4,040 CPU s
+        commits 8ccb1bc to 60aebba                                                     to global routing; setup -0.223 ns at slow
+                                                                                       after the tree (placement parasitics)
+2       runs 4 and 5, ``trial_byte.txt``  slice hardened, controller flat in the byte  slice routed to 0 violations (2,404 CPU s);
+        (commits 4ba9fbd to 5375c0c)                                                   the byte's first router pass stopped at 30 %
+                                                                                       with 1,317 violations after 948 CPU s
+3       ``trial_blocks.txt`` (RTL of      slice and controller hardened, thin byte     slice 0 violations (2,323 CPU s), controller
+        76aa304)                                                                       0 violations (7,204 CPU s), setup of the
+                                                                                       controller -0.487 ns at slow after its tree;
+                                                                                       byte stopped in its clock-tree stage on hold
+                                                                                       repair (RSZ-0060), -578 ps at its ports
+======= ================================= ============================================ ==============================================
+
+Two causes stand. The controller reads every slice's state in parallel, so
+its slice-facing inputs (152 a bit) fan into wide selections, which give it
+137 mm of wire for 8,600 cells and the paths that fail setup: the phase slew
+unit's step takes each slice's timing words through a 16-way pick, a compare
+and an add within the half word clock that the slice's port leaves it, and
+the VREF search state takes the slices' VREF codes the same way. Reading
+through the slices' 16-bit read port, and registering the pick before the
+step, would remove both; neither is built. Second, the byte's port budgets
+count from the mean clock arrival at the byte's own registers, and with both
+blocks hardened the byte holds none, while the controller's registers sit 199
+to 255 ps and the slices' 141 to 183 ps behind their clk pins at slow. An input
+with a minimum delay of 0 therefore reaches those registers up to 578 ps
+early, and the byte's hold repair stopped at its buffer limit. The budgets
+need the blocks' insertion delays; that is not built. Third, the flow's cost
+is more than CI's 120-minute cut leaves it beside the lane and the fault stage
+(section 10).
 
 9 Results
 ---------
 
-@@RESULTS@@
+The table below gives the routed blocks of attempt 3
+(``runs/flow/trial_blocks.txt``, RTL of 76aa304), timed by the flow bench's
+own timing runs with OpenRCX parasitics and the 5% derate. The slice is timed
+with no byte tree ahead of its pins, since the byte did not reach routing.
+These are the best figures of the flow so far, not the byte's.
+
+==================================== ============ ============ ============ ============
+Figure (routed block)                Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
+==================================== ============ ============ ============ ============
+Setup slack (ns)                     -0.173       0.018        -0.522       0.016
+Hold slack (ns)                      0.020        0.013        0.055        0.029
+Receive pair into clk (ns)           0.139        0.189
+Transmit pair from clk (ns)          -0.109       0.058
+Gear clear release (ns)              -0.011       0.102
+clk at registers (ps)                141 to 183   75 to 103    199 to 255   108 to 147
+rx_ck_div, tx_ck_div at regs (ps)    68 to 102    34 to 53
+Detailed router violations           0                         0
+Cells after the floorplan            4,045                     8,261
+CPU seconds, whole block             2,323                     7,322
+==================================== ============ ============ ============ ============
+
+The slice's worst setup paths run from its tally and rx_load inputs, whose
+budget is half the word clock, into the checker's held counts and the receive
+2:1 stage. The byte would hold 8 x 4,045 + 8,261 = 40,621 cells in its blocks,
+against the budget of 25,000. The transmit crossing misses its 214.3 ps at slow by
+109 ps because clk reaches the slice's registers 40 to 110 ps after the bit
+clocks, which is the finding of R45 in the design review; the crossings in the
+byte add the byte's own trees, which no run has reached.
 
 10 Open items
 -------------
 
-@@OPEN@@
+- ``flow_setup``, ``flow_hold`` and ``flow_route`` are not met in CI: the flow
+  bench stands in signoff/dq.toml with a time-out of 50 minutes, which ends the
+  flow before the byte is routed, so that the whole run stays inside CI's
+  120-minute cut. Their reasons in signoff/pending give the trial's figures.
+- The flow cost 163 CPU minutes up to the byte's clock tree (attempt 3), 122
+  of them in the controller block, against its share of about 50 in the CPU
+  budget.
+- The byte's port budgets do not count the blocks' insertion delays (section
+  8).
+- The controller's setup paths of section 8 are not mended.
+- The byte logic is over its cell budget (logic note 14, ``logic_cell_budget``
+  in signoff/pending).
