@@ -293,6 +293,13 @@ by 24 windows a code on the same front end. Its rate of walls missed by more
 than four codes is a listed figure that gates nothing: 0.0048 in this run (one
 wall of 208, 5 codes off), a model estimate at the noise and jitter above.
 
+The bench ran again on the RTL of commit 76aa304, after the checker's window
+result was registered one clock later, inside the release run of that commit
+(``runs/logic/release_76aa304.txt``, 842 CPU seconds beside the rest of that
+run). Every case gave the same checks with 0 failed, the reset test gave
+``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
+codes off).
+
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
 bench on the patched copy of commit b59aca3, run with the normal long-channel,

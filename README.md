@@ -24,11 +24,12 @@ training loops.
 ## 1 Results
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit bb46c00 on 2026-12-20. It took 32 minutes of wall time on 8 cores and
-177 CPU minutes in all, set-up, tests, both sign-off configurations and the
-four planted faults included. Each figure says whether it comes from the
-schematic (hand SPICE, pre-layout, estimated wire loads), from the model or
-from the logic. No figure comes from a layout.
+commit ca3a7b5 on 2026-12-21, with no other work on the machine. It took
+100 minutes of wall time on 8 cores and about 540 CPU minutes in all: set-up,
+tests, both sign-off configurations side by side, and the four planted faults.
+Each figure says whether it comes from the schematic (hand SPICE, pre-layout,
+estimated wire loads), from the model or from the logic. No figure comes from
+a layout.
 
 The run ended SIGNOFF OPEN for signoff/dq.toml, where every row of the
 specification is met except the three rows of the OpenROAD flow, and SIGNOFF
@@ -36,46 +37,94 @@ PASS for signoff/dq_layout.toml, the slicer with doubled wire loads. All four
 planted faults were caught (a logic fault, two circuit faults and a layout
 fault).
 
-The flow rows stay open because the byte logic has not closed timing. The
-flow (`make flow`) takes the logic through global routing, but setup is still
-0.223 ns short at the slow corner and a run costs more than 67 CPU minutes, so
-its bench is not in the configuration yet (doc/notes/flow.rst). `signoff run
-signoff/dq.toml --release` on a clean clone of commit 23c53e2 ended SIGNOFF
-FAIL on the same three rows, and no release can be cut while they are open.
-The open items stand in signoff/pending with their reasons, and
-doc/datasheet.rst gathers every figure.
+The flow rows stay open. The flow hardens the bit slice and the controller as
+two blocks and places eight slices and the controller in the byte
+(doc/notes/flow.rst). In its last trial (runs/flow/trial_blocks.txt, RTL of
+76aa304) both blocks routed to 0 violations, with setup slacks of -0.173 ns
+(slice) and -0.522 ns (controller) at the slow corner, and the byte stopped in
+its clock-tree stage, where hold repair reached its buffer limit because the
+byte's port budgets leave out the blocks' insertion delays. The slice has
+4,045 cells after the floorplan and the controller 8,261, so the byte holds
+40,621 in its blocks against the budget of 25,000. The flow cost 163 CPU
+minutes up to that stage, 122 of them in the controller block, against its
+share of about 50. In this CI run the flow bench started 26 minutes in, after
+the benches ahead of it; its slice block was routed and abstracted after 29
+minutes, and its controller block was in the third pass of the detailed router
+when the bench's time-out of 50 minutes ended it, so it printed no figure.
 
-A second whole run, on commit 0a2a06c, which differs from bb46c00 only in
-documents and the reasons of open items, gave every figure of the table again.
-It took 38 minutes and 207 CPU minutes, over the project's CPU budget of 200
-minutes a run, and its lane reads cost 2.62 to 3.11 CPU seconds a read bit
-against 2.33 to 2.70 with the same decks. The CPU time of a run therefore
-moves with the load of the machine.
+`signoff run signoff/dq.toml --release` on a clean clone of commit 76aa304,
+which has every bench of ca3a7b5 except the flow bench, ended SIGNOFF FAIL:
+31 of 34 rows passed and the three flow rows failed, having no bench in that
+configuration, and all three planted faults of that configuration were caught.
+It took 96 minutes and 421 CPU minutes beside a flow trial of two threads. No
+release can be cut while the flow rows are open. The open items stand in
+signoff/pending with their reasons, and doc/datasheet.rst gathers every
+figure.
+
+The table below gives the CPU minutes of every bench and fault of the CI run,
+from the `cpu_seconds` that each bench prints (the bench and its ngspice,
+Icarus and OpenROAD runs).
+
+| Configuration | Bench or fault | tt | ss | ff | CPU minutes |
+|---|---|---|---|---|---|
+| dq | dfe | 10.2 | 8.0 | 8.3 | 26.5 |
+| dq | lane | 53.2 | 39.5 | 43.2 | 135.9 |
+| dq | logic | 13.2 |  |  | 13.2 |
+| dq | mixer | 40.9 | 40.5 | 41.6 | 123.0 |
+| dq | model | 8.6 | 7.8 | 9.8 | 26.2 |
+| dq | preamp | 1.8 | 1.7 | 2.0 | 5.6 |
+| dq | slicer |  | 6.0 |  | 6.0 |
+| dq | zq | 1.2 | 1.4 | 1.5 | 4.1 |
+| dq | flow | about 128 |  |  | about 128 |
+| dq | fault circuit_preamp_comp (model) | 9.0 | 8.8 | 9.2 | 27.0 |
+| dq | fault circuit_slicer_tail (slicer) |  | 5.7 |  | 5.7 |
+| dq | fault logic_slew_carry (logic) | 23.9 |  |  | 23.9 |
+| dq_layout | fault layout_slicer_q_route (slicer) |  | 5.8 |  | 5.8 |
+| dq_layout | slicer |  | 5.9 |  | 5.9 |
+| | set-up, tests and signoff itself |  |  |  | about 3 |
+| | whole run | | | | about 540 |
+
+The flow bench printed no `cpu_seconds`, because its time-out ended it. Its
+figure comes from the stage logs that its OpenROAD runs left: 2,117 CPU
+seconds for the slice block, 592 for the controller up to its detailed router
+and 4,015 for that router's first two passes, with about 1,000 for the third
+pass up to the time-out estimated from its 10 minutes on two threads. The
+time-out killed those runs outside the run's own count, which gave 411.5 CPU
+minutes (`/usr/bin/time` of `.ci/run`) against the 408.7 that the other benches
+and faults printed.
+
+The whole is over the project's CPU budget of 240 minutes a run, by
+about 300 minutes, and the lane's reads cost 3.08 to 3.75 CPU seconds a simulated
+bit against the design target of 1.5 (`ci_cpu_budget` and `lane_read_cost` in
+signoff/pending). On a machine of 2 cores, where signoff runs two benches at a
+time, the same work needs at least 270 minutes of wall time, beyond CI's
+120-minute cut, so CI lands only on a machine of 8 cores; each bench's
+`minutes` in signoff/dq.toml says how it was sized.
 
 <!-- results: generated by doc/results_table.py, do not edit -->
 
-Every row of the specification from the sign-off run of commit bb46c00 (.ci/run on a clean clone, 2026-12-20); PRBS rows give the bits compared in parentheses.
+Every row of the specification from the sign-off run of commit ca3a7b5 (.ci/run on a clean clone, 2026-12-21); PRBS rows give the bits compared in parentheses.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic, typical corner) | at most 0 bits | 0 |  |  | schematic |
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (272) | schematic |
 | PRBS7 errors at 14 Gb/s, short channel, DFE powered down, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (280) | schematic |
-| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.7826 |  | schematic |
-| receive path with mixer and clock buffers, termination current excluded, long channel with DFE on (schematic) | at most 1 pJ/bit | 0.1264 |  |  | schematic |
-| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 1.761 | 1.073 | 0.3497 | model and schematic |
+| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.791 |  | schematic |
+| receive path with mixer and clock buffers, termination current excluded, long channel with DFE on (schematic) | at most 1 pJ/bit | 0.1265 |  |  | schematic |
+| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 0.3484 | 1.416 | 1.222 | model and schematic |
 | receive mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the receive mixer between adjacent codes (schematic) | at most 1.5 ps | 1.031 | 1.09 | 1.115 | schematic |
 | transmit mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the transmit mixer between adjacent codes (schematic) | at most 1.5 ps | 1.041 | 1.09 | 1.097 | schematic |
 | clock edge to latched decision for 20 mV beyond the slicer's offset, worst of polarities and mismatch seeds (schematic) | at most 50 ps |  | 39.1 |  | schematic |
 | pull-down driver resistance at half VDDQ with the code found by the ZQ search (schematic) | 36 to 44 ohm | 39.84 | 40.6 | 39.4 | schematic |
-| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.685 | 0.4544 | 0.659 | model |
+| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.6713 | 0.4759 | 0.6671 | model |
 | failed checks of the self-checking logic bench that closes its loops around the model | at most 0 | 0 |  |  | logic on the model |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | logic in Icarus |
-| worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | no bench |  |  | no bench |
-| worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | no bench |  |  | no bench |
-| violations left by the detailed router | at most 0 violations | no bench |  |  | no bench |
+| worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | not run |  |  | routed logic |
+| worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | not run |  |  | routed logic |
+| violations left by the detailed router | at most 0 violations | not run |  |  | routed logic |
 | PRBS7 errors at 16 Gb/s, long channel, DFE on, trained codes (schematic, typical corner) | at most 0 bits, stretch | no bench |  |  | no bench |
 | integral nonlinearity of the receive mixer (schematic) | at most 8 deg, stretch | 3.503 | 6.405 | 6.74 | schematic |
 | integral nonlinearity of the transmit mixer (schematic) | at most 8 deg, stretch | 3.516 | 6.399 | 6.71 | schematic |
@@ -85,17 +134,20 @@ Every row of the specification from the sign-off run of commit bb46c00 (.ci/run 
 <!-- end of results -->
 
 The logic bench (`logic_bench`) ran its 16 cases on the model with 0 failed
-checks in 206 CPU seconds, and the reset test (`logic_reset`) found 0 unknown
-outputs. The trained margins are model estimates at each corner's
-characterised noise (2.0, 2.3 and 1.7 mV rms at the slicer input at tt, ss
-and ff), 0.5 ps rms random jitter and the measured mixer table of the
-sine-law interpolator units (interp notes 7 to 13). A lane read simulates 304
-bits and compares the 272 to 280 after the deserializer starts and the word
-is found. A short run proves no low error rate, and a clean read says only
-that those bits were right. Each lane read cost 2.33 to 2.70 CPU seconds a
-simulated bit on the loaded machine, against a design target of 1.5 (lane
-cost note 9). The lane's cal check found every trim within a code of its
-trained interval at tt and ff, and three misses at ss (lane note 11).
+checks in 791 CPU seconds, with no wall of the noisy-wall case missed by more
+than four codes (208 walls, the worst 4 codes off), and the reset test
+(`logic_reset`) found 0 unknown outputs. The trained margins are model
+estimates at each corner's characterised noise (2.0, 2.3 and 1.7 mV rms at
+the slicer input at tt, ss and ff), 0.5 ps rms random jitter and the measured
+mixer table of the sine-law interpolator units (interp notes 7 to 13). A lane
+read simulates 304 bits and compares the 272 to 280 after the deserializer
+starts and the word is found. A short run proves no low error rate, and a
+clean read says only that those bits were right. Each lane read cost 3.08 to
+3.75 CPU seconds a simulated bit in this run, against a design target of 1.5
+(lane cost note 9), and each bench's own characterisation 6.0 to 7.8 CPU
+minutes a corner against 5. The lane's cal check found every trim within a
+code of its trained interval at tt and ff, and four misses at ss (lane note
+11).
 
 The plots in doc/ are listed below, each with the run that made it.
 
@@ -165,7 +217,7 @@ listed below.
 | `make wire2-lane` | transistor lane at ss (`WIRE_CORNER` for another) with doubled wire loads, into runs/wire2/ |
 | `make crossed` | block benches (`BENCHES`, all six by default) at the four crossed corners, into runs/crossed/ |
 | `make spread` | L27 array and 1,000-board Monte Carlo of the board factors on the model, into runs/spread/ |
-| `make flow` | byte logic through the stock OpenROAD flow and its timing at the slow and fast corners, into build/flow |
+| `make flow` | byte logic through the stock OpenROAD flow as two hardened blocks and the byte, and its timing at the slow and fast corners, into build/flow_bench |
 | `make bathtub PARAMS=... CORNER=...` | bathtub plots from a model bench run |
 | `make signoff` | the whole sign-off of signoff/dq.toml |
 
