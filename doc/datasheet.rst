@@ -296,8 +296,11 @@ The items open in the sign-off run of section 4 are listed at its end, each
 with its reason. A row that three recorded attempts show out of reach is
 printed as unmet with its best figure.
 
-``signoff run signoff/dq.toml --release`` was run once, on a clean clone of
-commit 23c53e2, and ended SIGNOFF FAIL after 31 minutes. 31 of 34 rows passed
-and all three planted faults of the configuration were caught. The release
-failed on the three flow rows, which are open and have no out-of-reach record
-in the lock, so no release can be cut yet.
+``signoff run signoff/dq.toml --release`` was last run on a clean clone of
+commit 76aa304, which has every bench of the configuration except the flow
+bench, and ended SIGNOFF FAIL after 96 minutes. 31 of 34 rows passed and all
+three planted faults of the configuration were caught. The release failed on
+the three flow rows, which had no bench in that configuration, are open in
+later commits (section 7) and have no out-of-reach record in the lock, so no
+release can be cut yet. The whole CI run also exceeds the project's CPU
+budget of 240 minutes (``ci_cpu_budget`` in signoff/pending).
