@@ -1679,10 +1679,14 @@ def read_slice(table, schedule, phase_table, vdd, trim_low):
     ctrl = table[f"v({DCC_PATH}ctrl)"]
     emit("char_dcc_ctrl_drift", float(ctrl[-1] - sample(t, ctrl, [first])[0]))
 
+    # A slicer whose clock in the slice is low for another time than in the trim
+    # deck precharges differently, so its trim is not judged here; that is a
+    # check not run, counted as such, never a figure of its own.
+    not_run = 0
     for name in SLICERS:
         node = "ck" if name[0] == "e" else "ckb"
         if abs(low[node] - trim_low[node]) > CHECK_PRECHARGE * PERIOD:
-            emit(f"char_trim_{name}_slice_check", -1)
+            not_run += 1
             continue
         plan = schedule["plan"][name]
         clock = crossings(t, table[f"v(xrx.{node})"], vdd / 2, "rise")
@@ -1698,4 +1702,5 @@ def read_slice(table, schedule, phase_table, vdd, trim_low):
                 raise MeasureError(f"slicer {name}: DAC code {plan['codes'][n]} decides {decision} in the "
                                    "receive slice, against its trim")
         emit(f"char_trim_{name}_slice_check", len(edges))
+    emit("char_trim_slice_checks_not_run", not_run)
     return float(np.mean(differences)), even_odd[0]

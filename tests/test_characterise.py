@@ -855,19 +855,31 @@ def slice_waves(table, schedule, offset, decide):
     return waves
 
 
-def test_read_slice_correction_and_trim_check():
+def printed(capsys, name):
+    """Values of one figure in what the code under test printed."""
+    return [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines()
+            if line.split("=")[0].strip() == name]
+
+
+def test_read_slice_correction_and_trim_check(capsys):
     table, schedule = slice_case()
     low = {"ck": PERIOD / 2, "ckb": PERIOD / 2}
     good = slice_waves(table, schedule, -1.2e-12, lambda name, n: schedule["expect"][n])
     correction, even_odd = ch.read_slice(good, schedule, table, 0.7, low)
     assert correction == pytest.approx(-1.2e-12, abs=0.05e-12)
     assert even_odd == pytest.approx(PERIOD / 2, abs=0.05e-12)
+    assert printed(capsys, "char_trim_slice_checks_not_run") == [0]
     bad = slice_waves(table, schedule, -1.2e-12, lambda name, n: 1 if name == "oh" else schedule["expect"][n])
     with pytest.raises(MeasureError):
         ch.read_slice(bad, schedule, table, 0.7, low)
-    # with clocks unlike the trim deck's the check is left unjudged
+    capsys.readouterr()
+    # with ckb unlike the trim deck's, the odd slicers' checks count as not run
     correction, _ = ch.read_slice(bad, schedule, table, 0.7, {"ck": PERIOD / 2, "ckb": 0.35 * PERIOD})
     assert correction == pytest.approx(-1.2e-12, abs=0.05e-12)
+    assert printed(capsys, "char_trim_slice_checks_not_run") == [2]
+    # and with ck unlike it, the even slicers' ones
+    ch.read_slice(good, schedule, table, 0.7, {"ck": 0.35 * PERIOD, "ckb": PERIOD / 2})
+    assert printed(capsys, "char_trim_slice_checks_not_run") == [2]
 
 
 def test_read_staircase_known_decisions():

@@ -93,9 +93,14 @@ trim deck. In an earlier check at ss the odd slicers decided one way
 throughout a staircase, and the even slicers decided against their trims by
 more than two codes. The slicers are trimmed with the bench's clocks, and the
 slice check judges a slicer only where its clock's low time lies within 5% of
-a period of the trim deck's, printing -1 for the others. At tt and ff the even
-slicers pass the check with their DAC two codes either side of the trim, and
-the odd ones are not judged; at ss none is judged.
+a period of the trim deck's. A slicer left unjudged is a check not run: the
+characterisation counts such slicers in ``char_trim_slice_checks_not_run``,
+and the project row ``trim_slice_check`` of signoff/dq.toml fails wherever
+the count is above 0 (it printed -1 in the slicer's own figure before, which
+no row read). In the CI run of ca3a7b5 (schematic) the odd slicers were not
+judged at tt, all four at ss and none at ff, where every slicer passed with
+its DAC two codes either side of the trim; the row stands open until the
+slicers are trimmed on the clock that the slice delivers.
 
 7 Preamp transfer
 -----------------

@@ -164,7 +164,8 @@ pins. The byte routes on M2 to M7, over the blocks on M6 and M7.
 ---------------
 
 The table below lists the ORFS settings that differ from the platform's
-defaults, besides the floorplans above. Both levels synthesise at the slow
+defaults, besides the floorplans above. The two blocks take theirs from
+``flow/block.mk``, which each block's configuration includes. Both levels synthesise at the slow
 corner (``CORNER = WC``) and repair at the slow and the fast corner together
 (``CORNERS = slow fast`` with the WC and BC NLDM lists), the byte with the
 blocks' abstracts in both lists.
@@ -327,3 +328,33 @@ byte add the byte's own trees, which no run has reached.
 - The controller's setup paths of section 8 are not mended.
 - The byte logic is over its cell budget (logic note 14, ``logic_cell_budget``
   in signoff/pending).
+
+11 Design failures
+------------------
+
+Each failure met on the way, with its cause and fix.
+
+- The byte's power grid stopped (PDN-0006) on the slice's M6 and M7
+  obstructions (run 4): the slice routed up to M7, the platform's default, and
+  the byte's grid reaches the blocks' M5 pins from M6. Fix: each block routes
+  up to M5 only.
+- Detailed placement of the byte failed (DPL-0036) on buffers that the
+  resizer put over a slice or between a slice and the core edge, where no row
+  lay (``trial_byte.txt``, trials 1 and 2). Fix: no port buffers on the byte,
+  and twenty rows between each slice and the core edge.
+- The controller block's first run stopped in synthesis on its own
+  constraints (STA-2204): ``get_full_name`` was given a list of ports. Fix:
+  the byte's port names are gathered one port at a time.
+- The controller as a strip of 196 by 30 um used 52 % of M2 and left 4,883
+  violations after the detailed router's first pass, 2,151 of them end-of-line
+  keep-out on M2. Fix: a strip of 196 by 45 um (30 % of M2, 3,743).
+- The byte's hold repair stopped at its buffer limit (RSZ-0060) against
+  -578 ps at its ports: its port budgets count from the mean clock arrival at
+  the byte's own registers, and with both blocks hardened it holds none, while
+  the blocks' registers sit 141 to 255 ps behind their clk pins. Fix, not
+  built: budgets that add each block's insertion delay (section 8).
+- In the first CI run with the flow bench (commit 4a07491, stopped by hand)
+  signoff started the bench 18 minutes in, after the benches ahead of it, so
+  its 70-minute time-out would have ended about 88 minutes in, followed by the
+  25-minute fault stage, at CI's 120-minute cut. Fix: a time-out of 50
+  minutes, which ends the flow with the lane; the flow rows stay open.

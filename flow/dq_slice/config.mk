@@ -10,42 +10,10 @@ export DESIGN_NAME         = dq_slice
 # the byte's BLOCKS rule looks for the block under this name
 export DESIGN_NICKNAME     = dq_byte_dq_slice
 
-# design
-export VERILOG_FILES       = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
-export SYNTH_HDL_FRONTEND  = slang
-export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
-
-# synthesis at the slow corner, repair at both
-export CORNER              = WC
-export ADDER_MAP_FILE      =
-export CORNERS             = slow fast
-export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES)
-export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES)
-
 # floorplan
 export CORE_UTILIZATION    = 35
 export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 2
 export PLACE_DENSITY       = 0.50
-export PDN_TCL             = $(PLATFORM_DIR)/openRoad/pdn/BLOCK_grid_strategy.tcl
-export IO_CONSTRAINTS      = $(BLOCK_DIR)/io.tcl
-# M6 and above belong to the byte's power grid and its routes over the slices
-export MAX_ROUTING_LAYER   = M5
 
-# timing repair after the tree, with port budgets taken from it
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL        = $(FLOW_DIR)/post_cts.tcl
-export DQ_SDC_FILE         = $(SDC_FILE)
-export HOLD_SLACK_MARGIN   = 10
-
-# run time
-# One free site on each side of every cell cuts the pin access of global and
-# detailed routing from 290 to 47 CPU seconds.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export REMOVE_ABC_BUFFERS     = 1
-export GPL_TIMING_DRIVEN      = 0
-export GPL_ROUTABILITY_DRIVEN = 0
-export SKIP_LAST_GASP         = 1
-export SKIP_REPORT_METRICS    = 1
-export TNS_END_PERCENT        = 5
+include $(FLOW_DIR)/block.mk
