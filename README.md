@@ -37,6 +37,14 @@ PASS for signoff/dq_layout.toml, the slicer with doubled wire loads. All four
 planted faults were caught (a logic fault, two circuit faults and a layout
 fault).
 
+After that run the characterisation's trim check in the receive slice, which
+printed -1 for a slicer it could not judge, became a count of checks not run,
+and the project row `trim_slice_check` fails wherever the count is above 0.
+In the run of ca3a7b5 that check could not judge the odd slicers at tt and
+any slicer at ss, where the slice's duty loop leaves the clocks low for 47.5
+to 65 ps against 69 to 70 ps in the trim deck (schematic), so the row stands
+open in signoff/pending (characterisation note 6).
+
 The flow rows stay open. The flow hardens the bit slice and the controller as
 two blocks and places eight slices and the controller in the byte
 (doc/notes/flow.rst). In its last trial (runs/flow/trial_blocks.txt, RTL of
