@@ -518,9 +518,19 @@ def crossing_script(pins, paths):
 
 def time_level(level, corner, flow_home, flow_work, work, pins=None):
     libs = [flow_home / LIB_DIR / name for name in CORNER_LIBS[corner]]
+    env = None
     if level is TOP:
         for block in (BLOCK, CONTROL):
             libs.append(flow_work / block.results / f"{block.design}_{corner}.lib")
+        # the byte's port budgets read both corners' block trees, as in the flow
+        env = dict(os.environ)
+        for name in CORNER_LIBS:
+            block_libs = [flow_work / block.results / f"{block.design}_{name}.lib"
+                          for block in (BLOCK, CONTROL)]
+            for path in block_libs:
+                if not path.is_file():
+                    raise FlowReportError(f"no Liberty {path}")
+            env[f"ADDITIONAL_{name.upper()}_LIBS"] = " ".join(map(str, block_libs))
     for path in libs:
         if not path.is_file():
             raise FlowReportError(f"no Liberty {path}")
@@ -535,7 +545,7 @@ def time_level(level, corner, flow_home, flow_work, work, pins=None):
         crossing=crossing_script(pins, work / f"paths_{stem}_in_byte.rpt") if pins else "",
         paths=work / f"paths_{stem}.rpt", setup_check=work / f"check_setup_{stem}.rpt"))
     run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(script)],
-        report, STA_TIMEOUT)
+        report, STA_TIMEOUT, env)
     return parse_timing(report.read_text(), level.name)
 
 

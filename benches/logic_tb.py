@@ -275,6 +275,7 @@ class Host:
         await FallingEdge(dut.clk)
         dut.reg_read.value = 0
         await FallingEdge(dut.clk)
+        await FallingEdge(dut.clk)
         return int(dut.reg_rdata.value)
 
     async def lane(self, bit, name):

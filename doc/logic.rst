@@ -46,7 +46,7 @@ Port           Width     Use
 clk, rst_n     1, 1      word clock (rising edge aligned to I), synchronous reset
 reg_addr       8         host register address
 reg_wdata      16        host write data, taken with reg_write
-reg_read       1         read strobe; reg_rdata holds the word one edge later
+reg_read       1         read strobe; reg_rdata holds the word two edges later
 rx_ck_div      8         each bit's 1.75 GHz deser clock
 rx_q           8 x 8     each bit's deser word, q0 the oldest
 tx_ck_div      8         each bit's transmit 1.75 GHz clock
@@ -78,8 +78,9 @@ The host port reaches every register. Global registers are listed first, then
 the registers of each bit, at 0x20 + 0x10 x bit. Writes other than CTRL are
 ignored while training runs, and a bit's registers read back only while it is
 idle, because the engine uses the slices' read port during training.
-``reg_rdata`` takes the word on the rising edge after the one that samples
-``reg_read``.
+``reg_rdata`` takes the word on the second rising edge after the one that
+samples ``reg_read``, because the address is registered before it reaches the
+slices.
 
 ======= ============ ========= ==================================================
 Address Name         Reset     Fields

@@ -64,18 +64,79 @@ set_max_fanout 16 [current_design]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
-set word_inputs  [get_ports {reg_addr* reg_wdata* reg_write reg_read zq_q tx_data*}]
-set word_outputs [get_ports {reg_rdata* rx_data* rx_phase* tx_phase* vref* dac_* sel* cal dfe_en* term_en* sync* zq_code* zq_swap zq_strobe train_* pattern15}]
+# tree delay (ps) from a block's clk pin to its registers, mean of its Liberty paths
+proc block_tree {design corner} {
+    set variable ADDITIONAL_[string toupper $corner]_LIBS
+    if {![info exists ::env($variable)]} { error "$variable names no block Liberty" }
+    foreach lib $::env($variable) {
+        if {[file tail $lib] ne "${design}_${corner}.lib"} continue
+        set file [open $lib]
+        set text [read $file]
+        close $file
+        if {![regexp {pin\("clk"\) \x7b(.*?)\n    \x7d} $text -> clock_pin]} { error "$lib has no clk pin" }
+        set times {}
+        foreach side {min max} {
+            set pattern [string map [list SIDE $side] \
+                {positive_unate;\s*timing_type : SIDE_clock_tree_path;\s*cell_rise\(scalar\) \x7b\s*values\("([-0-9.]+)"\)}]
+            if {![regexp $pattern $clock_pin -> time]} { error "$lib has no ${side}_clock_tree_path at clk" }
+            lappend times $time
+        }
+        return [expr {([lindex $times 0] + [lindex $times 1]) / 2.0}]
+    }
+    error "$variable holds no ${design}_${corner}.lib"
+}
 
-# word-clock ports count from the mean clock arrival of the core around them
-set outside [at_mean_arrival clk]
-set_input_delay  {*}$outside -max [expr {0.25 * $word_period}] $word_inputs
-set_input_delay  {*}$outside -min 0 $word_inputs
-# reset is released by a synchroniser flop on clk beside the block
-set_input_delay  {*}$outside -max [expr {0.10 * $word_period}] [get_ports rst_n]
-set_input_delay  {*}$outside -min 0 [get_ports rst_n]
-set_output_delay {*}$outside -max [expr {0.25 * $word_period}] $word_outputs
-set_output_delay {*}$outside -min 0 $word_outputs
+# Word-clock ports count from clk at the registers of the block they meet: the
+# byte's tree to the block's clk pin, then the block's own tree. One value
+# serves both corners, so each takes the block tree of the corner where its
+# check is tightest, the slow tree for an input's hold and an output's setup
+# and the fast tree for the other two. At the other corner the byte's check is
+# looser by the difference of the two trees, which each block's own run
+# covers, since it times every port against its own registers at both corners.
+proc word_budget {direction ports instance budget {hold_design ""} {setup_design ""}} {
+    set design [expr {[string match lane* $instance] ? "dq_slice" : "dq_ctrl"}]
+    if {$hold_design eq ""} { set hold_design $design }
+    if {$setup_design eq ""} { set setup_design $design }
+    if {$direction eq "input"} {
+        set late  [expr {[block_tree $setup_design fast] + $budget}]
+        set early [block_tree $hold_design slow]
+    } else {
+        set late  [expr {[block_tree $setup_design slow] + $budget}]
+        set early [block_tree $hold_design fast]
+    }
+    set reference [list -clock clk]
+    if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+        lappend reference -reference_pin [get_pins $instance/clk]
+    }
+    set_${direction}_delay {*}$reference -max $late $ports
+    set_${direction}_delay {*}$reference -min $early $ports
+}
+
+set quarter [expr {0.25 * $word_period}]
+word_budget input  [get_ports {reg_addr* reg_wdata* reg_write reg_read zq_q}] control $quarter
+word_budget output [get_ports {reg_rdata* zq_code* zq_swap zq_strobe train_* pattern15}] control $quarter
+# Reset is released by a synchroniser flop on clk beside the byte. It meets
+# every block, so its hold takes the controller's tree and its setup a slice's.
+word_budget input [get_ports rst_n] control [expr {0.10 * $word_period}] dq_ctrl dq_slice
+
+for {set bit 0} {$bit < $bits} {incr bit} {
+    set outputs {}
+    foreach {name width} {rx_data 16 rx_phase 8 tx_phase 8 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8} {
+        for {set index [expr {$width * $bit}]} {$index < $width * ($bit + 1)} {incr index} {
+            lappend outputs [get_ports "$name\[$index\]"]
+        }
+    }
+    foreach name {sel_force sel cal dfe_en term_en sync} {
+        lappend outputs [get_ports "$name\[$bit\]"]
+    }
+    set inputs {}
+    for {set index [expr {16 * $bit}]} {$index < 16 * $bit + 16} {incr index} {
+        lappend inputs [get_ports "tx_data\[$index\]"]
+    }
+    set slice "lane\\\[$bit\\\].bit_logic"
+    word_budget input  $inputs  $slice $quarter
+    word_budget output $outputs $slice $quarter
+}
 
 # The deser word changes on the rise of its ck_div and is taken on the fall. The
 # serializer word leaves on the fall and tx_ser loads it on the next rise. Both

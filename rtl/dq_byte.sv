@@ -7,7 +7,7 @@ module dq_byte #(
     input  logic                 clk,
     input  logic                 rst_n,
 
-    // host port, read data one word clock after reg_read
+    // host port, read data two word clocks after reg_read
     input  logic [7:0]           reg_addr,
     input  logic [15:0]          reg_wdata,
     input  logic                 reg_write,

@@ -7,7 +7,7 @@ module dq_ctrl #(
     input  logic                 clk,
     input  logic                 rst_n,
 
-    // host port, read data one word clock after reg_read
+    // host port, read data two word clocks after reg_read
     input  logic [7:0]           reg_addr,
     input  logic [15:0]          reg_wdata,
     input  logic                 reg_write,
@@ -242,16 +242,24 @@ module dq_ctrl #(
     // adds what the controller keeps of each bit. Lane reads while training
     // runs are the engine's.
     // -------------------------------------------------------------------------
-    logic        read_pending, read_lane;
+    logic        read_asked, read_pending, read_lane;
     logic [2:0]  read_bit, selected_bit;
+    logic [3:0]  host_read_address;
     logic [15:0] global_held, own_held;
 
-    assign lane_read_address = busy ? engine_read_address : reg_addr[3:0];
+    // The host address is registered before it meets the slices, because a
+    // path from the byte's port through this block to a slice register does
+    // not fit in a word clock. Reads take one clock more for it.
+    always_ff @(posedge clk)
+        host_read_address <= reg_addr[3:0];
+
+    assign lane_read_address = busy ? engine_read_address : host_read_address;
     assign selected_bit      = busy ? engine_bit : read_bit;
     assign selected_lane     = lane_read_data[16*selected_bit +: 16];
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
+            read_asked   <= 1'b0;
             read_pending <= 1'b0;
             read_lane    <= 1'b0;
             read_bit     <= '0;
@@ -259,7 +267,8 @@ module dq_ctrl #(
             own_held     <= '0;
             reg_rdata    <= '0;
         end else begin
-            read_pending <= reg_read;
+            read_asked   <= reg_read;
+            read_pending <= read_asked;
             if (reg_read) begin
                 read_lane   <= host_lane;
                 read_bit    <= lane_select;

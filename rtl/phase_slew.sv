@@ -28,7 +28,7 @@ module phase_slew #(
     localparam int SLOTS     = 2 * BITS;
     localparam int SLOT_BITS = $clog2(SLOTS);
 
-    // the pipeline reads a word two clocks before its step lands
+    // the pipeline reads a word three clocks before its step lands
     localparam logic [7:0] MIN_GAP = 8'd3;
 
     logic [13:0]      targets [SLOTS];
@@ -70,22 +70,20 @@ module phase_slew #(
     // -------------------------------------------------------------------------
     // Rounds
     // -------------------------------------------------------------------------
-    logic             picked;
-    logic [SLOT_BITS-1:0] picked_slot;
-    logic [13:0]      picked_target, picked_delay;
+    logic             chosen;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             pointer   <= '0;
             stepped   <= 1'b0;
             wait_left <= '0;
-            picked    <= 1'b0;
+            chosen    <= 1'b0;
         end else begin
-            picked <= 1'b0;
+            chosen <= 1'b0;
             if (wait_left != '0) begin
                 wait_left <= wait_left - 8'd1;
             end else if (found) begin
-                picked  <= 1'b1;
+                chosen  <= 1'b1;
                 stepped <= 1'b1;
                 pointer <= {1'b0, slot} + 1'b1;
             end else begin
@@ -98,23 +96,43 @@ module phase_slew #(
         end
     end
 
-    // the picked slot is held one-hot, so its words are read by an AND-OR
-    logic [SLOTS-1:0] picked_hot;
+    // The chosen slot is held one-hot, so its words are read by an AND-OR.
+    // They are registered before the step, because they come from the slices.
+    logic [SLOTS-1:0]     chosen_hot;
+    logic [SLOT_BITS-1:0] chosen_slot;
+    logic [13:0]          offered_target, offered_delay;
 
     always_ff @(posedge clk) begin
-        picked_slot <= slot;
-        picked_hot  <= found ? SLOTS'(1) << slot : '0;
+        chosen_slot <= slot;
+        chosen_hot  <= found ? SLOTS'(1) << slot : '0;
     end
 
     always_comb begin
-        picked_target = '0;
-        picked_delay  = '0;
+        offered_target = '0;
+        offered_delay  = '0;
         for (int s = 0; s < SLOTS; s++) begin
-            if (picked_hot[s]) begin
-                picked_target = picked_target | targets[s];
-                picked_delay  = picked_delay | delays[s];
+            if (chosen_hot[s]) begin
+                offered_target = offered_target | targets[s];
+                offered_delay  = offered_delay | delays[s];
             end
         end
+    end
+
+    logic                 picked;
+    logic [SLOT_BITS-1:0] picked_slot;
+    logic [13:0]          picked_target, picked_delay;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            picked <= 1'b0;
+        else
+            picked <= chosen;
+    end
+
+    always_ff @(posedge clk) begin
+        picked_slot   <= chosen_slot;
+        picked_target <= offered_target;
+        picked_delay  <= offered_delay;
     end
 
     // -------------------------------------------------------------------------

@@ -233,12 +233,12 @@ listed below.
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit
 under PDK_ROOT, Python 3.11, Icarus Verilog 13, Verilator, Yosys with
-`read_slang`, and `signoff`, the installed sign-off command, which runs every
-bench at every corner, holds each figure to the specification and plants the
-listed faults (`signoff run signoff/dq.toml`, and signoff/dq_layout.toml for
-the slicer with doubled wire loads). Only a last line of SIGNOFF PASS is
-signed off. Rows not met yet stand in signoff/pending with their reasons, and
-`.ci/run` prints them.
+`read_slang`, the OpenROAD flow scripts under FLOW_HOME, tclsh, and `signoff`,
+the installed sign-off command, which runs every bench at every corner, holds
+each figure to the specification and plants the listed faults (`signoff run
+signoff/dq.toml`, and signoff/dq_layout.toml for the slicer with doubled wire
+loads). Only a last line of SIGNOFF PASS is signed off. Rows not met yet stand
+in signoff/pending with their reasons, and `.ci/run` prints them.
 
 ## 5 Layout of the repository
 
