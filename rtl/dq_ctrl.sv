@@ -157,6 +157,7 @@ module dq_ctrl #(
     logic [8*BITS-1:0] flags;
     logic [6*BITS-1:0] vref_low, vref_high;
     logic [15:0]       selected_lane;
+    logic [13:0]       engine_read_data;
 
     train_seq #(.BITS(BITS)) sequencer (
         .clk(clk), .rst_n(rst_n),
@@ -176,7 +177,7 @@ module dq_ctrl #(
         .trim_decide(trim_decide), .trim_end(trim_end),
         .lane_write(engine_write), .lane_address(engine_address), .lane_data(engine_data),
         .lane_read_address(engine_read_address), .lane_read_bit(engine_bit),
-        .lane_read_data(selected_lane[13:0]), .vref(vref),
+        .lane_read_data(engine_read_data), .vref(vref),
         .align_go(align_go), .hold_history(hold_history), .align_done(align_done),
         .align_aligned(align_aligned), .align_group(align_group),
         .align_lags(align_lags), .align_valid(align_valid),
@@ -256,6 +257,11 @@ module dq_ctrl #(
     assign lane_read_address = busy ? engine_read_address : host_read_address;
     assign selected_bit      = busy ? engine_bit : read_bit;
     assign selected_lane     = lane_read_data[16*selected_bit +: 16];
+
+    // The engine takes the picked word a clock later, from a register, because
+    // its arithmetic on the word does not fit behind the slices' ports.
+    always_ff @(posedge clk)
+        engine_read_data <= selected_lane[13:0];
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin

@@ -606,20 +606,20 @@ module train_seq #(
                     access <= access + 4'd1;
                     case (access)
                         4'd0: lane_read_address <= R_SEARCH;
-                        4'd2: begin
+                        4'd3: begin
                             outcome           <= lane_read_data[10:9];
                             steps             <= lane_read_data[8:0];
                             lane_read_address <= R_FTP;
                         end
-                        4'd4: begin
+                        4'd6: begin
                             fail_to_pass      <= lane_read_data[13:0];
                             lane_read_address <= R_PTF;
                         end
-                        4'd6: begin
+                        4'd9: begin
                             pass_to_fail      <= lane_read_data[13:0];
                             lane_read_address <= R_RX;
                         end
-                        4'd8: begin
+                        4'd12: begin
                             lane_address <= W_RX;
                             lane_write[bit_now] <= 1'b1;
                             if (aborted[bit_now]) begin
@@ -639,7 +639,7 @@ module train_seq #(
                                 lane_data <= fail_to_pass + {1'b0, width[13:1]};
                             end
                         end
-                        4'd9: begin
+                        4'd13: begin
                             access  <= '0;
                             bit_now <= bit_now + 3'd1;
                             if (bit_now == 3'(BITS - 1)) begin
@@ -912,7 +912,7 @@ module train_seq #(
                     access <= access + 4'd1;
                     case (access)
                         4'd0: lane_read_address <= R_RX;
-                        4'd2: begin
+                        4'd3: begin
                             if (running[bit_now]) begin
                                 flags[8*bit_now + F_MOVE] <= lane_read_data[13:0] > 14'd16383 - 14'd128;
                                 if (lane_read_data[13:0] <= 14'd16383 - 14'd128) begin
@@ -922,16 +922,16 @@ module train_seq #(
                                 end
                             end
                         end
-                        4'd3: begin
+                        4'd4: begin
                             access  <= '0;
                             bit_now <= bit_now + 3'd1;
                             if (bit_now == 3'(BITS - 1)) begin
                                 wait_left <= 9'd4;
-                                access    <= 4'd4;
+                                access    <= 4'd5;
                             end
                         end
-                        4'd4: begin
-                            access <= 4'd4;
+                        4'd5: begin
+                            access <= 4'd5;
                             if (!waiting) begin
                                 state <= FINISH;
                             end else if (wait_left != '0) begin

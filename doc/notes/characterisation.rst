@@ -255,7 +255,7 @@ Training, both channels          78.9     77.0
 Whole model bench (CPU min)      9.95     8.98
 ================================ ======== ========
 
-The plan allows the characterisation 5 CPU minutes a corner, which is not met
+The CPU budget allows the characterisation 5 CPU minutes a corner, which is not met
 on a loaded machine. At commit 1a2d532 the characterisation took 7.44 CPU
 minutes at ss and 8.30 at ff (same command at each corner), and the same code
 at tt took 7.44 CPU minutes at commit 14249d7 and 8.68 at commit 1a2d532 in

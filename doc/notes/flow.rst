@@ -94,23 +94,37 @@ and latest over the eight slices. These are the byte crossings of section 8.
 4 Ports
 -------
 
-Word-clock ports count from the mean arrival of clk at the registers of their
-own level (``at_mean_arrival`` of the sign-off kit), read again once the tree
+Word-clock ports of a block count from the mean arrival of clk at the block's
+registers (``at_mean_arrival`` of the sign-off kit), read again once the tree
 is built (``flow/post_cts.tcl``), where the timing repair after the tree runs
-in place of the flow's own. The deser and serializer words count from their
-own bit clock at the pin, because the analog slice sends word and clock
-together. The table below gives the byte's budgets, with T the word-clock
-period.
+in place of the flow's own. The byte holds no register of its own, so its
+word-clock ports count from clk at the registers of the block that each port
+meets: the byte's tree to that block's clk pin, which the SDC names as the
+reference pin once the tree is built, then the block's own tree, which it reads
+from the block's Liberty as the mean of the minimum and maximum clock tree
+paths at clk (``block_tree`` in ``flow/constraint.sdc``). One value must serve
+both corners, so each delay takes the block tree of the corner where its check
+is tightest: the slow tree for an input's hold and an output's setup, the fast
+tree for an input's setup and an output's hold. At the other corner the byte's
+check is looser by the difference of the two trees (78 ps for the slice and
+105 ps for the controller in attempt 4), which each block's own run covers,
+because it times its ports against its own registers at both corners. The
+deser and serializer words count from their own bit clock at the pin, because
+the analog slice sends word and clock together. The table below gives the
+byte's budgets, with T the word-clock period and the tree named by its block
+and corner.
 
-================================== ============= =========== ===========
-Byte ports                         Clock         Max         Min
-================================== ============= =========== ===========
-host port, tx_data, zq_q inputs    clk, mean     25 % of T   0
-rst_n                              clk, mean     10 % of T   0
-every other output                 clk, mean     25 % of T   0
-rx_q (8 per bit)                   rx_ck_div_n   25 % of T/2 0
-tx_d (8 per bit)                   tx_ck_div_n   25 % of T/2 0
-================================== ============= =========== ===========
+================================== ================== ===================== ==================
+Byte ports                         Clock              Max                   Min
+================================== ================== ===================== ==================
+host port inputs, zq_q             clk at control     25 % of T + ctrl fast ctrl slow
+host and training outputs, zq      clk at control     25 % of T + ctrl slow ctrl fast
+rst_n                              clk at control     10 % of T + slice fast ctrl slow
+tx_data (16 per bit)               clk at its slice   25 % of T + slice fast slice slow
+every other output of a bit        clk at its slice   25 % of T + slice slow slice fast
+rx_q (8 per bit)                   rx_ck_div_n        25 % of T/2           0
+tx_d (8 per bit)                   tx_ck_div_n        25 % of T/2           0
+================================== ================== ===================== ==================
 
 The slice meets the controller on most of its ports, and the byte's own pins
 on the rest. Every word-clock port of the slice has half the word clock, so

@@ -41,11 +41,13 @@ set_output_delay {*}$outside -min 0 $byte_outputs
 set_input_delay  {*}$outside -max [expr {0.10 * $word_period}] [get_ports rst_n]
 set_input_delay  {*}$outside -min 0 [get_ports rst_n]
 
-# Every other port meets a slice, whose own constraints take the other half of
-# the word clock at its edge.
-set_input_delay  {*}$outside -max [expr {0.5 * $word_period}] $slice_inputs
+# Every other port meets a slice. Both blocks drive these ports straight from
+# registers and put their logic behind them, so the driving side keeps a
+# quarter of the word clock and the receiving side three quarters, the split
+# of the slice's own constraints.
+set_input_delay  {*}$outside -max [expr {0.25 * $word_period}] $slice_inputs
 set_input_delay  {*}$outside -min 0 $slice_inputs
-set_output_delay {*}$outside -max [expr {0.5 * $word_period}] $slice_outputs
+set_output_delay {*}$outside -max [expr {0.75 * $word_period}] $slice_outputs
 set_output_delay {*}$outside -min 0 $slice_outputs
 
 # ------------------------------------------------------------------------------

@@ -52,22 +52,33 @@ set_max_fanout 16 [current_design]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
-set word_inputs  {}
-set word_outputs {}
+set word_inputs    {}
+set control_outputs {}
+set byte_outputs    {}
 foreach port [all_inputs -no_clocks] {
     if {![string match {rx_q\[*} [get_full_name $port]]} { lappend word_inputs $port }
 }
 foreach port [all_outputs] {
-    if {![string match {tx_d\[*} [get_full_name $port]]} { lappend word_outputs $port }
+    set name [get_full_name $port]
+    if {[string match {tx_d\[*} $name]} continue
+    if {[regexp {^(rx_data|rx_phase|tx_phase|dac_e[hl]|dac_o[hl]|sel_force|sel|cal|dfe_en|term_en|sync)(\[|$)} $name]} {
+        lappend byte_outputs $port
+    } else {
+        lappend control_outputs $port
+    }
 }
 
-# Every word-clock port meets the controller or the byte's own ports, so each
-# side of the slice edge gets half a word clock.
+# Every word-clock input and every output to the controller leaves a register
+# of the controller, the core or this block, with its logic behind it, so the
+# driving side keeps a quarter of the word clock and the receiving side three
+# quarters. The outputs that only reach the byte's pins keep the byte's budget.
 set outside [at_mean_arrival clk]
-set_input_delay  {*}$outside -max [expr {0.5 * $word_period}] $word_inputs
+set_input_delay  {*}$outside -max [expr {0.25 * $word_period}] $word_inputs
 set_input_delay  {*}$outside -min 0 $word_inputs
-set_output_delay {*}$outside -max [expr {0.5 * $word_period}] $word_outputs
-set_output_delay {*}$outside -min 0 $word_outputs
+set_output_delay {*}$outside -max [expr {0.75 * $word_period}] $control_outputs
+set_output_delay {*}$outside -min 0 $control_outputs
+set_output_delay {*}$outside -max [expr {0.25 * $word_period}] $byte_outputs
+set_output_delay {*}$outside -min 0 $byte_outputs
 
 # The deser word changes on the rise of its ck_div and is taken on the fall. The
 # serializer word leaves on the fall and tx_ser loads it on the next rise. Both
