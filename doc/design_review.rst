@@ -598,17 +598,20 @@ landed modules before the lean byte was built.
      - serious
      - Cells counted after the floorplan; the slice hardened once and placed
        eight times, and the controller hardened as a second block, chosen
-       from timed trials. The flow still costs more than CI's cut leaves it,
-       so its rows stay open (flow note, sections 7 to 10).
+       from timed trials; the byte's port budgets count each block's own
+       tree. The byte routes to 0 violations, but the flow costs about 290
+       CPU minutes and more than CI's cut leaves it, so its rows stay open
+       (flow note, sections 7 to 10).
      - ``runs/flow/trial_slice.txt``, ``runs/flow/trial_byte.txt``,
        ``runs/flow/trial_blocks.txt`` and the flow bench's cells and CPU
        seconds
    * - R44
      - The 2,500-cell slice budget was below the slice's contents.
      - serious
-     - A delay line in place of a ring and storage without reset. The slice
-       came to 3,921 cells after the floorplan, still over its budget
-       (logic note 14).
+     - A delay line in place of a ring and storage without reset, then
+       smaller gear arithmetic and adder-tree counts. The slice came to 3,549
+       cells after the floorplan in the third recorded attempt, still over its
+       budget (logic note 14).
      - ``make rtl``
    * - R45
      - The crossing bound had the wrong sign for receive: with trees of 125

@@ -301,11 +301,20 @@ run). Every case gave the same checks with 0 failed, the reset test gave
 ``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
 codes off).
 
+The bench ran again on the RTL of commit a7c3a06, which registers the phase
+slew unit's operands, the host read address and the engine's read word at the
+controller's slice edge and holds the smaller slice of logic note 14
+(``runs/logic/a7c3a06.txt``, 955 CPU seconds beside three OpenROAD runs). Every
+case gave the same checks with 0 failed, ``reset_unknowns = 0``, and the
+noisy-wall rate was 0 (208 walls, the worst 4 codes off).
+
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
 bench on the patched copy of commit b59aca3, run with the normal long-channel,
 eye-window and carry cases, gave ``failures = 8``
-(``runs/logic/fault_slew_carry.txt``).
+(``runs/logic/fault_slew_carry.txt``). On a patched copy of the RTL of commit
+3735175 all 16 cases gave ``failures = 52``
+(``runs/logic/fault_slew_carry_3735175.txt``).
 
 The plot below shows each bit's read-phase windows in the normal long-channel
 case of the same run (commit b59aca3), from ``doc/plots/logic_trace.py``.

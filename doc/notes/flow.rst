@@ -127,22 +127,31 @@ tx_d (8 per bit)                   tx_ck_div_n        25 % of T/2           0
 ================================== ================== ===================== ==================
 
 The slice meets the controller on most of its ports, and the byte's own pins
-on the rest. Every word-clock port of the slice has half the word clock, so
-each side of the slice edge keeps about half a cycle. The table below gives
-the slice's budgets.
+on the rest. Every signal between the slice and the controller, and every word
+from the core, leaves a register and meets its logic on the receiving side, so
+the driving side keeps a quarter of the word clock and the receiving side three
+quarters. The slice's outputs that reach only the byte's pins keep the byte's
+budget. The table below gives the slice's budgets.
 
 ================================== ============= =========== ===========
 Slice ports                        Clock         Max         Min
 ================================== ============= =========== ===========
-every word-clock input, rst_n      clk, mean     50 % of T   0
-every word-clock output            clk, mean     50 % of T   0
+every word-clock input             clk, mean     25 % of T   0
+rst_n                              clk, mean     25 % of T   0
+outputs to the controller          clk, mean     75 % of T   0
+outputs to the byte's pins only    clk, mean     25 % of T   0
 rx_q[7:0]                          rx_ck_div     25 % of T/2 0
 tx_d[7:0]                          tx_ck_div     25 % of T/2 0
 ================================== ============= =========== ===========
 
 The controller keeps the byte's budgets on the byte's own pins (host port,
-zq and training flags, rst_n) and half the word clock on every pin that meets
-a slice, the other half of the same budget that the slice keeps on its side.
+zq and training flags, rst_n) and the same split as the slice on every pin
+that meets a slice: 25 % of T on its inputs and 75 % on its outputs. With
+half the word clock on each side, as in attempt 3, the controller's logic
+behind its slice inputs (the phase slew's compare and step, the engine's
+arithmetic on the read word, the VREF search) missed setup by about 310 ps at
+slow after the tree; with the split, and the engine's read word and the slew
+unit's operands registered, it missed by 27 ps (section 8).
 
 Inputs are driven by BUFx2 and outputs load 2 fF in every design.
 ``set_max_fanout 16`` makes the resizer build trees for the reset and the

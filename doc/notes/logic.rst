@@ -171,14 +171,41 @@ a register read can see. The slice fell to 3,921 cells and the controller to
 14 Cell budgets not met
 -----------------------
 
-The byte comes to 40,000 cells after the floorplan, eight slices of 3,921 and
-the controller of 8,632, against 25,000 (2,500 a slice, 5,000 for the
-controller). The receive and transmit stages alone hold 583 flip-flops a slice
-(the 2:1 registers on both clock edges, the capture registers of a plain
-crossing, and delay lines of nine and eleven words for eight word clocks of
-levelization and the position), and with their taps they synthesise to 1,644
-cells. The checker, whose error count, ones and transitions need three
-16-bit population counts a word, takes 817. Further cuts would move the trims
-and the read multiplexer from the slices to the controller, about 3,000 cells
-over the byte by estimate, which was not done. The budgets stand unmet in
-this revision.
+The byte comes to 37,154 cells after the floorplan, eight slices of 3,549 and
+the controller of 8,762, against 25,000 (2,500 a slice, 5,000 for the
+controller, ``runs/rtl/cells.txt``, RTL of commit a7c3a06). The table below
+lists the recorded attempts.
+
+======= ============ ============ ============ ===================================================
+Attempt Slice        Controller   Byte         Change
+======= ============ ============ ============ ===================================================
+1       6,068        11,560       60,104       first split into slices and a controller
+2       3,921        8,632        40,000       engine work moved out of the slices, one-hot taps
+                                               and picks, reset only where a port can see it
+                                               (commit b59aca3)
+3       3,549        8,762        37,154       gears on 256-code units, tap and position without
+                                               reset, popcounts as adder trees, read port decoded
+                                               once, generator history in its word register
+                                               (commit a3867ec); the controller grew by its new
+                                               registers at the slice edge (flow note, section 8)
+======= ============ ============ ============ ===================================================
+
+Attempt 3 kept the slice's behaviour. An Icarus testbench drove the old and
+the new slice with the same pseudo-random inputs for 400,000 word clocks (two
+seeds, 121 resets, 377 syncs, both ck_div phases) and compared every port 16
+times a clock. With windows, tallies and trims held off for the first 64
+clocks and the error count cleared once at clock 48, no sample differed.
+Without that hold, 16 samples of the read port differed before the first error
+clear, because the old checker's ``$countones`` counts unknown bits as zero,
+so it showed a defined error count where the adder tree shows an unknown one.
+Both are the same unknown value in hardware. The logic bench then met every
+case on the merged byte.
+
+The slice's flip-flops (897) are now close to what its ports and crossings
+need: the delay lines of nine and eleven 16-bit words, the 2:1 registers on
+both clock edges and the capture registers of a plain crossing. The rest is
+logic of about 2,650 cells, of which the gears take 1,457 and the checker 740.
+Moving the trims and the read multiplexer to the controller would save about
+3,000 cells over the byte by estimate, and reading every slice through its
+16-bit read port would shrink the controller's picks, but neither reaches the
+budgets alone, which stand unmet in this revision.
