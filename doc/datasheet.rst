@@ -230,31 +230,33 @@ asynchronous group, and every crossing to and from the 875 MHz word clock is
 bounded at 214.3 ps, the 384 codes that the timing word keeps between the two
 clocks, with both clock trees' propagated delays counted.
 
-The logic has not closed. In the trial of ``runs/flow/trial_blocks.txt``
-(RTL of commit 76aa304) both blocks routed to 0 violations, and the byte
-stopped in its clock-tree stage, where hold repair reached its buffer limit:
-its port budgets count from a clock arrival that leaves out the blocks'
-insertion delays. The table below gives the routed blocks, with OpenRCX
-parasitics and the 5% derate, the slice with no byte tree ahead of its pins.
-These are block figures, not the byte's.
+The logic has not closed. Each level has routed to 0 violations: the byte on
+the blocks of an earlier revision (``runs/flow/trial_byte_routed.txt``), whose
+port budgets count each block's own clock tree, and both blocks on the RTL of
+commit a7c3a06 (``runs/flow/trial_split.txt``), where each word clock is split
+between the blocks' registers, a quarter to the driving side and three
+quarters to the receiving side. The table below gives the routed levels, with
+OpenRCX parasitics and the 5% derate, the slice with no byte tree ahead of its
+pins.
 
 =================================== ============ ============ ============ ============
-Figure (routed block)               Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
+Figure (routed level)               Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
 =================================== ============ ============ ============ ============
-Setup slack (ns)                    -0.173       0.018        -0.522       0.016
-Hold slack (ns)                     0.020        0.013        0.055        0.029
-Cells after the floorplan           4,045                     8,261
-CPU seconds, whole block            2,323                     7,322
+Setup slack (ns)                    -0.107       0.023        -0.055       0.145
+Hold slack (ns)                     0.015        0.006        0.041        0.018
+Cells after the floorplan           3,748                     8,264
+CPU seconds, whole block            1,774                     7,036
 =================================== ============ ============ ============ ============
 
-The controller's worst paths take each slice's timing words or VREF code
-through a wide selection and arithmetic in the half word clock that its
-slice-facing ports leave. The slice's worst run from its tally and rx_load
-inputs in the half word clock that its ports leave, and its transmit crossing
-is 109 ps short of 214.3 ps at slow behind its own clock trees. In CI the flow
-bench runs with a time-out of 50 minutes, which ends the flow before the byte
-is routed, so the three flow rows stand open (``doc/notes/flow.rst`` sections
-7 to 10).
+The slice's worst path is its serializer word port, which has 142.9 ps from
+the bit clock pin and loses 99 ps to the bit clock's tree and 97 ps to its
+register with asynchronous clear. The controller's worst paths are its VREF
+and slew searches. In the byte, clk reaches the slice pins 196 to 256 ps
+after the bit clocks at slow, so the transmit crossing misses its 214.3 ps by
+353 ps there, and the byte's own routing costs 7,949 CPU seconds. In CI the
+flow bench runs with a time-out of 50 minutes, which ends the flow before the
+byte is routed, so the three flow rows stand open (``doc/notes/flow.rst``
+sections 8 to 10).
 
 8 Special conditions
 --------------------
@@ -300,7 +302,7 @@ printed as unmet with its best figure.
 commit 76aa304, which has every bench of the configuration except the flow
 bench, and ended SIGNOFF FAIL after 96 minutes. 31 of 34 rows passed and all
 three planted faults of the configuration were caught. The release failed on
-the three flow rows, which had no bench in that configuration, are open in
-later commits (section 7) and have no out-of-reach record in the lock, so no
-release can be cut yet. The whole CI run also exceeds the project's CPU
+the three flow rows, which had no bench in that configuration. They stay open
+in later commits (section 7) and have no out-of-reach record in the lock, so
+no release can be cut yet. The whole CI run also exceeds the project's CPU
 budget of 240 minutes (``ci_cpu_budget`` in signoff/pending).

@@ -114,17 +114,17 @@ the analog slice sends word and clock together. The table below gives the
 byte's budgets, with T the word-clock period and the tree named by its block
 and corner.
 
-================================== ================== ===================== ==================
-Byte ports                         Clock              Max                   Min
-================================== ================== ===================== ==================
-host port inputs, zq_q             clk at control     25 % of T + ctrl fast ctrl slow
-host and training outputs, zq      clk at control     25 % of T + ctrl slow ctrl fast
-rst_n                              clk at control     10 % of T + slice fast ctrl slow
-tx_data (16 per bit)               clk at its slice   25 % of T + slice fast slice slow
-every other output of a bit        clk at its slice   25 % of T + slice slow slice fast
-rx_q (8 per bit)                   rx_ck_div_n        25 % of T/2           0
-tx_d (8 per bit)                   tx_ck_div_n        25 % of T/2           0
-================================== ================== ===================== ==================
+================================== ================== ======================= ==========
+Byte ports                         Clock              Max                     Min
+================================== ================== ======================= ==========
+host port inputs, zq_q             clk at control     25 % of T + ctrl fast   ctrl slow
+host and training outputs, zq      clk at control     25 % of T + ctrl slow   ctrl fast
+rst_n                              clk at control     10 % of T + slice fast  ctrl slow
+tx_data (16 per bit)               clk at its slice   25 % of T + slice fast  slice slow
+every other output of a bit        clk at its slice   25 % of T + slice slow  slice fast
+rx_q (8 per bit)                   rx_ck_div_n        25 % of T/2             0
+tx_d (8 per bit)                   tx_ck_div_n        25 % of T/2             0
+================================== ================== ======================= ==========
 
 The slice meets the controller on most of its ports, and the byte's own pins
 on the rest. Every signal between the slice and the controller, and every word
@@ -285,56 +285,90 @@ Attempt Run                               Design                                
                                                                                        controller -0.487 ns at slow after its tree;
                                                                                        byte stopped in its clock-tree stage on hold
                                                                                        repair (RSZ-0060), -578 ps at its ports
+4       ``trial_byte_routed.txt``         byte port budgets that count each block's    byte routed to 0 violations (7,949 CPU s,
+        (blocks of attempt 3, byte of     own tree                                     7,628 in its detailed router); hold met;
+        commit 3735175)                                                                setup -0.390 ns at slow in the byte, byte
+                                                                                       crossings -0.353 ns (transmit) and -0.255 ns
+                                                                                       (gear clear) at slow; about 293 CPU minutes
+5       ``trial_split.txt`` (RTL of       quarter and three-quarter port split         slice 0 violations (1,775 CPU s), setup
+        a7c3a06)                          between the blocks, registers at the         -0.107 ns at slow on tx_d, transmit crossing
+                                          controller's slice edge, smaller slice;      -0.070 ns; controller 0 violations (7,036
+                                          blocks only                                  CPU s), setup -0.055 ns at slow; hold met;
+                                                                                       the byte not run on these blocks
 ======= ================================= ============================================ ==============================================
 
-Two causes stand. The controller reads every slice's state in parallel, so
-its slice-facing inputs (152 a bit) fan into wide selections, which give it
-137 mm of wire for 8,600 cells and the paths that fail setup: the phase slew
-unit's step takes each slice's timing words through a 16-way pick, a compare
-and an add within the half word clock that the slice's port leaves it, and
-the VREF search state takes the slices' VREF codes the same way. Reading
-through the slices' 16-bit read port, and registering the pick before the
-step, would remove both; neither is built. Second, the byte's port budgets
-count from the mean clock arrival at the byte's own registers, and with both
-blocks hardened the byte holds none, while the controller's registers sit 199
-to 255 ps and the slices' 141 to 183 ps behind their clk pins at slow. An input
-with a minimum delay of 0 therefore reaches those registers up to 578 ps
-early, and the byte's hold repair stopped at its buffer limit. The budgets
-need the blocks' insertion delays; that is not built. Third, the flow's cost
-is more than CI's 120-minute cut leaves it beside the lane and the fault stage
-(section 10).
+The byte's hold repair of attempt 3 stopped because the byte's port budgets
+counted from the mean clock arrival at the byte's own registers, and with both
+blocks hardened the byte holds none, while the blocks' registers sit 141 to
+255 ps behind their clk pins at slow. With budgets that count each block's own
+tree (section 4) the byte's clock-tree stage needed 7 hold buffers, and the
+byte routed to 0 violations in attempt 4.
+
+The controller of attempt 3 failed setup because its logic behind its slice
+inputs (the phase slew unit's compare and step, the engine's arithmetic on the
+read word and the VREF search) had only the half word clock that the slice's
+port left it, about 310 ps short at slow after the tree. Both blocks drive
+those ports straight from registers, so attempt 5 gives the driving side a
+quarter of the word clock and the receiving side three quarters, and the
+controller registers the slew unit's operands, the host read address and the
+engine's read word before use. The host address had run from the byte's port
+through the controller into every slice's read port, 340 ps short at slow.
+
+Three causes stand. First, clk reaches the slice pins through the byte's tree,
+196 to 256 ps at slow, while the bit clocks come from the byte's pins within
+18 ps, so the transmit crossing and the gear clear, which launch on clk and
+capture on a bit clock, lose that tree against their bound of 214.3 ps (R45).
+The slice's own trees cost the transmit crossing 70 ps more. Second, the
+slice's serializer word (``tx_d``) has 142.9 ps from the fall of its bit clock
+at the pin (R39), and its tree takes 99 ps and the register with asynchronous
+clear 97 ps before the output buffer. Third, the flow costs about 293 CPU
+minutes, 127 of them in the byte's detailed router over a die mostly covered
+by the blocks, against its share of 50, and more wall time than CI's
+120-minute cut leaves it beside the lane and the fault stage (section 10).
 
 9 Results
 ---------
 
-The table below gives the routed blocks of attempt 3
-(``runs/flow/trial_blocks.txt``, RTL of 76aa304), timed by the flow bench's
-own timing runs with OpenRCX parasitics and the 5% derate. The slice is timed
-with no byte tree ahead of its pins, since the byte did not reach routing.
-These are the best figures of the flow so far, not the byte's.
+The table below gives the routed blocks of attempt 5
+(``runs/flow/trial_split.txt``, RTL of a7c3a06) and the routed byte of
+attempt 4 (``runs/flow/trial_byte_routed.txt``, on the blocks of attempt 3),
+timed by the flow bench's own timing runs with OpenRCX parasitics and the 5%
+derate. The slice is timed with no byte tree ahead of its pins, and the byte
+crossings are the slice's crossings of attempt 3 behind the byte's trees.
+These are the best figures of the flow so far. No single run holds all three
+levels of one revision.
 
 ==================================== ============ ============ ============ ============
-Figure (routed block)                Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
+Figure                               Slow         Fast         Run          Level
 ==================================== ============ ============ ============ ============
-Setup slack (ns)                     -0.173       0.018        -0.522       0.016
-Hold slack (ns)                      0.020        0.013        0.055        0.029
-Receive pair into clk (ns)           0.139        0.189
-Transmit pair from clk (ns)          -0.109       0.058
-Gear clear release (ns)              -0.011       0.102
-clk at registers (ps)                141 to 183   75 to 103    199 to 255   108 to 147
-rx_ck_div, tx_ck_div at regs (ps)    68 to 102    34 to 53
-Detailed router violations           0                         0
-Cells after the floorplan            4,045                     8,261
-CPU seconds, whole block             2,323                     7,322
+Setup slack (ns)                     -0.107       0.023        attempt 5    slice
+Hold slack (ns)                      0.015        0.006        attempt 5    slice
+Transmit pair from clk (ns)          -0.070       0.067        attempt 5    slice
+Gear clear release (ns)              0.014        0.106        attempt 5    slice
+Setup slack (ns)                     -0.055       0.145        attempt 5    controller
+Hold slack (ns)                      0.041        0.018        attempt 5    controller
+Setup slack (ns)                     -0.390       -0.126       attempt 4    byte
+Hold slack (ns)                      0.030        0.088        attempt 4    byte
+Transmit pair from clk (ns)          -0.353       -0.108       attempt 4    byte
+Gear clear release (ns)              -0.255       -0.065       attempt 4    byte
+clk at the slice pins (ps)           196 to 256   125 to 173   attempt 4    byte
 ==================================== ============ ============ ============ ============
 
-The slice's worst setup paths run from its tally and rx_load inputs, whose
-budget is half the word clock, into the checker's held counts and the receive
-2:1 stage. The byte would hold 8 x 4,045 + 8,261 = 40,621 cells in its blocks,
-against the budget of 25,000. The transmit crossing misses its 214.3 ps at slow by
-109 ps because clk reaches the slice's registers 40 to 110 ps after the bit
-clocks, which is the finding of R45 in the design review; the crossings in the
-byte add the byte's own trees, which no run has reached.
+The table below gives the cost and size of each level.
+
+============================ ============ ============ ============
+Figure                       Slice (5)    Ctrl (5)     Byte (4)
+============================ ============ ============ ============
+Detailed router violations   0            0            0
+Cells after the floorplan    3,748        8,264        blocks only
+CPU seconds, whole level     1,774        7,036        7,949
+CPU seconds, detailed router 1,402        6,003        7,628
+============================ ============ ============ ============
+
+The cells are counted by the flow bench on the flow's own floorplan, which
+synthesises with the flow's settings, so they differ from ``make rtl`` (3,549
+and 8,762 cells for the same RTL). The byte would hold 8 x 3,748 + 8,264 =
+38,248 cells in its blocks, against the budget of 25,000.
 
 10 Open items
 -------------
@@ -342,13 +376,14 @@ byte add the byte's own trees, which no run has reached.
 - ``flow_setup``, ``flow_hold`` and ``flow_route`` are not met in CI: the flow
   bench stands in signoff/dq.toml with a time-out of 50 minutes, which ends the
   flow before the byte is routed, so that the whole run stays inside CI's
-  120-minute cut. Their reasons in signoff/pending give the trial's figures.
-- The flow cost 163 CPU minutes up to the byte's clock tree (attempt 3), 122
-  of them in the controller block, against its share of about 50 in the CPU
-  budget.
-- The byte's port budgets do not count the blocks' insertion delays (section
-  8).
-- The controller's setup paths of section 8 are not mended.
+  120-minute cut. Their reasons in signoff/pending give the trials' figures.
+- The flow costs about 293 CPU minutes (attempt 4), against its share of about
+  50 in the CPU budget. The byte's detailed router alone took 127.
+- The byte crossings need clk at the slice pins within the 214.3 ps bound of
+  the bit clocks, which the byte's tree of 196 to 256 ps at slow does not give
+  (section 8).
+- The slice's serializer word misses its 142.9 ps port budget by 107 ps at
+  slow (R39).
 - The byte logic is over its cell budget (logic note 14, ``logic_cell_budget``
   in signoff/pending).
 
@@ -374,8 +409,19 @@ Each failure met on the way, with its cause and fix.
 - The byte's hold repair stopped at its buffer limit (RSZ-0060) against
   -578 ps at its ports: its port budgets count from the mean clock arrival at
   the byte's own registers, and with both blocks hardened it holds none, while
-  the blocks' registers sit 141 to 255 ps behind their clk pins. Fix, not
-  built: budgets that add each block's insertion delay (section 8).
+  the blocks' registers sit 141 to 255 ps behind their clk pins. Fix: each
+  port counts from the clk pin of the block it meets plus that block's own
+  tree from its Liberty (section 4). The byte then needed 7 hold buffers.
+- The controller missed setup by about 310 ps at slow after its tree on 559
+  endpoints, with half the word clock on each side of the slice edge. Fix: the
+  quarter and three-quarter split between the blocks, with the slew unit's
+  operands and the engine's read word registered (section 4).
+- The host read address ran from the byte's reg_addr port through the
+  controller into every slice's read port, 340 ps short at slow. Fix: the
+  controller registers it, and host reads take one word clock more.
+- The byte's detailed router took 127 CPU minutes over a die that the blocks
+  mostly cover, close to the 141 of the two blocks' detailed routers
+  together. Not mended.
 - In the first CI run with the flow bench (commit 4a07491, stopped by hand)
   signoff started the bench 18 minutes in, after the benches ahead of it, so
   its 70-minute time-out would have ended about 88 minutes in, followed by the
