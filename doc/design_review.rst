@@ -618,7 +618,11 @@ landed modules before the lean byte was built.
        and 60 ps it passed a 250 ps path in a 149 ps window.
      - serious
      - Every crossing bounded at 214.3 ps with both trees' propagated delays
-       counted, and each a plain register-to-register path.
+       counted, and each a plain register-to-register path. The bound holds
+       in the slice at fast and misses by 70 ps at slow; in the routed byte
+       clk reaches the slice pins 196 to 256 ps after the bit clocks at slow,
+       and the transmit crossing misses by 353 ps, which stays open (flow
+       note, section 8).
      - flow bench: the crossing bounds in the block's constraints and both
        trees' delays printed
    * - R46
