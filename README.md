@@ -24,50 +24,54 @@ training loops.
 ## 1 Results
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit ca3a7b5 on 2026-12-21, with no other work on the machine. It took
-100 minutes of wall time on 8 cores and about 540 CPU minutes in all: set-up,
-tests, both sign-off configurations side by side, and the four planted faults.
-Each figure says whether it comes from the schematic (hand SPICE, pre-layout,
-estimated wire loads), from the model or from the logic. No figure comes from
-a layout.
+commit 03eac1e on 2026-12-21, beside a two-thread OpenROAD run of the
+controller block for its first 20 minutes. It took 110 minutes of wall time on
+8 cores and about 550 CPU minutes in all: set-up, tests, both sign-off
+configurations side by side, and the four planted faults. Each figure says
+whether it comes from the schematic (hand SPICE, pre-layout, estimated wire
+loads), from the model or from the logic. No figure comes from a layout.
 
-The run ended SIGNOFF OPEN for signoff/dq.toml, where every row of the
-specification is met except the three rows of the OpenROAD flow, and SIGNOFF
-PASS for signoff/dq_layout.toml, the slicer with doubled wire loads. All four
-planted faults were caught (a logic fault, two circuit faults and a layout
-fault).
+signoff/dq_layout.toml, the slicer with doubled wire loads, ended SIGNOFF PASS
+with its layout fault caught. signoff/dq.toml ended SIGNOFF FAIL. Every row of
+the specification was met except four rows that stand open in signoff/pending:
+the three rows of the OpenROAD flow, whose bench ran out its time-out of 50
+minutes, and the project row `trim_slice_check`, where the slice's duty loop
+leaves the clocks low for less than the trim deck's clock at ss (4 slicer
+checks not run, characterisation note 6). Two of the three planted faults of
+that configuration were caught. The run with the logic fault (`logic_slew_carry`)
+passed the logic bench's time-out of 30 minutes beside the other faults, so
+the fault check had no figure and failed. The logic bench without the fault
+took 20.3 CPU minutes against 13.2 in the run of ca3a7b5, partly because the
+slice's checker now counts with adder trees, which Icarus simulates more
+slowly (100 against 80 CPU seconds on the normal short-channel case alone). The bench's
+time-out is now 45 minutes (signoff/dq.toml). The same patched bench,
+run to its end on the RTL of commit 3735175 beside OpenROAD runs, gave
+`failures = 52` (runs/logic/fault_slew_carry_3735175.txt).
 
-After that run the characterisation's trim check in the receive slice, which
-printed -1 for a slicer it could not judge, became a count of checks not run,
-and the project row `trim_slice_check` fails wherever the count is above 0.
-In the run of ca3a7b5 that check could not judge the odd slicers at tt and
-any slicer at ss, where the slice's duty loop leaves the clocks low for 47.5
-to 65 ps against 69 to 70 ps in the trim deck (schematic), so the row stands
-open in signoff/pending (characterisation note 6).
+The flow hardens the bit slice and the controller as two blocks and places
+eight slices and the controller in the byte (doc/notes/flow.rst). Outside CI
+each level has routed to 0 violations. The byte was routed on the blocks of an
+earlier revision, with port budgets that count each block's own clock tree
+(runs/flow/trial_byte_routed.txt). Both blocks were routed on the RTL of
+a7c3a06, with each word clock split between the blocks' registers
+(runs/flow/trial_split.txt). At the slow corner the slice misses setup by
+0.107 ns on its serializer word port and the controller by 0.055 ns. In the
+byte, clk reaches the slice pins 196 to 256 ps after the bit clocks, so the
+transmit crossing misses its 214.3 ps by 353 ps. The whole flow costs about
+293 CPU minutes against its share of about 50. In this CI run the flow bench
+started 29 minutes in. Its slice block was routed, and its controller block
+was in the second pass of the detailed router when the time-out ended it. The
+logic comes to 3,549 cells a slice and 8,762 for the controller after the
+floorplan (`make rtl`), 37,154 for the byte against the budget of 25,000.
 
-The flow rows stay open. The flow hardens the bit slice and the controller as
-two blocks and places eight slices and the controller in the byte
-(doc/notes/flow.rst). In its last trial (runs/flow/trial_blocks.txt, RTL of
-76aa304) both blocks routed to 0 violations, with setup slacks of -0.173 ns
-(slice) and -0.522 ns (controller) at the slow corner, and the byte stopped in
-its clock-tree stage, where hold repair reached its buffer limit because the
-byte's port budgets leave out the blocks' insertion delays. The slice has
-4,045 cells after the floorplan and the controller 8,261, so the byte holds
-40,621 in its blocks against the budget of 25,000. The flow cost 163 CPU
-minutes up to that stage, 122 of them in the controller block, against its
-share of about 50. In this CI run the flow bench started 26 minutes in, after
-the benches ahead of it; its slice block was routed and abstracted after 29
-minutes, and its controller block was in the third pass of the detailed router
-when the bench's time-out of 50 minutes ended it, so it printed no figure.
-
-`signoff run signoff/dq.toml --release` on a clean clone of commit 76aa304,
-which has every bench of ca3a7b5 except the flow bench, ended SIGNOFF FAIL:
-31 of 34 rows passed and the three flow rows failed, having no bench in that
-configuration, and all three planted faults of that configuration were caught.
-It took 96 minutes and 421 CPU minutes beside a flow trial of two threads. No
-release can be cut while the flow rows are open. The open items stand in
-signoff/pending with their reasons, and doc/datasheet.rst gathers every
-figure.
+`signoff run signoff/dq.toml --release` was last run on a clean clone of
+commit 76aa304, which has every bench of ca3a7b5 except the flow bench. It
+ended SIGNOFF FAIL: 31 of 34 rows passed and the three flow rows failed,
+having no bench in that configuration, and all three planted faults of that
+configuration were caught. It took 96 minutes and 421 CPU minutes beside a
+flow trial of two threads. No release can be cut while the flow rows are open.
+The open items stand in signoff/pending with their reasons, and
+doc/datasheet.rst gathers every figure.
 
 The table below gives the CPU minutes of every bench and fault of the CI run,
 from the `cpu_seconds` that each bench prints (the bench and its ngspice,
@@ -75,59 +79,57 @@ Icarus and OpenROAD runs).
 
 | Configuration | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| dq | dfe | 10.2 | 8.0 | 8.3 | 26.5 |
-| dq | lane | 53.2 | 39.5 | 43.2 | 135.9 |
-| dq | logic | 13.2 |  |  | 13.2 |
-| dq | mixer | 40.9 | 40.5 | 41.6 | 123.0 |
-| dq | model | 8.6 | 7.8 | 9.8 | 26.2 |
-| dq | preamp | 1.8 | 1.7 | 2.0 | 5.6 |
-| dq | slicer |  | 6.0 |  | 6.0 |
-| dq | zq | 1.2 | 1.4 | 1.5 | 4.1 |
-| dq | flow | about 128 |  |  | about 128 |
-| dq | fault circuit_preamp_comp (model) | 9.0 | 8.8 | 9.2 | 27.0 |
-| dq | fault circuit_slicer_tail (slicer) |  | 5.7 |  | 5.7 |
-| dq | fault logic_slew_carry (logic) | 23.9 |  |  | 23.9 |
-| dq_layout | fault layout_slicer_q_route (slicer) |  | 5.8 |  | 5.8 |
-| dq_layout | slicer |  | 5.9 |  | 5.9 |
+| dq | dfe | 9.6 | 9.2 | 10.1 | 28.8 |
+| dq | lane | 55.4 | 42.0 | 44.6 | 142.0 |
+| dq | logic | 20.3 |  |  | 20.3 |
+| dq | mixer | 41.0 | 39.8 | 41.5 | 122.3 |
+| dq | model | 9.5 | 8.6 | 10.3 | 28.4 |
+| dq | preamp | 2.5 | 2.3 | 2.6 | 7.4 |
+| dq | slicer |  | 5.7 |  | 5.7 |
+| dq | zq | 1.4 | 1.4 | 1.2 | 3.9 |
+| dq | flow | about 120 |  |  | about 120 |
+| dq | fault circuit_preamp_comp (model) | 8.1 | 8.0 | 10.5 | 26.5 |
+| dq | fault circuit_slicer_tail (slicer) |  | 4.4 |  | 4.4 |
+| dq | fault logic_slew_carry (logic) | about 25 |  |  | about 25 |
+| dq_layout | fault layout_slicer_q_route (slicer) |  | 5.7 |  | 5.7 |
+| dq_layout | slicer |  | 5.6 |  | 5.6 |
 | | set-up, tests and signoff itself |  |  |  | about 3 |
-| | whole run | | | | about 540 |
+| | whole run | | | | about 550 |
 
-The flow bench printed no `cpu_seconds`, because its time-out ended it. Its
-figure comes from the stage logs that its OpenROAD runs left: 2,117 CPU
-seconds for the slice block, 592 for the controller up to its detailed router
-and 4,015 for that router's first two passes, with about 1,000 for the third
-pass up to the time-out estimated from its 10 minutes on two threads. The
-time-out killed those runs outside the run's own count, which gave 411.5 CPU
-minutes (`/usr/bin/time` of `.ci/run`) against the 408.7 that the other benches
-and faults printed.
+Two benches printed no `cpu_seconds`, because their time-outs ended them. The
+flow's figure comes from the stage logs that its OpenROAD runs left: 2,060 CPU
+seconds for the slice block, 639 for the controller up to its detailed router,
+and about 4,500 for that router's 44 minutes on two threads, estimated from
+its share of a core. The logic fault's figure is its 30 minutes of wall time
+at a little under one core, an estimate.
 
 The whole is over the project's CPU budget of 240 minutes a run, by
-about 300 minutes, and the lane's reads cost 3.08 to 3.75 CPU seconds a simulated
-bit against the design target of 1.5 (`ci_cpu_budget` and `lane_read_cost` in
-signoff/pending). On a machine of 2 cores, where signoff runs two benches at a
-time, the same work needs at least 270 minutes of wall time, beyond CI's
-120-minute cut, so CI lands only on a machine of 8 cores; each bench's
-`minutes` in signoff/dq.toml says how it was sized.
+about 310 minutes, and the lane's reads cost 2.98 to 3.67 CPU seconds a
+simulated bit against the design target of 1.5 (`ci_cpu_budget` and
+`lane_read_cost` in signoff/pending). On a machine of 2 cores, where signoff
+runs two benches at a time, the same work needs at least 275 minutes of wall
+time, beyond CI's 120-minute cut, so CI lands only on a machine of 8 cores.
+Each bench's `minutes` in signoff/dq.toml says how it was sized.
 
 <!-- results: generated by doc/results_table.py, do not edit -->
 
-Every row of the specification from the sign-off run of commit ca3a7b5 (.ci/run on a clean clone, 2026-12-21); PRBS rows give the bits compared in parentheses.
+Every row of the specification from the sign-off run of commit 03eac1e (.ci/run on a clean clone, 2026-12-21); PRBS rows give the bits compared in parentheses.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic, typical corner) | at most 0 bits | 0 |  |  | schematic |
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (272) | schematic |
 | PRBS7 errors at 14 Gb/s, short channel, DFE powered down, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (280) | schematic |
-| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.791 |  | schematic |
+| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.7938 |  | schematic |
 | receive path with mixer and clock buffers, termination current excluded, long channel with DFE on (schematic) | at most 1 pJ/bit | 0.1265 |  |  | schematic |
-| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 0.3484 | 1.416 | 1.222 | model and schematic |
+| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 0.3484 | 1.411 | 1.222 | model and schematic |
 | receive mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the receive mixer between adjacent codes (schematic) | at most 1.5 ps | 1.031 | 1.09 | 1.115 | schematic |
 | transmit mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the transmit mixer between adjacent codes (schematic) | at most 1.5 ps | 1.041 | 1.09 | 1.097 | schematic |
 | clock edge to latched decision for 20 mV beyond the slicer's offset, worst of polarities and mismatch seeds (schematic) | at most 50 ps |  | 39.1 |  | schematic |
 | pull-down driver resistance at half VDDQ with the code found by the ZQ search (schematic) | 36 to 44 ohm | 39.84 | 40.6 | 39.4 | schematic |
-| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.6713 | 0.4759 | 0.6671 | model |
+| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.6615 | 0.4566 | 0.659 | model |
 | failed checks of the self-checking logic bench that closes its loops around the model | at most 0 | 0 |  |  | logic on the model |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | logic in Icarus |
 | worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | not run |  |  | routed logic |
