@@ -304,5 +304,8 @@ bench, and ended SIGNOFF FAIL after 96 minutes. 31 of 34 rows passed and all
 three planted faults of the configuration were caught. The release failed on
 the three flow rows, which had no bench in that configuration. They stay open
 in later commits (section 7) and have no out-of-reach record in the lock, so
-no release can be cut yet. The whole CI run also exceeds the project's CPU
-budget of 240 minutes (``ci_cpu_budget`` in signoff/pending).
+no release can be cut yet. The CI run of commit 03eac1e, whose rows section 4
+gives, ended SIGNOFF FAIL because the run with the planted logic fault passed
+the logic bench's time-out of 30 minutes, which is now 45 (README section 1).
+The whole CI run also exceeds the project's CPU budget of 240 minutes
+(``ci_cpu_budget`` in signoff/pending).
