@@ -332,33 +332,29 @@ module dq_slice (
     // -------------------------------------------------------------------------
     // Read port, registered
     // -------------------------------------------------------------------------
-    // The controller adds its own flags, the VREF range and the lag. Each
-    // address is decoded once with the reset folded in, and the sources are
-    // merged by AND-OR, so reset and unused addresses read zero.
-    logic [15:0] read_select, read_next;
-
-    assign read_select = rst_n ? 16'd1 << read_address : 16'd0;
-
-    function automatic logic [15:0] at(input logic [15:0] select, input logic [3:0] address);
-        at = {16{select[address]}};
-    endfunction
-
-    assign read_next = ({2'b00, rx_target}    & at(read_select, 4'h0))
-                     | ({2'b00, tx_target}    & at(read_select, 4'h1))
-                     | ({10'd0, vref}         & at(read_select, 4'h2))
-                     | ({8'd0, trim_eh}       & at(read_select, 4'h3))
-                     | ({8'd0, trim_el}       & at(read_select, 4'h4))
-                     | ({8'd0, trim_oh}       & at(read_select, 4'h5))
-                     | ({8'd0, trim_ol}       & at(read_select, 4'h6))
-                     | ({8'd0, residue}       & at(read_select, 4'h7))
-                     | ({clipped[0], clipped[1], clipped[2], clipped[3], 2'b00,
-                         |clipped, |trim_flags, 8'd0} & at(read_select, 4'h8))
-                     | (errors                & at(read_select, 4'h9))
-                     | ({2'b00, fail_to_pass} & at(read_select, 4'ha))
-                     | ({2'b00, pass_to_fail} & at(read_select, 4'hb))
-                     | ({5'd0, outcome, steps} & at(read_select, 4'hd));
-
-    always_ff @(posedge clk)
-        read_data <= read_next;
+    // The controller adds its own flags, the VREF range and the lag.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            read_data <= '0;
+        end else begin
+            case (read_address)
+                4'h0: read_data <= {2'b00, rx_target};
+                4'h1: read_data <= {2'b00, tx_target};
+                4'h2: read_data <= {10'd0, vref};
+                4'h3: read_data <= {8'd0, trim_eh};
+                4'h4: read_data <= {8'd0, trim_el};
+                4'h5: read_data <= {8'd0, trim_oh};
+                4'h6: read_data <= {8'd0, trim_ol};
+                4'h7: read_data <= {8'd0, residue};
+                4'h8: read_data <= {clipped[0], clipped[1], clipped[2], clipped[3], 2'b00,
+                                    |clipped, |trim_flags, 8'd0};
+                4'h9: read_data <= errors;
+                4'ha: read_data <= {2'b00, fail_to_pass};
+                4'hb: read_data <= {2'b00, pass_to_fail};
+                4'hd: read_data <= {5'd0, outcome, steps};
+                default: read_data <= '0;
+            endcase
+        end
+    end
 
 endmodule

@@ -32,7 +32,6 @@ module prbs_check (
 
     logic [14:0] recent;
     logic [30:0] stream;
-    logic [29:0] neighbour;
     logic        held;
     logic [15:0] errors, changes, mask, first_source, second_source;
     logic [4:0]  error_bits, first_bits, second_bits, word_errors;
@@ -43,13 +42,12 @@ module prbs_check (
     logic [16:0] err_sum;
 
     // prediction from the bits already received, stream[14] the newest before
-    // this word; the errors of both patterns and the transitions share the
-    // sums of neighbouring bits
-    assign recent    = history[31:17];
-    assign stream    = {word, recent};
-    assign neighbour = stream[29:0] ^ stream[30:1];
-    assign errors    = word ^ (pattern15 ? neighbour[15:0] : neighbour[23:8]);
-    assign changes   = neighbour[29:14];
+    // this word
+    assign recent  = history[31:17];
+    assign stream  = {word, recent};
+    assign errors  = pattern15 ? word ^ stream[15:0] ^ stream[16:1]
+                               : word ^ stream[23:8] ^ stream[24:9];
+    assign changes = stream[30:15] ^ stream[29:14];
 
     // last word of a window drops its newest bit
     assign mask = (active && words_left == 4'd1) ? 16'h7fff : 16'hffff;
@@ -58,47 +56,12 @@ module prbs_check (
     assign first_source  = tally ? raw & 16'h5555 : word & mask;
     assign second_source = tally ? raw & 16'haaaa : changes & mask;
 
-    assign error_bits  = ones(errors);
-    assign first_bits  = ones(first_source);
-    assign second_bits = ones(second_source);
+    assign error_bits  = 5'($countones(errors));
+    assign first_bits  = 5'($countones(first_source));
+    assign second_bits = 5'($countones(second_source));
     assign first_sum   = even_ones + 11'(first_held);
     assign second_sum  = odd_ones + 11'(second_held);
     assign err_sum     = {1'b0, err_count} + 17'(word_errors);
-
-    // Population count as a tree of full and half adders. Synthesis maps this
-    // to about half the cells that $countones gives.
-    function automatic logic [1:0] full_add(input logic a, input logic b, input logic c);
-        full_add = {(a & b) | (a & c) | (b & c), a ^ b ^ c};
-    endfunction
-
-    function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [1:0] a0, a1, a2, a3, a4, b0, b1, d0, d1, e0;
-        logic       c0, c1, f0, f1, g0, g1, h0, h1;
-
-        // weight 1
-        a0 = full_add(bits[0], bits[1], bits[2]);
-        a1 = full_add(bits[3], bits[4], bits[5]);
-        a2 = full_add(bits[6], bits[7], bits[8]);
-        a3 = full_add(bits[9], bits[10], bits[11]);
-        a4 = full_add(bits[12], bits[13], bits[14]);
-        b0 = full_add(a0[0], a1[0], a2[0]);
-        b1 = full_add(a3[0], a4[0], bits[15]);
-        c0 = b0[0] ^ b1[0];
-        c1 = b0[0] & b1[0];
-
-        // weight 2
-        d0 = full_add(a0[1], a1[1], a2[1]);
-        d1 = full_add(a3[1], a4[1], b0[1]);
-        e0 = full_add(d0[0], d1[0], b1[1]);
-        f0 = e0[0] ^ c1;
-        f1 = e0[0] & c1;
-
-        // weights 4, 8 and 16
-        {g1, g0} = full_add(d0[1], d1[1], e0[1]);
-        h0 = g0 ^ f1;
-        h1 = g0 & f1;
-        ones = {g1 & h1, g1 ^ h1, h0, f0, c0};
-    endfunction
 
     // each word's error count is registered before it is summed
     always_ff @(posedge clk) begin

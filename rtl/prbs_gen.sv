@@ -27,13 +27,8 @@ module prbs_gen (
     localparam logic [239:0] MASKS7  = masks(7);
     localparam logic [239:0] MASKS15 = masks(15);
 
-    // The newest 15 bits of the last word are the history of the next one.
-    // Reset sets them to ones, and bit 0 with them, because word only reaches
-    // the transmit line, whose output is gated until it has filled.
     logic [14:0] history;
     logic [15:0] next_word;
-
-    assign history = word[15:1];
 
     for (genvar i = 0; i < 16; i++) begin : tap
         assign next_word[i] = pattern15 ? ^(history & MASKS15[15 * i +: 15])
@@ -42,9 +37,12 @@ module prbs_gen (
 
     always_ff @(posedge clk) begin
         if (!rst_n)
-            word <= '1;
+            history <= '1;
         else
-            word <= next_word;
+            history <= next_word[15:1];
     end
+
+    always_ff @(posedge clk)
+        word <= next_word;
 
 endmodule

@@ -47,39 +47,33 @@ module rx_gear #(
             half <= !half;
     end
 
-    // first loads on every edge, but only the load with half low is paired
     always_ff @(negedge ck_div) begin
-        first <= q;
-        if (half)
+        if (!half)
+            first <= q;
+        else
             pair <= {q, first};
     end
 
     // -------------------------------------------------------------------------
     // Capture edge
     // -------------------------------------------------------------------------
-    // The update time of a pair after a word clock edge is counted in units of
-    // 256 codes: units = (delay - coarse * 256 + load_offset) >> 8, with coarse
-    // the position and levelization held at sync. The capture edge follows
-    // from bits 2:1 of units, and the pair is captured one word clock late
-    // from 1536 codes and two from 3584.
-    logic [5:0]  sync_coarse;
-    logic [2:0]  coarse_low;
-    logic        carry, fall_next, use_fall;
-    logic [1:0]  edge_units;
-    logic [7:0]  units;
-    logic [1:0]  late_next, late, late_held;
-    logic [4:0]  depth_tap;
+    logic [5:0]  sync_coarse, coarse_next;
+    logic signed [15:0] offset, ahead;
+    logic        fall_next, use_fall;
+    logic [1:0]  pairs_late;
+    int          depth_tap;
 
-    assign coarse_low  = sync ? delay[10:8] : sync_coarse[2:0];
-    assign carry       = ({1'b0, delay[7:0]} + {1'b0, load_offset[7:0]}) > 9'd255;
-    assign edge_units  = 2'((delay[10:8] - coarse_low + load_offset[10:8] + {2'b00, carry}) >> 1);
-    assign fall_next   = edge_units[1] == edge_units[0];
+    // The edge choice and the tap are registered from the timing word one word
+    // clock late, which the settling wait after each phase step covers.
+    assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
-    // The tap takes the coarse code held at sync even while sync is high,
-    // because the output is gated then.
-    assign units     = {2'b00, delay[13:8]} - {2'b00, sync_coarse} + {5'd0, load_offset[10:8]}
-                       + {7'd0, carry};
-    assign late_next = ($signed(units) < 8'sd6) ? 2'd0 : ($signed(units) < 8'sd14) ? 2'd1 : 2'd2;
+    // update time of a pair in codes after a word clock edge, bits 10:9
+    assign offset    = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                       + $signed({5'd0, load_offset});
+    assign fall_next = offset[10] == offset[9];
+
+    // word clocks from a pair's update to its capture
+    assign ahead = (offset + 16'sd512) >>> 11;
 
     // both capture registers cross from ck_div with no logic in between
     logic [15:0] on_rise, on_fall, fall_held, captured;
@@ -95,49 +89,53 @@ module rx_gear #(
     // Pairs are shifted by the position before they enter the line, so the
     // line holds received words and one tap picks the levelization. Position
     // and tap are kept one-hot.
-    logic [DEPTH-1:0][15:0] line;
-    logic [DEPTH-1:0]       tap;
-    logic [15:0]            last, shifted;
-    logic [7:0]             position;
-    logic [2:0]             level;
+    logic [15:0]      line [DEPTH];
+    logic [15:0]      last, shifted, picked;
+    logic [7:0]       position;
+    logic [DEPTH-1:0] tap;
+    logic [2:0]       level;
 
-    assign raw = last;
+    assign raw  = last;
+    assign word = filled ? picked : 16'd0;
 
-    // tap of the word whose pair number the output takes now
     always_comb begin
         shifted = '0;
         for (int k = 0; k < 8; k++)
             if (position[k])
                 shifted = shifted | 16'({captured, last} >> (2 * k));
-        depth_tap = 5'(LATENCY - 3) - 5'(level) - 5'(late_held);
-        if (depth_tap[4])
-            depth_tap = '0;
-        word = '0;
-        for (int k = 0; k < DEPTH; k++) begin
-            tap[k] = filled && depth_tap == 5'(k);
-            word   = word | (line[k] & {16{tap[k]}});
-        end
-    end
-
-    // Edge choice and tap follow the timing word a word clock late, which the
-    // settling wait after each phase step covers. The tap and position need no
-    // reset, because the output stays gated until the line has filled after
-    // sync. The edge choice is reset, because raw shows it at once.
-    always_ff @(posedge clk) begin
-        if (!rst_n)
-            use_fall <= 1'b0;
-        else
-            use_fall <= fall_next;
+        picked = '0;
+        for (int k = 0; k < DEPTH; k++)
+            if (tap[k])
+                picked = picked | line[k];
     end
 
     always_ff @(posedge clk) begin
-        if (sync) begin
-            sync_coarse <= delay[13:8];
-            position    <= 8'd1 << delay[10:8];
-            level       <= delay[13:11];
+        if (!rst_n) begin
+            sync_coarse <= '0;
+            position    <= 8'd1;
+            level       <= '0;
+            pairs_late  <= 2'd1;
+            use_fall    <= 1'b0;
+            tap         <= '0;
+        end else begin
+            if (sync) begin
+                sync_coarse <= delay[13:8];
+                position    <= 8'd1 << delay[10:8];
+                level       <= delay[13:11];
+            end
+            use_fall   <= fall_next;
+            pairs_late <= (ahead < 0) ? 2'd0 : (ahead > 16'sd2) ? 2'd2 : ahead[1:0];
+            tap        <= DEPTH'(1) << depth_tap;
         end
-        late      <= late_next;
-        late_held <= late;
+    end
+
+    // tap of the word whose pair number the output takes now
+    always_comb begin
+        depth_tap = LATENCY - 3 - int'(level) - int'(pairs_late);
+        if (depth_tap < 0)
+            depth_tap = 0;
+        if (depth_tap > DEPTH - 1)
+            depth_tap = DEPTH - 1;
     end
 
     always_ff @(posedge clk) begin

@@ -29,55 +29,37 @@ module tx_gear #(
     // -------------------------------------------------------------------------
     // Launch edge
     // -------------------------------------------------------------------------
-    // The load time after a word clock edge is counted in units of 256 codes
-    // (units = offset >> 8, offset as rx_gear has it). The launch edge follows
-    // from bits 2:1 of units, and the pair goes one word early below 512 codes
-    // and one word late from 2560.
-    logic [5:0]  sync_coarse;
-    logic [2:0]  coarse_low;
-    logic        carry, rise_next, use_rise, launch_rise, early, late;
-    logic [1:0]  edge_units;
-    logic [7:0]  units;
-    logic [DEPTH-1:0] base, tap;
+    logic [5:0]  sync_coarse, coarse_next;
+    logic signed [15:0] offset, early_rise, early_fall, early;
+    logic        rise_next, use_rise, launch_rise;
+    logic [3:0]  pairs_back, pairs_early;
+    int          depth_tap;
 
-    assign coarse_low  = sync ? delay[10:8] : sync_coarse[2:0];
-    assign carry       = ({1'b0, delay[7:0]} + {1'b0, load_offset[7:0]}) > 9'd255;
-    assign edge_units  = 2'((delay[10:8] - coarse_low + load_offset[10:8] + {2'b00, carry}) >> 1);
-    assign rise_next   = edge_units[1] != edge_units[0];
+    // The edge choice and the tap are registered from the timing word one word
+    // clock late, which the settling wait after each phase step covers.
+    assign coarse_next = sync ? delay[13:8] : sync_coarse;
+    assign offset      = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                         + $signed({5'd0, load_offset});
+    assign rise_next   = offset[10] != offset[9];
+    assign early_rise  = (offset - 16'sd512) >>> 11;
+    assign early_fall  = (offset - 16'sd1536) >>> 11;
+    assign early       = rise_next ? early_rise : early_fall;
+    assign pairs_early = (early < -16'sd1) ? 4'hf : (early > 16'sd1) ? 4'd1 : early[3:0];
 
-    // The tap takes the coarse code held at sync even while sync is high,
-    // because the output is gated then.
-    assign units = {2'b00, delay[13:8]} - {2'b00, sync_coarse} + {5'd0, load_offset[10:8]}
-                   + {7'd0, carry};
-    assign base  = DEPTH'(1) << ({1'b0, sync_coarse[5:3]} + {3'd0, sync_coarse[2:0] != 3'd0}
-                                 + 4'(LATENCY - 3));
-
-    // Edge choice and tap follow the timing word a word clock late, which the
-    // settling wait after each phase step covers. The tap needs no reset,
-    // because the output stays gated until the line has filled after sync.
-    // The edge choice is reset, because after a reset of one cycle it still
-    // picks the copy of the last word sent.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
+            sync_coarse <= '0;
             use_rise    <= 1'b0;
             launch_rise <= 1'b0;
+            pairs_back  <= 4'(LATENCY - 1);
         end else begin
+            if (sync)
+                sync_coarse <= delay[13:8];
             use_rise    <= rise_next;
             launch_rise <= use_rise;
+            pairs_back  <= pairs_early + {1'b0, coarse_next[5:3]} + 4'(LATENCY)
+                           + {3'd0, coarse_next[2:0] != 3'd0} - 4'd1;
         end
-    end
-
-    always_ff @(posedge clk) begin
-        if (sync)
-            sync_coarse <= delay[13:8];
-        early <= $signed(units) < 8'sd2;
-        late  <= $signed(units) >= 8'sd10;
-        if (early)
-            tap <= base >> 1;
-        else if (late)
-            tap <= base << 1;
-        else
-            tap <= base;
     end
 
     // -------------------------------------------------------------------------
@@ -86,9 +68,18 @@ module tx_gear #(
     // Source words are shifted by the position before they enter the line, so
     // one tap picks the pair for the next load. Position and tap are kept
     // one-hot.
-    logic [DEPTH-1:0][15:0] line;
-    logic [7:0]             position;
-    logic [15:0]            last, shifted, picked, ahead, fall_held;
+    logic [15:0]      line [DEPTH];
+    logic [7:0]       position;
+    logic [DEPTH-1:0] tap;
+    logic [15:0]      last, shifted, picked, ahead, fall_held;
+
+    always_comb begin
+        depth_tap = int'(pairs_back) - 2;
+        if (depth_tap < 0)
+            depth_tap = 0;
+        if (depth_tap > DEPTH - 1)
+            depth_tap = DEPTH - 1;
+    end
 
     // position 0 takes the older word whole, position p the older word's top
     // 2p bits below the newer word's low bits
@@ -99,17 +90,27 @@ module tx_gear #(
                 shifted = shifted | 16'({source, last} >> (16 - 2 * k));
         picked = '0;
         for (int k = 0; k < DEPTH; k++)
-            picked = picked | (line[k] & {16{tap[k] && filled}});
+            if (tap[k])
+                picked = picked | line[k];
     end
 
     always_ff @(posedge clk) begin
-        if (sync)
-            position <= 8'd1 << delay[10:8];
+        if (!rst_n) begin
+            position <= 8'd1;
+            tap      <= '0;
+        end else begin
+            if (sync)
+                position <= 8'd1 << delay[10:8];
+            tap <= DEPTH'(1) << depth_tap;
+        end
+    end
+
+    always_ff @(posedge clk) begin
         last    <= source;
         line[0] <= shifted;
         for (int i = 1; i < DEPTH; i++)
             line[i] <= line[i - 1];
-        ahead <= picked;
+        ahead <= filled ? picked : 16'd0;
     end
 
     always_ff @(negedge clk)
@@ -120,32 +121,30 @@ module tx_gear #(
     // -------------------------------------------------------------------------
     // Each pair crosses from a register on either edge of clk straight into a
     // register of its own, together with the edge choice made for it.
-    // The crossing registers and the upper byte load on every falling edge.
-    // A pair is read only on the edge after its load with half low, and the
-    // upper byte only on the edge after its load with half high, so the other
-    // loads are never used.
     logic        half, chosen_rise;
-    logic [15:0] on_rise, on_fall, chosen;
+    logic [15:0] on_rise, on_fall;
     logic [7:0]  upper;
-
-    assign chosen = chosen_rise ? on_rise : on_fall;
 
     always_ff @(negedge ck_div or posedge clear) begin
         if (clear) begin
             half  <= 1'b0;
             upper <= '0;
             d     <= '0;
+        end else if (!half) begin
+            d    <= upper;
+            half <= 1'b1;
         end else begin
-            half  <= !half;
-            upper <= chosen[15:8];
-            d     <= half ? chosen[7:0] : upper;
+            {upper, d} <= chosen_rise ? on_rise : on_fall;
+            half       <= 1'b0;
         end
     end
 
     always_ff @(negedge ck_div) begin
-        on_rise     <= ahead;
-        on_fall     <= fall_held;
-        chosen_rise <= launch_rise;
+        if (!half) begin
+            on_rise     <= ahead;
+            on_fall     <= fall_held;
+            chosen_rise <= launch_rise;
+        end
     end
 
 endmodule
