@@ -233,7 +233,8 @@ clocks, with both clock trees' propagated delays counted.
 The logic has not closed. Each level has routed to 0 violations: the byte on
 the blocks of an earlier revision (``runs/flow/trial_byte_routed.txt``), whose
 port budgets count each block's own clock tree, and both blocks on the RTL of
-commit a7c3a06 (``runs/flow/trial_split.txt``), where each word clock is split
+commit a7c3a06 (``runs/flow/trial_split.txt``, whose smaller slice was later
+taken back out), where each word clock is split
 between the blocks' registers, a quarter to the driving side and three
 quarters to the receiving side. The table below gives the routed levels, with
 OpenRCX parasitics and the 5% derate, the slice with no byte tree ahead of its

@@ -608,10 +608,10 @@ landed modules before the lean byte was built.
    * - R44
      - The 2,500-cell slice budget was below the slice's contents.
      - serious
-     - A delay line in place of a ring and storage without reset, then
-       smaller gear arithmetic and adder-tree counts. The slice came to 3,549
-       cells after the floorplan in the third recorded attempt, still over its
-       budget (logic note 14).
+     - A delay line in place of a ring and storage without reset. The slice
+       comes to 3,947 cells after the floorplan, still over its budget. A third
+       attempt reached 3,549 but simulated too slowly for CI and was taken
+       back out (logic note 14).
      - ``make rtl``
    * - R45
      - The crossing bound had the wrong sign for receive: with trees of 125

@@ -301,12 +301,14 @@ run). Every case gave the same checks with 0 failed, the reset test gave
 ``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
 codes off).
 
-The bench ran again on the RTL of commit a7c3a06, which registers the phase
+The bench ran again on the RTL of commit e4add5a, which registers the phase
 slew unit's operands, the host read address and the engine's read word at the
-controller's slice edge and holds the smaller slice of logic note 14
-(``runs/logic/a7c3a06.txt``, 955 CPU seconds beside three OpenROAD runs). Every
-case gave the same checks with 0 failed, ``reset_unknowns = 0``, and the
-noisy-wall rate was 0 (208 walls, the worst 4 codes off).
+controller's slice edge (``runs/logic/e4add5a.txt``, 778 CPU seconds beside
+OpenROAD runs). Every case gave the same checks with 0 failed,
+``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
+codes off). The smaller slice of logic note 14 met every case as well
+(``runs/logic/a7c3a06.txt``) but simulates about 1.4 to 1.7 times slower, and
+it was taken back out.
 
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the

@@ -336,7 +336,9 @@ timed by the flow bench's own timing runs with OpenRCX parasitics and the 5%
 derate. The slice is timed with no byte tree ahead of its pins, and the byte
 crossings are the slice's crossings of attempt 3 behind the byte's trees.
 These are the best figures of the flow so far. No single run holds all three
-levels of one revision.
+levels of one revision, and the slice of attempt 5 was later taken back out
+for its simulation speed (logic note 14), so the committed slice is that of
+attempt 3 with the port split.
 
 ==================================== ============ ============ ============ ============
 Figure                               Slow         Fast         Run          Level

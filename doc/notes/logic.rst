@@ -171,9 +171,9 @@ a register read can see. The slice fell to 3,921 cells and the controller to
 14 Cell budgets not met
 -----------------------
 
-The byte comes to 37,154 cells after the floorplan, eight slices of 3,549 and
+The byte comes to 40,338 cells after the floorplan, eight slices of 3,947 and
 the controller of 8,762, against 25,000 (2,500 a slice, 5,000 for the
-controller, ``runs/rtl/cells.txt``, RTL of commit a7c3a06). The table below
+controller, ``runs/rtl/cells.txt``, RTL of commit cc3d9dd). The table below
 lists the recorded attempts.
 
 ======= ============ ============ ============ ===================================================
@@ -187,7 +187,8 @@ Attempt Slice        Controller   Byte         Change
                                                reset, popcounts as adder trees, read port decoded
                                                once, generator history in its word register
                                                (commit a3867ec); the controller grew by its new
-                                               registers at the slice edge (flow note, section 8)
+                                               registers at the slice edge (flow note, section 8);
+                                               the slice was taken back out (below)
 ======= ============ ============ ============ ===================================================
 
 Attempt 3 kept the slice's behaviour. An Icarus testbench drove the old and
@@ -199,10 +200,16 @@ Without that hold, 16 samples of the read port differed before the first error
 clear, because the old checker's ``$countones`` counts unknown bits as zero,
 so it showed a defined error count where the adder tree shows an unknown one.
 Both are the same unknown value in hardware. The logic bench then met every
-case on the merged byte.
+case on the merged byte (``runs/logic/a7c3a06.txt``), but its simulation ran
+about 1.4 to 1.7 times slower in Icarus (the adder trees alone cost 25 % on the
+normal short-channel case), and in the CI run of 03eac1e the run with the
+planted logic fault passed its time-out of 30 minutes, so the fault check
+failed. The slice of attempt 3 was therefore taken back out (commit cc3d9dd),
+and it stays in the history as commit a3867ec for a later attempt that keeps the
+simulation's speed.
 
-The slice's flip-flops (897) are now close to what its ports and crossings
-need: the delay lines of nine and eleven 16-bit words, the 2:1 registers on
+In attempt 3 the slice's flip-flops (897) were close to what its ports and
+crossings need: the delay lines of nine and eleven 16-bit words, the 2:1 registers on
 both clock edges and the capture registers of a plain crossing. The rest is
 logic of about 2,650 cells, of which the gears take 1,457 and the checker 740.
 Moving the trims and the read multiplexer to the controller would save about

@@ -43,10 +43,13 @@ passed the logic bench's time-out of 30 minutes beside the other faults, so
 the fault check had no figure and failed. The logic bench without the fault
 took 20.3 CPU minutes against 13.2 in the run of ca3a7b5, partly because the
 slice's checker now counts with adder trees, which Icarus simulates more
-slowly (100 against 80 CPU seconds on the normal short-channel case alone). The bench's
-time-out is now 45 minutes (signoff/dq.toml). The same patched bench,
-run to its end on the RTL of commit 3735175 beside OpenROAD runs, gave
-`failures = 52` (runs/logic/fault_slew_carry_3735175.txt).
+slowly (100 against 80 CPU seconds on the normal short-channel case alone). That slice
+simulates about 1.4 to 1.7 times slower than the one before it, so it was
+taken back out (logic note 14), and the bench's time-out is now 45 minutes
+(signoff/dq.toml). The same patched bench, run to its end on the RTL of
+commit 3735175, which has the earlier slice, gave `failures = 52` in 18
+minutes beside OpenROAD runs (runs/logic/fault_slew_carry_3735175.txt). No
+whole CI run has been made on the commit that takes the slice back out.
 
 The flow hardens the bit slice and the controller as two blocks and places
 eight slices and the controller in the byte (doc/notes/flow.rst). Outside CI
@@ -61,8 +64,8 @@ transmit crossing misses its 214.3 ps by 353 ps. The whole flow costs about
 293 CPU minutes against its share of about 50. In this CI run the flow bench
 started 29 minutes in. Its slice block was routed, and its controller block
 was in the second pass of the detailed router when the time-out ended it. The
-logic comes to 3,549 cells a slice and 8,762 for the controller after the
-floorplan (`make rtl`), 37,154 for the byte against the budget of 25,000.
+logic comes to 3,947 cells a slice and 8,762 for the controller after the
+floorplan (`make rtl`), 40,338 for the byte against the budget of 25,000.
 
 `signoff run signoff/dq.toml --release` was last run on a clean clone of
 commit 76aa304, which has every bench of ca3a7b5 except the flow bench. It
