@@ -49,7 +49,10 @@ taken back out (logic note 14), and the bench's time-out is now 45 minutes
 (signoff/dq.toml). The same patched bench, run to its end on the RTL of
 commit 3735175, which has the earlier slice, gave `failures = 52` in 18
 minutes beside OpenROAD runs (runs/logic/fault_slew_carry_3735175.txt). No
-whole CI run has been made on the commit that takes the slice back out.
+whole CI run has been made on the commit that takes the slice back out. In a
+run of the fault stage alone on a clean clone of ea42e09, which has the same
+code, the patched logic bench ran to its end in 24 minutes with
+`failures = 52` (runs/logic/fault_slew_carry_ea42e09.txt).
 
 The flow hardens the bit slice and the controller as two blocks and places
 eight slices and the controller in the byte (doc/notes/flow.rst). Outside CI
