@@ -601,7 +601,9 @@ module train_seq #(
 
                 // Each bit's outcome, walls and timing word are read in turn,
                 // and the centre, fail-to-pass plus half the eye with carry, or
-                // the start code is written back.
+                // the start code is written back. A read word arrives three
+                // clocks after its address: the address and the slice's read
+                // port are registered, and so is the controller's pick.
                 PHASE_FIX: begin
                     access <= access + 4'd1;
                     case (access)

@@ -29,7 +29,9 @@ controller block for its first 20 minutes. It took 110 minutes of wall time on
 8 cores and about 550 CPU minutes in all: set-up, tests, both sign-off
 configurations side by side, and the four planted faults. Each figure says
 whether it comes from the schematic (hand SPICE, pre-layout, estimated wire
-loads), from the model or from the logic. No figure comes from a layout.
+loads), from the model or from the logic. No figure of the analog slice comes
+from a layout. The flow's figures come from routed layouts of the logic with
+OpenRCX parasitics, in the trial runs named beside them.
 
 signoff/dq_layout.toml, the slicer with doubled wire loads, ended SIGNOFF PASS
 with its layout fault caught. signoff/dq.toml ended SIGNOFF FAIL. Every row of
@@ -68,7 +70,8 @@ transmit crossing misses its 214.3 ps by 353 ps. The whole flow costs about
 started 29 minutes in. Its slice block was routed, and its controller block
 was in the second pass of the detailed router when the time-out ended it. The
 logic comes to 3,947 cells a slice and 8,762 for the controller after the
-floorplan (`make rtl`), 40,338 for the byte against the budget of 25,000.
+floorplan (`make rtl` on cc3d9dd, runs/rtl/cells.txt), 40,338 for the byte
+against the budget of 25,000.
 
 `signoff run signoff/dq.toml --release` was last run on a clean clone of
 commit 76aa304, which has every bench of ca3a7b5 except the flow bench. It
