@@ -22,8 +22,10 @@ from model.report import figures  # noqa: E402
 CASES = ROOT / "tests/cases"
 
 # margin of bit 3 on the long channel of params_tt.param at the model's best codes,
-# taken from the model before the board factors were added
-NOMINAL_MARGIN = 0.7702192542744957
+# taken from the model before the board factors were added; another processor
+# returns other last digits, so it is compared within a relative 1e-9
+NOMINAL_MARGIN = 0.77021925427
+MARGIN_TOLERANCE = 1e-9
 
 
 # ------------------------------------------------------------------------------
@@ -135,7 +137,14 @@ def test_board_reaches_the_channel():
 
 def test_nominal_margin_is_unchanged():
     params = model_params.read(CASES / "params_tt.param", "tt")
-    assert figures(params, "long")["margin_ui"] == NOMINAL_MARGIN
+    assert figures(params, "long")["margin_ui"] == pytest.approx(NOMINAL_MARGIN, rel=MARGIN_TOLERANCE)
+
+
+def test_nominal_margin_tolerance_catches_a_factor_of_two_and_a_sign():
+    for value in (0.770219254274492, 0.7702192542744957):
+        assert value == pytest.approx(NOMINAL_MARGIN, rel=MARGIN_TOLERANCE)
+    for value in (2 * NOMINAL_MARGIN, NOMINAL_MARGIN / 2, -NOMINAL_MARGIN):
+        assert value != pytest.approx(NOMINAL_MARGIN, rel=MARGIN_TOLERANCE)
 
 
 # ------------------------------------------------------------------------------
