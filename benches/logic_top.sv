@@ -84,7 +84,7 @@ module logic_top #(
             .log(tx_log[512*b +: 512]), .count(tx_count[16*b +: 16])
         );
         // a window is judged for every bit still searching
-        assign window_done[b] = dut.control.judge && dut.lane[b].bit_logic.searching;
+        assign window_done[b] = dut.lane[b].bit_logic.judge && dut.lane[b].bit_logic.searching;
         assign window_pass[b] = dut.lane[b].bit_logic.win_pass;
     end
 

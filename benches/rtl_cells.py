@@ -5,12 +5,14 @@
 """Synthesises the bit slice and the controller with the stock ORFS asap7
 flow, keeping every module, and counts each one's cells after the floorplan,
 which removes the synthesis buffers and adds a tie cell for every flip-flop
-with reset. Prints the counts beside the budgets; exits non-zero only when a
-count could not be made.
+with reset. Counts the nets between the slices and the controller in the
+byte's elaborated netlist. Prints the counts beside the budgets; exits
+non-zero only when a count could not be made.
 
     python3 benches/rtl_cells.py [--work DIR]
 """
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -21,6 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/cells.mk"
 BITS = 8
 BUDGETS = {"dq_slice": 2500, "dq_ctrl": 5000, "dq_byte": 25000}
+# nets a slice sends, and nets the controller broadcasts
+NET_BUDGETS = {"from_slice": 24, "broadcast": 48}
+SLICE, CONTROLLER = "dq_slice", "dq_ctrl"
 TIMEOUT = 30 * 60
 
 COUNT_SCRIPT = """\
@@ -49,8 +54,10 @@ class CountError(Exception):
 
 def synthesis_cells(text):
     """{module: cells} from a hierarchical synth_stat report, without the
-    design total. Module names lose the instance path Yosys appends."""
+    design total. Yosys reports each instance as module$path, and the
+    instances of one module add up."""
     found = {}
+    seen = set()
     module = None
     for line in text.splitlines():
         header = re.match(r"^=== (\S+) ===$", line.strip())
@@ -61,14 +68,54 @@ def synthesis_cells(text):
         if count and module is not None:
             if module == "design":
                 break
+            if module in seen:
+                raise CountError(f"{module} appears twice")
+            seen.add(module)
             name = module.split("$")[0]
-            if name in found:
-                raise CountError(f"module {name} appears twice")
-            found[name] = int(count.group(1))
+            found[name] = found.get(name, 0) + int(count.group(1))
             module = None
     if not found:
         raise CountError("the synthesis report names no module")
     return found
+
+
+def block_nets(netlist, top="dq_byte"):
+    """Nets between the slices and the controller in a Yosys JSON netlist of
+    the byte with both blocks as black boxes: the most any slice sends to the
+    controller or takes from it, and the controller's nets that reach more
+    than one slice (broadcast) or exactly one (selects)."""
+    try:
+        cells = netlist["modules"][top]["cells"]
+    except (KeyError, TypeError):
+        raise CountError(f"the netlist has no module {top}") from None
+    controllers = [cell for cell in cells.values() if cell.get("type") == CONTROLLER]
+    slices = [cell for cell in cells.values() if cell.get("type") == SLICE]
+    if len(controllers) != 1 or not slices:
+        raise CountError(f"the byte holds {len(controllers)} controllers and {len(slices)} slices")
+
+    def nets(cell, direction):
+        found = set()
+        try:
+            for port, bits in cell["connections"].items():
+                if cell["port_directions"][port] == direction:
+                    found.update(bit for bit in bits if isinstance(bit, int))
+        except (KeyError, AttributeError):
+            raise CountError("a block instance lacks its connections or port directions") from None
+        return found
+
+    driven = nets(controllers[0], "output")
+    taken = nets(controllers[0], "input")
+    reach = {}
+    from_slice, to_slice = [], []
+    for cell in slices:
+        inputs = nets(cell, "input") & driven
+        from_slice.append(len(nets(cell, "output") & taken))
+        to_slice.append(len(inputs))
+        for net in inputs:
+            reach[net] = reach.get(net, 0) + 1
+    return {"from_slice": max(from_slice), "to_slice": max(to_slice),
+            "broadcast": sum(1 for count in reach.values() if count > 1),
+            "selects": sum(1 for count in reach.values() if count == 1)}
 
 
 def placed_cells(text):
@@ -99,6 +146,20 @@ def run(command, log, env=None):
             raise CountError(f"{command[0]} passed {TIMEOUT} s (see {log})") from None
     if done.returncode != 0:
         raise CountError(f"{' '.join(map(str, command))} exited with {done.returncode} (see {log})")
+
+
+def count_nets(work):
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    netlist = work / "byte_blocks.json"
+    script = (f"read_slang {' '.join(map(str, sources))} --top dq_byte "
+              f"--blackboxed-module {SLICE} --blackboxed-module {CONTROLLER}; "
+              f"hierarchy -top dq_byte; write_json {netlist}")
+    work.mkdir(parents=True, exist_ok=True)
+    run(["yosys", "-q", "-p", script], work / "byte_blocks.log")
+    try:
+        return block_nets(json.loads(netlist.read_text()))
+    except (OSError, ValueError) as exc:
+        raise CountError(f"no netlist of the byte: {exc}") from None
 
 
 def count_module(module, work, flow_home):
@@ -136,6 +197,7 @@ def main(argv):
             for name, count in sorted(modules.items()):
                 print(f"    {name:<16} {count:>6} cells after synthesis")
             totals[module] = cells
+        nets = count_nets(work)
     except CountError as exc:
         print(f"rtl_cells: {exc}", file=sys.stderr)
         return 1
@@ -144,6 +206,10 @@ def main(argv):
     for module, budget in BUDGETS.items():
         verdict = "within" if totals[module] <= budget else "over"
         print(f"{module:<9} {totals[module]:>6} cells, budget {budget}, {verdict}")
+    print(f"nets from a slice to the controller {nets['from_slice']}, budget "
+          f"{NET_BUDGETS['from_slice']}; to a slice {nets['to_slice']}, of them "
+          f"{nets['broadcast']} broadcast (budget {NET_BUDGETS['broadcast']}) "
+          f"and {nets['selects']} selects over the byte")
     return 0
 
 

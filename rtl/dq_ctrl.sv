@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// dq_ctrl.sv   byte controller: registers, ZQ, training, slew, sums
+// dq_ctrl.sv   byte controller: registers, ZQ, training, alignment
 // -----------------------------------------------------------------------------
 module dq_ctrl #(
     parameter int BITS = 8
@@ -25,73 +25,44 @@ module dq_ctrl #(
     output logic                 train_done,
     output logic                 pattern15,
 
-    // register writes and reads of the slices
-    output logic [BITS-1:0]      lane_write,
-    output logic [2:0]           lane_address,
-    output logic [13:0]          lane_data,
-    output logic [3:0]           lane_read_address,
-    input  logic [16*BITS-1:0]   lane_read_data,
+    // commands to the selected slices
+    output logic [3:0]           command,
+    output logic [3:0]           address,
+    output logic [15:0]          operand,
+    output logic [BITS-1:0]      selects,
 
-    // byte settings
-    output logic                 dfe_enable,
-    output logic                 term_enable,
-    output logic [7:0]           trim_words,
-    output logic [10:0]          rx_load,
-    output logic [10:0]          tx_load,
-    output logic                 tx_prbs,
-    output logic                 check_aligned,
-    output logic                 error_clear,
-
-    // training engine
-    output logic                 phase_start,
-    output logic                 judge,
-    output logic                 step,
-    output logic                 cancel,
-    output logic                 search_limit,
-    output logic                 train_start,
-    output logic                 win_start,
-    output logic                 hold_history,
-    output logic                 trim_start,
-    output logic                 trial,
-    output logic                 trim_high,
-    output logic [7:0]           trial_bit,
-    output logic                 tally_clear,
-    output logic                 tally,
-    output logic                 trim_decide,
-    output logic                 trim_end,
+    // levels to every slice
+    output logic                 seq_sync,
     output logic                 seq_cal,
     output logic                 seq_sel_force,
     output logic                 seq_sel,
-    output logic                 seq_sync,
+    output logic                 check_aligned,
+    output logic                 hold_history,
+    output logic                 tally,
+    output logic                 error_clear,
+    output logic                 dfe_enable,
+    output logic                 term_enable,
+    output logic                 tx_prbs,
+    output logic                 slew,
+
+    // from every slice
+    input  logic [16*BITS-1:0]   read_data,
     input  logic [BITS-1:0]      win_pass,
     input  logic [BITS-1:0]      searching,
-    input  logic [6*BITS-1:0]    vref,
-    input  logic [32*BITS-1:0]   history,
-
-    // phase slew
-    output logic [BITS-1:0]      rx_slew,
-    output logic [BITS-1:0]      tx_slew,
-    output logic [13:0]          slew_value,
-    input  logic [14*BITS-1:0]   rx_target,
-    input  logic [14*BITS-1:0]   tx_target,
-    input  logic [14*BITS-1:0]   rx_delay,
-    input  logic [14*BITS-1:0]   tx_delay,
-
-    // threshold DAC sums
-    output logic [BITS-1:0]      dac_write,
-    output logic [1:0]           dac_slicer,
-    output logic [7:0]           dac_value,
-    output logic                 dac_clipped,
-    input  logic [32*BITS-1:0]   trims,
-    input  logic [8*BITS-1:0]    residues
+    input  logic [BITS-1:0]      pending,
+    input  logic [BITS-1:0]      eye_ok,
+    input  logic [BITS-1:0]      vref_walking,
+    input  logic [BITS-1:0]      vref_down
 );
+
+    import dq_bus::*;
 
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
     logic        start, resync, busy, finished;
     logic [4:0]  step_enable, timed_out;
-    logic [7:0]  tap, settle, zq_settle, vref_dwell, vref_dac_step;
+    logic [7:0]  settle, zq_settle, vref_dwell, vref_dac_step, trim_words;
     logic [5:0]  vref_low_limit, vref_high_limit;
     logic [5:0]  zq_register;
     logic [39:0] timeouts;
@@ -105,17 +76,15 @@ module dq_ctrl #(
         .clk(clk), .rst_n(rst_n),
         .write(reg_write), .address(reg_addr), .write_data(reg_wdata), .busy(busy),
         .start(start), .resync(resync), .error_clear(error_clear),
-        .step_enable(step_enable), .tap(tap), .dfe_enable(dfe_enable),
+        .step_enable(step_enable), .dfe_enable(dfe_enable),
         .term_enable(term_enable), .zq_code(zq_register), .settle(settle),
         .zq_settle(zq_settle), .vref_dwell(vref_dwell), .vref_dac_step(vref_dac_step),
         .vref_low_limit(vref_low_limit), .vref_high_limit(vref_high_limit),
-        .trim_words(trim_words), .rx_load(rx_load), .tx_load(tx_load),
+        .trim_words(trim_words),
         .timeouts(timeouts), .tx_prbs(tx_prbs),
         .zq_we(zq_result_we), .zq_value(zq_result),
         .status(status), .zq_status(zq_status), .read_data(global_data)
     );
-
-    assign train_start = start;
 
     // -------------------------------------------------------------------------
     // ZQ search
@@ -145,49 +114,40 @@ module dq_ctrl #(
     end
 
     // -------------------------------------------------------------------------
-    // Training engine and alignment
+    // Sequencer and alignment
     // -------------------------------------------------------------------------
-    logic              align_go, align_done, align_aligned;
-    logic [BITS-1:0]   align_group, align_valid, rx_idle, tx_idle, left_out;
-    logic [BITS-1:0]   engine_write;
+    logic              slewing, align_go, align_done, align_aligned, align_reading;
+    logic [BITS-1:0]   align_group, align_valid, left_out, seq_selects;
     logic [4*BITS-1:0] align_lags;
-    logic [2:0]        align_target, engine_address, engine_bit;
-    logic [13:0]       engine_data;
-    logic [3:0]        engine_read_address;
-    logic [8*BITS-1:0] flags;
-    logic [6*BITS-1:0] vref_low, vref_high;
-    logic [15:0]       selected_lane;
-    logic [13:0]       engine_read_data;
+    logic [2:0]        align_target, align_bit;
+    logic [3:0]        seq_command, seq_address, align_address;
+    logic [15:0]       seq_operand, engine_read_data;
 
     train_seq #(.BITS(BITS)) sequencer (
         .clk(clk), .rst_n(rst_n),
         .start(start), .resync(resync), .step_enable(step_enable), .dfe_en(dfe_enable),
         .settle(settle), .trim_words(trim_words), .vref_dwell(vref_dwell),
         .vref_dac_step(vref_dac_step), .vref_low_limit(vref_low_limit),
-        .vref_high_limit(vref_high_limit),
-        .timeouts(timeouts), .busy(busy), .finished(finished), .timed_out(timed_out),
+        .vref_high_limit(vref_high_limit), .timeouts(timeouts),
+        .busy(busy), .finished(finished), .timed_out(timed_out),
         .sync(seq_sync), .cal(seq_cal), .sel_force(seq_sel_force), .sel(seq_sel),
-        .pattern15(pattern15), .check_aligned(check_aligned),
+        .pattern15(pattern15), .check_aligned(check_aligned), .hold_history(hold_history),
+        .tally(tally),
+        .command(seq_command), .address(seq_address), .operand(seq_operand),
+        .selects(seq_selects),
+        .win_pass(win_pass), .searching(searching), .pending(pending), .eye_ok(eye_ok),
+        .vref_walking(vref_walking), .vref_down(vref_down), .slewing(slewing),
         .zq_go(zq_go), .zq_cancel(zq_cancel), .zq_done(zq_done),
-        .win_start(win_start), .phase_start(phase_start), .judge(judge), .step(step),
-        .cancel(cancel), .search_limit(search_limit), .win_pass(win_pass),
-        .searching(searching), .rx_idle(rx_idle),
-        .trim_start(trim_start), .trial(trial), .trim_high(trim_high),
-        .trial_bit(trial_bit), .tally_clear(tally_clear), .tally(tally),
-        .trim_decide(trim_decide), .trim_end(trim_end),
-        .lane_write(engine_write), .lane_address(engine_address), .lane_data(engine_data),
-        .lane_read_address(engine_read_address), .lane_read_bit(engine_bit),
-        .lane_read_data(engine_read_data), .vref(vref),
-        .align_go(align_go), .hold_history(hold_history), .align_done(align_done),
-        .align_aligned(align_aligned), .align_group(align_group),
-        .align_lags(align_lags), .align_valid(align_valid),
-        .flags(flags), .left_out(left_out), .vref_low(vref_low), .vref_high(vref_high)
+        .align_go(align_go), .align_done(align_done), .align_aligned(align_aligned),
+        .align_group(align_group), .align_lags(align_lags), .align_valid(align_valid),
+        .left_out(left_out)
     );
 
-    align_ctrl #(.BITS(BITS)) alignment (
-        .clk(clk), .rst_n(rst_n), .go(align_go), .valid(align_valid), .history(history),
-        .done(align_done), .group(align_group), .lags(align_lags),
-        .target(align_target), .aligned(align_aligned)
+    word_align #(.BITS(BITS)) alignment (
+        .clk(clk), .rst_n(rst_n), .go(align_go), .valid(align_valid),
+        .reading(align_reading), .read_address(align_address), .read_bit(align_bit),
+        .read_data(engine_read_data), .done(align_done), .group(align_group),
+        .lags(align_lags), .target(align_target), .aligned(align_aligned)
     );
 
     assign train_busy = busy;
@@ -195,79 +155,106 @@ module dq_ctrl #(
     assign status = {3'd0, timed_out, zq_stuck, zq_end, align_target, pattern15, finished, busy};
 
     // -------------------------------------------------------------------------
-    // Phase slew and threshold DAC sums
+    // Slew of the timing words
     // -------------------------------------------------------------------------
-    phase_slew #(.BITS(BITS)) slew (
-        .clk(clk), .rst_n(rst_n), .settle(settle),
-        .rx_target(rx_target), .rx_delay(rx_delay), .tx_target(tx_target),
-        .tx_delay(tx_delay), .rx_slew(rx_slew), .tx_slew(tx_slew),
-        .slew_value(slew_value), .rx_idle(rx_idle), .tx_idle(tx_idle)
-    );
+    // Every slice steps each timing word off its target by 16 codes or fewer
+    // on one strobe, and the next strobe waits for the settling time. A target
+    // changed by a command shows in pending two clocks later, so the words
+    // count as moving from that command on.
+    localparam logic [7:0] MIN_GAP = 8'd3;
 
-    dac_adder #(.BITS(BITS)) adder (
-        .clk(clk), .rst_n(rst_n), .tap(tap), .dfe_enable(dfe_enable),
-        .trims(trims), .residues(residues), .dac_write(dac_write),
-        .dac_slicer(dac_slicer), .dac_value(dac_value), .dac_clipped(dac_clipped)
-    );
+    logic [7:0] slew_wait;
+    logic [1:0] recent;
+    logic       changing;
 
-    // -------------------------------------------------------------------------
-    // Slice registers: the host writes while the sequencer is idle, the
-    // engine while it runs
-    // -------------------------------------------------------------------------
-    logic [2:0] lane_select;
-    logic       host_lane;
-
-    assign lane_select = 3'(reg_addr[7:4] - 4'd2);
-    assign host_lane   = reg_addr[7:4] >= 4'd2 && reg_addr[7:4] < 4'(BITS + 2);
+    assign changing = (command == WRITE && (address == R_RX || address == R_TX))
+                      || command == CENTRE || command == MOVE || command == ABORT;
+    assign slewing  = slew || slew_wait != '0 || recent != '0 || changing;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            lane_write   <= '0;
-            lane_address <= '0;
-            lane_data    <= '0;
-        end else if (busy) begin
-            lane_write   <= engine_write;
-            lane_address <= engine_address;
-            lane_data    <= engine_data;
+            slew      <= 1'b0;
+            slew_wait <= '0;
+            recent    <= '0;
         end else begin
-            lane_write <= '0;
-            if (reg_write && host_lane && !reg_addr[3])
-                lane_write[lane_select] <= 1'b1;
-            lane_address <= reg_addr[2:0];
-            lane_data    <= reg_wdata[13:0];
+            slew   <= 1'b0;
+            recent <= changing ? 2'd3 : (recent != '0) ? recent - 2'd1 : 2'd0;
+            if (slew_wait != '0) begin
+                slew_wait <= slew_wait - 8'd1;
+            end else if (pending != '0 && !slew) begin
+                slew      <= 1'b1;
+                slew_wait <= (settle > MIN_GAP) ? settle : MIN_GAP;
+            end
         end
     end
 
     // -------------------------------------------------------------------------
-    // Read port: the slices register their own word, this stage picks one and
-    // adds what the controller keeps of each bit. Lane reads while training
-    // runs are the engine's.
+    // Host commands: register writes of one slice, and the byte's settings
+    // that every slice keeps a copy of. The sequencer owns the slices while it
+    // runs.
     // -------------------------------------------------------------------------
-    logic        read_asked, read_pending, read_lane;
+    logic [2:0]      lane_select;
+    logic            host_lane, lane_write, copy_write;
+    logic [3:0]      host_command, host_address, copy_address;
+    logic [15:0]     host_operand;
+    logic [BITS-1:0] host_selects;
+
+    assign lane_select = 3'(reg_addr[7:4] - 4'd2);
+    assign host_lane   = reg_addr[7:4] >= 4'd2 && reg_addr[7:4] < 4'(BITS + 2);
+    assign lane_write  = reg_write && host_lane && !reg_addr[3];
+
+    always_comb begin
+        copy_write   = reg_write && !busy;
+        copy_address = W_TAP;
+        case (reg_addr)
+            8'h02:   copy_address = W_TAP;
+            8'h09:   copy_address = W_RX_LOAD;
+            8'h0a:   copy_address = W_TX_LOAD;
+            default: copy_write   = 1'b0;
+        endcase
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            host_command <= NONE;
+            host_address <= '0;
+            host_operand <= '0;
+            host_selects <= '0;
+        end else begin
+            host_command <= (lane_write || copy_write) ? WRITE : NONE;
+            host_address <= copy_write ? copy_address : reg_addr[3:0];
+            host_operand <= reg_wdata;
+            host_selects <= copy_write ? '1 : lane_write ? BITS'(1) << lane_select : '0;
+        end
+    end
+
+    assign command = busy ? seq_command : host_command;
+    assign address = busy ? (align_reading ? align_address : seq_address) : host_address;
+    assign operand = busy ? seq_operand : host_operand;
+    assign selects = busy ? seq_selects : host_selects;
+
+    // -------------------------------------------------------------------------
+    // Read port: the slices register their word for the broadcast address,
+    // this stage picks one and adds what the controller keeps of each bit.
+    // Lane reads while training runs are the engine's.
+    // -------------------------------------------------------------------------
+    logic        read_asked, read_pending, read_lane, own_only;
     logic [2:0]  read_bit, selected_bit;
-    logic [3:0]  host_read_address;
-    logic [15:0] global_held, own_held;
+    logic [15:0] global_held, own_held, selected_lane;
 
-    // The host address is registered before it meets the slices, because a
-    // path from the byte's port through this block to a slice register does
-    // not fit in a word clock. Reads take one clock more for it.
+    assign selected_bit  = busy ? align_bit : read_bit;
+    assign selected_lane = read_data[16*selected_bit +: 16];
+
+    // the alignment takes the picked word a clock later, from a register
     always_ff @(posedge clk)
-        host_read_address <= reg_addr[3:0];
-
-    assign lane_read_address = busy ? engine_read_address : host_read_address;
-    assign selected_bit      = busy ? engine_bit : read_bit;
-    assign selected_lane     = lane_read_data[16*selected_bit +: 16];
-
-    // The engine takes the picked word a clock later, from a register, because
-    // its arithmetic on the word does not fit behind the slices' ports.
-    always_ff @(posedge clk)
-        engine_read_data <= selected_lane[13:0];
+        engine_read_data <= selected_lane;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             read_asked   <= 1'b0;
             read_pending <= 1'b0;
             read_lane    <= 1'b0;
+            own_only     <= 1'b0;
             read_bit     <= '0;
             global_held  <= '0;
             own_held     <= '0;
@@ -279,17 +266,16 @@ module dq_ctrl #(
                 read_lane   <= host_lane;
                 read_bit    <= lane_select;
                 global_held <= global_data;
+                own_only    <= reg_addr[3:1] == 3'b111;
                 case (reg_addr[3:0])
-                    4'h8: own_held <= {4'd0, tx_idle[lane_select], left_out[lane_select], 2'd0,
-                                       flags[8*lane_select +: 8]};
-                    4'hc: own_held <= {2'b00, vref_high[6*lane_select +: 6], 2'b00,
-                                       vref_low[6*lane_select +: 6]};
-                    4'he: own_held <= {12'd0, align_lags[4*lane_select +: 4]};
-                    default: own_held <= '0;
+                    R_FLAGS:       own_held <= {5'd0, left_out[lane_select], 10'd0};
+                    R_HISTORY_LOW: own_held <= {12'd0, align_lags[4*lane_select +: 4]};
+                    default:       own_held <= '0;
                 endcase
             end
             if (read_pending)
-                reg_rdata <= read_lane ? selected_lane | own_held : global_held;
+                reg_rdata <= !read_lane ? global_held
+                           : own_only ? own_held : selected_lane | own_held;
         end
     end
 

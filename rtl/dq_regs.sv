@@ -16,9 +16,9 @@ module dq_regs (
     output logic        resync,
     output logic        error_clear,
 
-    // settings
+    // settings; the tap and load offsets live in every slice too, and are
+    // kept here for the read port
     output logic [4:0]  step_enable,
-    output logic [7:0]  tap,
     output logic        dfe_enable,
     output logic        term_enable,
     output logic [5:0]  zq_code,
@@ -29,8 +29,6 @@ module dq_regs (
     output logic [5:0]  vref_low_limit,
     output logic [5:0]  vref_high_limit,
     output logic [7:0]  trim_words,
-    output logic [10:0] rx_load,
-    output logic [10:0] tx_load,
     output logic [39:0] timeouts,
     output logic        tx_prbs,
 
@@ -44,14 +42,14 @@ module dq_regs (
     output logic [15:0] read_data
 );
 
+    import dq_bus::RX_LOAD_RESET, dq_bus::TX_LOAD_RESET;
+
+    logic [7:0]  tap;
+    logic [10:0] rx_load, tx_load;
+
     // -------------------------------------------------------------------------
     // Reset values
     // -------------------------------------------------------------------------
-    // load offsets: pair update after sync at code 0, from the deser's start
-    // rule (second ck after sync), the ck_div fall capture and 80 ps of mixer
-    // delay, less half a fast cycle for the start-cycle spread
-    localparam logic [10:0] RX_LOAD_RESET = 11'd1807;
-    localparam logic [10:0] TX_LOAD_RESET = 11'd783;
     localparam logic [5:0]  ZQ_RESET      = 6'd32;
 
     // time-outs in units of 256 word clocks: ZQ, trims, phase, VREF, alignment

@@ -5,65 +5,33 @@ module dq_slice (
     input  logic        clk,
     input  logic        rst_n,
 
-    // register writes, decoded to this bit by the controller
-    input  logic        write,
-    input  logic [2:0]  write_address,
-    input  logic [13:0] write_data,
-    input  logic [3:0]  read_address,
-    output logic [15:0] read_data,
-
-    // byte settings
-    input  logic        dfe_enable,
-    input  logic        term_enable,
-    input  logic [7:0]  trim_words,
-    input  logic [10:0] rx_load,
-    input  logic [10:0] tx_load,
-    input  logic        tx_prbs,
-    input  logic        pattern15,
-    input  logic        check_aligned,
-    input  logic        error_clear,
-
-    // training engine
-    input  logic        phase_start,
-    input  logic        judge,
-    input  logic        step,
-    input  logic        cancel,
-    input  logic        search_limit,
-    input  logic        win_start,
-    input  logic        hold_history,
-    input  logic        trim_start,
-    input  logic        trial,
-    input  logic        trim_high,
-    input  logic [7:0]  trial_bit,
-    input  logic        tally_clear,
-    input  logic        tally,
-    input  logic        trim_decide,
-    input  logic        trim_end,
-    input  logic        train_start,
+    // controller: a command for the selected slices, levels for all
+    input  logic        select,
+    input  logic [3:0]  command,
+    input  logic [3:0]  address,
+    input  logic [15:0] operand,
+    input  logic        seq_sync,
     input  logic        seq_cal,
     input  logic        seq_sel_force,
     input  logic        seq_sel,
-    input  logic        seq_sync,
+    input  logic        pattern15,
+    input  logic        check_aligned,
+    input  logic        hold_history,
+    input  logic        tally,
+    input  logic        error_clear,
+    input  logic        dfe_enable,
+    input  logic        term_enable,
+    input  logic        tx_prbs,
+    input  logic        slew,
+
+    // to the controller
+    output logic [15:0] read_data,
     output logic        win_pass,
     output logic        searching,
-    output logic [31:0] history,
-
-    // phase slew, one unit for the byte
-    input  logic        rx_slew,
-    input  logic        tx_slew,
-    input  logic [13:0] slew_value,
-    output logic [13:0] rx_target,
-    output logic [13:0] tx_target,
-    output logic [13:0] rx_delay,
-    output logic [13:0] tx_delay,
-
-    // threshold DAC sums, one adder for the byte
-    input  logic        dac_write,
-    input  logic [1:0]  dac_slicer,
-    input  logic [7:0]  dac_value,
-    input  logic        dac_clipped,
-    output logic [31:0] trims,
-    output logic [7:0]  residue,
+    output logic        pending,
+    output logic        eye_ok,
+    output logic        vref_walking,
+    output logic        vref_down,
 
     // deser, serializer and core
     input  logic        rx_ck_div,
@@ -89,49 +57,115 @@ module dq_slice (
     output logic        sync
 );
 
-    localparam logic [5:0] VREF_RESET = 6'd27;
+    import dq_bus::*;
+
+    localparam logic [5:0]  VREF_RESET    = 6'd27;
+    localparam int          MIN_EYE       = 26;
+    localparam int          MAX_EYE       = 128;
+
+    // outcomes of the wall search
+    localparam logic [1:0] WALL    = 2'd0;
+    localparam logic [1:0] WIDE    = 2'd1;
+    localparam logic [1:0] NO_PASS = 2'd2;
+
+    // -------------------------------------------------------------------------
+    // Command decode
+    // -------------------------------------------------------------------------
+    logic [3:0] taken;
+    logic       write, phase_start, judge, step, abort, trim_start, trim_decide;
+    logic       trim_end, centre, move, vref_go, window_start, tally_clear;
+
+    assign taken        = select ? command : NONE;
+    assign write        = taken == WRITE;
+    assign phase_start  = taken == PHASE_START;
+    assign judge        = taken == JUDGE;
+    assign step         = taken == STEP;
+    assign abort        = taken == ABORT;
+    assign trim_start   = taken == TRIM_START;
+    assign trim_decide  = taken == TRIM_DECIDE;
+    assign trim_end     = taken == TRIM_END;
+    assign centre       = taken == CENTRE;
+    assign move         = taken == MOVE;
+    assign vref_go      = taken == VREF;
+    assign window_start = taken == WINDOW;
+    assign tally_clear  = taken == TALLY_CLEAR;
 
     // -------------------------------------------------------------------------
     // Read-phase walls
     // -------------------------------------------------------------------------
+    logic [13:0] rx_target, tx_target, rx_delay, tx_delay;
     logic [1:0]  outcome;
     logic [8:0]  steps;
-    logic [13:0] fail_to_pass, pass_to_fail;
+    logic [13:0] fail_to_pass, pass_to_fail, width;
     logic        rx_step;
 
     bit_walls walls (
         .clk(clk), .rst_n(rst_n), .start(phase_start), .judge(judge), .step(step),
-        .cancel(cancel), .search_limit(search_limit), .win_pass(win_pass),
+        .cancel(abort), .search_limit(operand[0]), .win_pass(win_pass),
         .delay(rx_target), .searching(searching), .outcome(outcome), .steps(steps),
         .fail_to_pass(fail_to_pass), .pass_to_fail(pass_to_fail)
     );
 
-    // the search steps target and mixer together by one code; they are equal
-    // while it runs
-    logic [13:0] stepped;
-
+    // the search steps target and mixer together by one code
     assign rx_step = step && searching;
-    assign stepped = rx_target + 14'd1;
+    assign width   = pass_to_fail - fail_to_pass;
+
+    // -------------------------------------------------------------------------
+    // Timing words
+    // -------------------------------------------------------------------------
+    logic [13:0] rx_next, tx_next;
+    logic        rx_pending, tx_pending;
+
+    word_slew rx_slew (.target(rx_target), .delay(rx_delay), .next(rx_next), .pending(rx_pending));
+    word_slew tx_slew (.target(tx_target), .delay(tx_delay), .next(tx_next), .pending(tx_pending));
+
+    assign rx_phase = rx_delay[7:0];
+    assign tx_phase = tx_delay[7:0];
+
+    // -------------------------------------------------------------------------
+    // VREF walls
+    // -------------------------------------------------------------------------
+    logic       vref_write, residue_write, vref_begun, vref_failed, vref_at_end, vref_aborted;
+    logic [5:0] vref_code, vref_low, vref_high;
+    logic [7:0] vref_residue;
+
+    vref_sweep sweep (
+        .clk(clk), .rst_n(rst_n), .go(vref_go), .step(address), .operand(operand[12:0]),
+        .abort(abort), .win_pass(win_pass), .now(vref), .write(vref_write), .code(vref_code),
+        .residue_write(residue_write), .residue(vref_residue), .begun(vref_begun),
+        .failed(vref_failed), .at_end(vref_at_end), .aborted(vref_aborted),
+        .walking(vref_walking), .walking_down(vref_down), .low(vref_low), .high(vref_high)
+    );
 
     // -------------------------------------------------------------------------
     // Registers of the bit
     // -------------------------------------------------------------------------
     // During a trim search the searched pair holds its offset-binary trial
     // code, and the end converts it to two's complement, or 0 at an end code.
-    logic [7:0]  trim_eh, trim_el, trim_oh, trim_ol, sar_even, sar_odd;
-    logic [10:0] even_ones, odd_ones, half_count;
+    logic [7:0]  trim_eh, trim_el, trim_oh, trim_ol, residue, tap, trial_bit;
+    logic [7:0]  sar_even, sar_odd, flags;
+    logic [10:0] rx_load, tx_load, even_ones, odd_ones, half_count;
     logic [1:0]  trim_flags;
-    logic        keep_even, keep_odd, end_even, end_odd;
+    logic        trial, trim_high, keep_even, keep_odd, end_even, end_odd, aborted;
 
-    assign trims      = {trim_ol, trim_oh, trim_el, trim_eh};
     assign sar_even   = trim_high ? trim_eh : trim_el;
     assign sar_odd    = trim_high ? trim_oh : trim_ol;
-    assign half_count = {1'b0, trim_words, 2'b00};
+    assign half_count = {1'b0, operand[7:0], 2'b00};
     // ones above half of the decisions mean the threshold is still too low
     assign keep_even  = even_ones > half_count;
     assign keep_odd   = odd_ones > half_count;
     assign end_even   = sar_even == 8'h00 || sar_even == 8'hff;
     assign end_odd    = sar_odd  == 8'h00 || sar_odd  == 8'hff;
+
+    function automatic logic [7:0] trim_next(input logic [7:0] sar, input logic keep,
+                                             input logic end_code);
+        if (trim_start || abort)
+            trim_next = '0;
+        else if (trim_decide)
+            trim_next = keep ? sar | trial_bit : sar;
+        else
+            trim_next = end_code ? 8'd0 : sar ^ 8'h80;
+    endfunction
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -145,34 +179,119 @@ module dq_slice (
             trim_oh    <= '0;
             trim_ol    <= '0;
             residue    <= '0;
+            tap        <= '0;
+            rx_load    <= RX_LOAD_RESET;
+            tx_load    <= TX_LOAD_RESET;
+            trial      <= 1'b0;
+            trim_high  <= 1'b1;
+            trial_bit  <= '0;
             trim_flags <= '0;
+            flags      <= '0;
+            aborted    <= 1'b0;
         end else begin
             if (write) begin
-                case (write_address)
-                    3'd0: rx_target <= write_data;
-                    3'd1: tx_target <= write_data;
-                    3'd2: vref      <= write_data[5:0];
-                    3'd3: trim_eh   <= write_data[7:0];
-                    3'd4: trim_el   <= write_data[7:0];
-                    3'd5: trim_oh   <= write_data[7:0];
-                    3'd6: trim_ol   <= write_data[7:0];
-                    default: residue <= write_data[7:0];
+                case (address)
+                    R_RX:      rx_target <= operand[13:0];
+                    R_TX:      tx_target <= operand[13:0];
+                    R_VREF:    vref      <= operand[5:0];
+                    R_EH:      trim_eh   <= operand[7:0];
+                    R_EL:      trim_el   <= operand[7:0];
+                    R_OH:      trim_oh   <= operand[7:0];
+                    R_OL:      trim_ol   <= operand[7:0];
+                    R_RESIDUE: residue   <= operand[7:0];
+                    W_TAP:     tap       <= operand[7:0];
+                    W_RX_LOAD: rx_load   <= operand[10:0];
+                    W_TX_LOAD: tx_load   <= operand[10:0];
+                    W_CLEAR: begin
+                        flags      <= flags & ~operand[7:0];
+                        trim_flags <= operand[F_TRIM] ? 2'b00 : trim_flags;
+                    end
+                    default: ;
                 endcase
             end
-            if (rx_step) begin
-                rx_target <= stepped;
-                rx_delay  <= stepped;
+
+            // timing words
+            if (slew) begin
+                rx_delay <= rx_next;
+                tx_delay <= tx_next;
             end
-            if (rx_slew)
-                rx_delay <= slew_value;
-            if (tx_slew)
-                tx_delay <= slew_value;
+            if (rx_step) begin
+                rx_target <= rx_target + 14'd1;
+                rx_delay  <= rx_target + 14'd1;
+            end
+
+            // read-phase centre, or the start code back
+            if (phase_start) begin
+                aborted <= 1'b0;
+                flags[F_NO_PASS] <= 1'b0;
+                flags[F_NARROW]  <= 1'b0;
+                flags[F_WIDE]    <= 1'b0;
+                flags[F_NO_EDGE] <= 1'b0;
+                flags[F_ABORT]   <= 1'b0;
+            end
+            if (abort && searching) begin
+                aborted        <= 1'b1;
+                flags[F_ABORT] <= 1'b1;
+            end
+            if (centre) begin
+                if (aborted) begin
+                    rx_target <= rx_target - 14'(steps);
+                end else if (outcome != WALL) begin
+                    flags[F_WIDE]    <= outcome == WIDE;
+                    flags[F_NO_PASS] <= outcome == NO_PASS;
+                    flags[F_NO_EDGE] <= outcome > NO_PASS;
+                    rx_target <= rx_target - 14'(steps);
+                end else if (width < 14'(MIN_EYE)) begin
+                    flags[F_NARROW] <= 1'b1;
+                    rx_target <= rx_target - 14'(steps);
+                end else if (width > 14'(MAX_EYE)) begin
+                    flags[F_WIDE] <= 1'b1;
+                    rx_target <= rx_target - 14'(steps);
+                end else begin
+                    rx_target <= fail_to_pass + {1'b0, width[13:1]};
+                end
+            end
+
+            // word alignment, one UI later
+            if (move) begin
+                flags[F_MOVE] <= rx_target > 14'd16383 - 14'd128;
+                if (rx_target <= 14'd16383 - 14'd128)
+                    rx_target <= rx_target + 14'd128;
+            end
+
+            // VREF walls
+            if (vref_write)
+                vref <= vref_code;
+            if (residue_write)
+                residue <= vref_residue;
+            if (vref_begun) begin
+                flags[F_VREF_FAIL] <= 1'b0;
+                flags[F_VREF_END]  <= 1'b0;
+                flags[F_ABORT]     <= 1'b0;
+            end
+            if (vref_failed)
+                flags[F_VREF_FAIL] <= 1'b1;
+            if (vref_at_end)
+                flags[F_VREF_END] <= 1'b1;
+            if (vref_aborted)
+                flags[F_ABORT] <= 1'b1;
 
             // trim search, the even and odd slicer of one select together
-            if (train_start)
-                trim_flags <= '0;
-            if (trim_start || trim_decide || trim_end) begin
-                if (trim_high) begin
+            if (trim_start) begin
+                trial     <= 1'b1;
+                trim_high <= operand[0];
+                trial_bit <= 8'h80;
+            end
+            if (trim_decide)
+                trial_bit <= trial_bit >> 1;
+            if (trim_end || (abort && trial))
+                trial <= 1'b0;
+            if (abort && trial)
+                flags[F_ABORT] <= 1'b1;
+            if (trim_end)
+                trim_flags[trim_high] <= end_even || end_odd;
+            if (trim_start || trim_decide || trim_end || (abort && trial)) begin
+                if (trim_start ? operand[0] : trim_high) begin
                     trim_eh <= trim_next(trim_eh, keep_even, end_even);
                     trim_oh <= trim_next(trim_oh, keep_odd, end_odd);
                 end else begin
@@ -180,23 +299,22 @@ module dq_slice (
                     trim_ol <= trim_next(trim_ol, keep_odd, end_odd);
                 end
             end
-            if (trim_end)
-                trim_flags[trim_high] <= end_even || end_odd;
         end
     end
 
-    function automatic logic [7:0] trim_next(input logic [7:0] sar, input logic keep,
-                                             input logic end_code);
-        if (trim_start)
-            trim_next = '0;
-        else if (trim_decide)
-            trim_next = keep ? sar | trial_bit : sar;
-        else
-            trim_next = end_code ? 8'd0 : sar ^ 8'h80;
-    endfunction
-
-    assign rx_phase = rx_delay[7:0];
-    assign tx_phase = tx_delay[7:0];
+    // -------------------------------------------------------------------------
+    // Status, registered
+    // -------------------------------------------------------------------------
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            pending <= 1'b0;
+            eye_ok  <= 1'b1;
+        end else begin
+            pending <= rx_pending || tx_pending;
+            eye_ok  <= !(flags[F_ABORT] || flags[F_NO_PASS] || flags[F_NARROW]
+                         || flags[F_WIDE] || flags[F_NO_EDGE]);
+        end
+    end
 
     // -------------------------------------------------------------------------
     // 2:1 stages
@@ -218,8 +336,7 @@ module dq_slice (
             fill_count <= fill_count + 4'd1;
     end
 
-    // local copies of the pattern and checker selects, one a bit to split
-    // their fanout
+    // local copies of the pattern and checker selects
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             pattern_select <= 1'b0;
@@ -254,10 +371,11 @@ module dq_slice (
     // Checker
     // -------------------------------------------------------------------------
     logic [15:0] errors;
+    logic [31:0] history;
 
     prbs_check check (
         .clk(clk), .rst_n(rst_n), .pattern15(pattern_select),
-        .word(check_select ? rx_word : raw), .raw(raw), .win_start(win_start),
+        .word(check_select ? rx_word : raw), .raw(raw), .win_start(window_start),
         .err_clear(error_clear), .tally_clear(tally_clear), .tally(tally),
         .hold_history(hold_history), .win_pass(win_pass),
         .err_count(errors), .even_ones(even_ones), .odd_ones(odd_ones),
@@ -265,9 +383,21 @@ module dq_slice (
     );
 
     // -------------------------------------------------------------------------
-    // Threshold DAC pins: trial codes, or the sums the byte's adder writes
+    // Threshold DAC pins: trial codes of the searched pair, else the sums
     // -------------------------------------------------------------------------
+    logic       sum_valid, sum_clipped;
+    logic [1:0] sum_slicer;
+    logic [7:0] sum_value, trial_even, trial_odd;
     logic [3:0] clipped;
+
+    dac_sum sums (
+        .clk(clk), .rst_n(rst_n), .trims({trim_ol, trim_oh, trim_el, trim_eh}), .tap(tap),
+        .residue(residue), .dfe_enable(dfe_enable), .valid(sum_valid), .slicer(sum_slicer),
+        .value(sum_value), .clipped(sum_clipped)
+    );
+
+    assign trial_even = (sar_even | trial_bit) ^ 8'h80;
+    assign trial_odd  = (sar_odd  | trial_bit) ^ 8'h80;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -277,22 +407,22 @@ module dq_slice (
             dac_ol  <= '0;
             clipped <= '0;
         end else begin
-            if (dac_write) begin
-                case (dac_slicer)
-                    2'd0: dac_eh <= dac_value;
-                    2'd1: dac_el <= dac_value;
-                    2'd2: dac_oh <= dac_value;
-                    default: dac_ol <= dac_value;
+            if (sum_valid) begin
+                case (sum_slicer)
+                    2'd0: dac_eh <= sum_value;
+                    2'd1: dac_el <= sum_value;
+                    2'd2: dac_oh <= sum_value;
+                    default: dac_ol <= sum_value;
                 endcase
-                clipped[dac_slicer] <= dac_clipped;
+                clipped[sum_slicer] <= sum_clipped;
             end
             if (trial && trim_high) begin
-                dac_eh <= (sar_even | trial_bit) ^ 8'h80;
-                dac_oh <= (sar_odd  | trial_bit) ^ 8'h80;
+                dac_eh <= trial_even;
+                dac_oh <= trial_odd;
             end
             if (trial && !trim_high) begin
-                dac_el <= (sar_even | trial_bit) ^ 8'h80;
-                dac_ol <= (sar_odd  | trial_bit) ^ 8'h80;
+                dac_el <= trial_even;
+                dac_ol <= trial_odd;
             end
         end
     end
@@ -332,27 +462,28 @@ module dq_slice (
     // -------------------------------------------------------------------------
     // Read port, registered
     // -------------------------------------------------------------------------
-    // The controller adds its own flags, the VREF range and the lag.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             read_data <= '0;
         end else begin
-            case (read_address)
-                4'h0: read_data <= {2'b00, rx_target};
-                4'h1: read_data <= {2'b00, tx_target};
-                4'h2: read_data <= {10'd0, vref};
-                4'h3: read_data <= {8'd0, trim_eh};
-                4'h4: read_data <= {8'd0, trim_el};
-                4'h5: read_data <= {8'd0, trim_oh};
-                4'h6: read_data <= {8'd0, trim_ol};
-                4'h7: read_data <= {8'd0, residue};
-                4'h8: read_data <= {clipped[0], clipped[1], clipped[2], clipped[3], 2'b00,
-                                    |clipped, |trim_flags, 8'd0};
-                4'h9: read_data <= errors;
-                4'ha: read_data <= {2'b00, fail_to_pass};
-                4'hb: read_data <= {2'b00, pass_to_fail};
-                4'hd: read_data <= {5'd0, outcome, steps};
-                default: read_data <= '0;
+            case (address)
+                R_RX:           read_data <= {2'b00, rx_target};
+                R_TX:           read_data <= {2'b00, tx_target};
+                R_VREF:         read_data <= {10'd0, vref};
+                R_EH:           read_data <= {8'd0, trim_eh};
+                R_EL:           read_data <= {8'd0, trim_el};
+                R_OH:           read_data <= {8'd0, trim_oh};
+                R_OL:           read_data <= {8'd0, trim_ol};
+                R_RESIDUE:      read_data <= {8'd0, residue};
+                R_FLAGS:        read_data <= {clipped[0], clipped[1], clipped[2], clipped[3],
+                                              !tx_pending, 1'b0, |clipped, |trim_flags, flags};
+                R_ERRORS:       read_data <= errors;
+                R_FTP:          read_data <= {2'b00, fail_to_pass};
+                R_PTF:          read_data <= {2'b00, pass_to_fail};
+                R_RANGE:        read_data <= {2'b00, vref_high, 2'b00, vref_low};
+                R_SEARCH:       read_data <= {5'd0, outcome, steps};
+                R_HISTORY_LOW:  read_data <= history[15:0];
+                default:        read_data <= history[31:16];
             endcase
         end
     end
