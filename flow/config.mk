@@ -8,17 +8,25 @@ export PLATFORM            = asap7
 export DESIGN_NAME         = dq_byte
 export DESIGN_NICKNAME     = dq_byte
 
+include $(FLOW_DIR)/controller.mk
+
 # design
-# Slang takes the slice and the controller from their abstracts' Liberty, so
-# the byte reads only its own source. Read from their sources as blackboxed
-# modules, their instances would carry localparams that the abstracts lack.
-export VERILOG_FILES       = $(ROOT_DIR)/rtl/dq_byte.sv
 export SYNTH_HDL_FRONTEND  = slang
 export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
-# the slice is hardened once (dq_slice/config.mk) and placed eight times, and
-# the controller hardened (dq_ctrl/config.mk) and placed between them
+# The slice is hardened once (dq_slice/config.mk) and placed eight times.
+# Slang takes every block from its abstract's Liberty, so no block's own top
+# may be among the sources: read and blackboxed there, its instances would
+# carry localparams that the abstract lacks. A flat controller is read from
+# its sources, and the slice's submodules, which nothing else instantiates,
+# are read but not elaborated.
+ifeq ($(DQ_CONTROLLER),hardened)
 export BLOCKS              = dq_slice dq_ctrl
+export VERILOG_FILES       = $(ROOT_DIR)/rtl/dq_byte.sv
+else
+export BLOCKS              = dq_slice
+export VERILOG_FILES       = $(filter-out $(ROOT_DIR)/rtl/dq_slice.sv,$(sort $(wildcard $(ROOT_DIR)/rtl/*.sv)))
+endif
 
 # synthesis at the slow corner, repair at both, slices by their abstracts
 export CORNER              = WC
@@ -29,7 +37,8 @@ export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
 # Two rows of four slices of 48 um, each 5.4 um off the core edge, and the
-# controller block of 196 by 45 um between them, 3 um from each row.
+# controller between them, as a block of 196 by 45 um 3 um from each row or
+# as cells placed around them.
 export DIE_AREA            = 0 0 220 166
 export CORE_AREA           = 4 4 216 162
 export PLACE_DENSITY       = 0.50

@@ -20,8 +20,10 @@ foreach inst [$block getInsts] {
         lappend slices [$inst getName]
     }
 }
-if {[llength $control] != 1} {
-    error "macros.tcl: expected one controller, found [llength $control]"
+# a hardened controller is one block, a flat one is only cells
+set controllers [expr {$::env(DQ_CONTROLLER) eq "hardened" ? 1 : 0}]
+if {[llength $control] != $controllers} {
+    error "macros.tcl: expected $controllers controller blocks, found [llength $control]"
 }
 set slices [lsort -dictionary $slices]
 if {[llength $slices] != 8} {
@@ -69,13 +71,15 @@ foreach name $slices {
 # ------------------------------------------------------------------------------
 # centred in the band, so that each quarter of its long edges lies under or
 # over the slice of its bits
-set cmaster [[$block findInst $control] getMaster]
-set cx [expr {[$core xMin] + ([$core dx] - [$cmaster getWidth]) / 2}]
-set cy [expr {[$core yMin] + ([$core dy] - [$cmaster getHeight]) / 2}]
-if {[$cmaster getHeight] > $band} {
-    error "macros.tcl: the controller does not fit the band of [microns $band] um"
+foreach name $control {
+    set cmaster [[$block findInst $name] getMaster]
+    set cx [expr {[$core xMin] + ([$core dx] - [$cmaster getWidth]) / 2}]
+    set cy [expr {[$core yMin] + ([$core dy] - [$cmaster getHeight]) / 2}]
+    if {[$cmaster getHeight] > $band} {
+        error "macros.tcl: the controller does not fit the band of [microns $band] um"
+    }
+    place_macro -macro_name $name -orientation R0 -location [list [microns $cx] [microns $cy]]
 }
-place_macro -macro_name $control -orientation R0 -location [list [microns $cx] [microns $cy]]
 
 # ------------------------------------------------------------------------------
 # Pins

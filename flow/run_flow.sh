@@ -17,6 +17,12 @@ if (( cores < 1 || cores > 3 )); then
     exit 2
 fi
 
+# blocks of the byte, hardened or flat controller (flow/controller.mk)
+setting() {
+    make --no-print-directory -s -f "$root/flow/config.mk" --eval "dq-show: ; @echo \$($1)" dq-show
+}
+blocks=$(setting BLOCKS) || exit 2
+
 # every run starts from the RTL
 rm -rf "$work"
 mkdir -p "$work"
@@ -29,19 +35,24 @@ flow() {
 # Each block is routed once, with its abstract at the slow and fast corners.
 # The byte's synthesis reads a block under the name of the typical view, which
 # the abstract only writes for a single corner, here the synthesis one. The
-# two blocks share nothing, so they run side by side.
+# second abstract writes the same log, so the first one is kept aside for the
+# bench's CPU count. The blocks share nothing, so they run side by side.
 block() {
+    local logs="$work/logs/asap7/dq_byte_$1/base"
     flow DESIGN_CONFIG="$root/flow/$1/config.mk" generate_abstract &&
+    mv "$logs/generate_abstract.log" "$logs/generate_abstract_corners.log" &&
     flow DESIGN_CONFIG="$root/flow/$1/config.mk" CORNERS= do-generate_abstract
 }
-block dq_slice > "$work/dq_slice.log" 2>&1 &
-slice=$!
-block dq_ctrl > "$work/dq_ctrl.log" 2>&1 &
-control=$!
+declare -A jobs
+for design in $blocks; do
+    block "$design" > "$work/$design.log" 2>&1 &
+    jobs[$design]=$!
+done
 status=0
-wait $slice || { echo "run_flow.sh: the slice block failed (see $work/dq_slice.log)" >&2; status=1; }
-wait $control || { echo "run_flow.sh: the controller block failed (see $work/dq_ctrl.log)" >&2; status=1; }
+for design in $blocks; do
+    wait "${jobs[$design]}" || { echo "run_flow.sh: block $design failed (see $work/$design.log)" >&2; status=1; }
+done
 (( status == 0 )) || exit 1
 
-# controller and eight slices placed and joined
+# blocks placed and joined
 flow DESIGN_CONFIG="$root/flow/config.mk" route
