@@ -5,29 +5,46 @@ Byte logic through the OpenROAD flow
 --------
 
 The byte logic (``dq_byte``) goes through the stock ORFS flow of the asap7
-platform in two levels. The bit slice (``dq_slice``) is hardened once as a
-block and placed eight times, as ``lane[0].bit_logic`` to
-``lane[7].bit_logic``, and the controller (``dq_ctrl``, instance
-``control``) is hardened as a second block and placed between the two rows of
-slices. The byte itself holds only the nine blocks and the buffers that the
-resizer adds on its nets. This is the stock flow's ``BLOCKS`` mechanism, with
-the blocks' configurations in ``flow/dq_slice/config.mk`` and
-``flow/dq_ctrl/config.mk``. ``flow/run_flow.sh`` makes five calls of the
-stock Makefile: each block to its abstract and its abstract once more at the
-synthesis corner, the two blocks side by side, then the byte to detailed
-routing. Each run starts from the RTL in a work folder of its own.
+platform. The bit slice (``dq_slice``) is hardened once as a block and placed
+eight times, as ``lane[0].bit_logic`` to ``lane[7].bit_logic``, and the
+controller (``dq_ctrl``, instance ``control``) lies between the two rows of
+slices, either hardened as a second block or flat in the byte. With a
+hardened controller the byte itself holds only the nine blocks and the
+buffers that the resizer adds on its nets. This is the stock flow's
+``BLOCKS`` mechanism, with the blocks' configurations in
+``flow/dq_slice/config.mk`` and ``flow/dq_ctrl/config.mk``.
+``flow/run_flow.sh`` builds each block to its abstract and its abstract once
+more at the synthesis corner, the blocks side by side, then the byte to
+detailed routing. Each run starts from the RTL in a work folder of its own.
 
-The flow bench (``benches/flow_bench.py``, ``make flow``) runs the script and
-then times the three routed designs in OpenROAD's OpenSTA, with one corner
-loaded in each OpenROAD run. Parasitics are extracted by OpenRCX with the platform's rule
-file, one rule set for both corners. The committed SDC of each level is read
-after extraction with the tree marked as built, and every path is timed with
-a 0.95 early and 1.05 late derate on cells and nets. The byte is timed with
-the blocks' slow and fast abstracts. The route violations are the detailed
-router's count after its last pass, summed over the slice, the controller and
-the byte.
+``DQ_CONTROLLER`` chooses how the byte holds its controller. Its default is
+set in ``flow/controller.mk``, and a value in the environment takes
+precedence. ``flow/config.mk`` includes that file, and ``run_flow.sh`` and
+the flow bench read ``BLOCKS`` and ``DQ_CONTROLLER`` back from
+``flow/config.mk`` through make, so that the flow and the bench agree. The
+table below gives the two values.
 
-The table below lists the three designs.
+========= ================= ====================================== ======================
+Value     BLOCKS            Byte's sources                         Levels
+========= ================= ====================================== ======================
+hardened  dq_slice dq_ctrl  ``rtl/dq_byte.sv``                     slice, controller, byte
+flat      dq_slice          every file of ``rtl/`` but the slice's slice, byte
+========= ================= ====================================== ======================
+
+ORFS blackboxes every cell of the blocks' Liberty for slang
+(``--blackboxed-module``), so slang takes each block from its abstract. A
+block's own top must stay out of the byte's sources, because read from
+source and blackboxed its instances would carry localparams that the
+abstract lacks. In the flat synthesis of the RTL of d528656
+(``runs/flow/trial_flowbench.txt``) slang elaborated ``dq_ctrl`` and its six
+submodules from source, took the slice from its Liberty, and left the
+slice's own submodules, which it read, unelaborated. The byte's SDC as
+committed counts the controller's ports from the controller block's clk pin
+and tree (section 4), so a flat byte stops where OpenROAD first reads the
+SDC, after synthesis.
+
+The table below lists the levels. With a flat controller the controller's
+level falls away.
 
 ========== ============================ ================================ ===========
 Level      Configuration                Constraints                      Die (um)
@@ -36,6 +53,56 @@ slice      ``flow/dq_slice/config.mk``  ``flow/dq_slice/constraint.sdc`` 48.1 x 
 controller ``flow/dq_ctrl/config.mk``   ``flow/dq_ctrl/constraint.sdc``  196 x 45
 byte       ``flow/config.mk``           ``flow/constraint.sdc``          220 x 166
 ========== ============================ ================================ ===========
+
+The flow bench (``benches/flow_bench.py``, ``make flow``) runs the script and
+then times each routed level in OpenROAD's OpenSTA, with one corner loaded in
+each OpenROAD run. Parasitics are extracted by OpenRCX with the platform's
+rule file, one rule set for both corners. The committed SDC of each level is
+read after extraction with the tree marked as built, and every path is timed
+with a 0.95 early and 1.05 late derate on cells and nets. The byte is timed
+with the blocks' slow and fast abstracts. The bench prints its figures only
+when every report section was read and every line understood, and no run
+passed its time-out. The table below lists them, with LEVEL one of
+``slice``, ``control`` and ``top``.
+
+======================================= ===================================================================
+Figure                                  Meaning
+======================================= ===================================================================
+``setup_slack_ns``, ``hold_slack_ns``   worst over both corners, every level and the byte crossings (the
+                                        run that gave it is named in a note)
+``route_violations``                    detailed router's count after its last pass, summed over the levels
+``setup_slack_LEVEL_CORNER_ns``         worst setup slack of one level at one corner, and ``hold_slack_``
+                                        likewise
+``crossing_L_to_C_read_byte_CORNER_ns`` worst max path (setup, recovery) of one byte crossing, launched
+                                        on L and captured on C, and one figure for each check
+``crossing_L_to_C_overwrite_byte_...``  worst min path (hold, removal) of the same crossing
+``latency_CLOCK_slice_pins_...``        byte's tree to the slice pins, earliest and latest over the slices
+``latency_CLOCK_slice_tree_...``        slice's own tree from its pin to its registers
+``latency_CLOCK_slice_registers_...``   the two together
+``latency_clk_control_...``             the same for the controller, whose tree and pin are given only
+                                        when it is hardened
+``nets_slice_BIT_to_control``           nets from one slice to the controller
+``nets_slice_BIT_select``               controller nets into that slice alone
+``nets_to_control_max``                 the largest ``nets_slice_BIT_to_control``
+``nets_select_max``                     the largest ``nets_slice_BIT_select``
+``nets_broadcast``                      controller nets into more than one slice
+``cells_LEVEL``, ``cells_byte``         cells after the floorplan, and the byte's total with eight slices
+``area_LEVEL_um2``                      cell area of the routed level, with ``utilisation_LEVEL_pct``
+``global_route_LEVEL_um``               global router's total wire length
+``flow_cpu_LEVEL_STAGE_seconds``        CPU seconds of each stage from its logs, with
+                                        ``flow_cpu_LEVEL_seconds`` their sum
+``flow_cpu_seconds``, ``cpu_seconds``   CPU of the flow's processes, and of everything the bench ran
+======================================= ===================================================================
+
+The nets are counted in the routed byte and traced through its buffers and
+inverters. With a hardened controller they run between the slice pins and
+the controller block's pins. With a flat one they run between the slice
+pins and the byte's own logic cells, which are then the controller's, and
+logic that synthesis duplicated counts once for each copy. Nets from the
+byte's pins, tie cells and the clock trees are not counted. On the flat
+byte's synthesised netlist of the RTL of d528656 every slice drove 152 nets
+to the controller and took 4 selects, and 107 nets were broadcast
+(``runs/flow/trial_flowbench.txt``).
 
 2 Clocks
 --------
@@ -87,9 +154,17 @@ deser divider starts two fast cycles (285.7 ps) after sync falls.
 The slice is timed from its own pins, where clk and the bit clocks start
 together. In the byte, clk reaches the slice pins through the byte's tree and
 the bit clocks through a short wire from the byte's pins. The bench therefore
-times the three crossings a second time on the routed slice, with the byte's
+times the crossings a second time on the routed slice, with the byte's
 latency to the slice pins set as source latency of each slice clock, earliest
 and latest over the eight slices. These are the byte crossings of section 8.
+Each launch and capture pair between clk and a bit clock is timed either way
+on both sides: the max paths (setup and recovery) are the read side and the
+min paths (hold and removal) the overwrite side. The bench reads the pairs
+that the slice's SDC bounds back from OpenSTA's ``write_sdc``. A bounded side
+without a path, a side left as a false path, a crossing timed against the
+clock edges and a pair with paths but no bound each fail the bench, so the
+committed SDC, whose hold false paths leave the overwrite side open, fails it
+(``runs/flow/trial_flowbench.txt``).
 
 4 Ports
 -------
@@ -196,7 +271,7 @@ blocks' abstracts in both lists.
 =============================== ======= ========== ================= =====================================================
 Setting                         Slice   Controller Byte              Reason
 =============================== ======= ========== ================= =====================================================
-BLOCKS                                             dq_slice dq_ctrl  both are hardened once
+BLOCKS                                             dq_slice dq_ctrl  both are hardened once, or the slice alone (section 1)
 MAX_ROUTING_LAYER               M5      M5         M7                M6 and M7 over the blocks belong to the byte
 DONT_BUFFER_PORTS               0       0          1                 the byte's pins meet the blocks' own port buffers
 CELL_PAD_IN_SITES_*_PLACEMENT   1       1          1                 pin access of both routers, section 7
@@ -211,11 +286,8 @@ SKIP_REPORT_METRICS             1       1          1                 the metrics
 TNS_END_PERCENT                 5       5          5                 run time, the worst path is always repaired
 =============================== ======= ========== ================= =====================================================
 
-The byte's synthesis takes the slice and the controller from the Liberty of
-their abstracts, so it reads only ``rtl/dq_byte.sv``: read as blackboxed
-modules, the blocks' instances would carry their localparams, which the
-abstracts do not have. The stock abstract step writes Liberty for each
-of ``CORNERS``, while the byte's synthesis reads the slice under the name of
+The byte's synthesis takes each block from the Liberty of its abstract
+(section 1). The stock abstract step writes Liberty for each of ``CORNERS``, while the byte's synthesis reads the slice under the name of
 the typical view, so the script writes the abstract a second time with no
 corners, which gives the synthesis corner.
 
@@ -388,6 +460,8 @@ and 8,762 cells for the same RTL). The byte would hold 8 x 3,748 + 8,264 =
   slow (R39).
 - The byte logic is over its cell budget (logic note 14, ``logic_cell_budget``
   in signoff/pending).
+- The byte's SDC serves only a hardened controller, so a flat byte stops after
+  its synthesis (section 1).
 
 11 Design failures
 ------------------

@@ -236,7 +236,7 @@ listed below.
 | `make wire2-lane` | transistor lane at ss (`WIRE_CORNER` for another) with doubled wire loads, into runs/wire2/ |
 | `make crossed` | block benches (`BENCHES`, all six by default) at the four crossed corners, into runs/crossed/ |
 | `make spread` | L27 array and 1,000-board Monte Carlo of the board factors on the model, into runs/spread/ |
-| `make flow` | byte logic through the stock OpenROAD flow as two hardened blocks and the byte, and its timing at the slow and fast corners, into build/flow_bench |
+| `make flow` | byte logic through the stock OpenROAD flow, the slice hardened and the controller hardened or flat (`DQ_CONTROLLER`, flow/controller.mk), and its timing at the slow and fast corners, into build/flow_bench |
 | `make bathtub PARAMS=... CORNER=...` | bathtub plots from a model bench run |
 | `make signoff` | the whole sign-off of signoff/dq.toml |
 
