@@ -942,7 +942,7 @@ def time_level(level, corner, levels, controller, flow_home, flow_work, work, pi
     env = None
     if level is TOP:
         # the byte's port budgets read both corners' block trees, as in the flow
-        env = dict(os.environ)
+        env = dict(os.environ, DQ_CONTROLLER=controller)
         for name in CORNER_LIBS:
             block_libs = [flow_work / block.results / f"{block.design}_{name}.lib"
                           for block in levels if block is not TOP]

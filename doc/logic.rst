@@ -10,22 +10,24 @@ and one controller, so that only what differs from bit to bit is repeated.
 
 Each bit slice (``dq_slice``) holds the last 2:1 stage of both directions with
 a word delay line for levelization and position, the receive and transmit
-timing words with the mixer codes they drive, the four threshold trims, the
-residue and the VREF code, the threshold DAC pins, a PRBS7/PRBS15 generator, a
-self-synchronising checker and the read-phase wall detector (``bit_walls``).
-The controller (``dq_ctrl``) holds the byte's registers (``dq_regs``), the ZQ
-search, one training engine for every bit (``train_seq``), the word alignment
-(``align_ctrl``), one phase slew unit that serves the sixteen timing words in
-turn (``phase_slew``) and one adder that forms the 32 threshold DAC sums in
-turn (``dac_adder``).
+timing words with their own 16-code stepper (``word_slew``), the four
+threshold trims with their trim search, the residue and the VREF code with its
+sweep (``vref_sweep``), the threshold DAC sums (``dac_sum``), a PRBS7/PRBS15
+generator, a self-synchronising checker and the read-phase wall detector
+(``bit_walls``) with its centring. The controller (``dq_ctrl``) holds the
+byte's registers (``dq_regs``), the ZQ search, the training sequencer
+(``train_seq``) and the word alignment (``word_align``). It sequences the
+steps and reads the results, and each slice does the arithmetic on its own
+state.
 
 The timing word is levelization[13:11], position[10:8] and phase[7:0], one
 unsigned delay in steps of 1/256 of the 7 GHz period. Every change reaches the
-mixer in steps of at most 16 codes with a settling wait after each, whether
-the host or the engine writes it. The only exception is the read-phase search,
-which steps its target and mixer code together by one code. Only phase[7:0]
-goes to the mixer. Position and levelization count whole fast cycles and word
-clocks, and the 2:1 stages realise them.
+mixer in steps of at most 16 codes with carry, one step on each slew strobe
+of the controller, which leaves the SETTLE count of word clocks after every
+strobe, whether the host or the sequencer set the target. The only exception
+is the read-phase search, which steps its target and mixer code together by
+one code. Only phase[7:0] goes to the mixer. Position and levelization count
+whole fast cycles and word clocks, and the 2:1 stages realise them.
 
 Reset is synchronous, so the word clock must run while ``rst_n`` is low (eight
 word clocks are enough). Only registers that a port or a register read can see
@@ -71,7 +73,63 @@ train_done     1         last training finished
 pattern15      1         the pattern asked of the DRAM, PRBS15 when high
 ============== ========= =========================================================
 
-3 Registers
+3 Slices and controller
+-----------------------
+
+The controller meets every slice through the nets listed below, which are the
+only ones between the blocks. A command is valid for one word clock and is
+taken by the slices whose select is high. Each slice registers its read word
+for the broadcast address on every clock, and the controller picks the word of
+one slice.
+
+=================== ============ ==========================================================
+Net                 Width        Use
+=================== ============ ==========================================================
+command             4            one command a word clock (``rtl/dq_bus.sv``)
+address             4            slice register written or read, or the VREF sweep step
+operand             16           write data and command arguments
+selects             1 a slice    the slices that take the command
+slew                1            every timing word off its target takes one step
+levels              12           sync, cal, sel_force, sel, pattern15, check_aligned,
+                                 hold_history, tally, error_clear, dfe_enable,
+                                 term_enable, tx_prbs
+read_data           16 a slice   the slice's register at the broadcast address
+status              6 a slice    win_pass, searching, pending, eye_ok, vref_walking,
+                                 vref_down
+=================== ============ ==========================================================
+
+That is 22 nets from each slice and 37 broadcast nets and a select a slice
+from the controller (``make rtl`` counts them in the elaborated byte). The
+commands are listed below.
+
+============ =============================================================================
+Command      Taken by the selected slices
+============ =============================================================================
+WRITE        register at the address gets the operand, including the slice's copies of
+             the tap and load offsets and a mask that clears flags
+WINDOW       the checker starts a window
+TALLY_CLEAR  the trim tallies start again
+PHASE_START  the wall search starts from the receive target
+JUDGE        the window result moves the wall search, operand[0] once the search limit
+             is reached
+STEP         every searching bit moves target and mixer one code later
+ABORT        a time-out: a trim search goes back to its reset code, a wall search or a
+             VREF sweep stops and puts back its start code, each with the abort flag
+TRIM_START   the trim search of the hi (operand[0] high) or lo pair starts at its top
+             trial bit
+TRIM_DECIDE  the trial bit is kept where more than four times the operand's tallied
+             words were ones, and the next trial bit follows
+TRIM_END     the searched pair goes to two's complement, or 0 with the trim flag at an
+             end code
+CENTRE       the receive target becomes fail-to-pass plus half the eye with carry, or
+             the start code comes back with the flag that says why
+VREF         one step of the VREF sweep, named by the address: begin, judge, write the
+             next codes, residue
+MOVE         the receive target moves one UI (128 codes) later, or the move flag is set
+             where that would pass the last code
+============ =============================================================================
+
+4 Registers
 -----------
 
 The host port reaches every register. Global registers are listed first, then
@@ -129,7 +187,7 @@ Address Name         Reset     Fields
 +0xe    LAG          (read)    alignment lag behind the target, in UI
 ======= ============ ========= ==================================================
 
-4 Crossings
+5 Crossings
 -----------
 
 The deser word is taken on the falling edge of ck_div, in the middle of its
@@ -163,13 +221,14 @@ settling wait after the step. The generator and checker of a bit likewise
 follow pattern15, and the checker its choice of the aligned word, one word
 clock later, inside the flush wait after a pattern change.
 
-5 Training
+6 Training
 ----------
 
-The engine runs the enabled steps in order. Each step has its own time-out
-and flag, and a step that times out cancels the bits, which get back the codes
-they started from. Every checker window of every bit starts on the same word
-clock, so the engine times the windows and judges all bits at once.
+The sequencer runs the enabled steps in order, one command a word clock to
+every slice that takes part. Each step has its own time-out and flag, and a
+step that times out aborts the bits, which get back the codes they started
+from. Every checker window of every bit starts on the same word clock, so the
+sequencer times the windows and every slice judges its own window at once.
 
 1. ZQ. Two six-step searches of the leg code, straight and swapped, each
    keeping a trial bit when the replica reads above 240 ohm. The rounded mean
@@ -179,18 +238,17 @@ clock, so the engine times the windows and judges all bits at once.
    are searched together in every bit by an offset-binary search for the code
    below which more than half the decisions are 1. The searched trim registers
    hold the trial code during the search. The hi pair comes first, the lo pair
-   only with the DFE on. An end code keeps 0 and sets the trim flag. The adder
-   then adds the tap the host wrote with its sign (trim + tap on eh and oh,
-   trim - tap on el and ol) and the residue, and a sum beyond -128 or 127 is
-   clipped and flagged.
+   only with the DFE on. An end code keeps 0 and sets the trim flag. Each
+   slice then adds the tap the host wrote with its sign (trim + tap on eh and
+   oh, trim - tap on el and ol) and the residue, a slicer a word clock, and a
+   sum beyond -128 or 127 is clipped and flagged.
 3. Read phase, on PRBS7. From its start code every bit steps one code a
    window, together, until a window fails, then until one passes
    (fail-to-pass) and on. The pass-to-fail wall is the first code of the first
    group of six codes with four fails after at least 16 passing codes; a group
    that comes sooner discards the first pass. A bit that has its walls, or
-   gives up, stops stepping. When no bit steps any more, the engine reads each
-   bit's outcome and walls in turn and loads the centre, fail-to-pass plus
-   half the distance with carry. No pass, an eye under 26 or over 128 codes or
+   gives up, stops stepping. When no bit steps any more, every slice loads its
+   centre on one command, fail-to-pass plus half the distance with carry. No pass, an eye under 26 or over 128 codes or
    no fail edge sets a flag and puts back the start code, and that bit sits out
    the later steps.
 4. Sync, held four word clocks, then 48 word clocks for the data to flow.
@@ -201,14 +259,15 @@ clock, so the engine times the windows and judges all bits at once.
    the threshold DAC as the residue. A limit reached while passing counts as
    the wall and sets the range-end flag.
 6. Alignment, on PRBS15. After one window on every bit, the last 32 checked
-   bits of all bits are held still in their checkers. For each candidate
-   target, the lag of every other bit behind it is found where 24 bits agree,
-   up to 8 UI. The target with the largest group wins, and every bit of the
-   group that lags is moved one UI (128 codes) later through the slew, a bit
-   at a time. Holding, lags and moves repeat until every lag is zero, twelve
-   rounds at most. A bit outside the group is flagged and left where it is.
+   bits of all bits are held still in their checkers, and the controller
+   reads them through the slices' read words, half a history a word clock
+   (144 reads a round). For each candidate target, the lag of every other bit
+   behind it is found where 24 bits agree, up to 8 UI. The target with the
+   largest group wins, and every bit of the group that lags moves one UI (128
+   codes) later on one command, through the slew. Holding, lags and moves
+   repeat until every lag is zero, twelve rounds at most. A bit outside the group is flagged and left where it is.
 
-6 Verification
+7 Verification
 --------------
 
 ``benches/logic_bench.py`` runs the reset test and the cocotb cases, and prints

@@ -39,8 +39,8 @@ export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 # Two rows of four slices of 48 um, each 5.4 um off the core edge, and the
 # controller between them, as a block of 196 by 45 um 3 um from each row or
 # as cells placed around them.
-export DIE_AREA            = 0 0 220 166
-export CORE_AREA           = 4 4 216 162
+export DIE_AREA            = 0 0 250 170
+export CORE_AREA           = 4 4 246 166
 export PLACE_DENSITY       = 0.50
 export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macros.tcl
 export MACRO_PLACE_HALO    = 2 2

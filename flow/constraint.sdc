@@ -94,6 +94,13 @@ proc block_tree {design corner} {
 # looser by the difference of the two trees, which each block's own run
 # covers, since it times every port against its own registers at both corners.
 proc word_budget {direction ports instance budget {hold_design ""} {setup_design ""}} {
+    # a flat controller's registers are the byte's own, at clk's mean arrival
+    if {$instance eq "control" && $::env(DQ_CONTROLLER) eq "flat"} {
+        set reference [at_mean_arrival clk]
+        set_${direction}_delay {*}$reference -max $budget $ports
+        set_${direction}_delay {*}$reference -min 0 $ports
+        return
+    }
     set design [expr {[string match lane* $instance] ? "dq_slice" : "dq_ctrl"}]
     if {$hold_design eq ""} { set hold_design $design }
     if {$setup_design eq ""} { set setup_design $design }
@@ -116,8 +123,13 @@ set quarter [expr {0.25 * $word_period}]
 word_budget input  [get_ports {reg_addr* reg_wdata* reg_write reg_read zq_q}] control $quarter
 word_budget output [get_ports {reg_rdata* zq_code* zq_swap zq_strobe train_* pattern15}] control $quarter
 # Reset is released by a synchroniser flop on clk beside the byte. It meets
-# every block, so its hold takes the controller's tree and its setup a slice's.
-word_budget input [get_ports rst_n] control [expr {0.10 * $word_period}] dq_ctrl dq_slice
+# every block, so its hold takes the controller's tree and its setup a slice's;
+# with the controller flat, both take a slice's.
+if {$::env(DQ_CONTROLLER) eq "flat"} {
+    word_budget input [get_ports rst_n] "lane\\\[0\\\].bit_logic" [expr {0.10 * $word_period}]
+} else {
+    word_budget input [get_ports rst_n] control [expr {0.10 * $word_period}] dq_ctrl dq_slice
+}
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     set outputs {}

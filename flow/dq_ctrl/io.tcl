@@ -7,9 +7,8 @@
 # slice shares go on both long edges, half each; the byte's own pins on the
 # short edges.
 set bits 8
-set per_bit {lane_write 1 lane_read_data 16 win_pass 1 searching 1 vref 6 history 32
-             rx_slew 1 tx_slew 1 rx_target 14 tx_target 14 rx_delay 14 tx_delay 14
-             dac_write 1 trims 32 residues 8}
+set per_bit {selects 1 read_data 16 win_pass 1 searching 1 pending 1 eye_ok 1
+             vref_walking 1 vref_down 1}
 set byte_side {clk rst_n reg_addr reg_wdata reg_write reg_read reg_rdata zq_code zq_swap
                zq_strobe zq_q train_busy train_done}
 
