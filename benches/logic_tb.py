@@ -423,9 +423,6 @@ async def trained_case(dut, name, channel, faults=(), starts=None, expected=None
     return case
 
 
-READ_PHASE_STATE = 5
-
-
 class TraceRecorder:
     """Checker window results against receive delay, for the training plot."""
 
@@ -441,7 +438,7 @@ class TraceRecorder:
             self.phase[bit] = code
         done = int(dut.window_done.value)
         # read-phase windows only, while the sequencer is in that step
-        if done and int(dut.dut.control.sequencer.state.value) == READ_PHASE_STATE:
+        if done and int(dut.phase_step.value):
             passed = int(dut.window_pass.value)
             for bit in range(BITS):
                 if done >> bit & 1:

@@ -49,9 +49,10 @@ module logic_top #(
     output logic [512*BITS-1:0]  tx_log,
     output logic [16*BITS-1:0]   tx_count,
 
-    // checker windows, for the training trace
+    // checker windows and engine step, for the training trace
     output logic [BITS-1:0]      window_done,
-    output logic [BITS-1:0]      window_pass
+    output logic [BITS-1:0]      window_pass,
+    output logic                 phase_step
 );
 
     logic [BITS-1:0]   rx_ck_div, tx_ck_div;
@@ -83,9 +84,21 @@ module logic_top #(
             .ck_div(tx_ck_div[b]), .q(), .d(tx_d[8*b +: 8]),
             .log(tx_log[512*b +: 512]), .count(tx_count[16*b +: 16])
         );
-        // a window is judged for every bit still searching
+    end
+
+    // -------------------------------------------------------------------------
+    // Probes into the byte
+    // -------------------------------------------------------------------------
+    // The bench reaches the byte's internal signals here and nowhere else, so
+    // a renamed instance or signal in rtl/ is repointed in these lines only.
+
+    // a window is judged for every bit still searching
+    for (genvar b = 0; b < BITS; b++) begin : probe
         assign window_done[b] = dut.control.judge && dut.lane[b].bit_logic.searching;
         assign window_pass[b] = dut.lane[b].bit_logic.win_pass;
     end
+
+    // the engine's read-phase step, PHASE of train_seq
+    assign phase_step = dut.control.sequencer.state == 4'd5;
 
 endmodule
