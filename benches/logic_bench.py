@@ -4,11 +4,11 @@
 # ------------------------------------------------------------------------------
 """Prints reset_unknowns from the reset test and failures, the count of failed
 checks of the cocotb cases, with the listed noisy-wall rate. Exits non-zero
-only when something could not run: a tool, the front end, a case that raised,
-or a missing result.
+only when something could not run: a tool, a build, the front end, a case that
+raised, or a missing result.
 
     python3 benches/logic_bench.py [--frontend module:Class] [--params FILE]
-                                   [--cases name,name] [--work DIR]
+                                   [--cases name,name] [--work DIR] [--icarus]
 """
 import argparse
 import importlib
@@ -16,8 +16,6 @@ import json
 import os
 import subprocess
 import sys
-import time
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +28,8 @@ CASES = ["normal_long", "normal_short", "skews", "wrapped_windows", "position_ca
 # result names each case records; resync records two
 RECORDS = {"resync": ["normal short channel before a resync",
                       "sync reissued after a phase change"]}
+# cases that Verilator cannot serve, run in Icarus after the others
+ICARUS_CASES = []
 
 
 def fail(message):
@@ -56,6 +56,7 @@ def arguments(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build/logic"))
+    parser.add_argument("--icarus", action="store_true", help="run every case in Icarus, to compare")
     return parser.parse_args(argv)
 
 
@@ -68,26 +69,28 @@ def check_frontend(name):
         fail(f"front end {name} cannot be imported: {exc}")
 
 
-def raised_cases(results_xml):
-    """Cases that raised or failed in cocotb, from its JUnit file."""
-    if not results_xml.is_file():
-        fail(f"cocotb wrote no {results_xml}")
-    tree = ElementTree.parse(results_xml)
-    raised = []
-    for case in tree.iter("testcase"):
-        if case.find("failure") is not None or case.find("error") is not None:
-            raised.append(case.get("name"))
-    return raised
+def cpu_seconds():
+    """CPU seconds of this process and every child it waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def simulators(cases, icarus_only=False):
+    """(simulator, cases) in running order, each with at least one case."""
+    icarus = [case for case in cases if icarus_only or case in ICARUS_CASES]
+    verilator = [case for case in cases if case not in icarus]
+    return [(name, group) for name, group in (("verilator", verilator), ("icarus", icarus)) if group]
 
 
 def main(argv):
     options = arguments(argv[1:])
     sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests/cases"), str(ROOT)]
     ensure_cocotb()
-    from cocotb_tools.runner import get_runner
 
+    import cocotb_run
     import logic_checks
     import reset_test
+    from spice import SimulationError
 
     cases = [c for c in options.cases.split(",") if c]
     unknown = sorted(set(cases) - set(CASES))
@@ -95,7 +98,7 @@ def main(argv):
         fail(f"no case {' '.join(unknown)}")
     work = Path(options.work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    started = time.process_time()
+    started = cpu_seconds()
 
     # reset test, which needs no front end
     try:
@@ -106,30 +109,28 @@ def main(argv):
         if line.startswith("unknown output"):
             print(line)
     print(f"reset_unknowns = {unknowns}", flush=True)
+    reset_cpu = cpu_seconds() - started
 
     check_frontend(options.frontend)
 
-    # cocotb cases
+    # cocotb cases, each group built once for its simulator
     results = work / "results.json"
     results.unlink(missing_ok=True)
     env = {"LOGIC_FRONTEND": options.frontend, "LOGIC_PARAMS": str(Path(options.params).resolve()),
            "LOGIC_CORNER": options.corner, "LOGIC_RESULTS": str(results),
            "LOGIC_TRACE": str(work)}
-    runner = get_runner("icarus")
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/logic_top.sv",
-                                                     ROOT / "benches/load_player.sv"]
-    try:
-        runner.build(sources=sources, hdl_toplevel="logic_top", build_dir=work / "sim",
-                     timescale=("1ps", "1fs"), build_args=["-g2012"], always=True,
-                     log_file=work / "build.log")
-        xml = runner.test(test_module="logic_tb", hdl_toplevel="logic_top",
-                          build_dir=work / "sim", test_dir=work, testcase=cases,
-                          extra_env=env, log_file=work / "sim.log")
-    except Exception as exc:  # any build or simulator failure means no result
-        fail(f"cocotb run: {exc}")
-    raised = raised_cases(Path(xml))
-    if raised:
-        fail(f"cases raised: {' '.join(raised)} (see {work / 'sim.log'})")
+    groups = dict(simulators(cases, options.icarus))
+    build_cpu = cases_cpu = 0.0
+    for simulator, group in groups.items():
+        before = cpu_seconds()
+        try:
+            runner = cocotb_run.build(work, simulator)
+            built = cpu_seconds()
+            cocotb_run.test(runner, simulator, "logic_tb", group, env, work)
+        except SimulationError as exc:
+            fail(str(exc))
+        build_cpu += built - before
+        cases_cpu += cpu_seconds() - built
     if not results.is_file():
         fail("no results were recorded")
 
@@ -151,7 +152,11 @@ def main(argv):
         for name, value in entry["figures"].items():
             print(f"{name} = {value:.4g}")
     print(f"cases = {len(cases)}")
-    print(f"cpu_seconds = {time.process_time() + sum(os.times()[2:4]) - started:.0f}")
+    print(f"icarus_cases = {len(groups.get('icarus', []))}")
+    print(f"reset_cpu_seconds = {reset_cpu:.0f}")
+    print(f"build_cpu_seconds = {build_cpu:.0f}")
+    print(f"cases_cpu_seconds = {cases_cpu:.0f}")
+    print(f"cpu_seconds = {cpu_seconds() - started:.0f}")
     print(f"failures = {failures}")
     return 0
 

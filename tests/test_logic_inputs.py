@@ -108,12 +108,3 @@ def test_bench_refuses_an_unknown_case():
     assert run.returncode != 0
     assert "no case nosuchcase" in run.stderr
 
-
-def test_cocotb_failures_are_read_from_the_junit_file(tmp_path):
-    import logic_bench
-    xml = tmp_path / "results.xml"
-    xml.write_text('<testsuites><testsuite><testcase name="a"/><testcase name="b">'
-                   '<failure message="boom"/></testcase></testsuite></testsuites>')
-    assert logic_bench.raised_cases(xml) == ["b"]
-    with pytest.raises(SystemExit):
-        logic_bench.raised_cases(tmp_path / "missing.xml")
