@@ -307,6 +307,8 @@ the three flow rows, which had no bench in that configuration. They stay open
 in later commits (section 7) and have no out-of-reach record in the lock, so
 no release can be cut yet. The CI run of commit 03eac1e, whose rows section 4
 gives, ended SIGNOFF FAIL because the run with the planted logic fault passed
-the logic bench's time-out of 30 minutes, which is now 45 (README section 1).
+the logic bench's time-out of 30 minutes. The bench's cases now run on
+Verilator, where the run with that fault took 4 CPU minutes outside CI, and
+its time-out is 20 minutes (README section 1).
 The whole CI run also exceeds the project's CPU budget of 240 minutes
 (``ci_cpu_budget`` in signoff/pending).

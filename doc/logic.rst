@@ -214,11 +214,41 @@ clock, so the engine times the windows and judges all bits at once.
 ``benches/logic_bench.py`` runs the reset test and the cocotb cases, and prints
 ``reset_unknowns`` and ``failures``. The reset test holds reset for 8 word
 clocks and checks every output of ``dq_byte``, found by Yosys, for X or Z on
-400 word clocks after release. The cocotb cases run the byte on Icarus with a
-front end of the model's interface; the real model is the default, and the
-bench fails when it cannot import the class it is given. Its parameters are
-``tests/cases/params_tt.param``, written by ``make model-params`` from the
-transistor characterisation of the blocks at tt (schematic).
+400 word clocks after release. It runs in Icarus, because Verilator simulates
+two states and cannot show an unknown output. The cocotb cases run the byte on
+Verilator with a front end of the model's interface; the real model is the
+default, and the bench fails when it cannot import the class it is given. Its
+parameters are ``tests/cases/params_tt.param``, written by ``make
+model-params`` from the transistor characterisation of the blocks at tt
+(schematic). A case that Verilator cannot serve is listed in ``ICARUS_CASES``
+of the bench and runs in Icarus after the others; the list is empty, and
+``--icarus`` runs every case in Icarus for a comparison.
+
+The bench reaches signals inside ``dq_byte`` only in the probe block at the
+end of ``benches/logic_top.sv``, which brings out the checker windows
+(``window_done``, ``window_pass``) and the engine's read-phase step
+(``phase_step``) for the training trace. A renamed instance or signal in
+``rtl/`` is repointed there, and cocotb sees only the top's ports
+(``benches/logic_top.vlt``).
+
+The byte is built once in every bench run, in a fresh folder inside the
+bench's own work folder (``SIGNOFF_DIR`` under signoff), with Verilator 5.046
+and the settings below. A build that fails, or a missing simulator, stops the
+bench without figures.
+
+========================== ==========================================================
+Setting                    Reason
+========================== ==========================================================
+``--timing``               the players wait on their queues and on real delays
+``--timescale 1ps/1fs``    the bench's timescale, as in Icarus
+``--sched-zero-delay``     a player's wait below 0.5 fs is a #0 (logic note 15)
+top ports public           cocotb's default of every signal public slows the model
+                           (logic note 16)
+no tracing                 the bench refuses a build with ``--trace``
+``make -j 2``              two compile jobs at most, beside the other benches
+``VM_PARALLEL_BUILDS=0``   the model's C++ compiled as one file, with Verilator's
+                           default ``-Os``
+========================== ==========================================================
 
 Each trained code is held to the front end's own best code within the steps
 below. The best phase is the middle of the first passing and the first
@@ -310,13 +340,54 @@ codes off). The smaller slice of logic note 14 met every case as well
 (``runs/logic/a7c3a06.txt``) but simulates about 1.4 to 1.7 times slower, and
 it was taken back out.
 
+The runs above were made in Icarus. The cases have run on Verilator since
+commit 242c95c. On commit 3728e64, whose logic is that of e4add5a, the bench
+gave ``failures = 0`` with the checks of every case as listed above,
+``reset_unknowns = 0`` and a noisy-wall rate of 0 (208 walls, the worst 4
+codes off) (``runs/logic/verilator_3728e64.txt``). The same tree with every
+case in Icarus (``--icarus``) gave the same printed results, and
+``benches/logic_compare.py`` found every case's checks, details and figures
+equal in both runs, as were the training traces of both normal cases
+(``runs/logic/icarus_3728e64.txt``).
+
+The table below gives the CPU seconds that the bench printed in those runs
+and in the run with the planted fault described below, each beside other
+bench runs on a machine loaded to between 3 and 9 of its 8 cores.
+
+=================================== ========= ========= ===============
+Part                                Verilator Icarus    Verilator with
+                                                        planted fault
+=================================== ========= ========= ===============
+reset test (Icarus)                 2         2         2
+build and C++ compile               23        0         22
+cases                               116       314       215
+whole bench                         141       316       240
+=================================== ========= ========= ===============
+
+The Icarus run on the same logic took 778 CPU seconds beside OpenROAD runs
+(``runs/logic/e4add5a.txt``) against 316 here, so the load on the machine
+changes a run's CPU seconds by a factor of about 2.5.
+
+A profile of the bench on Verilator under perf puts 59% of its CPU in
+Python, where the model front end, the harness and cocotb run, 20% in the
+C++ compile, 11% in the Verilator model's own code and about 1% each in the
+reset test and in Verilator itself (``runs/logic/verilator_profile_3728e64.txt``).
+The cases are therefore bound by the front end rather than by the simulator.
+The same record compares the build settings. Compiling the model one file a
+class with precompiled headers cost 30 CPU seconds against 22, ``-O2`` saved
+no measurable model time for 3 more seconds of compile, and ``-O0`` saved 6
+seconds of compile but made the model about six times slower.
+
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
 bench on the patched copy of commit b59aca3, run with the normal long-channel,
 eye-window and carry cases, gave ``failures = 8``
 (``runs/logic/fault_slew_carry.txt``). On a patched copy of the RTL of commit
 3735175 all 16 cases gave ``failures = 52``
-(``runs/logic/fault_slew_carry_3735175.txt``).
+(``runs/logic/fault_slew_carry_3735175.txt``). On a patched copy of commit
+3728e64 the bench on Verilator gave ``failures = 52`` as well, with the same
+failed checks in every case as Icarus on the patched copy of ea42e09
+(``runs/logic/fault_slew_carry_3728e64.txt``).
 
 The plot below shows each bit's read-phase windows in the normal long-channel
 case of the same run (commit b59aca3), from ``doc/plots/logic_trace.py``.

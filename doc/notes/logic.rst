@@ -216,3 +216,28 @@ Moving the trims and the read multiplexer to the controller would save about
 3,000 cells over the byte by estimate, and reading every slice through its
 16-bit read port would shrink the controller's picks, but neither reaches the
 budgets alone, which stand unmet in this revision.
+
+15 Player delay refused by Verilator
+------------------------------------
+
+The first Verilator build of the bench top stopped on a ZERODLY warning at
+the player's ``#(wait_ps)``, and Verilator stops a build on any warning. The
+player waits only for a positive time, but Verilator cannot prove the delay
+non-zero, and a wait below 0.5 fs does round to #0 at the bench's 1 fs
+precision. The build now passes ``--sched-zero-delay``, so that such a #0 is
+scheduled as the standard requires. ``--no-sched-zero-delay`` would schedule
+it as Verilator did before version 5.046, and was not taken.
+
+16 Whole byte public to cocotb
+------------------------------
+
+cocotb's Verilator build passes ``--public-flat-rw``, which keeps every signal
+of the byte visible to VPI and stops Verilator from optimising them away. The
+bench relied on it, as the training trace read the engine's state inside the
+byte. On the normal short-channel case the Verilator model's own code took
+2.5 CPU seconds with every signal public and 0.8 s with only the top's ports
+public, and the build 33 against 25 CPU seconds
+(``runs/logic/verilator_profile_3728e64.txt``). The trace now reads a top
+port, ``phase_step``, set in the probe block of ``benches/logic_top.sv``, the
+build drops ``--public-flat-rw``, and ``benches/logic_top.vlt`` makes the
+top's ports alone public.

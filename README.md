@@ -47,14 +47,21 @@ took 20.3 CPU minutes against 13.2 in the run of ca3a7b5, partly because the
 slice's checker now counts with adder trees, which Icarus simulates more
 slowly (100 against 80 CPU seconds on the normal short-channel case alone). That slice
 simulates about 1.4 to 1.7 times slower than the one before it, so it was
-taken back out (logic note 14), and the bench's time-out is now 45 minutes
-(signoff/dq.toml). The same patched bench, run to its end on the RTL of
-commit 3735175, which has the earlier slice, gave `failures = 52` in 18
-minutes beside OpenROAD runs (runs/logic/fault_slew_carry_3735175.txt). No
-whole CI run has been made on the commit that takes the slice back out. In a
-run of the fault stage alone on a clean clone of ea42e09, which has the same
+taken back out (logic note 14). The same patched bench, run to its end on
+the RTL of commit 3735175, which has the earlier slice, gave `failures = 52`
+in 18 minutes beside OpenROAD runs (runs/logic/fault_slew_carry_3735175.txt).
+No whole CI run has been made on the commit that takes the slice back out. In
+a run of the fault stage alone on a clean clone of ea42e09, which has the same
 code, the patched logic bench ran to its end in 24 minutes with
 `failures = 52` (runs/logic/fault_slew_carry_ea42e09.txt).
+
+Since commit 242c95c the logic bench runs its cases on Verilator and keeps
+the reset test in Icarus. Outside CI, on the logic of e4add5a (commit
+3728e64), the bench took 141 CPU seconds with `failures = 0`, the same checks
+as Icarus in every case, and the patched bench 240 CPU seconds with
+`failures = 52` (doc/logic.rst, section 6). The bench's time-out is now 20
+minutes (signoff/dq.toml). No whole CI run has been made with the cases on
+Verilator.
 
 The flow hardens the bit slice and the controller as two blocks and places
 eight slices and the controller in the byte (doc/notes/flow.rst). Outside CI
@@ -208,7 +215,8 @@ in the same way in its own run folder, then runs the transistor slice with
 exactly the codes that the logic found for its bit: a cal prefix that checks
 each slicer's trim, then 304 bits of PRBS7 on each channel with PRBS15 on both
 neighbours, and the write at typical. The `logic` bench runs the
-SystemVerilog's own self-checking cases on the model and a reset test. The
+SystemVerilog's own self-checking cases on the model under cocotb on
+Verilator, and a reset test in Icarus. The
 design notes are in doc/notes/, the byte logic in doc/logic.rst and the
 review findings with their tests in doc/design_review.rst.
 
@@ -229,7 +237,7 @@ listed below.
 | `make lane` | transistor lane at `CORNER` (tt by default), `SEED=name` for other mismatch and data seeds |
 | `make slicer`, `mixer`, `dfe`, `zq`, `preamp` | one block bench at `CORNER` |
 | `make rtl` | Verilator lint and Yosys synthesis (`read_slang`) of the byte logic, then each module's cells after the stock flow's floorplan against its budget |
-| `make logic` | reset test and cocotb bench of the byte logic on the model |
+| `make logic` | reset test of the byte logic in Icarus and its cocotb cases on the model on Verilator |
 | `make model-params` | characterisation at tt into tests/cases/params_tt.param, the logic bench's parameters |
 | `make phase-move` | 128-code phase move in 16-code steps at ss and ff, into runs/phase_move/ |
 | `make wire2` | model bench at wire 1 and 2 at each corner, into runs/wire2/ |
@@ -243,7 +251,8 @@ listed below.
 ## 4 Tools
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit
-under PDK_ROOT, Python 3.11, Icarus Verilog 13, Verilator, Yosys with
+under PDK_ROOT, Python 3.11, Icarus Verilog 13, Verilator 5.046 with g++ for
+its C++, Yosys with
 `read_slang`, the OpenROAD flow scripts under FLOW_HOME, tclsh, and `signoff`,
 the installed sign-off command, which runs every bench at every corner, holds
 each figure to the specification and plants the listed faults (`signoff run
