@@ -351,18 +351,18 @@ equal in both runs, as were the training traces of both normal cases
 (``runs/logic/icarus_3728e64.txt``).
 
 The table below gives the CPU seconds that the bench printed in those runs
-and in the run with the planted fault described below, each beside other
-bench runs on a machine loaded to between 3 and 9 of its 8 cores.
+and in the runs with the planted fault described below, each beside other
+bench runs on a machine loaded to between 1 and 9 of its 8 cores.
 
-=================================== ========= ========= ===============
-Part                                Verilator Icarus    Verilator with
-                                                        planted fault
-=================================== ========= ========= ===============
-reset test (Icarus)                 2         2         2
-build and C++ compile               23        0         22
-cases                               116       314       215
-whole bench                         141       316       240
-=================================== ========= ========= ===============
+========================= ========= ====== ============== ==============
+Part                      Verilator Icarus Verilator with Icarus with
+                                           planted fault  planted fault
+========================= ========= ====== ============== ==============
+reset test (Icarus)       2         2      2              3
+build and C++ compile     23        0      22             0
+cases                     116       314    215            628
+whole bench               141       316    240            631
+========================= ========= ====== ============== ==============
 
 The Icarus run on the same logic took 778 CPU seconds beside OpenROAD runs
 (``runs/logic/e4add5a.txt``) against 316 here, so the load on the machine
@@ -385,9 +385,10 @@ eye-window and carry cases, gave ``failures = 8``
 (``runs/logic/fault_slew_carry.txt``). On a patched copy of the RTL of commit
 3735175 all 16 cases gave ``failures = 52``
 (``runs/logic/fault_slew_carry_3735175.txt``). On a patched copy of commit
-3728e64 the bench on Verilator gave ``failures = 52`` as well, with the same
-failed checks in every case as Icarus on the patched copy of ea42e09
-(``runs/logic/fault_slew_carry_3728e64.txt``).
+3728e64 the bench on Verilator gave ``failures = 52`` as well
+(``runs/logic/fault_slew_carry_3728e64.txt``). Every case on the same patched
+copy in Icarus gave the same checks, details and figures
+(``runs/logic/fault_slew_carry_icarus_3728e64.txt``).
 
 The plot below shows each bit's read-phase windows in the normal long-channel
 case of the same run (commit b59aca3), from ``doc/plots/logic_trace.py``.
