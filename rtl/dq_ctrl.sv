@@ -155,49 +155,15 @@ module dq_ctrl #(
     assign status = {3'd0, timed_out, zq_stuck, zq_end, align_target, pattern15, finished, busy};
 
     // -------------------------------------------------------------------------
-    // Slew of the timing words
-    // -------------------------------------------------------------------------
-    // Every slice steps each timing word off its target by 16 codes or fewer
-    // on one strobe, and the next strobe waits for the settling time. A target
-    // changed by a command shows in pending two clocks later, so the words
-    // count as moving from that command on.
-    localparam logic [7:0] MIN_GAP = 8'd3;
-
-    logic [7:0] slew_wait;
-    logic [1:0] recent;
-    logic       changing;
-
-    assign changing = (command == WRITE && (address == R_RX || address == R_TX))
-                      || command == CENTRE || command == MOVE || command == ABORT;
-    assign slewing  = slew || slew_wait != '0 || recent != '0 || changing;
-
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            slew      <= 1'b0;
-            slew_wait <= '0;
-            recent    <= '0;
-        end else begin
-            slew   <= 1'b0;
-            recent <= changing ? 2'd3 : (recent != '0) ? recent - 2'd1 : 2'd0;
-            if (slew_wait != '0) begin
-                slew_wait <= slew_wait - 8'd1;
-            end else if (pending != '0 && !slew) begin
-                slew      <= 1'b1;
-                slew_wait <= (settle > MIN_GAP) ? settle : MIN_GAP;
-            end
-        end
-    end
-
-    // -------------------------------------------------------------------------
-    // Host commands: register writes of one slice, and the byte's settings
-    // that every slice keeps a copy of. The sequencer owns the slices while it
-    // runs.
+    // Commands to the slices, registered at the block's edge: the sequencer's
+    // while it runs, else the host's register writes of one slice and the
+    // byte's settings that every slice keeps a copy of. The host's read
+    // address goes straight into the register, so host reads keep their
+    // latency, and the sequencer's commands and reads take one clock more.
     // -------------------------------------------------------------------------
     logic [2:0]      lane_select;
     logic            host_lane, lane_write, copy_write;
-    logic [3:0]      host_command, host_address, copy_address;
-    logic [15:0]     host_operand;
-    logic [BITS-1:0] host_selects;
+    logic [3:0]      copy_address;
 
     assign lane_select = 3'(reg_addr[7:4] - 4'd2);
     assign host_lane   = reg_addr[7:4] >= 4'd2 && reg_addr[7:4] < 4'(BITS + 2);
@@ -216,22 +182,61 @@ module dq_ctrl #(
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            host_command <= NONE;
-            host_address <= '0;
-            host_operand <= '0;
-            host_selects <= '0;
+            command <= NONE;
+            address <= '0;
+            operand <= '0;
+            selects <= '0;
+        end else if (busy) begin
+            command <= seq_command;
+            address <= align_reading ? align_address : seq_address;
+            operand <= seq_operand;
+            selects <= seq_selects;
         end else begin
-            host_command <= (lane_write || copy_write) ? WRITE : NONE;
-            host_address <= copy_write ? copy_address : reg_addr[3:0];
-            host_operand <= reg_wdata;
-            host_selects <= copy_write ? '1 : lane_write ? BITS'(1) << lane_select : '0;
+            command <= (lane_write || copy_write) ? WRITE : NONE;
+            address <= copy_write ? copy_address : reg_addr[3:0];
+            operand <= reg_wdata;
+            selects <= copy_write ? '1 : lane_write ? BITS'(1) << lane_select : '0;
         end
     end
 
-    assign command = busy ? seq_command : host_command;
-    assign address = busy ? (align_reading ? align_address : seq_address) : host_address;
-    assign operand = busy ? seq_operand : host_operand;
-    assign selects = busy ? seq_selects : host_selects;
+    // -------------------------------------------------------------------------
+    // Slew of the timing words
+    // -------------------------------------------------------------------------
+    // Every slice steps each timing word off its target by 16 codes or fewer
+    // on one strobe, and the next strobe waits for the settling time. A target
+    // changed by a command shows in pending two clocks after the command
+    // reaches the slices, so the words count as moving from the command on.
+    localparam logic [7:0] MIN_GAP = 8'd3;
+
+    logic [7:0] slew_wait;
+    logic [1:0] recent;
+    logic       changing;
+
+    function automatic logic moves_target(input logic [3:0] kind, input logic [3:0] where);
+        moves_target = (kind == WRITE && (where == R_RX || where == R_TX))
+                       || kind == CENTRE || kind == MOVE || kind == ABORT;
+    endfunction
+
+    assign changing = moves_target(command, address)
+                      || (busy && moves_target(seq_command, seq_address));
+    assign slewing  = slew || slew_wait != '0 || recent != '0 || changing;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            slew      <= 1'b0;
+            slew_wait <= '0;
+            recent    <= '0;
+        end else begin
+            slew   <= 1'b0;
+            recent <= changing ? 2'd3 : (recent != '0) ? recent - 2'd1 : 2'd0;
+            if (slew_wait != '0) begin
+                slew_wait <= slew_wait - 8'd1;
+            end else if (pending != '0 && !slew) begin
+                slew      <= 1'b1;
+                slew_wait <= (settle > MIN_GAP) ? settle : MIN_GAP;
+            end
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Read port: the slices register their word for the broadcast address,

@@ -10,7 +10,7 @@
 //
 // The low half of each other bit is compared first and the partial match of
 // every lag kept, then the high half completes it. A read issued on one clock
-// is taken three clocks later, and the reads are issued back to back.
+// is taken four clocks later, and the reads are issued back to back.
 
 module word_align #(
     parameter int BITS  = 8,
@@ -52,7 +52,7 @@ module word_align #(
         logic [2:0] other;
     } tag_t;
 
-    tag_t issued, asked, fetched, arriving;
+    tag_t issued, asked, bussed, fetched, arriving;
 
     always_comb begin
         issued.live      = issuing;
@@ -76,6 +76,7 @@ module word_align #(
             index        <= '0;
             read_address <= R_HISTORY_LOW;
             asked        <= '0;
+            bussed       <= '0;
             fetched      <= '0;
             arriving     <= '0;
         end else begin
@@ -94,17 +95,19 @@ module word_align #(
                     index <= index + 5'd1;
                 end
             end
-            // address to the slices, their registered word, the controller's pick
+            // address, the controller's bus register, the slices' registered
+            // word, the controller's pick
             read_address <= issued.kind[0] ? R_HISTORY_HIGH : R_HISTORY_LOW;
             asked        <= go ? '0 : issued;
-            fetched      <= asked;
+            bussed       <= asked;
+            fetched      <= bussed;
             arriving     <= fetched;
         end
     end
 
     // the controller picks the word of this bit while the slices hold it
     assign read_bit = fetched.other;
-    assign reading  = issuing || asked.live || fetched.live || arriving.live;
+    assign reading  = issuing || asked.live || bussed.live || fetched.live || arriving.live;
 
     // -------------------------------------------------------------------------
     // Matches
