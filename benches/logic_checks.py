@@ -28,6 +28,8 @@ TRIM_STEPS = 2
 ZQ_STEPS = 1
 # windows of 127 bits checked for errors after training
 ERROR_WINDOWS = 16
+# a serializer load with unknown bits; it matches no source bit
+UNKNOWN_BYTE = -1
 
 # flag bits of a lane
 NO_PASS, NARROW, WIDE, NO_EDGE, VREF_FAIL, VREF_END, MOVE, ABORT = range(8)
@@ -256,7 +258,8 @@ class CaseResults:
 
     def transmit(self, sent, stream, skip=4, minimum=200):
         for bit, stored in enumerate(sent):
-            bits = [byte >> i & 1 for byte in stored[skip:] for i in range(8)]
+            bits = [None if byte == UNKNOWN_BYTE else byte >> i & 1
+                    for byte in stored[skip:] for i in range(8)]
             offset = stream_offset(bits, stream)
             self.check(f"bit {bit} loads enough bytes", len(stored) >= minimum,
                        f"{len(stored)} bytes")

@@ -68,6 +68,22 @@ def load_params():
                        corner=os.environ.get("LOGIC_CORNER", "tt"))
 
 
+def logged_bytes(value):
+    """Bytes of the players' serializer log, the newest of each bit first. The
+    serializer word holds no reset, so the first load after power-up has
+    unknown bits; such a byte is UNKNOWN_BYTE."""
+    try:
+        number = int(value)
+    except ValueError:
+        text = str(value)
+        found = []
+        for low in range(0, len(text), 8):
+            piece = text[len(text) - low - 8:len(text) - low]
+            found.append(int(piece, 2) if set(piece) <= {"0", "1"} else checks.UNKNOWN_BYTE)
+        return found
+    return [(number >> low) & 0xFF for low in range(0, len(value), 8)]
+
+
 # ------------------------------------------------------------------------------
 # Harness
 # ------------------------------------------------------------------------------
@@ -171,14 +187,14 @@ class Harness:
         # bytes the serializer loaded since the last wake-up
         if self.tx_source is not None:
             counts = int(dut.tx_count.value)
-            log = int(dut.tx_log.value)
+            log = logged_bytes(dut.tx_log.value)
             for bit in range(BITS):
                 count = (counts >> 16 * bit) & 0xFFFF
                 fresh = (count - self.tx_seen[bit]) % 65536
                 self.tx_seen[bit] = count
                 played = [e for e in self.tx_sent[bit] if e[2] is None][:fresh]
                 for age, entry in enumerate(reversed(played)):
-                    entry[2] = (log >> 512 * bit + 8 * age) & 0xFF
+                    entry[2] = log[64 * bit + age]
 
         # sync holds each divider; its fall restarts it
         sync = int(dut.sync.value)

@@ -270,6 +270,17 @@ def test_transmit_finds_a_slip():
     assert [c["label"] for c in slipped.checks if not c["ok"]] == ["bit 3 stream continuous"]
 
 
+def test_transmit_counts_an_unknown_byte_as_a_slip():
+    stream = prbs(15, 8000)
+    sent = [[sum(stream[8 * n + i] << i for i in range(8)) for n in range(300)] for _ in range(8)]
+    sent[5][200] = lc.UNKNOWN_BYTE
+    results = lc.CaseResults("tx")
+    results.transmit(sent, stream)
+    failed = [c for c in results.checks if not c["ok"]]
+    assert [c["label"] for c in failed] == ["bit 5 stream continuous"]
+    assert failed[0]["detail"].startswith("8 bits differ")
+
+
 # ------------------------------------------------------------------------------
 # Summary of a run
 # ------------------------------------------------------------------------------

@@ -154,6 +154,15 @@ def test_front_end_time_counts_from_the_case_start():
     assert stamp == 40 * tb.CLOCK_FS + round(571.428e-12 / tb.TO_FRONT / 1e-15)
 
 
+def test_serializer_log_keeps_known_bytes_beside_an_unknown_one():
+    from cocotb.types import LogicArray
+
+    known = LogicArray(0x12_34_56, 24)
+    assert tb.logged_bytes(known) == [0x56, 0x34, 0x12]
+    partly = LogicArray("00010010" + "0000X000" + "01010110")
+    assert tb.logged_bytes(partly) == [0x56, tb.checks.UNKNOWN_BYTE, 0x12]
+
+
 def test_player_plays_a_load_at_its_stamp_past_two_microseconds(tmp_path):
     # 3 us is past 2^31 fs, where a 32-bit conversion of the stamp wraps
     bench = tmp_path / "player_tb.sv"
