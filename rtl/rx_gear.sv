@@ -1,18 +1,16 @@
 // -----------------------------------------------------------------------------
-// rx_gear.sv   receive 2:1 stage and word delay line
+// rx_gear.sv   receive ring, 2:1 stage and word delay line
 // -----------------------------------------------------------------------------
-// The deser word is taken on the falling edge of ck_div, in the middle of its
-// cycle. Two words make a pair, which the word clock captures on the rising or
-// falling edge at least a quarter word clock from the pair's update. Where the
-// update falls follows from the timing word, counted from the last sync
-// (load_offset is the update time after sync at code 0, in codes).
+// Deser words are written on the fall of ck_div into a ring of eight entries,
+// two entries to a pair. The word clock reads a whole pair, chosen from the
+// timing word so that the pair's last entry is at least AGE codes old at the
+// source pins when the update lies up to MARGIN codes either side of its
+// estimate (load_offset is that estimate after sync at code 0).
 //
-// Captured pairs enter a delay line without reset. The tap is chosen so that
-// a pair keeps its place by its number from sync while the phase moves, and the
-// output word starts at label 16 * (k - LATENCY + lev) + 2 * pos of the timing
-// word held at sync. The line is deep enough for every levelization while a
-// pair updates at most one word clock after its capture edge, which holds for
-// the load offset's reset value and 8 UI of moves after sync.
+// Read pairs are shifted by the position into a delay line without reset, and
+// the output word starts at label 16 * (k - LATENCY + lev) + 2 * pos of the
+// timing word held at sync. The tap follows the read position, so a pair keeps
+// its place by its number from sync while the phase moves later.
 
 module rx_gear #(
     parameter int DEPTH   = 9,
@@ -31,57 +29,69 @@ module rx_gear #(
     output logic [15:0] word
 );
 
+    // Least age of an entry when it is read, and the error of the estimate
+    // allowed for: 128 codes of divider start spread, 16 of a phase step still
+    // reaching the mixer and 16 of mixer nonlinearity. Both in codes at the
+    // source pins.
+    localparam int AGE    = 1536;
+    localparam int MARGIN = 160;
+
+    localparam logic signed [15:0] LAG_BIAS = 16'(AGE + MARGIN + 2047);
+
     // -------------------------------------------------------------------------
-    // ck_div domain
+    // Ring, ck_div domain
     // -------------------------------------------------------------------------
     // clear is a copy of sync, which also holds the deser divider, so ck_div
     // is still while it is high and its release is safe
-    logic        half;
-    logic [7:0]  first;
-    logic [15:0] pair;
+    logic [2:0] write_pointer;
+    logic [7:0] ring [8];
 
     always_ff @(negedge ck_div or posedge clear) begin
         if (clear)
-            half <= 1'b0;
+            write_pointer <= '0;
         else
-            half <= !half;
+            write_pointer <= write_pointer + 3'd1;
     end
 
-    always_ff @(negedge ck_div) begin
-        if (!half)
-            first <= q;
-        else
-            pair <= {q, first};
-    end
+    always_ff @(negedge ck_div)
+        ring[write_pointer] <= q;
 
     // -------------------------------------------------------------------------
-    // Capture edge
+    // Read position
     // -------------------------------------------------------------------------
-    logic [5:0]  sync_coarse, coarse_next;
-    logic signed [15:0] offset, ahead;
-    logic        fall_next, use_fall;
-    logic [1:0]  pairs_late;
-    int          depth_tap;
+    logic [5:0]         sync_coarse, coarse_next;
+    logic signed [15:0] offset, lag_next;
+    logic [1:0]         words, words_next, slot_next;
+    logic [3:0]         read_lag;
+    logic [3:0]         read_slot;
 
-    // The edge choice and the tap are registered from the timing word one word
-    // clock late, which the settling wait after each phase step covers.
     assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
-    // update time of a pair in codes after a word clock edge, bits 10:9
-    assign offset    = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
-                       + $signed({5'd0, load_offset});
-    assign fall_next = offset[10] == offset[9];
+    // update time of the pair read now, in codes after its word clock
+    assign offset = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                    + $signed({5'd0, load_offset});
 
-    // word clocks from a pair's update to its capture
-    assign ahead = (offset + 16'sd512) >>> 11;
+    // word clocks from a pair's number to the word clock that reads it
+    assign lag_next   = (offset + LAG_BIAS) >>> 11;
+    assign words_next = sync ? 2'd0 : words + 2'd1;
+    assign slot_next  = words_next + 2'd1 - lag_next[1:0];
 
-    // both capture registers cross from ck_div with no logic in between
-    logic [15:0] on_rise, on_fall, fall_held, captured;
+    always_ff @(posedge clk) begin
+        words     <= words_next;
+        read_lag  <= (lag_next < 0) ? 4'd0 : (lag_next > 16'sd15) ? 4'd15 : lag_next[3:0];
+        read_slot <= 4'd1 << slot_next;
+    end
 
-    always_ff @(negedge clk)
-        on_fall <= pair;
+    // the only paths from ck_div to clk: ring entry through this pick to last
+    // and line[0]
+    logic [15:0] pair;
 
-    assign captured = use_fall ? fall_held : on_rise;
+    always_comb begin
+        pair = '0;
+        for (int s = 0; s < 4; s++)
+            if (read_slot[s])
+                pair = pair | {ring[2 * s + 1], ring[2 * s]};
+    end
 
     // -------------------------------------------------------------------------
     // Delay line
@@ -89,23 +99,42 @@ module rx_gear #(
     // Pairs are shifted by the position before they enter the line, so the
     // line holds received words and one tap picks the levelization. Position
     // and tap are kept one-hot.
+    //
+    // Each word carries the parity of its read lag. When the lag grows by one,
+    // the pair read is the one read a word clock before, and the word that
+    // enters the line then joins a pair with itself; the pick steps one word
+    // older past it until the lag change has run through the tap.
     logic [15:0]      line [DEPTH];
+    logic [DEPTH-1:0] odd, base, pick;
     logic [15:0]      last, shifted, picked;
     logic [7:0]       position;
-    logic [DEPTH-1:0] tap;
     logic [2:0]       level;
+    logic             here, older;
+    int               depth_tap;
 
     assign raw  = last;
     assign word = filled ? picked : 16'd0;
+
+    // tap of the word whose pair number the output takes after the next edge
+    always_comb begin
+        depth_tap = LATENCY - 1 - int'(level) - int'(read_lag);
+        if (depth_tap < 0)
+            depth_tap = 0;
+        if (depth_tap > DEPTH - 1)
+            depth_tap = DEPTH - 1;
+        base  = DEPTH'(1) << depth_tap;
+        here  = |(base & {odd[DEPTH-2:0], read_lag[0]});
+        older = |(base & odd);
+    end
 
     always_comb begin
         shifted = '0;
         for (int k = 0; k < 8; k++)
             if (position[k])
-                shifted = shifted | 16'({captured, last} >> (2 * k));
+                shifted = shifted | 16'({pair, last} >> (2 * k));
         picked = '0;
         for (int k = 0; k < DEPTH; k++)
-            if (tap[k])
+            if (pick[k])
                 picked = picked | line[k];
     end
 
@@ -114,37 +143,22 @@ module rx_gear #(
             sync_coarse <= '0;
             position    <= 8'd1;
             level       <= '0;
-            pairs_late  <= 2'd1;
-            use_fall    <= 1'b0;
-            tap         <= '0;
-        end else begin
-            if (sync) begin
-                sync_coarse <= delay[13:8];
-                position    <= 8'd1 << delay[10:8];
-                level       <= delay[13:11];
-            end
-            use_fall   <= fall_next;
-            pairs_late <= (ahead < 0) ? 2'd0 : (ahead > 16'sd2) ? 2'd2 : ahead[1:0];
-            tap        <= DEPTH'(1) << depth_tap;
+        end else if (sync) begin
+            sync_coarse <= delay[13:8];
+            position    <= 8'd1 << delay[10:8];
+            level       <= delay[13:11];
         end
     end
 
-    // tap of the word whose pair number the output takes now
-    always_comb begin
-        depth_tap = LATENCY - 3 - int'(level) - int'(pairs_late);
-        if (depth_tap < 0)
-            depth_tap = 0;
-        if (depth_tap > DEPTH - 1)
-            depth_tap = DEPTH - 1;
-    end
-
     always_ff @(posedge clk) begin
-        on_rise   <= pair;
-        fall_held <= on_fall;
-        last      <= captured;
-        line[0]   <= shifted;
-        for (int i = 1; i < DEPTH; i++)
+        last    <= pair;
+        line[0] <= shifted;
+        odd[0]  <= read_lag[0];
+        for (int i = 1; i < DEPTH; i++) begin
             line[i] <= line[i - 1];
+            odd[i]  <= odd[i - 1];
+        end
+        pick <= (here == read_lag[0] && older == read_lag[0]) ? base : base << 1;
     end
 
 endmodule

@@ -1,14 +1,18 @@
 // -----------------------------------------------------------------------------
-// tx_gear.sv   transmit word delay line and 2:1 stage
+// tx_gear.sv   transmit word delay line, ring and 2:1 stage
 // -----------------------------------------------------------------------------
 // The mirror of rx_gear. Source words enter a delay line without reset, and the
-// pair for the next serializer load is set up on the word-clock edge at least
-// a quarter word clock from that load. load_offset is the time of a pair load
-// after sync at code 0, in codes.
+// word clock writes each pair into a ring of eight entries, two entries to a
+// pair, at a position chosen from the timing word so that the pair's low byte
+// is at least AGE codes old at the source pins when ck_div takes it, with the
+// load up to MARGIN codes either side of its estimate. load_offset is that
+// estimate after sync at code 0, for the fall of ck_div one period before the
+// one that takes the low byte.
 //
-// ck_div takes both the rising-edge and the falling-edge copy of the pair with
-// the edge choice on one falling edge, and sends the chosen pair, the low byte
-// first, from the next one. tx_ser loads each byte on the following rise.
+// ck_div takes one entry on each fall into d, the low byte of a pair first,
+// and tx_ser loads it on the following rise. Pair k after sync starts at
+// source label 16 * (k + 1 - LATENCY - lev) - 2 * pos of the timing word held
+// at sync, where label 16 * j is bit 0 of the word taken on word clock j.
 
 module tx_gear #(
     parameter int DEPTH   = 11,
@@ -26,60 +30,56 @@ module tx_gear #(
     output logic [7:0]  d
 );
 
-    // -------------------------------------------------------------------------
-    // Launch edge
-    // -------------------------------------------------------------------------
-    logic [5:0]  sync_coarse, coarse_next;
-    logic signed [15:0] offset, early_rise, early_fall, early;
-    logic        rise_next, use_rise, launch_rise;
-    logic [3:0]  pairs_back, pairs_early;
-    int          depth_tap;
+    // Least age of an entry when it is read, and the error of the estimate
+    // allowed for: 128 codes of divider start spread, 16 of a phase step still
+    // reaching the mixer and 16 of mixer nonlinearity. Both in codes at the
+    // source pins.
+    localparam int AGE    = 1536;
+    localparam int MARGIN = 160;
 
-    // The edge choice and the tap are registered from the timing word one word
-    // clock late, which the settling wait after each phase step covers.
+    // the low byte is taken one ck_div period (1024 codes) after the load
+    localparam logic signed [15:0] LAG_BIAS = 16'(AGE - 1024 + MARGIN);
+
+    // -------------------------------------------------------------------------
+    // Write position
+    // -------------------------------------------------------------------------
+    logic [5:0]         sync_coarse, coarse_next;
+    logic signed [15:0] offset, lag_next;
+    logic [1:0]         words, words_next, slot_next;
+    logic [3:0]         write_slot;
+    int                 depth_tap;
+
     assign coarse_next = sync ? delay[13:8] : sync_coarse;
-    assign offset      = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
-                         + $signed({5'd0, load_offset});
-    assign rise_next   = offset[10] != offset[9];
-    assign early_rise  = (offset - 16'sd512) >>> 11;
-    assign early_fall  = (offset - 16'sd1536) >>> 11;
-    assign early       = rise_next ? early_rise : early_fall;
-    assign pairs_early = (early < -16'sd1) ? 4'hf : (early > 16'sd1) ? 4'd1 : early[3:0];
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            sync_coarse <= '0;
-            use_rise    <= 1'b0;
-            launch_rise <= 1'b0;
-            pairs_back  <= 4'(LATENCY - 1);
-        end else begin
-            if (sync)
-                sync_coarse <= delay[13:8];
-            use_rise    <= rise_next;
-            launch_rise <= use_rise;
-            pairs_back  <= pairs_early + {1'b0, coarse_next[5:3]} + 4'(LATENCY)
-                           + {3'd0, coarse_next[2:0] != 3'd0} - 4'd1;
-        end
+    // load time of the pair written now, in codes after its word clock
+    assign offset = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
+                    + $signed({5'd0, load_offset});
+
+    // word clocks from a pair's number to the word clock that writes it
+    assign lag_next   = (offset - LAG_BIAS) >>> 11;
+    assign words_next = sync ? 2'd0 : words + 2'd1;
+    assign slot_next  = words_next + 2'd1 - lag_next[1:0];
+
+    always_comb begin
+        depth_tap = int'(lag_next) + int'(coarse_next[5:3]) + int'(coarse_next[2:0] != 3'd0)
+                    + LATENCY - 3;
+        if (depth_tap < 0)
+            depth_tap = 0;
+        if (depth_tap > DEPTH - 1)
+            depth_tap = DEPTH - 1;
     end
 
     // -------------------------------------------------------------------------
     // Delay line
     // -------------------------------------------------------------------------
     // Source words are shifted by the position before they enter the line, so
-    // one tap picks the pair for the next load. Position and tap are kept
-    // one-hot.
+    // one tap picks the pair to write. Position and tap are kept one-hot. Tap
+    // and write position come from the same lag, so a pair written again after
+    // the lag grows holds the same words.
     logic [15:0]      line [DEPTH];
     logic [7:0]       position;
     logic [DEPTH-1:0] tap;
-    logic [15:0]      last, shifted, picked, ahead, fall_held;
-
-    always_comb begin
-        depth_tap = int'(pairs_back) - 2;
-        if (depth_tap < 0)
-            depth_tap = 0;
-        if (depth_tap > DEPTH - 1)
-            depth_tap = DEPTH - 1;
-    end
+    logic [15:0]      last, shifted, picked;
 
     // position 0 takes the older word whole, position p the older word's top
     // 2p bits below the newer word's low bits
@@ -96,55 +96,55 @@ module tx_gear #(
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            position <= 8'd1;
-            tap      <= '0;
-        end else begin
-            if (sync)
-                position <= 8'd1 << delay[10:8];
-            tap <= DEPTH'(1) << depth_tap;
+            sync_coarse <= '0;
+            position    <= 8'd1;
+        end else if (sync) begin
+            sync_coarse <= delay[13:8];
+            position    <= 8'd1 << delay[10:8];
         end
     end
 
     always_ff @(posedge clk) begin
-        last    <= source;
-        line[0] <= shifted;
+        words      <= words_next;
+        write_slot <= 4'd1 << slot_next;
+        tap        <= DEPTH'(1) << depth_tap;
+        last       <= source;
+        line[0]    <= shifted;
         for (int i = 1; i < DEPTH; i++)
             line[i] <= line[i - 1];
-        ahead <= filled ? picked : 16'd0;
     end
 
-    always_ff @(negedge clk)
-        fall_held <= ahead;
+    // -------------------------------------------------------------------------
+    // Ring, word-clock side
+    // -------------------------------------------------------------------------
+    // Every pair is written with zeros in reset, since d shows the ring. After
+    // a sync the first two bytes come from before it.
+    logic [15:0] ring [4];
+
+    always_ff @(posedge clk) begin
+        for (int s = 0; s < 4; s++)
+            if (write_slot[s] || !rst_n)
+                ring[s] <= filled ? picked : 16'd0;
+    end
 
     // -------------------------------------------------------------------------
     // ck_div domain
     // -------------------------------------------------------------------------
-    // Each pair crosses from a register on either edge of clk straight into a
-    // register of its own, together with the edge choice made for it.
-    logic        half, chosen_rise;
-    logic [15:0] on_rise, on_fall;
-    logic [7:0]  upper;
+    // d is a plain register, so that the bit clock's tree to it stays short.
+    // The pointer starts on the high byte of the pair before pair 0.
+    logic [2:0]  read_pointer;
+    logic [15:0] read_pair;
 
     always_ff @(negedge ck_div or posedge clear) begin
-        if (clear) begin
-            half  <= 1'b0;
-            upper <= '0;
-            d     <= '0;
-        end else if (!half) begin
-            d    <= upper;
-            half <= 1'b1;
-        end else begin
-            {upper, d} <= chosen_rise ? on_rise : on_fall;
-            half       <= 1'b0;
-        end
+        if (clear)
+            read_pointer <= 3'd7;
+        else
+            read_pointer <= read_pointer + 3'd1;
     end
 
-    always_ff @(negedge ck_div) begin
-        if (!half) begin
-            on_rise     <= ahead;
-            on_fall     <= fall_held;
-            chosen_rise <= launch_rise;
-        end
-    end
+    assign read_pair = ring[read_pointer[2:1]];
+
+    always_ff @(negedge ck_div)
+        d <= read_pointer[0] ? read_pair[15:8] : read_pair[7:0];
 
 endmodule
