@@ -10,8 +10,8 @@ create_clock -name clk -period 1142.857 [get_ports clk]
 
 set word_period [get_property [get_clocks clk] period]
 set bit_period  [expr {$word_period / 2}]
-# 384 steps of the timing word, at 2048 steps a word clock
-set crossing    [expr {384 * $word_period / 2048}]
+# one step of the timing word, at 2048 steps a word clock
+set code        [expr {$word_period / 2048}]
 
 create_clock -name rx_ck_div -period $bit_period [get_ports rx_ck_div]
 create_clock -name tx_ck_div -period $bit_period [get_ports tx_ck_div]
@@ -28,22 +28,35 @@ set_clock_groups -asynchronous -group [get_clocks rx_ck_div] -group [get_clocks 
 # Word-clock crossings
 # ------------------------------------------------------------------------------
 # Training moves each bit clock against clk, so the timer's edge relation means
-# nothing here. Every bound counts both propagated trees from the source pins.
+# nothing here. Each gear crosses through a ring of eight entries whose read or
+# write position the timing word sets. Every bound is what the ring or the
+# divider guarantees between the two clocks' source pins, and both propagated
+# trees count against it.
+set ring_age      [expr {1536 * $code}]
+set ring_gap      [expr {3264 * $code}]
+set clear_release [expr {768 * $code}]
+set clear_removal [expr {6144 * $code}]
+set clear_pins    [all_registers -async_pins -clock [get_clocks {rx_ck_div tx_ck_div}]]
 
-# rx pair into clk: the timing word picks the clk edge 384 codes (214.3 ps) from the pair
-set_max_delay $crossing -from [get_clocks rx_ck_div] -to [get_clocks clk]
-# the picked clk edge lies a quarter word clock or more from the next pair update
-set_false_path -hold -from [get_clocks rx_ck_div] -to [get_clocks clk]
+# Ring reads: an entry is written 1536 codes (857.1 ps) or more before it is
+# read, with 160 codes allowed for the divider's start spread, a phase step in
+# flight and the mixer's nonlinearity.
+set_max_delay $ring_age -from [get_clocks rx_ck_div] -to [get_clocks clk]
+set_max_delay $ring_age -from [get_clocks clk] -to [get_clocks tx_ck_div]
 
-# tx pair and gear clear into ck_div: the picked clk edge is 384 codes (214.3 ps) ahead
-set_max_delay $crossing -from [get_clocks clk] -to [get_clocks tx_ck_div]
-# the pair is held for a whole word clock after the load
-set_false_path -hold -from [get_clocks clk] -to [get_clocks tx_ck_div]
+# Ring overwrites: an entry is written again 3264 codes (1821.4 ps) or more
+# after its last read, so new data may arrive that long before the read edge.
+set_min_delay [expr {-$ring_gap}] -from [get_clocks rx_ck_div] -to [get_clocks clk]
+set_min_delay [expr {-$ring_gap}] -from [get_clocks clk] -to [get_clocks tx_ck_div]
 
-# gear clear release: the deser divider starts two fast cycles after sync falls, beyond 384 codes
-set_max_delay $crossing -from [get_clocks clk] -to [get_clocks rx_ck_div]
-# the divider stays still while the clear is high, so its removal has no bound
-set_false_path -hold -from [get_clocks clk] -to [get_clocks rx_ck_div]
+# Gear clear release (recovery): the divider's first fall comes three fast
+# cycles (768 codes, 428.6 ps) or more after sync falls.
+set_max_delay $clear_release -from [get_clocks clk] -to $clear_pins
+
+# Gear clear removal: sync stays high four word clocks and the divider stops
+# within one, so the release comes three word clocks (3428.6 ps) or more after
+# the last fall.
+set_min_delay [expr {-$clear_removal}] -from [get_clocks clk] -to $clear_pins
 
 # ------------------------------------------------------------------------------
 # Ports
