@@ -67,7 +67,7 @@ module rx_gear #(
 
     assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
-    // update time of the pair read now, in codes after its word clock
+    // update time of each pair, in codes after the word-clock edge of its number
     assign offset = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
                     + $signed({5'd0, load_offset});
 
@@ -82,16 +82,16 @@ module rx_gear #(
         read_slot <= 4'd1 << slot_next;
     end
 
-    // the only paths from ck_div to clk: ring entry through this pick to last
-    // and line[0]
+    // The only paths from ck_div to clk run from a ring entry through this
+    // pick and the position shift to last and line[0]. Both are continuous
+    // assignments, because Icarus runs a loop in an always_comb again on every
+    // ring write, which made the logic bench 1.6 times slower.
     logic [15:0] pair;
 
-    always_comb begin
-        pair = '0;
-        for (int s = 0; s < 4; s++)
-            if (read_slot[s])
-                pair = pair | {ring[2 * s + 1], ring[2 * s]};
-    end
+    assign pair = ({16{read_slot[0]}} & {ring[1], ring[0]})
+                | ({16{read_slot[1]}} & {ring[3], ring[2]})
+                | ({16{read_slot[2]}} & {ring[5], ring[4]})
+                | ({16{read_slot[3]}} & {ring[7], ring[6]});
 
     // -------------------------------------------------------------------------
     // Delay line
@@ -122,16 +122,22 @@ module rx_gear #(
             depth_tap = 0;
         if (depth_tap > DEPTH - 1)
             depth_tap = DEPTH - 1;
-        base  = DEPTH'(1) << depth_tap;
-        here  = |(base & {odd[DEPTH-2:0], read_lag[0]});
-        older = |(base & odd);
+        base = DEPTH'(1) << depth_tap;
     end
 
+    assign here  = |(base & {odd[DEPTH-2:0], read_lag[0]});
+    assign older = |(base & odd);
+
+    assign shifted = ({16{position[0]}} & last)
+                   | ({16{position[1]}} & {pair[1:0], last[15:2]})
+                   | ({16{position[2]}} & {pair[3:0], last[15:4]})
+                   | ({16{position[3]}} & {pair[5:0], last[15:6]})
+                   | ({16{position[4]}} & {pair[7:0], last[15:8]})
+                   | ({16{position[5]}} & {pair[9:0], last[15:10]})
+                   | ({16{position[6]}} & {pair[11:0], last[15:12]})
+                   | ({16{position[7]}} & {pair[13:0], last[15:14]});
+
     always_comb begin
-        shifted = '0;
-        for (int k = 0; k < 8; k++)
-            if (position[k])
-                shifted = shifted | 16'({pair, last} >> (2 * k));
         picked = '0;
         for (int k = 0; k < DEPTH; k++)
             if (pick[k])

@@ -51,7 +51,7 @@ module tx_gear #(
 
     assign coarse_next = sync ? delay[13:8] : sync_coarse;
 
-    // load time of the pair written now, in codes after its word clock
+    // load time of each pair, in codes after the word-clock edge of its number
     assign offset = $signed({2'b00, delay}) - $signed({2'b00, coarse_next, 8'd0})
                     + $signed({5'd0, load_offset});
 
