@@ -226,9 +226,12 @@ corner in each OpenROAD run, with extracted parasitics and a 5% derate, times
 the slice's word-clock crossings a second time behind the byte's clock trees,
 and reads the detailed router's violations (``make flow``,
 ``doc/notes/flow.rst``). Each bit's 1.75 GHz clocks form their own
-asynchronous group, and every crossing to and from the 875 MHz word clock is
-bounded at 214.3 ps, the 384 codes that the timing word keeps between the two
-clocks, with both clock trees' propagated delays counted.
+asynchronous group. Every crossing to and from the 875 MHz word clock passes
+through a ring whose position the timing word sets, and is bounded by what
+the ring guarantees between the two clocks' source pins, 857.1 ps for a read
+and -1,821.4 ps for a rewrite, with both clock trees' propagated delays
+counted (``doc/logic.rst``, section 4). The routed figures below come from the
+earlier crossing, bounded at 214.3 ps.
 
 The logic has not closed. Each level has routed to 0 violations: the byte on
 the blocks of an earlier revision (``runs/flow/trial_byte_routed.txt``), whose

@@ -29,10 +29,11 @@ clocks, and the 2:1 stages realise them.
 
 Reset is synchronous, so the word clock must run while ``rst_n`` is low (eight
 word clocks are enough). Only registers that a port or a register read can see
-are reset. The delay lines, capture registers and checker history hold no
-reset, and a filled flag of each slice keeps the received word at zero until
-its line has filled after the last sync. Every output to the analog slice is
-registered and has a known value after reset.
+are reset. The delay lines, rings and checker history hold no reset, and a
+filled flag of each slice keeps the received word at zero until its line has
+filled after the last sync. Every output to the analog slice is registered.
+Each is known after reset except the serializer word (``tx_d``), a plain
+register on ``tx_ck_div``, which is known from the first fall of that clock.
 
 2 Ports
 -------
@@ -132,36 +133,94 @@ Address Name         Reset     Fields
 4 Crossings
 -----------
 
-The deser word is taken on the falling edge of ck_div, in the middle of its
-cycle, and two words make a pair. sync holds the pair count at zero, as it
-holds the deser divider, so pairs are numbered from the last sync. The word
-clock captures a pair on its rising or falling edge, whichever is at least a
-quarter word clock from the pair's update, in registers of its own (a plain
-register-to-register crossing). The update time follows from RX_LOAD and the
-timing word's change since sync, and the deser's start spread of half a fast
-cycle stays inside that quarter.
+Each 2:1 stage crosses between its bit clock and the word clock through a ring
+of eight 8-bit entries, written on one clock and read on the other. Two
+entries make a pair, and pair k after the last sync holds entries 2k and
+2k + 1 (modulo eight), the older word in the low byte. The timing word sets
+the position that the word clock reads or writes, so that every entry is
+written at least 1,536 codes before it is read and written again at least
+3,264 codes after its last read, counted between the two clocks' source pins.
+The position allows a pair's update or load to lie up to 160 codes either side
+of the logic's estimate: 128 for the divider's start spread, which the timing
+word cannot see, 16 for a phase step still reaching the mixer and 16 for the
+mixer's nonlinearity.
 
-Captured pairs are shifted by the position held at sync and enter a delay line
-of nine words, and a one-hot tap picks the word whose pair number the
-levelization asks for, so a word's content stays continuous while the phase
-moves and the received word lags the pairs by a fixed number of words plus the
-levelization and position of the timing word held at sync. Moving a bit later after sync
-moves its data later by the same delay. A bit moved earlier across a change of
-capture edge after sync loses one pair, so the engine moves bits only later
-after sync. The line covers every levelization while a pair updates at most
-one word clock after its capture edge, which holds for the reset RX_LOAD and 8
-UI of moves after sync.
+The estimate E is the load offset (RX_LOAD or TX_LOAD) plus the phase of the
+timing word at sync and the change of the timing word since, in codes after
+the word-clock edge on which sync falls. The load offsets count from the
+source edge of the word clock, so in the chip they must include the delay of
+sync from that edge to the deser's synchroniser, which the logic bench takes as
+zero.
 
-The transmit stage mirrors the receive stage with a line of eleven words. The
-pair for the next serializer load is set up on the word-clock edge at least a
-quarter word clock from that load, and ck_div takes both the rising-edge and
-the falling-edge copy of it, with the edge choice, into registers of its own
-on one falling edge and sends the chosen pair from the next, the low byte
-first. Both stages register their edge choice and tap from the timing word, so
-these follow a phase step one or two word clocks later, well inside the
-settling wait after the step. The generator and checker of a bit likewise
-follow pattern15, and the checker its choice of the aligned word, one word
-clock later, inside the flush wait after a pattern change.
+On receive, ck_div writes each deser word into the ring on its falling edge,
+from entry 0 after sync, and E is the time of pair 0's second word. The gear
+clear, a copy of sync, holds the write pointer while the divider is still. On
+rising edge n after sync the word clock reads pair n - A, where
+
+    A = ceil((E + 1696) / 2048),
+
+into the register that feeds the checker and, together with that register,
+into the position shift of the delay line. On transmit the word clock writes
+pair k on rising edge k + B, where
+
+    B = floor((E - 672) / 2048),
+
+and ``tx_ck_div`` takes one entry on each fall into ``tx_d``, starting from
+entry 7 after the clear. Pair k therefore goes to the serializer on falls
+2k + 2 and 2k + 3, the low byte first, and tx_ser loads each byte on the
+following rise. E is then the fall one bit-clock period before pair 0's low
+byte is taken, where the pair was taken whole before the rings, so both load
+offsets keep their meaning and reset values.
+
+The table below gives the figures that the rings and the divider guarantee at
+the source pins. They are the bounds of the timing constraints (flow notes,
+section 3).
+
+============================================= ====== ========
+Figure                                        Codes  ps
+============================================= ====== ========
+Age of an entry when it is read, least        1,536  857.1
+Last read of an entry to its rewrite, least   3,264  1,821.4
+Error of the estimate allowed for             160    89.3
+Gear clear release to the first fall, least   768    428.6
+Last fall to the gear clear release, least    6,144  3,428.6
+============================================= ====== ========
+
+The divider's first rise comes on the second ck edge after sync falls and its
+first fall two fast cycles later, hence three fast cycles at least from the
+release. Sync stays high for four word clocks and the divider stops within
+one.
+
+Read pairs are shifted by the position held at sync and enter a delay line of
+nine words, and a one-hot tap picks the word whose pair number the
+levelization asks for. The received word on word clock k after sync starts at
+deser bit 16(k - 11 + lev) + 2 pos, counting from the first deser word after
+sync, with lev and pos of the timing word held at sync. The tap follows A, so
+a word keeps its content while the phase moves later, and moving a bit later
+after sync moves its data later by the same delay. When A grows by one the
+ring's pair is read twice, and each line word carries the parity of its A, so
+the tap steps past the word formed across the repeated read. A bit moved
+earlier after sync loses a pair when A falls, so the engine moves bits only
+later after sync. The line covers every levelization while A is 2 or 3, which
+holds for the reset RX_LOAD, every phase at sync and 2,386 codes (18.6 UI) of
+moves after sync.
+
+The transmit stage mirrors the receive stage with a line of eleven words. Pair
+k after sync starts at source bit 16(k - 3 - lev) - 2 pos, counting from bit 0
+of the word taken on the edge on which sync falls. Tap and write position
+come from the same B, so a pair written again after B grows holds the same
+words and the stream stays continuous. The line covers every levelization
+while B is -1, 0 or 1, which holds for the reset TX_LOAD and 3,729 codes
+(29.1 UI) of moves after sync.
+
+Both stages register their ring position and tap from the timing word one word
+clock after it changes, inside the 16 codes allowed for a step. The rings and
+``tx_d`` hold no reset, except that the transmit ring is written with zeros
+while ``rst_n`` is low. After a sync the serializer therefore sends the byte
+left in ``tx_d`` and then entry 7 ahead of pair 0, and its first load after
+power-up is unknown. The generator and checker of a bit follow pattern15, and
+the checker its choice of the aligned word, one word clock later, inside the
+flush wait after a pattern change.
 
 5 Training
 ----------
@@ -309,6 +368,14 @@ OpenROAD runs). Every case gave the same checks with 0 failed,
 codes off). The smaller slice of logic note 14 met every case as well
 (``runs/logic/a7c3a06.txt``) but simulates about 1.4 to 1.7 times slower, and
 it was taken back out.
+
+The bench ran again on the RTL of commit 7dd4631, whose 2:1 stages cross
+through rings (``runs/logic/7dd4631.txt``, 316 CPU seconds, beside a run on
+the RTL of d528656 that took 294). Every case gave the same checks with 0
+failed, ``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the
+worst 4 codes off). The eight cases that depend on the gears (transmit sweep,
+skews, resync, one bit late, position carry, eye windows and both normal
+cases) met every check when run alone as well.
 
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the

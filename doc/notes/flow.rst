@@ -59,37 +59,58 @@ group would remove the bounds of section 3.
 -----------
 
 Training sets the phase of every bit clock against clk, so the edge relation
-that the timer would assume means nothing. The timing word picks the
-word-clock edge that keeps 384 codes (214.3 ps) between the two clocks' edges
-at their source pins. Every crossing is a plain register-to-register path
-inside the slice and carries ``set_max_delay`` of 214.3 ps on propagated
-clocks, so the latency of both trees counts, with ``set_false_path -hold``.
-The table below lists them.
+that the timer would assume means nothing. Each 2:1 stage crosses through a
+ring of eight entries whose position the timing word sets (logic description,
+section 4), and every crossing is bounded by what the ring or the divider
+guarantees between the two clocks' source pins. The bounds are path delay
+exceptions on propagated clocks, so the latency of both trees counts, and no
+crossing carries a false path. The table below lists them.
 
-=================== ============================================ ===================================== ========
-Crossing            Launch                                       Capture                               Check
-=================== ============================================ ===================================== ========
-receive pair        rx_gear ``pair`` (fall of rx_ck_div)         rx_gear ``on_rise`` (rise of clk),    setup
-                                                                 ``on_fall`` (fall of clk)
-transmit pair       tx_gear ``ahead``, ``launch_rise`` (rise of  tx_gear ``on_rise``, ``on_fall``,     setup
-                    clk), ``fall_held`` (fall of clk)            ``chosen_rise`` (fall of tx_ck_div)
-gear clear release  ``gear_clear`` (rise of clk)                 clear of ``half``, ``upper``, ``d``   recovery
-                                                                 (both bit clocks)
-=================== ============================================ ===================================== ========
+================== ===================================== ======================================= ========== ==========
+Crossing           Launch                                Capture                                 Check      Bound (ps)
+================== ===================================== ======================================= ========== ==========
+receive read       rx_gear ``ring`` (fall of rx_ck_div)  rx_gear ``last``, ``line[0]`` (rise of  max delay  857.1
+                                                         clk)
+receive rewrite    as the receive read                   as the receive read                     min delay  -1,821.4
+transmit read      tx_gear ``ring`` (rise of clk)        tx_gear ``d`` (fall of tx_ck_div)       max delay  857.1
+transmit rewrite   as the transmit read                  as the transmit read                    min delay  -1,821.4
+clear release      ``gear_clear`` (rise of clk)          clear pin of rx_gear ``write_pointer``  recovery   428.6
+                                                         and tx_gear ``read_pointer`` (fall of
+                                                         each bit clock)
+clear removal      as the clear release                  as the clear release                    removal    -3,428.6
+================== ===================================== ======================================= ========== ==========
 
-A crossing's slack is 214.3 ps plus the capture tree's latency, less the
-launch tree's latency, the clock-to-output delay, the data path and the setup
-or recovery time. The receive crossing therefore gains what the bit clock's
-tree loses against clk's, and the transmit crossing and the gear clear lose
-it. The release of the gear clear has more time than the bound, because the
-deser divider starts two fast cycles (285.7 ps) after sync falls.
+The read bound is the least age of an entry, 1,536 codes, and the rewrite
+bound is minus the least time from an entry's last read to its next write,
+3,264 codes, so new data may arrive up to that long before the read edge. The
+gear clear's release comes three fast cycles (768 codes) or more before the
+divider's first fall and three word clocks (6,144 codes) or more after its
+last. The clear bounds go to the registers' asynchronous pins, found with
+``all_registers -async_pins``, which take priority over the transmit ring's
+clock-to-clock bounds. The byte repeats the ring bounds for every bit, and the
+clear bounds only when it holds such pins, which its hardened slices do not.
 
+A crossing's setup slack is its bound plus the capture tree's latency, less
+the launch tree's latency, the clock-to-output delay, the data path and the
+setup or recovery time. The receive ring therefore gains what the bit clock's
+tree loses against clk's, and the transmit ring and the gear clear lose it.
 The slice is timed from its own pins, where clk and the bit clocks start
 together. In the byte, clk reaches the slice pins through the byte's tree and
 the bit clocks through a short wire from the byte's pins. The bench therefore
-times the three crossings a second time on the routed slice, with the byte's
-latency to the slice pins set as source latency of each slice clock, earliest
-and latest over the eight slices. These are the byte crossings of section 8.
+times the crossings a second time on the routed slice, with the byte's latency
+to the slice pins set as source latency of each slice clock, earliest and
+latest over the eight slices. These are the byte crossings of section 8. The
+bench reports the setup side of each crossing, and the rewrite and removal
+sides are timed with the rest of each level's hold checks.
+
+No flow run has been made with the rings. In the routed byte of attempt 4 the
+transmit crossing needed 567 ps from clk's source edge at slow, which leaves
+290 ps inside the new bound before the ring's entry select is added. OpenSTA
+read the slice's constraints on the synthesised slice of ``make rtl`` (RTL of
+7dd4631, ideal clocks, no wires, ``runs/flow/sdc_rings_7dd4631.txt``) and put
+each bound on the intended paths: the ring bounds on the entries' paths into
+``last``, ``line[0]`` and ``d``, and the clear bounds on the pointers'
+asynchronous pins.
 
 4 Ports
 -------
@@ -381,11 +402,14 @@ and 8,762 cells for the same RTL). The byte would hold 8 x 3,748 + 8,264 =
   120-minute cut. Their reasons in signoff/pending give the trials' figures.
 - The flow costs about 293 CPU minutes (attempt 4), against its share of about
   50 in the CPU budget. The byte's detailed router alone took 127.
-- The byte crossings need clk at the slice pins within the 214.3 ps bound of
-  the bit clocks, which the byte's tree of 196 to 256 ps at slow does not give
-  (section 8).
-- The slice's serializer word misses its 142.9 ps port budget by 107 ps at
-  slow (R39).
+- The byte crossings missed their bound of 214.3 ps in attempt 4, with clk at
+  the slice pins 196 to 256 ps after the bit clocks at slow (section 8). The
+  rings bound them at 857.1 ps (section 3), and no flow run has been made with
+  them.
+- The slice's serializer word missed its 142.9 ps port budget by 107 ps at
+  slow in attempt 5 (R39), behind a register with an asynchronous clear on the
+  slice's whole bit-clock tree. It now leaves a plain register on a tree of
+  eleven sinks, not yet through the flow.
 - The byte logic is over its cell budget (logic note 14, ``logic_cell_budget``
   in signoff/pending).
 

@@ -189,6 +189,9 @@ Attempt Slice        Controller   Byte         Change
                                                (commit a3867ec); the controller grew by its new
                                                registers at the slice edge (flow note, section 8);
                                                the slice was taken back out (below)
+4       4,355        8,762        43,602       rings of eight entries at both crossings and a plain
+                                               serializer register on the slice of cc3d9dd (commit
+                                               7dd4631, note 15)
 ======= ============ ============ ============ ===================================================
 
 Attempt 3 kept the slice's behaviour. An Icarus testbench drove the old and
@@ -216,3 +219,63 @@ Moving the trims and the read multiplexer to the controller would save about
 3,000 cells over the byte by estimate, and reading every slice through its
 16-bit read port would shrink the controller's picks, but neither reaches the
 budgets alone, which stand unmet in this revision.
+
+15 Rings at the word-clock crossings
+------------------------------------
+
+The rings of the 2:1 stages (logic description, section 4) made the receive
+gear 1,012 cells after synthesis against 722, and the transmit gear 1,145
+against 930 (``make rtl`` on the RTL of 7dd4631, ``runs/rtl/cells_7dd4631.txt``,
+against ``runs/rtl/cells.txt``). The slice came to 4,355 cells after the
+floorplan against 3,947, with 927 flip-flops against 924. The flip-flop count
+hardly moved, because each ring takes the place of the capture registers on
+both clock edges. The growth is logic: every ring entry takes a write enable,
+each ring is read through a four- or eight-way pick, and the receive line
+carries the parity of its read lag. The transmit gear is the same RTL in
+commits 37d9023 and 7dd4631 and came to 1,014 and 1,145 cells, so a module's
+count in this flow moves by about a tenth when other modules change.
+
+An Icarus testbench of the two gears alone (``tests/gear_tb.sv``, run by
+``make test``) checks every received word and serializer byte against its
+label, and every entry's age at its read and gap to its rewrite, over 48 syncs
+with the start spread at both ends and between, a smooth mixer nonlinearity of
+5 codes and moves later of up to 2,200 codes in steps of 16 and 1 codes. On
+the RTL of 7dd4631 it found no failure, with the least age 1,549.8 codes and
+the least gap 3,301.3 codes. It fails on a start spread of 200 codes, a pick
+blind to a lag change and a serializer byte out of place.
+
+16 Zeros written into the transmit ring while sync is high
+----------------------------------------------------------
+
+The transmit ring as first written put zeros into every pair while sync was
+high, so that the serializer would start on zeros as before. On the edge where
+sync falls that write reached entry 7, which the first fall of ``tx_ck_div``
+reads about 800 codes later, short of the 1,536 codes that the read bound
+assumes. This was found before any run. The ring is now written with zeros only in reset, when
+the divider is still, and after a sync the serializer sends two bytes from
+before it ahead of pair 0.
+
+17 Unknown serializer byte in the transmit case alone
+-----------------------------------------------------
+
+The transmit case raised when run alone on the ring RTL. The harness read the
+players' serializer log as one integer and met unknown bits. ``tx_d`` holds no
+reset, and tx_ser loads it on the first rise of ``tx_ck_div`` after sync,
+before the first fall writes it, so after power-up that load is unknown. In
+the whole bench the cases before it had already written it. The harness now
+keeps such a byte as unknown, which matches no source bit and would count as
+a slip if it fell inside the checked stream, and the case passed alone with its
+24 checks.
+
+18 Logic bench slower in Icarus with the rings
+----------------------------------------------
+
+With the rings of commit 37d9023 the normal short-channel case took 46 CPU
+seconds against 29 for the RTL of d528656, run one after the other
+(``runs/logic/speed_7dd4631.txt``). Icarus runs of the byte alone with
+random deser words took 34.3 seconds against 18.9, and 33.0 with only the
+receive gear of 37d9023, which placed the cost there. That gear's pick of the
+read pair and its position shift were loops in always_comb blocks, which
+Icarus ran again on every ring write, while the earlier shift ran only when a
+capture register changed on the word clock. Both are continuous assignments
+in commit 7dd4631, and the same case then took 28 CPU seconds against 24.
