@@ -171,10 +171,11 @@ a register read can see. The slice fell to 3,921 cells and the controller to
 14 Cell budgets not met
 -----------------------
 
-The byte comes to 40,338 cells after the floorplan, eight slices of 3,947 and
-the controller of 8,762, against 25,000 (2,500 a slice, 5,000 for the
-controller, ``runs/rtl/cells.txt``, RTL of commit cc3d9dd). The table below
-lists the recorded attempts.
+The byte comes to 53,576 cells after the floorplan, eight slices of 6,105 and
+the controller of 4,736, against 25,000 (2,500 a slice, 5,000 for the
+controller, ``runs/rtl/cells.txt``, RTL of commit b16952f). The controller
+meets its budget and the slice does not. The table below lists the recorded
+attempts.
 
 ======= ============ ============ ============ ===================================================
 Attempt Slice        Controller   Byte         Change
@@ -192,6 +193,10 @@ Attempt Slice        Controller   Byte         Change
 4       4,355        8,762        43,602       rings of eight entries at both crossings and a plain
                                                serializer register on the slice of cc3d9dd (commit
                                                7dd4631, note 17)
+5       6,105        4,736        53,576       narrow byte (note 21): each slice steps its own
+                                               timing words, sums its own DAC codes, walks its own
+                                               VREF walls and centres its own read phase, with the
+                                               rings of attempt 4 (commit b16952f)
 ======= ============ ============ ============ ===================================================
 
 Attempt 3 kept the slice's behaviour. An Icarus testbench drove the old and
@@ -304,3 +309,58 @@ read pair and its position shift were loops in always_comb blocks, which
 Icarus ran again on every ring write, while the earlier shift ran only when a
 capture register changed on the word clock. Both are continuous assignments
 in commit 7dd4631, and the same case then took 28 CPU seconds against 24.
+
+21 Narrow byte
+--------------
+
+In the byte of attempt 4 the controller held one slew unit, one trim-plus-tap
+adder and one alignment reduction for the eight bits, so every slice sent its
+targets, delays, trims, residue, history and VREF code to the controller, 146
+nets a slice, and took about 110 broadcast nets back. Each slice now does the
+arithmetic on its own state: its two timing words step by 16 codes or fewer
+with carry on one slew strobe (``word_slew``), its four DAC sums are formed a
+slicer a clock (``dac_sum``), its VREF sweep (``vref_sweep``) and its
+read-phase centring run on commands, and the alignment reads each history
+through the slice's 16-bit read word. ``make rtl`` counts 22 nets from each
+slice to the controller and 37 broadcast nets and 8 selects back
+(``runs/rtl/cells.txt``). The controller fell from 8,762 to 4,736 cells, within
+its budget, and the slice grew from 4,355 to 6,105, so the byte grew from
+43,602 to 53,576 cells, further over its budget of 25,000. Every logic bench
+case gave the checks of ``runs/logic/e4add5a.txt`` with 0 failed.
+
+The controller's bus to the slices was first a multiplexer between the
+sequencer's and the host's registers. The first flow trial left -90 ps at slow
+on the controller's outputs (``selects``, ``operand``) against their quarter of
+the word clock, so the bus now leaves a register at the controller's edge.
+The sequencer's commands reach the slices a clock later, and its waits for a
+window, a judged search and the VREF status each take that clock more. Host
+reads keep their latency, because the host's address goes straight into the
+bus register.
+
+22 Package constants in port connections in Icarus
+--------------------------------------------------
+
+The first run of the narrow byte trained no bit: every trim search ended at an
+end code and every read-phase search found no pass. The slice connected its
+checker's window start and tally clear as ``.win_start(taken == WINDOW)``, with
+``WINDOW`` from the package ``dq_bus`` imported in the module. Icarus
+evaluated the expression as unknown, or as 0 when ``taken`` equalled the
+constant, so no window and no tally ever started, while Verilator's lint
+passed it. The slice now decodes every command into a named net in its own
+body and connects the nets.
+
+23 Transmit stream slipped with one slew strobe for every word
+--------------------------------------------------------------
+
+With the slices' own steppers every timing word off its target steps on each
+slew strobe, one settling time apart (5 word clocks with the reset SETTLE),
+where the shared slew unit stepped each of sixteen words once a round (15 to
+23 word clocks). On the gears of attempt 3 the transmit case then failed on
+bits 5, 6 and 7, whose delays pass code 1792, where the launch moved from the
+falling to the rising word-clock edge (9 to 12 bits slipped in 14,576). With
+16 word clocks between strobes the same gears passed, so the faster steps
+exposed their edge choice, which followed the timing word one word clock
+after the picked pair. The rings of attempt 4 register the ring position and
+the tap from the timing word together, and with them the case passed with one
+strobe a settling time.
+
