@@ -97,35 +97,35 @@ The mean trained margin of the nine array runs at each level of a factor is give
 
 At nominal and at array runs 1, 14 and 27 of every case, the byte logic was also trained under
 cocotb on the model of the same board, and both sets of codes were measured the same way
-(model estimates at each case's noise and 0.5 ps rms random jitter, from the tree of commit 4d54166). A difference is the model training's figure less
+(model estimates at each case's noise and 0.5 ps rms random jitter, from the tree of commit 95b178f). A difference is the model training's figure less
 the logic training's. The CPU time of the logic training covers both channels, Icarus included.
 
 | Corner | Wire | Run | Margin, logic (UI) | Margin, model (UI) | Diff. (UI) | Height, logic (mV) | Height, model (mV) | Diff. (mV) | Logic training (CPU s) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | nominal | 0.685 | 0.737 | +0.052 | 228.2 | 231.2 | +3.0 | 38 |
-| tt | 1 | 1 | 0.681 | 0.722 | +0.041 | 212.9 | 213.0 | +0.1 | 39 |
-| tt | 1 | 14 | 0.701 | 0.741 | +0.040 | 237.9 | 240.3 | +2.4 | 34 |
-| tt | 1 | 27 | 0.665 | 0.713 | +0.047 | 258.5 | 258.8 | +0.3 | 35 |
-| ss | 1 | nominal | 0.454 | 0.655 | +0.201 | 227.5 | 233.8 | +6.4 | 29 |
-| ss | 1 | 1 | 0.443 | 0.641 | +0.197 | 208.1 | 214.0 | +5.9 | 37 |
-| ss | 1 | 14 | 0.439 | 0.635 | +0.196 | 240.1 | 242.4 | +2.2 | 32 |
-| ss | 1 | 27 | 0.431 | 0.587 | +0.156 | 260.0 | 264.2 | +4.2 | 32 |
-| ff | 1 | nominal | 0.659 | 0.750 | +0.091 | 229.3 | 229.3 | +0.0 | 30 |
-| ff | 1 | 1 | 0.621 | 0.737 | +0.116 | 211.0 | 211.9 | +0.9 | 25 |
-| ff | 1 | 14 | 0.683 | 0.740 | +0.057 | 238.1 | 235.7 | -2.4 | 25 |
-| ff | 1 | 27 | 0.723 | 0.758 | +0.035 | 256.4 | 253.8 | -2.6 | 23 |
-| tt | 2 | nominal | 0.540 | 0.667 | +0.127 | 221.1 | 226.9 | +5.8 | 24 |
-| tt | 2 | 1 | 0.538 | 0.662 | +0.124 | 205.9 | 211.0 | +5.1 | 23 |
-| tt | 2 | 14 | 0.524 | 0.677 | +0.152 | 230.2 | 236.2 | +6.1 | 22 |
-| tt | 2 | 27 | 0.530 | 0.652 | +0.123 | 245.9 | 254.6 | +8.7 | 21 |
-| ff | 2 | nominal | 0.683 | 0.753 | +0.070 | 228.4 | 228.9 | +0.5 | 21 |
-| ff | 2 | 1 | 0.645 | 0.735 | +0.090 | 210.3 | 211.5 | +1.2 | 23 |
-| ff | 2 | 14 | 0.703 | 0.752 | +0.049 | 235.4 | 237.7 | +2.3 | 23 |
-| ff | 2 | 27 | 0.705 | 0.761 | +0.057 | 255.8 | 253.3 | -2.5 | 22 |
+| tt | 1 | nominal | 0.685 | 0.737 | +0.052 | 228.2 | 231.2 | +3.0 | 58 |
+| tt | 1 | 1 | 0.640 | 0.722 | +0.082 | 213.6 | 213.0 | -0.7 | 53 |
+| tt | 1 | 14 | 0.693 | 0.741 | +0.048 | 240.1 | 240.3 | +0.2 | 54 |
+| tt | 1 | 27 | 0.645 | 0.713 | +0.067 | 256.3 | 258.8 | +2.5 | 54 |
+| ss | 1 | nominal | 0.433 | 0.655 | +0.222 | 228.8 | 233.8 | +5.0 | 42 |
+| ss | 1 | 1 | 0.479 | 0.641 | +0.162 | 210.9 | 214.0 | +3.1 | 50 |
+| ss | 1 | 14 | 0.441 | 0.635 | +0.194 | 239.7 | 242.4 | +2.7 | 45 |
+| ss | 1 | 27 | 0.403 | 0.587 | +0.184 | 263.0 | 264.2 | +1.1 | 44 |
+| ff | 1 | nominal | 0.678 | 0.750 | +0.071 | 229.3 | 229.3 | +0.0 | 45 |
+| ff | 1 | 1 | 0.641 | 0.737 | +0.096 | 211.0 | 211.9 | +0.9 | 48 |
+| ff | 1 | 14 | 0.683 | 0.740 | +0.057 | 238.4 | 235.7 | -2.7 | 39 |
+| ff | 1 | 27 | 0.714 | 0.758 | +0.045 | 256.5 | 253.8 | -2.7 | 43 |
+| tt | 2 | nominal | 0.551 | 0.667 | +0.116 | 222.5 | 226.9 | +4.5 | 51 |
+| tt | 2 | 1 | 0.510 | 0.662 | +0.152 | 206.1 | 211.0 | +4.9 | 45 |
+| tt | 2 | 14 | 0.557 | 0.677 | +0.120 | 230.8 | 236.2 | +5.4 | 53 |
+| tt | 2 | 27 | 0.530 | 0.652 | +0.123 | 245.9 | 254.6 | +8.7 | 48 |
+| ff | 2 | nominal | 0.683 | 0.753 | +0.070 | 228.4 | 228.9 | +0.5 | 44 |
+| ff | 2 | 1 | 0.645 | 0.735 | +0.090 | 210.3 | 211.5 | +1.2 | 45 |
+| ff | 2 | 14 | 0.687 | 0.752 | +0.064 | 237.9 | 237.7 | -0.2 | 44 |
+| ff | 2 | 27 | 0.699 | 0.761 | +0.062 | 253.5 | 253.3 | -0.1 | 43 |
 
-The logic training took 28 CPU s a board on average, so the 5000 Monte Carlo boards
-of the cases run would take about 39 CPU hours with it. The model's training and the
-measurement of both channels took 2.6 CPU s a board.
+The logic training took 47 CPU s a board on average, so the 5000 Monte Carlo boards
+of the cases run would take about 66 CPU hours with it. The model's training and the
+measurement of both channels took 2.4 CPU s a board.
 
 ## 5 Cases not run
 
