@@ -204,12 +204,12 @@ module dq_ctrl #(
     // -------------------------------------------------------------------------
     // Every slice steps each timing word off its target by 16 codes or fewer
     // on one strobe, and the next strobe waits for the settling time. A target
-    // changed by a command shows in pending two clocks after the command
-    // reaches the slices, so the words count as moving from the command on.
-    localparam logic [7:0] MIN_GAP = 8'd3;
+    // changed by a command shows in pending three clocks after the command
+    // leaves this block, so the words count as moving from the command on.
+    localparam logic [7:0] MIN_GAP = 8'd4;
 
     logic [7:0] slew_wait;
-    logic [1:0] recent;
+    logic [2:0] recent;
     logic       changing;
 
     function automatic logic moves_target(input logic [3:0] kind, input logic [3:0] where);
@@ -228,7 +228,7 @@ module dq_ctrl #(
             recent    <= '0;
         end else begin
             slew   <= 1'b0;
-            recent <= changing ? 2'd3 : (recent != '0) ? recent - 2'd1 : 2'd0;
+            recent <= changing ? 3'd4 : (recent != '0) ? recent - 3'd1 : 3'd0;
             if (slew_wait != '0) begin
                 slew_wait <= slew_wait - 8'd1;
             end else if (pending != '0 && !slew) begin

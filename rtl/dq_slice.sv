@@ -69,13 +69,47 @@ module dq_slice (
     localparam logic [1:0] NO_PASS = 2'd2;
 
     // -------------------------------------------------------------------------
+    // Controller inputs, registered at the slice's edge
+    // -------------------------------------------------------------------------
+    // The broadcast nets cross the byte from the controller's edge, so every
+    // one of them meets a register here before any logic.
+    logic        select_q, hold_q, tally_q, error_clear_q, prbs_q, slew_q;
+    logic [3:0]  command_q, address_q;
+    logic [15:0] operand_q;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            select_q      <= 1'b0;
+            command_q     <= NONE;
+            address_q     <= '0;
+            hold_q        <= 1'b0;
+            tally_q       <= 1'b0;
+            error_clear_q <= 1'b0;
+            prbs_q        <= 1'b1;
+            slew_q        <= 1'b0;
+        end else begin
+            select_q      <= select;
+            command_q     <= command;
+            address_q     <= address;
+            hold_q        <= hold_history;
+            tally_q       <= tally;
+            error_clear_q <= error_clear;
+            prbs_q        <= tx_prbs;
+            slew_q        <= slew;
+        end
+    end
+
+    always_ff @(posedge clk)
+        operand_q <= operand;
+
+    // -------------------------------------------------------------------------
     // Command decode
     // -------------------------------------------------------------------------
     logic [3:0] taken;
     logic       write, phase_start, judge, step, abort, trim_start, trim_decide;
     logic       trim_end, centre, move, vref_go, window_start, tally_clear;
 
-    assign taken        = select ? command : NONE;
+    assign taken        = select_q ? command_q : NONE;
     assign write        = taken == WRITE;
     assign phase_start  = taken == PHASE_START;
     assign judge        = taken == JUDGE;
@@ -101,7 +135,7 @@ module dq_slice (
 
     bit_walls walls (
         .clk(clk), .rst_n(rst_n), .start(phase_start), .judge(judge), .step(step),
-        .cancel(abort), .search_limit(operand[0]), .win_pass(win_pass),
+        .cancel(abort), .search_limit(operand_q[0]), .win_pass(win_pass),
         .delay(rx_target), .searching(searching), .outcome(outcome), .steps(steps),
         .fail_to_pass(fail_to_pass), .pass_to_fail(pass_to_fail)
     );
@@ -130,7 +164,7 @@ module dq_slice (
     logic [7:0] vref_residue;
 
     vref_sweep sweep (
-        .clk(clk), .rst_n(rst_n), .go(vref_go), .step(address), .operand(operand[12:0]),
+        .clk(clk), .rst_n(rst_n), .go(vref_go), .step(address_q), .operand(operand_q[12:0]),
         .abort(abort), .win_pass(win_pass), .now(vref), .write(vref_write), .code(vref_code),
         .residue_write(residue_write), .residue(vref_residue), .begun(vref_begun),
         .failed(vref_failed), .at_end(vref_at_end), .aborted(vref_aborted),
@@ -150,7 +184,7 @@ module dq_slice (
 
     assign sar_even   = trim_high ? trim_eh : trim_el;
     assign sar_odd    = trim_high ? trim_oh : trim_ol;
-    assign half_count = {1'b0, operand[7:0], 2'b00};
+    assign half_count = {1'b0, operand_q[7:0], 2'b00};
     // ones above half of the decisions mean the threshold is still too low
     assign keep_even  = even_ones > half_count;
     assign keep_odd   = odd_ones > half_count;
@@ -190,28 +224,28 @@ module dq_slice (
             aborted    <= 1'b0;
         end else begin
             if (write) begin
-                case (address)
-                    R_RX:      rx_target <= operand[13:0];
-                    R_TX:      tx_target <= operand[13:0];
-                    R_VREF:    vref      <= operand[5:0];
-                    R_EH:      trim_eh   <= operand[7:0];
-                    R_EL:      trim_el   <= operand[7:0];
-                    R_OH:      trim_oh   <= operand[7:0];
-                    R_OL:      trim_ol   <= operand[7:0];
-                    R_RESIDUE: residue   <= operand[7:0];
-                    W_TAP:     tap       <= operand[7:0];
-                    W_RX_LOAD: rx_load   <= operand[10:0];
-                    W_TX_LOAD: tx_load   <= operand[10:0];
+                case (address_q)
+                    R_RX:      rx_target <= operand_q[13:0];
+                    R_TX:      tx_target <= operand_q[13:0];
+                    R_VREF:    vref      <= operand_q[5:0];
+                    R_EH:      trim_eh   <= operand_q[7:0];
+                    R_EL:      trim_el   <= operand_q[7:0];
+                    R_OH:      trim_oh   <= operand_q[7:0];
+                    R_OL:      trim_ol   <= operand_q[7:0];
+                    R_RESIDUE: residue   <= operand_q[7:0];
+                    W_TAP:     tap       <= operand_q[7:0];
+                    W_RX_LOAD: rx_load   <= operand_q[10:0];
+                    W_TX_LOAD: tx_load   <= operand_q[10:0];
                     W_CLEAR: begin
-                        flags      <= flags & ~operand[7:0];
-                        trim_flags <= operand[F_TRIM] ? 2'b00 : trim_flags;
+                        flags      <= flags & ~operand_q[7:0];
+                        trim_flags <= operand_q[F_TRIM] ? 2'b00 : trim_flags;
                     end
                     default: ;
                 endcase
             end
 
             // timing words
-            if (slew) begin
+            if (slew_q) begin
                 rx_delay <= rx_next;
                 tx_delay <= tx_next;
             end
@@ -279,7 +313,7 @@ module dq_slice (
             // trim search, the even and odd slicer of one select together
             if (trim_start) begin
                 trial     <= 1'b1;
-                trim_high <= operand[0];
+                trim_high <= operand_q[0];
                 trial_bit <= 8'h80;
             end
             if (trim_decide)
@@ -291,7 +325,7 @@ module dq_slice (
             if (trim_end)
                 trim_flags[trim_high] <= end_even || end_odd;
             if (trim_start || trim_decide || trim_end || (abort && trial)) begin
-                if (trim_start ? operand[0] : trim_high) begin
+                if (trim_start ? operand_q[0] : trim_high) begin
                     trim_eh <= trim_next(trim_eh, keep_even, end_even);
                     trim_oh <= trim_next(trim_oh, keep_odd, end_odd);
                 end else begin
@@ -357,7 +391,7 @@ module dq_slice (
         .clk(clk), .rst_n(rst_n), .pattern15(pattern_select), .word(generated)
     );
 
-    assign tx_source = tx_prbs ? generated : tx_data;
+    assign tx_source = prbs_q ? generated : tx_data;
 
     tx_gear transmit (
         .clk(clk), .rst_n(rst_n), .sync(sync), .clear(gear_clear), .filled(filled),
@@ -376,8 +410,8 @@ module dq_slice (
     prbs_check check (
         .clk(clk), .rst_n(rst_n), .pattern15(pattern_select),
         .word(check_select ? rx_word : raw), .raw(raw), .win_start(window_start),
-        .err_clear(error_clear), .tally_clear(tally_clear), .tally(tally),
-        .hold_history(hold_history), .win_pass(win_pass),
+        .err_clear(error_clear_q), .tally_clear(tally_clear), .tally(tally_q),
+        .hold_history(hold_q), .win_pass(win_pass),
         .err_count(errors), .even_ones(even_ones), .odd_ones(odd_ones),
         .history(history)
     );
@@ -392,7 +426,7 @@ module dq_slice (
 
     dac_sum sums (
         .clk(clk), .rst_n(rst_n), .trims({trim_ol, trim_oh, trim_el, trim_eh}), .tap(tap),
-        .residue(residue), .dfe_enable(dfe_enable), .valid(sum_valid), .slicer(sum_slicer),
+        .residue(residue), .dfe_enable(dfe_en), .valid(sum_valid), .slicer(sum_slicer),
         .value(sum_value), .clipped(sum_clipped)
     );
 
@@ -460,32 +494,28 @@ module dq_slice (
     end
 
     // -------------------------------------------------------------------------
-    // Read port, registered
+    // Read port, from the registered address
     // -------------------------------------------------------------------------
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            read_data <= '0;
-        end else begin
-            case (address)
-                R_RX:           read_data <= {2'b00, rx_target};
-                R_TX:           read_data <= {2'b00, tx_target};
-                R_VREF:         read_data <= {10'd0, vref};
-                R_EH:           read_data <= {8'd0, trim_eh};
-                R_EL:           read_data <= {8'd0, trim_el};
-                R_OH:           read_data <= {8'd0, trim_oh};
-                R_OL:           read_data <= {8'd0, trim_ol};
-                R_RESIDUE:      read_data <= {8'd0, residue};
-                R_FLAGS:        read_data <= {clipped[0], clipped[1], clipped[2], clipped[3],
-                                              !tx_pending, 1'b0, |clipped, |trim_flags, flags};
-                R_ERRORS:       read_data <= errors;
-                R_FTP:          read_data <= {2'b00, fail_to_pass};
-                R_PTF:          read_data <= {2'b00, pass_to_fail};
-                R_RANGE:        read_data <= {2'b00, vref_high, 2'b00, vref_low};
-                R_SEARCH:       read_data <= {5'd0, outcome, steps};
-                R_HISTORY_LOW:  read_data <= history[15:0];
-                default:        read_data <= history[31:16];
-            endcase
-        end
+    always_comb begin
+        case (address_q)
+            R_RX:           read_data = {2'b00, rx_target};
+            R_TX:           read_data = {2'b00, tx_target};
+            R_VREF:         read_data = {10'd0, vref};
+            R_EH:           read_data = {8'd0, trim_eh};
+            R_EL:           read_data = {8'd0, trim_el};
+            R_OH:           read_data = {8'd0, trim_oh};
+            R_OL:           read_data = {8'd0, trim_ol};
+            R_RESIDUE:      read_data = {8'd0, residue};
+            R_FLAGS:        read_data = {clipped[0], clipped[1], clipped[2], clipped[3],
+                                         !tx_pending, 1'b0, |clipped, |trim_flags, flags};
+            R_ERRORS:       read_data = errors;
+            R_FTP:          read_data = {2'b00, fail_to_pass};
+            R_PTF:          read_data = {2'b00, pass_to_fail};
+            R_RANGE:        read_data = {2'b00, vref_high, 2'b00, vref_low};
+            R_SEARCH:       read_data = {5'd0, outcome, steps};
+            R_HISTORY_LOW:  read_data = history[15:0];
+            default:        read_data = history[31:16];
+        endcase
     end
 
 endmodule

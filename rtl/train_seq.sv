@@ -108,13 +108,13 @@ module train_seq #(
     localparam logic [7:0] FLUSH_WORDS  = 8'd48;
     // words between a settled code and the first word sampled with it
     localparam logic [7:0] PIPE         = 8'd4;
-    // from a window command to its result in every checker, the controller's
-    // bus register included
-    localparam logic [7:0] WINDOW_WORDS = 8'd11;
+    // from a window command to its result in every checker, the registers at
+    // the controller's and the slices' edges included
+    localparam logic [7:0] WINDOW_WORDS = 8'd12;
     // from a judge command to the slices' new search state
-    localparam logic [7:0] JUDGE_WORDS  = 8'd3;
+    localparam logic [7:0] JUDGE_WORDS  = 8'd4;
     // from a VREF command to the slices' new sweep status
-    localparam logic [7:0] STATUS_WORDS = 8'd3;
+    localparam logic [7:0] STATUS_WORDS = 8'd4;
     // a full round of the slices' threshold DAC sums, so the sums are back on the pins
     localparam logic [7:0] DAC_ROUND    = 8'd6;
     // one UI a round up to the 8 UI limit, and margin
