@@ -36,9 +36,9 @@ export SLOW_LIB_FILES      = $(WC_NLDM_LIB_FILES) $(ADDITIONAL_SLOW_LIBS)
 export FAST_LIB_FILES      = $(BC_NLDM_LIB_FILES) $(ADDITIONAL_FAST_LIBS)
 
 # floorplan
-# Two rows of four slices of 48 um, each 5.4 um off the core edge, and the
-# controller between them, as a block of 196 by 45 um 3 um from each row or
-# as cells placed around them.
+# Two rows of four slices of about 55 um, each 5.4 um off the core edge, and
+# the controller between them, as a block of 196 by 24 um in the middle of the
+# band or as cells placed around them.
 export DIE_AREA            = 0 0 250 170
 export CORE_AREA           = 4 4 246 166
 export PLACE_DENSITY       = 0.50

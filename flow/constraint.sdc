@@ -58,15 +58,16 @@ set_max_delay $ring_age -from [get_clocks clk] -to $tx_clocks
 set_min_delay [expr {-$ring_gap}] -from $rx_clocks -to [get_clocks clk]
 set_min_delay [expr {-$ring_gap}] -from [get_clocks clk] -to $tx_clocks
 
-# Gear clear release (recovery): the divider's first fall comes three fast
-# cycles (768 codes, 428.6 ps) or more after sync falls. Gear clear removal:
-# sync stays high four word clocks and the divider stops within one, so the
-# release comes three word clocks (3428.6 ps) or more after the last fall. With
-# hardened slices the byte holds none of these pins.
+# Gear clear release and removal, as in the slice's constraints: the release
+# counts the clear's own path, because sync leaves the slice on the same clk
+# edge. With hardened slices the byte holds none of these pins.
 set clear_pins [all_registers -async_pins -clock [concat $rx_clocks $tx_clocks]]
 if {[llength $clear_pins]} {
-    set_max_delay $clear_release -from [get_clocks clk] -to $clear_pins
-    set_min_delay [expr {-$clear_removal}] -from [get_clocks clk] -to $clear_pins
+    set clear_ends [concat $rx_clocks $tx_clocks]
+    set_max_delay [expr {$clear_release - 50}] -ignore_clock_latency -from [get_clocks clk] \
+        -through $clear_pins -to $clear_ends
+    set_min_delay [expr {-$clear_removal}] -from [get_clocks clk] -through $clear_pins \
+        -to $clear_ends
 }
 
 # ------------------------------------------------------------------------------

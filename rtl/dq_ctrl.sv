@@ -65,6 +65,7 @@ module dq_ctrl #(
     logic [7:0]  settle, zq_settle, vref_dwell, vref_dac_step, trim_words;
     logic [5:0]  vref_low_limit, vref_high_limit;
     logic [5:0]  zq_register;
+    logic [7:0]  read_address;
     logic [39:0] timeouts;
     logic [15:0] status, zq_status, global_data;
 
@@ -74,7 +75,8 @@ module dq_ctrl #(
 
     dq_regs registers (
         .clk(clk), .rst_n(rst_n),
-        .write(reg_write), .address(reg_addr), .write_data(reg_wdata), .busy(busy),
+        .write(reg_write), .address(reg_addr), .read_address(read_address),
+        .write_data(reg_wdata), .busy(busy),
         .start(start), .resync(resync), .error_clear(error_clear),
         .step_enable(step_enable), .dfe_enable(dfe_enable),
         .term_enable(term_enable), .zq_code(zq_register), .settle(settle),
@@ -239,9 +241,11 @@ module dq_ctrl #(
     end
 
     // -------------------------------------------------------------------------
-    // Read port: the slices register their word for the broadcast address,
-    // this stage picks one and adds what the controller keeps of each bit.
-    // Lane reads while training runs are the engine's.
+    // Read port: the slices give their word for the broadcast address, this
+    // stage picks one and adds what the controller keeps of each bit. Lane
+    // reads while training runs are the engine's. The host's address is
+    // registered before any read logic, and the word still lands on the
+    // second rising edge after reg_read.
     // -------------------------------------------------------------------------
     logic        read_asked, read_pending, read_lane, own_only;
     logic [2:0]  read_bit, selected_bit;
@@ -261,6 +265,7 @@ module dq_ctrl #(
             read_lane    <= 1'b0;
             own_only     <= 1'b0;
             read_bit     <= '0;
+            read_address <= '0;
             global_held  <= '0;
             own_held     <= '0;
             reg_rdata    <= '0;
@@ -268,13 +273,16 @@ module dq_ctrl #(
             read_asked   <= reg_read;
             read_pending <= read_asked;
             if (reg_read) begin
-                read_lane   <= host_lane;
-                read_bit    <= lane_select;
+                read_lane    <= host_lane;
+                read_bit     <= lane_select;
+                read_address <= reg_addr;
+            end
+            if (read_asked) begin
                 global_held <= global_data;
-                own_only    <= reg_addr[3:1] == 3'b111;
-                case (reg_addr[3:0])
-                    R_FLAGS:       own_held <= {5'd0, left_out[lane_select], 10'd0};
-                    R_HISTORY_LOW: own_held <= {12'd0, align_lags[4*lane_select +: 4]};
+                own_only    <= read_address[3:1] == 3'b111;
+                case (read_address[3:0])
+                    R_FLAGS:       own_held <= {5'd0, left_out[read_bit], 10'd0};
+                    R_HISTORY_LOW: own_held <= {12'd0, align_lags[4*read_bit +: 4]};
                     default:       own_held <= '0;
                 endcase
             end

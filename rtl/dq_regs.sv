@@ -8,6 +8,7 @@ module dq_regs (
     // host
     input  logic        write,
     input  logic [7:0]  address,
+    input  logic [7:0]  read_address,
     input  logic [15:0] write_data,
     input  logic        busy,
 
@@ -125,7 +126,7 @@ module dq_regs (
     end
 
     always_comb begin
-        case (address)
+        case (read_address)
             8'h00: read_data = {3'd0, step_enable, 8'd0};
             8'h01: read_data = status;
             8'h02: read_data = {6'd0, term_enable, dfe_enable, tap};

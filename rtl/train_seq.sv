@@ -147,6 +147,11 @@ module train_seq #(
         assign moving[b] = align_group[b] && align_lags[4*b +: 4] != 4'd0;
     end
 
+    // Every command goes to every slice but a VREF step, which goes to the
+    // bits in the sweep, and an alignment move, to the lagging bits; running
+    // holds both sets when the command is issued.
+    assign selects = (command == VREF || command == MOVE) ? running : '1;
+
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
@@ -183,7 +188,6 @@ module train_seq #(
             command       <= NONE;
             address       <= '0;
             operand       <= '0;
-            selects       <= '0;
             zq_go         <= 1'b0;
             zq_cancel     <= 1'b0;
             align_go      <= 1'b0;
@@ -201,7 +205,6 @@ module train_seq #(
             if (abort) begin
                 timed_out[step_now] <= 1'b1;
                 command             <= ABORT;
-                selects             <= '1;
                 zq_cancel           <= 1'b1;
                 tally               <= 1'b0;
                 hold_history        <= 1'b0;
@@ -248,7 +251,6 @@ module train_seq #(
                             command       <= WRITE;
                             address       <= W_CLEAR;
                             operand       <= 16'((1 << F_ABORT) | (1 << F_MOVE) | (1 << F_TRIM));
-                            selects       <= '1;
                             state         <= ZQ;
                         end
                         entered <= 1'b1;
@@ -291,7 +293,6 @@ module train_seq #(
                             sel       <= trim_high;
                             command   <= TRIM_START;
                             operand   <= {15'd0, trim_high};
-                            selects   <= '1;
                             trial_bit <= 8'h80;
                             waiting   <= 1'b1;
                             wait_left <= {1'b0, settle} + 9'(PIPE);
@@ -309,7 +310,6 @@ module train_seq #(
                                     wait_left <= wait_left - 9'd1;
                                 end else begin
                                     command   <= TALLY_CLEAR;
-                                    selects   <= '1;
                                     wait_left <= {1'b0, trim_words};
                                     phase     <= COUNT;
                                 end
@@ -323,14 +323,12 @@ module train_seq #(
                                 end else begin
                                     command <= TRIM_DECIDE;
                                     operand <= {8'd0, trim_words};
-                                    selects <= '1;
                                     phase   <= JUDGED;
                                 end
                             end
                             JUDGED: begin
                                 if (trial_bit == 8'h01) begin
                                     command <= TRIM_END;
-                                    selects <= '1;
                                     waiting <= 1'b0;
                                     phase   <= LEAVE;
                                 end else begin
@@ -378,7 +376,6 @@ module train_seq #(
                         running  <= '1;
                         if (step_enable[STEP_PHASE]) begin
                             command   <= PHASE_START;
-                            selects   <= '1;
                             waiting   <= 1'b1;
                             wait_slew <= 1'b1;
                             wait_left <= 9'(PIPE);
@@ -398,7 +395,6 @@ module train_seq #(
                                 end else begin
                                     wait_slew <= 1'b0;
                                     command   <= WINDOW;
-                                    selects   <= '1;
                                     wait_left <= 9'(WINDOW_WORDS);
                                     phase     <= WINDOW_WAIT;
                                 end
@@ -409,7 +405,6 @@ module train_seq #(
                                 end else begin
                                     command   <= JUDGE;
                                     operand   <= {15'd0, searched >= SEEK_LIMIT};
-                                    selects   <= '1;
                                     wait_left <= 9'(JUDGE_WORDS);
                                     phase     <= JUDGED;
                                 end
@@ -423,7 +418,6 @@ module train_seq #(
                                     state   <= PHASE_FIX;
                                 end else begin
                                     command   <= STEP;
-                                    selects   <= '1;
                                     searched  <= searched + 9'd1;
                                     wait_left <= {1'b0, settle} + 9'(PIPE);
                                     phase     <= SETTLE;
@@ -462,7 +456,6 @@ module train_seq #(
                 // with carry, or puts back its start code and flags why.
                 PHASE_FIX: begin
                     command   <= CENTRE;
-                    selects   <= '1;
                     wait_slew <= 1'b1;
                     state     <= PHASE;
                     phase     <= COUNT;
@@ -494,7 +487,6 @@ module train_seq #(
                             went_up   <= 1'b0;
                             command   <= VREF;
                             address   <= V_BEGIN;
-                            selects   <= ~excluded;
                             wait_left <= {1'b0, vref_dwell} + 9'(PIPE);
                             phase     <= SETTLE;
                         end else begin
@@ -509,7 +501,6 @@ module train_seq #(
                                     wait_left <= wait_left - 9'd1;
                                 end else begin
                                     command   <= WINDOW;
-                                    selects   <= '1;
                                     wait_left <= 9'(WINDOW_WORDS);
                                     phase     <= WINDOW_WAIT;
                                 end
@@ -521,7 +512,6 @@ module train_seq #(
                                     command   <= VREF;
                                     address   <= V_JUDGE;
                                     operand   <= {4'd0, vref_high_limit, vref_low_limit};
-                                    selects   <= running;
                                     wait_left <= 9'(STATUS_WORDS);
                                     phase     <= JUDGED;
                                 end
@@ -538,7 +528,6 @@ module train_seq #(
                                 command   <= VREF;
                                 address   <= V_WRITE;
                                 operand   <= {3'd0, none_down, vref_high_limit, vref_low_limit};
-                                selects   <= running;
                                 turned    <= none_down && !went_up;
                                 went_up   <= went_up || none_down;
                                 wait_left <= 9'(STATUS_WORDS);
@@ -561,7 +550,6 @@ module train_seq #(
                                 command   <= VREF;
                                 address   <= V_RESIDUE;
                                 operand   <= {8'd0, vref_dac_step};
-                                selects   <= running;
                                 wait_left <= {1'b0, vref_dwell};
                                 phase     <= LEAVE;
                             end
@@ -619,7 +607,6 @@ module train_seq #(
                                     wait_left <= wait_left - 9'd1;
                                 end else begin
                                     command   <= WINDOW;
-                                    selects   <= '1;
                                     wait_left <= 9'(WINDOW_WORDS);
                                     phase     <= WINDOW_WAIT;
                                 end
@@ -655,7 +642,6 @@ module train_seq #(
                             round   <= round + 4'd1;
                             running <= moving;
                             command <= MOVE;
-                            selects <= moving;
                             wait_left <= 9'd4;
                             state   <= ALIGN_MOVE;
                         end

@@ -50,13 +50,19 @@ set_min_delay [expr {-$ring_gap}] -from [get_clocks rx_ck_div] -to [get_clocks c
 set_min_delay [expr {-$ring_gap}] -from [get_clocks clk] -to [get_clocks tx_ck_div]
 
 # Gear clear release (recovery): the divider's first fall comes three fast
-# cycles (768 codes, 428.6 ps) or more after sync falls.
-set_max_delay $clear_release -from [get_clocks clk] -to $clear_pins
+# cycles (768 codes, 428.6 ps) or more after sync falls at the deser. Sync
+# leaves this slice from a register on the same clk edge as the gear clear, so
+# the byte's and the slice's clk trees delay both alike, and the bound counts
+# the clear's own path from its register, with no clock latency on either side
+# and 50 ps kept for the skew between the two registers.
+set clear_ends [get_clocks {rx_ck_div tx_ck_div}]
+set_max_delay [expr {$clear_release - 50}] -ignore_clock_latency -from [get_clocks clk] \
+    -through $clear_pins -to $clear_ends
 
 # Gear clear removal: sync stays high four word clocks and the divider stops
 # within one, so the release comes three word clocks (3428.6 ps) or more after
 # the last fall.
-set_min_delay [expr {-$clear_removal}] -from [get_clocks clk] -to $clear_pins
+set_min_delay [expr {-$clear_removal}] -from [get_clocks clk] -through $clear_pins -to $clear_ends
 
 # ------------------------------------------------------------------------------
 # Ports

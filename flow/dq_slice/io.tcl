@@ -9,15 +9,30 @@ set byte_side {rx_ck_div rx_q tx_ck_div tx_d rx_data tx_data rx_phase tx_phase v
 
 set north {}
 set south {}
+set transmit {}
+set receive {}
 foreach term [[ord::get_db_block] getBTerms] {
     if {[$term getSigType] in {POWER GROUND}} continue
     set name [$term getName]
-    if {[regsub {\[\d+\]$} $name {}] in $byte_side} {
+    set port [regsub {\[\d+\]$} $name {}]
+    if {$port in {tx_ck_div tx_d}} {
+        lappend transmit $name
+    } elseif {$port in {rx_ck_div rx_q}} {
+        lappend receive $name
+    } elseif {$port in $byte_side} {
         lappend south $name
     } else {
         lappend north $name
     }
 }
 
+# Each bit clock sits among the words it clocks at the west end of the south
+# edge, so that its registers and its tree stay short: tx_d has 142.9 ps from
+# the fall of tx_ck_div at the pin.
+set die    [[ord::get_db_block] getDieArea]
+set micron [[ord::get_db_tech] getDbUnitsPerMicron]
+set width  [expr {double([$die dx]) / $micron}]
+set_io_pin_constraint -pin_names $transmit -region bottom:2-8
+set_io_pin_constraint -pin_names $receive -region bottom:10-16
 set_io_pin_constraint -pin_names $north -region top:*
-set_io_pin_constraint -pin_names $south -region bottom:*
+set_io_pin_constraint -pin_names $south -region bottom:18-[format %.2f [expr {$width - 2}]]
