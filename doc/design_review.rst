@@ -636,3 +636,85 @@ landed modules before the lean byte was built.
      - moderate
      - Clock path.
      - open
+
+8 Findings after the byte's flow trials
+---------------------------------------
+
+The routed byte of the lean revision, its constraints, the ports between its
+slices and its controller, and a clean-clone CI run were read once more. The
+findings below changed the byte logic, its constraints and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R48
+     - One slew unit, one trim-plus-tap adder and one alignment reduction for
+       the byte made every slice send 146 nets to the controller, whose
+       detailed router then took 100 CPU minutes and the byte's 127.
+     - serious
+     - Each slice does the arithmetic on its own state on commands from the
+       controller: 22 nets from each slice, 37 broadcast nets and a select a
+       slice (logic description, section 3). The controller fell to 4,736
+       cells and routes in 24 CPU minutes, the byte in 29.
+     - ``make rtl`` (``runs/rtl/cells.txt``) and the flow bench's net counts,
+       global routes and CPU seconds (``runs/flow/trial_narrow.txt``)
+   * - R49
+     - clk reaches the slice pins 196 to 256 ps after the bit clocks, so a
+       crossing bounded at 214.3 ps cannot hold.
+     - serious
+     - Rings of eight 8-bit entries at both 2:1 stages, placed by the timing
+       word so that every entry is 1,536 codes old when read (logic
+       description, section 5).
+     - flow bench: both sides of every byte crossing at slow and fast;
+       ``tests/gear_tb.sv``; the logic bench's alignment cases
+   * - R50
+     - The slice's bit-clock tree and a register with asynchronous clear used
+       up tx_d's 142.9 ps.
+     - moderate
+     - A plain flip-flop on tx_ck_div drives each serializer pin, with the
+       bit clocks' pins among their words at the slice's edge.
+     - flow bench: the slice's port slack at slow and fast
+   * - R51
+     - The logic bench on Icarus and its planted-fault run took 12 to 25
+       minutes each at the end of CI's critical path.
+     - serious
+     - The cases run on Verilator, the reset test in Icarus, and the flow
+       bench is listed first.
+     - logic bench CPU seconds (``runs/logic/b16952f.txt``,
+       ``runs/logic/fault_slew_carry_b16952f.txt``)
+   * - R52
+     - tests/test_spread.py compared a margin to sixteen digits.
+     - serious
+     - Compared within a relative 1e-9.
+     - the test itself, with both values and a factor of 2 and a sign
+   * - R53
+     - A ring bounded at one bit-clock period has no room on transmit at
+       slow, and hold false paths would hide a ring one entry short.
+     - serious
+     - Every entry 857 ps old at the source pins after the start spread,
+       rewritten 1,821 ps or more after its last read, both sides bounded in
+       the SDC with both trees propagated, no false path. The gear clear's
+       release is bounded on its own path, because sync leaves the slice on
+       the same clk edge and the divider starts from it.
+     - flow bench crossing figures; the bench fails on a false path or an
+       unbounded crossing
+   * - R54
+     - The flow target was below what the blocks cost.
+     - serious
+     - Controller hardened beside the slice after a timed trial of both
+       choices: 78 CPU minutes and 29 minutes of flow wall time, against 72
+       and 39 with the controller flat.
+     - ``runs/flow/trial_narrow.txt`` and the flow bench's CPU seconds
+   * - R55
+     - The plan's CPU targets could never close a budget of 240 CPU minutes.
+     - moderate
+     - A budget of 350 CPU minutes and 80 minutes of wall time on 8 cores,
+       with the specification's aim of 30 minutes listed as the distance
+       still to go.
+     - README section 1 and ``ci_cpu_budget`` in signoff/pending
