@@ -72,7 +72,8 @@ module dq_slice (
     // Controller inputs, registered at the slice's edge
     // -------------------------------------------------------------------------
     // The broadcast nets cross the byte from the controller's edge, so every
-    // one of them meets a register here before any logic.
+    // one of them meets a register here before any logic, but for the read
+    // address, which meets only the read word's pick.
     logic        select_q, hold_q, tally_q, error_clear_q, prbs_q, slew_q;
     logic [3:0]  command_q, address_q;
     logic [15:0] operand_q;
@@ -494,28 +495,35 @@ module dq_slice (
     end
 
     // -------------------------------------------------------------------------
-    // Read port, from the registered address
+    // Read port, registered
     // -------------------------------------------------------------------------
-    always_comb begin
-        case (address_q)
-            R_RX:           read_data = {2'b00, rx_target};
-            R_TX:           read_data = {2'b00, tx_target};
-            R_VREF:         read_data = {10'd0, vref};
-            R_EH:           read_data = {8'd0, trim_eh};
-            R_EL:           read_data = {8'd0, trim_el};
-            R_OH:           read_data = {8'd0, trim_oh};
-            R_OL:           read_data = {8'd0, trim_ol};
-            R_RESIDUE:      read_data = {8'd0, residue};
-            R_FLAGS:        read_data = {clipped[0], clipped[1], clipped[2], clipped[3],
-                                         !tx_pending, 1'b0, |clipped, |trim_flags, flags};
-            R_ERRORS:       read_data = errors;
-            R_FTP:          read_data = {2'b00, fail_to_pass};
-            R_PTF:          read_data = {2'b00, pass_to_fail};
-            R_RANGE:        read_data = {2'b00, vref_high, 2'b00, vref_low};
-            R_SEARCH:       read_data = {5'd0, outcome, steps};
-            R_HISTORY_LOW:  read_data = history[15:0];
-            default:        read_data = history[31:16];
-        endcase
+    // The broadcast address goes straight into the pick, so a read word
+    // leaves a register one clock after its address, as every other output
+    // to the controller does.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            read_data <= '0;
+        end else begin
+            case (address)
+                R_RX:           read_data <= {2'b00, rx_target};
+                R_TX:           read_data <= {2'b00, tx_target};
+                R_VREF:         read_data <= {10'd0, vref};
+                R_EH:           read_data <= {8'd0, trim_eh};
+                R_EL:           read_data <= {8'd0, trim_el};
+                R_OH:           read_data <= {8'd0, trim_oh};
+                R_OL:           read_data <= {8'd0, trim_ol};
+                R_RESIDUE:      read_data <= {8'd0, residue};
+                R_FLAGS:        read_data <= {clipped[0], clipped[1], clipped[2], clipped[3],
+                                              !tx_pending, 1'b0, |clipped, |trim_flags, flags};
+                R_ERRORS:       read_data <= errors;
+                R_FTP:          read_data <= {2'b00, fail_to_pass};
+                R_PTF:          read_data <= {2'b00, pass_to_fail};
+                R_RANGE:        read_data <= {2'b00, vref_high, 2'b00, vref_low};
+                R_SEARCH:       read_data <= {5'd0, outcome, steps};
+                R_HISTORY_LOW:  read_data <= history[15:0];
+                default:        read_data <= history[31:16];
+            endcase
+        end
     end
 
 endmodule

@@ -11,11 +11,12 @@ export DESIGN_NAME         = dq_ctrl
 export DESIGN_NICKNAME     = dq_byte_dq_ctrl
 
 # floorplan
-# The controller sits in the band between the two rows of slices, as wide as
-# four slices with their gaps, so that each bit's pins lie under or over its
-# slice. Its cells (about 600 um2) take about a sixth of the core.
-export DIE_AREA            = 0 0 196 24
-export CORE_AREA           = 2 2.16 194 21.6
+# The controller sits in the middle of the band between the two rows of
+# slices. A strip as wide as the four slices left its cells in the middle and
+# its clock and host pins 90 um away on the short edges, so it is compact:
+# 110 by 30 um, its cells (about 600 um2) a quarter of the core.
+export DIE_AREA            = 0 0 110 30
+export CORE_AREA           = 2 2.16 108 27.81
 export PLACE_DENSITY       = 0.45
 
 include $(FLOW_DIR)/block.mk
