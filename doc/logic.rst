@@ -53,7 +53,7 @@ reg_read       1         read strobe; reg_rdata holds the word two edges later
 rx_ck_div      8         each bit's 1.75 GHz deser clock
 rx_q           8 x 8     each bit's deser word, q0 the oldest
 tx_ck_div      8         each bit's transmit 1.75 GHz clock
-tx_d           8 x 8     serializer word, launched on the falling edge of tx_ck_div
+tx_d           8 x 8     serializer word, launched on the rising edge of tx_ck_div
 rx_data        8 x 16    received word, bit 0 the oldest
 tx_data        8 x 16    core transmit word, used when the generator is off
 rx_phase       8 x 8     receive mixer code
@@ -221,14 +221,15 @@ into the register that feeds the checker and, together with that register,
 into the position shift of the delay line. On transmit the word clock writes
 pair k on rising edge k + B, where
 
-    B = floor((E - 672) / 2048),
+    B = floor((E - 1184) / 2048),
 
-and ``tx_ck_div`` takes one entry on each fall into ``tx_d``, starting from
-entry 7 after the clear. Pair k therefore goes to the serializer on falls
-2k + 2 and 2k + 3, the low byte first, and tx_ser loads each byte on the
-following rise. E is then the fall one bit-clock period before pair 0's low
-byte is taken, where the pair was taken whole before the rings, so both load
-offsets keep their meaning and reset values.
+and ``tx_d`` takes one entry on each rise of ``tx_ck_div``, starting from
+entry 7 on the first rise after the clear, while the read pointer moves on the
+falls between. Pair k therefore goes to ``tx_d`` on rises 2k + 2 and 2k + 3,
+the low byte first, and tx_ser loads each byte on the next rise, a whole
+bit-clock period later. E is then the fall half a bit-clock period before the
+rise on which ``tx_d`` takes pair 0's low byte, where the pair was taken whole
+before the rings, so both load offsets keep their meaning and reset values.
 
 The table below gives the figures that the rings and the divider guarantee at
 the source pins. They are the bounds of the timing constraints (flow notes,
@@ -268,8 +269,8 @@ k after sync starts at source bit 16(k - 3 - lev) - 2 pos, counting from bit 0
 of the word taken on the edge on which sync falls. Tap and write position
 come from the same B, so a pair written again after B grows holds the same
 words and the stream stays continuous. The line covers every levelization
-while B is -1, 0 or 1, which holds for the reset TX_LOAD and 3,729 codes
-(29.1 UI) of moves after sync.
+while B is -1, 0 or 1, which holds for the reset TX_LOAD and 4,241 codes
+(33.1 UI) of moves after sync.
 
 Both stages register their ring position and tap from the timing word one word
 clock after it changes, inside the 16 codes allowed for a step. The rings and

@@ -164,8 +164,9 @@ for {set bit 0} {$bit < $bits} {incr bit} {
 }
 
 # The deser word changes on the rise of its ck_div and is taken on the fall. The
-# serializer word leaves on the fall and tx_ser loads it on the next rise. Both
-# count from the clock pin, because the analog slice sends word and clock together.
+# serializer word leaves on a rise and tx_ser loads it on the next rise, a whole
+# period later, and the quarter period is tx_ser's allowance. Both count from
+# the clock pin, because the analog slice sends word and clock together.
 for {set bit 0} {$bit < $bits} {incr bit} {
     set word {}
     for {set index [expr {8 * $bit}]} {$index < 8 * $bit + 8} {incr index} {

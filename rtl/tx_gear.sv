@@ -9,8 +9,10 @@
 // estimate after sync at code 0, for the fall of ck_div one period before the
 // one that takes the low byte.
 //
-// ck_div takes one entry on each fall into d, the low byte of a pair first,
-// and tx_ser loads it on the following rise. Pair k after sync starts at
+// d takes one entry on each rise of ck_div, the low byte of a pair first, and
+// tx_ser loads it on the next rise, a whole ck_div period later, so that d
+// has that period less tx_ser's allowance to reach it. The read pointer moves
+// on each fall, between the rises. Pair k after sync starts at
 // source label 16 * (k + 1 - LATENCY - lev) - 2 * pos of the timing word held
 // at sync, where label 16 * j is bit 0 of the word taken on word clock j.
 
@@ -37,8 +39,9 @@ module tx_gear #(
     localparam int AGE    = 1536;
     localparam int MARGIN = 160;
 
-    // the low byte is taken one ck_div period (1024 codes) after the load
-    localparam logic signed [15:0] LAG_BIAS = 16'(AGE - 1024 + MARGIN);
+    // the low byte is taken on the rise half a ck_div period (512 codes)
+    // after the load
+    localparam logic signed [15:0] LAG_BIAS = 16'(AGE - 512 + MARGIN);
 
     // -------------------------------------------------------------------------
     // Write position
@@ -131,7 +134,8 @@ module tx_gear #(
     // ck_div domain
     // -------------------------------------------------------------------------
     // d is a plain register, so that the bit clock's tree to it stays short.
-    // The pointer starts on the high byte of the pair before pair 0.
+    // The pointer starts on the high byte of the pair before pair 0, which d
+    // takes on the first rise after the clear.
     logic [2:0]  read_pointer;
     logic [15:0] read_pair;
 
@@ -144,7 +148,7 @@ module tx_gear #(
 
     assign read_pair = ring[read_pointer[2:1]];
 
-    always_ff @(negedge ck_div)
+    always_ff @(posedge ck_div)
         d <= read_pointer[0] ? read_pair[15:8] : read_pair[7:0];
 
 endmodule

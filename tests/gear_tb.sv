@@ -139,8 +139,8 @@ module gear_tb #(
         rx_ck = 1'b0;
     endtask
 
-    // pair k goes out on falls 2k + 2 and 2k + 3, checked once the line has
-    // filled
+    // pair k goes to tx_ser on rises 2k + 2 and 2k + 3, where d takes it,
+    // checked once the line has filled
     task automatic tx_divider(input int mine);
         int         pair_index, entry;
         logic [7:0] expected;
@@ -148,16 +148,12 @@ module gear_tb #(
             wait_edge(1'b1, j, 512, mine);
             if (round != mine)
                 break;
-            tx_ck = 1'b1;
-            wait_edge(1'b1, j, 0, mine);
-            if (round != mine)
-                break;
             entry = tx.read_pointer;
             if (j >= 2) begin
                 note_age("transmit", tx_written[entry]);
                 tx_read[entry] = $realtime;
             end
-            tx_ck = 1'b0;
+            tx_ck = 1'b1;
             #1;
             pair_index = (j - 2) / 2;
             if (pair_index >= 20) begin
@@ -167,9 +163,13 @@ module gear_tb #(
                 if (d !== expected) begin
                     failures++;
                     if (failures < 20)
-                        $display("transmit round %0d fall %0d: %h, expected %h", mine, j, d, expected);
+                        $display("transmit round %0d rise %0d: %h, expected %h", mine, j, d, expected);
                 end
             end
+            wait_edge(1'b1, j, 0, mine);
+            if (round != mine)
+                break;
+            tx_ck = 1'b0;
         end
         tx_ck = 1'b0;
     endtask

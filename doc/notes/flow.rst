@@ -139,7 +139,7 @@ Crossing           Launch                                Capture                
 receive read       rx_gear ``ring`` (fall of rx_ck_div)  rx_gear ``last``, ``line[0]`` (rise of  max delay  857.1
                                                          clk)
 receive rewrite    as the receive read                   as the receive read                     min delay  -1,821.4
-transmit read      tx_gear ``ring`` (rise of clk)        tx_gear ``d`` (fall of tx_ck_div)       max delay  857.1
+transmit read      tx_gear ``ring`` (rise of clk)        tx_gear ``d`` (rise of tx_ck_div)       max delay  857.1
 transmit rewrite   as the transmit read                  as the transmit read                    min delay  -1,821.4
 clear release      ``gear_clear`` (rise of clk)          clear pin of rx_gear ``write_pointer``  recovery   428.6
                                                          and tx_gear ``read_pointer`` (fall of

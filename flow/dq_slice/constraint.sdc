@@ -100,8 +100,9 @@ set_output_delay {*}$outside -max [expr {0.25 * $word_period}] $byte_outputs
 set_output_delay {*}$outside -min 0 $byte_outputs
 
 # The deser word changes on the rise of its ck_div and is taken on the fall. The
-# serializer word leaves on the fall and tx_ser loads it on the next rise. Both
-# count from the clock pin, because the analog slice sends word and clock together.
+# serializer word leaves on a rise and tx_ser loads it on the next rise, a whole
+# period later, and the quarter period is tx_ser's allowance. Both count from
+# the clock pin, because the analog slice sends word and clock together.
 set_input_delay  -clock rx_ck_div -max [expr {0.25 * $bit_period}] [get_ports {rx_q[*]}]
 set_input_delay  -clock rx_ck_div -min 0 [get_ports {rx_q[*]}]
 set_output_delay -clock tx_ck_div -max [expr {0.25 * $bit_period}] [get_ports {tx_d[*]}]

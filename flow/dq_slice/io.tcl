@@ -27,8 +27,7 @@ foreach term [[ord::get_db_block] getBTerms] {
 }
 
 # Each bit clock sits among the words it clocks at the west end of the south
-# edge, so that its registers and its tree stay short: tx_d has 142.9 ps from
-# the fall of tx_ck_div at the pin.
+# edge, so that its registers and its tree stay short.
 set die    [[ord::get_db_block] getDieArea]
 set micron [[ord::get_db_tech] getDbUnitsPerMicron]
 set width  [expr {double([$die dx]) / $micron}]
