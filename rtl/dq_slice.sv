@@ -161,6 +161,7 @@ module dq_slice (
     // VREF walls
     // -------------------------------------------------------------------------
     logic       vref_write, residue_write, vref_begun, vref_failed, vref_at_end, vref_aborted;
+    logic       sweep_walking, sweep_down;
     logic [5:0] vref_code, vref_low, vref_high;
     logic [7:0] vref_residue;
 
@@ -169,7 +170,7 @@ module dq_slice (
         .abort(abort), .win_pass(win_pass), .now(vref), .write(vref_write), .code(vref_code),
         .residue_write(residue_write), .residue(vref_residue), .begun(vref_begun),
         .failed(vref_failed), .at_end(vref_at_end), .aborted(vref_aborted),
-        .walking(vref_walking), .walking_down(vref_down), .low(vref_low), .high(vref_high)
+        .walking(sweep_walking), .walking_down(sweep_down), .low(vref_low), .high(vref_high)
     );
 
     // -------------------------------------------------------------------------
@@ -342,12 +343,16 @@ module dq_slice (
     // -------------------------------------------------------------------------
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            pending <= 1'b0;
-            eye_ok  <= 1'b1;
+            pending      <= 1'b0;
+            eye_ok       <= 1'b1;
+            vref_walking <= 1'b0;
+            vref_down    <= 1'b0;
         end else begin
-            pending <= rx_pending || tx_pending;
-            eye_ok  <= !(flags[F_ABORT] || flags[F_NO_PASS] || flags[F_NARROW]
-                         || flags[F_WIDE] || flags[F_NO_EDGE]);
+            pending      <= rx_pending || tx_pending;
+            vref_walking <= sweep_walking;
+            vref_down    <= sweep_down;
+            eye_ok       <= !(flags[F_ABORT] || flags[F_NO_PASS] || flags[F_NARROW]
+                              || flags[F_WIDE] || flags[F_NO_EDGE]);
         end
     end
 
