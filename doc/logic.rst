@@ -275,9 +275,11 @@ while B is -1, 0 or 1, which holds for the reset TX_LOAD and 4,241 codes
 Both stages register their ring position and tap from the timing word one word
 clock after it changes, inside the 16 codes allowed for a step. The rings and
 ``tx_d`` hold no reset, except that the transmit ring is written with zeros
-while ``rst_n`` is low. After a sync the serializer therefore sends the byte
-left in ``tx_d`` and then entry 7 ahead of pair 0, and its first load after
-power-up is unknown. The generator and checker of a bit follow pattern15, and
+while ``rst_n`` is low. ``tx_d`` picks its entry from a copy of the read
+pointer taken on the rise before, so that the pick has a whole bit-clock
+period. After a sync the serializer therefore sends the byte left in
+``tx_d`` and one byte picked by the pointer's copy from before the sync
+ahead of pair 0, and its first loads after power-up are unknown. The generator and checker of a bit follow pattern15, and
 the checker its choice of the aligned word, one word clock later, inside the
 flush wait after a pattern change.
 

@@ -27,6 +27,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL        = $(FLOW_DIR)/post_cts.tcl
 export DQ_SDC_FILE         = $(SDC_FILE)
 export HOLD_SLACK_MARGIN   = 10
+# Repair after the tree aims 40 ps past zero, because the detailed routes cost
+# the slice up to 46 ps against the estimate that the repair sees.
+export SETUP_SLACK_MARGIN  = 40
 
 # run time
 # One free site on each side of every cell cut the slice's pin access of

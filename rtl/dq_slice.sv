@@ -364,16 +364,16 @@ module dq_slice (
     logic [3:0]  fill_count;
 
     // Delay lines hold no reset, so each output is gated until its line has
-    // filled after the last sync.
-    assign filled = &fill_count;
-
+    // filled after the last sync. The flag is a register of its own, because
+    // it gates every received bit ahead of the checker.
     always_ff @(posedge clk) begin
-        if (!rst_n)
+        if (!rst_n || sync) begin
             fill_count <= '0;
-        else if (sync)
-            fill_count <= '0;
-        else if (!filled)
+            filled     <= 1'b0;
+        end else if (!filled) begin
             fill_count <= fill_count + 4'd1;
+            filled     <= fill_count == 4'd14;
+        end
     end
 
     // local copies of the pattern and checker selects
@@ -405,7 +405,9 @@ module dq_slice (
         .d(tx_d)
     );
 
-    assign rx_data = rx_word;
+    // the core's word leaves a register, as it crosses the byte to its pins
+    always_ff @(posedge clk)
+        rx_data <= rx_word;
 
     // -------------------------------------------------------------------------
     // Checker

@@ -11,8 +11,7 @@
 //
 // d takes one entry on each rise of ck_div, the low byte of a pair first, and
 // tx_ser loads it on the next rise, a whole ck_div period later, so that d
-// has that period less tx_ser's allowance to reach it. The read pointer moves
-// on each fall, between the rises. Pair k after sync starts at
+// has that period less tx_ser's allowance to reach it. Pair k after sync starts at
 // source label 16 * (k + 1 - LATENCY - lev) - 2 * pos of the timing word held
 // at sync, where label 16 * j is bit 0 of the word taken on word clock j.
 
@@ -134,9 +133,11 @@ module tx_gear #(
     // ck_div domain
     // -------------------------------------------------------------------------
     // d is a plain register, so that the bit clock's tree to it stays short.
-    // The pointer starts on the high byte of the pair before pair 0, which d
-    // takes on the first rise after the clear.
-    logic [2:0]  read_pointer;
+    // The pointer starts on the high byte of the pair before pair 0. It moves
+    // on each fall, and a copy taken on each rise picks the next byte a whole
+    // period ahead, since the fall's pointer itself reaches d only half a
+    // period before the rise.
+    logic [2:0]  read_pointer, pointer_copy, next_entry;
     logic [15:0] read_pair;
 
     always_ff @(negedge ck_div or posedge clear) begin
@@ -146,9 +147,13 @@ module tx_gear #(
             read_pointer <= read_pointer + 3'd1;
     end
 
-    assign read_pair = ring[read_pointer[2:1]];
+    always_ff @(posedge ck_div)
+        pointer_copy <= read_pointer;
+
+    assign next_entry = pointer_copy + 3'd1;
+    assign read_pair  = ring[next_entry[2:1]];
 
     always_ff @(posedge ck_div)
-        d <= read_pointer[0] ? read_pair[15:8] : read_pair[7:0];
+        d <= next_entry[0] ? read_pair[15:8] : read_pair[7:0];
 
 endmodule
