@@ -395,13 +395,10 @@ the sweep. Every bit must then be error-free over 16 windows and carry the same
 word as every other trained bit on 32 word clocks.
 
 The cases and their checks are listed below, with the result of the logic
-bench on the RTL of commit b59aca3, recorded in ``runs/logic/tt.txt``. Every
-figure of the run comes from the model on the schematic characterisation at
-tt, with 2.0 mV rms noise at the slicer input and 0.5 ps rms random jitter.
-The run took 740 CPU seconds in one process on a machine loaded to about 5 of
-its 8 cores (the same cases on the earlier byte logic took 145 CPU seconds on
-a quiet machine and about four times that beside the same load), and the reset
-test gave ``reset_unknowns = 0``.
+bench on the narrow byte (``runs/logic/LOGICRUN.txt``). Every figure of the run
+comes from the model on the schematic characterisation at tt, with 2.0 mV rms
+noise at the slicer input and 0.5 ps rms random jitter. The reset test gave
+``reset_unknowns = 0``.
 
 ======================================================== ====== ======
 Case                                                     Checks Failed
@@ -425,101 +422,40 @@ noisy walls, 13 seeds                                    1      0
 transmit stream continuous over a delay sweep            24     0
 ======================================================== ====== ======
 
-The failures of the first runs of the earlier byte logic on these parameters
-came from the model's ZQ comparator and best codes, from the bench's deser
-loads and from two checks, and the design notes of the byte logic (sections 6
-to 12) give each cause and fix. The split into slices and a controller met
-every case on its first full run.
-
 On the short channel the model passes every VREF code from 0 to 63 at the eye
 centre, so every bit ends with the range-end flag and VREF code 31, as
-expected for an eye taller than the VREF range. The trained phases lie from 1
-to 3 codes early of the best phase, and the read-phase centres of the
-eye-window, skew and carry cases from 0 to 3 codes early of their expected
-delays.
-The pass-to-fail wall is the first code of a failing group, which can begin
-with a passing code, so that wall tends to come early.
+expected for an eye taller than the VREF range. The pass-to-fail wall is the
+first code of a failing group, which can begin with a passing code, so that
+wall tends to come early.
 
 The noisy-wall case compares 208 walls found by the logic with walls placed
 by 24 windows a code on the same front end. Its rate of walls missed by more
-than four codes is a listed figure that gates nothing: 0.0048 in this run (one
-wall of 208, 5 codes off), a model estimate at the noise and jitter above.
+than four codes is a listed figure that gates nothing: 0 in this run (208
+walls, the worst 4 codes off), a model estimate at the noise and jitter above.
 
-The bench ran again on the RTL of commit 76aa304, after the checker's window
-result was registered one clock later, inside the release run of that commit
-(``runs/logic/release_76aa304.txt``, 842 CPU seconds beside the rest of that
-run). Every case gave the same checks with 0 failed, the reset test gave
-``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
-codes off).
+The table below gives the bench's CPU seconds in that run and in the run with
+the planted fault below, each beside OpenROAD flow runs on a machine of 8
+cores. The cases are bound by the model front end in Python, not by the
+simulator (logic note 16 and ``runs/logic/verilator_profile_3728e64.txt``).
 
-The bench ran again on the RTL of commit e4add5a, which registers the phase
-slew unit's operands, the host read address and the engine's read word at the
-controller's slice edge (``runs/logic/e4add5a.txt``, 778 CPU seconds beside
-OpenROAD runs). Every case gave the same checks with 0 failed,
-``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the worst 4
-codes off). The smaller slice of logic note 14 met every case as well
-(``runs/logic/a7c3a06.txt``) but simulates about 1.4 to 1.7 times slower, and
-it was taken back out.
-
-The runs above were made in Icarus. The cases have run on Verilator since
-commit 242c95c. On commit 3728e64, whose logic is that of e4add5a, the bench
-gave ``failures = 0`` with the checks of every case as listed above,
-``reset_unknowns = 0`` and a noisy-wall rate of 0 (208 walls, the worst 4
-codes off) (``runs/logic/verilator_3728e64.txt``). The same tree with every
-case in Icarus (``--icarus``) gave the same printed results, and
-``benches/logic_compare.py`` found every case's checks, details and figures
-equal in both runs, as were the training traces of both normal cases
-(``runs/logic/icarus_3728e64.txt``).
-
-The table below gives the CPU seconds that the bench printed in those runs
-and in the runs with the planted fault described below, each beside other
-bench runs on a machine loaded to between 1 and 9 of its 8 cores.
-
-========================= ========= ====== ============== =======
-Part                      Verilator Icarus Verilator with Icarus with
-                                           planted fault  planted fault
-========================= ========= ====== ============== ==============
-reset test (Icarus)       2         2      2              3
-build and C++ compile     23        0      22             0
-cases                     116       314    215            628
-whole bench               141       316    240            631
-========================= ========= ====== ============== ==============
-
-The Icarus run on the same logic took 778 CPU seconds beside OpenROAD runs
-(``runs/logic/e4add5a.txt``) against 316 here, so the load on the machine
-changes a run's CPU seconds by a factor of about 2.5.
-
-A profile of the bench on Verilator under perf puts 59% of its CPU in
-Python, where the model front end, the harness and cocotb run, 20% in the
-C++ compile, 11% in the Verilator model's own code and about 1% each in the
-reset test and in Verilator itself (``runs/logic/verilator_profile_3728e64.txt``).
-The cases are therefore bound by the front end rather than by the simulator.
-The same record compares the build settings. Compiling the model one file a
-class with precompiled headers cost 30 CPU seconds against 22, ``-O2`` saved
-no measurable model time for 3 more seconds of compile, and ``-O0`` saved 6
-seconds of compile but made the model about six times slower.
-=======
-The bench ran again on the RTL of commit 7dd4631, whose 2:1 stages cross
-through rings (``runs/logic/7dd4631.txt``, 316 CPU seconds, beside a run on
-the RTL of d528656 that took 294). Every case gave the same checks with 0
-failed, ``reset_unknowns = 0``, and the noisy-wall rate was 0 (208 walls, the
-worst 4 codes off). The eight cases that depend on the gears (transmit sweep,
-skews, resync, one bit late, position carry, eye windows and both normal
-cases) met every check when run alone as well.
+========================= ======== ==============
+Part                      Bench    Planted fault
+========================= ======== ==============
+reset test (Icarus)       RT       FRT
+build and C++ compile     BUILD    FBUILD
+cases (Verilator)         CASES    FCASES
+whole bench               WHOLE    FWHOLE
+========================= ======== ==============
 
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
-slew's 16-code steps. It applies with ``patch -p1`` to a clean copy, and the
-bench on the patched copy of commit b59aca3, run with the normal long-channel,
-eye-window and carry cases, gave ``failures = 8``
-(``runs/logic/fault_slew_carry.txt``). On a patched copy of the RTL of commit
-3735175 all 16 cases gave ``failures = 52``
-(``runs/logic/fault_slew_carry_3735175.txt``). On a patched copy of commit
-3728e64 the bench on Verilator gave ``failures = 52`` as well
-(``runs/logic/fault_slew_carry_3728e64.txt``). Every case on the same patched
-copy in Icarus gave the same checks, details and figures
-(``runs/logic/fault_slew_carry_icarus_3728e64.txt``).
+slices' 16-code slew steps (``rtl/word_slew.sv``). It applies with ``patch
+-p1`` to a clean copy, and the bench on the patched copy gave ``failures =
+FFAIL`` (``runs/logic/fault_slew_carry_LOGICRUN.txt``). The earlier runs of the
+bench, in Icarus and on the byte before the narrow one, are listed in the
+design notes of the byte logic.
 
 The plot below shows each bit's read-phase windows in the normal long-channel
-case of the same run (commit b59aca3), from ``doc/plots/logic_trace.py``.
+case of the logic bench on commit b59aca3 (``runs/logic/tt.txt``), from
+``doc/plots/logic_trace.py``; the narrow byte trains through the same steps.
 
 .. image:: logic_trace_long.png

@@ -171,9 +171,9 @@ a register read can see. The slice fell to 3,921 cells and the controller to
 14 Cell budgets not met
 -----------------------
 
-The byte comes to 53,576 cells after the floorplan, eight slices of 6,105 and
-the controller of 4,736, against 25,000 (2,500 a slice, 5,000 for the
-controller, ``runs/rtl/cells.txt``, RTL of commit b16952f). The controller
+The byte comes to 54,957 cells after the floorplan, eight slices of 6,277 and
+the controller of 4,741, against 25,000 (2,500 a slice, 5,000 for the
+controller, ``runs/rtl/cells.txt``, RTL of commit ade7d1b). The controller
 meets its budget and the slice does not. The table below lists the recorded
 attempts.
 
@@ -197,6 +197,9 @@ Attempt Slice        Controller   Byte         Change
                                                timing words, sums its own DAC codes, walks its own
                                                VREF walls and centres its own read phase, with the
                                                rings of attempt 4 (commit b16952f)
+6       6,277        4,741        54,957       registers at both edges of every net between the
+                                               blocks, for the flow (flow note, section 9; commit
+                                               ade7d1b)
 ======= ============ ============ ============ ===================================================
 
 Attempt 3 kept the slice's behaviour. An Icarus testbench drove the old and
