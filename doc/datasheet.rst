@@ -215,52 +215,41 @@ the one of section 4.
 7 Logic implementation
 ----------------------
 
-``flow/run_flow.sh`` takes the byte's SystemVerilog through the stock
-OpenROAD-flow-scripts asap7 platform in two levels: the bit slice and the
-controller are each hardened once as blocks, side by side, and the byte places
-eight slices and the controller and routes the nets between them and its pins.
-Each design is synthesised at the slow corner, placed, given its clock tree and
-routed, with repair at the slow and fast corners together.
-``benches/flow_bench.py`` then times the three routed designs in OpenSTA, one
-corner in each OpenROAD run, with extracted parasitics and a 5% derate, times
-the slice's word-clock crossings a second time behind the byte's clock trees,
-and reads the detailed router's violations (``make flow``,
-``doc/notes/flow.rst``). Each bit's 1.75 GHz clocks form their own
-asynchronous group. Every crossing to and from the 875 MHz word clock passes
-through a ring whose position the timing word sets, and is bounded by what
-the ring guarantees between the two clocks' source pins, 857.1 ps for a read
-and -1,821.4 ps for a rewrite, with both clock trees' propagated delays
-counted (``doc/logic.rst``, section 4). The routed figures below come from the
-earlier crossing, bounded at 214.3 ps.
+The byte logic is eight bit slices and a controller. Each slice steps its own
+timing words, forms its own threshold DAC sums, walks its own VREF walls and
+centres its own read phase on commands from the controller, which sequences
+the training, searches the ZQ code and aligns the words. The blocks meet
+through 22 nets from each slice and 37 broadcast nets and a select a slice
+(``doc/logic.rst``, section 3). Each 2:1 stage crosses between its bit clock
+and the word clock through a ring of eight 8-bit entries that the timing word
+places, so that every entry is 857.1 ps old when it is read.
 
-The logic has not closed. Each level has routed to 0 violations: the byte on
-the blocks of an earlier revision (``runs/flow/trial_byte_routed.txt``), whose
-port budgets count each block's own clock tree, and both blocks on the RTL of
-commit a7c3a06 (``runs/flow/trial_split.txt``, whose smaller slice was later
-taken back out), where each word clock is split
-between the blocks' registers, a quarter to the driving side and three
-quarters to the receiving side. The table below gives the routed levels, with
-OpenRCX parasitics and the 5% derate, the slice with no byte tree ahead of its
-pins.
+``flow/run_flow.sh`` takes the byte through the stock OpenROAD-flow-scripts
+asap7 platform: the slice and the controller are each hardened once as
+blocks, side by side, and the byte places eight slices and the controller
+and routes the nets between them and its pins, with repair at the slow and
+fast corners together. ``benches/flow_bench.py`` times the three routed
+levels in OpenSTA with extracted parasitics and a 5% derate, and the slice's
+crossings a second time behind the byte's clock trees (``make flow``,
+``doc/notes/flow.rst``). The table below gives the routed levels of the last
+flow bench run before the CI run of section 4 (``runs/flow/narrow_runs.txt``,
+run 5, routed logic).
 
-=================================== ============ ============ ============ ============
-Figure (routed level)               Slice, slow  Slice, fast  Ctrl, slow   Ctrl, fast
-=================================== ============ ============ ============ ============
-Setup slack (ns)                    -0.107       0.023        -0.055       0.145
-Hold slack (ns)                     0.015        0.006        0.041        0.018
-Cells after the floorplan           3,748                     8,264
-CPU seconds, whole block            1,774                     7,036
-=================================== ============ ============ ============ ============
+=================================== ============ ============ ============
+Figure (routed level)               Slice        Controller   Byte
+=================================== ============ ============ ============
+Setup slack at slow and fast (ns)   0.048, 0.108 0.043, 0.194 0.075, 0.111
+Hold slack at slow and fast (ns)    0.021, 0.008 0.037, 0.014 0.046, 0.100
+Detailed router violations          0            0            0
+Cells after the floorplan           5,901        4,521        nine blocks
+CPU seconds                         1,195        1,157        1,685
+=================================== ============ ============ ============
 
-The slice's worst path is its serializer word port, which has 142.9 ps from
-the bit clock pin and loses 99 ps to the bit clock's tree and 97 ps to its
-register with asynchronous clear. The controller's worst paths are its VREF
-and slew searches. In the byte, clk reaches the slice pins 196 to 256 ps
-after the bit clocks at slow, so the transmit crossing misses its 214.3 ps by
-353 ps there, and the byte's own routing costs 7,949 CPU seconds. In CI the
-flow bench runs with a time-out of 50 minutes, which ends the flow before the
-byte is routed, so the three flow rows stand open (``doc/notes/flow.rst``
-sections 8 to 10).
+In the byte the transmit ring read keeps 0.166 ns and the receive read 0.667
+ns at slow, and every rewrite and the gear clear's removal more than 1.6 ns.
+The whole flow costs 68 CPU minutes. The logic is over its cell budget, 51,729
+cells in the byte's blocks against 25,000 (``logic_cell_budget`` in
+signoff/pending).
 
 8 Special conditions
 --------------------

@@ -554,7 +554,8 @@ and stand open until then.
        over the byte (125 ps alone in the third run).
      - moderate
      - Each bit's 1.75 GHz registers and its rx_q, tx_d and ck_div pins sit
-       in its own hardened slice.
+       in its own hardened slice. The word is now launched a whole period
+       ahead of tx_ser's load (R50).
      - flow bench timing of the slice block at slow and fast
    * - R40
      - The model's dielectric has no dispersion, so its long-channel pulse
@@ -621,8 +622,8 @@ landed modules before the lean byte was built.
        counted, and each a plain register-to-register path. The bound holds
        in the slice at fast and misses by 70 ps at slow; in the routed byte
        clk reaches the slice pins 196 to 256 ps after the bit clocks at slow,
-       and the transmit crossing misses by 353 ps, which stays open (flow
-       note, section 8).
+       and the transmit crossing misses by 353 ps. Superseded by the rings
+       of R49 and R53.
      - flow bench: the crossing bounds in the block's constraints and both
        trees' delays printed
    * - R46
@@ -678,8 +679,13 @@ findings below changed the byte logic, its constraints and its benches.
        up tx_d's 142.9 ps.
      - moderate
      - A plain flip-flop on tx_ck_div drives each serializer pin, with the
-       bit clocks' pins among their words at the slice's edge.
-     - flow bench: the slice's port slack at slow and fast
+       bit clocks' pins among their words at the slice's edge. Launched on
+       the fall it still left the tree and the negative-edge register 216 ps
+       at slow, so it is launched on the rise, a whole period ahead of
+       tx_ser's load, from a copy of the read pointer taken on the rise
+       before.
+     - flow bench: the slice's and the byte's port slack at slow and fast
+       (``runs/flow/narrow_runs.txt``); ``tests/gear_tb.sv``
    * - R51
      - The logic bench on Icarus and its planted-fault run took 12 to 25
        minutes each at the end of CI's critical path.

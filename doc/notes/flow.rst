@@ -278,7 +278,44 @@ The table below gives the routed levels of the last flow bench run
 derate, the slice with no byte tree ahead of its pins and the byte crossings
 behind the byte's trees.
 
-RESULTS
+========================================== ============ ============
+Figure                                     Slow         Fast
+========================================== ============ ============
+Setup slack, slice (ns)                    0.048        0.108
+Hold slack, slice (ns)                     0.021        0.008
+Setup slack, controller (ns)               0.043        0.194
+Hold slack, controller (ns)                0.037        0.014
+Setup slack, byte (ns)                     0.075        0.111
+Hold slack, byte (ns)                      0.046        0.100
+Receive ring read in the byte (ns)         0.667        0.779
+Receive ring rewrite in the byte (ns)      1.624        1.685
+Transmit ring read in the byte (ns)        0.166        0.291
+Transmit ring rewrite in the byte (ns)     2.183        2.014
+Gear clear release in the byte (ns)        0.237        0.313
+clk at the slice pins (ps)                 157 to 222
+clk in the slice's own tree (ps)           151 to 193
+rx_ck_div at the slice pins (ps)           17 to 25
+========================================== ============ ============
+
+Every level routed to 0 violations. The table below gives the cost and size
+of each level in the same run, on two threads beside one logic bench run on
+8 cores.
+
+============================ ============ ============ ============
+Figure                       Slice        Controller   Byte
+============================ ============ ============ ============
+Cells after the floorplan    5,901        4,521        nine blocks
+Global route (mm)            39.4         38.8         34.9
+CPU seconds                  1,195        1,157        1,685
+Wall seconds                 664          645          886
+============================ ============ ============ ============
+
+The whole flow took 4,092 CPU seconds (68 CPU minutes) and 26 minutes of
+wall time, the two blocks side by side, and the bench's six timing runs took
+about 31 CPU seconds more. The nets between the blocks came to 22 from each
+slice, one select a slice and 37 broadcast nets. The byte holds 8 x 5,901 +
+4,521 = 51,729 cells in its blocks, against the budget of 25,000 (logic note
+14).
 
 8 Attempts
 ----------
@@ -303,8 +340,9 @@ Attempt Run                               Design                                
                                           hardened and flat side by side               wall time, flat 72 and 39; hardened kept
 7       ``narrow_runs.txt``, runs 2 to 4  registers at both edges of every net         crossings met; tx_d, the read pick and a few
                                           between the blocks, compact controller       slice paths short by up to 0.37 ns
-8       ``narrow_runs.txt``, run 5        tx_d launched a whole period ahead,          RUN5
-                                          remaining slice paths from registers
+8       ``narrow_runs.txt``, run 5        tx_d launched a whole period ahead,          every level routed to 0 violations and met
+                                          remaining slice paths from registers         setup and hold at slow and fast, 68 CPU
+                                                                                       minutes
 ======= ================================= ============================================ ==============================================
 
 9 Design failures
@@ -356,4 +394,8 @@ Each failure met on the way, with its cause and fix.
 10 Open items
 -------------
 
-OPEN
+- The byte logic is over its cell budget, 51,729 cells in the flow's own
+  floorplans against 25,000 (``logic_cell_budget`` in signoff/pending). The
+  controller meets its own.
+- The worst hold slack is 8 ps, on the slice at fast, against a hold margin
+  of 10 ps that the repair aims for with placement parasitics.
