@@ -1,20 +1,31 @@
 # ------------------------------------------------------------------------------
 # mixer_bench.py   phase sweep, boundary offsets and duty of the mixers
 # ------------------------------------------------------------------------------
+import subprocess
+import sys
+
 import numpy as np
 
 import spice
-from mixer_decks import (BOUNDARIES, DUTY_CYCLES, DUTY_SETTLE, PAIR_OFFSET, PERIOD,
+from mixer_decks import (BOUNDARIES, DUTY_CYCLES, DUTY_SETTLE, PAIR_OFFSET, PERIOD, PIN_LEAD,
                          RX_LOAD_FINS, SEEDS, Sweep, boundary_codes, seed_mismatch,
                          strictly_rising, sweep_deck, cycle_spacing, inl_degrees,
                          largest_step, mixer_deck, monotonic, phase_of, read_run,
                          worst_from_half)
+from mixer_lines import LinesError, deck_levels, differing_codes, simulate
 
 
 def main(corner):
     folder = corner.dir / "mixer"
     vdd = corner.vdd
     runs, checks = [], {}
+
+    # the slice logic's lines for every code, before the long runs
+    try:
+        block = simulate(folder / "lines")
+    except (LinesError, OSError, subprocess.SubprocessError) as exc:
+        block = None
+        print(f"decode check could not run: {exc}", file=sys.stderr, flush=True)
 
     # full-circle sweeps
     for which in ("rx", "tx"):
@@ -50,6 +61,19 @@ def main(corner):
         if which == "rx":
             for node, value in sweep.settled.items():
                 spice.emit(f"rx_settled_{node}_v", value)
+
+    # pins of the sweep decks, read back at each code's crossing
+    if block is not None:
+        errors = 0
+        for which in ("rx", "tx"):
+            expected, _ = checks[f"{which}_sweep"]
+            deck = (works[f"{which}_sweep"] / "deck.sp").read_text()
+            differing = differing_codes(deck_levels(deck, expected - PIN_LEAD, vdd), block[which])
+            if differing:
+                print(f"{which} codes whose pins differ from the slice's lines: {differing[:16]}",
+                      file=sys.stderr, flush=True)
+            errors += len(differing)
+        spice.emit("decode_errors", errors)
 
     steps = {boundary: [] for boundary in BOUNDARIES}
     for pair in ("a", "b"):
