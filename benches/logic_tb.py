@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_checks as checks  # noqa: E402
+import mixer_lines  # noqa: E402
 from model.spice_params import read_params  # noqa: E402
 
 BITS = 8
@@ -49,6 +50,31 @@ LANE = {"rx": 0x0, "tx": 0x1, "vref": 0x2, "eh": 0x3, "el": 0x4, "oh": 0x5, "ol"
 
 def lane_address(bit, name):
     return 0x20 + 0x10 * bit + LANE[name]
+
+
+# ------------------------------------------------------------------------------
+# Mixer lines
+# ------------------------------------------------------------------------------
+# The front end takes each mixer's phase code as the mixer reads it from the
+# lines of the byte's phase_decode, so a word that is no code's stops the case.
+LINE_WIDTH = 26
+LINE_CODES = {int("".join(str(pins[name]) for name in mixer_lines.mixer_pins()), 2): code
+              for code, pins in mixer_lines.read_table().items()}
+
+
+def mixer_codes(value, bits=BITS):
+    """Each bit's phase code from its 26 mixer lines, bit 0 in the low field."""
+    try:
+        word = int(value)
+    except ValueError as exc:
+        raise RuntimeError(f"mixer lines hold unknown levels: {value}") from exc
+    codes = []
+    for bit in range(bits):
+        lines = (word >> LINE_WIDTH * bit) & ((1 << LINE_WIDTH) - 1)
+        if lines not in LINE_CODES:
+            raise RuntimeError(f"bit {bit}: mixer lines {lines:026b} are no phase code's")
+        codes.append(LINE_CODES[lines])
+    return codes
 
 
 def signed8(value):
@@ -226,14 +252,14 @@ class Harness:
                                                         int(dut.zq_swap.value)))
 
         # analog pins of every bit
-        phase = int(dut.rx_phase.value)
+        phase = mixer_codes(dut.rx_mix.value)
         vref = int(dut.vref.value)
         dacs = [int(dut.dac_eh.value), int(dut.dac_el.value),
                 int(dut.dac_oh.value), int(dut.dac_ol.value)]
         modes = [int(dut.dfe_en.value), int(dut.cal.value),
                  int(dut.sel_force.value), int(dut.sel.value)]
         for bit in range(BITS):
-            pins = ((phase >> 8 * bit) & 0xFF, (vref >> 6 * bit) & 0x3F,
+            pins = (phase[bit], (vref >> 6 * bit) & 0x3F,
                     tuple(signed8((d >> 8 * bit) & 0xFF) for d in dacs),
                     tuple((m >> bit) & 1 for m in modes))
             if pins != self.pins[bit]:
@@ -252,9 +278,9 @@ class Harness:
 
         # transmit phase, next loads and source words
         if self.tx_source is not None:
-            tx_phase = int(dut.tx_phase.value)
+            tx_phase = mixer_codes(dut.tx_mix.value)
             for bit in range(BITS):
-                code = (tx_phase >> 8 * bit) & 0xFF
+                code = tx_phase[bit]
                 self.tx_unwrapped[bit] += (code - self.tx_phase[bit] + 128) % 256 - 128
                 self.tx_phase[bit] = code
                 if not sync >> bit & 1 and self.tx_edge[bit] is not None:
@@ -449,7 +475,7 @@ class TraceRecorder:
 
     def __call__(self, dut, phase):
         for bit in range(BITS):
-            code = (phase >> 8 * bit) & 0xFF
+            code = phase[bit]
             self.delay[bit] += (code - self.phase[bit] + 128) % 256 - 128
             self.phase[bit] = code
         done = int(dut.window_done.value)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+import mixer_lines
 import spice
-from interp_units import unit_levels
 
 PERIOD = 1e-9 / 7                  # 7 GHz quadrature clocks
 CODES = 256
@@ -50,23 +50,15 @@ class MeasureError(ValueError):
 # Code pins
 # ------------------------------------------------------------------------------
 
-def mixer_pins(code):
-    """Level (0 or 1) of each quadrant and unit pin for a phase code.
+LINES = mixer_lines.read_table()
 
-    The weight is reflected in odd quadrants (w = code[5:0] xor code6) and
-    decoded to the interpolator's units by interp_units.unit_levels. Every unit
-    line comes with its complement (t1n for t1), because the interpolator has
-    no inverters.
-    """
+
+def mixer_pins(code):
+    """Level (0 or 1) of each quadrant and unit pin for a phase code, as the
+    slice logic's phase_decode drives it (benches/mixer_lines.txt)."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
         raise ValueError(f"phase code must be an integer from 0 to 255, not {code!r}")
-    code = int(code)
-    quad1, quad0 = code >> 7 & 1, code >> 6 & 1
-    units = unit_levels((code & 63) ^ (63 if quad0 else 0))
-    pins = {"quad1": quad1, "quad0": quad0}
-    pins.update(units)
-    pins.update({f"{name}n": 1 - level for name, level in units.items()})
-    return pins
+    return dict(LINES[int(code)])
 
 
 PIN_NAMES = tuple(mixer_pins(0))

@@ -15,6 +15,7 @@ from reset_test import ResetTestError, ports, sources
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 MIXER = ROOT / "blocks/top/mixer.sp"
+TABLE = ROOT / "benches/mixer_lines.txt"
 SLICE = "dq_slice"
 CODES = 256
 OUTPUTS = ("rx_mix", "tx_mix")
@@ -226,16 +227,55 @@ def differing_codes(applied, block, pins=None):
             if deck != line_levels(bits, pins)]
 
 
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def table_text(found, pins=None):
+    """The table file of one decode, refused where the two mixers differ."""
+    pins = pins or mixer_pins()
+    if found["rx"] != found["tx"]:
+        differing = [code for code in range(CODES) if found["rx"][code] != found["tx"][code]]
+        raise LinesError(f"the receive and transmit lines differ at codes {differing[:16]}")
+    header = ["# mixer_lines.txt   mixer lines by phase code",
+              "# Written by benches/mixer_lines.py from dq_slice in Icarus; do not edit.",
+              "pins " + " ".join(pins)]
+    return "\n".join(header + [f"{code} {bits}" for code, bits in enumerate(found["rx"])]) + "\n"
+
+
+def read_table(path=TABLE):
+    """{code: {pin: level}} from a table file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LinesError(f"missing {path}")
+    rows = [line.split() for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not rows or rows[0][0] != "pins":
+        raise LinesError(f"{path}: no pins line")
+    pins, table = rows[0][1:], {}
+    for row in rows[1:]:
+        if len(row) != 2 or not row[0].isdigit() or int(row[0]) != len(table):
+            raise LinesError(f"{path}: unreadable row {' '.join(row)}")
+        table[int(row[0])] = line_levels(row[1], pins)
+    if len(table) != CODES:
+        raise LinesError(f"{path}: {len(table)} codes, expected {CODES}")
+    return table
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="prints the slice logic's mixer lines by code")
+    parser = argparse.ArgumentParser(description="writes or checks benches/mixer_lines.txt "
+                                                 "from the slice logic")
+    parser.add_argument("--check", action="store_true", help="fail if the table differs")
     parser.add_argument("--work", type=Path, default=ROOT / "build/mixer_lines")
     args = parser.parse_args(argv)
     try:
-        found = simulate(args.work)
+        text = table_text(simulate(args.work))
     except (LinesError, OSError, subprocess.SubprocessError) as exc:
         sys.exit(f"mixer lines could not be simulated: {exc}")
-    for code, (rx, tx) in enumerate(zip(found["rx"], found["tx"])):
-        print(code, rx, tx)
+    if args.check:
+        if not TABLE.is_file() or TABLE.read_text() != text:
+            sys.exit(f"{TABLE} differs from the slice logic's lines")
+        return
+    TABLE.write_text(text)
 
 
 if __name__ == "__main__":

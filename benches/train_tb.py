@@ -11,7 +11,7 @@ from pathlib import Path
 
 import cocotb
 
-from logic_tb import SLICERS, ZQ, Case, signed8, start_clock
+from logic_tb import SLICERS, ZQ, Case, mixer_codes, signed8, start_clock
 
 
 def field(value, bit, width):
@@ -30,9 +30,10 @@ async def train(dut):
         raise RuntimeError("training did not finish within its word count")
     codes = await case.codes()
     zq = await case.host.read(ZQ)
+    phases = mixer_codes(dut.rx_mix.value)
     for bit, code in enumerate(codes):
         code["dac"] = {name: signed8(field(getattr(dut, f"dac_{name}").value, bit, 8)) for name in SLICERS}
-        phase = field(dut.rx_phase.value, bit, 8)
+        phase = phases[bit]
         vref = field(dut.vref.value, bit, 6)
         if phase != code["rx"] & 0xFF or vref != code["vref"]:
             raise RuntimeError(f"bit {bit}: pins carry phase {phase} and VREF {vref}, "

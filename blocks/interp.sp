@@ -9,7 +9,7 @@
 * before its first segment and on tail b after its last. From w = 32 the w5
 * unit is on tail b and every other unit takes the complement of its level
 * at 63 - w, which the symmetric law allows. The pins carry each line and
-* its complement from the decode in the driver.
+* its complement from the flops of phase_decode in the slice logic.
 *
 * Every unit is a source under its own cascode with a static gate, and the
 * switches above take full-swing gates. vcas sits one Rdrop drop above vbias.

@@ -396,8 +396,9 @@ covered by a finding of sections 1 to 4.
        was 9.28 degrees at ff against the 8-degree stretch row (R5).
      - Units sized to a sine law fitted to the measured tables: seven
        thermometer units and two low-bit sets below w = 32, mirrored above it
-       by a w5 unit, with the decode in the pin driver. INL is 3.50, 6.41
-       and 6.74 degrees at tt, ss and ff (mixer bench, schematic).
+       by a w5 unit, decoded by phase_decode in the slice logic. INL is
+       3.50, 6.41 and 6.74 degrees at tt, ss and ff (mixer bench,
+       schematic).
      - interp notes 7 to 13
    * - A femtofarad more on each slicer regeneration node (sa_p, sa_n) at ss
        with doubled wire loads leaves part of the last decision after the
@@ -724,3 +725,10 @@ findings below changed the byte logic, its constraints and its benches.
        with the specification's aim of 30 minutes listed as the distance
        still to go.
      - README section 1 and ``ci_cpu_budget`` in signoff/pending
+   * - R56
+     - No block decoded rx_phase and tx_phase to the mixers' 26 lines, so a
+       trained code could not set its mixer.
+     - serious
+     - phase_decode in each slice registers both decodes, and the benches
+       take their pins from its table.
+     - ``mixer_decode`` row of the ``mixer`` bench, tests/test_mixer_lines.py

@@ -146,7 +146,7 @@ if {$::env(DQ_CONTROLLER) eq "flat"} {
 
 for {set bit 0} {$bit < $bits} {incr bit} {
     set outputs {}
-    foreach {name width} {rx_data 16 rx_phase 8 tx_phase 8 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8} {
+    foreach {name width} {rx_data 16 rx_mix 26 tx_mix 26 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8} {
         for {set index [expr {$width * $bit}]} {$index < $width * ($bit + 1)} {incr index} {
             lappend outputs [get_ports "$name\[$index\]"]
         }

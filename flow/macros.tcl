@@ -86,8 +86,8 @@ foreach name $control {
 # ------------------------------------------------------------------------------
 # Each bit's pins go on the die edge beside its slice, and the controller's
 # on the west and east edges of the middle band.
-set bit_ports {rx_ck_div 1 tx_ck_div 1 rx_q 8 tx_d 8 rx_data 16 tx_data 16 rx_phase 8
-               tx_phase 8 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8 sel_force 1 sel 1
+set bit_ports {rx_ck_div 1 tx_ck_div 1 rx_q 8 tx_d 8 rx_data 16 tx_data 16 rx_mix 26
+               tx_mix 26 vref 6 dac_eh 8 dac_el 8 dac_oh 8 dac_ol 8 sel_force 1 sel 1
                cal 1 dfe_en 1 term_en 1 sync 1}
 
 set claimed {}

@@ -25,8 +25,8 @@ module dq_byte #(
     input  logic [16*BITS-1:0]   tx_data,
 
     // analog pins of each bit
-    output logic [8*BITS-1:0]    rx_phase,
-    output logic [8*BITS-1:0]    tx_phase,
+    output logic [26*BITS-1:0]   rx_mix,
+    output logic [26*BITS-1:0]   tx_mix,
     output logic [6*BITS-1:0]    vref,
     output logic [8*BITS-1:0]    dac_eh,
     output logic [8*BITS-1:0]    dac_el,
@@ -99,7 +99,7 @@ module dq_byte #(
             .rx_ck_div(rx_ck_div[b]), .rx_q(rx_q[8*b +: 8]),
             .tx_ck_div(tx_ck_div[b]), .tx_d(tx_d[8*b +: 8]),
             .rx_data(rx_data[16*b +: 16]), .tx_data(tx_data[16*b +: 16]),
-            .rx_phase(rx_phase[8*b +: 8]), .tx_phase(tx_phase[8*b +: 8]),
+            .rx_mix(rx_mix[26*b +: 26]), .tx_mix(tx_mix[26*b +: 26]),
             .vref(vref[6*b +: 6]), .dac_eh(dac_eh[8*b +: 8]), .dac_el(dac_el[8*b +: 8]),
             .dac_oh(dac_oh[8*b +: 8]), .dac_ol(dac_ol[8*b +: 8]),
             .sel_force(sel_force[b]), .sel(sel[b]), .cal(cal[b]), .dfe_en(dfe_en[b]),

@@ -41,9 +41,9 @@ module dq_slice (
     output logic [15:0] rx_data,
     input  logic [15:0] tx_data,
 
-    // analog pins of the bit
-    output logic [7:0]  rx_phase,
-    output logic [7:0]  tx_phase,
+    // analog pins of the bit, the mixer lines from phase_decode
+    output logic [25:0] rx_mix,
+    output logic [25:0] tx_mix,
     output logic [5:0]  vref,
     output logic [7:0]  dac_eh,
     output logic [7:0]  dac_el,
@@ -154,8 +154,9 @@ module dq_slice (
     word_slew rx_slew (.target(rx_target), .delay(rx_delay), .next(rx_next), .pending(rx_pending));
     word_slew tx_slew (.target(tx_target), .delay(tx_delay), .next(tx_next), .pending(tx_pending));
 
-    assign rx_phase = rx_delay[7:0];
-    assign tx_phase = tx_delay[7:0];
+    // only the phase reaches the mixers
+    phase_decode rx_decode (.clk(clk), .code(rx_delay[7:0]), .lines(rx_mix));
+    phase_decode tx_decode (.clk(clk), .code(tx_delay[7:0]), .lines(tx_mix));
 
     // -------------------------------------------------------------------------
     // VREF walls

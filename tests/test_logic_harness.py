@@ -47,12 +47,20 @@ class FakeFront:
         return self.loads[bit] * 571.428e-12, [1, 0, 1, 1, 0, 0, 0, 1]
 
 
+def lines_of(codes):
+    """The byte's mixer bus that carries each bit's code, bit 0 in the low field."""
+    words = {code: word for word, code in tb.LINE_CODES.items()}
+    return sum(words[code] << 26 * bit for bit, code in enumerate(codes))
+
+
 def fake_dut(**levels):
-    names = ["sync", "pattern15", "zq_strobe", "zq_code", "zq_swap", "zq_q", "rx_phase",
+    names = ["sync", "pattern15", "zq_strobe", "zq_code", "zq_swap", "zq_q",
              "vref", "dac_eh", "dac_el", "dac_oh", "dac_ol", "dfe_en", "cal", "sel_force",
-             "sel", "hold", "rx_times", "rx_words", "rx_written", "tx_phase", "tx_count",
+             "sel", "hold", "rx_times", "rx_words", "rx_written", "tx_count",
              "tx_log", "tx_times", "tx_written", "tx_data"]
     dut = SimpleNamespace(**{name: Pin(0) for name in names})
+    dut.rx_mix = Pin(lines_of([0] * BITS))
+    dut.tx_mix = Pin(lines_of([0] * BITS))
     for name, value in levels.items():
         getattr(dut, name).value = value
     return dut
@@ -61,7 +69,7 @@ def fake_dut(**levels):
 def test_known_pins_reach_the_front_end_as_exactly_their_levels():
     # bit 3: phase 0xA5, VREF 41, DAC eh -128, el 127, oh -1, ol 2, DFE on,
     # cal off, sel_force on, sel off; every other bit at zero
-    dut = fake_dut(rx_phase=0xA5 << 24, vref=41 << 18, dac_eh=0x80 << 24, dac_el=0x7F << 24,
+    dut = fake_dut(rx_mix=lines_of([0, 0, 0, 0xA5, 0, 0, 0, 0]), vref=41 << 18, dac_eh=0x80 << 24, dac_el=0x7F << 24,
                    dac_oh=0xFF << 24, dac_ol=0x02 << 24, dfe_en=1 << 3, sel_force=1 << 3)
     front = FakeFront()
     harness = tb.Harness(dut, front, PARAMS)
@@ -77,16 +85,31 @@ def test_known_pins_reach_the_front_end_as_exactly_their_levels():
 
 
 def test_unchanged_pins_are_not_applied_again():
-    dut = fake_dut(rx_phase=7)
+    dut = fake_dut(rx_mix=lines_of([7] * BITS))
     front = FakeFront()
     harness = tb.Harness(dut, front, PARAMS)
     harness.sync = 0
     harness._monitor(tb.CLOCK_FS + tb.MONITOR_FS)
     harness._monitor(2 * tb.CLOCK_FS + tb.MONITOR_FS)
     assert len(front.applied) == BITS
-    dut.rx_phase.value = 8
+    dut.rx_mix.value = lines_of([8] + [7] * (BITS - 1))
     harness._monitor(3 * tb.CLOCK_FS + tb.MONITOR_FS)
     assert front.applied[-1] == (0, front.applied[-1][1]) and front.applied[-1][1]["phase"] == 8
+
+
+def test_mixer_codes_read_each_bit_from_its_own_lines():
+    codes = [0, 1, 63, 64, 127, 128, 200, 255]
+    assert tb.mixer_codes(lines_of(codes)) == codes
+    assert tb.mixer_codes(lines_of(codes[::-1])) == codes[::-1]
+
+
+def test_mixer_codes_refuse_lines_of_no_code():
+    word = lines_of([5] * BITS)
+    # t1 and t1n both high on bit 2
+    with pytest.raises(RuntimeError):
+        tb.mixer_codes(word | 1 << (26 * 2 + 23) | 1 << (26 * 2 + 11))
+    with pytest.raises(RuntimeError):
+        tb.mixer_codes("0" * 200 + "x" * 8)
 
 
 def test_queued_loads_land_in_their_own_slots():

@@ -224,3 +224,52 @@ def test_simulate_refuses_a_slice_without_buses(tmp_path):
                                      .replace("tx_mix <=", "tx_lines <="))
     with pytest.raises(ml.LinesError):
         ml.simulate(tmp_path / "work", rtl)
+
+
+# ------------------------------------------------------------------------------
+# Table of the slice logic
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def slice_lines(tmp_path_factory):
+    return ml.simulate(tmp_path_factory.mktemp("lines"))
+
+
+def test_table_is_the_slice_logic(slice_lines):
+    assert ml.table_text(slice_lines) == ml.TABLE.read_text()
+
+
+def test_slice_drives_the_pins_of_the_sweep_decks(slice_lines):
+    for which in ("rx", "tx"):
+        deck, expected, _ = mb.sweep_deck(FakeCorner(), which)
+        applied = ml.deck_levels(deck, expected - mb.PIN_LEAD, FakeCorner.vdd)
+        assert ml.differing_codes(applied, slice_lines[which]) == []
+
+
+def test_table_follows_the_interpolator_units():
+    from interp_units import unit_levels
+    table = ml.read_table()
+    for code in range(ml.CODES):
+        units = unit_levels((code & 63) ^ (63 if code >> 6 & 1 else 0))
+        want = {"quad1": code >> 7, "quad0": code >> 6 & 1, **units,
+                **{f"{name}n": 1 - level for name, level in units.items()}}
+        assert table[code] == want, code
+
+
+def test_table_refuses_mixers_that_differ():
+    found = {"rx": ["0" * 26] * ml.CODES, "tx": ["0" * 26] * ml.CODES}
+    found["tx"] = found["tx"][:9] + ["1" + "0" * 25] + found["tx"][10:]
+    with pytest.raises(ml.LinesError):
+        ml.table_text(found, PINS)
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(ml.LinesError):
+        ml.read_table(tmp_path / "none.txt")
+    rows = ml.TABLE.read_text().splitlines()
+    for broken in (rows[:-1], rows[:3] + rows[4:], [r.replace("1", "2", 1) if r.startswith("5 ") else r for r in rows],
+                   [r for r in rows if not r.startswith("pins")]):
+        path = tmp_path / "table.txt"
+        path.write_text("\n".join(broken) + "\n")
+        with pytest.raises(ml.LinesError):
+            ml.read_table(path)

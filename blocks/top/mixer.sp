@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 * The pins carry the quadrant and the interpolator's unit lines, each line with
 * its complement, decoded from the code with the weight reflected in odd
-* quadrants (w = code[5:0] xor code6). The decode is left to whoever drives
-* them. The duty loop senses at ck and ckb, which are the slicer or serializer
-* clock pins.
+* quadrants (w = code[5:0] xor code6). They come full swing from flops of the
+* slice logic's phase_decode, quad1 on bit 25 of rx_mix or tx_mix and the
+* other pins in port order below it. The duty loop senses at ck and ckb, which
+* are the slicer or serializer clock pins.
 
 .subckt mixer i ib q qb quad1 quad0
 + t1  t2  t3  t4  t5  t6  t7  coarse0  coarse1  fine0  fine1  w5

@@ -61,18 +61,18 @@ replace the binary ones.
 7 Sine-law units
 ----------------
 
-The weight is decoded to units in the driver, and the units are sized to a law
-fitted to measured phase tables. Below w = 32, thermometer units t1 to t7 count
-segments of four weights (tk is on tail b when w >> 2 >= k), and the two low
-bits steer one of two binary sets, coarse in segments 0 to 5 and fine in
-segments 6 and 7. A set sits on tail a before its first segment and on tail b
-after its last. From w = 32 the w5 unit moves to tail b and every other unit
-takes the complement of its level at 63 - w. The law is symmetric about the
-middle of the quadrant, so the units of the lower half serve the upper half in
-mirror order, and twelve switched units cover the 64 weights.
+The slice logic's phase_decode decodes the weight to units, and the units are
+sized to a law fitted to measured phase tables. Below w = 32, thermometer units
+t1 to t7 count segments of four weights (tk is on tail b when w >> 2 >= k), and
+the two low bits steer one of two binary sets, coarse in segments 0 to 5 and
+fine in segments 6 and 7. A set sits on tail a before its first segment and on
+tail b after its last. From w = 32 the w5 unit moves to tail b and every other
+unit takes the complement of its level at 63 - w. The law is symmetric about
+the middle of the quadrant, so the units of the lower half serve the upper half
+in mirror order, and twelve switched units cover the 64 weights.
 
 Every unit is a source under its own cascode with the switches above it, as in
-the binary build, and each line comes with its complement from the driver, so
+the binary build, and each line comes with its complement from phase_decode, so
 the interpolator has no inverters. A step of the average size is 8 fins, which
 leaves whole fins to round the law to. The reference is 60 fins, which sets
 about 7.8 uA on 8 unit fins at tt, near the 7.6 uA of one fin of the binary

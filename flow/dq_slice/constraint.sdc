@@ -80,7 +80,7 @@ foreach port [all_inputs -no_clocks] {
 foreach port [all_outputs] {
     set name [get_full_name $port]
     if {[string match {tx_d\[*} $name]} continue
-    if {[regexp {^(rx_data|rx_phase|tx_phase|dac_e[hl]|dac_o[hl]|sel_force|sel|cal|dfe_en|term_en|sync)(\[|$)} $name]} {
+    if {[regexp {^(rx_data|rx_mix|tx_mix|dac_e[hl]|dac_o[hl]|sel_force|sel|cal|dfe_en|term_en|sync)(\[|$)} $name]} {
         lappend byte_outputs $port
     } else {
         lappend control_outputs $port

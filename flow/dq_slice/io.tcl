@@ -4,7 +4,7 @@
 # The byte places each slice upright below the controller or mirrored above
 # it, so the north edge always faces the controller and the south edge the
 # byte's own pins.
-set byte_side {rx_ck_div rx_q tx_ck_div tx_d rx_data tx_data rx_phase tx_phase vref
+set byte_side {rx_ck_div rx_q tx_ck_div tx_d rx_data tx_data rx_mix tx_mix vref
                dac_eh dac_el dac_oh dac_ol sel_force sel cal dfe_en term_en sync}
 
 set north {}
