@@ -65,15 +65,18 @@ on the long channel and is powered down on the short one.
 
 The table below lists the pins of the receive and transmit slices
 (``blocks/top/rx_slice.sp``, ``blocks/top/tx_slice.sp``). Codes arrive as
-full-swing levels from the byte logic.
+full-swing levels from registers of the byte logic. The mixer pins take each
+bit's ``rx_mix`` or ``tx_mix`` lines from ``phase_decode``, bit 25 on quad1
+and the other pins in the order below (``doc/logic.rst``, section 2).
 
 ==================================== ========= ===============================================
 Pin                                  Direction Use
 ==================================== ========= ===============================================
 pad                                  inout     data pad with its ESD load
 i, ib, q, qb                         in        quadrature 7 GHz clocks
-quad1..0, t1..t7, coarse, fine, w5   in        mixer code, decoded to thermometer units, each
-                                               pin with its complement (interp note 7)
+quad1..0, t1..t7, coarse, fine, w5   in        mixer code decoded to thermometer units by
+                                               phase_decode, each pin with its complement
+                                               (interp note 7)
 vr5..vr0, vref_en                    in        VREF code (0.55 to 0.90 VDDQ in 64 steps)
 eh, el, oh, ol (8 bits each)         in        threshold DAC codes, two's complement
 cal, sel_force, sel                  in        preamp input to VREF, slicer selection for trims

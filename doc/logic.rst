@@ -26,16 +26,20 @@ mixer in steps of at most 16 codes with carry, one step on each slew strobe
 of the controller, which leaves the SETTLE count of word clocks after every
 strobe, whether the host or the sequencer set the target. The only exception
 is the read-phase search, which steps its target and mixer code together by
-one code. Only phase[7:0] goes to the mixer. Position and levelization count
-whole fast cycles and word clocks, and the 2:1 stages realise them.
+one code. Only phase[7:0] goes to the mixer, through the slice's
+``phase_decode``, which registers the mixer's 26 lines one word clock after
+the timing word (section 2). Position and levelization count whole fast
+cycles and word clocks, and the 2:1 stages realise them.
 
 Reset is synchronous, so the word clock must run while ``rst_n`` is low (eight
 word clocks are enough). Only registers that a port or a register read can see
 are reset. The delay lines, rings and checker history hold no reset, and a
 filled flag of each slice keeps the received word at zero until its line has
-filled after the last sync. Every output to the analog slice is registered.
-Each is known after reset except the serializer word (``tx_d``), a plain
-register on ``tx_ck_div``, which is known from the first fall of that clock.
+filled after the last sync. The mixer line flops hold no reset either, because
+they take the lines of the timing words' reset code one word clock later. Every
+output to the analog slice is registered. Each is known after reset except the
+serializer word (``tx_d``), a plain register on ``tx_ck_div``, which is known
+from the first fall of that clock.
 
 2 Ports
 -------
@@ -56,8 +60,8 @@ tx_ck_div      8         each bit's transmit 1.75 GHz clock
 tx_d           8 x 8     serializer word, launched on the rising edge of tx_ck_div
 rx_data        8 x 16    received word, bit 0 the oldest
 tx_data        8 x 16    core transmit word, used when the generator is off
-rx_phase       8 x 8     receive mixer code
-tx_phase       8 x 8     transmit mixer code
+rx_mix         8 x 26    receive mixer lines from ``phase_decode``
+tx_mix         8 x 26    transmit mixer lines from ``phase_decode``
 vref           8 x 6     VREF code (reset 27, 0.70 VDDQ)
 dac_eh .. ol   4 x 8 x 8 threshold DAC codes, two's complement
 sel_force, sel 8, 8      DFE select forcing for calibration
@@ -73,6 +77,26 @@ train_busy     1         training or realignment running
 train_done     1         last training finished
 pattern15      1         the pattern asked of the DRAM, PRBS15 when high
 ============== ========= =========================================================
+
+Each bit's 26 mixer lines carry the phase code decoded for the mixer's pins,
+and bit 25 - k of the field drives the mixer's k-th code pin. The table below
+gives each line's level for a weight w below 32, where w is phase[5:0] with
+every bit inverted when phase[6] is high, and segment s is w[4:2]. From w = 32
+on, w5 is high and every other unit line takes the complement of its level at
+63 - w. Every line leaves a flop on clk, so a code step reaches the mixer
+without a glitch, and ``benches/mixer_lines.txt`` lists the lines of every
+code.
+
+===== ================ ===========================================================
+Bits  Mixer pins       Level below w = 32
+===== ================ ===========================================================
+25:24 quad1, quad0     phase[7:6]
+23:17 t1 .. t7         tk high from segment k on (s >= k)
+16:15 coarse0, coarse1 w[0], w[1] in segments 0 to 5, both high after them
+14:13 fine0, fine1     both low before segment 6, w[0], w[1] in segments 6 and 7
+12    w5               low
+11:0  t1n .. w5n       complements of bits 23:12
+===== ================ ===========================================================
 
 3 Slices and controller
 -----------------------
