@@ -103,7 +103,11 @@ Address Name         Reset     Use
 0x03    ZQ           32        ZQ leg code
 0x05    SETTLE       0x0404    words after each phase step and ZQ decision
 0x06    VREF_CTRL    0x0608    VREF dwell and DAC codes a VREF code
-0x09    RX_LOAD      1807      receive pair update after sync at code 0
+0x09    RX_LOAD      1807      receive pair update after sync at code 0,
+                               counted for a divider start on the second ck
+                               edge after sync, while the deser starts on
+                               the third, one fast cycle (256 codes) later,
+                               and without the ck_div buffer
 0x0a    TX_LOAD      783       transmit pair load after sync at code 0
 0x0b-f  TIMEOUTS     see notes time-out of each training step
 0x20+   per bit      see notes timing words, VREF, trims, flags, errors, walls
@@ -121,9 +125,11 @@ settling wait after each.
 
 The figures of the PRBS rows count errors over the bits compared in one
 transient, so a clean read proves no low error rate. The trained margin is a
-model estimate at each corner's characterised noise at the slicer input,
-0.5 ps rms random jitter and the measured mixer table. The energy row excludes
-the termination current.
+model estimate at each corner's characterised noise at the slicer input, 0.5 ps
+rms random jitter and the measured mixer table. The energy row excludes the
+termination current. The slicer rows come from a bench clock low for about 71
+ps at ss, longer than the slice's own clocks leave (``trim_slice_check``). The
+mixer rows and INL come from sweeps without mismatch.
 
 5 Training and timing margin
 ----------------------------
@@ -220,12 +226,15 @@ the one of section 4.
 
 The byte logic is eight bit slices and a controller. Each slice steps its own
 timing words, forms its own threshold DAC sums, walks its own VREF walls and
-centres its own read phase on commands from the controller, which sequences
-the training, searches the ZQ code and aligns the words. The blocks meet
-through 22 nets from each slice and 37 broadcast nets and a select a slice
+centres its own read phase on commands from the controller, which sequences the
+training, searches the ZQ code and aligns the words. The blocks meet through 22
+nets from each slice and 37 broadcast nets and a select a slice
 (``doc/logic.rst``, section 3). Each 2:1 stage crosses between its bit clock
 and the word clock through a ring of eight 8-bit entries that the timing word
-places, so that every entry is 857.1 ps old when it is read.
+places, so that every entry is 857.1 ps old when it is read, when RX_LOAD holds
+the slice's pair update time. With the reset value the receive pair update lies
+later than the estimate by more than the 160 codes allowed, and receive entries
+are read younger than 1,536 codes.
 
 ``flow/run_flow.sh`` takes the byte through the stock OpenROAD-flow-scripts
 asap7 platform: the slice and the controller are each hardened once as

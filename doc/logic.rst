@@ -185,7 +185,11 @@ Address Name         Reset     Fields
 0x07    VREF_LIMITS  0x3f00    [5:0] lowest, [13:8] highest VREF code swept
 0x08    TRIM_WORDS   8         words counted a trim step (8 decisions a word
                                and slicer)
-0x09    RX_LOAD      1807      pair update after sync at code 0, in codes
+0x09    RX_LOAD      1807      pair update after sync at code 0, in codes,
+                               counted for a divider start on the second ck
+                               edge after sync, while the deser starts on the
+                               third, one fast cycle (256 codes) later, and
+                               without the ck_div buffer
 0x0a    TX_LOAD      783       pair load after sync at code 0, in codes
 0x0b-f  TIMEOUTS     1, 16,    [7:0] time-out of ZQ, trims, phase, VREF and
                      64, 16,   alignment, in units of 256 word clocks (about
@@ -216,16 +220,16 @@ Address Name         Reset     Fields
 -----------
 
 Each 2:1 stage crosses between its bit clock and the word clock through a ring
-of eight 8-bit entries, written on one clock and read on the other. Two
-entries make a pair, and pair k after the last sync holds entries 2k and
-2k + 1 (modulo eight), the older word in the low byte. The timing word sets
-the position that the word clock reads or writes, so that every entry is
-written at least 1,536 codes before it is read and written again at least
-3,264 codes after its last read, counted between the two clocks' source pins.
-The position allows a pair's update or load to lie up to 160 codes either side
-of the logic's estimate: 128 for the divider's start spread, which the timing
-word cannot see, 16 for a phase step still reaching the mixer and 16 for the
-mixer's nonlinearity.
+of eight 8-bit entries, written on one clock and read on the other. Two entries
+make a pair, and pair k after the last sync holds entries 2k and 2k + 1 (modulo
+eight), the older word in the low byte. The timing word sets the position that
+the word clock reads or writes, so that every entry is written at least 1,536
+codes before it is read and written again at least 3,264 codes after its last
+read, counted between the two clocks' source pins, on receive when RX_LOAD
+holds the slice's pair update time. The position allows a pair's update or load
+to lie up to 160 codes either side of the logic's estimate: 128 for the
+divider's start spread, which the timing word cannot see, 16 for a phase step
+still reaching the mixer and 16 for the mixer's nonlinearity.
 
 The estimate E is the load offset (RX_LOAD or TX_LOAD) plus the phase of the
 timing word at sync and the change of the timing word since, in codes after
@@ -262,17 +266,21 @@ section 3).
 ============================================= ====== ========
 Figure                                        Codes  ps
 ============================================= ====== ========
-Age of an entry when it is read, least        1,536  857.1
+Age of an entry when it is read, least [#]_   1,536  857.1
 Last read of an entry to its rewrite, least   3,264  1,821.4
 Error of the estimate allowed for             160    89.3
 Gear clear release to the first fall, least   768    428.6
 Last fall to the gear clear release, least    6,144  3,428.6
 ============================================= ====== ========
 
-The divider's first rise comes on the second ck edge after sync falls and its
+.. [#] On receive, when RX_LOAD holds the slice's pair update time. With the
+   reset value the receive pair update lies later than the estimate by more
+   than the 160 codes allowed, and receive entries are read younger than
+   1,536 codes.
+
+The divider's first rise comes on the third ck edge after sync falls and its
 first fall two fast cycles later, hence three fast cycles at least from the
-release. Sync stays high for four word clocks and the divider stops within
-one.
+release. Sync stays high for four word clocks and the divider stops within one.
 
 Read pairs are shifted by the position held at sync and enter a delay line of
 nine words, and a one-hot tap picks the word whose pair number the

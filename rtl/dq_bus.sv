@@ -3,9 +3,11 @@
 // -----------------------------------------------------------------------------
 package dq_bus;
 
-    // load offsets: pair update after sync at code 0, from the deser's start
-    // rule (second ck after sync), the ck_div fall capture and 80 ps of mixer
-    // delay, less half a fast cycle for the start-cycle spread
+    // load offsets: pair update after sync at code 0, from a divider start on
+    // the second ck after sync, the ck_div fall capture and 80 ps of mixer
+    // delay, less half a fast cycle for the start-cycle spread. The receive
+    // value leaves out the synchroniser's second flop, which starts the deser
+    // on the third ck, one fast cycle (256 codes) later, and the ck_div buffer.
     localparam logic [10:0] RX_LOAD_RESET = 11'd1807;
     localparam logic [10:0] TX_LOAD_RESET = 11'd783;
 
