@@ -12,7 +12,7 @@ TOP     := dq_byte
 # one BLAS thread: the model's matrix products are small
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot flow wire2 wire2-lane crossed spread
+.PHONY: setup test lane slicer mixer dfe zq preamp channel phase-move plots model bathtub model-params signoff clean rtl logic logic_plot mixer-lines flow wire2 wire2-lane crossed spread
 
 # python tools, pinned
 $(PY):
@@ -37,6 +37,11 @@ rtl: $(PY)
 	verilator --lint-only -Wall --top-module $(TOP) $(RTL)
 	yosys -q -p "read_slang $(RTL) --top $(TOP); synth -top $(TOP)"
 	$(PY) benches/rtl_cells.py
+
+# mixer lines of every phase code, from the slice logic in Icarus, into the
+# table that the benches drive the mixer pins from
+mixer-lines: $(PY)
+	$(PY) benches/mixer_lines.py
 
 # reset test and cocotb bench; FRONTEND=module:Class picks another front end
 logic: $(PY)

@@ -238,6 +238,7 @@ listed below.
 | `make slicer`, `mixer`, `dfe`, `zq`, `preamp` | one block bench at `CORNER` |
 | `make rtl` | Verilator lint and Yosys synthesis (`read_slang`) of the byte logic, then each module's cells after the stock flow's floorplan against its budget, and the nets between the slices and the controller |
 | `make logic` | reset test of the byte logic in Icarus and its cocotb cases on the model on Verilator |
+| `make mixer-lines` | the slice logic's mixer lines of every phase code, simulated in Icarus, into benches/mixer_lines.txt, which the benches drive the mixer pins from |
 | `make model-params` | characterisation at tt into tests/cases/params_tt.param, the logic bench's parameters |
 | `make phase-move` | 128-code phase move in 16-code steps at ss and ff, into runs/phase_move/ |
 | `make wire2` | model bench at wire 1 and 2 at each corner, into runs/wire2/ |

@@ -51,3 +51,10 @@ eye of 0.795 UI, receive energy of 0.126 pJ/bit and the model within 1.76% of
 the transistors on the long-channel eye (schematic, and model for the
 agreement). The write stretch row still read 8 errors, as in the sign-off run
 of 1d6d6be.
+
+`decode_fault_456f97c.txt` and `decode_3893e8d.txt` hold the `mixer_decode`
+row at tt before and after the slice logic's `phase_decode` was added. Before
+it, the slice had no mixer lines, the check could not run and the row failed
+with no figure. After it, every code of both sweeps carried exactly the
+slice's lines (`decode_errors = 0`), and every other figure of the bench was
+the same as before, because the decks were unchanged.
