@@ -427,7 +427,7 @@ the sweep. Every bit must then be error-free over 16 windows and carry the same
 word as every other trained bit on 32 word clocks.
 
 The cases and their checks are listed below, with the result of the logic
-bench on the narrow byte (``runs/logic/LOGICRUN.txt``). Every figure of the run
+bench on the narrow byte (``runs/logic/3893e8d.txt``). Every figure of the run
 comes from the model on the schematic characterisation at tt, with 2.0 mV rms
 noise at the slicer input and 0.5 ps rms random jitter. The reset test gave
 ``reset_unknowns = 0``.
@@ -473,16 +473,16 @@ simulator (logic note 16 and ``runs/logic/verilator_profile_3728e64.txt``).
 ========================= ======== ==============
 Part                      Bench    Planted fault
 ========================= ======== ==============
-reset test (Icarus)       RT       FRT
-build and C++ compile     BUILD    FBUILD
-cases (Verilator)         CASES    FCASES
-whole bench               WHOLE    FWHOLE
+reset test (Icarus)       4        5
+build and C++ compile     49       62
+cases (Verilator)         233      689
+whole bench               288      758
 ========================= ======== ==============
 
 The patch ``tests/faults/logic_slew_carry.patch`` drops the carry from the
 slices' 16-code slew steps (``rtl/word_slew.sv``). It applies with ``patch
 -p1`` to a clean copy, and the bench on the patched copy gave ``failures =
-FFAIL`` (``runs/logic/fault_slew_carry_LOGICRUN.txt``). The earlier runs of the
+46`` (``runs/logic/fault_slew_carry_3893e8d.txt``). The earlier runs of the
 bench, in Icarus and on the byte before the narrow one, are listed in the
 design notes of the byte logic.
 
