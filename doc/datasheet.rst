@@ -244,24 +244,24 @@ fast corners together. ``benches/flow_bench.py`` times the three routed
 levels in OpenSTA with extracted parasitics and a 5% derate, and the slice's
 crossings a second time behind the byte's clock trees (``make flow``,
 ``doc/notes/flow.rst``). The table below gives the routed levels of the last
-flow bench run before the CI run of section 4 (``runs/flow/narrow_runs.txt``,
-run 5, routed logic).
+flow bench run (``runs/flow/narrow_runs.txt``, run 6, routed logic).
 
 =================================== ============ ============ ============
 Figure (routed level)               Slice        Controller   Byte
 =================================== ============ ============ ============
-Setup slack at slow and fast (ns)   0.048, 0.108 0.043, 0.194 0.075, 0.111
-Hold slack at slow and fast (ns)    0.021, 0.008 0.037, 0.014 0.046, 0.100
+Setup slack at slow and fast (ns)   0.055, 0.107 0.043, 0.194 0.046, 0.111
+Hold slack at slow and fast (ns)    0.027, 0.010 0.037, 0.014 0.045, 0.103
 Detailed router violations          0            0            0
-Cells after the floorplan           5,901        4,521        nine blocks
-CPU seconds                         1,195        1,157        1,685
+Cells after the floorplan           6,138        4,521        nine blocks
+CPU seconds                         3,356        3,104        4,799
 =================================== ============ ============ ============
 
-In the byte the transmit ring read keeps 0.166 ns and the receive read 0.667
-ns at slow, and every rewrite and the gear clear's removal more than 1.6 ns.
-The whole flow costs 68 CPU minutes. The logic is over its cell budget, 51,729
-cells in the byte's blocks against 25,000 (``logic_cell_budget`` in
-signoff/pending).
+In the byte the transmit ring read keeps 0.136 ns and the receive read 0.709
+ns at slow, and every rewrite and the gear clear's removal more than 1.5 ns.
+The whole flow took 189 CPU minutes in that run beside three other benches,
+where run 5, with the same controller and one bench beside it, took 68. The
+logic is over its cell budget, 53,625 cells in the byte's blocks against
+25,000 (``logic_cell_budget`` in signoff/pending).
 
 8 Special conditions
 --------------------

@@ -274,48 +274,51 @@ abstract a second time with no corners, which gives the synthesis corner.
 ---------
 
 The table below gives the routed levels of the last flow bench run
-(``runs/flow/narrow_runs.txt``, run 5), with OpenRCX parasitics and the 5%
+(``runs/flow/narrow_runs.txt``, run 6), with OpenRCX parasitics and the 5%
 derate, the slice with no byte tree ahead of its pins and the byte crossings
-behind the byte's trees.
+behind the byte's trees. The gear clear release is the lesser of receive and
+transmit.
 
 ========================================== ============ ============
 Figure                                     Slow         Fast
 ========================================== ============ ============
-Setup slack, slice (ns)                    0.048        0.108
-Hold slack, slice (ns)                     0.021        0.008
+Setup slack, slice (ns)                    0.055        0.107
+Hold slack, slice (ns)                     0.027        0.010
 Setup slack, controller (ns)               0.043        0.194
 Hold slack, controller (ns)                0.037        0.014
-Setup slack, byte (ns)                     0.075        0.111
-Hold slack, byte (ns)                      0.046        0.100
-Receive ring read in the byte (ns)         0.667        0.779
-Receive ring rewrite in the byte (ns)      1.624        1.685
-Transmit ring read in the byte (ns)        0.166        0.291
-Transmit ring rewrite in the byte (ns)     2.183        2.014
-Gear clear release in the byte (ns)        0.237        0.313
-clk at the slice pins (ps)                 157 to 222
-clk in the slice's own tree (ps)           151 to 193
-rx_ck_div at the slice pins (ps)           17 to 25
+Setup slack, byte (ns)                     0.046        0.111
+Hold slack, byte (ns)                      0.045        0.103
+Receive ring read in the byte (ns)         0.709        0.810
+Receive ring rewrite in the byte (ns)      1.543        1.631
+Transmit ring read in the byte (ns)        0.136        0.301
+Transmit ring rewrite in the byte (ns)     2.222        2.039
+Gear clear release in the byte (ns)        0.215        0.301
+clk at the slice pins (ps)                 187 to 277   106 to 180
+clk in the slice's own tree (ps)           166 to 211   90 to 116
+rx_ck_div at the slice pins (ps)           17 to 24     8 to 11
 ========================================== ============ ============
 
 Every level routed to 0 violations. The table below gives the cost and size
-of each level in the same run, on two threads beside one logic bench run on
-8 cores.
+of each level in the same run, on two threads beside a mixer bench, a lane
+bench and logic bench runs on 8 cores. Wall seconds are the sums of the stage
+logs.
 
 ============================ ============ ============ ============
 Figure                       Slice        Controller   Byte
 ============================ ============ ============ ============
-Cells after the floorplan    5,901        4,521        nine blocks
-Global route (mm)            39.4         38.8         34.9
-CPU seconds                  1,195        1,157        1,685
-Wall seconds                 664          645          886
+Cells after the floorplan    6,138        4,521        nine blocks
+Global route (mm)            41.9         38.8         37.4
+CPU seconds                  3,356        3,104        4,799
+Wall seconds                 1,857        1,740        2,542
 ============================ ============ ============ ============
 
-The whole flow took 4,092 CPU seconds (68 CPU minutes) and 26 minutes of
-wall time, the two blocks side by side, and the bench's six timing runs took
-about 31 CPU seconds more. The nets between the blocks came to 22 from each
-slice, one select a slice and 37 broadcast nets. The byte holds 8 x 5,901 +
-4,521 = 51,729 cells in its blocks, against the budget of 25,000 (logic note
-14).
+The whole flow took 11,367 CPU seconds (189 CPU minutes) and the bench 76
+minutes of wall time, the two blocks side by side. The load beside it set
+most of that cost: the controller's RTL and flow are those of run 5, where
+it took 1,157 CPU seconds on a machine with one logic bench beside it. The
+nets between the blocks came to 22 from each slice, one select a slice and 37
+broadcast nets. The byte holds 8 x 6,138 + 4,521 = 53,625 cells in its
+blocks, against the budget of 25,000 (logic note 14).
 
 8 Attempts
 ----------
@@ -394,8 +397,8 @@ Each failure met on the way, with its cause and fix.
 10 Open items
 -------------
 
-- The byte logic is over its cell budget, 51,729 cells in the flow's own
+- The byte logic is over its cell budget, 53,625 cells in the flow's own
   floorplans against 25,000 (``logic_cell_budget`` in signoff/pending). The
   controller meets its own.
-- The worst hold slack is 8 ps, on the slice at fast, against a hold margin
-  of 10 ps that the repair aims for with placement parasitics.
+- The worst hold slack is 10 ps, on the slice at fast, no more than the hold
+  margin of 10 ps that the repair aims for with placement parasitics.
