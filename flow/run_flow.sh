@@ -7,6 +7,14 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 cores=${FLOW_CORES:-2}
+# Detailed routing is most of the flow's time and the stage that spreads over
+# threads: each block routes on half the machine's cores, the byte on all of
+# them. Its result does not depend on the thread count (the slice of run 6
+# routed again on 8 threads gave every pass the same violations, wire length
+# and vias as on 2). Every other stage keeps FLOW_CORES.
+machine=$(nproc)
+route_cores=${FLOW_ROUTE_CORES:-$machine}
+block_route_cores=$(( route_cores / 2 > 0 ? route_cores / 2 : 1 ))
 
 if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
     echo "run_flow.sh: FLOW_HOME does not name an ORFS flow directory" >&2
@@ -14,6 +22,10 @@ if [[ -z "${FLOW_HOME:-}" || ! -f "$FLOW_HOME/Makefile" ]]; then
 fi
 if (( cores < 1 || cores > 3 )); then
     echo "run_flow.sh: FLOW_CORES must be 1 to 3" >&2
+    exit 2
+fi
+if (( route_cores < 1 || route_cores > machine )); then
+    echo "run_flow.sh: FLOW_ROUTE_CORES must be 1 to $machine" >&2
     exit 2
 fi
 
@@ -28,8 +40,11 @@ rm -rf "$work"
 mkdir -p "$work"
 
 export OPENBLAS_NUM_THREADS=1
+# flow THREADS TARGET...
 flow() {
-    make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$cores" "$@"
+    local threads=$1
+    shift
+    make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$threads" "$@"
 }
 
 # Each block is routed once, with its abstract at the slow and fast corners.
@@ -39,9 +54,10 @@ flow() {
 # bench's CPU count. The blocks share nothing, so they run side by side.
 block() {
     local logs="$work/logs/asap7/dq_byte_$1/base"
-    flow DESIGN_CONFIG="$root/flow/$1/config.mk" generate_abstract &&
+    flow "$cores" DESIGN_CONFIG="$root/flow/$1/config.mk" grt &&
+    flow "$block_route_cores" DESIGN_CONFIG="$root/flow/$1/config.mk" generate_abstract &&
     mv "$logs/generate_abstract.log" "$logs/generate_abstract_corners.log" &&
-    flow DESIGN_CONFIG="$root/flow/$1/config.mk" CORNERS= do-generate_abstract
+    flow "$cores" DESIGN_CONFIG="$root/flow/$1/config.mk" CORNERS= do-generate_abstract
 }
 declare -A jobs
 for design in $blocks; do
@@ -55,4 +71,5 @@ done
 (( status == 0 )) || exit 1
 
 # blocks placed and joined
-flow DESIGN_CONFIG="$root/flow/config.mk" route
+flow "$cores" DESIGN_CONFIG="$root/flow/config.mk" grt
+flow "$route_cores" DESIGN_CONFIG="$root/flow/config.mk" route
