@@ -263,6 +263,15 @@ SKIP_REPORT_METRICS             1       1          1                 the metrics
 TNS_END_PERCENT                 5       5          5                 run time, the worst path is always repaired
 =============================== ======= ========== ================= =====================================================
 
+Every stage runs on two threads (``FLOW_CORES``) but the detailed router,
+which takes most of the flow's time and spreads over threads: the two blocks
+route side by side on half the machine's cores each, and the byte on all of
+them (``FLOW_ROUTE_CORES``, by default the cores that ``nproc`` gives). The
+router's result does not depend on its thread count. The slice of run 6 routed
+again on 8 threads gave the same pass summaries and the same routed database,
+byte for byte (``runs/flow/route_threads.txt``), and run 7, with the router on
+4 and 8 threads, gave all three routed databases of run 6 byte for byte.
+
 The byte's synthesis takes each block from the Liberty of its abstract, so
 it reads only ``rtl/dq_byte.sv``: read from source and blackboxed, a block's
 instances would carry localparams that the abstract lacks. The stock abstract
@@ -273,8 +282,9 @@ abstract a second time with no corners, which gives the synthesis corner.
 7 Results
 ---------
 
-The table below gives the routed levels of the last flow bench run
-(``runs/flow/narrow_runs.txt``, run 6), with OpenRCX parasitics and the 5%
+The table below gives the routed levels of the last flow bench runs
+(``runs/flow/narrow_runs.txt``, runs 6 and 7, which routed the same
+databases and gave the same figures), with OpenRCX parasitics and the 5%
 derate, the slice with no byte tree ahead of its pins and the byte crossings
 behind the byte's trees. The gear clear release is the lesser of receive and
 transmit.
@@ -299,23 +309,23 @@ rx_ck_div at the slice pins (ps)           17 to 24     8 to 11
 ========================================== ============ ============
 
 Every level routed to 0 violations. The table below gives the cost and size
-of each level in the same run, on two threads beside a mixer bench, a lane
-bench and logic bench runs on 8 cores. Wall seconds are the sums of the stage
-logs.
+of each level in run 7, alone on a quiet machine of 8 cores, with the
+detailed router on 4 threads in each block and 8 in the byte. Wall seconds
+are the sums of the stage logs.
 
 ============================ ============ ============ ============
 Figure                       Slice        Controller   Byte
 ============================ ============ ============ ============
 Cells after the floorplan    6,138        4,521        nine blocks
 Global route (mm)            41.9         38.8         37.4
-CPU seconds                  3,356        3,104        4,799
-Wall seconds                 1,857        1,740        2,542
+CPU seconds                  3,096        2,918        5,352
+Wall seconds                 1,076        1,020        869
 ============================ ============ ============ ============
 
-The whole flow took 11,367 CPU seconds (189 CPU minutes) and the bench 76
-minutes of wall time, the two blocks side by side. The load beside it set
-most of that cost: the controller's RTL and flow are those of run 5, where
-it took 1,157 CPU seconds on a machine with one logic bench beside it. The
+The whole flow took 11,466 CPU seconds (191 CPU minutes) and the bench 34
+minutes of wall time, the two blocks side by side. Run 6, with every stage
+on two threads beside a mixer bench, a lane bench and logic bench runs, took
+11,367 CPU seconds and 76 minutes. The
 nets between the blocks came to 22 from each slice, one select a slice and 37
 broadcast nets. The byte holds 8 x 6,138 + 4,521 = 53,625 cells in its
 blocks, against the budget of 25,000 (logic note 14).
@@ -393,6 +403,15 @@ Each failure met on the way, with its cause and fix.
 - The controller as a strip of 196 by 24 um clustered its cells in its middle,
   90 um from its clock and host pins on the short edges, and missed setup by
   6 ps at slow (run 2). Fix: a compact block of 110 by 30 um.
+
+- The flow bench ran out its time-out of 70 minutes in the byte's detailed
+  router in CI on commit 53beec4, and in ``.ci/run`` on clean clones of that
+  commit and of 1d21240 before it on a machine of 8 cores. signoff starts the bench about 21 minutes in, after the
+  benches of the rows listed before the flow's. Each block's router took 25
+  to 32 minutes on two threads beside eight simulations, and the byte's
+  router, which needs about 40 minutes on two threads, then ran while most
+  of the machine stood idle. Fix: the router runs on half the machine's cores
+  in each block and on all of them in the byte (section 6).
 
 10 Open items
 -------------
