@@ -11,8 +11,10 @@ cores=${FLOW_CORES:-2}
 # threads: each block routes on half the machine's cores, the byte on all of
 # them. Its result does not depend on the thread count (the slice of run 6
 # routed again on 8 threads gave every pass the same violations, wire length
-# and vias as on 2). Every other stage keeps FLOW_CORES.
-machine=$(nproc)
+# and vias as on 2). Every other stage keeps FLOW_CORES. The machine's cores
+# are those that this process may run on: signoff sets OMP_NUM_THREADS=1 for
+# each bench, which nproc would otherwise return.
+machine=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 route_cores=${FLOW_ROUTE_CORES:-$machine}
 block_route_cores=$(( route_cores / 2 > 0 ? route_cores / 2 : 1 ))
 
@@ -29,6 +31,9 @@ if (( route_cores < 1 || route_cores > machine )); then
     exit 2
 fi
 
+echo "run_flow.sh: detailed router on $block_route_cores threads a block and $route_cores in the byte," \
+     "every other stage on $cores"
+
 # blocks of the byte, hardened or flat controller (flow/controller.mk)
 setting() {
     make --no-print-directory -s -f "$root/flow/config.mk" --eval "dq-show: ; @echo \$($1)" dq-show
@@ -41,10 +46,13 @@ mkdir -p "$work"
 
 export OPENBLAS_NUM_THREADS=1
 # flow THREADS TARGET...
+# OpenROAD takes its thread count from NUM_CORES alone, with no OpenMP limit
+# from the environment, as in runs 6 and 7 (runs/flow/narrow_runs.txt).
 flow() {
     local threads=$1
     shift
-    make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$threads" "$@"
+    env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT \
+        make -C "$FLOW_HOME" WORK_HOME="$work" NUM_CORES="$threads" "$@"
 }
 
 # Each block is routed once, with its abstract at the slow and fast corners.
