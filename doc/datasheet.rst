@@ -244,7 +244,8 @@ fast corners together. ``benches/flow_bench.py`` times the three routed
 levels in OpenSTA with extracted parasitics and a 5% derate, and the slice's
 crossings a second time behind the byte's clock trees (``make flow``,
 ``doc/notes/flow.rst``). The table below gives the routed levels of the last
-flow bench run (``runs/flow/narrow_runs.txt``, run 6, routed logic).
+flow bench run (``runs/flow/narrow_runs.txt``, run 7, routed logic), which
+routed the same databases as run 6 and gave the same slacks.
 
 =================================== ============ ============ ============
 Figure (routed level)               Slice        Controller   Byte
@@ -253,14 +254,14 @@ Setup slack at slow and fast (ns)   0.055, 0.107 0.043, 0.194 0.046, 0.111
 Hold slack at slow and fast (ns)    0.027, 0.010 0.037, 0.014 0.045, 0.103
 Detailed router violations          0            0            0
 Cells after the floorplan           6,138        4,521        nine blocks
-CPU seconds                         3,356        3,104        4,799
+CPU seconds                         3,096        2,918        5,352
 =================================== ============ ============ ============
 
 In the byte the transmit ring read keeps 0.136 ns and the receive read 0.709
 ns at slow, and every rewrite and the gear clear's removal more than 1.5 ns.
-The whole flow took 189 CPU minutes in that run beside three other benches,
-where run 5, with the same controller and one bench beside it, took 68. The
-logic is over its cell budget, 53,625 cells in the byte's blocks against
+The whole flow took 191 CPU minutes and 34 minutes of wall time in that run,
+alone on 8 cores, with the detailed router on half the cores in each block and
+on all of them in the byte. The logic is over its cell budget, 53,625 cells in the byte's blocks against
 25,000 (``logic_cell_budget`` in signoff/pending).
 
 8 Special conditions
@@ -307,12 +308,9 @@ printed as unmet with its best figure.
 commit 76aa304, which has every bench of the configuration except the flow
 bench, and ended SIGNOFF FAIL after 96 minutes. 31 of 34 rows passed and all
 three planted faults of the configuration were caught. The release failed on
-the three flow rows, which had no bench in that configuration. They stay open
-in later commits (section 7) and have no out-of-reach record in the lock, so
-no release can be cut yet. The CI run of commit 03eac1e, whose rows section 4
-gives, ended SIGNOFF FAIL because the run with the planted logic fault passed
-the logic bench's time-out of 30 minutes. The bench's cases now run on
-Verilator, where the run with that fault took 4 CPU minutes outside CI, and
-its time-out is 20 minutes (README section 1).
-The whole CI run also exceeds the project's CPU budget of 240 minutes
-(``ci_cpu_budget`` in signoff/pending).
+the three flow rows, which had no bench in that configuration, and no release
+run has been made since. The CI run of commit f8ed4d4, whose rows section 4
+gives, ended SIGNOFF OPEN with 35 of 36 rows met, the flow rows among them,
+and all three planted faults caught. ``trim_slice_check`` and the other items
+of signoff/pending stand open, so no release can be cut yet. The whole CI run exceeds the project's CPU
+budget of 240 minutes (``ci_cpu_budget`` in signoff/pending).

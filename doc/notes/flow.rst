@@ -266,11 +266,12 @@ TNS_END_PERCENT                 5       5          5                 run time, t
 Every stage runs on two threads (``FLOW_CORES``) but the detailed router,
 which takes most of the flow's time and spreads over threads: the two blocks
 route side by side on half the machine's cores each, and the byte on all of
-them (``FLOW_ROUTE_CORES``, by default the cores that ``nproc`` gives). The
-router's result does not depend on its thread count. The slice of run 6 routed
-again on 8 threads gave the same pass summaries and the same routed database,
-byte for byte (``runs/flow/route_threads.txt``), and run 7, with the router on
-4 and 8 threads, gave all three routed databases of run 6 byte for byte.
+them (``FLOW_ROUTE_CORES``, by default the cores that the process may run
+on). The router's result does not depend on its thread count. The slice of
+run 6 routed again on 8 threads gave the same pass summaries and the same
+routed database, byte for byte (``runs/flow/route_threads.txt``), and run 7,
+with the router on 4 and 8 threads, gave all three routed databases of run 6
+byte for byte, as did the CI run of f8ed4d4.
 
 The byte's synthesis takes each block from the Liberty of its abstract, so
 it reads only ``rtl/dq_byte.sv``: read from source and blackboxed, a block's
@@ -406,12 +407,16 @@ Each failure met on the way, with its cause and fix.
 
 - The flow bench ran out its time-out of 70 minutes in the byte's detailed
   router in CI on commit 53beec4, and in ``.ci/run`` on clean clones of that
-  commit and of 1d21240 before it on a machine of 8 cores. signoff starts the bench about 21 minutes in, after the
-  benches of the rows listed before the flow's. Each block's router took 25
-  to 32 minutes on two threads beside eight simulations, and the byte's
-  router, which needs about 40 minutes on two threads, then ran while most
-  of the machine stood idle. Fix: the router runs on half the machine's cores
-  in each block and on all of them in the byte (section 6).
+  commit and of 1d21240 before it on a machine of 8 cores
+  (``runs/ci/runs.txt``). signoff starts the bench about 20 minutes in, after
+  the benches of the rows listed before the flow's. Each block's router took
+  25 to 32 minutes on two threads beside eight simulations, and the byte's
+  router, which needs about 40 minutes on two threads, then ran while most of
+  the machine stood idle. Fix: the router runs on half the machine's cores in
+  each block and on all of them in the byte (section 6). signoff sets
+  ``OMP_NUM_THREADS=1`` for each bench, which ``nproc`` returns, so the
+  script counts the cores with that variable unset. In CI on commit f8ed4d4
+  the bench then took 52 minutes.
 
 10 Open items
 -------------

@@ -24,133 +24,96 @@ training loops.
 ## 1 Results
 
 The figures below come from one whole run of `.ci/run` on a clean clone of
-commit 03eac1e on 2026-12-21, beside a two-thread OpenROAD run of the
-controller block for its first 20 minutes. It took 110 minutes of wall time on
-8 cores and about 550 CPU minutes in all: set-up, tests, both sign-off
-configurations side by side, and the four planted faults. Each figure says
-whether it comes from the schematic (hand SPICE, pre-layout, estimated wire
-loads), from the model or from the logic. No figure of the analog slice comes
-from a layout. The flow's figures come from routed layouts of the logic with
-OpenRCX parasitics, in the trial runs named beside them.
+commit f8ed4d4 on 2026-12-23, alone on a machine of 8 cores
+(runs/ci/runs.txt). It took 93
+minutes of wall time and about 587 CPU minutes in all: set-up, tests, both
+sign-off configurations side by side, and the four planted faults. Each
+figure says whether it comes from the schematic (hand SPICE, pre-layout,
+estimated wire loads), from the model, from the logic or from the routed
+logic. No figure of the analog slice comes from a layout.
 
 signoff/dq_layout.toml, the slicer with doubled wire loads, ended SIGNOFF PASS
-with its layout fault caught. signoff/dq.toml ended SIGNOFF FAIL. Every row of
-the specification was met except four rows that stand open in signoff/pending:
-the three rows of the OpenROAD flow, whose bench ran out its time-out of 50
-minutes, and the project row `trim_slice_check`, where the slice's duty loop
-leaves the clocks low for less than the trim deck's clock at ss (4 slicer
-checks not run, characterisation note 6). Two of the three planted faults of
-that configuration were caught. The run with the logic fault (`logic_slew_carry`)
-passed the logic bench's time-out of 30 minutes beside the other faults, so
-the fault check had no figure and failed. The logic bench without the fault
-took 20.3 CPU minutes against 13.2 in the run of ca3a7b5, partly because the
-slice's checker now counts with adder trees, which Icarus simulates more
-slowly (100 against 80 CPU seconds on the normal short-channel case alone). That slice
-simulates about 1.4 to 1.7 times slower than the one before it, so it was
-taken back out (logic note 14). The same patched bench, run to its end on
-the RTL of commit 3735175, which has the earlier slice, gave `failures = 52`
-in 18 minutes beside OpenROAD runs (runs/logic/fault_slew_carry_3735175.txt).
-No whole CI run has been made on the commit that takes the slice back out. In
-a run of the fault stage alone on a clean clone of ea42e09, which has the same
-code, the patched logic bench ran to its end in 24 minutes with
-`failures = 52` (runs/logic/fault_slew_carry_ea42e09.txt).
-
-Since commit 242c95c the logic bench runs its cases on Verilator and keeps
-the reset test in Icarus. Outside CI, on the logic of e4add5a (commit
-3728e64), the bench took 141 CPU seconds with `failures = 0`, the same checks
-as Icarus in every case, and the patched bench 240 CPU seconds with
-`failures = 52` (doc/logic.rst, section 6). The bench's time-out is now 20
-minutes (signoff/dq.toml). No whole CI run has been made with the cases on
-Verilator.
+with its layout fault caught. signoff/dq.toml ended SIGNOFF OPEN: 35 of its
+36 rows were met, and the one left, the project row `trim_slice_check`,
+stands open in signoff/pending, because the slice's duty loop leaves the
+clocks low for less than the trim deck's clock (2 slicer checks not run at
+tt and 4 at ss, characterisation note 6). All three planted faults of that
+configuration were caught.
 
 The flow hardens the bit slice and the controller as two blocks and places
-eight slices and the controller in the byte (doc/notes/flow.rst). Outside CI
-each level has routed to 0 violations. The byte was routed on the blocks of an
-earlier revision, with port budgets that count each block's own clock tree
-(runs/flow/trial_byte_routed.txt). Both blocks were routed on the RTL of
-a7c3a06, with each word clock split between the blocks' registers
-(runs/flow/trial_split.txt). At the slow corner the slice misses setup by
-0.107 ns on its serializer word port and the controller by 0.055 ns. In the
-byte, clk reaches the slice pins 196 to 256 ps after the bit clocks, so the
-transmit crossing misses its 214.3 ps by 353 ps. The whole flow costs about
-293 CPU minutes against its share of about 50. In this CI run the flow bench
-started 29 minutes in. Its slice block was routed, and its controller block
-was in the second pass of the detailed router when the time-out ended it. The
-logic comes to 3,947 cells a slice and 8,762 for the controller after the
-floorplan (`make rtl` on cc3d9dd, runs/rtl/cells.txt), 40,338 for the byte
-against the budget of 25,000.
+eight slices and the controller in the byte (doc/notes/flow.rst). In this
+run signoff started the flow bench 20 minutes in, and it took 52 minutes,
+with the detailed router on four threads in each block and on eight in the
+byte. Every level routed to 0 violations, with OpenRCX parasitics and a 5%
+derate; the worst setup slack was 0.043 ns (the controller at slow) and the
+worst hold slack 0.010 ns (the slice at fast). These are the figures of the
+flow bench runs 6 and 7 (runs/flow/narrow_runs.txt), whose routed databases
+this run's router reproduces. The logic comes to 6,308 cells a slice and
+4,741 for the controller after the floorplan (`make rtl` on 3893e8d,
+runs/rtl/cells.txt), 55,205 for the byte against the budget of 25,000.
 
 `signoff run signoff/dq.toml --release` was last run on a clean clone of
-commit 76aa304, which has every bench of ca3a7b5 except the flow bench. It
-ended SIGNOFF FAIL: 31 of 34 rows passed and the three flow rows failed,
-having no bench in that configuration, and all three planted faults of that
-configuration were caught. It took 96 minutes and 421 CPU minutes beside a
-flow trial of two threads. No release can be cut while the flow rows are open.
-The open items stand in signoff/pending with their reasons, and
-doc/datasheet.rst gathers every figure.
+commit 76aa304, which had no flow bench, and ended SIGNOFF FAIL on the three
+flow rows. No release run has been made since. The open items stand in
+signoff/pending with their reasons, and doc/datasheet.rst gathers every
+figure.
 
 The table below gives the CPU minutes of every bench and fault of the CI run,
 from the `cpu_seconds` that each bench prints (the bench and its ngspice,
-Icarus and OpenROAD runs).
+Icarus, Verilator and OpenROAD runs).
 
 | Configuration | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|---|
-| dq | dfe | 9.6 | 9.2 | 10.1 | 28.8 |
-| dq | lane | 55.4 | 42.0 | 44.6 | 142.0 |
-| dq | logic | 20.3 |  |  | 20.3 |
-| dq | mixer | 41.0 | 39.8 | 41.5 | 122.3 |
-| dq | model | 9.5 | 8.6 | 10.3 | 28.4 |
-| dq | preamp | 2.5 | 2.3 | 2.6 | 7.4 |
-| dq | slicer |  | 5.7 |  | 5.7 |
-| dq | zq | 1.4 | 1.4 | 1.2 | 3.9 |
-| dq | flow | about 120 |  |  | about 120 |
-| dq | fault circuit_preamp_comp (model) | 8.1 | 8.0 | 10.5 | 26.5 |
-| dq | fault circuit_slicer_tail (slicer) |  | 4.4 |  | 4.4 |
-| dq | fault logic_slew_carry (logic) | about 25 |  |  | about 25 |
-| dq_layout | fault layout_slicer_q_route (slicer) |  | 5.7 |  | 5.7 |
-| dq_layout | slicer |  | 5.6 |  | 5.6 |
-| | set-up, tests and signoff itself |  |  |  | about 3 |
-| | whole run | | | | about 550 |
+| dq | dfe | 9.1 | 9.4 | 10.6 | 29.1 |
+| dq | lane | 53.4 | 39.6 | 41.7 | 134.6 |
+| dq | logic | 4.8 |  |  | 4.8 |
+| dq | mixer | 37.7 | 37.8 | 38.6 | 114.0 |
+| dq | model | 8.7 | 7.9 | 8.6 | 25.2 |
+| dq | preamp | 2.7 | 2.6 | 2.8 | 8.1 |
+| dq | slicer |  | 5.8 |  | 5.8 |
+| dq | zq | 1.2 | 1.2 | 1.5 | 3.9 |
+| dq | flow | 202.0 |  |  | 202.0 |
+| dq | fault circuit_preamp_comp (model) | 9.0 | 9.2 | 9.7 | 27.9 |
+| dq | fault circuit_slicer_tail (slicer) |  | 6.0 |  | 6.0 |
+| dq | fault logic_slew_carry (logic) | 10.2 |  |  | 10.2 |
+| dq_layout | fault layout_slicer_q_route (slicer) |  | 5.5 |  | 5.5 |
+| dq_layout | slicer |  | 5.8 |  | 5.8 |
+| | set-up, tests and signoff itself |  |  |  | about 4 |
+| | whole run | | | | about 587 |
 
-Two benches printed no `cpu_seconds`, because their time-outs ended them. The
-flow's figure comes from the stage logs that its OpenROAD runs left: 2,060 CPU
-seconds for the slice block, 639 for the controller up to its detailed router,
-and about 4,500 for that router's 44 minutes on two threads, estimated from
-its share of a core. The logic fault's figure is its 30 minutes of wall time
-at a little under one core, an estimate.
-
-The whole is over the project's CPU budget of 240 minutes a run, by
-about 310 minutes, and the lane's reads cost 2.98 to 3.67 CPU seconds a
-simulated bit against the design target of 1.5 (`ci_cpu_budget` and
-`lane_read_cost` in signoff/pending). On a machine of 2 cores, where signoff
-runs two benches at a time, the same work needs at least 275 minutes of wall
-time, beyond CI's 120-minute cut, so CI lands only on a machine of 8 cores.
-Each bench's `minutes` in signoff/dq.toml says how it was sized.
+The whole is over the project's CPU budget of 240 minutes a run, by about
+350 minutes, the flow's 202 the largest part, and the lane's reads cost 3.26
+to 4.21 CPU seconds a simulated bit against the design target of 1.5
+(`ci_cpu_budget` and `lane_read_cost` in signoff/pending). On a machine of 2
+cores, where signoff runs two benches at a time, the same work needs at least
+293 minutes of wall time, beyond CI's 120-minute cut, so CI lands only on a
+machine of 8 cores. Each bench's `minutes` in signoff/dq.toml says how it was
+sized.
 
 <!-- results: generated by doc/results_table.py, do not edit -->
 
-Every row of the specification from the sign-off run of commit 03eac1e (.ci/run on a clean clone, 2026-12-21); PRBS rows give the bits compared in parentheses.
+Every row of the specification from the CI run of commit f8ed4d4 (.ci/run on a clean clone, 2026-12-23); PRBS rows give the bits compared in parentheses.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic, typical corner) | at most 0 bits | 0 |  |  | schematic |
 | PRBS7 errors at 14 Gb/s, long channel, DFE on, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (272) | schematic |
 | PRBS7 errors at 14 Gb/s, short channel, DFE powered down, trained codes (schematic) | at most 0 bits | 0 (272) | 0 (272) | 0 (280) | schematic |
-| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.7938 |  | schematic |
-| receive path with mixer and clock buffers, termination current excluded, long channel with DFE on (schematic) | at most 1 pJ/bit | 0.1265 |  |  | schematic |
-| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 0.3484 | 1.411 | 1.222 | model and schematic |
+| conditioned eye width at the slicer input, long channel (schematic) | at least 0.45 UI |  | 0.791 |  | schematic |
+| receive path with mixer and clock buffers, termination current excluded, long channel with DFE on (schematic) | at most 1 pJ/bit | 0.1264 |  |  | schematic |
+| model against transistors on the conditioned eye width, long channel (model and schematic) | at most 20 % | 0.7092 | 1.416 | 0.5245 | model and schematic |
 | receive mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the receive mixer between adjacent codes (schematic) | at most 1.5 ps | 1.031 | 1.09 | 1.115 | schematic |
 | transmit mixer phase rises with every code over 256 codes and 360 degrees, 1 if so (schematic) | at least 1 | 1 | 1 | 1 | schematic |
 | largest phase step of the transmit mixer between adjacent codes (schematic) | at most 1.5 ps | 1.041 | 1.09 | 1.097 | schematic |
 | clock edge to latched decision for 20 mV beyond the slicer's offset, worst of polarities and mismatch seeds (schematic) | at most 50 ps |  | 39.1 |  | schematic |
 | pull-down driver resistance at half VDDQ with the code found by the ZQ search (schematic) | 36 to 44 ohm | 39.84 | 40.6 | 39.4 | schematic |
-| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.6615 | 0.4566 | 0.659 | model |
+| trained timing margin at 1e-12 on the worse channel (model estimate with 0.5 ps rms random jitter and the measured mixer INL) | at least 0.2 UI | 0.677 | 0.4589 | 0.6782 | model |
 | failed checks of the self-checking logic bench that closes its loops around the model | at most 0 | 0 |  |  | logic on the model |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  |  | logic in Icarus |
-| worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | not run |  |  | routed logic |
-| worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | not run |  |  | routed logic |
-| violations left by the detailed router | at most 0 violations | not run |  |  | routed logic |
+| worst setup slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | 0.043 |  |  | routed logic |
+| worst hold slack of the routed logic at the slow and fast corners with 5% derate | at least 0 ns | 0.0103 |  |  | routed logic |
+| violations left by the detailed router | at most 0 violations | 0 |  |  | routed logic |
 | PRBS7 errors at 16 Gb/s, long channel, DFE on, trained codes (schematic, typical corner) | at most 0 bits, stretch | no bench |  |  | no bench |
 | integral nonlinearity of the receive mixer (schematic) | at most 8 deg, stretch | 3.503 | 6.405 | 6.74 | schematic |
 | integral nonlinearity of the transmit mixer (schematic) | at most 8 deg, stretch | 3.516 | 6.399 | 6.71 | schematic |
@@ -160,7 +123,7 @@ Every row of the specification from the sign-off run of commit 03eac1e (.ci/run 
 <!-- end of results -->
 
 The logic bench (`logic_bench`) ran its 16 cases on the model with 0 failed
-checks in 791 CPU seconds, with no wall of the noisy-wall case missed by more
+checks in 287 CPU seconds, with no wall of the noisy-wall case missed by more
 than four codes (208 walls, the worst 4 codes off), and the reset test
 (`logic_reset`) found 0 unknown outputs. The trained margins are model
 estimates at each corner's characterised noise (2.0, 2.3 and 1.7 mV rms at
@@ -168,12 +131,9 @@ the slicer input at tt, ss and ff), 0.5 ps rms random jitter and the measured
 mixer table of the sine-law interpolator units (interp notes 7 to 13). A lane
 read simulates 304 bits and compares the 272 to 280 after the deserializer
 starts and the word is found. A short run proves no low error rate, and a
-clean read says only that those bits were right. Each lane read cost 3.08 to
-3.75 CPU seconds a simulated bit in this run, against a design target of 1.5
-(lane cost note 9), and each bench's own characterisation 6.0 to 7.8 CPU
-minutes a corner against 5. The lane's cal check found every trim within a
-code of its trained interval at tt and ff, and four misses at ss (lane note
-11).
+clean read says only that those bits were right. The lane's cal check found
+every trim within a code of its trained interval at tt and ff, and three
+misses at ss (lane note 11).
 
 The plots in doc/ are listed below, each with the run that made it.
 
@@ -273,4 +233,4 @@ in signoff/pending with their reasons, and `.ci/run` prints them.
 | tests/ | short tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | configurations, locked limits and the pending list |
 | doc/ | design review, design notes, logic description and plots |
-| runs/ | recorded runs outside CI: phase move, model bench per corner, mixer bench, wire 1 and 2, crossed corners, fault runs, logic bench |
+| runs/ | recorded runs: whole `.ci/run` runs on clean clones (runs/ci), and outside CI phase move, model bench per corner, mixer bench, wire 1 and 2, crossed corners, fault runs, logic bench |
