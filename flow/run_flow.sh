@@ -7,13 +7,11 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 cores=${FLOW_CORES:-2}
-# Detailed routing is most of the flow's time and the stage that spreads over
-# threads: each block routes on half the machine's cores, the byte on all of
-# them. Its result does not depend on the thread count (the slice of run 6
-# routed again on 8 threads gave every pass the same violations, wire length
-# and vias as on 2). Every other stage keeps FLOW_CORES. The machine's cores
-# are those that this process may run on: signoff sets OMP_NUM_THREADS=1 for
-# each bench, which nproc would otherwise return.
+# The detailed router, most of the flow's time, runs on half the machine's
+# cores in each block and on all of them in the byte; its result does not
+# depend on the thread count (flow note, section 6). Every other stage keeps
+# FLOW_CORES. signoff sets OMP_NUM_THREADS=1 for each bench, which nproc
+# would return, so the count leaves it out.
 machine=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 route_cores=${FLOW_ROUTE_CORES:-$machine}
 block_route_cores=$(( route_cores / 2 > 0 ? route_cores / 2 : 1 ))
@@ -45,9 +43,8 @@ rm -rf "$work"
 mkdir -p "$work"
 
 export OPENBLAS_NUM_THREADS=1
-# flow THREADS TARGET...
-# OpenROAD takes its thread count from NUM_CORES alone, with no OpenMP limit
-# from the environment, as in runs 6 and 7 (runs/flow/narrow_runs.txt).
+# flow THREADS TARGET...   OpenROAD's threads from NUM_CORES alone, with no
+# OpenMP limit from the environment, as in runs 6 and 7 (runs/flow/narrow_runs.txt)
 flow() {
     local threads=$1
     shift
