@@ -312,5 +312,6 @@ the three flow rows, which had no bench in that configuration, and no release
 run has been made since. The CI run of commit f8ed4d4, whose rows section 4
 gives, ended SIGNOFF OPEN with 35 of 36 rows met, the flow rows among them,
 and all three planted faults caught. ``trim_slice_check`` and the other items
-of signoff/pending stand open, so no release can be cut yet. The whole CI run exceeds the project's CPU
-budget of 240 minutes (``ci_cpu_budget`` in signoff/pending).
+of signoff/pending stand open, so no release can be cut yet. The whole CI
+run exceeds the plan's CPU budget of 350 minutes and its wall-time target of
+80 minutes on 8 cores (``ci_cpu_budget`` in signoff/pending).
