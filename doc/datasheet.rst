@@ -261,8 +261,9 @@ In the byte the transmit ring read keeps 0.136 ns and the receive read 0.709
 ns at slow, and every rewrite and the gear clear's removal more than 1.5 ns.
 The whole flow took 191 CPU minutes and 34 minutes of wall time in that run,
 alone on 8 cores, with the detailed router on half the cores in each block and
-on all of them in the byte. The logic is over its cell budget, 53,625 cells in the byte's blocks against
-25,000 (``logic_cell_budget`` in signoff/pending).
+on all of them in the byte. The logic is over its cell budget, 53,625 cells
+in the byte's blocks against 25,000 (``logic_cell_budget`` in
+signoff/pending).
 
 8 Special conditions
 --------------------

@@ -284,8 +284,8 @@ abstract a second time with no corners, which gives the synthesis corner.
 ---------
 
 The table below gives the routed levels of the last flow bench runs
-(``runs/flow/narrow_runs.txt``, runs 6 and 7, which routed the same
-databases and gave the same figures), with OpenRCX parasitics and the 5%
+(``runs/flow/narrow_runs.txt``, runs 6 and 7, the same routed databases,
+section 6), with OpenRCX parasitics and the 5%
 derate, the slice with no byte tree ahead of its pins and the byte crossings
 behind the byte's trees. The gear clear release is the lesser of receive and
 transmit.
@@ -326,9 +326,8 @@ Wall seconds                 1,076        1,020        869
 The whole flow took 11,466 CPU seconds (191 CPU minutes) and the bench 34
 minutes of wall time, the two blocks side by side. Run 6, with every stage
 on two threads beside a mixer bench, a lane bench and logic bench runs, took
-11,367 CPU seconds and 76 minutes. The
-nets between the blocks came to 22 from each slice, one select a slice and 37
-broadcast nets. The byte holds 8 x 6,138 + 4,521 = 53,625 cells in its
+11,367 CPU seconds and 76 minutes. The nets between the blocks came to 22
+from each slice, one select a slice and 37 broadcast nets. The byte holds 8 x 6,138 + 4,521 = 53,625 cells in its
 blocks, against the budget of 25,000 (logic note 14).
 
 8 Attempts
