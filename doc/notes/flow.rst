@@ -285,9 +285,8 @@ abstract a second time with no corners, which gives the synthesis corner.
 
 The table below gives the routed levels of the last flow bench runs
 (``runs/flow/narrow_runs.txt``, runs 6 and 7, the same routed databases,
-section 6), with OpenRCX parasitics and the 5%
-derate, the slice with no byte tree ahead of its pins and the byte crossings
-behind the byte's trees. The gear clear release is the lesser of receive and
+section 6), with OpenRCX parasitics and the 5% derate, the slice with no
+byte tree ahead of its pins and the byte crossings behind the byte's trees. The gear clear release is the lesser of receive and
 transmit.
 
 ========================================== ============ ============
